@@ -722,3 +722,37 @@ def refine(index_1, index_2, evaluate, bound=delay_bound, margin=0.5, max_points
             return tuple(index_1), tuple(index_2), False
         index_1 = sorted(index_1 + [float(value) for value in first])
         index_2 = sorted(index_2 + [float(value) for value in second])
+
+
+# assembly from characterisation results
+
+def cell_view(kit, corner_name, cell, data, groups_out=()):
+    """A CellView from one cell's results; groups_out holds (cell, pin, output, sense) left out by the pending list."""
+    from . import switch
+
+    shipped = shipped_cell(kit, corner_name, cell, kit.lef)
+    domain = data["domain"]
+    inputs, outputs = [], []
+    for pin in shipped.pins:
+        if pin.direction == "input":
+            if pin.name not in data["pins"]:
+                raise LibertyError(f"{cell}: no measured capacitance for input {pin.name}")
+            measured = data["pins"][pin.name]
+            rise, fall = measured["rise_capacitance"], measured["fall_capacitance"]
+            inputs.append(InputPin(pin.name, (rise + fall) / 2, rise, fall, domain["transition"][1],
+                                   pin.related_power_pin, pin.related_ground_pin))
+        elif pin.direction == "output":
+            timings = []
+            for group in data["tables"]:
+                if group["output"] != pin.name or (cell, group["related_pin"], group["output"], group["sense"]) in groups_out:
+                    continue
+                tables = {kind: Table(tuple(table["index_1"]), tuple(table["index_2"]),
+                                      tuple(tuple(row) for row in table["values"]))
+                          for kind, table in group["tables"].items()}
+                timings.append(Timing(group["related_pin"], group["sense"], tables))
+            outputs.append(OutputPin(pin.name, switch.function(kit, cell, pin.name), domain["load"][1],
+                                     domain["transition"][1], pin.related_power_pin, pin.related_ground_pin,
+                                     timings))
+        else:
+            raise LibertyError(f"{cell}: pin {pin.name} has direction {pin.direction}, which is not written yet")
+    return CellView(cell, shipped.area, shipped.pg_pins, inputs, outputs, shipped.footprint)

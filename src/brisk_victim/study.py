@@ -24,9 +24,9 @@ class StudyError(Exception):
 @dataclass(frozen=True)
 class Limits:
     """Counts that bound one cell's study; every one is a count, never a time."""
-    start: int = 16
+    start: int = 24
     unseen: int = 6
-    runs: int = 42
+    runs: int = 40
     rounds: int = 12
     per_figure: int = 2
     threshold: float = 0.2
@@ -299,14 +299,13 @@ class CellStudy:
                     raise StudyError(f"{self.cell} {pin}->{output} {sense}: no arc gives an output {output_edge}")
                 delay_kind, slew_kind = f"cell_{output_edge}", f"{output_edge}_transition"
 
+                # each table takes the largest of its own figure over the side states; taking the slew of the
+                # slowest-delay state instead jumps where that state changes, which no grid can follow
                 def slowest(x, y, members=members):
                     shape = np.shape(x)
                     x, y = np.ravel(x), np.ravel(y)
                     delays, slews = zip(*[self.predict(track, x, y)[:2] for track in members])
-                    delays, slews = np.array(delays), np.array(slews)
-                    pick = np.argmax(delays, axis=0)
-                    columns = np.arange(len(x))
-                    return delays[pick, columns].reshape(shape), slews[pick, columns].reshape(shape)
+                    return np.max(delays, axis=0).reshape(shape), np.max(slews, axis=0).reshape(shape)
 
                 for kind, part in ((delay_kind, 0), (slew_kind, 1)):
                     index_1, index_2 = self.grids[(pin, output, kind)]

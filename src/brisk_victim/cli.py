@@ -1,0 +1,219 @@
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import liberty, pending, report
+from .kit import ROOT, KitError, load_kit
+from .study import CellStudy, Limits, StudyError, bound
+
+BUILD = ROOT / "build"
+
+
+def results_path(build, kit_name, corner_name, cell):
+    return Path(build) / "results" / kit_name / corner_name / f"{cell}.json"
+
+
+def library_path(build, kit_name, corner_name):
+    return Path(build) / "lib" / kit_name / corner_name / f"{kit_name}_{corner_name}.lib"
+
+
+def commit():
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    return found.stdout.strip() or "unknown"
+
+
+def write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
+    temporary.replace(path)
+
+
+def characterise(arguments):
+    kit = load_kit(arguments.kit)
+    cells = arguments.cell or list(kit.cells)
+    for cell in cells:
+        started = time.time()
+        study = CellStudy(kit, arguments.corner, cell, build_root=arguments.build, jobs=arguments.jobs).run()
+        tables = study.tables()
+        pins = study.pin_capacitances()
+        tracks = []
+        for track in study.tracks:
+            tracks.append({
+                "arc": track.arc.label(), "related_pin": track.arc.related_pin, "output": track.arc.output,
+                "sense": track.arc.sense, "side": [list(pair) for pair in track.arc.side],
+                "input_edge": track.input_edge, "output_edge": track.output_edge,
+                "training": len(track.training), "runs": track.runs,
+                "failed": [{"transition": t, "load": c, "kind": kind, "log": log} for t, c, kind, log in track.failed],
+                "unseen": study.unseen_errors(track),
+            })
+        data = {
+            "kit": kit.name, "corner": arguments.corner, "cell": cell, "commit": commit(),
+            "limits": vars(study.limits) if hasattr(study.limits, "__dict__") else {},
+            "rounds": study.rounds, "cpu_seconds": study.cpu_seconds, "wall_seconds": time.time() - started,
+            "brute_force_runs": study.brute_per_track * len(study.tracks),
+            "runs": sum(track.runs for track in study.tracks) + sum(pin["runs"] for pin in pins.values()),
+            "timing_runs": sum(track.runs for track in study.tracks),
+            "tracks": tracks, "pins": pins, "per_state": study.per_state(),
+            "tables": [
+                {"related_pin": pin, "output": output, "sense": sense,
+                 "tables": {kind: {"index_1": list(table.index_1), "index_2": list(table.index_2),
+                                   "values": [list(row) for row in table.values]}
+                            for kind, table in kinds.items()}}
+                for (pin, output, sense), kinds in tables.items()
+            ],
+            "domain": {"transition": list(study.domain.transition), "load": list(study.domain.load)},
+        }
+        path = results_path(arguments.build, kit.name, arguments.corner, cell)
+        write_json(path, data)
+        print(f"{cell}: {data['timing_runs']} timing runs against {data['brute_force_runs']} by brute force, "
+              f"{study.rounds} rounds, {study.cpu_seconds:.0f} s CPU -> {path}")
+    return 0
+
+
+def unseen_misses(data):
+    """Worst unseen error of each timing group, and whether it is beyond its bound."""
+    groups = {}
+    for track in data["tracks"]:
+        key = (track["related_pin"], track["output"], track["sense"])
+        for row in track["unseen"]:
+            for figure in ("delay", "slew"):
+                error = abs(row[f"{figure}_predicted"] - row[figure])
+                ratio = float(error / bound(row[figure]))
+                worst = groups.get(key)
+                if worst is None or ratio > worst["ratio"]:
+                    groups[key] = {"ratio": ratio, "figure": figure, "error": error, "value": row[figure],
+                                   "arc": track["arc"], "input_edge": track["input_edge"],
+                                   "transition": row["transition"], "load": row["load"]}
+    return groups
+
+
+def describe(miss):
+    return (f"unseen {miss['figure']} error {miss['error'] * 1e12:.2f} ps "
+            f"({100 * miss['error'] / max(abs(miss['value']), 1e-30):.1f} %) on {miss['arc']} input {miss['input_edge']} "
+            f"at {miss['transition'] * 1e9:.4g} ns, {miss['load'] * 1e12:.4g} pF")
+
+
+def write_liberty(arguments):
+    kit = load_kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    rows = pending.read(arguments.pending)
+    cells_out, groups_out = pending.left_out(rows, kit.name, arguments.corner)
+    header = liberty.shipped_header(kit, arguments.corner)
+    views, failures = [], []
+    for cell in kit.cells:
+        path = results_path(arguments.build, kit.name, arguments.corner, cell)
+        if not path.is_file():
+            raise StudyError(f"{path}: no characterisation results for {cell}")
+        data = json.loads(path.read_text())
+        misses = unseen_misses(data)
+        failed = [track["arc"] for track in data["tracks"] if track["failed"]]
+        for (pin, output, sense), miss in sorted(misses.items()):
+            named = cell in cells_out or (cell, pin, output, sense) in groups_out
+            if miss["ratio"] > 1 and not named:
+                failures.append(f"{cell} {pin}->{output} {sense}: {describe(miss)} is beyond its bound and "
+                                f"the pending list does not leave it out")
+            if miss["ratio"] <= 1 and (cell, pin, output, sense) in groups_out:
+                failures.append(f"{cell} {pin}->{output} {sense}: left out by the pending list but every unseen "
+                                f"point is within its bound; remove its row")
+        if failed:
+            print(f"{cell}: failed runs on {', '.join(sorted(set(failed)))}", file=sys.stderr)
+        if cell in cells_out:
+            continue
+        views.append(liberty.cell_view(kit, arguments.corner, cell, data, groups_out))
+    if failures:
+        for line in failures:
+            print(f"error: {line}", file=sys.stderr)
+        return 1
+    target = library_path(arguments.build, kit.name, arguments.corner)
+    command = f"brisk-victim liberty --kit {kit.name} --corner {arguments.corner}"
+    liberty.write_library(target, f"{kit.name}_{arguments.corner}", header, views,
+                          f"{command}, from the project's own ngspice runs")
+    print(f"wrote {target} with {len(views)} cells")
+    if arguments.sample:
+        sample = ROOT / "liberty" / target.name
+        sample.parent.mkdir(parents=True, exist_ok=True)
+        sample.write_text(target.read_text())
+        print(f"copied to {sample}")
+    return 0
+
+
+def show_pending(arguments):
+    rows = pending.read(arguments.pending)
+    print(f"signoff/pending: {len(rows)} rows")
+    for row in rows:
+        print(f"  {row.key}  {row.reason}")
+    messages = pending.problems(rows, arguments.pending)
+    for message in messages:
+        print(f"error: {message}", file=sys.stderr)
+    return 1 if messages else 0
+
+
+def release(arguments):
+    rows = pending.read(arguments.pending)
+    if rows:
+        print(f"error: no release while signoff/pending holds {len(rows)} rows", file=sys.stderr)
+        return 1
+    print("signoff/pending is empty")
+    return 0
+
+
+def write_report(arguments):
+    kit = load_kit(arguments.kit)
+    text = report.cell_report(kit, arguments.corner, arguments.build, commit())
+    target = ROOT / "reports" / f"{kit.name}_{arguments.corner}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"wrote {target}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="brisk-victim")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("--pending", type=Path, default=pending.PENDING)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("characterise", help="sample, simulate and fit the stage model of cells")
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", action="append")
+    step.add_argument("--jobs", type=int, default=os.cpu_count())
+    step.set_defaults(run=characterise)
+
+    step = commands.add_parser("liberty", help="write the NLDM library of a kit and corner")
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", required=True)
+    step.add_argument("--sample", action="store_true", help="also copy the library to liberty/")
+    step.set_defaults(run=write_liberty)
+
+    step = commands.add_parser("report", help="write the short error and run-count report to reports/")
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", required=True)
+    step.set_defaults(run=write_report)
+
+    step = commands.add_parser("pending", help="print signoff/pending and check that no accuracy gate stands on it")
+    step.set_defaults(run=show_pending)
+
+    step = commands.add_parser("release", help="refuses while signoff/pending holds any row")
+    step.set_defaults(run=release)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (KitError, StudyError, pending.PendingError, liberty.LibertyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

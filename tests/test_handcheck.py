@@ -1,0 +1,383 @@
+import re
+import subprocess
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from brisk_victim.kit import load_kit
+from brisk_victim.liberty import LOAD, TRANSITION, interpolate, library_header, numbers, read_library, table_grid
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cases" / "handcheck_stage.sp"
+WRITTEN = ROOT / "build" / "lib" / "sky130hd" / "tt" / "sky130hd_tt.lib"
+BUILD = ("PYTHONPATH=src python -m brisk_victim.cli characterise --kit sky130hd --corner tt, "
+         "then the same with liberty")
+
+LOWER, UPPER = 0.2, 0.8
+STEP = 0.5e-12
+EDGE_START = 0.1e-9
+EDGE_SPACING = 4e-9
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))
+# related pin, output, side inputs and one kit grid point (transition in s, load in F). clkinv_8 is
+# balanced, so its two output transitions part by more than 5 % only with a slow input into a light load.
+ARCS = {
+    "sky130_fd_sc_hd__clkinv_8": ("A", "Y", {}, 0.6507428e-9, 0.001872991e-12),
+    "sky130_fd_sc_hd__a21oi_1": ("A1", "Y", {"A2": 1, "B1": 0}, 0.1224745e-9, 0.0262825e-12),
+}
+PINS = (("sky130_fd_sc_hd__clkinv_8", "A"), ("sky130_fd_sc_hd__a21oi_1", "A1"))
+EPSILON_0 = 8.8541878128e-12
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# the tt corner sets sw_tox_lv_corner equal to sw_tox_lv_nom (4.148e-9 in parameters_fet_tt.spice and
+# models_global.spice), so this divisor in the overlap capacitances is 1
+TOX_RATIO = "sw_func_tox_lv_ratio"
+
+
+class HandError(Exception):
+    pass
+
+
+def allowed(value):
+    return max(0.05 * abs(value), 2e-12)
+
+
+def within(measured, written):
+    return abs(written - measured) <= allowed(measured)
+
+
+# written library
+
+def written_library(path=WRITTEN):
+    if not Path(path).is_file():
+        pytest.fail(f"{path}: written library not found; build it first ({BUILD})")
+    return read_library(path)
+
+
+def written_timing(library, cell, related, output, transition, load):
+    header = library_header(library)
+    scales = {TRANSITION: header.time_scale, LOAD: header.capacitance_scale}
+    group = library.child("cell", cell)
+    if group is None:
+        raise HandError(f"{library.source}: no cell {cell}")
+    pin = group.child("pin", output)
+    if pin is None:
+        raise HandError(f"{group.where()}: cell {cell} has no pin {output}")
+    timings = [timing for timing in pin.children("timing") if timing.attributes.get("related_pin") == related]
+    if len(timings) != 1:
+        raise HandError(f"{pin.where()}: {len(timings)} timing groups from {related}, expected one")
+    timing = timings[0]
+    values = {}
+    for kind in KINDS:
+        tables = timing.children(kind)
+        if len(tables) != 1:
+            raise HandError(f"{timing.where()}: {len(tables)} {kind} tables, expected one")
+        table = tables[0]
+        transitions, loads = table_grid(library, table, scales)
+        rows = table.complex_values("values")
+        if len(rows) != 1:
+            raise HandError(f"{table.where()}: {kind} has {len(rows)} values lists")
+        grid = [numbers(text, table.where(rows[0][1])) for text in rows[0][0]]
+        values[kind] = float(interpolate(transitions, loads, grid, transition, load)) * header.time_scale
+    return timing.attributes.get("timing_sense"), values
+
+
+def written_capacitance(library, cell, pin_name):
+    header = library_header(library)
+    pin = library.child("cell", cell).child("pin", pin_name)
+    return {name: float(pin.require(name)) * header.capacitance_scale
+            for name in ("capacitance", "rise_capacitance", "fall_capacitance")}
+
+
+# own deck
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise HandError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def cut_subcircuit(path, cell):
+    lines = Path(path).read_text().splitlines()
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if start is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            start = number
+        elif start is not None and words and words[0].lower().startswith(".ends"):
+            body = lines[start:number + 1]
+            ports = body[0].split()[2:]
+            if any(line.startswith("+") for line in body):
+                raise HandError(f"{path}:{start + 1}: continuation lines in {cell} are not handled here")
+            return body, ports
+    if start is None:
+        raise HandError(f"{path}: no subcircuit {cell}")
+    raise HandError(f"{path}:{start + 1}: subcircuit {cell} has no .ends")
+
+
+def stage_deck(kit, cell, related, output, sides, transition, load):
+    corner = kit.corner("tt")
+    body, ports = cut_subcircuit(kit.netlist, cell)
+    vdd = corner.vdd
+    swing = transition / (UPPER - LOWER)
+    fall_start = EDGE_START + EDGE_SPACING
+    nodes = {pin: pin.lower() for pin in ports}
+    missing = sorted({related, output, *sides, "VPWR", "VPB", "VGND", "VNB"} - set(ports))
+    if missing:
+        raise HandError(f"{kit.netlist}: {cell} has no port {', '.join(missing)}")
+    return Template(DECK.read_text()).substitute(
+        cell=cell, related=related.lower(), output=output.lower(), load=f"{load:.7g}",
+        models="\n".join(kit.model_lines("tt")), temp=f"{corner.temp:g}", subcircuit="\n".join(body),
+        vdd=f"{vdd:g}",
+        sides="\n".join(f"v{pin.lower()} {pin.lower()} 0 {vdd * value:g}" for pin, value in sides.items()),
+        rise_start=f"{EDGE_START:.7g}", rise_end=f"{EDGE_START + swing:.7g}",
+        fall_start=f"{fall_start:.7g}", fall_end=f"{fall_start + swing:.7g}",
+        ports=" ".join(nodes[pin] for pin in ports), step=f"{STEP:g}", stop=f"{fall_start + EDGE_SPACING:.7g}",
+        middle=f"{0.5 * vdd:g}", lower=f"{LOWER * vdd:g}", upper=f"{UPPER * vdd:g}",
+    )
+
+
+def read_measures(text, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise HandError(f"measure {name} appears {len(found)} times in the ngspice output")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise HandError(f"measure {name} reads {found[0]!r}") from None
+    return values
+
+
+def simulate(kit, cell, folder):
+    related, output, sides, transition, load = ARCS[cell]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
+    (folder / "hand.sp").write_text(stage_deck(kit, cell, related, output, sides, transition, load))
+    completed = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
+                               stdin=subprocess.DEVNULL)
+    (folder / "hand.out").write_text(completed.stdout + completed.stderr)
+    if completed.returncode != 0:
+        raise HandError(f"{folder / 'hand.out'}: ngspice exited with {completed.returncode}")
+    return read_measures(completed.stdout, KINDS)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130hd")
+
+
+@pytest.fixture(scope="module")
+def simulated(kit, tmp_path_factory):
+    results = {}
+
+    def run(cell):
+        if cell not in results:
+            results[cell] = simulate(kit, cell, tmp_path_factory.mktemp(cell))
+        return results[cell]
+    return run
+
+
+# hand gate capacitance
+
+def model_files(kit):
+    return [Path(line.split(None, 1)[1]) for line in kit.model_lines("tt") if line.lower().startswith(".include")]
+
+
+def device_model(files, device):
+    """The BSIM model base name used inside the kit's subcircuit wrapper of device."""
+    for path in files:
+        lines = path.read_text().splitlines()
+        for number, line in enumerate(lines):
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == device:
+                for inner in lines[number + 1:]:
+                    parts = inner.split()
+                    if parts and parts[0].lower().startswith(".ends"):
+                        break
+                    if parts and parts[0][0].lower() == "m" and len(parts) > 5:
+                        return path, parts[5]
+                raise HandError(f"{path}:{number + 1}: subcircuit {device} has no transistor line")
+    raise HandError(f"no subcircuit {device} in {', '.join(str(path) for path in files)}")
+
+
+def model_value(text, where):
+    text = text.strip("{}")
+    number, _, divisor = text.partition("/")
+    if divisor and divisor != TOX_RATIO:
+        raise HandError(f"{where}: value {text!r} is not a number or a number over {TOX_RATIO}")
+    try:
+        return float(number)
+    except ValueError:
+        raise HandError(f"{where}: value {text!r} is not a number") from None
+
+
+def model_bin(path, model, length, width, names=("toxe", "epsrox", "cgso", "cgdo")):
+    """Parameters of the bin of model that holds length by width, in SI."""
+    text = Path(path).read_text()
+    found = []
+    for match in re.finditer(rf"^\.model\s+({re.escape(model)}\.\d+)\s+\w+\s*\n((?:\+.*\n?)+)", text,
+                             re.MULTILINE | re.IGNORECASE):
+        where = f"{path}:{text.count(chr(10), 0, match.start()) + 1}"
+        card = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", match.group(2)))
+        try:
+            limits = [model_value(card[key], where) for key in ("lmin", "lmax", "wmin", "wmax")]
+        except KeyError as error:
+            raise HandError(f"{where}: {match.group(1)} has no {error.args[0]}") from None
+        # the drawn sizes land exactly on bin edges, so compare with a picometre of slack
+        if limits[0] - 1e-12 <= length < limits[1] - 1e-12 and limits[2] - 1e-12 <= width < limits[3] - 1e-12:
+            found.append((where, match.group(1), card))
+    if len(found) != 1:
+        raise HandError(f"{path}: {len(found)} bins of {model} hold l={length:g} w={width:g}, expected one")
+    where, name, card = found[0]
+    missing = [key for key in names if key not in card]
+    if missing:
+        raise HandError(f"{where}: {name} has no {', '.join(missing)}")
+    return {key: model_value(card[key], where) for key in names}
+
+
+def hand_capacitance(kit, cell, pin):
+    """Gate area times Cox plus source and drain overlap, over every transistor whose gate is pin."""
+    body, _ = cut_subcircuit(kit.netlist, cell)
+    files = model_files(kit)
+    total = 0.0
+    count = 0
+    for line in body[1:-1]:
+        words = line.split()
+        if not words or words[0][0].upper() != kit.instance or words[2] != pin:
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        length = spice_number(sizes["l"]) * kit.scale
+        width = spice_number(sizes["w"]) * kit.scale
+        path, model = device_model(files, words[5])
+        card = model_bin(path, model, length, width)
+        oxide = card["epsrox"] * EPSILON_0 / card["toxe"]
+        total += width * length * oxide + (card["cgso"] + card["cgdo"]) * width
+        count += 1
+    if count == 0:
+        raise HandError(f"{kit.netlist}: no transistor of {cell} has its gate on {pin}")
+    return total
+
+
+# helper limits
+
+@pytest.mark.parametrize("measured, written, inside", [
+    (100e-12, 104.9e-12, True), (100e-12, 105.1e-12, False), (100e-12, 94.9e-12, False),
+    (20e-12, 21.9e-12, True), (20e-12, 22.1e-12, False), (20e-12, 17.9e-12, False),
+])
+def test_tolerance_edges(measured, written, inside):
+    assert within(measured, written) is inside
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="written library not found"):
+        written_library(tmp_path / "absent.lib")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("cell_rise = 1e-10\n", "cell_fall appears 0 times"),
+    ("cell_rise = 1e-10\ncell_fall = failed\n", "cell_fall reads 'failed'"),
+    ("cell_rise = 1e-10\ncell_fall = 2e-10\ncell_fall = 2e-10\n", "cell_fall appears 2 times"),
+])
+def test_measure_reader_rejects(text, reason):
+    with pytest.raises(HandError, match=reason):
+        read_measures(text, ("cell_rise", "cell_fall"))
+
+
+@pytest.mark.parametrize("text, reason", [
+    (".subckt other a y\n.ends\n", "no subcircuit inv"),
+    ("* head\n.subckt inv a y\nx0 y a vdd vdd p w=1 l=1\n", "cells.sp:2: subcircuit inv has no .ends"),
+])
+def test_cut_rejects(tmp_path, text, reason):
+    path = tmp_path / "cells.sp"
+    path.write_text(text)
+    with pytest.raises(HandError, match=reason):
+        cut_subcircuit(path, "inv")
+
+
+CARDS = """\
+.model small.1 nmos
++ lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7 wmax = 5.5E-7
++ toxe = 4E-9 epsrox = 3.9 cgso = {2E-10/sw_func_tox_lv_ratio} cgdo = 2E-10
+.model small.2 nmos
++ lmin = 1.5E-7 lmax = 1.8E-7 wmin = 5.5E-7 wmax = 7E-7
++ toxe = 4E-9 epsrox = 3.9 cgso = {2E-10*sw_nldd} cgdo = 2E-10
+.model small.3 nmos
++ lmin = 1.8E-7 lmax = 2E-7 wmin = 4.2E-7 wmax = 5.5E-7
++ toxe = 4E-9 epsrox = 3.9 cgdo = 2E-10
+"""
+
+
+def test_model_bin_picks_bin_on_lower_edge(tmp_path):
+    path = tmp_path / "models.spice"
+    path.write_text(CARDS)
+    card = model_bin(path, "small", 0.15e-6, 0.42e-6)
+    assert card == {"toxe": 4e-9, "epsrox": 3.9, "cgso": 2e-10, "cgdo": 2e-10}
+
+
+@pytest.mark.parametrize("length, width, reason", [
+    (0.15e-6, 0.60e-6, r"models.spice:4: value '2E-10\*sw_nldd' is not a number"),
+    (0.18e-6, 0.42e-6, "models.spice:7: small.3 has no cgso"),
+    (0.15e-6, 0.30e-6, "0 bins of small hold"),
+])
+def test_model_bin_rejects(tmp_path, length, width, reason):
+    path = tmp_path / "models.spice"
+    path.write_text(CARDS)
+    with pytest.raises(HandError, match=reason):
+        model_bin(path, "small", length, width)
+
+
+# written library against own simulation
+
+@pytest.mark.built
+def test_written_thresholds_match_deck():
+    attributes = written_library().attributes
+    for edge in ("rise", "fall"):
+        assert float(attributes[f"input_threshold_pct_{edge}"]) == 50
+        assert float(attributes[f"output_threshold_pct_{edge}"]) == 50
+        assert float(attributes[f"slew_lower_threshold_pct_{edge}"]) == 100 * LOWER
+        assert float(attributes[f"slew_upper_threshold_pct_{edge}"]) == 100 * UPPER
+    assert float(attributes.get("slew_derate_from_library", 1)) == 1
+
+
+@pytest.mark.built
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell", sorted(ARCS))
+def test_timing_matches_own_simulation(cell, simulated):
+    related, output, _, transition, load = ARCS[cell]
+    sense, written = written_timing(written_library(), cell, related, output, transition, load)
+    measured = simulated(cell)
+    assert sense == "negative_unate"
+    for kind in KINDS:
+        assert within(measured[kind], written[kind]), (
+            f"{cell} {related}->{output} {kind}: simulated {measured[kind] * 1e12:.2f} ps, "
+            f"written {written[kind] * 1e12:.2f} ps")
+
+
+@pytest.mark.built
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell", sorted(ARCS))
+def test_swapped_edges_would_fail(cell, simulated):
+    related, output, _, transition, load = ARCS[cell]
+    _, written = written_timing(written_library(), cell, related, output, transition, load)
+    measured = simulated(cell)
+    for rise, fall in PAIRS:
+        assert not within(measured[rise], written[fall]), f"{cell}: {rise} and {fall} are too close to tell apart"
+        assert not within(measured[fall], written[rise]), f"{cell}: {rise} and {fall} are too close to tell apart"
+
+
+# written pin capacitance against the hand figure
+
+@pytest.mark.built
+@pytest.mark.parametrize("cell, pin", PINS)
+def test_pin_capacitance_near_hand_figure(kit, cell, pin):
+    # the hand figure leaves out the Miller effect and the bias dependence of the gate capacitance
+    hand = hand_capacitance(kit, cell, pin)
+    written = written_capacitance(written_library(), cell, pin)
+    for name, value in written.items():
+        assert hand / 1.5 <= value <= hand * 1.5, (
+            f"{cell} {pin} {name}: written {value * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF")

@@ -1,0 +1,75 @@
+import json
+from types import SimpleNamespace
+
+import pytest
+
+from brisk_victim.report import cell_report, mean_errors
+
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+
+
+# mean errors
+
+def test_mean_errors_by_hand():
+    # errors 1, 2, 0 and 3 ps; relative 10 %, 10 %, 0 % and 7.5 %
+    mae, mare = mean_errors([10e-12, 20e-12, 40e-12, 40e-12], [11e-12, 18e-12, 40e-12, 43e-12])
+    assert mae == pytest.approx(1.5e-12)
+    assert mare == pytest.approx(0.06875)
+
+
+def test_mean_errors_use_the_measured_value_as_reference():
+    assert mean_errors([10.0], [20.0]) == pytest.approx((10.0, 1.0))
+    assert mean_errors([20.0], [10.0]) == pytest.approx((10.0, 0.5))
+
+
+def test_negative_measured_values_count_by_magnitude():
+    assert mean_errors([-10.0, 10.0], [-12.0, 12.0]) == pytest.approx((2.0, 0.2))
+
+
+@pytest.mark.parametrize("measured, predicted", [
+    ([], []),
+    ([1.0, 2.0], [1.0]),
+    ([1.0], [1.0, 2.0]),
+])
+def test_mean_errors_refuse_empty_or_unequal(measured, predicted):
+    with pytest.raises(ValueError, match="equal, non-empty"):
+        mean_errors(measured, predicted)
+
+
+def test_mean_errors_refuse_zero_measured():
+    with pytest.raises(ValueError, match="measured value is zero"):
+        mean_errors([10e-12, 0.0], [11e-12, 1e-12])
+
+
+# cell report
+
+def test_cell_report_rows(tmp_path):
+    unseen = [
+        {"transition": 50e-12, "load": 5e-15, "delay": 40e-12, "delay_predicted": 41e-12,
+         "slew": 60e-12, "slew_predicted": 57e-12},
+        {"transition": 200e-12, "load": 20e-15, "delay": 100e-12, "delay_predicted": 98e-12,
+         "slew": 120e-12, "slew_predicted": 120e-12},
+    ]
+    data = {
+        "cell": INVERTER, "timing_runs": 50, "brute_force_runs": 154, "rounds": 3, "cpu_seconds": 41.4,
+        "wall_seconds": 12.6, "pins": {"A": {"rise_capacitance": 17.99e-15, "fall_capacitance": 17.95e-15, "runs": 1}},
+        "tracks": [{"arc": "A->Y negative_unate [-]", "input_edge": "rise", "unseen": unseen},
+                   {"arc": "A->Y negative_unate [-]", "input_edge": "fall", "unseen": []}],
+    }
+    path = tmp_path / "results" / "sky130hd" / "tt" / f"{INVERTER}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(data))
+    kit = SimpleNamespace(name="sky130hd", cells=(INVERTER,))
+    text = cell_report(kit, "tt", tmp_path, "abc1234").splitlines()
+    assert text[0] == "# sky130hd tt"
+    assert f"| {INVERTER} | 50 | 154 | 1 | 3 | 41 | 13 |" in text
+    # delay errors 1 and 2 ps (2.5 % and 2 %), slew 3 and 0 ps (5 % and 0 %); worst is 3 ps over its 3 ps bound
+    assert f"| {INVERTER} | A->Y negative_unate [-] | rise | 2 | 1.50 | 2.25 | 1.50 | 2.50 | 1.00 |" in text
+    assert f"| {INVERTER} | A->Y negative_unate [-] | fall | 0 | | | | | |" in text
+    assert f"| {INVERTER} | A | 17.99 | 17.95 |" in text
+
+
+def test_cell_report_needs_every_result(tmp_path):
+    kit = SimpleNamespace(name="sky130hd", cells=(INVERTER,))
+    with pytest.raises(FileNotFoundError):
+        cell_report(kit, "tt", tmp_path, "abc1234")

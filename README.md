@@ -1,0 +1,40 @@
+# brisk-victim
+
+brisk-victim characterises standard cells with ngspice from few runs. Each stage (a driver cell switching on one arc, the net it drives) is described by a feature vector of its conducting devices, its logic values, its net and its input waveform, and a Gaussian-process model per kit, corner, cell and target kind predicts the stage's output waveform as 11 level-crossing times. The model is sampled adaptively against each figure's own bound (5 % or 2 ps for delay and transition), and the predictions are written as NLDM Liberty that OpenSTA and Yosys read, with a short report of run counts and errors at unseen points. Every number in a written table comes from the project's own ngspice runs on the kit's transistor netlist.
+
+The method is described in [docs/method.md](docs/method.md); the CI time table is [docs/budget.md](docs/budget.md) and the review findings with their tests are in [docs/review.md](docs/review.md).
+
+## Set-up and use
+
+Both commands do all set-up on a fresh machine of the project's kind (a virtual environment in `.venv` with the project and its test extra).
+
+| command | what it does |
+|---|---|
+| `make build` | characterises every cell of kits/sky130hd.toml at tt and writes build/lib/sky130hd/tt/sky130hd_tt.lib |
+| `make test` | unit tests, `make build`, the checks on the built library, `signoff run signoff/sky130hd.toml` and the pending list |
+
+`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|report|pending|release`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation (one thread per run) |
+| OpenSTA (`sta`) | reading each written library (sta/read_liberty.tcl) |
+| Yosys | reading each written library |
+| `signoff` | the project's sign-off of the written libraries (signoff/sky130hd.toml) |
+
+The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not, and `make signoff` fails on each of them.
+
+## Outputs
+
+| path | content |
+|---|---|
+| build/lib/KIT/CORNER/KIT_CORNER.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition, fall_transition per timing group, pin capacitances, max_capacitance and max_transition |
+| build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, unseen points with their errors, run counts |
+| liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
+| reports/ | short reports with run counts against brute force and MAE and MARE at unseen points |
+
+## Open items
+
+signoff/pending lists every part of the release plan that is not built yet. `brisk-victim pending` prints it and fails when a row would excuse an accuracy gate (the kit median, unseen points or timed paths). `brisk-victim release` refuses to run while the list holds any row.
