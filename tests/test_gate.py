@@ -154,7 +154,6 @@ def test_garbled_omit_row_fails(build, tmp_path, capsys):
 
 
 
-@pytest.mark.xfail(reason="an omit row naming a group the results do not hold is ignored", strict=True)
 def test_omit_row_on_an_unknown_group_fails(build, tmp_path, capsys):
     assert liberty(build, tmp_path, omit(PAST), omit("C1")) == 1
     assert "C1" in capsys.readouterr().err
@@ -165,7 +164,6 @@ def test_missing_results_fail(build, tmp_path, capsys):
     assert f"no characterisation results for {AOI}" in capsys.readouterr().err
 
 
-@pytest.mark.xfail(reason="a group whose unseen runs all failed has no miss entry and passes the gate", strict=True)
 def test_group_without_unseen_points_fails(build, tmp_path, capsys):
     data = results(past_error=1e-12)
     for item in data["tracks"]:

@@ -9,7 +9,9 @@ from brisk_victim.kit import load_kit
 from brisk_victim.liberty import LOAD, TRANSITION, interpolate, library_header, numbers, read_library, table_grid
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "tests" / "cases" / "handcheck_stage.sp"
+CASES = ROOT / "tests" / "cases"
+DECK = CASES / "handcheck_stage.sp"
+SMALL = CASES / "liberty_small.lib"
 WRITTEN = ROOT / "build" / "lib" / "sky130hd" / "tt" / "sky130hd_tt.lib"
 BUILD = ("PYTHONPATH=src python -m brisk_victim.cli characterise --kit sky130hd --corner tt, "
          "then the same with liberty")
@@ -25,7 +27,7 @@ PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))
 # balanced, so its two output transitions part by more than 5 % only with a slow input into a light load.
 ARCS = {
     "sky130_fd_sc_hd__clkinv_8": ("A", "Y", {}, 0.6507428e-9, 0.001872991e-12),
-    "sky130_fd_sc_hd__a21oi_1": ("A1", "Y", {"A2": 1, "B1": 0}, 0.1224745e-9, 0.0262825e-12),
+    "sky130_fd_sc_hd__a21oi_1": ("A1", "Y", {"A2": 1, "B1": 0}, 0.122474e-9, 0.03223596e-12),
 }
 PINS = (("sky130_fd_sc_hd__clkinv_8", "A"), ("sky130_fd_sc_hd__a21oi_1", "A1"))
 EPSILON_0 = 8.8541878128e-12
@@ -48,6 +50,10 @@ def within(measured, written):
     return abs(written - measured) <= allowed(measured)
 
 
+def near_hand(value, hand):
+    return hand / 1.5 <= value <= hand * 1.5
+
+
 # written library
 
 def written_library(path=WRITTEN):
@@ -56,9 +62,24 @@ def written_library(path=WRITTEN):
     return read_library(path)
 
 
-def written_timing(library, cell, related, output, transition, load):
+def table_value(library, table, transition, load):
+    """One delay or transition in seconds at a point that must lie on the table's own grid."""
     header = library_header(library)
-    scales = {TRANSITION: header.time_scale, LOAD: header.capacitance_scale}
+    transitions, loads = table_grid(library, table, {TRANSITION: header.time_scale, LOAD: header.capacitance_scale})
+    for label, axis, value in (("transition", transitions, transition), ("load", loads, load)):
+        # the written axes carry six or seven digits
+        if not any(abs(point - value) <= 1e-5 * value for point in axis):
+            raise HandError(f"{table.where()}: {table.kind} {label} {value:g} is not on the written grid")
+    rows = table.complex_values("values")
+    if len(rows) != 1:
+        raise HandError(f"{table.where()}: {table.kind} has {len(rows)} values lists")
+    grid = [numbers(text, table.where(rows[0][1])) for text in rows[0][0]]
+    if library.child("lu_table_template", table.name).attributes.get("variable_1") == LOAD:
+        grid = [list(column) for column in zip(*grid)]
+    return float(interpolate(transitions, loads, grid, transition, load)) * header.time_scale
+
+
+def written_timing(library, cell, related, output, transition, load):
     group = library.child("cell", cell)
     if group is None:
         raise HandError(f"{library.source}: no cell {cell}")
@@ -74,19 +95,16 @@ def written_timing(library, cell, related, output, transition, load):
         tables = timing.children(kind)
         if len(tables) != 1:
             raise HandError(f"{timing.where()}: {len(tables)} {kind} tables, expected one")
-        table = tables[0]
-        transitions, loads = table_grid(library, table, scales)
-        rows = table.complex_values("values")
-        if len(rows) != 1:
-            raise HandError(f"{table.where()}: {kind} has {len(rows)} values lists")
-        grid = [numbers(text, table.where(rows[0][1])) for text in rows[0][0]]
-        values[kind] = float(interpolate(transitions, loads, grid, transition, load)) * header.time_scale
+        values[kind] = table_value(library, tables[0], transition, load)
     return timing.attributes.get("timing_sense"), values
 
 
 def written_capacitance(library, cell, pin_name):
     header = library_header(library)
-    pin = library.child("cell", cell).child("pin", pin_name)
+    group = library.child("cell", cell)
+    pin = group.child("pin", pin_name) if group is not None else None
+    if pin is None:
+        raise HandError(f"{library.source}: no pin {pin_name} on cell {cell}")
     return {name: float(pin.require(name)) * header.capacitance_scale
             for name in ("capacitance", "rise_capacitance", "fall_capacitance")}
 
@@ -273,9 +291,40 @@ def test_tolerance_edges(measured, written, inside):
     assert within(measured, written) is inside
 
 
+@pytest.mark.parametrize("ratio, inside", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
+def test_hand_factor_edges(ratio, inside):
+    assert near_hand(ratio * 2e-15, 2e-15) is inside
+
+
 def test_missing_library_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="written library not found"):
         written_library(tmp_path / "absent.lib")
+
+
+@pytest.mark.parametrize("transition, load, value", [(10e-12, 0.5e-15, 1e-12), (20e-12, 2e-15, 6e-12)])
+def test_table_value_with_load_first_template(transition, load, value):
+    library = read_library(SMALL)
+    table = library.child("cell", "small_inv").child("pin", "Y").children("timing")[0].children("cell_rise")[0]
+    assert table_value(library, table, transition, load) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("cell, related, transition, reason", [
+    ("small_nand", "A", 10e-12, "no cell small_nand"),
+    ("small_inv", "B", 10e-12, "0 timing groups from B"),
+    ("small_inv", "A", 15e-12, "liberty_small.lib:60: cell_rise transition 1.5e-11 is not on the written grid"),
+    ("small_inv", "A", 10e-12, "liberty_small.lib:67: cell_fall transition 1e-11 is not on the written grid"),
+])
+def test_written_timing_rejects(cell, related, transition, reason):
+    library = read_library(SMALL)
+    with pytest.raises(HandError, match=reason):
+        written_timing(library, cell, related, "Y", transition, 1e-15)
+
+
+def test_written_timing_needs_every_table(tmp_path):
+    path = tmp_path / "short.lib"
+    path.write_text(SMALL.read_text().replace("cell_fall (load_first)", "ocv_fall (load_first)"))
+    with pytest.raises(HandError, match="short.lib:58: 0 cell_fall tables, expected one"):
+        written_timing(read_library(path), "small_inv", "A", "Y", 10e-12, 1e-15)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -379,5 +428,5 @@ def test_pin_capacitance_near_hand_figure(kit, cell, pin):
     hand = hand_capacitance(kit, cell, pin)
     written = written_capacitance(written_library(), cell, pin)
     for name, value in written.items():
-        assert hand / 1.5 <= value <= hand * 1.5, (
+        assert near_hand(value, hand), (
             f"{cell} {pin} {name}: written {value * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF")

@@ -85,7 +85,8 @@ def test_other_rows_are_not_accuracy_gates(tmp_path, line):
 
 def test_release_row_must_say_not_built(tmp_path):
     rows = listed(tmp_path, "release2:kit:other  the kit is not described yet")
-    assert problems(rows, "pending") == ["pending:1: release2:kit:other: a release row says 'not built' or 'tool:' first"]
+    assert problems(rows, "pending") == [
+        "pending:1: release2:kit:other: a release row says 'not built' or 'tool:' first"]
 
 
 @pytest.mark.parametrize("key", [
@@ -137,7 +138,6 @@ def test_bare_omit_row_fails(tmp_path):
         left_out(listed(tmp_path, "omit:  unseen delay error of 5.3 %"), "sky130hd", "tt")
 
 
-@pytest.mark.xfail(reason="left_out names the omit row but not its file and line", strict=True)
 def test_garbled_omit_row_names_its_line():
     rows = read(CASES / "pending_garbled_omit.txt")
     with pytest.raises(PendingError, match=r"pending_garbled_omit.txt:2: "):

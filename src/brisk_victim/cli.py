@@ -117,6 +117,15 @@ def write_liberty(arguments):
         data = json.loads(path.read_text())
         misses = unseen_misses(data)
         failed = [track["arc"] for track in data["tracks"] if track["failed"]]
+        groups = {(track["related_pin"], track["output"], track["sense"]) for track in data["tracks"]}
+        for group in sorted(groups - set(misses)):
+            if cell not in cells_out and (cell, *group) not in groups_out:
+                failures.append(f"{cell} {group[0]}->{group[1]} {group[2]}: no unseen point settled, so the "
+                                f"group's error is unknown")
+        for _, pin, output, sense in sorted(item for item in groups_out if item[0] == cell):
+            if (pin, output, sense) not in groups:
+                failures.append(f"{cell} {pin}->{output} {sense}: the pending list leaves out a group that the "
+                                f"results do not hold")
         for (pin, output, sense), miss in sorted(misses.items()):
             named = cell in cells_out or (cell, pin, output, sense) in groups_out
             if miss["ratio"] > 1 and not named:

@@ -20,6 +20,7 @@ class Row:
     key: str
     reason: str
     line: int
+    source: str = "signoff/pending"
 
     @property
     def name(self):
@@ -54,7 +55,7 @@ def read(path=PENDING):
         if key in seen:
             raise PendingError(f"{path}:{number}: {key} stands twice")
         seen.add(key)
-        rows.append(Row(key, reason, number))
+        rows.append(Row(key, reason, number, str(path)))
     return rows
 
 
@@ -93,7 +94,8 @@ def left_out(rows, kit_name, corner_name):
         elif row.name == "omit":
             parts = row.check.split("/") if row.check else []
             if len(parts) != 6:
-                raise PendingError(f"omit row {row.key} is not omit:KIT/CORNER/CELL/PIN/OUTPUT/SENSE")
+                raise PendingError(f"{row.source}:{row.line}: omit row {row.key} is not "
+                                   f"omit:KIT/CORNER/CELL/PIN/OUTPUT/SENSE")
             if parts[0] == kit_name and parts[1] == corner_name:
                 groups.add(tuple(parts[2:]))
     return cells, groups

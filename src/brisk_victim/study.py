@@ -258,10 +258,9 @@ class CellStudy:
             delay, slew, delay_deviation, slew_deviation = self.predict(track, candidates[:, 0], candidates[:, 1])
             chosen = []
             for ratio in (delay_deviation / bound(delay), slew_deviation / bound(slew)):
-                ratio = ratio.copy()
-                ratio[chosen] = -np.inf
-                chosen += sampling.pick(np.where(np.isfinite(ratio), ratio, 0.0), self.limits.per_figure,
-                                        self.limits.threshold)
+                open_positions = np.setdiff1d(np.arange(len(ratio)), chosen)
+                picked = sampling.pick(ratio[open_positions], self.limits.per_figure, self.limits.threshold)
+                chosen += [int(open_positions[index]) for index in picked]
             for index in chosen[:room]:
                 requests.append((track, candidates[index, 0], candidates[index, 1], "training"))
         return requests

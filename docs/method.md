@@ -1,0 +1,68 @@
+# Method
+
+brisk-victim characterises one cell at one corner of one kit as a study. The study samples stage points (an arc of the cell, an input edge, an input transition and a load), simulates them in ngspice on the kit's transistor netlist, fits one Gaussian-process model of the output waveform for the cell, and writes NLDM tables from the model on the kit's own index grid. The first release covers sky130_fd_sc_hd at tt with sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_1. Everything that is not built yet is listed in signoff/pending.
+
+## Steps
+
+| step | module | input | output |
+|---|---|---|---|
+| kit | kit | kits/KIT.toml | model lines of the corner's section, netlist, LEF, shipped Liberty, supplies |
+| netlist | netlist | kit netlist | flattened device list, connectivity view, build/KIT/cells/CELL.sp |
+| switch level | switch | connectivity view | truth table, Liberty function, arcs with side states, driver features |
+| sampling | sampling | domain of the kit grid, seeds | start, candidate and unseen points |
+| decks and runs | decks, runner, cache | stage points | 11-point output waveforms, pin charges |
+| model | features, model | feature vectors, waveforms | one StageModel per kit, corner, cell and target kind |
+| study | study | all of the above | tables, unseen errors, run counts (build/results/KIT/CORNER/CELL.json) |
+| writing | liberty, cli | results, shipped header, pending list | build/lib/KIT/CORNER/KIT_CORNER.lib |
+
+## Waveforms
+
+A waveform is the 11 times at which the output has completed 5, 10, 20, 30, 40, 50, 60, 70, 80, 90 and 95 % of its swing, each taken at its last crossing in the direction of the edge (`.measure ... rise=last` or `fall=last`). Times are measured from the input's 5 % point for ramps and shaped inputs alike, so two inputs of the same shape give the same target. A Liberty transition s between the slew thresholds (sky130: 20 and 80 %) is applied as a ramp of full swing s / 0.6 through the 11 points, extended to the rails by its end slopes. Delay (output 50 % less input 50 %) and transition (between the slew thresholds, divided by `slew_derate_from_library`) are formed only when a table is written.
+
+A point is settled when the output at the end of the transient is within 2 % of its final rail. Its stop time is the input's full swing plus six times the driver's resistance estimate multiplied by the load plus 2 fF. The resistance estimate is the kit's square resistance (devices.square_resistance, a deliberately high guess) divided by the W/L of the conducting path. A point that has not settled is run again with the stop time doubled, three times at most, and is then recorded as failed with its log lines. A failed point never receives a value.
+
+## Stage features
+
+| group | features |
+|---|---|
+| driver devices | W/L of the final conducting path (parallel devices add, series devices combine harmonically), W/L and stack position of the path that held the output before the event, width of diffusion still attached to the output after the event, fin count, L and stack position of the switching device, stack depth, gate area on the related pin, inverting stages from pin to output |
+| fanout | receiver pins on the net (zero for a lone capacitor) |
+| logic | output before and after the event |
+| net | logarithm of total capacitance, near-end share, far-end time constant through asinh (a lone capacitor gives 1 and 0) |
+| input | logarithm of the transition and the deviation of the nine inner levels from a ramp |
+
+The holding path and the attached diffusion separate side states that share one final path. In a21oi_1, A1 and A2 falling both raise Y through pB1 and one parallel pfet, but with A2 falling the pull-down node a_199_47 stays joined to Y through nA1. Without these three features a pooled a21oi_1 model put its worst unseen point at 3.3 times its bound (B1 to Y with A1=1, A2=0, input falling) and treated the difference between side states as noise. With them the worst unseen point of that cell is at 0.46 of its bound. Both runs used `brisk-victim characterise` at a start of 24 and a run limit of 40 points per arc and edge.
+
+## Model
+
+The target is the first time through asinh(t / 40 ps) and the ten gaps between levels in logarithms, so every prediction is an ordered waveform. Each of the 11 target columns has its own Gaussian process (scikit-learn GaussianProcessRegressor, anisotropic Matern with nu 2.5 plus a white-noise term, standardised inputs, constant inputs dropped). The hyperparameters are optimised once, on the start points (at most 500, drawn with a fixed seed), and held through the sampling rounds and the final fit, which are one Cholesky solve each. The optimised model is stored in build/models under the hash of the data it was optimised on and loaded again while that hash is unchanged.
+
+## Sampling
+
+Each arc and input edge starts from the four corners of the domain and 24 points of a scrambled Sobol set (scipy.stats.qmc, seed 11). The corners are added because the model extrapolates poorly beyond its points and every table reaches them. Each round predicts a candidate set (256 Sobol points with seed 23, the kit grid and its cell centres) and adds, per arc and edge, the two candidates with the largest predicted deviation of delay relative to max(5 %, 2 ps) and the two largest for transition, as long as that ratio exceeds 0.2. The deviations of the levels are added as fully correlated. Sampling stops when no candidate exceeds 0.2, when an arc and edge reaches 40 training points, or after 12 rounds.
+
+Six unseen points per arc and edge come from another Sobol sequence (seed 37). They are simulated with the start points, never trained on, and the study refuses to fit when one of them is in its training set. A 7 by 7 kit grid gives 49 runs per arc and edge by brute force, so the limits leave at most 46 runs plus retries per arc and edge.
+
+## Writing
+
+A timing group is one (related pin, output, sense). Each of its tables holds, at every point, the largest value of that table's own figure over the side states that sensitise the group. Taking the transition of the slowest-delay state instead jumps where that state changes, and the grid refinement then cannot converge (a21oi_1 B1 to Y fall_transition hit the point limit of 25 per axis). The per-state values are kept in build/results.
+
+Every table starts from the kit's index grid for that cell and table kind. A midpoint of an interval is added on an axis where bilinear interpolation at that midpoint misses the model by more than half of max(5 %, 2 ps), until no midpoint misses or an axis holds 25 points; a table that does not converge stops the build. Pin capacitance is the charge into the pin over a rising and a falling ramp divided by the swing, with the side inputs of the pin's first arc. The output pin carries max_capacitance and max_transition equal to the largest characterised load and transition. Header fields (units, thresholds, operating conditions, voltage_map) come from the shipped Liberty and area from the kit's LEF.
+
+`brisk-victim liberty` fails when any unseen point of a timing group misses its bound, unless signoff/pending leaves that group out (`omit:KIT/CORNER/CELL/PIN/OUTPUT/SENSE` with its measured error) or the whole cell (`KIT:liberty:CELL/CORNER/present`). It also fails when such a row stands on a group whose unseen points all pass. The writer leaves out exactly the parts named there.
+
+## Crosstalk (not built yet)
+
+The crosstalk study is not built. Two rules from the second review bind it when it is. Delta delay and glitch are defined at the receiver pin of the victim net, every crosstalk row and the schema name that node, and the characterisation deck and the playback bench both measure there. Where an opposing aggressor stops pushing the victim back across 50 %, the victim's last 50 % crossing jumps with skew, so no grid of linearly read points can hold the bound across it. The skew at which the extra crossing vanishes is fitted as a quantity of its own, delta delay is fitted separately on each side of it, and the table carries that skew as a break with a value for each side.
+
+## Kit and tool hazards
+
+| hazard | what showed it | what the project does |
+|---|---|---|
+| sky130 cell netlists write `w=1e+06u`, which is 1 um only because the models set `.option scale=1.0u` | `grep -rn "option.*scale" $PDK_ROOT/sky130A/libs.tech/combined` | kits/sky130hd.toml sets devices.scale; tests/test_netlist.py::test_sky130_widths_in_metres |
+| the ASAP7 .sp as shipped stops ngspice with "model type mismatch" | tests/test_netlist.py::test_prepared_asap7_runs_in_ngspice without the rename | prepare renames devices to start with N and drops W |
+| ASAP7 pin networks name `vss` where the cell port is `VSS` | tests/test_netlist.py::test_asap7_connectivity | nodes are matched without regard to case |
+| ngspice -b runs the netlist's own .tran again after a .control block | a batch deck without `quit` | batch decks end with `quit` |
+| a `find ... at=` exactly at the stop time fails with "out of interval" | tests/cases/measure_stop.sp | the settle value is read one step early |
+| ngspice buffers its output, so a killed process loses points it had finished | tests/test_runner.py::test_a_crash_in_a_batch_reruns_its_points_alone | unfinished points run again one by one |
+| `reset` re-reads the whole deck, sky130's 2 MB models included, about 0.25 s a point | 20 clkinv_8 points: one batch 5.1 to 5.5 s, 20 processes 10.0 to 12.4 s | kept; points are batched per deck structure |
