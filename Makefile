@@ -36,7 +36,7 @@ check: setup
 # only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 and must still fail here
 signoff:
 	signoff run signoff/$(KIT).toml | tee build/signoff-$(KIT).txt
-	test "$$(tail -n 1 build/signoff-$(KIT).txt)" = "SIGNOFF PASS"
+	tail -n 1 build/signoff-$(KIT).txt | grep -q "^SIGNOFF PASS "
 
 pending: setup
 	$(BIN)/brisk-victim pending

@@ -45,16 +45,6 @@ def element_count(lines, letter):
     return sum(1 for line in lines if line[:1].lower() == letter)
 
 
-@pytest.fixture(scope="module")
-def sky130():
-    return load_kit("sky130hd")
-
-
-@pytest.fixture(scope="module")
-def asap7():
-    return load_kit("asap7")
-
-
 def test_unknown_kit():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         load_kit("nokit")

@@ -16,20 +16,13 @@ from brisk_victim.runner import (Outcome, SimulationError, simulate_pin_capacita
 from brisk_victim.stage import MIDDLE, Arc, StagePoint
 from brisk_victim.waveform import delay, ramp_times
 
+from test_decks import cut_cell
+
 CASES = Path(__file__).parent / "cases"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
 ARC = Arc(INVERTER, "A", "Y", "negative_unate", ())
 LOADS = (5e-15, 10e-15, 20e-15, 40e-15)
 CRASH = (sys.executable, str(CASES / "runner_crash.py"))
-
-
-def cut_cell(kit, cell, folder):
-    lines = kit.netlist.read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell])
-    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
-    path = folder / f"{cell}.sp"
-    path.write_text("\n".join(lines[start:end + 1]) + "\n")
-    return path
 
 
 def point(edge="rise", load=10e-15, resistance=1000.0, transition=60e-12):

@@ -22,16 +22,6 @@ def hd(name):
 
 
 @pytest.fixture(scope="module")
-def sky130():
-    return load_kit("sky130hd")
-
-
-@pytest.fixture(scope="module")
-def asap7():
-    return load_kit("asap7")
-
-
-@pytest.fixture(scope="module")
 def sky130_liberty(sky130):
     return sky130.liberty_text("tt")
 

@@ -1,10 +1,9 @@
 import hashlib
-import os
 import re
 import subprocess
-import tempfile
 from pathlib import Path
 
+from .netlist import write_atomic
 from .waveform import parse_measures
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE)
@@ -135,13 +134,5 @@ class Cache:
         parse_measures(text, names)
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
-        entry = f"key {key}\nbody {hashlib.sha256(text.encode()).hexdigest()}\n{text}"
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".part")
-        try:
-            with os.fdopen(handle, "w") as stream:
-                stream.write(entry)
-            os.replace(temporary, path)
-        except BaseException:
-            Path(temporary).unlink(missing_ok=True)
-            raise
+        write_atomic(path, f"key {key}\nbody {hashlib.sha256(text.encode()).hexdigest()}\n{text}")
         return path
