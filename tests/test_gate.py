@@ -1,13 +1,14 @@
 import dataclasses
 import json
 
+import numpy as np
 import pytest
 
 from brisk_victim import cli
 from brisk_victim.kit import load_kit
 from brisk_victim.pending import group_key
 from brisk_victim.stage import LEVELS, Arc
-from brisk_victim.study import CellStudy, StudyError, Track, bound
+from brisk_victim.study import CellStudy, Limits, StudyError, Track, bound
 
 AOI = "sky130_fd_sc_hd__a21oi_1"
 SENSE = "negative_unate"
@@ -204,3 +205,11 @@ def test_refuse_unseen_passes_apart_points():
     cell.refuse_unseen()
     cell.tracks[1].training.clear()
     cell.refuse_unseen()
+
+
+def test_training_cap_refuses_one_point_past_it():
+    cell = study([(50e-12, 5e-15), (100e-12, 10e-15)], [(70e-12, 7e-15)])
+    cell.limits = Limits(training=2)
+    cell.vector = lambda track, transition, load: np.array([transition, load])
+    with pytest.raises(StudyError, match="3 training points exceed the model's cap of 2"):
+        cell.fit()

@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -60,6 +61,8 @@ def characterise(arguments):
             "kit": kit.name, "corner": arguments.corner, "cell": cell, "commit": commit(),
             "limits": vars(study.limits) if hasattr(study.limits, "__dict__") else {},
             "rounds": study.rounds, "cpu_seconds": study.cpu_seconds, "wall_seconds": time.time() - started,
+            "optimise_seconds": study.optimise_seconds, "training_points": len(study.data()[0]),
+            "peak_memory_mb": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
             "brute_force_runs": study.brute_per_track * len(study.tracks),
             "runs": sum(track.runs for track in study.tracks) + sum(pin["runs"] for pin in pins.values()),
             "timing_runs": sum(track.runs for track in study.tracks),

@@ -32,6 +32,8 @@ class Limits:
     threshold: float = 0.2
     candidates: int = 256
     seed: int = 1
+    # 3000 points took 4.8 GB in one likelihood evaluation; a model stays below that count
+    training: int = 2500
 
 
 @dataclass(frozen=True)
@@ -112,6 +114,7 @@ class CellStudy:
         if not self.tracks:
             raise StudyError(f"{cell}: the switch-level evaluation found no arc")
         self.model = None
+        self.optimise_seconds = 0.0
         self.cpu_seconds = 0.0
         self.rounds = 0
 
@@ -174,6 +177,9 @@ class CellStudy:
     def fit(self):
         self.refuse_unseen()
         rows, targets = self.data()
+        if len(rows) > self.limits.training:
+            raise StudyError(f"{self.cell}: {len(rows)} training points exceed the model's cap of "
+                             f"{self.limits.training}")
         if self.model is None:
             self.model = self.optimised(rows, targets)
         self.model.fit(rows, targets)
@@ -184,9 +190,10 @@ class CellStudy:
         if path.is_file():
             return StageModel.load(path)
         model = StageModel(self.limits.seed)
-        started = time.process_time()
+        started, wall = time.process_time(), time.time()
         model.optimise(rows, targets)
         self.cpu_seconds += time.process_time() - started
+        self.optimise_seconds = time.time() - wall
         model.save(path)
         return model
 

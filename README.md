@@ -35,6 +35,18 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 | liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
 | reports/ | short reports with run counts against brute force and MAE and MARE at unseen points |
 
+## Results
+
+From a clean clone at commit 2f4058e on two cores (docs/budget.md, reports/sky130hd_tt.md):
+
+| figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
+|---|---|---|
+| timing runs against brute force | 92 of 98 | 460 of 490 |
+| worst unseen point, share of its bound | 0.50 | 0.46 |
+| signoff arcs items passed | 9 of 9 | 27 of 27 |
+
+`signoff run signoff/sky130hd.toml` in that run ended in SIGNOFF PASS, with a kit median error of 10.16 % against the shipped tables (bound 25 %).
+
 ## Open items
 
 signoff/pending lists every part of the release plan that is not built yet. `brisk-victim pending` prints it and fails when a row would excuse an accuracy gate (the kit median, unseen points or timed paths). `brisk-victim release` refuses to run while the list holds any row.
