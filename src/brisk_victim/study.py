@@ -185,7 +185,8 @@ class CellStudy:
         self.model.fit(rows, targets)
 
     def optimised(self, rows, targets):
-        key = data_hash(rows, targets, extra=f"seed {self.limits.seed}")
+        # the starting kernel enters the key, so a change to the kernel's form fits again
+        key = data_hash(rows, targets, extra=f"seed {self.limits.seed} {StageModel.initial_kernel(rows.shape[1])!r}")
         path = self.build_root / "models" / self.kit.name / self.corner_name / self.cell / f"waveform-{key}.pickle"
         if path.is_file():
             return StageModel.load(path)
@@ -310,8 +311,10 @@ class CellStudy:
                 def slowest(x, y, members=members):
                     shape = np.shape(x)
                     x, y = np.ravel(x), np.ravel(y)
-                    delays, slews = zip(*[self.predict(track, x, y)[:2] for track in members])
-                    return np.max(delays, axis=0).reshape(shape), np.max(slews, axis=0).reshape(shape)
+                    predicted = {track.arc.side: self.predict(track, x, y)[:2] for track in members}
+                    delays, _ = switch.slowest({side: values[0] for side, values in predicted.items()})
+                    slews, _ = switch.slowest({side: values[1] for side, values in predicted.items()})
+                    return delays.reshape(shape), slews.reshape(shape)
 
                 for kind, part in ((delay_kind, 0), (slew_kind, 1)):
                     index_1, index_2 = self.grids[(pin, output, kind)]
