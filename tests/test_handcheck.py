@@ -430,3 +430,27 @@ def test_pin_capacitance_near_hand_figure(kit, cell, pin):
     for name, value in written.items():
         assert near_hand(value, hand), (
             f"{cell} {pin} {name}: written {value * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF")
+
+
+@pytest.mark.ngspice
+def test_stage_runner_matches_own_simulation(kit, simulated, tmp_path):
+    # the unseen-point figures of the report come through the stage deck and runner; one point of them
+    # is compared here with the deck written separately from the templates
+    from brisk_victim import netlist, runner, waveform
+    from brisk_victim.stage import Arc, StagePoint
+
+    cell = "sky130_fd_sc_hd__clkinv_8"
+    related, output, _, transition, load = ARCS[cell]
+    prepared = {cell: netlist.prepare(kit, cell, tmp_path / "build")}
+    arc = Arc(cell, related, output, "negative_unate", ())
+    times = waveform.ramp_times(transition, LOWER, UPPER)
+    points = [StagePoint(kit.name, "tt", arc, edge, times, load, 2000.0) for edge in ("rise", "fall")]
+    results = runner.simulate_stages(kit, "tt", points, prepared, cache=None, run_root=tmp_path / "runs", jobs=2)
+    measured = simulated(cell)
+    for result, delay_kind, slew_kind in zip(results, ("cell_fall", "cell_rise"),
+                                            ("fall_transition", "rise_transition")):
+        assert result.ok, result.log
+        delay = waveform.delay(times, result.output_times)
+        slew = waveform.transition(result.output_times, LOWER, UPPER, 1.0)
+        assert delay == pytest.approx(measured[delay_kind], rel=0.01, abs=0.5e-12)
+        assert slew == pytest.approx(measured[slew_kind], rel=0.01, abs=0.5e-12)

@@ -142,3 +142,23 @@ def test_garbled_omit_row_names_its_line():
     rows = read(CASES / "pending_garbled_omit.txt")
     with pytest.raises(PendingError, match=r"pending_garbled_omit.txt:2: "):
         left_out(rows, "sky130hd", "tt")
+
+
+def test_release_refuses_while_a_row_stands(tmp_path, capsys):
+    from brisk_victim import cli
+
+    listed = tmp_path / "pending"
+    listed.write_text("release1:cell:one  not built: one cell is missing\n")
+    assert cli.main(["--pending", str(listed), "release"]) == 1
+    assert "no release while signoff/pending holds 1 rows" in capsys.readouterr().err
+    listed.write_text("# nothing is open\n")
+    assert cli.main(["--pending", str(listed), "release"]) == 0
+
+
+def test_pending_command_fails_on_an_accuracy_row(tmp_path, capsys):
+    from brisk_victim import cli
+
+    listed = tmp_path / "pending"
+    listed.write_text("sky130hd:reference:tt/plain  median error is 31 % against the kit\n")
+    assert cli.main(["--pending", str(listed), "pending"]) == 1
+    assert "is an accuracy gate" in capsys.readouterr().err
