@@ -31,7 +31,7 @@ A point is settled when the output at the end of the transient is within 2 % of 
 | net | logarithm of total capacitance, near-end share, far-end time constant through asinh (a lone capacitor gives 1 and 0) |
 | input | logarithm of the transition and the deviation of the nine inner levels from a ramp |
 
-The holding path and the attached diffusion separate side states that share one final path. In a21oi_1, A1 and A2 falling both raise Y through pB1 and one parallel pfet, but with A2 falling the pull-down node a_199_47 stays joined to Y through nA1. Without these three features a pooled a21oi_1 model put its worst unseen point at 3.3 times its bound (B1 to Y with A1=1, A2=0, input falling) and treated the difference between side states as noise. With them the worst unseen point of that cell is at 0.46 of its bound. Both runs used `brisk-victim characterise` at a start of 24 and a run limit of 40 points per arc and edge.
+The holding path and the attached diffusion separate side states that share one final path. In a21oi_1, A1 and A2 falling both raise Y through pB1 and one parallel pfet, but with A2 falling the pull-down node a_199_47 stays joined to Y through nA1. Without these three features a pooled a21oi_1 model put its worst unseen point at 3.3 times its bound (B1 to Y with A1=1, A2=0, input falling) and treated the difference between side states as noise. With them the worst unseen point of that cell is at 0.46 of its bound. Both runs used this release's study (CellStudy) at a start of 24 and a run limit of 40 points per arc and edge, and differed only in those three features.
 
 ## Model
 
@@ -62,7 +62,7 @@ The crosstalk study is not built. Two rules from the second review bind it when 
 | sky130 cell netlists write `w=1e+06u`, which is 1 um only because the models set `.option scale=1.0u` | `grep -rn "option.*scale" $PDK_ROOT/sky130A/libs.tech/combined` | kits/sky130hd.toml sets devices.scale; tests/test_netlist.py::test_sky130_widths_in_metres |
 | the ASAP7 .sp as shipped stops ngspice with "model type mismatch" | tests/test_netlist.py::test_prepared_asap7_runs_in_ngspice without the rename | prepare renames devices to start with N and drops W |
 | ASAP7 pin networks name `vss` where the cell port is `VSS` | tests/test_netlist.py::test_asap7_connectivity | nodes are matched without regard to case |
-| ngspice -b runs the netlist's own .tran again after a .control block | a batch deck without `quit` | batch decks end with `quit` |
+| ngspice -b runs the netlist's own .tran again after a .control block | a batch deck without `quit`, whose points ran twice | batch decks end with `quit` |
 | a `find ... at=` exactly at the stop time fails with "out of interval" | tests/cases/measure_stop.sp | the settle value is read one step early |
 | ngspice buffers its output, so a killed process loses points it had finished | tests/test_runner.py::test_a_crash_in_a_batch_reruns_its_points_alone | unfinished points run again one by one |
 | `reset` re-reads the whole deck, sky130's 2 MB models included, about 0.25 s a point | 20 clkinv_8 points: one batch 5.1 to 5.5 s, 20 processes 10.0 to 12.4 s | kept; points are batched per deck structure |
