@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import os
 import resource
@@ -11,6 +12,7 @@ import numpy as np
 
 from . import liberty, pending, report
 from .kit import ROOT, KitError, load_kit
+from .netlist import write_atomic
 from .study import CellStudy, Limits, StudyError, bound
 
 BUILD = ROOT / "build"
@@ -33,10 +35,7 @@ def commit():
 
 
 def write_json(path, data):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
-    temporary.replace(path)
+    write_atomic(path, json.dumps(data, indent=1, sort_keys=True))
 
 
 def characterise(arguments):
@@ -59,7 +58,7 @@ def characterise(arguments):
             })
         data = {
             "kit": kit.name, "corner": arguments.corner, "cell": cell, "commit": commit(),
-            "limits": vars(study.limits) if hasattr(study.limits, "__dict__") else {},
+            "limits": dataclasses.asdict(study.limits),
             "rounds": study.rounds, "cpu_seconds": study.cpu_seconds, "wall_seconds": time.time() - started,
             "optimise_seconds": study.optimise_seconds, "training_points": len(study.data()[0]),
             "peak_memory_mb": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
@@ -108,7 +107,6 @@ def describe(miss):
 
 def write_liberty(arguments):
     kit = load_kit(arguments.kit)
-    corner = kit.corner(arguments.corner)
     rows = pending.read(arguments.pending)
     cells_out, groups_out = pending.left_out(rows, kit.name, arguments.corner)
     header = liberty.shipped_header(kit, arguments.corner)

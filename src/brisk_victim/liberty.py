@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from brisk_victim import switch
 from brisk_victim.kit import read_text
 
 TABLE_KINDS = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
@@ -728,8 +729,6 @@ def refine(index_1, index_2, evaluate, bound=delay_bound, margin=0.5, max_points
 
 def cell_view(kit, corner_name, cell, data, groups_out=()):
     """A CellView from one cell's results; groups_out holds (cell, pin, output, sense) left out by the pending list."""
-    from . import switch
-
     shipped = shipped_cell(kit, corner_name, cell, kit.lef)
     domain = data["domain"]
     inputs, outputs = [], []
