@@ -28,6 +28,8 @@ def test_vector_matches_names():
     assert named["log_switch_length"] == pytest.approx(np.log(150))
     assert named["log_total_capacitance"] == pytest.approx(np.log(10))
     assert named["log_transition"] == pytest.approx(np.log(60))
+    # 60 ps over 2.5 times the conductance of a square into 10 fF and the 2 fF allowed for the cell's own output
+    assert named["log_transition_over_time_constant"] == pytest.approx(np.log(60 * 2.5 / 12))
     assert named["output_after"] == 1
 
 
@@ -47,7 +49,7 @@ def test_missing_driver_key_fails(key):
 
 
 def test_zero_conductance_names_the_feature():
-    with np.errstate(divide="ignore"), pytest.raises(FeatureError, match="not finite: log_conductance_ratio$"):
+    with np.errstate(divide="ignore"), pytest.raises(FeatureError, match="not finite: log_conductance_ratio, log_transition_over_time_constant$"):
         vector({**DRIVER, "conductance_ratio": 0.0})
 
 

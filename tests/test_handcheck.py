@@ -1,5 +1,6 @@
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 from string import Template
 
@@ -23,11 +24,11 @@ EDGE_SPACING = 4e-9
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))
-# related pin, output, side inputs and one kit grid point (transition in s, load in F). clkinv_8 is
+# related pin, sense, output, side inputs and one kit grid point (transition in s, load in F). clkinv_8 is
 # balanced, so its two output transitions part by more than 5 % only with a slow input into a light load.
 ARCS = {
-    "sky130_fd_sc_hd__clkinv_8": ("A", "Y", {}, 0.6507428e-9, 0.001872991e-12),
-    "sky130_fd_sc_hd__a21oi_1": ("A1", "Y", {"A2": 1, "B1": 0}, 0.122474e-9, 0.03223596e-12),
+    "sky130_fd_sc_hd__clkinv_8": ("A", "negative_unate", "Y", {}, 0.6507428e-9, 0.001872991e-12),
+    "sky130_fd_sc_hd__a21oi_1": ("A1", "negative_unate", "Y", {"A2": 1, "B1": 0}, 0.122474e-9, 0.03223596e-12),
 }
 PINS = (("sky130_fd_sc_hd__clkinv_8", "A"), ("sky130_fd_sc_hd__a21oi_1", "A1"))
 EPSILON_0 = 8.8541878128e-12
@@ -79,16 +80,17 @@ def table_value(library, table, transition, load):
     return float(interpolate(transitions, loads, grid, transition, load)) * header.time_scale
 
 
-def written_timing(library, cell, related, output, transition, load):
+def written_timing(library, cell, related, sense, output, transition, load):
     group = library.child("cell", cell)
     if group is None:
         raise HandError(f"{library.source}: no cell {cell}")
     pin = group.child("pin", output)
     if pin is None:
         raise HandError(f"{group.where()}: cell {cell} has no pin {output}")
-    timings = [timing for timing in pin.children("timing") if timing.attributes.get("related_pin") == related]
+    timings = [timing for timing in pin.children("timing")
+               if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_sense") == sense]
     if len(timings) != 1:
-        raise HandError(f"{pin.where()}: {len(timings)} timing groups from {related}, expected one")
+        raise HandError(f"{pin.where()}: {len(timings)} {sense} timing groups from {related}, expected one")
     timing = timings[0]
     values = {}
     for kind in KINDS:
@@ -96,7 +98,7 @@ def written_timing(library, cell, related, output, transition, load):
         if len(tables) != 1:
             raise HandError(f"{timing.where()}: {len(tables)} {kind} tables, expected one")
         values[kind] = table_value(library, tables[0], transition, load)
-    return timing.attributes.get("timing_sense"), values
+    return values
 
 
 def written_capacitance(library, cell, pin_name):
@@ -172,7 +174,7 @@ def read_measures(text, names):
 
 
 def simulate(kit, cell, folder):
-    related, output, sides, transition, load = ARCS[cell]
+    related, _, output, sides, transition, load = ARCS[cell]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
     (folder / "hand.sp").write_text(stage_deck(kit, cell, related, output, sides, transition, load))
@@ -308,23 +310,50 @@ def test_table_value_with_load_first_template(transition, load, value):
     assert table_value(library, table, transition, load) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("cell, related, transition, reason", [
-    ("small_nand", "A", 10e-12, "no cell small_nand"),
-    ("small_inv", "B", 10e-12, "0 timing groups from B"),
-    ("small_inv", "A", 15e-12, "liberty_small.lib:60: cell_rise transition 1.5e-11 is not on the written grid"),
-    ("small_inv", "A", 10e-12, "liberty_small.lib:67: cell_fall transition 1e-11 is not on the written grid"),
+@pytest.mark.parametrize("cell, related, sense, transition, reason", [
+    ("small_nand", "A", "negative_unate", 10e-12, "no cell small_nand"),
+    ("small_inv", "B", "negative_unate", 10e-12, "0 negative_unate timing groups from B"),
+    ("small_inv", "A", "positive_unate", 10e-12, "0 positive_unate timing groups from A"),
+    ("small_inv", "A", "negative_unate", 15e-12,
+     "liberty_small.lib:61: cell_rise transition 1.5e-11 is not on the written grid"),
+    ("small_inv", "A", "negative_unate", 10e-12,
+     "liberty_small.lib:68: cell_fall transition 1e-11 is not on the written grid"),
 ])
-def test_written_timing_rejects(cell, related, transition, reason):
+def test_written_timing_rejects(cell, related, sense, transition, reason):
     library = read_library(SMALL)
     with pytest.raises(HandError, match=reason):
-        written_timing(library, cell, related, "Y", transition, 1e-15)
+        written_timing(library, cell, related, sense, "Y", transition, 1e-15)
 
 
 def test_written_timing_needs_every_table(tmp_path):
     path = tmp_path / "short.lib"
     path.write_text(SMALL.read_text().replace("cell_fall (load_first)", "ocv_fall (load_first)"))
     with pytest.raises(HandError, match="short.lib:58: 0 cell_fall tables, expected one"):
-        written_timing(read_library(path), "small_inv", "A", "Y", 10e-12, 1e-15)
+        written_timing(read_library(path), "small_inv", "A", "negative_unate", "Y", 10e-12, 1e-15)
+
+
+def sensed_timing(sense, values):
+    tables = "".join(f"        {kind} (load_first) {{\n          values ({values}) ;\n        }}\n" for kind in KINDS)
+    return f'      timing () {{\n        related_pin : "A" ;\n        timing_sense : {sense} ;\n{tables}      }}\n'
+
+
+def test_written_timing_picks_the_sense(tmp_path):
+    # one input with a group of each sense, as S has on sky130_fd_sc_hd__mux2_2
+    text = SMALL.read_text()
+    timing = text[text.index("      timing () {"):text.index("    }\n  }\n}")]
+    both = (sensed_timing("negative_unate", '"1, 2", "3, 4", "5, 6"')
+            + sensed_timing("positive_unate", '"7, 8", "9, 10", "11, 12"'))
+    path = tmp_path / "senses.lib"
+    path.write_text(text.replace(timing, both))
+    library = read_library(path)
+
+    # the template's last load, 3 fF, and last transition, 2 ps
+    negative = written_timing(library, "small_inv", "A", "negative_unate", "Y", 2e-12, 3e-15)
+    positive = written_timing(library, "small_inv", "A", "positive_unate", "Y", 2e-12, 3e-15)
+    assert negative == pytest.approx(dict.fromkeys(KINDS, 6e-12))
+    assert positive == pytest.approx(dict.fromkeys(KINDS, 12e-12))
+    with pytest.raises(HandError, match="0 non_unate timing groups from A"):
+        written_timing(library, "small_inv", "A", "non_unate", "Y", 2e-12, 3e-15)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -397,10 +426,9 @@ def test_written_thresholds_match_deck():
 @pytest.mark.ngspice
 @pytest.mark.parametrize("cell", sorted(ARCS))
 def test_timing_matches_own_simulation(cell, simulated):
-    related, output, _, transition, load = ARCS[cell]
-    sense, written = written_timing(written_library(), cell, related, output, transition, load)
+    related, sense, output, _, transition, load = ARCS[cell]
+    written = written_timing(written_library(), cell, related, sense, output, transition, load)
     measured = simulated(cell)
-    assert sense == "negative_unate"
     for kind in KINDS:
         assert within(measured[kind], written[kind]), (
             f"{cell} {related}->{output} {kind}: simulated {measured[kind] * 1e12:.2f} ps, "
@@ -411,8 +439,8 @@ def test_timing_matches_own_simulation(cell, simulated):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("cell", sorted(ARCS))
 def test_swapped_edges_would_fail(cell, simulated):
-    related, output, _, transition, load = ARCS[cell]
-    _, written = written_timing(written_library(), cell, related, output, transition, load)
+    related, sense, output, _, transition, load = ARCS[cell]
+    written = written_timing(written_library(), cell, related, sense, output, transition, load)
     measured = simulated(cell)
     for rise, fall in PAIRS:
         assert not within(measured[rise], written[fall]), f"{cell}: {rise} and {fall} are too close to tell apart"
@@ -440,9 +468,9 @@ def test_stage_runner_matches_own_simulation(kit, simulated, tmp_path):
     from brisk_victim.stage import Arc, StagePoint
 
     cell = "sky130_fd_sc_hd__clkinv_8"
-    related, output, _, transition, load = ARCS[cell]
+    related, sense, output, _, transition, load = ARCS[cell]
     prepared = {cell: netlist.prepare(kit, cell, tmp_path / "build")}
-    arc = Arc(cell, related, output, "negative_unate", ())
+    arc = Arc(cell, related, output, sense, ())
     times = waveform.ramp_times(transition, LOWER, UPPER)
     points = [StagePoint(kit.name, "tt", arc, edge, times, load, 2000.0) for edge in ("rise", "fall")]
     results = runner.simulate_stages(kit, "tt", points, prepared, cache=None, run_root=tmp_path / "runs", jobs=2)
@@ -454,3 +482,27 @@ def test_stage_runner_matches_own_simulation(kit, simulated, tmp_path):
         slew = waveform.transition(result.output_times, LOWER, UPPER, 1.0)
         assert delay == pytest.approx(measured[delay_kind], rel=0.01, abs=0.5e-12)
         assert slew == pytest.approx(measured[slew_kind], rel=0.01, abs=0.5e-12)
+
+
+@pytest.mark.built
+@pytest.mark.ngspice
+def test_review_point_matches_written_table(kit, tmp_path):
+    from brisk_victim import netlist, runner, waveform
+    from brisk_victim.stage import Arc, StagePoint
+
+    case = tomllib.loads((CASES / "review_r1.toml").read_text())
+    cell = case["cell"]
+    arc = Arc(cell, case["related_pin"], case["output"], case["sense"], tuple(sorted(case["side"].items())))
+    times = waveform.ramp_times(case["transition"], LOWER, UPPER)
+    point = StagePoint(kit.name, "tt", arc, case["input_edge"], times, case["load"], 10e3)
+    prepared = {cell: netlist.prepare(kit, cell, tmp_path / "build")}
+    result = runner.simulate_stages(kit, "tt", [point], prepared, cache=None, run_root=tmp_path / "runs", jobs=1)[0]
+    assert result.ok, result.log
+    figure = (waveform.transition(result.output_times, LOWER, UPPER, 1.0) if case["table"].endswith("transition")
+              else waveform.delay(times, result.output_times))
+    assert figure == pytest.approx(case["simulated"], rel=0.01)
+
+    written = written_timing(written_library(), cell, case["related_pin"], case["sense"], case["output"],
+                             case["transition"], case["load"])[case["table"]]
+    assert within(figure, written), (f"{cell} {arc.label()} {case['table']}: simulated {figure * 1e12:.2f} ps, "
+                                     f"written {written * 1e12:.2f} ps")

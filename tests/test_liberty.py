@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,9 +9,9 @@ import pytest
 
 from brisk_victim.kit import load_kit
 from brisk_victim.liberty import (
-    CellView, InputPin, LibertyError, OutputPin, PgPin, Table, Timing, delay_bound, interpolate, lef_area,
-    library_cell, library_grids, library_header, merged_header, parse, read_library, refine, shipped_cell,
-    shipped_grids, shipped_header, write_library,
+    REFINE_MARGIN, STOP_FRACTION, CellView, InputPin, LibertyError, OutputPin, PgPin, Table, Timing, delay_bound,
+    interpolate, lef_area, library_cell, library_grids, library_header, merged_header, parse, read_library, refine,
+    shipped_cell, shipped_grids, shipped_header, write_library,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,9 +48,9 @@ def test_parse_small_file():
     assert cell.attributes["cell_footprint"] == "inv"
     table = cell.child("pin", "Y").children("timing")[0].children("cell_rise")[0]
     assert table.complex_values("values")[0][0] == ["1, 2", "3, 4", "5, 6"]
-    assert table.line == 60
-    assert table.complex_values("values")[0][1] == 63
-    assert cell.child("pin", "Y").children("timing")[0].children("cell_fall")[0].line == 67
+    assert table.line == 61
+    assert table.complex_values("values")[0][1] == 64
+    assert cell.child("pin", "Y").children("timing")[0].children("cell_fall")[0].line == 68
 
 
 @pytest.mark.parametrize("text, line, reason", [
@@ -358,13 +359,58 @@ def mutate(cells, change):
     (lambda cells: setattr(cells[0].pg_pins[0], "voltage_name", "VDDX"), "VDDX is not in voltage_map"),
     (lambda cells: setattr(cells[1], "name", "synthetic_inv"), "cell names repeat"),
     (lambda cells: setattr(cells[0].inputs[0], "capacitance", float("nan")), "cannot write nan"),
-    (lambda cells: cells[1].outputs[0].timings.append(cells[1].outputs[0].timings[0]), "two arcs from one input"),
+    (lambda cells: cells[1].outputs[0].timings.append(cells[1].outputs[0].timings[0]),
+     "pin Y has two negative_unate groups from B"),
 ])
 def test_write_faults(tmp_path, change, reason):
     header = library_header(small_library())
     cells = mutate(synthetic_cells("PWR", "GND"), change)
     with pytest.raises(ValueError, match=re.escape(reason)):
         write_library(tmp_path / "a.lib", "small_tt", header, cells, "x")
+
+
+def two_sense_cell(power, ground, extra_pg=()):
+    # a select pin drives the output both ways, as S does on sky130_fd_sc_hd__mux2_2
+    transitions = (10e-12, 40e-12, 160e-12)
+    loads = (1e-15, 4e-15, 16e-15)
+    pg_pins = [PgPin(power, "primary_power", power), PgPin(ground, "primary_ground", ground)] + list(extra_pg)
+    inputs = [InputPin(name, 2e-15, 2.04e-15, 1.96e-15, 160e-12, power, ground) for name in ("A0", "A1", "S")]
+    timings = [synthetic_timing("S", "positive_unate", transitions, loads, 7e-12),
+               synthetic_timing("A1", "positive_unate", transitions, loads, 1e-12),
+               synthetic_timing("S", "negative_unate", transitions, loads, 0.0),
+               synthetic_timing("A0", "positive_unate", transitions, loads, 1e-12)]
+    output = OutputPin("X", "(A0&!S) | (A1&S)", 16e-15, 400e-12, power, ground, timings)
+    return CellView("synthetic_mux2", 2.5, pg_pins, inputs, [output])
+
+
+def test_two_sense_group_written_and_read(tmp_path):
+    header = library_header(small_library())
+    cell = two_sense_cell("PWR", "GND")
+    path = write_library(tmp_path / "mux.lib", "small_tt", header, [cell], "x")
+    again = write_library(tmp_path / "again.lib", "small_tt", header,
+                          [replace(cell, outputs=[replace(cell.outputs[0], timings=cell.outputs[0].timings[::-1])])],
+                          "x")
+    assert path.read_text() == again.read_text()
+
+    timings = read_library(path).child("cell", "synthetic_mux2").child("pin", "X").children("timing")
+    found = [(timing.attributes["related_pin"], timing.attributes["timing_sense"]) for timing in timings]
+    assert found == [("A0", "positive_unate"), ("A1", "positive_unate"), ("S", "negative_unate"),
+                     ("S", "positive_unate")]
+
+    # the two select groups part by their 7 ps offset
+    first = {timing.attributes["timing_sense"]: timing.child("cell_rise", "delay_3x3").complex_values("values")
+             for timing in timings if timing.attributes["related_pin"] == "S"}
+    assert first["negative_unate"][0][0][0] == "27, 39, 87"
+    assert first["positive_unate"][0][0][0] == "34, 46, 94"
+
+
+def test_repeated_pin_and_sense_refused(tmp_path):
+    header = library_header(small_library())
+    cell = two_sense_cell("PWR", "GND")
+    timings = cell.outputs[0].timings
+    timings[2] = replace(timings[2], sense="positive_unate")
+    with pytest.raises(ValueError, match="cell synthetic_mux2: pin X has two positive_unate groups from S"):
+        write_library(tmp_path / "mux.lib", "small_tt", header, [cell], "x")
 
 
 def test_write_rejects_bad_name_and_command(tmp_path):
@@ -447,12 +493,37 @@ def test_refine_both_axes():
     function = lambda x, y: x ** 2 + 2 * y ** 2
     index_1, index_2, converged = refine((0.0, 1.0), (0.0, 1.0), function, constant_bound(0.01), margin=0.5)
     assert converged
-    assert len(index_1) == 9
+    # the edges alone stop at 9 by 17 points, where the centres miss by 0.0059; the x axis, which misses more
+    # there, is split once more
+    assert len(index_1) == 17
     assert len(index_2) == 17
     edges, centres = midpoint_errors(index_1, index_2, function)
     assert edges <= 0.005
-    # half the bound per axis keeps the centres, where both misses add, within the whole bound
-    assert 0.005 < centres <= 0.01
+    assert centres <= 0.005
+
+
+@pytest.mark.parametrize("height, expected", [(0.00499, (0.0, 1.0)), (0.00501, (0.0, 0.5, 1.0))])
+def test_refine_checks_cell_centres(height, expected):
+    # zero on every grid line and edge midpoint of the unit cell, so only its centre shows the bump
+    function = lambda x, y: height * np.sin(np.pi * x) * np.sin(np.pi * y)
+    index_1, index_2, converged = refine((0.0, 1.0), (0.0, 1.0), function, constant_bound(0.01), margin=0.5)
+    assert converged
+    assert (index_1, index_2) == (expected, expected)
+    assert midpoint_errors(index_1, index_2, function)[1] <= 0.005
+
+
+def test_refine_splits_the_axis_that_misses_more():
+    for function, axis in ((lambda x, y: 0.012 * x ** 2 + 0.009 * y ** 2, 0),
+                           (lambda x, y: 0.009 * x ** 2 + 0.012 * y ** 2, 1)):
+        # each edge misses within 0.005, the centre by 0.00525
+        index_1, index_2, converged = refine((0.0, 1.0), (0.0, 1.0), function, constant_bound(0.01), margin=0.5)
+        assert converged
+        split, kept = (index_1, index_2) if axis == 0 else (index_2, index_1)
+        assert split == (0.0, 0.5, 1.0) and kept == (0.0, 1.0)
+
+
+def test_margin_and_stop_fraction_share_the_bound():
+    assert REFINE_MARGIN + STOP_FRACTION <= 1
 
 
 def test_refine_just_past_the_margin():
@@ -533,6 +604,18 @@ def test_sta_reads_written_library_cleanly(tmp_path, kit_name):
     assert problems(lines) == []
     assert result.returncode == 0
     assert lines == [f"read_liberty: {path} library {path.stem} cells 2"]
+
+
+@pytest.mark.tools
+def test_sta_reads_two_sense_groups(tmp_path):
+    corner, power, ground, extra = KIT_SUPPLIES["sky130hd"]
+    header = shipped_header(load_kit("sky130hd"), corner)
+    path = write_library(tmp_path / "sky130hd_mux.lib", "sky130hd_mux", header, [two_sense_cell(power, ground, extra)],
+                         "pytest tests/test_liberty.py")
+    result, lines = run_sta(path)
+    assert problems(lines) == []
+    assert result.returncode == 0
+    assert lines == [f"read_liberty: {path} library sky130hd_mux cells 1"]
 
 
 @pytest.mark.tools

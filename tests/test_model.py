@@ -90,6 +90,21 @@ def test_scaler_drops_constant_columns():
     assert scaled.std(axis=0) == pytest.approx([1, 1])
 
 
+def test_query_differing_in_a_dropped_feature_is_refused():
+    features = np.column_stack([np.linspace(0, 1, 5), np.full(5, 3.0), np.linspace(2, 10, 5), np.zeros(5)])
+    scaler = Scaler(features)
+    assert list(scaler.keep) == [True, False, True, False]
+
+    # the held 3 allows 3e-12 either way, the held 0 allows 1e-12
+    assert scaler([[0.5, 3.0 + 2.5e-12, 6.0, -0.5e-12]]).shape == (1, 2)
+    with pytest.raises(ModelError, match=r"features 1 differ"):
+        scaler([[0.5, 3.0 + 3.5e-12, 6.0, 0.0]])
+    with pytest.raises(ModelError, match=r"features 3 differ"):
+        scaler([[0.5, 3.0, 6.0, 1.5e-12]])
+    with pytest.raises(ModelError, match=r"features 1, 3 differ"):
+        scaler([[0.5, 3.0, 6.0, 0.0], [0.5, 2.0, 6.0, 3.0]])
+
+
 def test_scaler_refuses_all_constant():
     with pytest.raises(ModelError, match="every feature is constant"):
         Scaler(np.full((4, 3), 2.0))
@@ -171,6 +186,38 @@ def test_kernel_points_cap_draws_one_subset(monkeypatch):
     seen.clear()
     StageModel(seed=6).optimise(points, targets)
     assert not np.array_equal(first[0], seen[0])
+
+
+@pytest.fixture(scope="module")
+def fanout_zero():
+    # every training row at fanout 0, as in the lone-capacitor stages
+    points = grid(4)
+    features = np.column_stack([points[:, 0], np.zeros(len(points)), points[:, 1]])
+    targets = encode_times(waveform(points))[:, :2]
+    stage = StageModel(seed=3)
+    stage.optimise(features, targets)
+    return stage.fit(features, targets)
+
+
+def test_stage_model_refuses_another_fanout(fanout_zero):
+    with pytest.raises(ModelError, match=r"features 1 differ"):
+        fanout_zero.predict([[0.4, 3.0, 0.6]])
+
+
+def test_query_equal_in_a_dropped_feature_is_answered(fanout_zero):
+    mean, deviation = fanout_zero.predict([[0.4, 0.0, 0.6], [0.7, 0.0, 0.2]])
+    assert mean.shape == deviation.shape == (2, 2)
+    assert mean == pytest.approx(encode_times(waveform([[0.4, 0.6], [0.7, 0.2]]))[:, :2], rel=0.01)
+
+
+def test_model_saved_without_dropped_values_is_refused(fanout_zero, tmp_path):
+    path = tmp_path / "waveform.pickle"
+    fanout_zero.save(path)
+    older = StageModel.load(path)
+    del older.scaler.fixed
+    older.save(path)
+    with pytest.raises(ModelError, match="delete it to optimise again"):
+        StageModel.load(path)
 
 
 def test_save_and_load_predict_alike(fitted, tmp_path):

@@ -44,17 +44,28 @@ def test_mean_errors_refuse_zero_measured():
 # cell report
 
 def test_cell_report_rows(tmp_path):
+    locations = [(50e-12, 5e-15), (200e-12, 20e-15)]
     unseen = [
         {"transition": 50e-12, "load": 5e-15, "delay": 40e-12, "delay_predicted": 41e-12,
          "slew": 60e-12, "slew_predicted": 57e-12},
         {"transition": 200e-12, "load": 20e-15, "delay": 100e-12, "delay_predicted": 98e-12,
          "slew": 120e-12, "slew_predicted": 120e-12},
     ]
+    # the fall tables read 42.5 ps and 63 ps at the first location and 100 ps and 120 ps at the second
+    grid = {"index_1": [50e-12, 200e-12], "index_2": [5e-15, 20e-15]}
+    tables = {"cell_fall": {**grid, "values": [[42.5e-12, 0.0], [0.0, 100e-12]]},
+              "fall_transition": {**grid, "values": [[63e-12, 0.0], [0.0, 120e-12]]},
+              "cell_rise": {**grid, "values": [[0.0, 0.0], [0.0, 0.0]]},
+              "rise_transition": {**grid, "values": [[0.0, 0.0], [0.0, 0.0]]}}
+    track = {"arc": "A->Y negative_unate [-]", "related_pin": "A", "output": "Y", "sense": "negative_unate",
+             "output_edge": "fall", "held_out": [list(location) for location in locations], "failed": []}
     data = {
-        "cell": INVERTER, "timing_runs": 50, "brute_force_runs": 154, "rounds": 3, "cpu_seconds": 41.4,
-        "wall_seconds": 12.6, "pins": {"A": {"rise_capacitance": 17.99e-15, "fall_capacitance": 17.95e-15, "runs": 1}},
-        "tracks": [{"arc": "A->Y negative_unate [-]", "input_edge": "rise", "unseen": unseen},
-                   {"arc": "A->Y negative_unate [-]", "input_edge": "fall", "unseen": []}],
+        "cell": INVERTER, "timing_runs": 50, "brute_force_runs": 154, "brute_force_runs_kit_grid": 98, "rounds": 3,
+        "cpu_seconds": 41.4, "wall_seconds": 12.6, "limits": {"unseen": 2, "edge": 0},
+        "pins": {"A": {"rise_capacitance": 17.99e-15, "fall_capacitance": 17.95e-15, "runs": 1}},
+        "tracks": [{**track, "input_edge": "rise", "unseen": unseen},
+                   {**track, "input_edge": "fall", "output_edge": "rise", "unseen": [], "held_out": []}],
+        "tables": [{"related_pin": "A", "output": "Y", "sense": "negative_unate", "tables": tables}],
     }
     path = tmp_path / "results" / "sky130hd" / "tt" / f"{INVERTER}.json"
     path.parent.mkdir(parents=True)
@@ -62,10 +73,13 @@ def test_cell_report_rows(tmp_path):
     kit = SimpleNamespace(name="sky130hd", cells=(INVERTER,))
     text = cell_report(kit, "tt", tmp_path, "abc1234").splitlines()
     assert text[0] == "# sky130hd tt"
-    assert f"| {INVERTER} | 50 | 154 | 1 | 3 | 41 | 13 |" in text
+    assert f"| {INVERTER} | 50 | 154 | 0.32 | 98 | 1 | 3 | 41 | 13 |" in text
     # delay errors 1 and 2 ps (2.5 % and 2 %), slew 3 and 0 ps (5 % and 0 %); worst is 3 ps over its 3 ps bound
     assert f"| {INVERTER} | A->Y negative_unate [-] | rise | 2 | 1.50 | 2.25 | 1.50 | 2.50 | 1.00 |" in text
     assert f"| {INVERTER} | A->Y negative_unate [-] | fall | 0 | | | | | |" in text
+    # the cell_fall table is 2.5 ps over 40 ps (its 2 ps floor) and fall_transition 3 ps over 60 ps (3 ps)
+    assert (f"| {INVERTER} | A->Y negative_unate | 1.25 | A->Y negative_unate cell_fall input rise at 0.05 ns, "
+            f"0.005 pF |") in text
     assert f"| {INVERTER} | A | 17.99 | 17.95 |" in text
 
 

@@ -296,3 +296,15 @@ def test_an_unfinished_point_is_run_again_alone(kit, prepared, tmp_path):
     results = simulate_stages(kit, "tt", points, prepared, cache=None, run_root=tmp_path, jobs=1, executor=executor)
     assert [result.runs for result in results] == [1, 1, 2, 2]
     assert all(result.ok for result in results)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge, load", [("rise", 74.1677e-15), ("fall", 14.0109e-15)])
+def test_breakpoints_off_the_half_steps_settle(kit, tmp_path, edge, load):
+    # with 50 steps a swing both points stopped with "timestep too small" at the input's 10 % point
+    cell = "sky130_fd_sc_hd__a21oi_1"
+    arc = Arc(cell, "B1", "Y", "negative_unate", (("A1", 0), ("A2", 1)))
+    item = StagePoint("sky130hd", "tt", arc, edge, ramp_times(0.282311e-9, 0.2, 0.8), load, 40e3)
+    results = simulate_stages(kit, "tt", [item], {cell: cut_cell(kit, cell, tmp_path)}, cache=None,
+                              run_root=tmp_path / "run", jobs=1)
+    assert results[0].ok, results[0].log

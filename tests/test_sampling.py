@@ -59,10 +59,23 @@ def test_start_points_begin_with_the_corners():
 
 @pytest.mark.parametrize("stream", range(6))
 def test_unseen_points_are_never_start_points(stream):
-    unseen = unseen_points(DOMAIN, 6, stream)
-    assert unseen.shape == (6, 2)
+    unseen = unseen_points(DOMAIN, 6, 3, stream)
+    assert unseen.shape == (12, 2)
     assert same_points(unseen, start_points(DOMAIN, 24, stream)) == []
-    assert same_points(unseen, candidate_points(DOMAIN, 256, stream)) == []
+    assert same_points(unseen, candidate_points(DOMAIN, 256, stream, ([10e-12, 1.5e-9], [0.5e-15, 1.4e-12]))) == []
+
+
+def test_held_out_points_include_domain_edges():
+    unseen = unseen_points(DOMAIN, 6, 3, 0)
+    lightest, fastest = unseen[6:9], unseen[9:]
+    assert lightest[:, 1] == pytest.approx([0.5e-15] * 3, rel=1e-12)
+    assert fastest[:, 0] == pytest.approx([10e-12] * 3, rel=1e-12)
+    assert len({round(value, 20) for value in lightest[:, 0]}) == 3
+    assert len({round(value, 25) for value in fastest[:, 1]}) == 3
+    assert np.all((lightest[:, 0] > 10e-12) & (lightest[:, 0] < 1.5e-9))
+    assert np.all((fastest[:, 1] > 0.5e-15) & (fastest[:, 1] < 1.4e-12))
+    assert np.array_equal(unseen, unseen_points(DOMAIN, 6, 3, 0))
+    assert unseen_points(DOMAIN, 6, 0, 0).shape == (6, 2)
 
 
 def test_candidates_include_the_grid_and_its_midpoints():

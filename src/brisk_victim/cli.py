@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, pending, report
+from . import gate, liberty, pending, report
 from .kit import ROOT, KitError, load_kit
 from .netlist import write_atomic
-from .study import CellStudy, Limits, StudyError, bound
+from .study import CellStudy, StudyError
 
 BUILD = ROOT / "build"
 
@@ -53,6 +53,7 @@ def characterise(arguments):
                 "sense": track.arc.sense, "side": [list(pair) for pair in track.arc.side],
                 "input_edge": track.input_edge, "output_edge": track.output_edge,
                 "training": len(track.training), "runs": track.runs,
+                "held_out": [list(location) for location in track.held_out],
                 "failed": [{"transition": t, "load": c, "kind": kind, "log": log} for t, c, kind, log in track.failed],
                 "unseen": study.unseen_errors(track),
             })
@@ -62,7 +63,8 @@ def characterise(arguments):
             "rounds": study.rounds, "cpu_seconds": study.cpu_seconds, "wall_seconds": time.time() - started,
             "optimise_seconds": study.optimise_seconds, "training_points": len(study.data()[0]),
             "peak_memory_mb": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
-            "brute_force_runs": study.brute_per_track * len(study.tracks),
+            "brute_force_runs": study.brute_force_runs(tables),
+            "brute_force_runs_kit_grid": study.brute_per_track * len(study.tracks),
             "runs": sum(track.runs for track in study.tracks) + sum(pin["runs"] for pin in pins.values()),
             "timing_runs": sum(track.runs for track in study.tracks),
             "tracks": tracks, "pins": pins, "per_state": study.per_state(),
@@ -77,32 +79,10 @@ def characterise(arguments):
         }
         path = results_path(arguments.build, kit.name, arguments.corner, cell)
         write_json(path, data)
-        print(f"{cell}: {data['timing_runs']} timing runs against {data['brute_force_runs']} by brute force, "
-              f"{study.rounds} rounds, {study.cpu_seconds:.0f} s CPU -> {path}")
+        print(f"{cell}: {data['timing_runs']} timing runs against {data['brute_force_runs']} by brute force on the "
+              f"written grids ({data['brute_force_runs_kit_grid']} on the kit grid), {study.rounds} rounds, "
+              f"{study.cpu_seconds:.0f} s CPU -> {path}")
     return 0
-
-
-def unseen_misses(data):
-    """Worst unseen error of each timing group, and whether it is beyond its bound."""
-    groups = {}
-    for track in data["tracks"]:
-        key = (track["related_pin"], track["output"], track["sense"])
-        for row in track["unseen"]:
-            for figure in ("delay", "slew"):
-                error = abs(row[f"{figure}_predicted"] - row[figure])
-                ratio = float(error / bound(row[figure]))
-                worst = groups.get(key)
-                if worst is None or ratio > worst["ratio"]:
-                    groups[key] = {"ratio": ratio, "figure": figure, "error": error, "value": row[figure],
-                                   "arc": track["arc"], "input_edge": track["input_edge"],
-                                   "transition": row["transition"], "load": row["load"]}
-    return groups
-
-
-def describe(miss):
-    return (f"unseen {miss['figure']} error {miss['error'] * 1e12:.2f} ps "
-            f"({100 * miss['error'] / max(abs(miss['value']), 1e-30):.1f} %) on {miss['arc']} input {miss['input_edge']} "
-            f"at {miss['transition'] * 1e9:.4g} ns, {miss['load'] * 1e12:.4g} pF")
 
 
 def write_liberty(arguments):
@@ -116,25 +96,23 @@ def write_liberty(arguments):
         if not path.is_file():
             raise StudyError(f"{path}: no characterisation results for {cell}")
         data = json.loads(path.read_text())
-        misses = unseen_misses(data)
+        verdicts = gate.judge(data)
         failed = [track["arc"] for track in data["tracks"] if track["failed"]]
-        groups = {(track["related_pin"], track["output"], track["sense"]) for track in data["tracks"]}
-        for group in sorted(groups - set(misses)):
-            if cell not in cells_out and (cell, *group) not in groups_out:
-                failures.append(f"{cell} {group[0]}->{group[1]} {group[2]}: no unseen point settled, so the "
-                                f"group's error is unknown")
         for _, pin, output, sense in sorted(item for item in groups_out if item[0] == cell):
-            if (pin, output, sense) not in groups:
+            if (pin, output, sense) not in verdicts:
                 failures.append(f"{cell} {pin}->{output} {sense}: the pending list leaves out a group that the "
                                 f"results do not hold")
-        for (pin, output, sense), miss in sorted(misses.items()):
-            named = cell in cells_out or (cell, pin, output, sense) in groups_out
-            if miss["ratio"] > 1 and not named:
-                failures.append(f"{cell} {pin}->{output} {sense}: {describe(miss)} is beyond its bound and "
-                                f"the pending list does not leave it out")
-            if miss["ratio"] <= 1 and (cell, pin, output, sense) in groups_out:
-                failures.append(f"{cell} {pin}->{output} {sense}: left out by the pending list but every unseen "
-                                f"point is within its bound; remove its row")
+        for (pin, output, sense), verdict in sorted(verdicts.items()):
+            label = f"{cell} {pin}->{output} {sense}"
+            if cell in cells_out or (cell, pin, output, sense) in groups_out:
+                if verdict.passed and (cell, pin, output, sense) in groups_out:
+                    failures.append(f"{label}: left out by the pending list but every held-out point is within "
+                                    f"its bound; remove its row")
+                continue
+            failures += [f"{label}: {problem}" for problem in verdict.problems]
+            if verdict.worst is not None and verdict.worst["ratio"] > 1:
+                failures.append(f"{label}: {gate.describe(verdict.worst)} is beyond its bound and the pending "
+                                f"list does not leave it out")
         if failed:
             print(f"{cell}: failed runs on {', '.join(sorted(set(failed)))}", file=sys.stderr)
         if cell in cells_out:

@@ -14,7 +14,10 @@ DECKS = ROOT / "decks"
 # the time scale sane at tiny loads
 CELL_OUTPUT_CAPACITANCE = 2e-15
 SETTLE_CONSTANTS = 6
-STEPS_PER_EDGE = 50
+# the input's breakpoints sit at multiples of a twentieth of its swing. With 50 steps a swing they fell on half
+# steps and ngspice stopped some points with "timestep too small" (a21oi_1 B1 at 0.2823 ns); with 53 none of the
+# ramp's breakpoints is a half step
+STEPS_PER_EDGE = 53
 MAX_STEPS = 5000
 LEAD_FRACTION = 0.05
 SETTLE_TOLERANCE = 0.02

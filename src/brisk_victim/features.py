@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .decks import CELL_OUTPUT_CAPACITANCE
 from .stage import LEVELS
 
 DRIVER_KEYS = ("conductance_ratio", "holding_ratio", "holding_position", "attached_width", "fins", "switch_length", "stack_depth", "stack_position", "gate_area",
@@ -9,7 +10,7 @@ DRIVER_KEYS = ("conductance_ratio", "holding_ratio", "holding_position", "attach
 NAMES = (
     "log_conductance_ratio", "log_holding_ratio", "holding_position", "log_attached_width", "fins", "log_switch_length", "stack_depth", "stack_position", "log_gate_area",
     "inverting_stages", "fanout", "output_before", "output_after", "log_total_capacitance", "near_share",
-    "far_time_constant", "log_transition",
+    "far_time_constant", "log_transition", "log_transition_over_time_constant",
     *(f"shape_{int(level * 100)}" for level in LEVELS[1:-1]),
 )
 
@@ -63,6 +64,11 @@ def stage_vector(driver, output_before, output_after, fanout, net, input_times, 
         net.near_share,
         np.arcsinh(net.far_time_constant / 1e-12),
         np.log(transition / 1e-12),
+        # the output transition bends where the input transition passes the driver's own time constant; that
+        # bend runs diagonally in log transition and log load, where an axis-aligned kernel smoothed it away
+        # (a21oi_1 A1 to Y rise_transition 2.2 ps high at 0.1225 ns and 0.5 fF), and this ratio straightens it
+        np.log(transition / 1e-12) - np.log((net.total_capacitance + CELL_OUTPUT_CAPACITANCE) / 1e-15)
+        + np.log(driver["conductance_ratio"]),
         *shape(input_times),
     ]
     vector = np.asarray(values, dtype=float)

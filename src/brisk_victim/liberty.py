@@ -536,9 +536,13 @@ def check_cell(cell, header):
     if not cell.outputs:
         raise ValueError(f"cell {cell.name}: no output pin")
     for pin in cell.outputs:
-        related = [timing.related_pin for timing in pin.timings]
-        if len(set(related)) != len(related):
-            raise ValueError(f"cell {cell.name}: pin {pin.name} has two arcs from one input")
+        # one input may drive an output both ways, as S does on mux2, so only a repeated sense is refused
+        groups = set()
+        for timing in pin.timings:
+            if (timing.related_pin, timing.sense) in groups:
+                raise ValueError(f"cell {cell.name}: pin {pin.name} has two {timing.sense} groups "
+                                 f"from {timing.related_pin}")
+            groups.add((timing.related_pin, timing.sense))
         for timing in pin.timings:
             if timing.related_pin not in inputs:
                 raise ValueError(f"cell {cell.name}: arc from {timing.related_pin}, which is not an input")
@@ -633,7 +637,7 @@ def write_library(path, library_name, header, cells, command):
             lines.append(f"      max_transition : {number(pin.max_transition / time)};")
             lines.append(f"      related_ground_pin : {quoted(pin.related_ground_pin)};")
             lines.append(f"      related_power_pin : {quoted(pin.related_power_pin)};")
-            for timing in sorted(pin.timings, key=lambda item: item.related_pin):
+            for timing in sorted(pin.timings, key=lambda item: (item.related_pin, item.sense)):
                 lines.append("      timing () {")
                 lines.append(f"        related_pin : {quoted(timing.related_pin)};")
                 lines.append(f"        timing_sense : {timing.sense};")
@@ -677,33 +681,39 @@ def interpolate(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
+# the model and the table's interpolation share the bound of a written figure: a cell centre may take
+# REFINE_MARGIN of it, and the model's stop fraction takes no more than the rest
+REFINE_MARGIN = 0.5
+STOP_FRACTION = 1 - REFINE_MARGIN
+
+
 def delay_bound(value):
     """Allowed error of a delay or transition in seconds."""
     return np.maximum(0.05 * np.abs(value), 2e-12)
 
 
-def missed_midpoints(index, other, evaluate, bound, margin, axis):
-    """Midpoints of index where the straight line between grid values misses the model."""
-    index = np.asarray(index, dtype=float)
-    other = np.asarray(other, dtype=float)
-    middle = (index[:-1] + index[1:]) / 2
-    if axis == 0:
-        ends = evaluate(*np.meshgrid(index, other, indexing="ij"))
-        model = evaluate(*np.meshgrid(middle, other, indexing="ij"))
-    else:
-        ends = evaluate(*np.meshgrid(other, index, indexing="ij")).T
-        model = evaluate(*np.meshgrid(other, middle, indexing="ij")).T
-    ends = np.asarray(ends, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if not (np.all(np.isfinite(ends)) and np.all(np.isfinite(model))):
+def midpoint_misses(index_1, index_2, evaluate, bound):
+    """Misses of bilinear interpolation against the model, in units of bound, at the midpoints of the intervals of
+    axis 1 and of axis 2 on the grid lines, and at the cell centres."""
+    index_1 = np.asarray(index_1, dtype=float)
+    index_2 = np.asarray(index_2, dtype=float)
+    middle_1 = (index_1[:-1] + index_1[1:]) / 2
+    middle_2 = (index_2[:-1] + index_2[1:]) / 2
+    grid, along_1, along_2, centre = (
+        np.asarray(evaluate(*np.meshgrid(x, y, indexing="ij")), dtype=float)
+        for x, y in ((index_1, index_2), (middle_1, index_2), (index_1, middle_2), (middle_1, middle_2)))
+    if not all(np.all(np.isfinite(values)) for values in (grid, along_1, along_2, centre)):
         raise ValueError("the model gave a value that is not finite")
-    linear = (ends[:-1] + ends[1:]) / 2
-    miss = np.abs(linear - model) > margin * bound(model)
-    return middle[np.any(miss, axis=1)]
+    linear_1 = (grid[:-1, :] + grid[1:, :]) / 2
+    linear_2 = (grid[:, :-1] + grid[:, 1:]) / 2
+    linear_centre = (grid[:-1, :-1] + grid[1:, :-1] + grid[:-1, 1:] + grid[1:, 1:]) / 4
+    return (np.abs(linear_1 - along_1) / bound(along_1), np.abs(linear_2 - along_2) / bound(along_2),
+            np.abs(linear_centre - centre) / bound(centre))
 
 
-def refine(index_1, index_2, evaluate, bound=delay_bound, margin=0.5, max_points=25):
-    """Add interval midpoints until linear interpolation stays within margin * bound of the model.
+def refine(index_1, index_2, evaluate, bound=delay_bound, margin=REFINE_MARGIN, max_points=25):
+    """Add interval midpoints until bilinear interpolation stays within margin * bound of the model at every
+    interval midpoint and cell centre.
 
     evaluate(x, y) takes arrays of transition and load; returns (index_1, index_2, converged).
     """
@@ -712,17 +722,26 @@ def refine(index_1, index_2, evaluate, bound=delay_bound, margin=0.5, max_points
     for index in (index_1, index_2):
         if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
             raise ValueError("each axis needs at least two strictly increasing points")
-    # with margin 0.5 each axis spends half the bound, so a cell centre, where both misses add for a smooth
-    # model, stays within the whole bound
     while True:
-        first = missed_midpoints(index_1, index_2, evaluate, bound, margin, 0)
-        second = missed_midpoints(index_2, index_1, evaluate, bound, margin, 1)
-        if len(first) == 0 and len(second) == 0:
+        miss_1, miss_2, miss_centre = midpoint_misses(index_1, index_2, evaluate, bound)
+        split_1 = np.any(miss_1 > margin, axis=1)
+        split_2 = np.any(miss_2 > margin, axis=0)
+
+        # a cell whose centre misses is split on the axis whose own midpoints miss more there, on both at a tie
+        cell_1 = np.maximum(miss_1[:, :-1], miss_1[:, 1:])
+        cell_2 = np.maximum(miss_2[:-1, :], miss_2[1:, :])
+        centre = miss_centre > margin
+        split_1 |= np.any(centre & (cell_1 >= cell_2), axis=1)
+        split_2 |= np.any(centre & (cell_2 >= cell_1), axis=0)
+
+        first = [(a + b) / 2 for a, b, split in zip(index_1, index_1[1:], split_1) if split]
+        second = [(a + b) / 2 for a, b, split in zip(index_2, index_2[1:], split_2) if split]
+        if not first and not second:
             return tuple(index_1), tuple(index_2), True
         if len(index_1) + len(first) > max_points or len(index_2) + len(second) > max_points:
             return tuple(index_1), tuple(index_2), False
-        index_1 = sorted(index_1 + [float(value) for value in first])
-        index_2 = sorted(index_2 + [float(value) for value in second])
+        index_1 = sorted(index_1 + first)
+        index_2 = sorted(index_2 + second)
 
 
 # assembly from characterisation results

@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import pickle
 import warnings
@@ -7,15 +8,28 @@ import numpy as np
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
+from threadpoolctl import threadpool_limits
 
 from .stage import LEVELS, MIDDLE
 
 TIME_SCALE = 40e-12
 KERNEL_POINTS = 500
+# raised whenever a stored model would no longer load or predict as a fresh one does
+FORM = 3
 
 
 class ModelError(Exception):
     pass
+
+
+def one_thread(method):
+    # a multithreaded BLAS sums in an order set by its thread count, which moved written tables in the
+    # seventh digit between machines
+    @functools.wraps(method)
+    def wrapped(*args, **kwargs):
+        with threadpool_limits(limits=1):
+            return method(*args, **kwargs)
+    return wrapped
 
 
 def encode_times(times):
@@ -51,7 +65,10 @@ def level_deviation(target, deviation, upto, start=0):
 
 
 class Scaler:
-    """Standardises the features that vary in the data it was built on and drops the constant ones."""
+    """Standardises the features that vary in the data it was built on and drops the constant ones.
+
+    A query must hold the dropped features at their values in that data, since the model never saw them change.
+    """
 
     def __init__(self, features):
         features = np.atleast_2d(np.asarray(features, dtype=float))
@@ -61,6 +78,7 @@ class Scaler:
             raise ModelError("every feature is constant")
         self.mean = features.mean(axis=0)[self.keep]
         self.spread = spread[self.keep]
+        self.fixed = features[0, ~self.keep]
 
     @property
     def width(self):
@@ -68,6 +86,12 @@ class Scaler:
 
     def __call__(self, features):
         features = np.atleast_2d(np.asarray(features, dtype=float))
+        dropped = features[:, ~self.keep]
+        differs = np.abs(dropped - self.fixed) > 1e-12 * np.maximum(1.0, np.abs(self.fixed))
+        if differs.any():
+            columns = np.flatnonzero(~self.keep)[differs.any(axis=0)]
+            raise ModelError(f"features {', '.join(str(column) for column in columns)} differ from the one value "
+                             f"they held in the data the model was built on")
         return (features[:, self.keep] - self.mean) / self.spread
 
 
@@ -109,6 +133,7 @@ class StageModel:
             raise ModelError("features and targets must be finite")
         return features, targets
 
+    @one_thread
     def optimise(self, features, targets):
         """Fit each kernel's hyperparameters once, on at most KERNEL_POINTS points drawn with the fixed seed."""
         features, targets = self.checked(features, targets)
@@ -126,6 +151,7 @@ class StageModel:
             self.kernels.append(regressor.kernel_)
         return self.kernels
 
+    @one_thread
     def fit(self, features, targets):
         """One Cholesky solve per column with the held kernels."""
         if self.kernels is None:
@@ -140,6 +166,7 @@ class StageModel:
         ]
         return self
 
+    @one_thread
     def predict(self, features):
         if self.regressors is None:
             raise ModelError("the model is not fitted")
@@ -157,7 +184,11 @@ class StageModel:
 
     @staticmethod
     def load(path):
-        return pickle.loads(Path(path).read_bytes())
+        model = pickle.loads(Path(path).read_bytes())
+        if model.scaler is not None and not hasattr(model.scaler, "fixed"):
+            raise ModelError(f"{path}: saved without the values of its dropped features; delete it to optimise "
+                             f"again")
+        return model
 
 
 def middle_deviation(target, deviation):

@@ -3,6 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .gate import FIGURES, judge
+from .liberty import delay_bound
+
 
 def mean_errors(measured, predicted):
     """MAE and MARE as the Graph-SRAM paper defines them (Section IV-A, equations 4 and 5)."""
@@ -22,19 +25,25 @@ def cell_report(kit, corner_name, build, commit):
              f"`brisk-victim report --kit {kit.name} --corner {corner_name}` at commit {commit}, "
              "from an empty cache unless the run counts say otherwise.", ""]
     lines += ["## Run counts", "",
-              "| cell | timing runs | brute force | pin capacitance runs | rounds | CPU s | wall s |",
-              "|---|---|---|---|---|---|---|"]
+              "Brute force is one run per point of each arc's written delay and transition grids, side state and "
+              "input edge; the kit's own grid is given beside it. Timing runs include the held-out runs.", "",
+              "| cell | timing runs | brute force, written grids | share | brute force, kit grid | "
+              "pin capacitance runs | rounds | CPU s | wall s |",
+              "|---|---|---|---|---|---|---|---|---|"]
     loaded = []
     for cell in kit.cells:
         path = Path(build) / "results" / kit.name / corner_name / f"{cell}.json"
         data = json.loads(path.read_text())
         loaded.append(data)
         pin_runs = sum(pin["runs"] for pin in data["pins"].values())
-        lines.append(f"| {cell} | {data['timing_runs']} | {data['brute_force_runs']} | {pin_runs} | "
-                     f"{data['rounds']} | {data['cpu_seconds']:.0f} | {data['wall_seconds']:.0f} |")
-    lines += ["", "## Errors at unseen points", "",
-              "Each arc and input edge has six points from a Sobol sequence with a seed of its own, simulated and "
-              "never trained on. The bound is 5 % or 2 ps, whichever is larger.", "",
+        lines.append(f"| {cell} | {data['timing_runs']} | {data['brute_force_runs']} | "
+                     f"{data['timing_runs'] / data['brute_force_runs']:.2f} | {data['brute_force_runs_kit_grid']} | "
+                     f"{pin_runs} | {data['rounds']} | {data['cpu_seconds']:.0f} | {data['wall_seconds']:.0f} |")
+    lines += ["", "## Errors at held-out points", "",
+              "Each timing group and input edge has its held-out locations from a Sobol sequence with a seed of its "
+              "own plus points on the lightest-load row and the fastest-transition column, simulated for every side "
+              "state and never trained on. Each state's model is judged against its own run. The bound is 5 % or "
+              "2 ps, whichever is larger.", "",
               "| cell | arc | input | points | delay MAE ps | delay MARE % | slew MAE ps | slew MARE % | worst / bound |",
               "|---|---|---|---|---|---|---|---|---|"]
     for data in loaded:
@@ -45,11 +54,24 @@ def cell_report(kit, corner_name, build, commit):
                 continue
             delay = mean_errors([r["delay"] for r in rows], [r["delay_predicted"] for r in rows])
             slew = mean_errors([r["slew"] for r in rows], [r["slew_predicted"] for r in rows])
-            worst = max(abs(r[f"{f}_predicted"] - r[f]) / max(0.05 * abs(r[f]), 2e-12)
-                        for r in rows for f in ("delay", "slew"))
+            worst = max(abs(r[f"{f}_predicted"] - r[f]) / delay_bound(r[f]) for r in rows for f in FIGURES)
             lines.append(f"| {data['cell']} | {track['arc']} | {track['input_edge']} | {len(rows)} | "
                          f"{delay[0] * 1e12:.2f} | {100 * delay[1]:.2f} | {slew[0] * 1e12:.2f} | "
                          f"{100 * slew[1]:.2f} | {worst:.2f} |")
+    lines += ["", "## Written tables at held-out points", "",
+              "Each written table, read bilinearly on its grid, against the largest run value of its figure over "
+              "the side states at every held-out location of its group.", "",
+              "| cell | timing group | worst / bound | where |", "|---|---|---|---|"]
+    for data in loaded:
+        for (pin, output, sense), verdict in sorted(judge(data).items()):
+            tables = [record for record in verdict.records if record["source"] == "table"]
+            if not tables:
+                lines.append(f"| {data['cell']} | {pin}->{output} {sense} | | not judged |")
+                continue
+            worst = max(tables, key=lambda record: record["ratio"])
+            lines.append(f"| {data['cell']} | {pin}->{output} {sense} | {worst['ratio']:.2f} | {worst['arc']} "
+                         f"input {worst['input_edge']} at {worst['transition'] * 1e9:.4g} ns, "
+                         f"{worst['load'] * 1e12:.4g} pF |")
     lines += ["", "## Pin capacitance", "", "| cell | pin | rise fF | fall fF |", "|---|---|---|---|"]
     for data in loaded:
         for pin, values in sorted(data["pins"].items()):

@@ -7,6 +7,7 @@ from scipy.stats import qmc
 START_SEED = 11
 CANDIDATE_SEED = 23
 UNSEEN_SEED = 37
+EDGE_SEED = 41
 
 
 class SamplingError(Exception):
@@ -64,9 +65,19 @@ def candidate_points(domain, count, stream, grid=None):
     return np.vstack(points)
 
 
-def unseen_points(domain, count, stream):
-    """Points for the error report, from a Sobol sequence with a seed of their own; never trained on."""
-    return domain.scale(sobol(count, UNSEEN_SEED, stream))
+def unseen_points(domain, count, edge_count, stream):
+    """Held-out points: a Sobol set with a seed of its own, then edge_count points on the lightest-load row and
+    edge_count on the fastest-transition column, where the tables are read most; never trained on."""
+    inner = domain.scale(sobol(count, UNSEEN_SEED, stream))
+    if edge_count <= 0:
+        return inner
+    engine = qmc.Sobol(1, scramble=True, seed=np.random.default_rng([EDGE_SEED, stream]))
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", UserWarning)
+        along = engine.random(2 * edge_count)[:, 0]
+    lightest = np.column_stack([along[:edge_count], np.zeros(edge_count)])
+    fastest = np.column_stack([np.zeros(edge_count), along[edge_count:]])
+    return np.vstack([inner, domain.scale(lightest), domain.scale(fastest)])
 
 
 def pick(ratios, count, threshold):

@@ -37,6 +37,12 @@ class StagePoint:
     load: float
     resistance: float
 
+    def __post_init__(self):
+        first = self.input_times[0] if len(self.input_times) else None
+        if first != 0.0:
+            raise ValueError(f"input times start at {first} s; a stage input must start at its own 5 % point, so "
+                             f"shift it with waveform.from_origin and add the offset to the path")
+
     @property
     def output_edge(self):
         return self.arc.output_edge(self.input_edge)

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import features, liberty, netlist, runner, sampling, switch, waveform
 from .cache import Cache
-from .model import StageModel, data_hash, decode_times, encode_times, level_deviation
+from .model import FORM, StageModel, data_hash, decode_times, encode_times, level_deviation
 from .stage import LEVELS, MIDDLE, StagePoint
 
 BOUND_SHARE = 0.05
@@ -26,7 +26,8 @@ class Limits:
     """Counts that bound one cell's study; every one is a count, never a time."""
     start: int = 24
     unseen: int = 6
-    runs: int = 40
+    edge: int = 3
+    runs: int = 36
     rounds: int = 12
     per_figure: int = 2
     threshold: float = 0.2
@@ -67,6 +68,7 @@ class Track:
     driver: dict
     before: int
     after: int
+    held_out: tuple = ()
     training: list = field(default_factory=list)
     unseen: list = field(default_factory=list)
     failed: list = field(default_factory=list)
@@ -86,7 +88,7 @@ class CellStudy:
         self.corner_name = corner_name
         self.corner = kit.corner(corner_name)
         self.cell = cell
-        self.build_root = Path(build_root)
+        self.build_root = Path(build_root).resolve()
         self.jobs = jobs or os.cpu_count()
         self.executor = executor
         self.limits = limits
@@ -98,8 +100,8 @@ class CellStudy:
         self.grid = (transitions, loads)
         self.domain = sampling.Domain((transitions[0], transitions[-1]), (loads[0], loads[-1]))
         brute = len(transitions) * len(loads)
-        if limits.runs + limits.unseen >= brute:
-            raise StudyError(f"{cell}: run limit {limits.runs} and {limits.unseen} unseen points reach the "
+        if limits.runs + self.held_out_count >= brute:
+            raise StudyError(f"{cell}: run limit {limits.runs} and {self.held_out_count} held-out points reach the "
                              f"brute-force count {brute} of one arc and edge")
         self.brute_per_track = brute
         self.cache = Cache(self.build_root / "cache")
@@ -113,10 +115,23 @@ class CellStudy:
                 self.tracks.append(Track(arc, input_edge, len(self.tracks), driver, before, after))
         if not self.tracks:
             raise StudyError(f"{cell}: the switch-level evaluation found no arc")
+
+        # held-out locations are drawn once per timing group and input edge, and every side state runs at each
+        draws = {}
+        for track in self.tracks:
+            key = (track.arc.related_pin, track.arc.output, track.arc.sense, track.input_edge)
+            if key not in draws:
+                draws[key] = tuple(map(tuple, sampling.unseen_points(self.domain, limits.unseen, limits.edge,
+                                                                     len(draws))))
+            track.held_out = draws[key]
         self.model = None
         self.optimise_seconds = 0.0
         self.cpu_seconds = 0.0
         self.rounds = 0
+
+    @property
+    def held_out_count(self):
+        return self.limits.unseen + 2 * self.limits.edge
 
     # points and simulation
 
@@ -186,7 +201,8 @@ class CellStudy:
 
     def optimised(self, rows, targets):
         # the starting kernel enters the key, so a change to the kernel's form fits again
-        key = data_hash(rows, targets, extra=f"seed {self.limits.seed} {StageModel.initial_kernel(rows.shape[1])!r}")
+        key = data_hash(rows, targets, extra=f"form {FORM} seed {self.limits.seed} "
+                                            f"{StageModel.initial_kernel(rows.shape[1])!r}")
         path = self.build_root / "models" / self.kit.name / self.corner_name / self.cell / f"waveform-{key}.pickle"
         if path.is_file():
             return StageModel.load(path)
@@ -229,7 +245,7 @@ class CellStudy:
         for track in self.tracks:
             for transition, load in sampling.start_points(self.domain, self.limits.start, track.stream):
                 requests.append((track, transition, load, "training"))
-            for transition, load in sampling.unseen_points(self.domain, self.limits.unseen, track.stream):
+            for transition, load in track.held_out:
                 requests.append((track, transition, load, "unseen"))
         self.simulate(requests)
         self.check_fittable()
@@ -328,6 +344,18 @@ class CellStudy:
                                                  tuple(tuple(float(v) for v in row) for row in values))
             result[(pin, output, sense)] = tables
         return result
+
+    def brute_force_runs(self, tables):
+        """Runs of a sweep of the written tables: one per point of the union of each arc's delay and transition
+        grids for its output edge, per side state and input edge."""
+        total = 0
+        for track in self.tracks:
+            kinds = tables[(track.arc.related_pin, track.arc.output, track.arc.sense)]
+            edge = track.output_edge
+            points = {(x, y) for kind in (f"cell_{edge}", f"{edge}_transition")
+                      for x in kinds[kind].index_1 for y in kinds[kind].index_2}
+            total += len(points)
+        return total
 
     def per_state(self):
         """Delay and slew of every side state on the kit grid, for the error report."""

@@ -66,7 +66,18 @@ def pwl(times, edge, vdd, start):
     return pairs
 
 
+def from_origin(times):
+    """Times shifted to start at their own 5 % point, and the offset taken off."""
+    times = check_times(times, "input")
+    offset = times[0]
+    return tuple(value - offset for value in times), offset
+
+
 def delay(input_times, output_times):
+    # output times count from the input's 5 % point, so an input that starts elsewhere would shift the delay
+    if input_times[0] != 0.0:
+        raise ValueError(f"input times start at {input_times[0]} s, not at their 5 % point; shift them with "
+                         f"from_origin and add the offset back")
     return output_times[MIDDLE] - input_times[MIDDLE]
 
 

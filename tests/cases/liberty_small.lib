@@ -57,6 +57,7 @@ library (small_tt) {
       related_ground_pin : GND ;
       timing () {
         related_pin : "A" ;
+        timing_sense : negative_unate ;
         cell_rise (load_first) {
           index_1 ("0.5, 1, 2") ;
           index_2 ("10, 20") ;
