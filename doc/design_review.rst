@@ -1,0 +1,214 @@
+Design review
+=============
+
+The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
+
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing and S1 to S5 from the review of the sampling change. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 24 6 20 22 10
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - DR1
+     - ASAP7 cells are unreadable without flattening the ``PM_`` networks
+     - INVx1_ASAP7_75t_R contains only M0 and M1 and reaches A and Y through ``PM_`` resistor subcircuits, so a reader of ports and transistors finds Y connected to nothing and evaluates X for every vector. A file of the cells alone lacks those subcircuits and stops ngspice, and $ tokens are left on continuation lines.
+     - medium
+     - Every X instance is flattened. A connectivity view joins nets linked by resistors and ignores capacitors for the evaluator and the features, and the prepared file keeps every R and C and drops every $ token.
+     - tests/test_switch.py::test_asap7_functions_match_liberty (INVx1, AOI22xp5, BUFx4 and NAND2xp5 from the .sp against the shipped Liberty), tests/test_netlist.py::test_prepare_asap7_keeps_parasitics (the kit's count of R and C in the prepared AOI22xp5), tests/test_netlist.py::test_prepared_asap7_runs_in_ngspice
+     - reader built, the ASAP7 library is pending (release1:kit:asap7)
+   * - DR2
+     - negative and non-monotonic waveform times
+     - For clkinv_8 at 1.5 ns input transition and 0.5 fF, the output passes 5 to 40 % before the input reaches 50 %, so a logarithmic target is NaN and the fit stops. Levels predicted one by one can also come out of order.
+     - high
+     - Times run from the start of the input edge and each level is taken at its last crossing in the edge's direction. The targets are the first time through asinh and ten gaps in logarithms, and delay and transition are formed only when a table is written.
+     - tests/test_runner.py::test_negative_delay_point, tests/test_waveform.py::test_bump_before_the_edge_is_not_taken, tests/test_waveform.py::test_delay_may_be_negative, tests/test_waveform.py::test_levels_out_of_order_fail, tests/test_model.py::test_negative_first_time_round_trips
+     - built
+   * - DR3
+     - delta delay as a difference of two predictions cannot hold 2 ps
+     - mux2_2 X rising into 0.1 pF takes about 480 ps, so an error of 1 % in each prediction gives about 7 ps on their difference, while the bound is 2 ps for any delta under 40 ps. A stop rule relative to the predicted value does not see this error.
+     - high
+     - The coupled-stage deck runs a coupled victim and a copy with a quiet aggressor in one transient. Signed delta delay and glitch peak are targets of their own, in seconds and volts, and sampling stops against the bound of each figure.
+     - playback of delta delay at committed points, hand check of one delta against a second simulation
+     - pending (release1:crosstalk:tables)
+   * - DR4
+     - crosstalk grids gain no points
+     - For a21oi_1 A1 to Y fall, the peak of delta delay over skew lies between two coarse grid points and interpolation misses it by half the peak.
+     - high
+     - Midpoint refinement applies to every grid and is judged against the bound of that figure. The schema states that tables are read linearly and carries the pi values and the coupling split.
+     - tests/test_liberty.py::test_refine_one_axis, tests/test_liberty.py::test_refine_both_axes, tests/test_liberty.py::test_refine_just_past_the_margin, tests/test_liberty.py::test_interpolate_worked_by_hand (timing grids), crosstalk grids
+     - timing grids built, crosstalk pending (release1:crosstalk:tables)
+   * - DR5
+     - one Gaussian process per kit cannot be fitted in time or memory
+     - sky130 timing alone needs about 1500 points. One likelihood evaluation takes 13.5 s at 2000 points and a full fit more than 5 minutes at 1000, and mixed targets leave holes that the fit refuses.
+     - medium
+     - One model per kit, corner, cell and target kind with device features as inputs. The kernel is optimised once on at most 500 points and then held, the training count is capped below 4 GB, and the fitted model is cached under the hash of its data.
+     - tests/test_model.py::test_kernel_points_cap_draws_one_subset, tests/test_model.py::test_save_and_load_predict_alike, fit time and memory per model in the CI budget document
+     - built
+   * - DR6
+     - one prepared netlist for the whole kit invalidates the cache on any fault
+     - The clkinv_8 length patch changes build/sky130hd/cells.sp, which every deck includes, so the rebuild for that fault characterises the whole kit again (about 20 CPU minutes).
+     - low
+     - One prepared file per cell, each deck includes only its own cells, and each fault build is limited to its kit, corner and cell.
+     - tests/test_netlist.py::test_prepare_sky130 (one file per cell), tests/test_cache.py::test_key_changes_with_every_input
+     - built, the fault rebuild time is pending with its fault (release1:fault:clkinv8-pulldown-length)
+   * - DR7
+     - the coupling x1000 fault ends in failed runs
+     - With 10 fF rendered as 10 pF on an a21oi_1 victim, the 50 % point moves to about 140 ns, past a stop time taken from the nominal delay of the sample. Every measure fails and the arc drops out instead of showing a value out of tolerance.
+     - high
+     - The stop time comes from the circuit as rendered and is doubled up to a fixed count before a point fails. Failed points are not replaced silently, the writer drops only listed parts, and the bench fails on a committed point that has no row.
+     - tests/test_runner.py::test_an_unsettled_point_runs_again_with_a_longer_stop, tests/test_runner.py::test_a_point_that_never_settles_fails, tests/test_runner.py::test_unsettled_points_double_their_stop_alone
+     - stop time and doubling built, the fault is pending (release1:fault:coupling-x1000)
+   * - DR8
+     - the mux2 rise and fall swap hides where the delays cross
+     - For mux2_2 A0 to X the rise and fall delays agree within 2 % near 0.1 pF, so a swap of the delays alone passes at 5 to 7 grid points, and the points chosen by signoff may fall there.
+     - high
+     - The patch swaps the whole edge of the A0 to X group, transitions included (they differ by about 2x there), and the fault entry names that item.
+     - the whole-edge swap patch in the signoff faults check on the mux2 item
+     - pending (release1:fault:mux2-rise-fall-swap)
+   * - DR9
+     - CI over budget once slow and fast corners are added
+     - 2 kits by 3 corners at 20 CPU minutes each take 60 minutes of wall time on two cores before faults and signoff.
+     - medium
+     - A CI time table sums every step on two cores with 10 minutes in reserve. A corner that does not fit is built from a fixed sample of cells under its own signoff configuration.
+     - the CI budget document against the timings of CI
+     - built for sky130 tt, other corners pending
+   * - DR10
+     - the first issue carried two issues' work
+     - The first issue held 14 deliverables ahead of any crosstalk, and both crosstalk faults waited until the fifth issue.
+     - low
+     - The first issue is limited to two sky130 cells with a lone load capacitor, and the crosstalk slice comes next.
+     - this release builds clkinv_8 and a21oi_1 with a lone load capacitor
+     - built
+   * - M1
+     - ABC cannot map without a two-input NAND and a buffer
+     - A library without a two-input AND, NAND, OR or NOR makes ABC warn, and ABC then cannot map at all.
+     - medium
+     - Each library gains a two-input NAND (and sky130 a buffer) characterised by the same method, and the remaining notes of ABC are listed with their reasons.
+     - nand2_1 and buf_1 in the library, Yosys mapping
+     - pending (release1:cell:sky130_fd_sc_hd__nand2_1, release1:cell:sky130_fd_sc_hd__buf_1, release1:mapping:yosys)
+   * - M2
+     - a process that dies in a batch fails points it did not cause
+     - When one ngspice process dies, every point of its batch that had not finished fails, although nothing in those points caused it.
+     - medium
+     - Unfinished points are run again one by one, and only the complete output of a point is cached for that point.
+     - tests/test_runner.py::test_a_crash_in_a_batch_reruns_its_points_alone, tests/test_runner.py::test_an_unfinished_point_is_run_again_alone, tests/test_cache.py::test_incomplete_output_is_not_stored
+     - built
+   * - M3
+     - net features of a lone capacitor must stay finite
+     - A lone capacitor has zero net resistance, and the logarithm of that resistance is not finite.
+     - medium
+     - The net features are chosen to stay finite for a lone capacitor.
+     - tests/test_features.py::test_lone_capacitor_features_are_finite
+     - built
+   * - M4
+     - delays use the last 50 % crossing
+     - A victim pushed back across 50 % would be measured at its first crossing, too early.
+     - high
+     - Delays and delta delays are taken at the last 50 % crossing, and every level is measured with ``rise=last`` or ``fall=last``.
+     - tests/test_decks.py::test_stage_deck_lines, tests/test_waveform.py::test_bump_before_the_edge_is_not_taken, delta delay
+     - built for stage delays, delta delay pending (release1:crosstalk:tables)
+   * - C1
+     - delta delay jumps with skew near the break
+     - Where an opposing aggressor stops pushing the victim back across 50 %, the last 50 % crossing and with it the delta delay jump with skew, so a skew table read linearly cannot meet its bound near the jump.
+     - high
+     - The crosstalk tables carry the break skew as a fitted quantity with a value on each side (Method, section Crosstalk).
+     - none until the crosstalk tables are built
+     - not built (release1:crosstalk:skew-break)
+   * - C2
+     - crosstalk rows do not name the measured node
+     - A row that does not name its node lets the characterisation deck and the playback bench measure delta delay and glitch at different nodes of the victim net, so the bench compares unlike figures.
+     - high
+     - Delta delay and glitch are defined at the receiver pin, every row and the schema name that pin, and the characterisation deck and the playback bench both measure there (Method, section Crosstalk).
+     - none until the crosstalk deck and the playback bench are built
+     - not built (release1:crosstalk:receiver-node)
+   * - C3
+     - an arc that misses its bound at unseen points is still written
+     - A timing group whose unseen points miss their bound goes into the written library like any other.
+     - high
+     - ``brisk-victim liberty`` fails unless the pending list leaves the group or cell out with its measured error.
+     - tests/test_gate.py
+     - fixed
+   * - C4
+     - ramp and shaped inputs use different time origins
+     - A ramp and a shaped input of the same shape give different targets, because their times start from different points of the input.
+     - high
+     - Every stage time is measured from the 5 % point of the input.
+     - tests/test_origin.py
+     - fixed
+   * - R1
+     - a grid point outside its bound
+     - The written a21oi_1 A1 to Y rise_transition at 0.1225 ns and 0.5 fF is 41.04 ps where ngspice gives 38.80 ps (5.8 % high, bound 2 ps). The error is a bump of the model on the lightest-load row, and none of the six Sobol held-out points per arc lands on it.
+     - high
+     - The model could not follow the bend of the output transition where the input transition passes the driver's own time constant, because that bend runs diagonally in log transition and log load. A feature of the input transition over the driver's time constant was added. Held-out points are also placed on the lightest-load row and the fastest-transition column, and the gate judges the written table as well.
+     - tests/cases/review_r1.toml compared with the written table by tests/test_handcheck.py::test_review_point_matches_written_table, tests/test_features.py::test_vector_matches_names, tests/test_sampling.py::test_held_out_points_include_domain_edges
+     - fixed
+   * - R2
+     - a failed held-out run passes the gate
+     - When all six held-out runs of an input edge fail to settle, only settled points are judged, so both tables of that edge are written without a judgement.
+     - high
+     - A failed held-out run fails the gate.
+     - tests/test_gate.py::test_failed_held_out_runs_fail_the_gate, tests/test_gate.py::test_short_held_out_set_fails_the_gate
+     - fixed
+   * - R3
+     - two timing groups from one pin are refused
+     - mux2_2 S to X and fa_1 SUM each need a positive_unate and a negative_unate group from one pin, and the writer stops with "two arcs from one input".
+     - medium
+     - Repeats are checked on the pair of related pin and sense.
+     - tests/test_liberty.py::test_two_sense_group_written_and_read, tests/test_liberty.py::test_repeated_pin_and_sense_refused
+     - fixed
+   * - R4
+     - features dropped as constant are ignored later
+     - A model trained on ramps into lone capacitors answers a query at fanout 3 with a shaped input exactly as it answers a ramp into a lone capacitor.
+     - high
+     - Dropped columns are kept with their value, and a query that differs in one of them is refused.
+     - tests/test_model.py::test_query_differing_in_a_dropped_feature_is_refused
+     - fixed
+   * - R5
+     - an input that does not start at zero time gives a wrong delay
+     - With the 5 % point of the input at 100 ps and the output 60 ps after the 50 % point of the input, the delay reads -40 ps.
+     - high
+     - Such an input is refused or shifted, and the offset is kept for the path.
+     - tests/test_origin.py::test_shifted_input_is_refused, tests/test_origin.py::test_from_origin_keeps_the_offset
+     - fixed
+   * - S1
+     - a written-table gate per side state fails correct tables
+     - For a21oi_1 B1 to Y rising the table holds the slowest state (about 2 R of pull-up), so a held-out point of the A1=0 A2=0 state (about 1.5 R) reads about 33 % high and a correct table fails.
+     - medium
+     - Held-out locations are drawn per timing group and edge, every side state is simulated there, and the table is judged against the largest value of each figure over the states.
+     - tests/test_gate.py::test_table_judged_against_the_slowest_state (two states of unequal delay, in both orders)
+     - fixed
+   * - S2
+     - a wall-time ratio depends on the core count
+     - The fit runs serially and the sweep in parallel, so the same code gives a ratio of about 0.45 on two cores and about 1.0 on eight.
+     - low
+     - The ratio is taken in CPU seconds with child processes included, and the sweep goes through the same batched runner.
+     - the brute-force benchmark, run by command outside CI
+     - not built (release1:benchmark:brute-force)
+   * - S3
+     - the brute-force count is set by the model under test
+     - A bump in the model adds index rows and a tighter refinement margin doubles the written grid, so a worse model shows a better ratio.
+     - medium
+     - The sweep refines the kit grid from its own ngspice midpoints by the rule of the writer and counts every run.
+     - the brute-force benchmark, run by command outside CI
+     - not built (release1:benchmark:brute-force)
+   * - S4
+     - the error budget does not close once the table is judged
+     - At a cell centre, interpolation may use half the bound per axis and the model up to the whole bound, so a converged table can miss by 1.5 times the bound.
+     - high
+     - The stop fraction plus the refinement margin at a cell centre is held to at most the bound.
+     - tests/test_liberty.py::test_refine_checks_cell_centres, tests/test_liberty.py::test_refine_splits_the_axis_that_misses_more, tests/test_liberty.py::test_margin_and_stop_fraction_share_the_bound, the table gate on held-out points (tests/test_gate.py::test_table_read_between_grid_points)
+     - margin at cell centres fixed, the stop rule that holds the model to the stop fraction is not built (release1:sampling:stop-rule)
+   * - S5
+     - the brute-force sweep breaks the CI budget
+     - Six sky130 cells have 66 arcs and edges, which is about 5700 separate runs or 24 to 30 minutes on two cores.
+     - medium
+     - The benchmark runs by command outside CI, and CI reports run counts only.
+     - the brute-force benchmark, run by command outside CI
+     - not built (release1:benchmark:brute-force)

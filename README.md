@@ -2,7 +2,7 @@
 
 brisk-victim characterises standard cells with ngspice from few runs. Each stage (a driver cell switching on one arc, the net it drives) is described by a feature vector of its conducting devices, its logic values, its net and its input waveform, and a Gaussian-process model per kit, corner, cell and target kind predicts the stage's output waveform as 11 level-crossing times. The model is sampled adaptively against each figure's own bound (5 % or 2 ps for delay and transition), and the predictions are written as NLDM Liberty that OpenSTA and Yosys read, with a short report of run counts and errors at unseen points. Every number in a written table comes from the project's own ngspice runs on the kit's transistor netlist.
 
-The method is described in [docs/method.md](docs/method.md); the CI time table is [docs/budget.md](docs/budget.md) and the review findings with their tests are in [docs/review.md](docs/review.md).
+The method is described in [doc/method.md](doc/method.md); the CI time table is [doc/budget.md](doc/budget.md) and the review findings with their tests are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up and use
 
@@ -37,7 +37,7 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 
 ## Results
 
-From a clean clone at commit 2f4058e on two cores (docs/budget.md, reports/sky130hd_tt.md):
+From a clean clone at commit 2f4058e on two cores (doc/budget.md, reports/sky130hd_tt.md):
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
 |---|---|---|
