@@ -15,8 +15,9 @@ SENSE = "negative_unate"
 PAST = "B1"
 WITHIN = "A1"
 HOLDING = (("A2", 1), ("B1", 0))
-LIMITS = {"unseen": 3, "edge": 1}
-LOCATIONS = [(100e-12, 10e-15), (300e-12, 40e-15), (50e-12, 2e-15), (200e-12, 0.5e-15), (10e-12, 100e-15)]
+LIMITS = {"unseen": 4, "edge": 1}
+LOCATIONS = [(100e-12, 10e-15), (300e-12, 40e-15), (50e-12, 2e-15), (700e-12, 300e-15), (200e-12, 0.5e-15),
+             (10e-12, 100e-15)]
 GRID = {"index_1": [10e-12, 100e-12, 1.5e-9], "index_2": [0.5e-15, 10e-15, 1.4e-12]}
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -152,6 +153,7 @@ def test_table_read_between_grid_points():
 # held-out runs that did not settle
 
 def test_failed_held_out_runs_fail_the_gate():
+    # all six held-out runs of one edge fail to settle
     data = results()
     for item in data["tracks"]:
         if item["related_pin"] == WITHIN and item["input_edge"] == "fall":
@@ -178,7 +180,7 @@ def test_short_held_out_set_fails_the_gate():
     for side in (FIRST, SECOND):
         replace_track(data, PAST, side, "fall", rows=[unseen(t, c) for t, c in short], locations=short)
     verdict = gate.judge(data)[(PAST, "Y", SENSE)]
-    assert verdict.problems == ["input fall: 4 held-out locations, below the limit of 5"]
+    assert verdict.problems == ["input fall: 5 held-out locations, below the limit of 6"]
 
 
 def test_states_held_out_at_different_locations_fail():

@@ -1,6 +1,6 @@
 # brisk-victim
 
-brisk-victim characterises standard cells with ngspice from few runs. Each stage (a driver cell switching on one arc, the net it drives) is described by a feature vector of its conducting devices, its logic values, its net and its input waveform, and a Gaussian-process model per kit, corner, cell and target kind predicts the stage's output waveform as 11 level-crossing times. The model is sampled adaptively against each figure's own bound (5 % or 2 ps for delay and transition), and the predictions are written as NLDM Liberty that OpenSTA and Yosys read, with a short report of run counts and errors at unseen points. Every number in a written table comes from the project's own ngspice runs on the kit's transistor netlist.
+brisk-victim characterises standard cells with ngspice from few runs. Each stage (a driver cell switching on one arc, the net it drives) is described by a feature vector of its conducting devices, its logic values, its net and its input waveform, and a Gaussian-process model per kit, corner, cell and target kind predicts the stage's output waveform as 11 level-crossing times. The model is sampled adaptively against each figure's own bound (5 % or 2 ps for delay and transition), and the predictions are written as NLDM Liberty that OpenSTA and Yosys read, with a short report of run counts and errors at held-out points. Every number in a written table comes from the project's own ngspice runs on the kit's transistor netlist.
 
 The method is described in [doc/method.md](doc/method.md); the CI time table is [doc/budget.md](doc/budget.md) and the review findings with their tests are in [doc/design_review.rst](doc/design_review.rst).
 
@@ -31,21 +31,23 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 | path | content |
 |---|---|
 | build/lib/KIT/CORNER/KIT_CORNER.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition, fall_transition per timing group, pin capacitances, max_capacitance and max_transition |
-| build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, unseen points with their errors, run counts |
+| build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, held-out points with their errors, run counts |
 | liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
-| reports/ | short reports with run counts against brute force and MAE and MARE at unseen points |
+| reports/ | short reports with run counts against brute force, MAE and MARE at held-out points and the written tables' errors there |
 
 ## Results
 
-From a clean clone at commit 2f4058e on two cores (doc/budget.md, reports/sky130hd_tt.md):
+From a clean clone at commit 0d275b7 on two cores with an empty cache (doc/budget.md, reports/sky130hd_tt.md). Brute force counts one run per point of the written grids, side state and input edge; timing runs include the held-out runs.
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
 |---|---|---|
-| timing runs against brute force | 92 of 98 | 460 of 490 |
-| worst unseen point, share of its bound | 0.50 | 0.46 |
+| timing runs against brute force on the written grids | 96 of 308 | 480 of 1092 |
+| the same against brute force on the kit's 7 by 7 grid | 96 of 98 | 480 of 490 |
+| worst model error at a held-out point, share of its bound | 0.40 | 0.45 |
+| worst written table at a held-out point, share of its bound | 0.49 | 0.56 |
 | signoff arcs items passed | 9 of 9 | 27 of 27 |
 
-`signoff run signoff/sky130hd.toml` in that run ended in SIGNOFF PASS, with a kit median error of 10.16 % against the shipped tables (bound 25 %).
+`signoff run signoff/sky130hd.toml` in that run gave a kit median error of 9.46 % against the shipped tables (bound 25 %) and passed every check but rebuilt, which compared the build with the previous committed sample. The sample in liberty/ is that build's library.
 
 ## Open items
 

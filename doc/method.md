@@ -9,10 +9,10 @@ brisk-victim characterises one cell at one corner of one kit as a study. The stu
 | kit | kit | kits/KIT.toml | model lines of the corner's section, netlist, LEF, shipped Liberty, supplies |
 | netlist | netlist | kit netlist | flattened device list, connectivity view, build/KIT/cells/CELL.sp |
 | switch level | switch | connectivity view | truth table, Liberty function, arcs with side states, driver features |
-| sampling | sampling | domain of the kit grid, seeds | start, candidate and unseen points |
+| sampling | sampling | domain of the kit grid, seeds | start, candidate and held-out points |
 | decks and runs | decks, runner, cache | stage points | 11-point output waveforms, pin charges |
 | model | features, model | feature vectors, waveforms | one StageModel per kit, corner, cell and target kind |
-| study | study | all of the above | tables, unseen errors, run counts (build/results/KIT/CORNER/CELL.json) |
+| study | study | all of the above | tables, held-out errors, run counts (build/results/KIT/CORNER/CELL.json) |
 | writing | liberty, cli | results, shipped header, pending list | build/lib/KIT/CORNER/KIT_CORNER.lib |
 
 ## Waveforms
