@@ -203,7 +203,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - At a cell centre, interpolation may use half the bound per axis and the model up to the whole bound, so a converged table can miss by 1.5 times the bound.
      - high
      - The stop fraction plus the refinement margin at a cell centre is held to at most the bound.
-     - tests/test_liberty.py::test_refine_checks_cell_centres, tests/test_liberty.py::test_refine_splits_the_axis_that_misses_more, tests/test_liberty.py::test_margin_and_stop_fraction_share_the_bound, the table gate on held-out points (tests/test_gate.py::test_table_read_between_grid_points)
+     - tests/test_liberty.py::test_refine_checks_cell_centres, tests/test_liberty.py::test_refine_splits_the_axis_that_misses_more, the table gate on held-out points (tests/test_gate.py::test_table_read_between_grid_points)
      - margin at cell centres fixed, the stop rule that holds the model to the stop fraction is not built (release1:sampling:stop-rule)
    * - S5
      - the brute-force sweep breaks the CI budget

@@ -9,7 +9,7 @@ import pytest
 
 from brisk_victim.kit import load_kit
 from brisk_victim.liberty import (
-    REFINE_MARGIN, STOP_FRACTION, CellView, InputPin, LibertyError, OutputPin, PgPin, Table, Timing, delay_bound,
+    CellView, InputPin, LibertyError, OutputPin, PgPin, Table, Timing, delay_bound,
     interpolate, lef_area, library_cell, library_grids, library_header, merged_header, parse, read_library, refine,
     shipped_cell, shipped_grids, shipped_header, write_library,
 )
@@ -520,10 +520,6 @@ def test_refine_splits_the_axis_that_misses_more():
         assert converged
         split, kept = (index_1, index_2) if axis == 0 else (index_2, index_1)
         assert split == (0.0, 0.5, 1.0) and kept == (0.0, 1.0)
-
-
-def test_margin_and_stop_fraction_share_the_bound():
-    assert REFINE_MARGIN + STOP_FRACTION <= 1
 
 
 def test_refine_just_past_the_margin():

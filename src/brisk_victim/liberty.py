@@ -681,10 +681,9 @@ def interpolate(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-# the model and the table's interpolation share the bound of a written figure: a cell centre may take
-# REFINE_MARGIN of it, and the model's stop fraction takes no more than the rest
+# the model and the table's interpolation share the bound of a written figure: a cell centre may take this
+# share of it, and the model's stop fraction may take no more than the rest
 REFINE_MARGIN = 0.5
-STOP_FRACTION = 1 - REFINE_MARGIN
 
 
 def delay_bound(value):
