@@ -176,15 +176,15 @@ def test_kernel_points_cap_draws_one_subset(monkeypatch):
     monkeypatch.setattr(model, "KERNEL_POINTS", 12)
     points = grid(5)
     targets = encode_times(waveform(points))[:, :2]
-    StageModel(seed=5).optimise(points, targets)
+    StageModel(seed=5, groups=None).optimise(points, targets)
     first = seen[:]
     seen.clear()
-    StageModel(seed=5).optimise(points, targets)
+    StageModel(seed=5, groups=None).optimise(points, targets)
     assert len(first) == len(seen) == 2
     assert all(len(rows) == 12 for rows in first + seen)
     assert all(np.array_equal(a, b) for a, b in zip(first, seen))
     seen.clear()
-    StageModel(seed=6).optimise(points, targets)
+    StageModel(seed=6, groups=None).optimise(points, targets)
     assert not np.array_equal(first[0], seen[0])
 
 
@@ -194,7 +194,7 @@ def fanout_zero():
     points = grid(4)
     features = np.column_stack([points[:, 0], np.zeros(len(points)), points[:, 1]])
     targets = encode_times(waveform(points))[:, :2]
-    stage = StageModel(seed=3)
+    stage = StageModel(seed=3, groups=None)
     stage.optimise(features, targets)
     return stage.fit(features, targets)
 
@@ -228,3 +228,60 @@ def test_save_and_load_predict_alike(fitted, tmp_path):
     unseen = np.array([[0.25, 0.45], [0.9, 0.1]])
     for ours, theirs in zip(fitted.predict(unseen), loaded.predict(unseen)):
         assert np.array_equal(ours, theirs)
+
+
+# leave-one-out
+
+@pytest.mark.parametrize("groups", [None, ((0,), tuple(range(1, len(LEVELS))))])
+def test_leave_one_out_matches_refits_without_each_row(groups):
+    # the closed form holds the kernel and the target normalisation of the full set, so the refits hold both
+    points = grid(4)
+    targets = encode_times(waveform(points))
+    stage = StageModel(seed=3, groups=groups)
+    stage.optimise(points, targets)
+    stage.fit(points, targets)
+    predicted = stage.leave_one_out()
+    assert predicted.shape == targets.shape
+    scaled = stage.scaler(points)
+    for group, kernel, regressor in zip(stage.column_groups(targets.shape[1]), stage.kernels, stage.regressors):
+        normalised = (targets[:, list(group)] - regressor._y_train_mean) / regressor._y_train_std
+        for row in (0, 5, len(points) - 1):
+            others = np.arange(len(points)) != row
+            refit = model.GaussianProcessRegressor(kernel, optimizer=None).fit(scaled[others], normalised[others])
+            expected = refit.predict(scaled[row:row + 1]).reshape(-1) * regressor._y_train_std \
+                + regressor._y_train_mean
+            assert predicted[row, list(group)] == pytest.approx(expected, rel=1e-6, abs=1e-9)
+
+
+def test_leave_one_out_differs_from_the_fitted_values():
+    points = grid(4)
+    targets = encode_times(waveform(points))
+    stage = StageModel(seed=3)
+    stage.optimise(points, targets)
+    stage.fit(points, targets)
+    assert np.abs(stage.leave_one_out() - targets).max() > 1e-4
+
+
+def test_leave_one_out_before_fit_fails():
+    with pytest.raises(ModelError, match="not fitted"):
+        StageModel().leave_one_out()
+
+
+def test_shared_kernel_predicts_every_column():
+    points = grid(5)
+    targets = encode_times(waveform(points))
+    stage = StageModel(seed=3, groups=((0,), tuple(range(1, len(LEVELS)))))
+    assert len(stage.optimise(points, targets)) == 2
+    stage.fit(points, targets)
+    unseen = np.array([[0.13, 0.71], [0.52, 0.33]])
+    mean, deviation = stage.predict(unseen)
+    assert mean.shape == deviation.shape == (2, len(LEVELS))
+    assert decode_times(mean) == pytest.approx(waveform(unseen), rel=0.01)
+
+
+@pytest.mark.parametrize("groups", [((0,), (1, 2)), ((0, 1), (1, 2, 3)), ((0,), (2, 3))])
+def test_groups_must_hold_each_column_once(groups):
+    points = grid(3)
+    StageModel(groups=None).optimise(points, encode_times(waveform(points))[:, :4])
+    with pytest.raises(ModelError, match="do not hold each"):
+        StageModel(groups=groups).optimise(points, encode_times(waveform(points))[:, :4])

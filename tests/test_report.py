@@ -58,13 +58,16 @@ def test_cell_report_rows(tmp_path):
               "cell_rise": {**grid, "values": [[0.0, 0.0], [0.0, 0.0]]},
               "rise_transition": {**grid, "values": [[0.0, 0.0], [0.0, 0.0]]}}
     track = {"arc": "A->Y negative_unate [-]", "related_pin": "A", "output": "Y", "sense": "negative_unate",
-             "output_edge": "fall", "held_out": [list(location) for location in locations], "failed": []}
+             "output_edge": "fall", "held_out": [list(location) for location in locations], "failed": [],
+             "training": 24, "stop": "stop rule", "stop_round": 2,
+             "stop_worst": {"figure": "transition", "source": "leave-one-out", "ratio": 0.4712}}
     data = {
         "cell": INVERTER, "timing_runs": 50, "brute_force_runs": 154, "brute_force_runs_kit_grid": 98, "rounds": 3,
-        "cpu_seconds": 41.4, "wall_seconds": 12.6, "limits": {"unseen": 2, "edge": 0},
+        "cpu_seconds": 41.4, "wall_seconds": 12.6, "limits": {"unseen": 2, "edge": 0, "stop_fraction": 0.5},
         "pins": {"A": {"rise_capacitance": 17.99e-15, "fall_capacitance": 17.95e-15, "runs": 1}},
         "tracks": [{**track, "input_edge": "rise", "unseen": unseen},
-                   {**track, "input_edge": "fall", "output_edge": "rise", "unseen": [], "held_out": []}],
+                   {**track, "input_edge": "fall", "output_edge": "rise", "unseen": [], "held_out": [],
+                    "training": 36, "stop": "run limit", "stop_round": 5, "stop_worst": None}],
         "tables": [{"related_pin": "A", "output": "Y", "sense": "negative_unate", "tables": tables}],
     }
     path = tmp_path / "results" / "sky130hd" / "tt" / f"{INVERTER}.json"
@@ -81,6 +84,10 @@ def test_cell_report_rows(tmp_path):
     assert (f"| {INVERTER} | A->Y negative_unate | 1.25 | A->Y negative_unate cell_fall input rise at 0.05 ns, "
             f"0.005 pF |") in text
     assert f"| {INVERTER} | A | 17.99 | 17.95 |" in text
+    assert "below 0.5 of their bounds" in "\n".join(text)
+    assert f"| {INVERTER} | A->Y negative_unate [-] | rise | 24 | stop rule | 2 | 0.47 | leave-one-out transition |" \
+        in text
+    assert f"| {INVERTER} | A->Y negative_unate [-] | fall | 36 | run limit | 5 |  |  |" in text
 
 
 def test_cell_report_needs_every_result(tmp_path):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from brisk_victim.sampling import (Domain, SamplingError, candidate_points, pick, same_points, sobol, start_points,
-                                   unseen_points)
+from brisk_victim.sampling import (Domain, SamplingError, StopRule, candidate_points, pick, same_points, sobol,
+                                   start_points, unseen_points)
 
 DOMAIN = Domain((10e-12, 1.5e-9), (0.5e-15, 1.4e-12))
 
@@ -89,25 +89,87 @@ def test_candidates_include_the_grid_and_its_midpoints():
 # pick
 
 def test_pick_takes_the_largest_first():
-    assert pick([0.3, 0.9, 0.5, 0.1], 3, 0.2) == [1, 2, 0]
-    assert pick([0.9, 0.3], 1, 0.2) == [0]
-    assert pick([0.3, 0.9], 1, 0.2) == [1]
+    assert pick([0.3, 0.9, 0.5, 0.1], 3) == [1, 2, 0]
+    assert pick([0.9, 0.3], 1) == [0]
+    assert pick([0.3, 0.9], 1) == [1]
 
 
-def test_pick_respects_the_threshold():
-    assert pick([0.2 * (1 + 1e-9), 0.2 * (1 - 1e-9)], 2, 0.2) == [0]
-    assert pick([0.2 * (1 - 1e-9), 0.2 * (1 + 1e-9)], 2, 0.2) == [1]
-    assert pick([0.2], 1, 0.2) == []
+def test_pick_takes_small_deviations_too():
+    assert pick([1e-6, 2e-6], 2) == [1, 0]
 
 
 def test_pick_of_nothing_is_empty():
-    assert pick([], 2, 0.2) == []
+    assert pick([], 2) == []
 
 
 @pytest.mark.parametrize("bad", [float("nan"), float("inf")])
 def test_pick_refuses_non_finite(bad):
     with pytest.raises(SamplingError, match="not finite"):
-        pick([0.5, bad, 0.3], 2, 0.2)
+        pick([0.5, bad, 0.3], 2)
+
+
+# stop rule
+
+RULE = StopRule(("delay", "transition"), 0.5)
+
+
+def errors(delay, transition):
+    return {"delay": delay, "transition": transition}
+
+
+def test_rule_stops_just_under_the_fraction():
+    judgement = RULE.judge(errors([0.1, 0.5 * (1 - 1e-9)], [0.2]), errors([0.3], [0.4]))
+    assert judgement.met
+    assert (judgement.figure, judgement.source, judgement.index) == ("delay", "leave-one-out", 1)
+
+
+@pytest.mark.parametrize("source", ["leave-one-out", "last round"])
+@pytest.mark.parametrize("figure", ["delay", "transition"])
+def test_rule_goes_on_just_past_the_fraction(source, figure):
+    loo, last = errors([0.1, 0.2], [0.1, 0.2]), errors([0.3], [0.3])
+    (loo if source == "leave-one-out" else last)[figure] = [0.1, 0.5 * (1 + 1e-9)]
+    judgement = RULE.judge(loo, last)
+    assert not judgement.met
+    assert (judgement.figure, judgement.source, judgement.index) == (figure, source, 1)
+    assert judgement.ratio == pytest.approx(0.5)
+
+
+def test_rule_takes_the_worst_in_either_order():
+    forward = RULE.judge(errors([0.7, 0.2], [0.1]), errors([0.1], [0.3]))
+    backward = RULE.judge(errors([0.2, 0.7], [0.1]), errors([0.1], [0.3]))
+    assert not forward.met and not backward.met
+    assert (forward.index, backward.index) == (0, 1)
+    assert forward.ratio == backward.ratio == 0.7
+    across = RULE.judge(errors([0.2], [0.6]), errors([0.9], [0.1]))
+    assert (across.figure, across.source, across.ratio) == ("delay", "last round", 0.9)
+    across = RULE.judge(errors([0.9], [0.1]), errors([0.2], [0.6]))
+    assert (across.figure, across.source, across.ratio) == ("delay", "leave-one-out", 0.9)
+
+
+def test_rule_without_a_last_round_goes_on():
+    assert not RULE.judge(errors([0.1], [0.1]), errors([], [])).met
+    assert not RULE.judge(errors([0.1], [0.1]), errors([0.1], [])).met
+
+
+def test_rule_refuses_a_figure_it_lacks():
+    with pytest.raises(SamplingError, match="last round errors lack transition"):
+        RULE.judge(errors([0.1], [0.1]), {"delay": [0.1]})
+    glitch = StopRule(("peak",), 0.5)
+    with pytest.raises(SamplingError, match="leave-one-out errors lack peak"):
+        glitch.judge(errors([0.1], [0.1]), errors([0.1], [0.1]))
+    assert glitch.judge({"peak": [0.2]}, {"peak": [0.3]}).met
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -0.1])
+def test_rule_refuses_garbled_errors(bad):
+    with pytest.raises(SamplingError, match="not finite and non-negative"):
+        RULE.judge(errors([0.1, bad], [0.1]), errors([0.1], [0.1]))
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.5])
+def test_rule_refuses_a_fraction_outside_the_bound(fraction):
+    with pytest.raises(SamplingError, match="outside"):
+        StopRule(("delay",), fraction)
 
 
 # same points

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gate, liberty, pending, report
+from . import benchmark, gate, liberty, pending, report
 from .kit import ROOT, KitError, load_kit
 from .netlist import write_atomic
 from .study import CellStudy, StudyError
@@ -53,6 +53,10 @@ def characterise(arguments):
                 "sense": track.arc.sense, "side": [list(pair) for pair in track.arc.side],
                 "input_edge": track.input_edge, "output_edge": track.output_edge,
                 "training": len(track.training), "runs": track.runs,
+                "stop": track.stop, "stop_round": track.stop_round,
+                "stop_worst": None if track.judgement is None or track.judgement.figure is None else {
+                    "figure": track.judgement.figure, "source": track.judgement.source,
+                    "ratio": track.judgement.ratio},
                 "held_out": [list(location) for location in track.held_out],
                 "failed": [{"transition": t, "load": c, "kind": kind, "log": log} for t, c, kind, log in track.failed],
                 "unseen": study.unseen_errors(track),
@@ -165,6 +169,36 @@ def write_report(arguments):
     return 0
 
 
+def sweep_cells(arguments):
+    kit = load_kit(arguments.kit)
+    for cell in arguments.cell or list(kit.cells):
+        started, cpu = time.time(), benchmark.cpu_seconds(own=True)
+        result = benchmark.sweep(kit, arguments.corner, cell, build_root=arguments.build, jobs=arguments.jobs,
+                                 per_process=arguments.per_process)
+        cpu = benchmark.cpu_seconds(own=True) - cpu
+        data = dict(result.record(), commit=commit(), jobs=arguments.jobs, cpu_seconds=cpu,
+                    wall_seconds=time.time() - started)
+        path = benchmark.sweep_path(arguments.build, kit.name, arguments.corner, cell)
+        write_json(path, data)
+        mode = ", one process a point" if arguments.per_process else ""
+        print(f"{cell}: {result.runs} runs on {result.points} points of {len(result.tracks)} arcs and edges{mode}, "
+              f"{cpu:.0f} s CPU, {data['wall_seconds']:.0f} s wall -> {path}")
+    return 0
+
+
+def compare_cells(arguments):
+    kit = load_kit(arguments.kit)
+    comparison = benchmark.compare(kit.name, arguments.corner, arguments.cell or list(kit.cells),
+                                   build_root=arguments.build, jobs=arguments.jobs, repeats=arguments.repeats,
+                                   per_process=arguments.per_process, study_results=results_path)
+    for line in comparison.summary():
+        print(line)
+    target = ROOT / "reports" / f"benchmark_{kit.name}_{arguments.corner}.md"
+    write_atomic(target, comparison.report(benchmark.command_line(arguments, BUILD), commit()))
+    print(f"wrote {target}")
+    return 0 if comparison.passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="brisk-victim")
     parser.add_argument("--build", type=Path, default=BUILD)
@@ -189,6 +223,23 @@ def main(argv=None):
     step.add_argument("--corner", required=True)
     step.set_defaults(run=write_report)
 
+    step = commands.add_parser("sweep", help="brute-force sweep of cells on the kit grid, refined from its own runs")
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", action="append")
+    step.add_argument("--jobs", type=int, default=os.cpu_count())
+    step.add_argument("--per-process", action="store_true", help="one ngspice process a point, without the cache")
+    step.set_defaults(run=sweep_cells)
+
+    step = commands.add_parser("benchmark", help="runs and CPU seconds of characterise against the sweep, outside CI")
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", action="append")
+    step.add_argument("--jobs", type=int, default=os.cpu_count())
+    step.add_argument("--repeats", type=int, default=2)
+    step.add_argument("--per-process", action="store_true", help="also run the per-process sweep once")
+    step.set_defaults(run=compare_cells)
+
     step = commands.add_parser("pending", help="print signoff/pending and check that no accuracy gate stands on it")
     step.set_defaults(run=show_pending)
 
@@ -198,7 +249,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (KitError, StudyError, pending.PendingError, liberty.LibertyError) as error:
+    except (KitError, StudyError, pending.PendingError, liberty.LibertyError, benchmark.SweepError,
+            benchmark.BenchmarkError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -5,6 +5,7 @@ import warnings
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import solve_triangular
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
@@ -14,8 +15,13 @@ from .stage import LEVELS, MIDDLE
 
 TIME_SCALE = 40e-12
 KERNEL_POINTS = 500
+# the optimiser starts from the initial kernel only; two more random starts tripled the cost of a fit and moved
+# no held-out error past its bound
+RESTARTS = 0
+# the first time and the ten gaps each take one kernel: the gaps share their length scales
+WAVEFORM_GROUPS = ((0,), tuple(range(1, len(LEVELS))))
 # raised whenever a stored model would no longer load or predict as a fresh one does
-FORM = 3
+FORM = 4
 
 
 class ModelError(Exception):
@@ -107,20 +113,25 @@ def data_hash(*arrays, extra=""):
 class StageModel:
     """Gaussian-process regression of one target kind of one cell, kit and corner.
 
-    Each target column has its own kernel, because the first time and the gaps vary on different scales.
+    The target columns are fitted in groups, each with one kernel whose hyperparameters are shared by its columns.
     """
 
-    def __init__(self, seed=1):
+    def __init__(self, seed=1, groups=WAVEFORM_GROUPS, restarts=RESTARTS):
         self.seed = seed
+        self.groups = None if groups is None else tuple(tuple(int(c) for c in group) for group in groups)
+        self.restarts = restarts
         self.kernels = None
         self.regressors = None
         self.scaler = None
+        self.targets = None
 
     @staticmethod
     def initial_kernel(width):
+        # ngspice repeats a run exactly, so the noise term only absorbs step-control scatter; with a ceiling of 1e-2
+        # the optimiser took the shape of 24 points for noise and the clkinv_8 held-out error passed its bound
         return (ConstantKernel(1.0, (1e-3, 1e3))
                 * Matern(length_scale=np.ones(width), length_scale_bounds=(1e-2, 1e3), nu=2.5)
-                + WhiteKernel(1e-6, (1e-10, 1e-2)))
+                + WhiteKernel(1e-6, (1e-10, 1e-5)))
 
     @staticmethod
     def checked(features, targets):
@@ -133,38 +144,60 @@ class StageModel:
             raise ModelError("features and targets must be finite")
         return features, targets
 
+    def column_groups(self, count):
+        groups = self.groups or tuple((column,) for column in range(count))
+        columns = sorted(column for group in groups for column in group)
+        if columns != list(range(count)):
+            raise ModelError(f"kernel groups {groups} do not hold each of {count} target columns once")
+        return groups
+
+    @staticmethod
+    def part(targets, group):
+        # a lone column is fitted as a vector, as scikit-learn treats one output
+        return targets[:, group[0]] if len(group) == 1 else targets[:, list(group)]
+
     @one_thread
     def optimise(self, features, targets):
-        """Fit each kernel's hyperparameters once, on at most KERNEL_POINTS points drawn with the fixed seed."""
+        """Fit each group's kernel once, on at most KERNEL_POINTS points drawn with the fixed seed."""
         features, targets = self.checked(features, targets)
+        groups = self.column_groups(targets.shape[1])
         self.scaler = Scaler(features)
         if len(features) > KERNEL_POINTS:
             chosen = np.sort(np.random.default_rng(self.seed).choice(len(features), KERNEL_POINTS, replace=False))
             features, targets = features[chosen], targets[chosen]
         self.kernels = []
-        for column in range(targets.shape[1]):
+        for group in groups:
             regressor = GaussianProcessRegressor(self.initial_kernel(self.scaler.width), normalize_y=True,
-                                                 n_restarts_optimizer=2, random_state=self.seed)
+                                                 n_restarts_optimizer=self.restarts, random_state=self.seed)
             with warnings.catch_warnings():
                 warnings.simplefilter("ignore", ConvergenceWarning)
-                regressor.fit(self.scaler(features), targets[:, column])
+                regressor.fit(self.scaler(features), self.part(targets, group))
             self.kernels.append(regressor.kernel_)
         return self.kernels
 
     @one_thread
     def fit(self, features, targets):
-        """One Cholesky solve per column with the held kernels."""
+        """One Cholesky solve per group with the held kernels."""
         if self.kernels is None:
             raise ModelError("the kernels are fitted once with optimise() before fit()")
         features, targets = self.checked(features, targets)
-        if targets.shape[1] != len(self.kernels):
+        groups = self.column_groups(targets.shape[1])
+        if len(groups) != len(self.kernels):
             raise ModelError(f"{targets.shape[1]} target columns for {len(self.kernels)} kernels")
         scaled = self.scaler(features)
         self.regressors = [
-            GaussianProcessRegressor(kernel, normalize_y=True, optimizer=None).fit(scaled, targets[:, column])
-            for column, kernel in enumerate(self.kernels)
+            GaussianProcessRegressor(kernel, normalize_y=True, optimizer=None).fit(scaled, self.part(targets, group))
+            for group, kernel in zip(groups, self.kernels)
         ]
+        self.targets = targets
         return self
+
+    def assemble(self, parts, rows):
+        groups = self.column_groups(self.targets.shape[1])
+        result = np.empty((rows, self.targets.shape[1]))
+        for group, values in zip(groups, parts):
+            result[:, list(group)] = np.asarray(values).reshape(rows, len(group))
+        return result
 
     @one_thread
     def predict(self, features):
@@ -172,8 +205,24 @@ class StageModel:
             raise ModelError("the model is not fitted")
         scaled = self.scaler(features)
         results = [regressor.predict(scaled, return_std=True) for regressor in self.regressors]
-        return (np.column_stack([mean for mean, _ in results]),
-                np.column_stack([deviation for _, deviation in results]))
+        return (self.assemble([mean for mean, _ in results], len(scaled)),
+                self.assemble([deviation for _, deviation in results], len(scaled)))
+
+    @one_thread
+    def leave_one_out(self):
+        """Target of every training row as predicted from all the other rows, in closed form with the held kernels.
+
+        With K the kernel matrix of the training rows, the residual of row i is (K^-1 y)_i / (K^-1)_ii.
+        """
+        if self.regressors is None:
+            raise ModelError("the model is not fitted")
+        parts = []
+        for regressor in self.regressors:
+            inverse = solve_triangular(regressor.L_, np.eye(len(regressor.L_)), lower=True, check_finite=False)
+            diagonal = np.sum(inverse ** 2, axis=0)
+            alpha = regressor.alpha_.reshape(len(diagonal), -1)
+            parts.append(alpha / diagonal[:, None] * np.atleast_1d(regressor._y_train_std))
+        return self.targets - self.assemble(parts, len(self.targets))
 
     def save(self, path):
         path = Path(path)

@@ -39,6 +39,20 @@ def cell_report(kit, corner_name, build, commit):
         lines.append(f"| {cell} | {data['timing_runs']} | {data['brute_force_runs']} | "
                      f"{data['timing_runs'] / data['brute_force_runs']:.2f} | {data['brute_force_runs_kit_grid']} | "
                      f"{pin_runs} | {data['rounds']} | {data['cpu_seconds']:.0f} | {data['wall_seconds']:.0f} |")
+    lines += ["", "## Stopping", "",
+              "An arc and input edge stops by the stop rule once the leave-one-out residuals of its training points "
+              "and the errors of its last round's points, predicted before they were run, are all below "
+              f"{loaded[0]['limits']['stop_fraction'] if loaded else ''} of their bounds in delay and transition, "
+              "or else at its run or round limit. The worst figure is the one the last check found.", "",
+              "| cell | arc | input | training runs | stopped by | rounds | worst / bound | worst figure |",
+              "|---|---|---|---|---|---|---|---|"]
+    for data in loaded:
+        for track in data["tracks"]:
+            worst = track["stop_worst"]
+            figure = "" if worst is None else f"{worst['source']} {worst['figure']}"
+            ratio = "" if worst is None else f"{worst['ratio']:.2f}"
+            lines.append(f"| {data['cell']} | {track['arc']} | {track['input_edge']} | {track['training']} | "
+                         f"{track['stop']} | {track['stop_round']} | {ratio} | {figure} |")
     lines += ["", "## Errors at held-out points", "",
               "Each timing group and input edge has its held-out locations from a Sobol sequence with a seed of its "
               "own plus points on the lightest-load row and the fastest-transition column, simulated for every side "

@@ -80,13 +80,61 @@ def unseen_points(domain, count, edge_count, stream):
     return np.vstack([inner, domain.scale(lightest), domain.scale(fastest)])
 
 
-def pick(ratios, count, threshold):
-    """Indices of the candidates with the largest deviation-to-bound ratio above threshold, largest first."""
+def pick(ratios, count):
+    """Indices of the count candidates with the largest deviation-to-bound ratio, largest first."""
     ratios = np.asarray(ratios, dtype=float)
     if ratios.size and not np.all(np.isfinite(ratios)):
         raise SamplingError("a candidate's predicted deviation is not finite")
     order = np.argsort(-ratios, kind="stable")
-    return [int(index) for index in order[:count] if ratios[index] > threshold]
+    return [int(index) for index in order[:count]]
+
+
+@dataclass(frozen=True)
+class Judgement:
+    met: bool
+    figure: str | None
+    source: str | None
+    index: int | None
+    ratio: float
+
+
+@dataclass(frozen=True)
+class StopRule:
+    """An arc stops when every leave-one-out residual of its training points and every error of its last round's
+    points, predicted before they were added, is below fraction of its bound, in each of the target kind's own
+    figures.
+
+    Each figure maps to errors over bounds. A figure the rule names but is not given, or a value that is not a
+    finite number, is refused, and a round without points to judge never stops an arc.
+    """
+    figures: tuple[str, ...]
+    fraction: float
+
+    def __post_init__(self):
+        if not self.figures:
+            raise SamplingError("a stop rule names at least one figure")
+        if not 0 < self.fraction <= 1:
+            raise SamplingError(f"stop fraction {self.fraction} is outside (0, 1]")
+
+    def judge(self, leave_one_out, last_round):
+        worst = Judgement(False, None, None, None, -np.inf)
+        empty = False
+        for source, ratios in (("leave-one-out", leave_one_out), ("last round", last_round)):
+            missing = [figure for figure in self.figures if figure not in ratios]
+            if missing:
+                raise SamplingError(f"{source} errors lack {', '.join(missing)}")
+            for figure in self.figures:
+                values = np.asarray(ratios[figure], dtype=float).reshape(-1)
+                if not np.all(np.isfinite(values)) or np.any(values < 0):
+                    raise SamplingError(f"{source} {figure} errors are not finite and non-negative")
+                if values.size == 0:
+                    empty = True
+                    continue
+                index = int(np.argmax(values))
+                if values[index] > worst.ratio:
+                    worst = Judgement(False, figure, source, index, float(values[index]))
+        return Judgement(not empty and worst.ratio < self.fraction, worst.figure, worst.source, worst.index,
+                         max(worst.ratio, 0.0))
 
 
 def same_points(first, second, tolerance=1e-9):

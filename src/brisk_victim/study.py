@@ -15,6 +15,7 @@ BOUND_SHARE = 0.05
 BOUND_FLOOR = 2e-12
 EDGES = ("rise", "fall")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+WAVEFORM_FIGURES = ("delay", "transition")
 
 
 class StudyError(Exception):
@@ -24,13 +25,13 @@ class StudyError(Exception):
 @dataclass(frozen=True)
 class Limits:
     """Counts that bound one cell's study; every one is a count, never a time."""
-    start: int = 24
+    start: int = 16
     unseen: int = 6
     edge: int = 3
     runs: int = 36
     rounds: int = 12
     per_figure: int = 2
-    threshold: float = 0.2
+    stop_fraction: float = 0.5
     candidates: int = 256
     seed: int = 1
     # 3000 points took 4.8 GB in one likelihood evaluation; a model stays below that count
@@ -73,6 +74,11 @@ class Track:
     unseen: list = field(default_factory=list)
     failed: list = field(default_factory=list)
     runs: int = 0
+    # points of the last round with the delay and slew predicted before they were run
+    checks: list = field(default_factory=list)
+    stop: str = ""
+    stop_round: int = 0
+    judgement: object = None
 
     @property
     def output_edge(self):
@@ -99,6 +105,10 @@ class CellStudy:
         loads = sorted({value for grid in self.grids.values() for value in grid[1]})
         self.grid = (transitions, loads)
         self.domain = sampling.Domain((transitions[0], transitions[-1]), (loads[0], loads[-1]))
+        if limits.stop_fraction + liberty.REFINE_MARGIN > 1:
+            raise StudyError(f"stop fraction {limits.stop_fraction} and refinement margin {liberty.REFINE_MARGIN} "
+                             f"together exceed the bound")
+        self.rule = sampling.StopRule(WAVEFORM_FIGURES, limits.stop_fraction)
         brute = len(transitions) * len(loads)
         if limits.runs + self.held_out_count >= brute:
             raise StudyError(f"{cell}: run limit {limits.runs} and {self.held_out_count} held-out points reach the "
@@ -201,12 +211,12 @@ class CellStudy:
 
     def optimised(self, rows, targets):
         # the starting kernel enters the key, so a change to the kernel's form fits again
-        key = data_hash(rows, targets, extra=f"form {FORM} seed {self.limits.seed} "
-                                            f"{StageModel.initial_kernel(rows.shape[1])!r}")
+        model = StageModel(self.limits.seed)
+        key = data_hash(rows, targets, extra=f"form {FORM} seed {model.seed} groups {model.groups} "
+                                            f"restarts {model.restarts} {StageModel.initial_kernel(rows.shape[1])!r}")
         path = self.build_root / "models" / self.kit.name / self.corner_name / self.cell / f"waveform-{key}.pickle"
         if path.is_file():
             return StageModel.load(path)
-        model = StageModel(self.limits.seed)
         started, wall = time.process_time(), time.time()
         model.optimise(rows, targets)
         self.cpu_seconds += time.process_time() - started
@@ -222,16 +232,22 @@ class CellStudy:
         loads = np.atleast_1d(np.asarray(loads, dtype=float))
         rows = np.array([self.vector(track, t, c) for t, c in zip(transitions, loads)])
         mean, deviation = self.model.predict(rows)
-        times = decode_times(mean)
-        input_middle = np.array([waveform.ramp_times(t, self.thresholds.lower, self.thresholds.upper)[MIDDLE]
-                                 for t in transitions])
+        delay, slew = self.figures(decode_times(mean), transitions)
         lower = LEVELS.index(self.thresholds.lower)
         upper = LEVELS.index(self.thresholds.upper)
-        delay = times[:, MIDDLE] - input_middle
-        slew = (times[:, upper] - times[:, lower]) / self.thresholds.derate
         delay_deviation = level_deviation(mean, deviation, MIDDLE)
         slew_deviation = level_deviation(mean, deviation, upper, lower) / self.thresholds.derate
         return delay, slew, delay_deviation, slew_deviation
+
+    def figures(self, times, transitions):
+        """Delay and slew of output level times (one row per point) driven by ramps of the given transitions."""
+        times = np.atleast_2d(times)
+        input_middle = np.array([waveform.ramp_times(t, self.thresholds.lower, self.thresholds.upper)[MIDDLE]
+                                 for t in np.atleast_1d(transitions)])
+        lower = LEVELS.index(self.thresholds.lower)
+        upper = LEVELS.index(self.thresholds.upper)
+        return (times[:, MIDDLE] - input_middle,
+                (times[:, upper] - times[:, lower]) / self.thresholds.derate)
 
     def measured(self, times, transition):
         input_times = waveform.ramp_times(transition, self.thresholds.lower, self.thresholds.upper)
@@ -250,15 +266,68 @@ class CellStudy:
         self.simulate(requests)
         self.check_fittable()
         self.fit()
-        for _ in range(self.limits.rounds):
-            requests = self.next_requests()
+        while True:
+            self.judge_stops()
+            requests = self.next_requests() if self.rounds < self.limits.rounds else []
             if not requests:
                 break
             self.rounds += 1
             self.simulate(requests)
             self.check_fittable()
             self.fit()
+        for track in self.tracks:
+            if not track.stop:
+                if self.room(track) <= 0:
+                    track.stop = "run limit"
+                elif self.rounds >= self.limits.rounds:
+                    track.stop = "round limit"
+                else:
+                    track.stop = "no candidate left"
+                track.stop_round = self.rounds
         return self
+
+    def room(self, track):
+        return self.limits.runs - (len(track.training) + sum(1 for f in track.failed if f[2] == "training"))
+
+    def leave_one_out(self):
+        """Delay and slew errors over their bounds of every track's training points, each predicted from the rest."""
+        predicted = decode_times(self.model.leave_one_out())
+        result, start = {}, 0
+        for track in self.tracks:
+            count = len(track.training)
+            transitions = np.array([t for t, _, _ in track.training])
+            times = np.array([times for _, _, times in track.training])
+            delay, slew = self.figures(times, transitions)
+            delay_loo, slew_loo = self.figures(predicted[start:start + count], transitions)
+            result[track.stream] = {"delay": np.abs(delay_loo - delay) / bound(delay),
+                                    "transition": np.abs(slew_loo - slew) / bound(slew)}
+            start += count
+        return result
+
+    def last_round(self, track):
+        """Errors over their bounds of the last round's points, against the prediction made when they were chosen.
+
+        A point of that round that failed leaves nothing to judge it by, so the round holds no errors.
+        """
+        delay_errors, slew_errors = [], []
+        settled = {(t, c): times for t, c, times in track.training}
+        for transition, load, delay_predicted, slew_predicted in track.checks:
+            if (transition, load) not in settled:
+                return {"delay": [], "transition": []}
+            delay, slew = self.measured(settled[(transition, load)], transition)
+            delay_errors.append(abs(delay_predicted - delay) / bound(delay))
+            slew_errors.append(abs(slew_predicted - slew) / bound(slew))
+        return {"delay": delay_errors, "transition": slew_errors}
+
+    def judge_stops(self):
+        residuals = self.leave_one_out()
+        for track in self.tracks:
+            if track.stop:
+                continue
+            track.judgement = self.rule.judge(residuals[track.stream], self.last_round(track))
+            if track.judgement.met:
+                track.stop = "stop rule"
+                track.stop_round = self.rounds
 
     def check_fittable(self):
         short = [track.label() for track in self.tracks if len(track.training) < 4]
@@ -268,8 +337,9 @@ class CellStudy:
     def next_requests(self):
         requests = []
         for track in self.tracks:
-            room = self.limits.runs - (len(track.training) + sum(1 for f in track.failed if f[2] == "training"))
-            if room <= 0:
+            track.checks = []
+            room = self.room(track)
+            if track.stop or room <= 0:
                 continue
             candidates = sampling.candidate_points(self.domain, self.limits.candidates, track.stream, self.grid)
             used = np.array([(t, c) for t, c, _ in track.training]
@@ -283,10 +353,12 @@ class CellStudy:
             chosen = []
             for ratio in (delay_deviation / bound(delay), slew_deviation / bound(slew)):
                 open_positions = np.setdiff1d(np.arange(len(ratio)), chosen)
-                picked = sampling.pick(ratio[open_positions], self.limits.per_figure, self.limits.threshold)
+                picked = sampling.pick(ratio[open_positions], self.limits.per_figure)
                 chosen += [int(open_positions[index]) for index in picked]
             for index in chosen[:room]:
-                requests.append((track, candidates[index, 0], candidates[index, 1], "training"))
+                transition, load = float(candidates[index, 0]), float(candidates[index, 1])
+                track.checks.append((transition, load, float(delay[index]), float(slew[index])))
+                requests.append((track, transition, load, "training"))
         return requests
 
     # results
