@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing and S1 to S5 from the review of the sampling change. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change and P1 from the runs that chose the start of the study. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -189,26 +189,40 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - The fit runs serially and the sweep in parallel, so the same code gives a ratio of about 0.45 on two cores and about 1.0 on eight.
      - low
      - The ratio is taken in CPU seconds with child processes included, and the sweep goes through the same batched runner.
-     - the brute-force benchmark, run by command outside CI
-     - not built (release1:benchmark:brute-force)
+     - ``brisk-victim benchmark``, run outside CI, with its report in reports/ (CPU seconds with children, core count and jobs)
+     - fixed
    * - S3
      - the brute-force count is set by the model under test
      - A bump in the model adds index rows and a tighter refinement margin doubles the written grid, so a worse model shows a better ratio.
      - medium
      - The sweep refines the kit grid from its own ngspice midpoints by the rule of the writer and counts every run.
-     - the brute-force benchmark, run by command outside CI
-     - not built (release1:benchmark:brute-force)
+     - ``brisk-victim sweep`` and ``brisk-victim benchmark``, tests/test_benchmark.py::test_run_count_holds_every_midpoint_and_centre_refine_evaluated, tests/test_benchmark.py::test_each_table_takes_the_largest_value_over_the_states
+     - fixed
    * - S4
      - the error budget does not close once the table is judged
      - At a cell centre, interpolation may use half the bound per axis and the model up to the whole bound, so a converged table can miss by 1.5 times the bound.
      - high
      - The stop fraction plus the refinement margin at a cell centre is held to at most the bound.
      - tests/test_liberty.py::test_refine_checks_cell_centres, tests/test_liberty.py::test_refine_splits_the_axis_that_misses_more, the table gate on held-out points (tests/test_gate.py::test_table_read_between_grid_points)
-     - margin at cell centres fixed, the stop rule that holds the model to the stop fraction is not built (release1:sampling:stop-rule)
+     - fixed, with the stop rule at 0.5 and the refinement margin at 0.5 (tests/test_study.py::test_stop_fraction_and_refinement_margin_stay_within_the_bound)
    * - S5
      - the brute-force sweep breaks the CI budget
      - Six sky130 cells have 66 arcs and edges, which is about 5700 separate runs or 24 to 30 minutes on two cores.
      - medium
      - The benchmark runs by command outside CI, and CI reports run counts only.
-     - the brute-force benchmark, run by command outside CI
-     - not built (release1:benchmark:brute-force)
+     - ``brisk-victim benchmark`` refuses to run where CI is set (tests/test_benchmark.py::test_commands_refuse_an_unknown_kit_and_ci), and doc/budget.md holds no sweep
+     - fixed
+   * - S6
+     - the study costs more than the brute-force sweep it replaces
+     - At review (8 cores, 8 jobs, three rounds alternating, empty cache) the study of clkinv_8 and a21oi_1 took 1.4 times the CPU seconds of a sweep of its written tables run one process a point (median 1118 s against 776 s). Kernel optimisation was about three quarters of a21oi_1's wall time, and all twelve arcs and edges ran to their run limit because the summed deviation never fell below a fifth of the bound.
+     - medium
+     - The stop rule judges leave-one-out residuals and the errors of the last round's points at half the bound. The start is 16 Sobol points and the four corners, chosen by measurement. The first time and the shared gaps each take one kernel, optimised without restarts under a noise ceiling of 1e-5.
+     - tests/test_sampling.py::test_rule_stops_just_under_the_fraction, tests/test_sampling.py::test_rule_goes_on_just_past_the_fraction, tests/test_sampling.py::test_rule_takes_the_worst_in_either_order, tests/test_model.py::test_leave_one_out_matches_refits_without_each_row, and the benchmark report of sky130hd at tt (commit 7a5833c, 8 cores, 8 jobs, two repeats), in which the study took 0.10 of the sweep's runs (536 of 5182) and 0.15 of its CPU seconds (134.6 s against 887.2 s)
+     - fixed
+   * - P1
+     - a held kernel optimised on few start points takes the surface for noise
+     - With a start of 8 Sobol points and the noise ceiling at 1e-2, the kernel of clkinv_8 was optimised on 24 points with a noise level of up to 1.7e-3 of the normalised variance, and its worst held-out error was 1.33 of the bound after 36 runs per arc and edge (1.83 with the gaps sharing one kernel). At 24 start points the same settings passed.
+     - high
+     - The noise ceiling is 1e-5, because ngspice repeats a run exactly, and the start holds 16 Sobol points. The stop rule does not guard against it, because its residuals are formed with the same kernel. In run s8, a21oi_1 B1 to Y (A1=0 A2=1, input fall) stopped by the rule after 24 points with a held-out error of 1.25 of the bound, and the held-out gate is what fails such a build.
+     - the scratch runs s8, s8g0, s8n5 and n5s16 in the Choice of the start table of the method document, and the held-out gate of every build
+     - fixed

@@ -219,3 +219,14 @@ def test_commands_refuse_an_unknown_kit_and_ci(tmp_path, monkeypatch, capsys):
     assert main(["--build", str(tmp_path), "benchmark", "--kit", "sky130hd", "--corner", "tt", "--jobs", "1"]) == 1
     assert "outside CI only" in capsys.readouterr().err
     assert not (tmp_path / "benchmark").exists()
+
+
+@pytest.mark.parametrize("study_runs, study_cpu, passed", [
+    (100, 50.0, True), (101, 50.0, False), (100, 50.01, False), (99, 49.0, True)])
+def test_comparison_bounds_just_past_and_just_under(study_runs, study_cpu, passed):
+    comparison = Comparison("sky130hd", "tt", [INVERTER], 4, 1, {
+        "sweep": {INVERTER: [Figures(300, 100.0, 30.0)]},
+        "study": {INVERTER: [Figures(study_runs, study_cpu, 25.0)]}})
+    assert comparison.passed is passed
+    verdicts = {name: met for name, _, _, met in comparison.verdicts()}
+    assert verdicts == {"runs": study_runs <= 100, "CPU seconds": study_cpu <= 50.0}

@@ -25,8 +25,10 @@ def cell_report(kit, corner_name, build, commit):
              f"`brisk-victim report --kit {kit.name} --corner {corner_name}` at commit {commit}, "
              "from an empty cache unless the run counts say otherwise.", ""]
     lines += ["## Run counts", "",
-              "Brute force is one run per point of each arc's written delay and transition grids, side state and "
-              "input edge; the kit's own grid is given beside it. Timing runs include the held-out runs.", "",
+              "Brute force here is one run per point of each arc's written delay and transition grids, side state "
+              "and input edge, with the kit's own grid beside it. Both are given for information, because the "
+              "written grids come from the model; the cost is judged against the sweep in the benchmark report. "
+              "Timing runs include the held-out runs.", "",
               "| cell | timing runs | brute force, written grids | share | brute force, kit grid | "
               "pin capacitance runs | rounds | CPU s | wall s |",
               "|---|---|---|---|---|---|---|---|---|"]

@@ -42,13 +42,57 @@ The output transition bends where the input transition passes the driver's own t
 
 ## Model
 
-The target is the first time through asinh(t / 40 ps) and the ten gaps between levels in logarithms, so every prediction is an ordered waveform. Each of the 11 target columns has its own Gaussian process (scikit-learn GaussianProcessRegressor, anisotropic Matern with nu 2.5 plus a white-noise term, standardised inputs, constant inputs dropped). The hyperparameters are optimised once, on the start points (at most 500, drawn with a fixed seed), and held through the sampling rounds and the final fit, which are one Cholesky solve each. The optimised model is stored in build/models under the hash of the data it was optimised on and loaded again while that hash is unchanged. Every optimisation, fit and prediction runs with one BLAS thread (threadpoolctl), so the same data gives the same tables on one machine whatever its core count. A multithreaded BLAS moved written values in the seventh digit between builds. A model refuses a query that differs in a feature that was constant in its training data, because it never saw that feature change.
+The target is the first time through asinh(t / 40 ps) and the ten gaps between levels in logarithms, so every prediction is an ordered waveform. The first time has one Gaussian process and the ten gaps share another, whose kernel has one set of hyperparameters for all ten columns (scikit-learn GaussianProcessRegressor, anisotropic Matern with nu 2.5 plus a white-noise term, standardised inputs, constant inputs dropped). The hyperparameters are optimised once, on the start points (at most 500, drawn with a fixed seed), from the initial kernel without random restarts, and held through the sampling rounds and the final fit, which are one Cholesky solve each. The optimised model is stored in build/models under the hash of the data it was optimised on and loaded again while that hash is unchanged. Every optimisation, fit and prediction runs with one BLAS thread (threadpoolctl), so the same data gives the same tables on one machine whatever its core count. A multithreaded BLAS moved written values in the seventh digit between builds. A model refuses a query that differs in a feature that was constant in its training data, because it never saw that feature change.
+
+The white-noise level is bounded at 1e-5 of the normalised target variance. ngspice repeats a run exactly, so the term only has to absorb the scatter of step control. With a ceiling of 1e-2 and a start of 8 Sobol points, the optimiser explained part of the clkinv_8 surface as noise, and the worst held-out error rose to 1.33 of its bound (runs s8 below).
+
+The cost of the one optimisation on the start points of this release (16 Sobol points and 4 corners per arc and edge) was measured on the same data, in CPU seconds on one thread:
+
+| kernels | restarts | clkinv_8, 40 points | a21oi_1, 200 points |
+|---|---|---|---|
+| one per column | 2 | 2.5 | 26.9 |
+| one per column | 0 | 0.9 | 10.3 |
+| first time, and the gaps shared | 2 | 0.5 | 5.8 |
+| first time, and the gaps shared | 0 | 0.2 | 1.9 |
 
 ## Sampling
 
-Each arc and input edge starts from the four corners of the domain and 24 points of a scrambled Sobol set (scipy.stats.qmc, seed 11). The corners are added because the model extrapolates poorly beyond its points and every table reaches them. Each round predicts a candidate set (256 Sobol points with seed 23, the kit grid and its cell centres) and adds, per arc and edge, the two candidates with the largest predicted deviation of delay relative to max(5 %, 2 ps) and the two largest for transition, as long as that ratio exceeds 0.2. The deviations of the levels are added as fully correlated. Sampling stops when no candidate exceeds 0.2, when an arc and edge reaches 36 training points, or after 12 rounds. In the builds so far every arc reached its run limit; the stop rule that would end an arc earlier is listed in signoff/pending.
+Each arc and input edge starts from the four corners of the domain and 16 points of a scrambled Sobol set (scipy.stats.qmc, seed 11). The corners are added because the model extrapolates poorly beyond its points and every table reaches them. Each round predicts a candidate set (256 Sobol points with seed 23, the kit grid and its cell centres) and adds, per arc and edge, the two candidates with the largest predicted deviation of delay relative to max(5 %, 2 ps) and the two largest for transition. The deviations of the levels are added as fully correlated.
+
+The deviation chooses the points but does not stop sampling. Before each round, every arc and edge that is still sampling is judged by the stop rule, which takes two sets of errors, each over its bound of max(5 %, 2 ps):
+
+| errors | how they are formed |
+|---|---|
+| leave-one-out | every training point of the arc and edge predicted from all other training points of the cell, in closed form with the held kernel and the normalisation of the full set (the residual of point i is (K^-1 y)_i / (K^-1)_ii) |
+| last round | every point added in the last round, against the delay and transition predicted when it was chosen |
+
+An arc and edge stops when every one of these errors is below the stop fraction of 0.5 in delay and in transition. A round without points to judge (the start, or a last round with a failed point) never stops it. Otherwise it stops at 36 training points, after 12 rounds, or when no candidate is left, and the results give the reason for each. Half of the bound goes to the model in this way and the other half to interpolation at a cell centre (see Writing), and the study refuses limits where the stop fraction and the refinement margin add up to more than the bound. The rule names its figures, delay and transition for a waveform, and refuses to judge when one of them is not given, so a later target kind (delta delay, glitch peak) stops on its own figures.
 
 Held-out locations are drawn once per timing group and input edge: six from another Sobol sequence (seed 37), three on the lightest-load row and three on the fastest-transition column (a one-dimensional Sobol sequence, seed 41), because the tables are read most there. Every side state of the group is simulated at each location, with the start points. They are never trained on, and the study refuses to fit when one of them is in its training set. The run limit is 36 per arc and edge, so with the 12 held-out runs a study stays below the 49 runs of the kit's 7 by 7 grid.
+
+### Choice of the start
+
+The start size and the model settings were chosen from scratch runs of the whole study of both cells at tt (the script is not committed). Each run used the study code of this release with the stop rule, changed only the settings named in the table, judged the held-out points as the gate does, and then simulated every point of the kit's 7 by 7 grid for every arc and edge through the stage runner (98 runs for clkinv_8, 490 for a21oi_1) and compared the model with each run. Errors are over the bound. The model and table columns give the worst held-out error, and the kit grid column the worst and median error and the number of points beyond the bound.
+
+| run | start Sobol points | noise ceiling | kernels | restarts | cell | training points | stopped by the rule | optimisation s | held-out model | held-out table | kit grid |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| base | 24 | 1e-2 | one per column | 2 | clkinv_8 | 72 | 0 of 2 | 2.7 | 0.40 | 0.49 | 0.75, 0.061, 0 |
+| | | | | | a21oi_1 | 348 | 7 of 10 | 70.7 | 0.45 | 0.56 | 0.88, 0.024, 0 |
+| s8 | 8 | 1e-2 | one per column | 2 | clkinv_8 | 72 | 0 of 2 | 2.6 | 1.33 | 1.23 | 1.33, 0.466, 6 |
+| | | | | | a21oi_1 | 308 | 6 of 10 | 5.3 | 1.25 | 0.49 | 2.07, 0.053, 1 |
+| s8g0 | 8 | 1e-2 | gaps shared | 0 | clkinv_8 | 72 | 0 of 2 | 0.2 | 1.83 | 1.78 | 2.40, 0.422, 12 |
+| | | | | | a21oi_1 | 324 | 6 of 10 | 0.6 | 0.87 | 0.50 | 1.50, 0.057, 1 |
+| s8n5 | 8 | 1e-5 | one per column | 2 | clkinv_8 | 72 | 0 of 2 | 2.0 | 1.11 | 1.11 | 0.98, 0.135, 0 |
+| g0s24 | 24 | 1e-2 | gaps shared | 0 | clkinv_8 | 72 | 0 of 2 | 0.2 | 0.53 | 0.68 | 0.72, 0.051, 0 |
+| | | | | | a21oi_1 | 348 | 6 of 10 | 6.3 | 0.41 | 0.57 | 0.84, 0.027, 0 |
+| n5s24 | 24 | 1e-5 | gaps shared | 0 | clkinv_8 | 72 | 0 of 2 | 0.2 | 0.52 | 0.69 | 0.71, 0.049, 0 |
+| | | | | | a21oi_1 | 348 | 7 of 10 | 7.1 | 0.40 | 0.39 | 0.81, 0.028, 0 |
+| n5s12 | 12 | 1e-5 | gaps shared | 0 | clkinv_8 | 72 | 0 of 2 | 0.2 | 0.75 | 0.74 | 0.86, 0.068, 0 |
+| | | | | | a21oi_1 | 304 | 7 of 10 | 1.5 | 0.52 | 0.49 | 0.67, 0.032, 0 |
+| n5s16 | 16 | 1e-5 | gaps shared | 0 | clkinv_8 | 72 | 0 of 2 | 0.2 | 0.43 | 0.40 | 0.85, 0.063, 0 |
+| | | | | | a21oi_1 | 320 | 7 of 10 | 2.2 | 0.52 | 0.43 | 0.46, 0.033, 0 |
+
+The release uses the settings of n5s16. Eight Sobol points were too few for a held kernel at either noise ceiling. Twelve and sixteen passed, and sixteen had the lower worst error on the kit grid. clkinv_8 reached its run limit in every run. In n5s16 its worst leave-one-out residuals stayed at 1.03 of the bound for the rising input (delay at the corner of the fastest input and the lightest load, where the delay sits at the 2 ps floor of its bound) and 1.09 for the falling input (transition at 0.59 ns and 1.18 pF).
 
 ## Gate
 
@@ -66,6 +110,28 @@ The build fails when either misses, when a held-out run failed, when a state has
 A timing group is one (related pin, output, sense). Each of its tables holds, at every point, the largest value of that table's own figure over the side states that sensitise the group. Taking the transition of the slowest-delay state instead jumps where that state changes, and the grid refinement then cannot converge (a21oi_1 B1 to Y fall_transition hit the point limit of 25 per axis). The per-state values are kept in build/results.
 
 Every table starts from the kit's index grid for that cell and table kind. Bilinear interpolation is compared with the model at the midpoint of every interval on the grid lines and at every cell centre. Where an interval midpoint misses by more than half of max(5 %, 2 ps), that interval is split. Where a cell centre misses, the cell is split on the axis whose own midpoints miss more there (both at a tie). This repeats until nothing misses or an axis holds 25 points, and a table that does not converge stops the build. Half of the bound at a cell centre goes to interpolation, so the model's stop fraction is the other half. Pin capacitance is the charge into the pin over a rising and a falling ramp divided by the swing, with the side inputs of the pin's first arc. The output pin carries max_capacitance and max_transition equal to the largest characterised load and transition. Header fields (units, thresholds, operating conditions, voltage_map) come from the shipped Liberty and area from the kit's LEF.
+
+## Benchmark
+
+The cost of a study is measured against a brute-force sweep of the same cells, by command and outside CI (the command refuses to run where `CI` is set).
+
+| command | what it does |
+|---|---|
+| `brisk-victim sweep --kit KIT --corner CORNER [--cell CELL] --jobs N` | simulates every point of the kit's grid for every side state and input edge through the batched runner, then refines each table from its own simulated interval midpoints and cell centres by the writer's rule (largest value over the side states, half the bound), and writes the runs, points and grids to build/sweep/KIT/CORNER/CELL.json; a failed point stops it |
+| `brisk-victim sweep ... --per-process` | the same sweep with every point in its own ngspice process and no cache |
+| `brisk-victim benchmark --kit KIT --corner CORNER --jobs N --repeats R [--per-process]` | runs the sweep and `characterise` of each cell as child processes, alternating, each in an emptied build folder, and writes reports/benchmark_KIT_CORNER.md |
+
+The sweep's grid is set by ngspice and not by the model under test, and every run it makes counts, midpoints included. The figures are runs and CPU seconds with child processes included, because the fit runs on one thread and the sweep on every core, so a ratio of wall times depends on the core count. The study must take at most a third of the sweep's runs and half of its CPU seconds, judged on the totals of the cells, and the command exits 1 when either is missed or when a run count differs between repeats. The study's count is its timing runs, training and held-out. Its CPU seconds also hold its pin-capacitance runs and the assembly of its tables, which the sweep does not have.
+
+The report of sky130hd at tt (commit 7a5833c, 8 cores, 8 jobs, two repeats) gives these medians.
+
+| cell | sweep runs | study runs | sweep CPU s | study CPU s | sweep wall s | study wall s |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 1176 | 96 | 391.6 | 59.0 | 84.3 | 15.0 |
+| sky130_fd_sc_hd__a21oi_1 | 4006 | 440 | 495.6 | 75.6 | 120.4 | 25.6 |
+| total | 5182 | 536 | 887.2 | 134.6 | 204.7 | 40.6 |
+
+The ratios are 0.10 in runs, 0.15 in CPU seconds and 0.20 in wall time. The sweep run one process a point took 2100.7 CPU seconds for the same 5182 runs. The kit's 7 by 7 grids alone would take 588 runs. The sweep's refined grids reach 11 by 16 points on clkinv_8 and 13 by 14 on a21oi_1, and every interval midpoint and cell centre that refinement checks is a run of its own, which is where most of the 5182 runs go.
 
 ## Crosstalk (not built yet)
 
