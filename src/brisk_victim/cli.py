@@ -205,40 +205,27 @@ def main(argv=None):
     parser.add_argument("--pending", type=Path, default=pending.PENDING)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    step = commands.add_parser("characterise", help="sample, simulate and fit the stage model of cells")
-    step.add_argument("--kit", required=True)
-    step.add_argument("--corner", required=True)
-    step.add_argument("--cell", action="append")
-    step.add_argument("--jobs", type=int, default=os.cpu_count())
-    step.set_defaults(run=characterise)
+    def kit_step(name, help, run, cells=False):
+        step = commands.add_parser(name, help=help)
+        step.add_argument("--kit", required=True)
+        step.add_argument("--corner", required=True)
+        if cells:
+            step.add_argument("--cell", action="append")
+            step.add_argument("--jobs", type=int, default=os.cpu_count())
+        step.set_defaults(run=run)
+        return step
 
-    step = commands.add_parser("liberty", help="write the NLDM library of a kit and corner")
-    step.add_argument("--kit", required=True)
-    step.add_argument("--corner", required=True)
+    kit_step("characterise", "sample, simulate and fit the stage model of cells", characterise, cells=True)
+    step = kit_step("liberty", "write the NLDM library of a kit and corner", write_liberty)
     step.add_argument("--sample", action="store_true", help="also copy the library to liberty/")
-    step.set_defaults(run=write_liberty)
-
-    step = commands.add_parser("report", help="write the short error and run-count report to reports/")
-    step.add_argument("--kit", required=True)
-    step.add_argument("--corner", required=True)
-    step.set_defaults(run=write_report)
-
-    step = commands.add_parser("sweep", help="brute-force sweep of cells on the kit grid, refined from its own runs")
-    step.add_argument("--kit", required=True)
-    step.add_argument("--corner", required=True)
-    step.add_argument("--cell", action="append")
-    step.add_argument("--jobs", type=int, default=os.cpu_count())
+    kit_step("report", "write the short error and run-count report to reports/", write_report)
+    step = kit_step("sweep", "brute-force sweep of cells on the kit grid, refined from its own runs", sweep_cells,
+                    cells=True)
     step.add_argument("--per-process", action="store_true", help="one ngspice process a point, without the cache")
-    step.set_defaults(run=sweep_cells)
-
-    step = commands.add_parser("benchmark", help="runs and CPU seconds of characterise against the sweep, outside CI")
-    step.add_argument("--kit", required=True)
-    step.add_argument("--corner", required=True)
-    step.add_argument("--cell", action="append")
-    step.add_argument("--jobs", type=int, default=os.cpu_count())
+    step = kit_step("benchmark", "runs and CPU seconds of characterise against the sweep, outside CI", compare_cells,
+                    cells=True)
     step.add_argument("--repeats", type=int, default=2)
     step.add_argument("--per-process", action="store_true", help="also run the per-process sweep once")
-    step.set_defaults(run=compare_cells)
 
     step = commands.add_parser("pending", help="print signoff/pending and check that no accuracy gate stands on it")
     step.set_defaults(run=show_pending)

@@ -15,6 +15,8 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 
 `KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|report|pending|release`.
 
+The cost of a study is measured outside CI by `.venv/bin/brisk-victim benchmark --kit sky130hd --corner tt --jobs 8 --repeats 2 --per-process`. It runs a brute-force sweep of the same cells (`brisk-victim sweep`, the kit grid refined from its own runs) and `characterise`, alternating, each from an empty cache, and writes runs, CPU seconds and their ratios to reports/benchmark_sky130hd_tt.md.
+
 ## Tools
 
 | tool | used for |
@@ -33,21 +35,22 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 | build/lib/KIT/CORNER/KIT_CORNER.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition, fall_transition per timing group, pin capacitances, max_capacitance and max_transition |
 | build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, held-out points with their errors, run counts |
 | liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
-| reports/ | short reports with run counts against brute force, MAE and MARE at held-out points and the written tables' errors there |
+| reports/ | short reports with run counts, stop reasons, MAE and MARE at held-out points and the written tables' errors there, and the benchmark against the brute-force sweep |
 
 ## Results
 
-From a clean clone at commit 0d275b7 on two cores with an empty cache (doc/budget.md, reports/sky130hd_tt.md). Brute force counts one run per point of the written grids, side state and input edge; timing runs include the held-out runs.
+From a clean clone at commit a521e76 on two cores with an empty cache (doc/budget.md, reports/sky130hd_tt.md), and from the benchmark at commit 7a5833c on eight cores with eight jobs (reports/benchmark_sky130hd_tt.md). Timing runs include the held-out runs. The sweep simulates the kit's grid for every side state and input edge and refines it from its own runs by the writer's rule, counting every run.
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
 |---|---|---|
-| timing runs against brute force on the written grids | 96 of 308 | 480 of 1092 |
-| the same against brute force on the kit's 7 by 7 grid | 96 of 98 | 480 of 490 |
-| worst model error at a held-out point, share of its bound | 0.40 | 0.45 |
-| worst written table at a held-out point, share of its bound | 0.49 | 0.56 |
+| timing runs of the study against the sweep | 96 of 1176 | 440 of 4006 |
+| CPU seconds of the study against the sweep (benchmark medians) | 59.0 of 391.6 | 75.6 of 495.6 |
+| arcs and edges stopped by the stop rule | 0 of 2 | 7 of 10 |
+| worst model error at a held-out point, share of its bound | 0.43 | 0.52 |
+| worst written table at a held-out point, share of its bound | 0.40 | 0.43 |
 | signoff arcs items passed | 9 of 9 | 27 of 27 |
 
-`signoff run signoff/sky130hd.toml` in that run gave a kit median error of 9.46 % against the shipped tables (bound 25 %) and passed every check but rebuilt, which compared the build with the previous committed sample. The sample in liberty/ is that build's library.
+Over both cells the study took 0.10 of the sweep's runs and 0.15 of its CPU seconds. `signoff run signoff/sky130hd.toml` in the two-core run gave a kit median error of 9.81 % against the shipped tables (bound 25 %) and passed every check but rebuilt, which compared the build with the previous committed sample. The sample in liberty/ is that build's library.
 
 ## Open items
 
