@@ -17,7 +17,7 @@ import numpy as np
 
 from . import decks, liberty, runner, switch
 from .kit import ROOT
-from .study import EDGES, CellStudy
+from .study import CellStudy
 from .waveform import MeasureError
 
 RUN_SHARE = 1 / 3
@@ -158,24 +158,17 @@ class Sweep:
     def grids(self):
         """Refined (index_1, index_2) of every timing group and table kind, from the kit grid."""
         study = self.study
-        groups = {}
-        for track in study.tracks:
-            groups.setdefault((track.arc.related_pin, track.arc.output, track.arc.sense), []).append(track)
         result = {}
-        for (pin, output, sense), tracks in sorted(groups.items()):
+        for (pin, output, sense), edge, members in study.timing_edges():
             label = f"{study.cell} {pin}->{output} {sense}"
-            for edge in EDGES:
-                members = [track for track in tracks if track.output_edge == edge]
-                if not members:
-                    raise SweepError(f"{label}: no arc gives an output {edge}")
-                for kind, part in ((f"cell_{edge}", 0), (f"{edge}_transition", 1)):
-                    if (pin, output, kind) not in study.grids:
-                        raise SweepError(f"{label}: the kit's Liberty has no {kind} grid")
-                    index_1, index_2 = study.grids[(pin, output, kind)]
-                    index_1, index_2, converged = liberty.refine(index_1, index_2, self.figure(members, part))
-                    if not converged:
-                        raise SweepError(f"{label} {kind}: grid refinement hit its point limit")
-                    result.setdefault((pin, output, sense), {})[kind] = (index_1, index_2)
+            for kind, part in ((f"cell_{edge}", 0), (f"{edge}_transition", 1)):
+                if (pin, output, kind) not in study.grids:
+                    raise SweepError(f"{label}: the kit's Liberty has no {kind} grid")
+                index_1, index_2 = study.grids[(pin, output, kind)]
+                index_1, index_2, converged = liberty.refine(index_1, index_2, self.figure(members, part))
+                if not converged:
+                    raise SweepError(f"{label} {kind}: grid refinement hit its point limit")
+                result.setdefault((pin, output, sense), {})[kind] = (index_1, index_2)
         return result
 
 

@@ -379,42 +379,48 @@ class CellStudy:
             })
         return rows
 
-    def tables(self):
-        """Slowest side state at each point of each timing group, on the kit grid plus refinement."""
+    def timing_edges(self):
+        """(timing group, output edge, side-state tracks) in order of group and edge; every group needs both edges."""
         groups = {}
         for track in self.tracks:
             arc = track.arc
             groups.setdefault((arc.related_pin, arc.output, arc.sense), []).append(track)
-        result = {}
+        result = []
         for (pin, output, sense), tracks in sorted(groups.items()):
-            tables = {}
             for output_edge in EDGES:
                 members = [track for track in tracks if track.output_edge == output_edge]
                 if not members:
                     raise StudyError(f"{self.cell} {pin}->{output} {sense}: no arc gives an output {output_edge}")
-                delay_kind, slew_kind = f"cell_{output_edge}", f"{output_edge}_transition"
+                result.append(((pin, output, sense), output_edge, members))
+        return result
 
-                # each table takes the largest of its own figure over the side states; taking the slew of the
-                # slowest-delay state instead jumps where that state changes, which no grid can follow
-                def slowest(x, y, members=members):
-                    shape = np.shape(x)
-                    x, y = np.ravel(x), np.ravel(y)
-                    predicted = {track.arc.side: self.predict(track, x, y)[:2] for track in members}
-                    delays, _ = switch.slowest({side: values[0] for side, values in predicted.items()})
-                    slews, _ = switch.slowest({side: values[1] for side, values in predicted.items()})
-                    return delays.reshape(shape), slews.reshape(shape)
+    def tables(self):
+        """Slowest side state at each point of each timing group, on the kit grid plus refinement."""
+        result = {}
+        for (pin, output, sense), output_edge, members in self.timing_edges():
+            tables = result.setdefault((pin, output, sense), {})
+            delay_kind, slew_kind = f"cell_{output_edge}", f"{output_edge}_transition"
 
-                for kind, part in ((delay_kind, 0), (slew_kind, 1)):
-                    index_1, index_2 = self.grids[(pin, output, kind)]
-                    evaluate = (lambda x, y, part=part, slowest=slowest: slowest(x, y)[part])
-                    index_1, index_2, converged = liberty.refine(index_1, index_2, evaluate)
-                    if not converged:
-                        raise StudyError(f"{self.cell} {pin}->{output} {kind}: grid refinement hit its point limit")
-                    x, y = np.meshgrid(index_1, index_2, indexing="ij")
-                    values = evaluate(x, y)
-                    tables[kind] = liberty.Table(tuple(index_1), tuple(index_2),
-                                                 tuple(tuple(float(v) for v in row) for row in values))
-            result[(pin, output, sense)] = tables
+            # each table takes the largest of its own figure over the side states; taking the slew of the
+            # slowest-delay state instead jumps where that state changes, which no grid can follow
+            def slowest(x, y, members=members):
+                shape = np.shape(x)
+                x, y = np.ravel(x), np.ravel(y)
+                predicted = {track.arc.side: self.predict(track, x, y)[:2] for track in members}
+                delays, _ = switch.slowest({side: values[0] for side, values in predicted.items()})
+                slews, _ = switch.slowest({side: values[1] for side, values in predicted.items()})
+                return delays.reshape(shape), slews.reshape(shape)
+
+            for kind, part in ((delay_kind, 0), (slew_kind, 1)):
+                index_1, index_2 = self.grids[(pin, output, kind)]
+                evaluate = (lambda x, y, part=part, slowest=slowest: slowest(x, y)[part])
+                index_1, index_2, converged = liberty.refine(index_1, index_2, evaluate)
+                if not converged:
+                    raise StudyError(f"{self.cell} {pin}->{output} {kind}: grid refinement hit its point limit")
+                x, y = np.meshgrid(index_1, index_2, indexing="ij")
+                values = evaluate(x, y)
+                tables[kind] = liberty.Table(tuple(index_1), tuple(index_2),
+                                             tuple(tuple(float(v) for v in row) for row in values))
         return result
 
     def brute_force_runs(self, tables):
