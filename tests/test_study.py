@@ -96,3 +96,16 @@ def test_leave_one_out_errors_land_on_their_own_track(study, monkeypatch):
     assert list(errors[first.stream]["delay"]) == pytest.approx([0, 0], abs=1e-9)
     assert list(errors[second.stream]["delay"]) == pytest.approx([1.2])
     assert list(errors[second.stream]["transition"]) == pytest.approx([0], abs=1e-9)
+
+
+def test_timing_edges_list_each_group_and_edge_once(study):
+    edges = study.timing_edges()
+    assert [(group[0], edge) for group, edge, _ in edges] == [
+        ("A1", "rise"), ("A1", "fall"), ("A2", "rise"), ("A2", "fall"), ("B1", "rise"), ("B1", "fall")]
+    assert [len(members) for _, _, members in edges] == [1, 1, 1, 1, 3, 3]
+
+
+def test_a_group_without_one_output_edge_is_refused(study, monkeypatch):
+    monkeypatch.setattr(study, "tracks", [track for track in study.tracks if track.output_edge == "fall"])
+    with pytest.raises(StudyError, match="A1->Y negative_unate: no arc gives an output rise"):
+        study.timing_edges()
