@@ -6,7 +6,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 LIBRARY := build/lib/$(KIT)/$(CORNER)/$(KIT)_$(CORNER).lib
 
-.PHONY: setup build characterise liberty report unit check signoff pending test release clean
+.PHONY: setup build characterise liberty xtalk report unit check signoff pending test release clean
 
 setup: $(BIN)/brisk-victim
 
@@ -22,10 +22,13 @@ characterise: setup
 liberty: setup
 	$(BIN)/brisk-victim liberty --kit $(KIT) --corner $(CORNER)
 
+xtalk: setup
+	$(BIN)/brisk-victim xtalk --kit $(KIT) --corner $(CORNER) --jobs $(JOBS)
+
 report: setup
 	$(BIN)/brisk-victim report --kit $(KIT) --corner $(CORNER)
 
-build: characterise liberty
+build: characterise liberty xtalk
 
 unit: setup
 	$(BIN)/python -m pytest -q -m "not built"

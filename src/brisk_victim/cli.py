@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benchmark, gate, liberty, pending, report
+from . import benchmark, crosstalk, gate, liberty, pending, report
 from .kit import ROOT, KitError, load_kit
 from .netlist import write_atomic
 from .study import CellStudy, StudyError
@@ -139,6 +139,97 @@ def write_liberty(arguments):
     return 0
 
 
+def xtalk_path(build, kit_name, corner_name):
+    return Path(build) / "xtalk" / kit_name / corner_name
+
+
+def playback_path(kit_name):
+    return ROOT / "benches" / f"xtalk_points_{kit_name}.csv"
+
+
+def characterise_xtalk(arguments):
+    kit = load_kit(arguments.kit)
+    rows = pending.read(arguments.pending)
+    left_out = pending.xtalk_left_out(rows, kit.name, arguments.corner)
+    playback = crosstalk.read_playback(playback_path(kit.name))
+    folder = xtalk_path(arguments.build, kit.name, arguments.corner)
+    failures = []
+    for cell in arguments.cell or list(kit.crosstalk.get("victims", [])):
+        started = time.time()
+        study = crosstalk.CrosstalkStudy(kit, arguments.corner, cell, build_root=arguments.build, jobs=arguments.jobs,
+                                         playback=playback).run()
+        tables = study.tables()
+        data = dict(crosstalk.results(study, tables, started), commit=commit())
+        verdicts = crosstalk.judge(data)
+        data["verdicts"] = {kind: {"passed": verdict.passed, "worst": verdict.worst, "problems": list(verdict.problems)}
+                            for kind, verdict in verdicts.items()}
+        write_json(folder / f"{cell}.json", data)
+        kept = []
+        for kind, verdict in verdicts.items():
+            listed = (cell, kind) in left_out
+            if verdict.passed and listed:
+                failures.append(f"{cell} {kind}: left out by the pending list but every held-out point is within its "
+                                f"bound; remove its row")
+            elif not verdict.passed and not listed:
+                failures += [f"{cell} {kind}: {problem}" for problem in verdict.problems]
+                if verdict.worst is not None and verdict.worst["ratio"] > 1:
+                    failures.append(f"{cell}: {crosstalk.describe(verdict.worst)} is beyond its bound and the pending "
+                                    f"list does not leave it out")
+            if not listed:
+                kept.append(kind)
+        rows_out = [row for row in crosstalk.table_rows(study, tables) if row["kind"] in kept]
+        crosstalk.write_csv(folder / f"{cell}.csv", rows_out)
+        second = sum(track["second_crossings"] for track in data["tracks"])
+        print(f"{cell}: {data['runs']} crosstalk runs against {data['brute_force_runs']} points in its written tables, "
+              f"{study.rounds} rounds, {study.cpu_seconds:.0f} s CPU, {second} runs with a second crossing -> "
+              f"{folder / (cell + '.csv')}")
+        for kind, verdict in verdicts.items():
+            if verdict.worst is not None:
+                print(f"  {kind}: worst held-out {crosstalk.describe(verdict.worst)}")
+    write_atomic(folder / "xtalk-schema.json", crosstalk.SCHEMA.read_text())
+    if failures:
+        for line in failures:
+            print(f"error: {line}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def sweep_xtalk(arguments):
+    kit = load_kit(arguments.kit)
+    for cell in arguments.cell or list(kit.crosstalk.get("victims", [])):
+        started, cpu = time.time(), benchmark.cpu_seconds(own=True)
+        result = crosstalk.CrosstalkSweep(kit, arguments.corner, cell, build_root=arguments.build,
+                                          jobs=arguments.jobs).run()
+        cpu = benchmark.cpu_seconds(own=True) - cpu
+        unconverged = [f"{result.study.tracks[stream].label()} {kind}"
+                       for (stream, kind), (_, _, converged) in sorted(result.tables.items()) if not converged]
+        data = {"kit": kit.name, "corner": arguments.corner, "cell": cell, "commit": commit(), "jobs": arguments.jobs,
+                "runs": result.runs, "cpu_seconds": cpu, "wall_seconds": time.time() - started,
+                "points": sum(rows * columns for (_, kind), (rows, columns, _) in result.tables.items()
+                              if kind != "glitch_width"),
+                "unconverged": unconverged}
+        path = Path(arguments.build) / "sweep" / kit.name / arguments.corner / f"{cell}-xtalk.json"
+        write_json(path, data)
+        print(f"{cell}: {result.runs} crosstalk runs in the sweep, {data['points']} points in its tables, "
+              f"{len(unconverged)} tables at their point limit, {cpu:.0f} s CPU, {data['wall_seconds']:.0f} s wall "
+              f"-> {path}")
+    return 0
+
+
+def write_playback(arguments):
+    kit = load_kit(arguments.kit)
+    folder = xtalk_path(arguments.build, kit.name, arguments.corner)
+    points = []
+    for cell in kit.crosstalk.get("victims", []):
+        points += crosstalk.playback_points(crosstalk.read_tables(folder / f"{cell}.csv"))
+    target = playback_path(kit.name)
+    note = (f"generated by brisk-victim playback-points --kit {kit.name} --corner {arguments.corner} from the tables "
+            f"built at {commit()}; the crosstalk study refuses to train on any of these points")
+    crosstalk.write_points(target, points, note)
+    print(f"wrote {len(points)} playback points to {target}")
+    return 0
+
+
 def show_pending(arguments):
     rows = pending.read(arguments.pending)
     print(f"signoff/pending: {len(rows)} rows")
@@ -166,6 +257,10 @@ def write_report(arguments):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(f"wrote {target}")
+    if kit.crosstalk:
+        target = ROOT / "reports" / f"xtalk_{kit.name}_{arguments.corner}.md"
+        target.write_text(report.xtalk_report(kit, arguments.corner, arguments.build, commit()))
+        print(f"wrote {target}")
     return 0
 
 
@@ -216,6 +311,11 @@ def main(argv=None):
         return step
 
     kit_step("characterise", "sample, simulate and fit the stage model of cells", characterise, cells=True)
+    kit_step("xtalk", "sample, simulate and fit the crosstalk study of victims and write their tables",
+             characterise_xtalk, cells=True)
+    kit_step("xtalk-sweep", "brute-force sweep of the crosstalk tables, refined from its own runs, outside CI",
+             sweep_xtalk, cells=True)
+    kit_step("playback-points", "choose the committed playback points from built crosstalk tables", write_playback)
     step = kit_step("liberty", "write the NLDM library of a kit and corner", write_liberty)
     step.add_argument("--sample", action="store_true", help="also copy the library to liberty/")
     kit_step("report", "write the short error and run-count report to reports/", write_report)
@@ -237,7 +337,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (KitError, StudyError, pending.PendingError, liberty.LibertyError, benchmark.SweepError,
-            benchmark.BenchmarkError) as error:
+            benchmark.BenchmarkError, crosstalk.CrosstalkError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

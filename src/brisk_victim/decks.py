@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import ROOT
-from .stage import LEVELS
+from .stage import LEVELS, MIDDLE
 from .waveform import MeasureError, check_edge, check_times, level_times, level_voltage, parse_measures, pwl, rail_times
 
 DECKS = ROOT / "decks"
@@ -49,12 +49,20 @@ class Deck:
     final: float
     hold: float = 0.0
     stretch: int = 0
+    # control-block lines run after each transient, for measures whose level comes from another measure
+    after: tuple[str, ...] = ()
 
     @property
     def structure(self):
         """The deck without its parameter values and analysis line; decks that share it can be batched."""
         own = f".param {params_text(self.params)}"
-        return "\n".join(line for line in self.text.splitlines() if line != own and not line.startswith(".tran "))
+        lines = [line for line in self.text.splitlines() if line != own and not line.startswith(".tran ")]
+        return "\n".join(lines + list(self.after))
+
+    @property
+    def keyed(self):
+        """Everything of the deck that decides its output, for the cache key."""
+        return "\n".join((self.text,) + self.after)
 
 
 def number(value):
@@ -111,13 +119,13 @@ def port_nodes(kit, corner, ports, driven, side, path):
     return " ".join(ports), "\n".join(sources)
 
 
-def ramp_text(pairs):
+def ramp_text(pairs, prefix="tin"):
     """PWL text with the times as parameters tin0, tin1, ... after the opening pair at time zero."""
     params = []
     words = [f"0 {number(pairs[0][1])}"]
     for index, (time, voltage) in enumerate(pairs[1:]):
-        params.append((f"tin{index}", number(time)))
-        words.append(f"{{tin{index}}} {number(voltage)}")
+        params.append((f"{prefix}{index}", number(time)))
+        words.append(f"{{{prefix}{index}}} {number(voltage)}")
     return " ".join(words), params
 
 
@@ -240,7 +248,7 @@ def batch_text(decks):
             lines += [f"alterparam {name}={value}" for name, value in deck.params]
             lines.append("reset")
         lines += [f"echo {MARK} {index} begin", f"tran {number(deck.step)} {number(deck.stop)} 0 {number(deck.step)}",
-                  f"echo {MARK} {index} end"]
+                  *deck.after, f"echo {MARK} {index} end"]
     # batch mode runs the netlist's own analysis after the control block unless told to quit
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -264,3 +272,192 @@ def split_points(stdout):
         if current is not None:
             current[1].append(line)
     return sections
+
+
+# coupled stage and glitch
+
+COUPLED_NAMES = ("coupled_last", "coupled_first", "quiet_05", "quiet_50", "quiet_95", "coupled_settle",
+                 "quiet_settle")
+GLITCH_NAMES = ("quiet", "settle", "extreme", "width_start", "width_end")
+QUIET_TOLERANCE = 0.1
+
+
+def net_lines(prefix, net, aggressor):
+    """Node capacitors, line resistors and coupling capacitors of one copy of a net; nodes are PREFIX0 to PREFIXN-1."""
+    lines = []
+    for node, (capacitance, share) in enumerate(zip(net.capacitances, net.split())):
+        lines.append(f"c_{prefix}{node} {prefix}{node} 0 {number(capacitance)}")
+        lines.append(f"cc_{prefix}{node} {prefix}{node} {aggressor} {{coupling*{number(share)}}}")
+        if node:
+            lines.append(f"r_{prefix}{node} {prefix}{node - 1} {prefix}{node} {number(net.resistances[node - 1])}")
+    return lines
+
+
+def receiver_lines(prefix, net, cell, ports, cell_inputs, receiver_pin, supplies):
+    """A copy of the cell on every node past the driver's, on receiver_pin, its other inputs at ground."""
+    if receiver_pin not in cell_inputs:
+        raise DeckError(f"{cell}: receiver pin {receiver_pin} is not an input")
+    lines = []
+    for node in range(1, net.nodes):
+        nodes = []
+        for port in ports:
+            if port == receiver_pin:
+                nodes.append(f"{prefix}{node}")
+            elif port in cell_inputs:
+                nodes.append("0")
+            elif port in supplies:
+                nodes.append(port)
+            else:
+                nodes.append(f"{prefix}r{node}_{port}")
+        lines.append(f"x{prefix}r{node} {' '.join(nodes)} {cell}")
+    return lines
+
+
+def victim_nodes(ports, output, node):
+    return " ".join(node if port == output else port for port in ports)
+
+
+def ramp_span(times):
+    first, last = rail_times(check_times(times, "ramp"))
+    return first, last
+
+
+def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
+    corner = kit.corner(corner_name)
+    if point.kit != kit.name or point.corner != corner_name:
+        raise DeckError(f"point for {point.kit}/{point.corner} rendered for {kit.name}/{corner_name}")
+    if not (math.isfinite(point.coupling) and point.coupling >= 0.0):
+        raise DeckError(f"{point.arc.label()}: coupling {point.coupling} is negative or not finite")
+    if not (math.isfinite(point.resistance) and point.resistance > 0.0):
+        raise DeckError(f"{point.arc.label()}: resistance {point.resistance} is not positive")
+    if not 0 <= stretch <= MAX_DOUBLINGS:
+        raise DeckError(f"stretch {stretch} is outside 0 to {MAX_DOUBLINGS}")
+    arc = point.arc
+    vdd = corner.vdd
+    ports = subckt_ports(cell_file, arc.cell)
+    _, sources = port_nodes(kit, corner, ports, (arc.related_pin, arc.output), arc.side, cell_file)
+
+    # ramps placed so that neither leaves its rail before the lead
+    input_first, input_last = ramp_span(point.input_times)
+    aggressor_first, aggressor_last = ramp_span(point.aggressor_times)
+    input_swing, aggressor_swing = input_last - input_first, aggressor_last - aggressor_first
+    lead = LEAD_FRACTION * max(input_swing, aggressor_swing)
+    input_middle = point.input_times[MIDDLE]
+    aggressor_middle = point.aggressor_times[MIDDLE]
+    start = lead - input_first
+    aggressor_start = start + input_middle + point.skew - aggressor_middle
+    if aggressor_start + aggressor_first < lead:
+        shift = lead - (aggressor_start + aggressor_first)
+        start += shift
+        aggressor_start += shift
+    ramp = pwl(point.input_times, point.input_edge, vdd, start)
+    aggressor = pwl(point.aggressor_times, point.aggressor_edge, vdd, aggressor_start)
+
+    # time scale from the circuit as rendered, coupling and receivers included
+    coupling = point.coupling
+    capacitance = sum(point.net.loaded(point.receiver_capacitance)) + coupling + CELL_OUTPUT_CAPACITANCE
+    constant = (point.resistance + sum(point.net.resistances)) * capacitance
+    stop = (max(ramp[-1][0], aggressor[-1][0]) + SETTLE_CONSTANTS * constant) * 2 ** stretch
+    step = max(min(input_swing, aggressor_swing, constant) / STEPS_PER_EDGE, stop / MAX_STEPS)
+    settle_time = stop - step
+
+    ramp_words, params = ramp_text(ramp)
+    aggressor_words, aggressor_params = ramp_text(aggressor, "tag")
+    params += aggressor_params + [("coupling", number(coupling)), ("settle_time", number(settle_time))]
+    supplies = set(kit.supplies)
+    lines = {}
+    for prefix, node_aggressor in (("c", "aggressor"), ("q", "quiet")):
+        lines[prefix] = "\n".join(net_lines(prefix, point.net, node_aggressor) + receiver_lines(
+            prefix, point.net, arc.cell, ports, point.cell_inputs, point.receiver_pin, supplies))
+    output_edge = point.output_edge
+    values = {f"v{round(level * 100):02d}": number(level_voltage(level, output_edge, vdd)) for level in (0.05, 0.5, 0.95)}
+    text = template("coupled.sp").substitute(
+        cell=arc.cell, arc=arc.label(), input_edge=point.input_edge, aggressor_edge=point.aggressor_edge,
+        models="\n".join(kit.model_lines(corner_name)), cell_file=Path(cell_file), params=params_text(params),
+        temp=number(corner.temp), sources=sources, related=arc.related_pin, ramp=ramp_words,
+        aggressor=aggressor_words, quiet_level=number(aggressor[0][1]),
+        coupled_ports=victim_nodes(ports, arc.output, "c0"), coupled_net=lines["c"],
+        quiet_ports=victim_nodes(ports, arc.output, "q0"), quiet_net=lines["q"],
+        coupled_node=f"c{point.net.far}", quiet_node=f"q{point.net.far}", output_edge=output_edge,
+        step=number(step), stop=number(stop), **values)
+    return Deck("coupled", text, tuple(params), float(number(step)), float(number(stop)), COUPLED_NAMES,
+                float(number(start)), vdd, level_voltage(1.0, output_edge, vdd), stretch=stretch)
+
+
+def read_coupled(deck, text):
+    """Delta delay and the quiet victim's 5, 50 and 95 % times, from the victim input's 5 % point."""
+    values = parse_measures(text, deck.names)
+    for name in ("coupled_settle", "quiet_settle"):
+        if abs(values[name] - deck.final) > SETTLE_TOLERANCE * deck.vdd:
+            raise MeasureError(f"{name.split('_')[0]} victim at {values[name]:.4g} V, not within "
+                               f"{SETTLE_TOLERANCE:.0%} of {deck.final:.4g} V at {deck.stop:.4g} s")
+    times = {name: values[name] - deck.origin for name in COUPLED_NAMES if not name.endswith("settle")}
+    if not times["quiet_05"] < times["quiet_50"] < times["quiet_95"]:
+        raise MeasureError("quiet victim's 5, 50 and 95 % points are out of order")
+    return {"delta": times["coupled_last"] - times["quiet_50"],
+            "second_crossing": times["coupled_last"] - times["coupled_first"],
+            "quiet": (times["quiet_05"], times["quiet_50"], times["quiet_95"])}
+
+
+def glitch_deck(kit, corner_name, point, cell_file, stretch=0):
+    corner = kit.corner(corner_name)
+    if point.kit != kit.name or point.corner != corner_name:
+        raise DeckError(f"point for {point.kit}/{point.corner} rendered for {kit.name}/{corner_name}")
+    if not (math.isfinite(point.coupling) and point.coupling > 0.0):
+        raise DeckError(f"{point.cell}: coupling {point.coupling} is not positive")
+    if not (math.isfinite(point.resistance) and point.resistance > 0.0):
+        raise DeckError(f"{point.cell}: resistance {point.resistance} is not positive")
+    if not 0 <= stretch <= MAX_DOUBLINGS:
+        raise DeckError(f"stretch {stretch} is outside 0 to {MAX_DOUBLINGS}")
+    vdd = corner.vdd
+    ports = subckt_ports(cell_file, point.cell)
+    _, sources = port_nodes(kit, corner, ports, (point.output,), point.state, cell_file)
+
+    first, last = ramp_span(point.aggressor_times)
+    swing = last - first
+    lead = LEAD_FRACTION * swing
+    start = lead - first
+    edge = point.quiet.aggressor_edge
+    aggressor = pwl(point.aggressor_times, edge, vdd, start)
+    capacitance = sum(point.net.loaded(point.receiver_capacitance)) + point.coupling + CELL_OUTPUT_CAPACITANCE
+    constant = (point.resistance + sum(point.net.resistances)) * capacitance
+    stop = (aggressor[-1][0] + SETTLE_CONSTANTS * constant) * 2 ** stretch
+    step = max(min(swing, constant) / STEPS_PER_EDGE, stop / MAX_STEPS)
+    settle_time = stop - step
+
+    aggressor_words, params = ramp_text(aggressor, "tag")
+    params += [("coupling", number(point.coupling)), ("quiet_time", number(lead / 2)),
+               ("settle_time", number(settle_time))]
+    net = "\n".join(net_lines("n", point.net, "aggressor") + receiver_lines(
+        "n", point.net, point.cell, ports, point.cell_inputs, point.receiver_pin, set(kit.supplies)))
+    node = f"n{point.net.far}"
+    state = " ".join(f"{pin}={value}" for pin, value in point.state)
+    text = template("glitch.sp").substitute(
+        cell=point.cell, output=point.output, state=state, aggressor_edge=edge,
+        models="\n".join(kit.model_lines(corner_name)), cell_file=Path(cell_file), params=params_text(params),
+        temp=number(corner.temp), sources=sources, aggressor=aggressor_words,
+        ports=victim_nodes(ports, point.output, "n0"), net=net, node=node, step=number(step), stop=number(stop))
+
+    # half of the peak depends on the peak, so the width is measured in the control block
+    positive = edge == "rise"
+    after = (f"meas tran extreme {'max' if positive else 'min'} v({node})",
+             f"let half = (extreme + v({node})[0]) / 2",
+             f"meas tran width_start when v({node})=$&half {'rise' if positive else 'fall'}=1",
+             f"meas tran width_end when v({node})=$&half {'fall' if positive else 'rise'}=last")
+    return Deck("glitch", text, tuple(params), float(number(step)), float(number(stop)), GLITCH_NAMES,
+                float(number(start)), vdd, vdd * point.quiet.level, stretch=stretch, after=after)
+
+
+def read_glitch(deck, text):
+    """Signed peak (V) and width beyond half the peak (s); the quiet level is checked against the expected rail."""
+    values = parse_measures(text, deck.names)
+    if abs(values["quiet"] - deck.final) > QUIET_TOLERANCE * deck.vdd:
+        raise MeasureError(f"victim quiet at {values['quiet']:.4g} V, not within {QUIET_TOLERANCE:.0%} of the "
+                           f"expected {deck.final:.4g} V")
+    if abs(values["settle"] - values["quiet"]) > SETTLE_TOLERANCE * deck.vdd:
+        raise MeasureError(f"victim at {values['settle']:.4g} V at {deck.stop:.4g} s, not back within "
+                           f"{SETTLE_TOLERANCE:.0%} of its quiet {values['quiet']:.4g} V")
+    width = values["width_end"] - values["width_start"]
+    if not width > 0.0:
+        raise MeasureError(f"glitch width {width:.4g} s is not positive")
+    return {"peak": values["extreme"] - values["quiet"], "width": width}

@@ -44,6 +44,7 @@ class Kit:
     model_files: dict[str, Path] = field(default_factory=dict)
     lef: Path | None = None
     square_resistance: dict[str, float] = field(default_factory=dict)
+    crosstalk: dict = field(default_factory=dict)
     source: Path | None = None
 
     def corner(self, name):
@@ -159,6 +160,7 @@ def load_kit(name, kits=None):
             model_files={key: Path(expand(value, path)) for key, value in models.get("files", {}).items()},
             square_resistance={key: float(value) for key, value in devices.get("square_resistance", {}).items()},
             lef=Path(expand(data["lef"], path)) if "lef" in data else None,
+            crosstalk=dict(data.get("crosstalk", {})),
             source=path,
         )
     except KeyError as error:

@@ -5,7 +5,7 @@ from pathlib import Path
 from .kit import ROOT
 
 PENDING = ROOT / "signoff" / "pending"
-PROJECT_NAMES = ("release1", "release2", "omit")
+PROJECT_NAMES = ("release1", "release2", "omit", "xtalk")
 ACCURACY_CHECKS = ("reference", "arcs", "spec")
 ACCURACY_WORDS = re.compile(r"median|unseen|playback|paths?\b|delta_delay|glitch_peak", re.IGNORECASE)
 MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|mV|fF)")
@@ -77,7 +77,7 @@ def problems(rows, path=PENDING):
     for row in rows:
         if row.name in ("release1", "release2") and not row.reason.lower().startswith(("not built", "tool:")):
             messages.append(f"{path}:{row.line}: {row.key}: a release row says 'not built' or 'tool:' first")
-        if row.name == "omit" or (row.check == "liberty" and row.item.endswith("/present")):
+        if row.name in ("omit", "xtalk") or (row.check == "liberty" and row.item.endswith("/present")):
             if not MEASURED.search(row.reason):
                 messages.append(f"{path}:{row.line}: {row.key}: a part left out names its measured error")
     return messages
@@ -103,3 +103,17 @@ def left_out(rows, kit_name, corner_name):
 
 def group_key(kit_name, corner_name, cell, pin, output, sense):
     return f"omit:{kit_name}/{corner_name}/{cell}/{pin}/{output}/{sense}"
+
+
+def xtalk_left_out(rows, kit_name, corner_name):
+    """(cell, figure) pairs whose crosstalk tables the writer leaves out, from rows xtalk:KIT/CORNER/CELL/FIGURE."""
+    found = set()
+    for row in rows:
+        if row.name != "xtalk":
+            continue
+        parts = row.check.split("/") if row.check else []
+        if len(parts) != 4 or ":" in row.key[len("xtalk:"):]:
+            raise PendingError(f"{row.source}:{row.line}: crosstalk row {row.key} is not xtalk:KIT/CORNER/CELL/FIGURE")
+        if parts[0] == kit_name and parts[1] == corner_name:
+            found.add((parts[2], parts[3]))
+    return found

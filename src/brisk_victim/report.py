@@ -94,3 +94,65 @@ def cell_report(kit, corner_name, build, commit):
             lines.append(f"| {data['cell']} | {pin} | {values['rise_capacitance'] * 1e15:.2f} | "
                          f"{values['fall_capacitance'] * 1e15:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+def xtalk_report(kit, corner_name, build, commit):
+    victims = kit.crosstalk.get("victims", [])
+    lines = [f"# {kit.name} {corner_name} crosstalk", "",
+             f"Made by `brisk-victim xtalk --kit {kit.name} --corner {corner_name}` and "
+             f"`brisk-victim report --kit {kit.name} --corner {corner_name}` at commit {commit}, from an empty cache "
+             "unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` where its "
+             "results are in the build folder.", ""]
+    loaded, sweeps = [], {}
+    for cell in victims:
+        loaded.append(json.loads((Path(build) / "xtalk" / kit.name / corner_name / f"{cell}.json").read_text()))
+        path = Path(build) / "sweep" / kit.name / corner_name / f"{cell}-xtalk.json"
+        if path.is_file():
+            sweeps[cell] = json.loads(path.read_text())
+    lines += ["## Run counts", "",
+              "The study's runs include its uncoupled anchor runs, its held-out runs and the receiver's pin "
+              "capacitance. The written tables' points count one run per point of every delta-delay and "
+              "glitch-peak grid. The sweep simulates the same tables point by point from the study's start grid and "
+              "refines them from its own runs by the writer's rule, counting every run.", "",
+              "| cell | study runs | written table points | sweep runs | study CPU s | sweep CPU s | rounds |",
+              "|---|---|---|---|---|---|---|"]
+    for data in loaded:
+        sweep = sweeps.get(data["cell"])
+        lines.append(f"| {data['cell']} | {data['runs']} | {data['brute_force_runs']} | "
+                     f"{sweep['runs'] if sweep else 'not run'} | {data['cpu_seconds']:.0f} | "
+                     f"{sweep['cpu_seconds']:.0f} | {data['rounds']} |" if sweep else
+                     f"| {data['cell']} | {data['runs']} | {data['brute_force_runs']} | not run | "
+                     f"{data['cpu_seconds']:.0f} | not run | {data['rounds']} |")
+    lines += ["", "## Stopping", "",
+              "A delta-delay track stops on its leave-one-out and last-round errors in delta delay, a glitch track on "
+              "those in glitch peak, each below the stop fraction of its bound, or else at its run or round limit.",
+              "", "| cell | kind | tracks | stopped by the rule | run limit | round limit | runs with a second crossing |",
+              "|---|---|---|---|---|---|---|"]
+    for data in loaded:
+        for family in ("delta", "glitch"):
+            tracks = [track for track in data["tracks"] if track["kind"] == family]
+            count = {reason: sum(track["stop"] == reason for track in tracks)
+                     for reason in ("stop rule", "run limit", "round limit")}
+            lines.append(f"| {data['cell']} | {family} | {len(tracks)} | {count['stop rule']} | {count['run limit']} | "
+                         f"{count['round limit']} | {sum(track['second_crossings'] for track in tracks)} |")
+    lines += ["", "## Errors at held-out points", "",
+              "Every track has its held-out points from a Sobol sequence with a seed of its own, never trained on. "
+              "The model and the written table, read bilinearly, are judged against each run. The bound is "
+              "max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak.", "",
+              "| cell | figure | points | model MAE | table MAE | worst model / bound | worst table / bound | "
+              "worst track |", "|---|---|---|---|---|---|---|---|"]
+    for data in loaded:
+        for kind in ("delta_delay", "glitch_peak", "glitch_width"):
+            rows = [row for track in data["tracks"] for row in track["unseen"] if row["kind"] == kind]
+            if not rows:
+                lines.append(f"| {data['cell']} | {kind} | 0 | | | | | not judged |")
+                continue
+            unit, scale = ("mV", 1e3) if kind == "glitch_peak" else ("ps", 1e12)
+            model = np.mean([abs(row["model"] - row["simulated"]) for row in rows]) * scale
+            table = np.mean([abs(row["table"] - row["simulated"]) for row in rows]) * scale
+            worst = max(rows, key=lambda row: max(row["model_ratio"], row["table_ratio"]))
+            label = next(track["label"] for track in data["tracks"] if track["stream"] == worst["stream"])
+            lines.append(f"| {data['cell']} | {kind} | {len(rows)} | {model:.3f} {unit} | {table:.3f} {unit} | "
+                         f"{max(row['model_ratio'] for row in rows):.2f} | "
+                         f"{max(row['table_ratio'] for row in rows):.2f} | {label} |")
+    return "\n".join(lines) + "\n"

@@ -166,7 +166,7 @@ def cached(cache, decks, spiceinit, read):
     if cache is None:
         return keys, values
     for index, deck in enumerate(decks):
-        keys[index] = cache.key(deck.text, spiceinit)
+        keys[index] = cache.key(deck.keyed, spiceinit)
         stored = cache.load(keys[index])
         if stored is None:
             continue
@@ -179,28 +179,36 @@ def cached(cache, decks, spiceinit, read):
 
 def simulate_stages(kit, corner_name, points, prepared, *, cache, run_root, jobs, executor=None,
                     command=("ngspice",)):
+    outcomes = simulate_points(kit, corner_name, points, [cell_file(prepared, point.arc.cell) for point in points],
+                               stage_deck, read_stage, cache=cache, run_root=run_root, jobs=jobs, executor=executor,
+                               command=command)
+    return [StageResult(point, value, "ok" if value is not None else "failed", log=log, runs=runs)
+            for point, (value, log, runs) in zip(points, outcomes)]
+
+
+def simulate_points(kit, corner_name, points, files, render, read, *, cache, run_root, jobs, executor=None,
+                    command=("ngspice",)):
+    """(value, log, runs) of every point: value None for a failed point; render(kit, corner, point, file, stretch)."""
     spiceinit = spiceinit_text(kit)
-    files = [cell_file(prepared, point.arc.cell) for point in points]
-    decks = [stage_deck(kit, corner_name, point, path) for point, path in zip(points, files)]
-    keys, values = cached(cache, decks, spiceinit, read_stage)
+    decks = [render(kit, corner_name, point, path) for point, path in zip(points, files)]
+    keys, values = cached(cache, decks, spiceinit, read)
     misses = [index for index, value in enumerate(values) if value is None]
 
-    def render(position, stretch):
+    def rerender(position, stretch):
         index = misses[position]
-        return decks[index] if stretch == 0 else stage_deck(kit, corner_name, points[index], files[index], stretch)
+        return decks[index] if stretch == 0 else render(kit, corner_name, points[index], files[index], stretch)
 
-    settled = schedule(len(misses), render, read_stage, spiceinit=spiceinit, run_root=run_root, jobs=jobs,
+    settled = schedule(len(misses), rerender, read, spiceinit=spiceinit, run_root=run_root, jobs=jobs,
                        executor=executor, command=command)
-    results = [StageResult(point, value, "ok", runs=0) if value is not None else None
-               for point, value in zip(points, values)]
+    results = [(value, "", 0) if value is not None else None for value in values]
     for position, index in enumerate(misses):
         outcome = settled[position]
         if outcome.ok:
             if cache is not None:
                 cache.store(keys[index], measure_lines(outcome.text, decks[index].names), decks[index].names)
-            results[index] = StageResult(points[index], outcome.value, "ok", runs=outcome.runs)
+            results[index] = (outcome.value, "", outcome.runs)
         else:
-            results[index] = StageResult(points[index], None, "failed", log=outcome.log, runs=outcome.runs)
+            results[index] = (None, outcome.log, outcome.runs)
     return results
 
 

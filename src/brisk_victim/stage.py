@@ -59,3 +59,75 @@ class StageResult:
     @property
     def ok(self):
         return self.status == "ok"
+
+
+DIRECTIONS = ("opposite", "same")
+
+
+@dataclass(frozen=True)
+class CoupledPoint:
+    """A victim stage on a pi net coupled to an aggressor ramp, beside an identical victim with a quiet aggressor.
+
+    input_times and aggressor_times are the 11 level times of each ramp from its own 5 % point. skew is the
+    aggressor's 50 % point less the victim input's 50 % point. cell_inputs lists the cell's input pins, which the
+    receivers (copies of the victim cell) tie to ground except for receiver_pin.
+    """
+    kit: str
+    corner: str
+    arc: Arc
+    input_edge: str
+    input_times: tuple[float, ...]
+    net: object
+    cell_inputs: tuple[str, ...]
+    receiver_pin: str
+    receiver_capacitance: float
+    coupling: float
+    aggressor_times: tuple[float, ...]
+    skew: float
+    direction: str
+    resistance: float
+
+    def __post_init__(self):
+        if self.direction not in DIRECTIONS:
+            raise ValueError(f"aggressor direction {self.direction!r} is neither opposite nor same")
+        for name in ("input_times", "aggressor_times"):
+            first = getattr(self, name)[0] if len(getattr(self, name)) else None
+            if first != 0.0:
+                raise ValueError(f"{name} start at {first} s, not at their own 5 % point")
+
+    @property
+    def output_edge(self):
+        return self.arc.output_edge(self.input_edge)
+
+    @property
+    def aggressor_edge(self):
+        if self.direction == "same":
+            return self.output_edge
+        return "fall" if self.output_edge == "rise" else "rise"
+
+
+@dataclass(frozen=True)
+class GlitchPoint:
+    """A victim held quiet by every input, on a pi net coupled to an aggressor ramp of the quiet level's polarity.
+
+    state holds every input pin; quiet is the switch-level Quiet of the output under it.
+    """
+    kit: str
+    corner: str
+    cell: str
+    output: str
+    state: tuple[tuple[str, int], ...]
+    quiet: object
+    net: object
+    cell_inputs: tuple[str, ...]
+    receiver_pin: str
+    receiver_capacitance: float
+    coupling: float
+    aggressor_times: tuple[float, ...]
+    resistance: float
+
+    def __post_init__(self):
+        if self.aggressor_times[0] != 0.0:
+            raise ValueError(f"aggressor times start at {self.aggressor_times[0]} s, not at their 5 % point")
+        if {pin for pin, _ in self.state} != set(self.cell_inputs):
+            raise ValueError(f"{self.cell}: a glitch state holds every input ({', '.join(self.cell_inputs)})")

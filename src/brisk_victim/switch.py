@@ -618,3 +618,38 @@ def driver_features(kit, cell, arc, input_edge):
         "gate_area": float(area),
         "inverting_stages": float(stages),
     }
+
+
+def holding_features(kit, cell, output, state):
+    """W/L of the on network that holds a quiet output at its level under a full input state, its depth, and the
+    width of diffusion attached to the output."""
+    net_view = view(kit, cell)
+    level = truth_table(kit, net_view).value(output, state)
+    if level is None:
+        raise SwitchError(f"{net_view.name}: output {output} is unknown under {dict(state)}")
+    drive = {**supply_drive(net_view), **dict(state)}
+    values = resolve(net_view, drive)
+    paths, steps = on_paths(net_view, values, drive, output, level)
+
+    def ratio(item):
+        width, length = geometry(net_view, item)
+        return width * item.nf * item.m / length
+
+    attached = {output}
+    growing = True
+    while growing:
+        growing = False
+        for item in net_view.transistors:
+            if not conducts(item, values):
+                continue
+            for near, far in ((item.drain, item.source), (item.source, item.drain)):
+                if near in attached and far not in attached and far not in drive:
+                    attached.add(far)
+                    growing = True
+    attached_width = 0.0
+    for item in net_view.transistors:
+        size = (item.nfin if item.nfin is not None else geometry(net_view, item)[0] / 1e-6) * item.nf * item.m
+        attached_width += size * ((item.drain in attached) + (item.source in attached))
+    return {"holding_ratio": float(reduce_network(net_view, paths, steps, drive, output, ratio)),
+            "holding_depth": float(max(len(path) - 1 for path in paths)),
+            "attached_width": float(attached_width), "level": level}

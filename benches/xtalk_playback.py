@@ -1,0 +1,818 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import os
+import re
+import string
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+
+POINT_COLUMNS = ("cell", "kind", "related_pin", "output", "sense", "side", "input_edge", "direction",
+                 "victim_transition", "aggressor_transition", "net", "coupling_capacitance", "skew", "place")
+TABLE_COLUMNS = ("kit", "corner", "cell", "kind", "related_pin", "output", "sense", "side", "input_edge",
+                 "output_edge", "quiet_level", "direction", "victim_transition", "aggressor_transition", "net",
+                 "net_capacitance", "net_resistance", "coupling_split", "receiver_cell", "receiver_pin",
+                 "receiver_node", "slew_lower", "slew_upper", "coupling_capacitance", "skew", "value")
+KINDS = ("delta_delay", "glitch_peak")
+TABLE_KINDS = KINDS + ("glitch_width",)
+AXES = {
+    "delta_delay": ("coupling_capacitance", "skew"),
+    "glitch_peak": ("coupling_capacitance", "aggressor_transition"),
+    "glitch_width": ("coupling_capacitance", "aggressor_transition"),
+}
+
+# key columns a point names, as text and as numbers
+POINT_KEYS = {
+    "delta_delay": (("cell", "kind", "related_pin", "output", "sense", "side", "input_edge", "direction", "net"),
+                    ("victim_transition", "aggressor_transition")),
+    "glitch_peak": (("cell", "kind", "output", "side", "net"), ()),
+}
+EMPTY_IN_GLITCH = ("related_pin", "sense", "input_edge", "direction", "victim_transition", "skew")
+NUMBER_COLUMNS = ("victim_transition", "aggressor_transition", "slew_lower", "slew_upper", "coupling_capacitance",
+                  "skew", "value")
+LIST_COLUMNS = ("net_capacitance", "net_resistance", "coupling_split")
+TABLE_NEEDS = {
+    "delta_delay": ("related_pin", "output", "sense", "side", "input_edge", "output_edge", "direction",
+                    "victim_transition", "skew"),
+    "glitch_peak": ("output", "side", "quiet_level"),
+    "glitch_width": ("output", "side", "quiet_level"),
+}
+COMMON_NEEDS = ("aggressor_transition", "net", "net_capacitance", "net_resistance", "coupling_split", "receiver_cell",
+                "receiver_pin", "receiver_node", "slew_lower", "slew_upper", "coupling_capacitance", "value")
+
+SUPPLIES = {"sky130hd": {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}}
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+TOLERANCE = 1e-9
+SPLIT_TOLERANCE = 1e-6
+DELTA_SHARE = 0.05
+DELTA_FLOOR = 2e-12
+QUIET_SHARE = 0.10
+SETTLE_SHARE = 0.02
+LEAD_SHARE = 0.1
+STEPS_PER_RAMP = 40
+MAX_STEPS = 20000
+TAIL_RAMPS = 3
+NET_CONSTANTS = 10
+TAIL_TIME = 1e-9
+JOBS = 4
+LOG_LINES = 20
+
+# crash guard only: a run that reaches it fails the bench
+WALL_LIMIT = 900
+
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^\s*error:\s*measure\s+(\w+)", re.IGNORECASE)
+
+
+class PlaybackError(Exception):
+    pass
+
+
+class Unsettled(PlaybackError):
+    pass
+
+
+@dataclass
+class Point:
+    line: int
+    row: dict
+    kind: str
+    place: str
+    coupling: float
+    second: float
+    transitions: dict
+    side: dict
+
+    def label(self):
+        row = self.row
+        side = " ".join(f"{pin}:{value}" for pin, value in self.side.items()) or "-"
+        if self.kind == "delta_delay":
+            return (f"{row['related_pin']}->{row['output']} {row['input_edge']} {row['direction']} side {side} "
+                    f"net {row['net']} victim {row['victim_transition']} s aggressor {row['aggressor_transition']} s "
+                    f"coupling {row['coupling_capacitance']} F skew {row['skew']} s")
+        return (f"{row['output']} side {side} net {row['net']} coupling {row['coupling_capacitance']} F "
+                f"aggressor {row['aggressor_transition']} s")
+
+
+@dataclass
+class Table:
+    rows: list
+    first_axis: list
+    second_axis: list
+    grid: dict
+
+
+@dataclass
+class Job:
+    index: int
+    point: Point
+    table: float
+    circuit: dict
+
+
+@dataclass
+class Outcome:
+    job: Job
+    simulated: float = None
+    error: str = ""
+
+
+def same(first, second):
+    return first == second or abs(first - second) <= TOLERANCE * max(abs(first), abs(second))
+
+
+def parse_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlaybackError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PlaybackError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def parse_list(text, where):
+    words = text.split()
+    if not words:
+        raise PlaybackError(f"{where}: no values")
+    return [parse_number(word, where) for word in words]
+
+
+def parse_side(text, where):
+    if text == "-":
+        return {}
+    side = {}
+    for word in text.split():
+        pin, equals, value = word.partition("=")
+        if not pin or not equals or value not in ("0", "1"):
+            raise PlaybackError(f"{where}: side {text!r} is not PIN=0 or PIN=1 words")
+        if pin in side:
+            raise PlaybackError(f"{where}: side {text!r} names {pin} twice")
+        side[pin] = int(value)
+    if not side:
+        raise PlaybackError(f"{where}: side is empty")
+    return side
+
+
+def spice(value):
+    return format(value, ".9g")
+
+
+# files
+
+def read_rows(path, columns, what):
+    path = Path(path)
+    if not path.is_file():
+        raise PlaybackError(f"{path}: {what} not found")
+    numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1)
+                if line.strip() and not line.lstrip().startswith("#")]
+    if not numbered:
+        raise PlaybackError(f"{path}: {what} is empty")
+    records = list(csv.reader(line for _, line in numbered))
+    if len(records) != len(numbered):
+        raise PlaybackError(f"{path}: {what} holds a field across lines")
+    header = [name.strip() for name in records[0]]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise PlaybackError(f"{path}: {what} lacks column {', '.join(missing)}")
+    unknown = [name for name in header if name not in columns]
+    if unknown:
+        raise PlaybackError(f"{path}: {what} has unknown column {', '.join(unknown)}")
+    if len(set(header)) != len(header):
+        raise PlaybackError(f"{path}: {what} repeats a column")
+    rows = []
+    for (number, _), record in zip(numbered[1:], records[1:]):
+        if len(record) != len(header):
+            raise PlaybackError(f"{path}:{number}: {len(record)} fields where the header has {len(header)}")
+        rows.append((number, {name: value.strip() for name, value in zip(header, record)}))
+    return rows
+
+
+def read_subckts(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlaybackError(f"{path}: cell netlist not found")
+    lines = path.read_text().splitlines()
+    subckts = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].lower() != ".subckt":
+            continue
+        if len(words) < 2:
+            raise PlaybackError(f"{path}:{number}: .subckt without a name")
+        tokens = words[2:]
+        for follow in lines[number:]:
+            if not follow.lstrip().startswith("+"):
+                break
+            tokens += follow.lstrip()[1:].split()
+        if "params:" in (token.lower() for token in tokens):
+            tokens = tokens[:[token.lower() for token in tokens].index("params:")]
+        ports = tuple(token for token in tokens if "=" not in token)
+        if not ports:
+            raise PlaybackError(f"{path}:{number}: .subckt {words[1]} has no ports")
+        if words[1] in subckts:
+            raise PlaybackError(f"{path}:{number}: .subckt {words[1]} is defined twice")
+        subckts[words[1]] = ports
+    if not subckts:
+        raise PlaybackError(f"{path}: no .subckt")
+    return subckts
+
+
+def read_pending(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlaybackError(f"{path}: pending list not found")
+    keys = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            keys.add(words[0])
+    return keys
+
+
+def read_points(path, cell):
+    points = []
+    for line, row in read_rows(path, POINT_COLUMNS, "point list"):
+        if row["cell"] != cell:
+            continue
+        where = f"{path}:{line}"
+        kind = row["kind"]
+        if kind not in KINDS:
+            raise PlaybackError(f"{where}: kind {kind!r} is not played back (delta_delay or glitch_peak)")
+        if kind == "delta_delay":
+            empty = [name for name in POINT_COLUMNS if not row[name]]
+            if empty:
+                raise PlaybackError(f"{where}: delta_delay point leaves {', '.join(empty)} empty")
+            if row["input_edge"] not in ("rise", "fall"):
+                raise PlaybackError(f"{where}: input_edge {row['input_edge']!r} is not rise or fall")
+            if row["direction"] not in ("opposite", "same"):
+                raise PlaybackError(f"{where}: direction {row['direction']!r} is not opposite or same")
+            transitions = {name: parse_number(row[name], f"{where}: {name}")
+                           for name in ("victim_transition", "aggressor_transition")}
+            second = parse_number(row["skew"], f"{where}: skew")
+        else:
+            filled = [name for name in EMPTY_IN_GLITCH if row[name]]
+            if filled:
+                raise PlaybackError(f"{where}: glitch_peak point fills {', '.join(filled)}")
+            empty = [name for name in POINT_COLUMNS if name not in EMPTY_IN_GLITCH and not row[name]]
+            if empty:
+                raise PlaybackError(f"{where}: glitch_peak point leaves {', '.join(empty)} empty")
+            transitions = {}
+            second = parse_number(row["aggressor_transition"], f"{where}: aggressor_transition")
+        side = parse_side(row["side"], f"{where}: side")
+        coupling = parse_number(row["coupling_capacitance"], f"{where}: coupling_capacitance")
+        points.append(Point(line, row, kind, row["place"], coupling, second, transitions, side))
+    return points
+
+
+def read_table_rows(path, kit, corner, cell):
+    rows = []
+    for line, row in read_rows(path, TABLE_COLUMNS, "crosstalk table"):
+        where = f"{path}:{line}"
+        for name, wanted in (("kit", kit), ("corner", corner), ("cell", cell)):
+            if row[name] != wanted:
+                raise PlaybackError(f"{where}: {name} {row[name]!r} in the table of {kit}/{corner}/{cell}")
+        kind = row["kind"]
+        if kind not in TABLE_KINDS:
+            raise PlaybackError(f"{where}: kind {kind!r} is unknown")
+        empty = [name for name in TABLE_NEEDS[kind] + COMMON_NEEDS if not row[name]]
+        if empty:
+            raise PlaybackError(f"{where}: {kind} row leaves {', '.join(empty)} empty")
+        parsed = {"line": line, "text": row}
+        for name in NUMBER_COLUMNS:
+            if row[name]:
+                parsed[name] = parse_number(row[name], f"{where}: {name}")
+        for name in LIST_COLUMNS:
+            parsed[name] = parse_list(row[name], f"{where}: {name}")
+        if not row["receiver_node"].isdigit() or int(row["receiver_node"]) < 1:
+            raise PlaybackError(f"{where}: receiver_node {row['receiver_node']!r} is not a node from 1")
+        parsed["receiver_node"] = int(row["receiver_node"])
+        if kind == "delta_delay":
+            if row["output_edge"] not in ("rise", "fall"):
+                raise PlaybackError(f"{where}: output_edge {row['output_edge']!r} is not rise or fall")
+        elif row["quiet_level"] not in ("0", "1"):
+            raise PlaybackError(f"{where}: quiet_level {row['quiet_level']!r} is not 0 or 1")
+        rows.append(parsed)
+    return rows
+
+
+# tables
+
+def find_table(point, rows, where):
+    texts, numbers = POINT_KEYS[point.kind]
+    found = [row for row in rows
+             if all(row["text"][name] == point.row[name] for name in texts)
+             and all(same(row[name], point.transitions[name]) for name in numbers)]
+    if not found:
+        return None
+    first_name, second_name = AXES[point.kind]
+    for name in TABLE_COLUMNS:
+        if name in (first_name, second_name, "value"):
+            continue
+        for row in found[1:]:
+            if name in NUMBER_COLUMNS and row["text"][name] and found[0]["text"][name]:
+                agree = same(row[name], found[0][name])
+            elif name in LIST_COLUMNS:
+                agree = (len(row[name]) == len(found[0][name])
+                         and all(same(a, b) for a, b in zip(row[name], found[0][name])))
+            else:
+                agree = row["text"][name] == found[0]["text"][name]
+            if not agree:
+                raise PlaybackError(f"{where}: rows {found[0]['line']} and {row['line']} of one table differ in {name}")
+    first_axis = axis_values(row[first_name] for row in found)
+    second_axis = axis_values(row[second_name] for row in found)
+    grid = {}
+    for row in found:
+        cell = (axis_index(first_axis, row[first_name]), axis_index(second_axis, row[second_name]))
+        if cell in grid:
+            raise PlaybackError(f"{where}:{row['line']}: {first_name} {row['text'][first_name]} and "
+                                f"{second_name} {row['text'][second_name]} appear twice in one table")
+        grid[cell] = row["value"]
+    if len(grid) != len(first_axis) * len(second_axis):
+        raise PlaybackError(f"{where}: table at line {found[0]['line']} is not a full grid: {len(grid)} rows for "
+                            f"{len(first_axis)} by {len(second_axis)} axis values")
+    return Table(found, first_axis, second_axis, grid)
+
+
+def axis_values(values):
+    axis = []
+    for value in sorted(values):
+        if not axis or not same(axis[-1], value):
+            axis.append(value)
+    return axis
+
+
+def axis_index(axis, value):
+    return next(index for index, entry in enumerate(axis) if same(entry, value))
+
+
+def locate(axis, value, name):
+    if (value < axis[0] and not same(value, axis[0])) or (value > axis[-1] and not same(value, axis[-1])):
+        raise PlaybackError(f"{name} {value:.6g} is outside the table's axis {axis[0]:.6g} to {axis[-1]:.6g}")
+    if len(axis) == 1:
+        return 0, 0, 0.0
+    value = min(max(value, axis[0]), axis[-1])
+    index = 0
+    while index < len(axis) - 2 and value >= axis[index + 1]:
+        index += 1
+    return index, index + 1, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def interpolate(first_axis, second_axis, grid, first, second, names=("first axis", "second axis")):
+    low, high, u = locate(first_axis, first, names[0])
+    left, right, v = locate(second_axis, second, names[1])
+    return ((1 - u) * (1 - v) * grid[low, left] + u * (1 - v) * grid[high, left]
+            + (1 - u) * v * grid[low, right] + u * v * grid[high, right])
+
+
+# circuit
+
+def ramp_length(transition, row):
+    lower, upper = row["slew_lower"], row["slew_upper"]
+    if not 0.0 <= lower < upper <= 1.0:
+        raise PlaybackError(f"row {row['line']}: slew thresholds {lower} and {upper} are not 0 <= lower < upper <= 1")
+    if transition <= 0.0:
+        raise PlaybackError(f"row {row['line']}: transition {transition} is not positive")
+    return transition / (upper - lower)
+
+
+def ramp(start, length, edge, vdd):
+    begin, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    return f"0 {spice(begin)} {spice(start)} {spice(begin)} {spice(start + length)} {spice(end)}"
+
+
+def net_shape(row, where):
+    capacitances, resistances, split = row["net_capacitance"], row["net_resistance"], row["coupling_split"]
+    count = len(capacitances)
+    if count < 2:
+        raise PlaybackError(f"{where}: net of {count} node")
+    if len(resistances) != count - 1 or len(split) != count:
+        raise PlaybackError(f"{where}: {count} net capacitances need {count - 1} resistances and {count} coupling "
+                            f"shares, not {len(resistances)} and {len(split)}")
+    if any(value < 0.0 for value in capacitances + split) or any(value <= 0.0 for value in resistances):
+        raise PlaybackError(f"{where}: negative net capacitance or coupling share, or a resistance not above zero")
+    if abs(sum(split) - 1.0) > SPLIT_TOLERANCE:
+        raise PlaybackError(f"{where}: coupling shares add up to {sum(split):.9g}, not 1")
+    if not 1 <= row["receiver_node"] <= count - 1:
+        raise PlaybackError(f"{where}: receiver_node {row['receiver_node']} is not one of nodes 1 to {count - 1}")
+    return count
+
+
+def net_constant(row, coupling):
+    return sum(row["net_resistance"]) * (sum(row["net_capacitance"]) + coupling)
+
+
+def net_text(prefix, row, coupling, coupled_to, cell, receiver_nodes):
+    lines = []
+    for k, capacitance in enumerate(row["net_capacitance"]):
+        if capacitance > 0.0:
+            lines.append(f"c_{prefix}{k} {prefix}{k} 0 {spice(capacitance)}")
+    for k, resistance in enumerate(row["net_resistance"], 1):
+        lines.append(f"r_{prefix}{k} {prefix}{k - 1} {prefix}{k} {spice(resistance)}")
+    for k, share in enumerate(row["coupling_split"]):
+        if share > 0.0 and coupling > 0.0:
+            lines.append(f"c_{prefix}_coupling{k} {prefix}{k} {coupled_to} {spice(share * coupling)}")
+    for k in range(1, len(row["net_capacitance"])):
+        lines.append(f"x{prefix}_receiver{k} {receiver_nodes(f'{prefix}{k}', f'{prefix}_open{k}')} {cell}")
+    return "\n".join(lines)
+
+
+def victim_nodes(ports, supplies, output, output_node, driven, side, where):
+    nodes = []
+    for port in ports:
+        if port in supplies:
+            nodes.append(supplies[port])
+        elif port == output:
+            nodes.append(output_node)
+        elif port in driven:
+            nodes.append(driven[port])
+        elif port in side:
+            nodes.append("vdd" if side[port] else "0")
+        else:
+            raise PlaybackError(f"{where}: input {port} is neither driven nor held by the side state")
+    return " ".join(nodes)
+
+
+def check_pins(ports, supplies, output, pins, where):
+    if output not in ports or output in supplies:
+        raise PlaybackError(f"{where}: output {output} is not a signal port of the cell")
+    for pin in pins:
+        if pin not in ports or pin in supplies or pin == output:
+            raise PlaybackError(f"{where}: pin {pin} is not an input port of the cell")
+
+
+def receivers(ports, supplies, output, pin):
+    def nodes(node, open_node):
+        return " ".join(supplies[port] if port in supplies else node if port == pin else
+                        open_node if port == output else "0" for port in ports)
+    return nodes
+
+
+def timing(lengths, end, constant, stretch):
+    stop = (end + TAIL_RAMPS * max(lengths) + NET_CONSTANTS * constant + TAIL_TIME) * 2 ** stretch
+    step = max(min(lengths) / STEPS_PER_RAMP, stop / MAX_STEPS)
+    return step, stop
+
+
+def delta_deck(job, setting, stretch):
+    point, row = job.point, job.circuit
+    cell, ports, supplies, vdd = setting["cell"], setting["ports"], setting["supplies"], setting["vdd"]
+    where = cell
+    output, related = point.row["output"], point.row["related_pin"]
+    check_pins(ports, supplies, output, [related, *point.side], where)
+    if related in point.side:
+        raise PlaybackError(f"{where}: related pin {related} is also held by the side state")
+    check_pins(ports, supplies, output, [row["text"]["receiver_pin"]], where)
+    net_shape(row, f"table row at line {row['line']}")
+    input_edge, output_edge = point.row["input_edge"], row["text"]["output_edge"]
+    aggressor_edge = output_edge if point.row["direction"] == "same" else flip(output_edge)
+
+    # ramps, the earlier one starting at the lead
+    victim_length = ramp_length(point.transitions["victim_transition"], row)
+    aggressor_length = ramp_length(point.transitions["aggressor_transition"], row)
+    lead = LEAD_SHARE * max(victim_length, aggressor_length)
+    middle = lead + max(victim_length / 2, aggressor_length / 2 - point.second)
+    victim_start = middle - victim_length / 2
+    aggressor_start = middle + point.second - aggressor_length / 2
+    end = max(victim_start + victim_length, aggressor_start + aggressor_length)
+    lengths = (victim_length, aggressor_length)
+    step, stop = timing(lengths, end, net_constant(row, point.coupling), stretch)
+
+    receiver = receivers(ports, supplies, output, row["text"]["receiver_pin"])
+    node = row["receiver_node"]
+    text = template("xtalk_coupled.sp").substitute(
+        cell=cell, label=point.label(), header=setting["header"], netlist=setting["netlist"],
+        temp=spice(setting["temp"]), vdd=spice(vdd),
+        victim_ramp=ramp(victim_start, victim_length, input_edge, vdd),
+        coupled_ports=victim_nodes(ports, supplies, output, "coupled0", {related: "input"}, point.side, where),
+        coupled_net=net_text("coupled", row, point.coupling, "aggressor", cell, receiver),
+        quiet_ports=victim_nodes(ports, supplies, output, "quiet0", {related: "input"}, point.side, where),
+        quiet_net=net_text("quiet", row, point.coupling, "held", cell, receiver),
+        aggressor_ramp=ramp(aggressor_start, aggressor_length, aggressor_edge, vdd),
+        held=spice(0.0 if aggressor_edge == "rise" else vdd), step=spice(step), stop=spice(stop),
+        coupled_node=f"coupled{node}", quiet_node=f"quiet{node}", half=spice(vdd / 2), output_edge=output_edge,
+        settle_time=spice(stop - step))
+    return text
+
+
+def glitch_deck(job, setting, stretch):
+    point, row = job.point, job.circuit
+    cell, ports, supplies, vdd = setting["cell"], setting["ports"], setting["supplies"], setting["vdd"]
+    where = cell
+    output = point.row["output"]
+    check_pins(ports, supplies, output, list(point.side), where)
+    check_pins(ports, supplies, output, [row["text"]["receiver_pin"]], where)
+    net_shape(row, f"table row at line {row['line']}")
+    rising = row["text"]["quiet_level"] == "0"
+
+    aggressor_length = ramp_length(point.second, row)
+    lead = LEAD_SHARE * aggressor_length
+    step, stop = timing((aggressor_length,), lead + aggressor_length, net_constant(row, point.coupling), stretch)
+
+    receiver = receivers(ports, supplies, output, row["text"]["receiver_pin"])
+    text = template("xtalk_glitch.sp").substitute(
+        cell=cell, label=point.label(), header=setting["header"], netlist=setting["netlist"],
+        temp=spice(setting["temp"]), vdd=spice(vdd),
+        victim_ports=victim_nodes(ports, supplies, output, "victim0", {}, point.side, where),
+        victim_net=net_text("victim", row, point.coupling, "aggressor", cell, receiver),
+        aggressor_ramp=ramp(lead, aggressor_length, "rise" if rising else "fall", vdd),
+        step=spice(step), stop=spice(stop), victim_node=f"victim{row['receiver_node']}",
+        quiet_time=spice(lead / 2), extreme="max" if rising else "min", settle_time=spice(stop - step))
+    return text
+
+
+DECKS = {"delta_delay": delta_deck, "glitch_peak": glitch_deck}
+
+
+def flip(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def template(name):
+    path = BENCHES / name
+    if not path.is_file():
+        raise PlaybackError(f"{path}: deck template not found")
+    return string.Template(path.read_text())
+
+
+# simulation
+
+def run_ngspice(folder, name, text, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                   errors="replace", stdin=subprocess.DEVNULL, timeout=WALL_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise PlaybackError(f"{deck}: ngspice killed after {WALL_LIMIT} s") from None
+    except OSError as error:
+        raise PlaybackError(f"ngspice: {error}") from None
+    log = completed.stdout + completed.stderr
+    (folder / f"{name}.log").write_text(log)
+    tail = "\n".join(log.splitlines()[-LOG_LINES:])
+    if completed.returncode != 0:
+        raise PlaybackError(f"{deck}: ngspice exit {completed.returncode}\n{tail}")
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+    failed = [match.group(1) for line in errors if (match := MEASURE_ERROR.match(line))]
+    if len(failed) != len(errors):
+        raise PlaybackError(f"{deck}: ngspice error: {'; '.join(errors)}")
+    values = {}
+    for line in completed.stdout.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match and match.group(1).lower() in names:
+            name_found = match.group(1).lower()
+            try:
+                values[name_found] = float(match.group(2))
+            except ValueError:
+                raise PlaybackError(f"{deck}: measure line {line.strip()!r} is not parsed") from None
+            if not math.isfinite(values[name_found]):
+                raise PlaybackError(f"{deck}: measure {name_found} is {match.group(2)}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise Unsettled(f"{deck}: measure {', '.join(missing)} failed\n{tail}")
+    return values
+
+
+def settled(deck, node_value, rail, vdd, what):
+    if abs(node_value - rail) > SETTLE_SHARE * vdd:
+        raise Unsettled(f"{deck}: {what} ends at {node_value:.4g} V, not within {SETTLE_SHARE:.0%} of vdd of "
+                        f"{rail:.4g} V")
+
+
+def simulate_delta(job, setting, folder, stretch):
+    text = delta_deck(job, setting, stretch)
+    name = f"delta_stop{2 ** stretch}"
+    values = run_ngspice(folder, name, text, ("coupled", "quiet", "coupled_end", "quiet_end"))
+    rail = setting["vdd"] if job.circuit["text"]["output_edge"] == "rise" else 0.0
+    settled(folder / f"{name}.sp", values["coupled_end"], rail, setting["vdd"], "coupled receiver pin")
+    settled(folder / f"{name}.sp", values["quiet_end"], rail, setting["vdd"], "quiet receiver pin")
+    return values["coupled"] - values["quiet"]
+
+
+def simulate_glitch(job, setting, folder, stretch):
+    text = glitch_deck(job, setting, stretch)
+    name = f"glitch_stop{2 ** stretch}"
+    values = run_ngspice(folder, name, text, ("level", "extreme", "peak", "ending"))
+    vdd = setting["vdd"]
+    quiet = int(job.circuit["text"]["quiet_level"]) * vdd
+    if abs(values["level"] - quiet) > QUIET_SHARE * vdd:
+        raise PlaybackError(f"{folder / name}.sp: measured node sits at {values['level']:.4g} V before the aggressor, "
+                            f"but the table's quiet_level {job.circuit['text']['quiet_level']} means {quiet:.4g} V")
+    settled(folder / f"{name}.sp", values["ending"], quiet, vdd, "receiver pin")
+    return values["peak"]
+
+
+def simulate(job, setting):
+    folder = setting["folder"] / f"point_{job.index:03d}_{job.point.kind}"
+    run = simulate_delta if job.point.kind == "delta_delay" else simulate_glitch
+    try:
+        try:
+            return Outcome(job, run(job, setting, folder, 0))
+        except Unsettled:
+            return Outcome(job, run(job, setting, folder, 1))
+    except PlaybackError as error:
+        return Outcome(job, error=str(error))
+
+
+# judging
+
+def delta_ratio(table, simulated):
+    return abs(table - simulated) / max(DELTA_SHARE * abs(simulated), DELTA_FLOOR)
+
+
+def glitch_error_mv(table, simulated):
+    return abs(table - simulated) * 1e3
+
+
+def figures(outcomes, excused):
+    """Info lines and figure lines of judged outcomes; fails over an empty set."""
+    lines = []
+    worst = {}
+    for outcome in sorted(outcomes, key=lambda item: item.job.index):
+        point, table, simulated = outcome.job.point, outcome.job.table, outcome.simulated
+        if point.kind == "delta_delay":
+            ratio = delta_ratio(table, simulated)
+            worst["delta_delay"] = max(worst.get("delta_delay", ratio), ratio)
+            lines.append(f"{point.place} delta_delay at line {point.line}: {point.label()}: table {table:.6g} s, "
+                         f"simulated {simulated:.6g} s, error {abs(table - simulated):.4g} s, ratio {ratio:.4f}")
+        else:
+            error = glitch_error_mv(table, simulated)
+            worst["glitch_peak"] = max(worst.get("glitch_peak", error), error)
+            lines.append(f"{point.place} glitch_peak at line {point.line}: {point.label()}: "
+                         f"table {table * 1e3:.4f} mV, simulated {simulated * 1e3:.4f} mV, error {error:.4f} mV")
+    for point, key in excused:
+        lines.append(f"excused {point.kind} at line {point.line}: {point.label()}: no table, pending row {key}")
+    for kind in KINDS:
+        judged = sum(1 for outcome in outcomes if outcome.job.point.kind == kind)
+        lines.append(f"{kind}: {judged} judged, {sum(1 for point, _ in excused if point.kind == kind)} excused")
+    for kind in KINDS:
+        if kind not in worst:
+            raise PlaybackError(f"no judged {kind} point, so no worst {kind} figure is printed")
+    lines.append(f"delta_delay_worst_ratio = {worst['delta_delay']:.6g}")
+    lines.append(f"glitch_peak_worst_mv = {worst['glitch_peak']:.6g}")
+    return lines
+
+
+def write_results(path, outcomes):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("line", "place", "kind", "table", "simulated", "error", "figure"))
+        for outcome in sorted(outcomes, key=lambda item: item.job.index):
+            point, table = outcome.job.point, outcome.job.table
+            if outcome.simulated is None:
+                writer.writerow((point.line, point.place, point.kind, spice(table), "", "", ""))
+                continue
+            figure = (delta_ratio(table, outcome.simulated) if point.kind == "delta_delay"
+                      else glitch_error_mv(table, outcome.simulated))
+            writer.writerow((point.line, point.place, point.kind, spice(table), spice(outcome.simulated),
+                             spice(abs(table - outcome.simulated)), spice(figure)))
+
+
+# bench
+
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise PlaybackError(f"environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in ENVIRONMENT}
+
+
+def prepare(arguments):
+    values = environment()
+    corner = values["SIGNOFF_CORNER"]
+    if arguments.kit not in SUPPLIES:
+        raise PlaybackError(f"kit {arguments.kit} has no supply map in the bench")
+    header = Path(values["SIGNOFF_HEADER"]).resolve()
+    if not header.is_file():
+        raise PlaybackError(f"{header}: model header not found")
+    netlist = Path(values["SIGNOFF_NETLIST"]).resolve()
+    subckts = read_subckts(netlist)
+    if arguments.cell:
+        cell = arguments.cell
+        if cell not in subckts:
+            raise PlaybackError(f"{netlist}: no .subckt {cell}")
+    elif len(subckts) != 1:
+        raise PlaybackError(f"{netlist}: {len(subckts)} .subckt definitions where one cell is expected")
+    else:
+        cell = next(iter(subckts))
+    supplies = SUPPLIES[arguments.kit]
+    ports = subckts[cell]
+    missing = [name for name in supplies if name not in ports]
+    if missing:
+        raise PlaybackError(f"{netlist}: {cell} lacks supply port {', '.join(missing)}")
+    vdd = parse_number(values["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    if vdd <= 0.0:
+        raise PlaybackError(f"SIGNOFF_VDD {vdd} is not positive")
+    folder = Path(values["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return {"kit": arguments.kit, "corner": corner, "cell": cell, "ports": ports, "subckts": subckts,
+            "supplies": supplies, "header": header, "netlist": netlist, "folder": folder,
+            "vdd": vdd, "temp": parse_number(values["SIGNOFF_TEMP"], "SIGNOFF_TEMP")}
+
+
+def plan(arguments, setting):
+    """Jobs for the judged points and the excused points with their pending keys."""
+    cell = setting["cell"]
+    points = read_points(arguments.points, cell)
+    pending = read_pending(arguments.pending)
+    table_path = Path(arguments.tables) / setting["corner"] / f"{cell}.csv"
+    rows = read_table_rows(table_path, setting["kit"], setting["corner"], cell)
+    jobs, excused = [], []
+    for point in points:
+        where = f"{arguments.points}:{point.line}"
+        table = find_table(point, rows, table_path)
+        if table is None:
+            key = f"xtalk:{setting['kit']}/{setting['corner']}/{cell}/{point.kind}"
+            if key not in pending:
+                raise PlaybackError(f"{where}: {point.kind} {point.label()} has no table in {table_path} "
+                                    f"and no pending row {key}")
+            excused.append((point, key))
+            continue
+        circuit = table.rows[0]
+        receiver = circuit["text"]["receiver_cell"]
+        if receiver not in setting["subckts"]:
+            raise PlaybackError(f"{table_path}:{circuit['line']}: receiver_cell {receiver} is not in the netlist")
+        if receiver != cell:
+            raise PlaybackError(f"{table_path}:{circuit['line']}: receiver_cell {receiver} is not the victim cell "
+                                f"{cell}, and only copies of the victim are played back as receivers")
+        if point.kind == "delta_delay":
+            check_sense(point.row["sense"], point.row["input_edge"], circuit["text"]["output_edge"],
+                        f"{table_path}:{circuit['line']}")
+        try:
+            value = interpolate(table.first_axis, table.second_axis, table.grid, point.coupling, point.second,
+                                AXES[point.kind])
+            job = Job(len(jobs), point, value, circuit)
+            DECKS[point.kind](job, setting, 0)
+        except PlaybackError as error:
+            raise PlaybackError(f"{where}: {point.kind} {point.label()}: {error}") from None
+        jobs.append(job)
+    for kind in KINDS:
+        if not any(job.point.kind == kind for job in jobs):
+            raise PlaybackError(f"{cell} has no judged {kind} point in {arguments.points} "
+                                f"({sum(1 for point, _ in excused if point.kind == kind)} excused), "
+                                f"so no worst {kind} figure is printed")
+    return jobs, excused
+
+
+def check_sense(sense, input_edge, output_edge, where):
+    expected = {"positive_unate": input_edge, "negative_unate": flip(input_edge)}
+    if sense not in expected:
+        raise PlaybackError(f"{where}: sense {sense!r} is not positive_unate or negative_unate")
+    if output_edge != expected[sense]:
+        raise PlaybackError(f"{where}: output_edge {output_edge} does not follow a {sense} arc from input {input_edge}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Play crosstalk table points back in ngspice.")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--points", required=True)
+    parser.add_argument("--tables", required=True)
+    parser.add_argument("--pending", required=True)
+    parser.add_argument("--cell", help="victim cell in place of the netlist's one .subckt")
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    try:
+        setting = prepare(arguments)
+        jobs, excused = plan(arguments, setting)
+    except PlaybackError as error:
+        print(f"playback failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"playing back {len(jobs)} points of {setting['cell']} at {setting['corner']} in {setting['folder']}")
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        outcomes = list(pool.map(lambda job: simulate(job, setting), jobs))
+    write_results(setting["folder"] / "playback.csv", outcomes)
+
+    failures = [outcome for outcome in outcomes if outcome.error]
+    if failures:
+        for outcome in failures:
+            point = outcome.job.point
+            print(f"playback failed: {point.kind} at line {point.line}: {point.label()}: {outcome.error}",
+                  file=sys.stderr)
+        print(f"{len(failures)} of {len(outcomes)} points failed", file=sys.stderr)
+        return 1
+    try:
+        lines = figures(outcomes, excused)
+    except PlaybackError as error:
+        print(f"playback failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,301 @@
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from brisk_victim import crosstalk, decks, pending, switch
+from brisk_victim.crosstalk import CrosstalkError, Setup, judge, read_table
+from brisk_victim.kit import load_kit
+from brisk_victim.net import Net
+from brisk_victim.stage import Arc, CoupledPoint, GlitchPoint
+from brisk_victim.waveform import MeasureError, ramp_times
+
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+AOI = "sky130_fd_sc_hd__a21oi_1"
+
+
+def cut_cell(kit, cell, folder):
+    lines = kit.netlist.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell])
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    path = Path(folder) / f"{cell}.sp"
+    path.write_text("\n".join(lines[start:end + 1]) + "\n")
+    return path
+
+
+# reading tables
+
+def corner_table():
+    first = (1e-15, 2e-15, 4e-15)
+    second = (-1e-10, 0.0, 2e-10)
+    values = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 7.0, 15.0]])
+    return first, second, values
+
+
+def test_table_read_off_the_grid_in_both_axes():
+    first, second, values = corner_table()
+    # a quarter into the first coupling interval and half into the first skew interval, by hand
+    expected = 0.75 * 0.5 * 1.0 + 0.25 * 0.5 * 3.0 + 0.75 * 0.5 * 2.0 + 0.25 * 0.5 * 5.0
+    assert read_table(first, second, values, 1.25e-15, -0.5e-10) == pytest.approx(expected)
+
+
+def test_table_read_in_the_last_interval_of_both_axes():
+    first, second, values = corner_table()
+    # half into 2..4 fF and three quarters into 0..200 ps
+    expected = 0.5 * 0.25 * 5.0 + 0.5 * 0.25 * 7.0 + 0.5 * 0.75 * 9.0 + 0.5 * 0.75 * 15.0
+    assert read_table(first, second, values, 3e-15, 1.5e-10) == pytest.approx(expected)
+    assert read_table(first, second, values, 4e-15, 2e-10) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("x, y", [(0.99e-15, 0.0), (4.01e-15, 0.0), (2e-15, -1.01e-10), (2e-15, 2.01e-10)])
+def test_table_read_outside_an_axis_is_refused(x, y):
+    with pytest.raises(CrosstalkError):
+        read_table(*corner_table(), x, y)
+
+
+# the gate
+
+def track(label, ratios, kind="delta_delay", failed=()):
+    family = "delta" if kind == "delta_delay" else "glitch"
+    return {"label": label, "kind": family, "failed": list(failed),
+            "unseen": [{"kind": kind, "coupling": 1e-15, "second": 0.0, "simulated": 1e-11, "model": 1e-11,
+                        "table": 1e-11, "model_ratio": model, "table_ratio": table} for model, table in ratios]}
+
+
+def glitch_tracks():
+    return [track("glitch", [(0.1, 0.1)], "glitch_peak") | {"unseen": [
+        dict(row, kind=kind) for kind in ("glitch_peak", "glitch_width")
+        for row in track("glitch", [(0.1, 0.1)], "glitch_peak")["unseen"]]}]
+
+
+def test_gate_just_past_and_just_under_the_bound():
+    passing = judge({"tracks": [track("a", [(0.99, 0.5)])] + glitch_tracks()})
+    failing = judge({"tracks": [track("a", [(0.5, 1.01)])] + glitch_tracks()})
+    assert passing["delta_delay"].passed
+    assert not failing["delta_delay"].passed and failing["delta_delay"].worst["source"] == "table"
+
+
+def test_gate_takes_the_worst_in_either_order():
+    for ratios in ([(0.3, 0.2), (0.8, 0.1)], [(0.8, 0.1), (0.3, 0.2)]):
+        verdict = judge({"tracks": [track("a", ratios)] + glitch_tracks()})["delta_delay"]
+        assert verdict.worst["ratio"] == 0.8
+    for tracks in ([track("a", [(0.2, 0.2)]), track("b", [(0.6, 0.6)])],
+                   [track("b", [(0.6, 0.6)]), track("a", [(0.2, 0.2)])]):
+        assert judge({"tracks": tracks + glitch_tracks()})["delta_delay"].worst["label"] == "b"
+
+
+def test_gate_fails_on_a_failed_or_missing_held_out_run():
+    failed = judge({"tracks": [track("a", [(0.1, 0.1)], failed=[{"kind": "unseen"}])] + glitch_tracks()})
+    empty = judge({"tracks": [track("a", [])] + glitch_tracks()})
+    garbled = judge({"tracks": [track("a", [(float("nan"), 0.1)])] + glitch_tracks()})
+    assert not failed["delta_delay"].passed and not empty["delta_delay"].passed
+    assert not garbled["delta_delay"].passed
+    assert not judge({"tracks": [track("a", [(0.1, 0.1)])]})["glitch_peak"].passed
+
+
+# setup and pending rows
+
+def test_setup_of_the_kit(sky130):
+    setup = Setup.from_kit(sky130, AOI)
+    assert setup.receiver_pin == "A1" and {net.nodes for net in setup.nets} == {2, 4}
+    with pytest.raises(CrosstalkError):
+        Setup.from_kit(sky130, "sky130_fd_sc_hd__nand2_1")
+
+
+def test_setup_refuses_a_garbled_section(sky130):
+    broken = dict(sky130.crosstalk, coupling={AOI: [1e-15, 1e-16]})
+    with pytest.raises(CrosstalkError):
+        Setup.from_kit(type(sky130)(**{**sky130.__dict__, "crosstalk": broken}), AOI)
+    missing = {key: value for key, value in sky130.crosstalk.items() if key != "nets"}
+    with pytest.raises(CrosstalkError):
+        Setup.from_kit(type(sky130)(**{**sky130.__dict__, "crosstalk": missing}), AOI)
+
+
+def test_wrong_kit_is_refused():
+    with pytest.raises(Exception, match="nokit"):
+        load_kit("nokit")
+
+
+def test_pending_rows_leave_out_a_figure(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"xtalk:sky130hd/tt/{AOI}/delta_delay  held-out error 2.9 ps against a bound of 2 ps\n")
+    rows = pending.read(path)
+    assert pending.xtalk_left_out(rows, "sky130hd", "tt") == {(AOI, "delta_delay")}
+    assert pending.problems(rows, path) == []
+    path.write_text(f"xtalk:sky130hd/tt/{AOI}/delta_delay  the model misses somewhere\n")
+    assert pending.problems(pending.read(path), path)
+    path.write_text(f"xtalk:sky130hd/tt/{AOI}  held-out error 2.9 ps here\n")
+    with pytest.raises(pending.PendingError):
+        pending.xtalk_left_out(pending.read(path), "sky130hd", "tt")
+
+
+# points and files
+
+def point_file(tmp_path, rows):
+    path = tmp_path / "points.csv"
+    with path.open("w") as handle:
+        handle.write("# test points\n")
+        writer = csv.DictWriter(handle, fieldnames=crosstalk.POINT_COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow(row)
+    return path
+
+
+def delta_point(**changes):
+    row = {"cell": INVERTER, "kind": "delta_delay", "related_pin": "A", "output": "Y", "sense": "negative_unate",
+           "side": "-", "input_edge": "rise", "direction": "opposite", "victim_transition": "1.225e-10",
+           "aggressor_transition": "1.225e-10", "net": "short", "coupling_capacitance": "1e-15", "skew": "2e-11",
+           "place": "grid"}
+    return row | changes
+
+
+def test_playback_points_read_and_garbled(tmp_path):
+    points = crosstalk.read_playback(point_file(tmp_path, [delta_point()]))
+    assert points[0]["axes"] == (1e-15, 2e-11)
+    assert crosstalk.read_playback(tmp_path / "absent.csv") == []
+    with pytest.raises(CrosstalkError):
+        crosstalk.read_playback(point_file(tmp_path, [delta_point(skew="fast")]))
+
+
+class FakeStudy:
+    cell = INVERTER
+
+
+def fake_track(training):
+    arc = Arc(INVERTER, "A", "Y", "negative_unate", ())
+    return crosstalk.Track("delta", Net("short", (1e-15, 2e-15), (40.0,)), 0, arc=arc, input_edge="rise",
+                           direction="opposite", victim_transition=1.225e-10, aggressor_transition=1.225e-10,
+                           training=training)
+
+
+def test_training_on_a_playback_point_is_refused(tmp_path):
+    points = crosstalk.read_playback(point_file(tmp_path, [delta_point()]))
+    study = FakeStudy()
+    study.playback = points
+    study.tracks = [fake_track([(1e-15, 2e-11, {})])]
+    with pytest.raises(CrosstalkError, match="playback point"):
+        crosstalk.CrosstalkStudy.refuse_playback(study)
+    study.tracks = [fake_track([(1.1e-15, 2e-11, {})])]
+    crosstalk.CrosstalkStudy.refuse_playback(study)
+    other = crosstalk.read_playback(point_file(tmp_path, [delta_point(direction="same")]))
+    study.playback = other
+    study.tracks = [fake_track([(1e-15, 2e-11, {})])]
+    crosstalk.CrosstalkStudy.refuse_playback(study)
+
+
+def table_file(tmp_path, values, first=(1e-15, 2e-15), second=(0.0, 1e-10, 2e-10), drop=0):
+    rows = []
+    for i, coupling in enumerate(first):
+        for j, skew in enumerate(second):
+            row = {column: "" for column in crosstalk.COLUMNS}
+            row.update({"kit": "sky130hd", "corner": "tt", "cell": INVERTER, "kind": "delta_delay",
+                        "related_pin": "A", "output": "Y", "sense": "negative_unate", "side": "-",
+                        "input_edge": "rise", "output_edge": "fall", "direction": "opposite",
+                        "victim_transition": "1.225e-10", "aggressor_transition": "1.225e-10", "net": "short",
+                        "net_capacitance": "1e-15 2e-15", "net_resistance": "40", "coupling_split": "0.5 0.5",
+                        "receiver_cell": INVERTER, "receiver_pin": "A", "receiver_node": "1", "slew_lower": "0.2",
+                        "slew_upper": "0.8", "coupling_capacitance": repr(coupling), "skew": repr(skew),
+                        "value": repr(values[i][j])})
+            rows.append(row)
+    path = tmp_path / "table.csv"
+    crosstalk.write_csv(path, rows[:len(rows) - drop])
+    return path
+
+
+def test_tables_read_back_and_points_chosen(tmp_path):
+    values = [[1e-12, 5e-12, 0.0], [2e-12, 9e-12, 1e-12]]
+    tables = crosstalk.read_tables(table_file(tmp_path, values))
+    (row, first, second, grid), = tables.values()
+    assert grid.tolist() == values
+    points = {point["place"]: point for point in crosstalk.playback_points(tables)}
+    assert (points["grid"]["coupling_capacitance"], points["grid"]["skew"]) == ("2e-15", "1e-10")
+    # the steepest step is 9 ps to 1 ps on the 2 fF row, read between the rows and between 100 and 200 ps
+    assert float(points["steepest"]["skew"]) == pytest.approx(1.5e-10)
+    assert float(points["steepest"]["coupling_capacitance"]) == pytest.approx(math.sqrt(2) * 1e-15)
+    assert float(points["last second axis"]["skew"]) == pytest.approx(1.5e-10)
+
+
+def test_table_that_is_not_a_full_grid_is_refused(tmp_path):
+    with pytest.raises(CrosstalkError, match="full grid"):
+        crosstalk.read_tables(table_file(tmp_path, [[0.0] * 3] * 2, drop=1))
+    with pytest.raises(CrosstalkError):
+        crosstalk.read_tables(tmp_path / "absent.csv")
+
+
+def test_row_outside_the_schema_is_refused(tmp_path):
+    with pytest.raises(CrosstalkError):
+        crosstalk.write_csv(tmp_path / "bad.csv", [{"kit": "sky130hd"}])
+
+
+# decks
+
+def coupled_point(kit, coupling=2e-15, direction="opposite", skew=0.0, net=None):
+    arc = Arc(AOI, "A1", "Y", "negative_unate", (("A2", 1), ("B1", 0)))
+    times = ramp_times(1.225e-10, 0.2, 0.8)
+    net = net or Net("long", (3e-15, 4e-15, 4e-15, 3e-15), (120.0, 120.0, 120.0))
+    return CoupledPoint(kit.name, "tt", arc, "rise", times, net, ("A1", "A2", "B1"), "A1", 2e-15, coupling, times,
+                        skew, direction, 20e3)
+
+
+def test_coupled_deck_renders_both_victims(sky130, tmp_path):
+    path = cut_cell(sky130, AOI, tmp_path)
+    deck = decks.coupled_deck(sky130, "tt", coupled_point(sky130), path)
+    lines = deck.text.splitlines()
+    assert sum(line.startswith("cc_c") for line in lines) == 4 and sum(line.startswith("cc_q") for line in lines) == 4
+    assert "cc_c3 c3 aggressor {coupling*0.25}" in lines and "cc_q3 q3 quiet {coupling*0.25}" in lines
+    assert sum(line.startswith("xcr") for line in lines) == 3 and "xcr2 c2 0 0 VGND VNB VPB VPWR cr2_Y " \
+        f"{AOI}" in lines
+    assert "xcoupled A1 A2 B1 VGND VNB VPB VPWR c0" in deck.text and "v(c3)" in deck.text and "v(q3)" in deck.text
+    # output falls, so an opposite aggressor rises from 0 and the quiet copy's aggressor sits at 0
+    assert "v_quiet quiet 0 0" in lines and "v_aggressor aggressor 0 pwl(0 0 " in deck.text
+    same = decks.coupled_deck(sky130, "tt", coupled_point(sky130, direction="same"), path)
+    assert "v_quiet quiet 0 1.8" in same.text.splitlines()
+
+
+def test_coupled_stop_time_follows_the_coupling(sky130, tmp_path):
+    path = cut_cell(sky130, AOI, tmp_path)
+    small = decks.coupled_deck(sky130, "tt", coupled_point(sky130, coupling=1e-15), path)
+    large = decks.coupled_deck(sky130, "tt", coupled_point(sky130, coupling=1e-12), path)
+    assert large.stop > 20 * small.stop
+
+
+def test_skew_places_the_aggressor(sky130, tmp_path):
+    path = cut_cell(sky130, AOI, tmp_path)
+    for skew in (-3e-10, 0.0, 2e-10):
+        deck = decks.coupled_deck(sky130, "tt", coupled_point(sky130, skew=skew), path)
+        params = dict(deck.params)
+        # the sixth level time of each ramp is its 50 % point
+        assert float(params["tag6"]) - float(params["tin6"]) == pytest.approx(skew, abs=1e-15)
+        assert min(float(params["tin0"]), float(params["tag0"])) > 0.0
+
+
+def test_coupled_reading(sky130):
+    deck = decks.Deck("coupled", "", (), 1e-12, 1e-9, decks.COUPLED_NAMES, 1e-11, 1.8, 0.0)
+    text = ("coupled_last = 2.1e-10\ncoupled_first = 1.9e-10\nquiet_05 = 1.1e-10\nquiet_50 = 1.6e-10\n"
+            "quiet_95 = 2.4e-10\ncoupled_settle = 0.01\nquiet_settle = 0.0\n")
+    value = decks.read_coupled(deck, text)
+    assert value["delta"] == pytest.approx(5e-11) and value["second_crossing"] == pytest.approx(2e-11)
+    with pytest.raises(MeasureError):
+        decks.read_coupled(deck, text.replace("coupled_settle = 0.01", "coupled_settle = 0.05"))
+    with pytest.raises(MeasureError):
+        decks.read_coupled(deck, text.replace("quiet_50 = 1.6e-10\n", ""))
+
+
+def test_glitch_deck_and_reading(sky130, tmp_path):
+    path = cut_cell(sky130, AOI, tmp_path)
+    state = (("A1", 1), ("A2", 1), ("B1", 0))
+    quiet = switch.quiet_level(sky130, AOI, "Y", dict(state))
+    point = GlitchPoint(sky130.name, "tt", AOI, "Y", state, quiet, Net("short", (1.5e-15, 2.5e-15), (40.0,)),
+                        ("A1", "A2", "B1"), "A1", 2e-15, 1e-15, ramp_times(5.31e-11, 0.2, 0.8), 20e3)
+    deck = decks.glitch_deck(sky130, "tt", point, path)
+    assert quiet.level == 0 and "meas tran extreme max v(n1)" in deck.after
+    assert "v_aggressor aggressor 0 pwl(0 0 " in deck.text and deck.final == 0.0
+    text = "quiet = 0.001\nsettle = 0.002\nextreme = 0.121\nwidth_start = 1e-10\nwidth_end = 1.8e-10\n"
+    assert decks.read_glitch(deck, text) == pytest.approx({"peak": 0.12, "width": 8e-11})
+    with pytest.raises(MeasureError, match="quiet"):
+        decks.read_glitch(deck, text.replace("quiet = 0.001", "quiet = 0.5"))
+    with pytest.raises(MeasureError):
+        decks.read_glitch(deck, text.replace("width_end = 1.8e-10", "width_end = 0.9e-10"))

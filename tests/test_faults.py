@@ -1,0 +1,33 @@
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def fault_entries():
+    return tomllib.loads((ROOT / "signoff" / "sky130hd.toml").read_text()).get("fault", [])
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.name)
+def test_patch_says_it_is_deliberate_and_applies(patch, tmp_path):
+    assert patch.read_text().startswith("deliberate test bug")
+    touched = [line.split()[1][2:] for line in patch.read_text().splitlines() if line.startswith("+++ ")]
+    for name in touched:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    applied = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "-i", str(patch)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+
+def test_every_patch_has_a_fault_entry_with_a_limited_build():
+    entries = {Path(entry["patch"]).name: entry for entry in fault_entries() if "patch" in entry}
+    for patch in FAULTS:
+        entry = entries[patch.name]
+        assert entry["fails"].startswith("spec:")
+        assert "--cell" in entry["build"] and "PYTHONPATH=src" in entry["build"]

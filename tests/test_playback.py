@@ -1,0 +1,366 @@
+import csv
+import importlib.util
+import io
+import os
+import re
+import subprocess
+import sys
+from argparse import Namespace
+from pathlib import Path
+
+import pytest
+
+from brisk_victim.kit import load_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "benches" / "xtalk_playback.py"
+POINTS = CASES / "playback_points.csv"
+TABLE = CASES / "playback_table.csv"
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+DELTA_KEY = f"xtalk:sky130hd/tt/{INVERTER}/delta_delay"
+GLITCH_KEY = f"xtalk:sky130hd/tt/{INVERTER}/glitch_peak"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+VDD = 1.8
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("xtalk_playback", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+playback = load_bench()
+
+
+@pytest.fixture(scope="session")
+def models(tmp_path_factory):
+    """Model header of sky130hd tt and the clkinv_8 .subckt cut from the kit's netlist."""
+    kit = load_kit("sky130hd")
+    folder = tmp_path_factory.mktemp("playback_models")
+    header = folder / "header.sp"
+    header.write_text("\n".join(kit.model_lines("tt")) + "\n")
+    lines = kit.netlist.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", INVERTER])
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    netlist = folder / f"{INVERTER}.sp"
+    netlist.write_text("\n".join(lines[start:end + 1]) + "\n")
+    return header, netlist
+
+
+def environment(models, folder):
+    header, netlist = models
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder / "run"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "25"}
+
+
+def write_case(folder, points, table, pending):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tables" / "tt").mkdir(parents=True, exist_ok=True)
+    if table is not None:
+        (folder / "tables" / "tt" / f"{INVERTER}.csv").write_text(table)
+    (folder / "points.csv").write_text(points)
+    (folder / "pending").write_text("# crosstalk rows\n" + "".join(f"{key}  not built\n" for key in pending))
+    return Namespace(kit="sky130hd", points=str(folder / "points.csv"), tables=str(folder / "tables"),
+                     pending=str(folder / "pending"), cell=None)
+
+
+def run_bench(folder, models, points, table, pending=()):
+    write_case(folder, points, table, pending)
+    completed = subprocess.run(
+        [sys.executable, str(BENCH), "--kit", "sky130hd", "--points", "points.csv", "--tables", "tables",
+         "--pending", "pending"], cwd=folder, env=dict(os.environ, **environment(models, folder)),
+        capture_output=True, text=True, timeout=300)
+    return completed
+
+
+def figures(text):
+    return {match.group(1): float(match.group(2)) for line in text.splitlines() if (match := FIGURE.match(line))}
+
+
+def plan(folder, models, monkeypatch, points, table, pending=()):
+    arguments = write_case(folder, points, table, pending)
+    for name, value in environment(models, folder).items():
+        monkeypatch.setenv(name, value)
+    setting = playback.prepare(arguments)
+    return setting, *playback.plan(arguments, setting)
+
+
+def failed(completed, words):
+    assert completed.returncode != 0, completed.stdout
+    assert not figures(completed.stdout), completed.stdout
+    assert words in completed.stderr, completed.stderr
+
+
+# tables as rows
+
+def case_rows(path):
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def rows_text(rows, columns):
+    handle = io.StringIO()
+    writer = csv.DictWriter(handle, columns, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    return handle.getvalue()
+
+
+def table_text(rows):
+    return rows_text(rows, playback.TABLE_COLUMNS)
+
+
+def points_text(rows):
+    return rows_text(rows, playback.POINT_COLUMNS)
+
+
+BASE_ROWS = case_rows(TABLE)
+BASE_POINTS = case_rows(POINTS)
+DELTA_ROW = BASE_ROWS[0]
+GLITCH_ROW = BASE_ROWS[4]
+DELTA_POINT = BASE_POINTS[0]
+GLITCH_POINT = BASE_POINTS[1]
+
+
+def grid(base, first, second, value, **changes):
+    """Rows of one table over coupling capacitance and the kind's second axis."""
+    name = "skew" if base["kind"] == "delta_delay" else "aggressor_transition"
+    return [dict(base, coupling_capacitance=repr(c), **{name: repr(s)}, value=repr(value(c, s)), **changes)
+            for c in first for s in second]
+
+
+def judged(kind, table, simulated, index):
+    row = dict(DELTA_POINT if kind == "delta_delay" else GLITCH_POINT)
+    point = playback.Point(index + 2, row, kind, row["place"], 1.5e-14, 0.0, {}, {})
+    return playback.Outcome(playback.Job(index, point, table, {}), simulated)
+
+
+# reading
+
+@pytest.mark.parametrize("damage, words", [
+    ("garbled value", "is not a number"),
+    ("garbled point", "is not a number"),
+    ("missing column", "lacks column receiver_node"),
+    ("empty file", "is empty"),
+    ("missing file", "not found"),
+    ("missing row", "is not a full grid"),
+    ("repeated row", "appear twice"),
+])
+def test_damaged_inputs_fail(tmp_path, models, damage, words):
+    points, table = POINTS.read_text(), TABLE.read_text()
+    if damage == "garbled value":
+        table = table.replace(",1.3e-11\n", ",1.3e-1l\n")
+    elif damage == "garbled point":
+        points = points.replace(",1.5e-14,1e-11,", ",1.5e-14,1e-1x,")
+    elif damage == "missing column":
+        rows = [{name: value for name, value in row.items() if name != "receiver_node"} for row in BASE_ROWS]
+        table = rows_text(rows, [name for name in playback.TABLE_COLUMNS if name != "receiver_node"])
+    elif damage == "empty file":
+        table = ""
+    elif damage == "missing file":
+        table = None
+    elif damage == "missing row":
+        table = table_text(BASE_ROWS[1:])
+    elif damage == "repeated row":
+        table = table_text(BASE_ROWS + [dict(BASE_ROWS[2], value="1.7e-11")])
+    failed(run_bench(tmp_path, models, points, table), words)
+
+
+def test_point_without_a_table_fails(tmp_path, models):
+    point = dict(DELTA_POINT, direction="same")
+    completed = run_bench(tmp_path, models, points_text([point, GLITCH_POINT]), TABLE.read_text())
+    failed(completed, "has no table in")
+    assert DELTA_KEY in completed.stderr
+
+
+def test_point_without_a_table_is_excused_by_a_pending_row(tmp_path, models, monkeypatch):
+    point = dict(DELTA_POINT, direction="same")
+    _, jobs, excused = plan(tmp_path, models, monkeypatch, points_text([DELTA_POINT, point, GLITCH_POINT]),
+                            TABLE.read_text(), pending=[DELTA_KEY])
+    assert [(item.point.kind, item.point.row["direction"]) for item in jobs] == [
+        ("delta_delay", "opposite"), ("glitch_peak", "")]
+    assert [(item.row["direction"], key) for item, key in excused] == [("same", DELTA_KEY)]
+
+
+def test_only_excused_points_print_no_figure(tmp_path, models):
+    points = [dict(DELTA_POINT, net="n9"), dict(GLITCH_POINT, net="n9")]
+    completed = run_bench(tmp_path, models, points_text(points), TABLE.read_text(), pending=[DELTA_KEY, GLITCH_KEY])
+    failed(completed, "no judged delta_delay point")
+
+
+def test_no_worst_figure_over_an_empty_kind():
+    with pytest.raises(playback.PlaybackError, match="no judged delta_delay point"):
+        playback.figures([judged("glitch_peak", 0.1, 0.1, 0)], [])
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"coupling_capacitance": "2.5e-14"}, "coupling_capacitance 2.5e-14 is outside"),
+    ({"skew": "-1e-11"}, "skew -1e-11 is outside"),
+])
+def test_point_outside_an_axis_is_refused(tmp_path, models, change, words):
+    points = points_text([dict(DELTA_POINT, **change), GLITCH_POINT])
+    failed(run_bench(tmp_path, models, points, TABLE.read_text()), words)
+
+
+def test_glitch_point_outside_the_transition_axis_is_refused(tmp_path, models):
+    points = points_text([DELTA_POINT, dict(GLITCH_POINT, aggressor_transition="8e-11")])
+    failed(run_bench(tmp_path, models, points, TABLE.read_text()), "aggressor_transition 8e-11 is outside")
+
+
+# interpolation worked by hand
+
+FIRST_AXIS = (1e-14, 2e-14, 4e-14)
+SECOND_AXIS = (1e-11, 2e-11, 5e-11)
+HAND_GRID = {(1e-14, 1e-11): 1, (1e-14, 2e-11): 3, (1e-14, 5e-11): 4,
+             (2e-14, 1e-11): 2, (2e-14, 2e-11): 7, (2e-14, 5e-11): 5,
+             (4e-14, 1e-11): 6, (4e-14, 2e-11): 8, (4e-14, 5e-11): 12}
+
+
+@pytest.mark.parametrize("coupling, skew, hand", [
+    # first intervals at u = 0.25, v = 0.2: 0.6 + 0.4 + 0.45 + 0.35
+    (1.25e-14, 1.2e-11, 1.8),
+    # last intervals at u = 0.75, v = 0.8: 0.35 + 1.2 + 1.0 + 7.2
+    (3.5e-14, 4.4e-11, 9.75),
+    (4e-14, 5e-11, 12.0),
+])
+def test_bilinear_interpolation_by_hand(tmp_path, models, monkeypatch, coupling, skew, hand):
+    rows = [dict(DELTA_ROW, coupling_capacitance=repr(c), skew=repr(s), value=repr(v * 1e-12))
+            for (c, s), v in reversed(HAND_GRID.items())]
+    point = dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew=repr(skew))
+    table = table_text(rows + BASE_ROWS[4:])
+    _, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([point, GLITCH_POINT]), table)
+    assert jobs[0].table == pytest.approx(hand * 1e-12, rel=1e-12)
+
+
+# judging
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_is_the_largest_in_either_order(order):
+    # ratios 0.3 and 0.8 of a 2 ps bound, errors of 4 mV and 9 mV
+    deltas = [judged("delta_delay", 10.6e-12, 10e-12, 0), judged("delta_delay", 11.6e-12, 10e-12, 1)]
+    glitches = [judged("glitch_peak", 0.104, 0.1, 2), judged("glitch_peak", 0.109, 0.1, 3)]
+    outcomes = [deltas[order[0]], glitches[order[0]], deltas[order[1]], glitches[order[1]]]
+    printed = figures("\n".join(playback.figures(outcomes, [])))
+    assert printed == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 9.0}, rel=1e-5)
+
+
+@pytest.mark.parametrize("simulated, table, ratio", [
+    (0.5e-12, 2.6e-12, 1.05),
+    (0.5e-12, 2.4e-12, 0.95),
+    (-0.5e-12, -2.6e-12, 1.05),
+    (200e-12, 210.2e-12, 1.02),
+    (200e-12, 209.8e-12, 0.98),
+    (200e-12, 189.8e-12, 1.02),
+])
+def test_ratio_either_side_of_the_bound(simulated, table, ratio):
+    outcomes = [judged("delta_delay", table, simulated, 0), judged("glitch_peak", 0.1, 0.1, 1)]
+    printed = figures("\n".join(playback.figures(outcomes, [])))
+    assert printed["delta_delay_worst_ratio"] == pytest.approx(ratio, rel=1e-5)
+    assert (printed["delta_delay_worst_ratio"] > 1.0) == (ratio > 1.0)
+
+
+@pytest.mark.parametrize("side, tie, level, start, extreme", [
+    ("A=1", "vdd", "0", 0.0, "max"),
+    ("A=0", "0", "1", VDD, "min"),
+])
+def test_glitch_direction_follows_the_quiet_level(tmp_path, models, monkeypatch, side, tie, level, start, extreme):
+    rows = BASE_ROWS[:4] + [dict(row, side=side, quiet_level=level) for row in BASE_ROWS[4:]]
+    setting, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([DELTA_POINT, dict(GLITCH_POINT, side=side)]),
+                            table_text(rows))
+    text = playback.glitch_deck(jobs[1], setting, 0)
+    ramp = re.search(r"^v_aggressor aggressor 0 pwl\(([^)]*)\)", text, re.MULTILINE).group(1).split()
+    assert [float(ramp[1]), float(ramp[-1])] == [start, VDD - start]
+    assert f".measure tran extreme {extreme} v(victim1)" in text
+    assert f"\nxvictim {tie} 0 0 vdd vdd victim0 {INVERTER}\n" in text
+
+
+# ngspice on clkinv_8
+
+DELTA_SAME = dict(DELTA_POINT, input_edge="fall", direction="same", place="steepest")
+GLITCH_HIGH = dict(GLITCH_POINT, side="A=0", place="last")
+EXCUSED = dict(DELTA_POINT, direction="same")
+PLAYED = [DELTA_POINT, DELTA_SAME, GLITCH_POINT, GLITCH_HIGH, EXCUSED]
+COUPLING = (1e-14, 2e-14)
+SKEW = (0.0, 4e-11)
+AGGRESSOR = (4e-11, 7e-11)
+
+
+def played_tables(targets):
+    """Tables whose bilinear reading at each played point gives its target, with four unequal corners."""
+    opposite, same, low, high = targets
+
+    def delta(target):
+        return lambda c, s: target + 1e-12 * (c - 1.5e-14) / 1e-14 + 0.5e-12 * (s - 1e-11) / 4e-11
+
+    def glitch(target):
+        return lambda c, s: target + 0.01 * (c - 1.5e-14) / 1e-14 + 0.004 * (s - 5e-11) / 3e-11
+
+    rows = grid(DELTA_ROW, COUPLING, SKEW, delta(opposite))
+    rows += grid(DELTA_ROW, COUPLING, SKEW, delta(same), input_edge="fall", output_edge="rise", direction="same")
+    rows += grid(GLITCH_ROW, COUPLING, AGGRESSOR, glitch(low))
+    rows += grid(GLITCH_ROW, COUPLING, AGGRESSOR, glitch(high), side="A=0", quiet_level="1")
+    return table_text(rows)
+
+
+def results(folder):
+    with open(folder / "run" / "playback.csv") as handle:
+        return {row["place"] + " " + row["kind"]: row for row in csv.DictReader(handle)}
+
+
+def bound(delta):
+    return max(0.05 * abs(delta), 2e-12)
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory, models):
+    folder = tmp_path_factory.mktemp("played")
+    completed = run_bench(folder, models, points_text(PLAYED), played_tables((0.0, 0.0, 0.0, 0.0)), [DELTA_KEY])
+    assert completed.returncode == 0, completed.stderr
+    found = results(folder)
+    return tuple(float(found[key]["simulated"]) for key in (
+        "grid delta_delay", "steepest delta_delay", "steepest glitch_peak", "last glitch_peak"))
+
+
+@pytest.mark.ngspice
+def test_played_figures_are_known(tmp_path, models, simulated):
+    opposite, same, low, high = simulated
+
+    # an opposite aggressor slows the victim, a same one speeds it, and the peak follows the quiet level
+    assert opposite > 0.0 > same
+    assert low > 0.0 > high
+
+    targets = (opposite + 0.5 * bound(opposite), same - 0.8 * bound(same), low + 0.007, high - 0.003)
+    completed = run_bench(tmp_path, models, points_text(PLAYED), played_tables(targets), [DELTA_KEY])
+    assert completed.returncode == 0, completed.stderr
+    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0},
+                                                      abs=0.01)
+    found = results(tmp_path)
+    assert float(found["grid delta_delay"]["figure"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(found["last glitch_peak"]["figure"]) == pytest.approx(3.0, abs=0.01)
+    assert f"excused delta_delay at line 6" in completed.stdout
+
+
+@pytest.mark.ngspice
+def test_swapped_signs_are_caught(tmp_path, models, simulated):
+    opposite, same, low, high = simulated
+    completed = run_bench(tmp_path, models, points_text(PLAYED), played_tables((-opposite, -same, -low, -high)),
+                          [DELTA_KEY])
+    assert completed.returncode == 0, completed.stderr
+    printed = figures(completed.stdout)
+    ratios = [2 * abs(delta) / bound(delta) for delta in (opposite, same)]
+    assert min(ratios) > 5.0
+    assert printed["delta_delay_worst_ratio"] == pytest.approx(max(ratios), rel=1e-4)
+    assert printed["glitch_peak_worst_mv"] == pytest.approx(2e3 * max(abs(low), abs(high)), abs=0.01)
+    found = results(tmp_path)
+    assert float(found["last glitch_peak"]["figure"]) == pytest.approx(2e3 * abs(high), abs=0.01)
+
+
+@pytest.mark.ngspice
+def test_quiet_level_disagreeing_with_the_state_fails(tmp_path, models):
+    # A=1 holds Y at 0, so a row claiming quiet_level 1 is wrong
+    rows = BASE_ROWS[:4] + [dict(row, quiet_level="1") for row in BASE_ROWS[4:]]
+    completed = run_bench(tmp_path, models, POINTS.read_text(), table_text(rows))
+    failed(completed, "quiet_level 1")

@@ -1,0 +1,58 @@
+# Crosstalk tables
+
+A crosstalk table gives one figure of a victim net against two axes, read by linear interpolation. Delta-delay tables run over coupling capacitance and aggressor skew, and glitch tables over coupling capacitance and aggressor transition, because a quiet victim has no input edge to take a skew from. Each victim cell has one CSV file, build/xtalk/KIT/CORNER/CELL.csv, with one header row and one row per table point, and xtalk-schema.json beside it describes every column. All values are in SI units (s, F, ohm, V).
+
+## Circuit
+
+Every row describes the circuit it was simulated in, so a reader can build it again.
+
+| part | description |
+|---|---|
+| victim | the cell, with its related pin driven by a ramp of `victim_transition` between the rails and its other inputs held at `side`; a glitch victim holds every input at `side` |
+| ramp | a Liberty transition between the slew thresholds `slew_lower` and `slew_upper` (fractions of the swing), so the full swing lasts transition / (slew_upper - slew_lower) |
+| net | N nodes from the driver's output (node 0) to the far end (node N-1); node k has `net_capacitance[k]` to ground, and `net_resistance[k-1]` joins nodes k-1 and k |
+| receivers | one `receiver_cell` on each of nodes 1 to N-1, on `receiver_pin`, its other inputs tied to ground and its output open |
+| coupling | a capacitor of `coupling_split[k]` times `coupling_capacitance` from node k to the aggressor; the shares add up to 1 |
+| aggressor | an ideal ramp between the rails with transition `aggressor_transition` |
+| measured node | the receiver pin on node `receiver_node` |
+
+A delta-delay row simulates two identical victims, nets and receivers in one transient. One is coupled to the switching aggressor, and the other's coupling capacitors go to a source held at the aggressor's initial level. The aggressor falls where the victim's output rises and `direction` is `opposite`, and rises where it is `same`, and the other way round for a falling output.
+
+A glitch row simulates one victim held quiet. A victim at `quiet_level` 0 is disturbed by a rising aggressor and its peak is positive, and a victim at 1 by a falling aggressor with a negative peak. The row gives the quiet level and not the aggressor's edge, so a reader can check the polarity for itself.
+
+## Figures
+
+| kind | unit | definition | axes |
+|---|---|---|---|
+| delta_delay | s | last crossing of half the supply in the direction of `output_edge` at the measured node of the coupled victim, less the same crossing of the victim beside the quiet aggressor; positive when the aggressor slows the victim | coupling_capacitance, skew |
+| glitch_peak | V | largest excursion of the measured node from its quiet level, signed | coupling_capacitance, aggressor_transition |
+| glitch_width | s | time the excursion stays beyond half of the peak | coupling_capacitance, aggressor_transition |
+
+Skew is the aggressor's 50 % point less the victim input's 50 % point.
+
+## Columns
+
+| column | delta_delay | glitch_peak, glitch_width |
+|---|---|---|
+| kit, corner, cell, kind | key | key |
+| related_pin, sense | key | empty |
+| output | key | key |
+| side | key: the held inputs as `PIN=0 PIN=1` in pin order, `-` for none | key: every input, as `PIN=0 PIN=1` |
+| input_edge, output_edge | key: `rise` or `fall` | empty |
+| quiet_level | empty | key: 0 or 1 |
+| direction | key: `opposite` or `same` | empty |
+| victim_transition | key | empty |
+| aggressor_transition | key | axis 2 |
+| net | key: the net's name | key |
+| net_capacitance, net_resistance, coupling_split | values separated by spaces | values separated by spaces |
+| receiver_cell, receiver_pin, receiver_node | key | key |
+| slew_lower, slew_upper | the kit's slew thresholds | the kit's slew thresholds |
+| coupling_capacitance | axis 1 | axis 1 |
+| skew | axis 2 | empty |
+| value | the figure | the figure |
+
+The rows of one table share every key column and hold each combination of their two axes exactly once, so the table is a full grid. Axes need not be evenly spaced, because each grid starts from the study's own points and gains interval midpoints wherever linear interpolation would miss the figure's bound by more than half (delta delay and glitch width max(5 %, 2 ps), glitch peak 30 mV).
+
+## Reading
+
+A value between grid points is read by bilinear interpolation, linear in both axes. A query outside either axis is refused, not extrapolated. The delta-delay skew axis covers the window in which the aggressor's edge overlaps the victim's edge at the measured node, from the quiet victim's own timing, and the value approaches zero at both of its ends.
