@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change and P1 from the runs that chose the start of the study. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, and X1 to X4 from the building of the crosstalk study. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -35,15 +35,15 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - mux2_2 X rising into 0.1 pF takes about 480 ps, so an error of 1 % in each prediction gives about 7 ps on their difference, while the bound is 2 ps for any delta under 40 ps. A stop rule relative to the predicted value does not see this error.
      - high
      - The coupled-stage deck runs a coupled victim and a copy with a quiet aggressor in one transient. Signed delta delay and glitch peak are targets of their own, in seconds and volts, and sampling stops against the bound of each figure.
-     - playback of delta delay at committed points, hand check of one delta against a second simulation
-     - pending (release1:crosstalk:tables)
+     - tests/test_playback.py (the bench), signoff spec rows delta_delay_clkinv_8 and delta_delay_a21oi_1 at the committed points, tests/test_xtalk_handcheck.py::test_delta_delay_against_a_second_simulation
+     - built
    * - DR4
      - crosstalk grids gain no points
      - For a21oi_1 A1 to Y fall, the peak of delta delay over skew lies between two coarse grid points and interpolation misses it by half the peak.
      - high
      - Midpoint refinement applies to every grid and is judged against the bound of that figure. The schema states that tables are read linearly and carries the pi values and the coupling split.
-     - tests/test_liberty.py::test_refine_one_axis, tests/test_liberty.py::test_refine_both_axes, tests/test_liberty.py::test_refine_just_past_the_margin, tests/test_liberty.py::test_interpolate_worked_by_hand (timing grids), crosstalk grids
-     - timing grids built, crosstalk pending (release1:crosstalk:tables)
+     - tests/test_liberty.py::test_refine_one_axis, tests/test_liberty.py::test_refine_both_axes, tests/test_liberty.py::test_refine_just_past_the_margin, tests/test_crosstalk.py::test_table_read_off_the_grid_in_both_axes, tests/test_crosstalk.py::test_table_read_in_the_last_interval_of_both_axes, playback points on the steepest skew interval of benches/xtalk_points_sky130hd.csv
+     - built
    * - DR5
      - one Gaussian process per kit cannot be fitted in time or memory
      - sky130 timing alone needs about 1500 points. One likelihood evaluation takes 13.5 s at 2000 points and a full fit more than 5 minutes at 1000, and mixed targets leave holes that the fit refuses.
@@ -63,8 +63,8 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - With 10 fF rendered as 10 pF on an a21oi_1 victim, the 50 % point moves to about 140 ns, past a stop time taken from the nominal delay of the sample. Every measure fails and the arc drops out instead of showing a value out of tolerance.
      - high
      - The stop time comes from the circuit as rendered and is doubled up to a fixed count before a point fails. Failed points are not replaced silently, the writer drops only listed parts, and the bench fails on a committed point that has no row.
-     - tests/test_runner.py::test_an_unsettled_point_runs_again_with_a_longer_stop, tests/test_runner.py::test_a_point_that_never_settles_fails, tests/test_runner.py::test_unsettled_points_double_their_stop_alone
-     - stop time and doubling built, the fault is pending (release1:fault:coupling-x1000)
+     - tests/test_runner.py::test_an_unsettled_point_runs_again_with_a_longer_stop, tests/test_runner.py::test_a_point_that_never_settles_fails, tests/test_crosstalk.py::test_coupled_stop_time_follows_the_coupling, signoff faults check coupling_x1000 (caught by spec delta_delay_clkinv_8 with a value)
+     - built
    * - DR8
      - the mux2 rise and fall swap hides where the delays cross
      - For mux2_2 A0 to X the rise and fall delays agree within 2 % near 0.1 pF, so a swap of the delays alone passes at 5 to 7 grid points, and the points chosen by signoff may fall there.
@@ -112,22 +112,22 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - A victim pushed back across 50 % would be measured at its first crossing, too early.
      - high
      - Delays and delta delays are taken at the last 50 % crossing, and every level is measured with ``rise=last`` or ``fall=last``.
-     - tests/test_decks.py::test_stage_deck_lines, tests/test_waveform.py::test_bump_before_the_edge_is_not_taken, delta delay
-     - built for stage delays, delta delay pending (release1:crosstalk:tables)
+     - tests/test_decks.py::test_stage_deck_lines, tests/test_waveform.py::test_bump_before_the_edge_is_not_taken, tests/test_crosstalk.py::test_coupled_reading
+     - built
    * - C1
      - delta delay jumps with skew near the break
      - Where an opposing aggressor stops pushing the victim back across 50 %, the last 50 % crossing and with it the delta delay jump with skew, so a skew table read linearly cannot meet its bound near the jump.
      - high
-     - The crosstalk tables carry the break skew as a fitted quantity with a value on each side (Method, section Crosstalk).
-     - none until the crosstalk tables are built
+     - The coupling range of each victim is kept where its delta delay stays well below the aggressor's swing, and every run whose first and last 50 % crossings differ is counted in the results. The break itself is not fitted (Method, section Crosstalk).
+     - second-crossing counts in build/xtalk/KIT/CORNER/CELL.json and the crosstalk report; no run of the build at f32de6b had one
      - not built (release1:crosstalk:skew-break)
    * - C2
      - crosstalk rows do not name the measured node
      - A row that does not name its node lets the characterisation deck and the playback bench measure delta delay and glitch at different nodes of the victim net, so the bench compares unlike figures.
      - high
      - Delta delay and glitch are defined at the receiver pin, every row and the schema name that pin, and the characterisation deck and the playback bench both measure there (Method, section Crosstalk).
-     - none until the crosstalk deck and the playback bench are built
-     - not built (release1:crosstalk:receiver-node)
+     - tests/test_crosstalk.py::test_coupled_deck_renders_both_victims (the far receiver pin is measured), the receiver_cell, receiver_pin and receiver_node columns of every row, tests/test_playback.py
+     - built
    * - C3
      - an arc that misses its bound at unseen points is still written
      - A timing group whose unseen points miss their bound goes into the written library like any other.
@@ -225,4 +225,32 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - high
      - The noise ceiling is 1e-5, because ngspice repeats a run exactly, and the start holds 16 Sobol points. The stop rule does not guard against it, because its residuals are formed with the same kernel. In run s8, a21oi_1 B1 to Y (A1=0 A2=1, input fall) stopped by the rule after 24 points with a held-out error of 1.25 of the bound, and the held-out gate is what fails such a build.
      - the scratch runs s8, s8g0, s8n5 and n5s16 in the Choice of the start table of the method document, and the held-out gate of every build
+     - fixed
+   * - X1
+     - a delta-delay model on plain skew cannot hold 2 ps
+     - Delta delay against skew runs flat, rises and falls to zero with kinks at both ends of the aggressor's overlap with the victim's edge. A Gaussian process on log coupling and skew missed by 6.5 to 14 times the bound on a21oi_1 B1 to Y (A1=0 A2=0) at 25 and 40 training points.
+     - high
+     - The skew enters as the share of the aggressor's swing done by the quiet victim's 50 % point and the time by which its edge ended, so the kinks lie where the features bend, and each victim's coupling is kept where the kinks do not move with it (Method, section Crosstalk).
+     - the scratch runs in the Features and models table of the method document, the held-out gate of every crosstalk build, the playback spec rows
+     - fixed within the coupling ranges; beyond them pending with the break (release1:crosstalk:skew-break)
+   * - X2
+     - an early aggressor's disturbance decays at the victim's pace, not the aggressor's
+     - With the time since the aggressor's edge taken over its swing only, the a21oi_1 study at a run limit of 36 read a held-out point (B1 to Y, A1=0 A2=1, input falling, same direction, long net, 0.92 fF, skew -170 ps) at -9.39 ps against -1.26 ps simulated, 4.06 of the bound.
+     - medium
+     - That time is also taken over the quiet victim's 5 to 95 % span, with the span's logarithm as a feature. The same study then read that point at -2.42 ps (0.58 of the bound).
+     - the held-out gate of every crosstalk build
+     - fixed
+   * - X3
+     - a playback point at a table corner is a training point
+     - The first point list read the glitch tables at their largest value, which lies at the largest coupling and the fastest aggressor, a corner of the domain that the study trains on, and the fault builds stopped on the refusal instead of playing back.
+     - medium
+     - Points on the grid are taken away from the table's corners, and the study refuses to fit when a committed point is in its training set.
+     - tests/test_crosstalk.py::test_training_on_a_playback_point_is_refused, tests/test_crosstalk.py::test_grid_point_avoids_the_corners
+     - fixed
+   * - X4
+     - a fault build runs the original tree's code
+     - signoff copies the project with its .venv, whose editable install points at the original src/, so a patch in the copy changes nothing that the build command runs.
+     - high
+     - Every fault build runs the copy's own sources first (PYTHONPATH=src).
+     - tests/test_faults.py::test_every_patch_has_a_fault_entry_with_a_limited_build, signoff faults check
      - fixed

@@ -299,3 +299,11 @@ def test_glitch_deck_and_reading(sky130, tmp_path):
         decks.read_glitch(deck, text.replace("quiet = 0.001", "quiet = 0.5"))
     with pytest.raises(MeasureError):
         decks.read_glitch(deck, text.replace("width_end = 1.8e-10", "width_end = 0.9e-10"))
+
+
+def test_grid_point_avoids_the_corners(tmp_path):
+    # the largest value sits on a corner, which the study trains on; the next largest is taken
+    values = [[1e-12, 5e-12, 30e-12], [2e-12, 9e-12, 1e-12]]
+    tables = crosstalk.read_tables(table_file(tmp_path, values))
+    grid = next(point for point in crosstalk.playback_points(tables) if point["place"] == "grid")
+    assert (grid["coupling_capacitance"], grid["skew"]) == ("2e-15", "1e-10")

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from brisk_victim.report import cell_report, mean_errors
+from brisk_victim.report import cell_report, mean_errors, xtalk_report
 
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
 
@@ -94,3 +94,37 @@ def test_cell_report_needs_every_result(tmp_path):
     kit = SimpleNamespace(name="sky130hd", cells=(INVERTER,))
     with pytest.raises(FileNotFoundError):
         cell_report(kit, "tt", tmp_path, "abc1234")
+
+
+def xtalk_results(cell, model_error):
+    row = {"kind": "delta_delay", "stream": 0, "coupling": 1e-15, "second": 0.0, "simulated": 4e-12,
+           "model": 4e-12 + model_error, "table": 4e-12, "model_ratio": model_error / 2e-12, "table_ratio": 0.0}
+    glitch = [dict(row, kind=kind, stream=1, simulated=0.1, model=0.1, table=0.1, model_ratio=0.0)
+              for kind in ("glitch_peak", "glitch_width")]
+    return {"cell": cell, "runs": 100, "brute_force_runs": 400, "cpu_seconds": 50.0, "rounds": 3,
+            "tracks": [{"label": "delta track", "kind": "delta", "stream": 0, "stop": "stop rule",
+                        "second_crossings": 0, "unseen": [row]},
+                       {"label": "glitch track", "kind": "glitch", "stream": 1, "stop": "run limit",
+                        "second_crossings": 0, "unseen": glitch}]}
+
+
+def test_xtalk_report_counts_and_errors(sky130, tmp_path):
+    folder = tmp_path / "xtalk" / "sky130hd" / "tt"
+    folder.mkdir(parents=True)
+    victims = sky130.crosstalk["victims"]
+    for cell, error in zip(victims, (1e-12, 0.5e-12)):
+        (folder / f"{cell}.json").write_text(json.dumps(xtalk_results(cell, error)))
+    sweep = tmp_path / "sweep" / "sky130hd" / "tt"
+    sweep.mkdir(parents=True)
+    (sweep / f"{victims[0]}-xtalk.json").write_text(json.dumps({"runs": 900, "cpu_seconds": 120.0}))
+    text = xtalk_report(sky130, "tt", tmp_path, "abc1234")
+    assert f"| {victims[0]} | 100 | 400 | 900 | 50 | 120 | 3 |" in text
+    assert f"| {victims[1]} | 100 | 400 | not run | 50 | not run | 3 |" in text
+    # one held-out point 1 ps off: MAE 1 ps and half the 2 ps bound
+    assert f"| {victims[0]} | delta_delay | 1 | 1.000 ps | 0.000 ps | 0.50 | 0.00 | delta track |" in text
+    assert "abc1234" in text
+
+
+def test_xtalk_report_needs_every_victim(sky130, tmp_path):
+    with pytest.raises(FileNotFoundError):
+        xtalk_report(sky130, "tt", tmp_path, "abc1234")

@@ -79,9 +79,10 @@ def last_crossing(time, voltage, level, rising):
 
 
 def test_glitch_peak_against_charge_sharing_and_a_second_simulation(tmp_path):
-    # the weakest hold of a21oi_1: quiet high through one pfet pair, hit by the fastest aggressor at full coupling
+    # the weakest hold of a21oi_1, quiet high, hit by the fastest aggressor in the last coupling interval, away
+    # from the domain's corners where the study trains
     row, couplings, transitions, values = table(AOI, "glitch_peak", side="A1=0 A2=1 B1=0", net="short")
-    coupling, transition = couplings[-1], transitions[0]
+    coupling, transition = float(np.sqrt(couplings[-2] * couplings[-1])), transitions[0]
     written = read_table(couplings, transitions, values, coupling, transition)
     _, width_couplings, width_transitions, widths = table(AOI, "glitch_width", side="A1=0 A2=1 B1=0", net="short")
     written_width = read_table(width_couplings, width_transitions, widths, coupling, transition)

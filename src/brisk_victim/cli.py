@@ -257,10 +257,14 @@ def write_report(arguments):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(f"wrote {target}")
-    if kit.crosstalk:
-        target = ROOT / "reports" / f"xtalk_{kit.name}_{arguments.corner}.md"
-        target.write_text(report.xtalk_report(kit, arguments.corner, arguments.build, commit()))
-        print(f"wrote {target}")
+    return 0
+
+
+def write_xtalk_report(arguments):
+    kit = load_kit(arguments.kit)
+    target = ROOT / "reports" / f"xtalk_{kit.name}_{arguments.corner}.md"
+    write_atomic(target, report.xtalk_report(kit, arguments.corner, arguments.build, commit()))
+    print(f"wrote {target}")
     return 0
 
 
@@ -319,6 +323,7 @@ def main(argv=None):
     step = kit_step("liberty", "write the NLDM library of a kit and corner", write_liberty)
     step.add_argument("--sample", action="store_true", help="also copy the library to liberty/")
     kit_step("report", "write the short error and run-count report to reports/", write_report)
+    kit_step("xtalk-report", "write the short crosstalk report to reports/", write_xtalk_report)
     step = kit_step("sweep", "brute-force sweep of cells on the kit grid, refined from its own runs", sweep_cells,
                     cells=True)
     step.add_argument("--per-process", action="store_true", help="one ngspice process a point, without the cache")

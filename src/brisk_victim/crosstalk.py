@@ -16,13 +16,14 @@ from .kit import ROOT
 from .model import StageModel, data_hash
 from .net import Net
 from .stage import DIRECTIONS, MIDDLE, CoupledPoint, GlitchPoint
+from .study import sample_rounds
 
 EDGES = ("rise", "fall")
 KINDS = ("delta_delay", "glitch_peak", "glitch_width")
 PEAK_BOUND = 0.030
 SCHEMA = ROOT / "doc" / "xtalk-schema.json"
 COLUMNS = tuple(json.loads(SCHEMA.read_text())["columns"]) if SCHEMA.is_file() else ()
-# glitch width is fitted in logarithms, the others as they are
+# raised whenever a stored crosstalk model would no longer load or predict as a fresh one does
 FORM = 1
 XTALK_SEED = 53
 XTALK_UNSEEN_SEED = 59
@@ -441,28 +442,7 @@ class CrosstalkStudy:
                                                                         track.stream))))
             for coupling, second in track.held_out:
                 requests.append((track, coupling, second, "unseen"))
-        self.simulate(requests)
-        self.check_fittable()
-        self.fit()
-        while True:
-            self.judge_stops()
-            requests = self.next_requests() if self.rounds < self.limits.rounds else []
-            if not requests:
-                break
-            self.rounds += 1
-            self.simulate(requests)
-            self.check_fittable()
-            self.fit()
-        for track in self.tracks:
-            if not track.stop:
-                if self.room(track) <= 0:
-                    track.stop = "run limit"
-                elif self.rounds >= self.limits.rounds:
-                    track.stop = "round limit"
-                else:
-                    track.stop = "no candidate left"
-                track.stop_round = self.rounds
-        return self
+        return sample_rounds(self, requests)
 
     def check_fittable(self):
         short = [track.label() for track in self.tracks if len(track.training) < 4]

@@ -100,7 +100,7 @@ def xtalk_report(kit, corner_name, build, commit):
     victims = kit.crosstalk.get("victims", [])
     lines = [f"# {kit.name} {corner_name} crosstalk", "",
              f"Made by `brisk-victim xtalk --kit {kit.name} --corner {corner_name}` and "
-             f"`brisk-victim report --kit {kit.name} --corner {corner_name}` at commit {commit}, from an empty cache "
+             f"`brisk-victim xtalk-report --kit {kit.name} --corner {corner_name}` at commit {commit}, from an empty cache "
              "unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` where its "
              "results are in the build folder.", ""]
     loaded, sweeps = [], {}

@@ -88,6 +88,33 @@ class Track:
         return f"{self.arc.label()} input {self.input_edge}"
 
 
+def sample_rounds(study, requests):
+    """Run the start requests, then rounds of the study's own choice until every track stops; the study gives
+    simulate, check_fittable, fit, judge_stops, next_requests, room, tracks, limits and rounds."""
+    study.simulate(requests)
+    study.check_fittable()
+    study.fit()
+    while True:
+        study.judge_stops()
+        requests = study.next_requests() if study.rounds < study.limits.rounds else []
+        if not requests:
+            break
+        study.rounds += 1
+        study.simulate(requests)
+        study.check_fittable()
+        study.fit()
+    for track in study.tracks:
+        if not track.stop:
+            if study.room(track) <= 0:
+                track.stop = "run limit"
+            elif study.rounds >= study.limits.rounds:
+                track.stop = "round limit"
+            else:
+                track.stop = "no candidate left"
+            track.stop_round = study.rounds
+    return study
+
+
 class CellStudy:
     def __init__(self, kit, corner_name, cell, *, build_root, jobs=None, executor=None, limits=Limits()):
         self.kit = kit
@@ -263,28 +290,7 @@ class CellStudy:
                 requests.append((track, transition, load, "training"))
             for transition, load in track.held_out:
                 requests.append((track, transition, load, "unseen"))
-        self.simulate(requests)
-        self.check_fittable()
-        self.fit()
-        while True:
-            self.judge_stops()
-            requests = self.next_requests() if self.rounds < self.limits.rounds else []
-            if not requests:
-                break
-            self.rounds += 1
-            self.simulate(requests)
-            self.check_fittable()
-            self.fit()
-        for track in self.tracks:
-            if not track.stop:
-                if self.room(track) <= 0:
-                    track.stop = "run limit"
-                elif self.rounds >= self.limits.rounds:
-                    track.stop = "round limit"
-                else:
-                    track.stop = "no candidate left"
-                track.stop_round = self.rounds
-        return self
+        return sample_rounds(self, requests)
 
     def room(self, track):
         return self.limits.runs - (len(track.training) + sum(1 for f in track.failed if f[2] == "training"))

@@ -518,6 +518,26 @@ def geometry(net_view, item):
     return item.w, item.l
 
 
+def attached_diffusion(net_view, values, drive, output):
+    """Width (fins on FinFET kits) of the diffusion joined to the output through on devices, driven nets excluded."""
+    attached = {output}
+    growing = True
+    while growing:
+        growing = False
+        for item in net_view.transistors:
+            if not conducts(item, values):
+                continue
+            for near, far in ((item.drain, item.source), (item.source, item.drain)):
+                if near in attached and far not in attached and far not in drive:
+                    attached.add(far)
+                    growing = True
+    width = 0.0
+    for item in net_view.transistors:
+        size = (item.nfin if item.nfin is not None else geometry(net_view, item)[0] / 1e-6) * item.nf * item.m
+        width += size * ((item.drain in attached) + (item.source in attached))
+    return width
+
+
 def driver_features(kit, cell, arc, input_edge):
     net_view = view(kit, cell)
     inputs, outputs = pins(net_view)
@@ -546,21 +566,7 @@ def driver_features(kit, cell, arc, input_edge):
     holding_position = min(held_positions) if held_positions else 0
 
     # diffusion that the output still sees once the event is over, internal nodes of its stacks included
-    attached = {arc.output}
-    growing = True
-    while growing:
-        growing = False
-        for item in net_view.transistors:
-            if not conducts(item, final_values):
-                continue
-            for near, far in ((item.drain, item.source), (item.source, item.drain)):
-                if near in attached and far not in attached and far not in final_drive:
-                    attached.add(far)
-                    growing = True
-    attached_width = 0.0
-    for item in net_view.transistors:
-        size = (item.nfin if item.nfin is not None else geometry(net_view, item)[0] / 1e-6) * item.nf * item.m
-        attached_width += size * ((item.drain in attached) + (item.source in attached))
+    attached_width = attached_diffusion(net_view, final_values, final_drive, arc.output)
     devices = [item for path in paths for step in path_steps(path) for item in steps[step]]
     finned = [item.nfin is not None for item in devices]
     if all(finned):
@@ -635,21 +641,7 @@ def holding_features(kit, cell, output, state):
         width, length = geometry(net_view, item)
         return width * item.nf * item.m / length
 
-    attached = {output}
-    growing = True
-    while growing:
-        growing = False
-        for item in net_view.transistors:
-            if not conducts(item, values):
-                continue
-            for near, far in ((item.drain, item.source), (item.source, item.drain)):
-                if near in attached and far not in attached and far not in drive:
-                    attached.add(far)
-                    growing = True
-    attached_width = 0.0
-    for item in net_view.transistors:
-        size = (item.nfin if item.nfin is not None else geometry(net_view, item)[0] / 1e-6) * item.nf * item.m
-        attached_width += size * ((item.drain in attached) + (item.source in attached))
+    attached_width = attached_diffusion(net_view, values, drive, output)
     return {"holding_ratio": float(reduce_network(net_view, paths, steps, drive, output, ratio)),
             "holding_depth": float(max(len(path) - 1 for path in paths)),
             "attached_width": float(attached_width), "level": level}

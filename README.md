@@ -1,8 +1,8 @@
 # brisk-victim
 
-brisk-victim characterises standard cells with ngspice from few runs. Each stage (a driver cell switching on one arc, the net it drives) is described by a feature vector of its conducting devices, its logic values, its net and its input waveform, and a Gaussian-process model per kit, corner, cell and target kind predicts the stage's output waveform as 11 level-crossing times. The model is sampled adaptively against each figure's own bound (5 % or 2 ps for delay and transition), and the predictions are written as NLDM Liberty that OpenSTA and Yosys read, with a short report of run counts and errors at held-out points. Every number in a written table comes from the project's own ngspice runs on the kit's transistor netlist.
+brisk-victim characterises standard cells and coupled wires with ngspice from few runs. Each stage (a driver cell switching on one arc, the net it drives and, for crosstalk, an aggressor coupled to that net) is described by a feature vector of its conducting devices, its logic values, its net and its input waveform, and a Gaussian-process model per kit, corner, cell and target kind predicts the stage's output waveform as 11 level-crossing times, its crosstalk delta delay, and the peak and width of a glitch on a quiet victim. The models are sampled adaptively against each figure's own bound (5 % or 2 ps for delay, transition and delta delay, 30 mV for glitch peak), and the predictions are written as NLDM Liberty that OpenSTA and Yosys read, as crosstalk tables in CSV with a JSON schema, and as short reports of run counts and errors at held-out points. Every number in a written table comes from the project's own ngspice runs on the kit's transistor netlist.
 
-The method is described in [doc/method.md](doc/method.md); the CI time table is [doc/budget.md](doc/budget.md) and the review findings with their tests are in [doc/design_review.rst](doc/design_review.rst).
+The method is described in [doc/method.md](doc/method.md) and the crosstalk table format in [doc/xtalk-schema.md](doc/xtalk-schema.md); the CI time table is [doc/budget.md](doc/budget.md) and the review findings with their tests are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up and use
 
@@ -10,12 +10,12 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 
 | command | what it does |
 |---|---|
-| `make build` | characterises every cell of kits/sky130hd.toml at tt and writes build/lib/sky130hd/tt/sky130hd_tt.lib |
-| `make test` | unit tests, `make build`, the checks on the built library, `signoff run signoff/sky130hd.toml` and the pending list |
+| `make build` | characterises every cell of kits/sky130hd.toml at tt, writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises the crosstalk victims of the kit and writes their tables to build/xtalk/sky130hd/tt/ |
+| `make test` | unit tests, `make build`, the checks on the built library and tables, `signoff run signoff/sky130hd.toml` (with the crosstalk playback bench and the planted faults) and the pending list |
 
-`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|report|pending|release`.
+`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|xtalk|report|xtalk-report|pending|release`. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, and the study refuses to train on any of them.
 
-The cost of a study is measured outside CI by `.venv/bin/brisk-victim benchmark --kit sky130hd --corner tt --jobs 8 --repeats 2 --per-process`. It runs a brute-force sweep of the same cells (`brisk-victim sweep`, the kit grid refined from its own runs) and `characterise`, alternating, each from an empty cache, and writes runs, CPU seconds and their ratios to reports/benchmark_sky130hd_tt.md.
+The cost of a study is measured outside CI by `.venv/bin/brisk-victim benchmark --kit sky130hd --corner tt --jobs 8 --repeats 2 --per-process`. It runs a brute-force sweep of the same cells (`brisk-victim sweep`, the kit grid refined from its own runs) and `characterise`, alternating, each from an empty cache, and writes runs, CPU seconds and their ratios to reports/benchmark_sky130hd_tt.md. The crosstalk tables have their own sweep, `brisk-victim xtalk-sweep`, whose runs and CPU seconds `brisk-victim xtalk-report` sets beside the study's in reports/xtalk_sky130hd_tt.md.
 
 ## Tools
 
@@ -34,6 +34,8 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 |---|---|
 | build/lib/KIT/CORNER/KIT_CORNER.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition, fall_transition per timing group, pin capacitances, max_capacitance and max_transition |
 | build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, held-out points with their errors, run counts |
+| build/xtalk/KIT/CORNER/CELL.csv, xtalk-schema.json | delta delay, glitch peak and glitch width tables of one victim, one row per grid point, in the format of doc/xtalk-schema.md |
+| build/xtalk/KIT/CORNER/CELL.json | one victim's crosstalk study: run counts, stop reasons, held-out errors of the models and the written tables |
 | liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
 | reports/ | short reports with run counts, stop reasons, MAE and MARE at held-out points and the written tables' errors there, and the benchmark against the brute-force sweep |
 

@@ -133,9 +133,77 @@ The report of sky130hd at tt (commit 7a5833c, 8 cores, 8 jobs, two repeats) give
 
 The ratios are 0.10 in runs, 0.15 in CPU seconds and 0.20 in wall time. The sweep run one process a point took 2100.7 CPU seconds for the same 5182 runs. The kit's 7 by 7 grids alone would take 588 runs. The sweep's refined grids reach 11 by 16 points on clkinv_8 and 13 by 14 on a21oi_1, and every interval midpoint and cell centre that refinement checks is a run of its own, which is where most of the 5182 runs go.
 
-## Crosstalk (not built yet)
+## Crosstalk
 
-The crosstalk study is not built. Two rules from the second review bind it when it is. Delta delay and glitch are defined at the receiver pin of the victim net, every crosstalk row and the schema name that node, and the characterisation deck and the playback bench both measure there. Where an opposing aggressor stops pushing the victim back across 50 %, the victim's last 50 % crossing jumps with skew, so no grid of linearly read points can hold the bound across it. The skew at which the extra crossing vanishes is fitted as a quantity of its own, delta delay is fitted separately on each side of it, and the table carries that skew as a break with a value for each side.
+The crosstalk study characterises a victim cell on a pi net with a coupled aggressor, one study per kit, corner and victim (`brisk-victim xtalk`, class CrosstalkStudy). It writes build/xtalk/KIT/CORNER/CELL.csv in the format of the Crosstalk tables document and CELL.json with runs, stop reasons and held-out errors. Every value comes from the study's own runs of two decks.
+
+| deck | circuit | measures |
+|---|---|---|
+| decks/coupled.sp | two identical victims driven by the same ramp in one transient, each on its own copy of the net with its receivers; one net's coupling capacitors go to the aggressor ramp, the other's to a source held at the aggressor's initial level | last 50 % crossing of both receiver pins in the output's direction, first 50 % crossing of the coupled one, the quiet one's 5 and 95 % points, and both pins at the stop time |
+| decks/glitch.sp | one victim with every input held, on its net, coupled to the aggressor ramp | the receiver pin before the aggressor starts and at the stop time; in the control block, its extreme and the two crossings of half the peak |
+
+The receivers are copies of the victim cell on one of its inputs (the receiver pin), with the other inputs at ground and the output open, so the playback bench needs only the one netlist that signoff supplies. Delta delay and glitch are measured at the receiver pin on the far node, and every row names that pin and node. The coupling capacitance is split evenly over the net's nodes. Delta delay is the coupled victim's last 50 % crossing less the quiet victim's. A point settles when both receiver pins end within 2 % of the final rail, or for a glitch when the pin is back within 2 % of its quiet level, which must lie within 10 % of the rail that the switch-level evaluation gives. The stop time is that of the stage deck with the net's resistance added to the driver's and the net's capacitance, the receivers' pin capacitance and the coupling capacitance added to the load, all taken from the values as rendered.
+
+The tables of kits/sky130hd.toml are these.
+
+| setting | value |
+|---|---|
+| victims and receiver pins | sky130_fd_sc_hd__clkinv_8 on A, sky130_fd_sc_hd__a21oi_1 on A1 |
+| nets | short: 1.5 and 2.5 fF joined by 40 ohm; long: 3, 4, 4 and 3 fF joined by three 120 ohm resistors |
+| coupling | clkinv_8 1 to 20 fF, a21oi_1 0.1 to 1 fF |
+| victim input transition | 0.1225 ns |
+| aggressor transition | 0.1225 ns for delta delay; 0.0531 to 0.2823 ns, the second axis of the glitch tables |
+| aggressor direction | opposite and same |
+
+A track is one table's worth of points. A delta-delay track is one arc with its side state, input edge, direction, transition pair and net, and a glitch track is one full input state and net. clkinv_8 has 8 delta-delay and 4 glitch tracks, and a21oi_1 has 40 and 16.
+
+### Skew window
+
+Before sampling, every arc, edge, victim transition and net has one anchor run of the coupled deck with no coupling. Its quiet receiver pin gives the 5, 50 and 95 % points q05, q50 and q95 after the victim input's 50 % point. With A the aggressor's full swing (transition over the difference of the slew thresholds), the skew window of the track runs from q05 - A/2 - (q95 - q05) to q95 + A/2 + (q95 - q05)/2. The window covers every skew at which the aggressor's edge overlaps the victim's, with time on the early side for the victim to recover from an aggressor that came first. Because the anchor has no coupling, no coupling value moves the window, and the committed playback points stay inside it.
+
+### Features and models
+
+Each target kind has one model per kit, corner and cell: delta delay in seconds, glitch peak in volts and glitch width in the logarithm of picoseconds, each one Gaussian process with one kernel that is optimised once on the start points and then held.
+
+| model | features |
+|---|---|
+| delta delay | the driver features of the arc and edge (as in Stage features), output before and after, direction, logarithms of both transitions, the net reduced by its first three admittance moments with a receiver's pin capacitance on every node past the driver's, fanout, logarithm of the coupling, and the skew taken as below |
+| glitch peak and width | W/L of the on network that holds the quiet output, its depth, the diffusion attached to the output, quiet level, the reduced net, fanout, logarithms of the coupling and of the aggressor transition |
+
+The aggressor moves the victim's last crossing only while its edge overlaps the victim's, so delta delay against skew runs flat, rises, and falls to zero with kinks at both ends of the overlap. With t the quiet victim's 50 % point at that coupling (a straight line in coupling through the anchor and the quiet copies of the track's runs), the skew s enters as the position (s - t) / A, the share of the aggressor's swing done by t (the position taken from one half and clipped to 0 to 1), and the time by which the aggressor's edge ended before t, over A and over the quiet victim's 5 to 95 % span. The kinks then lie where these features bend and not inside the kernel's reach.
+
+The features were chosen from scratch runs, whose script is not committed. They simulated a21oi_1 B1 to Y with A1=0 A2=0, input falling, opposite aggressor, short net and both ramps at 0.0531 ns, at six couplings from 0.5 to 4 fF and 51 skews 10 ps apart (306 points). A Gaussian process (anisotropic Matern, nu 2.5, one kernel optimised on its training points) was fitted on three random subsets of each size and judged on every point up to a coupling limit. The table gives the worst of the three.
+
+| inputs | coupling up to | points judged | 25 training points | 40 training points |
+|---|---|---|---|---|
+| log coupling, skew | 0.8 fF | 102 | 6.46 | 6.84 |
+| log coupling, skew | 2.6 fF | 255 | 14.09 | 12.29 |
+| log coupling, share done and time since, from the quiet victim of each point | 0.8 fF | 102 | 1.15 | 0.42 |
+| the same | 1.2 fF | 153 | 2.73 | 1.86 |
+| the same | 1.8 fF | 204 | 8.62 | 7.46 |
+
+The errors are worst errors over max(5 %, 2 ps). Beyond about 1 fF on this arc the coupled victim's own crossing moves by a good part of the aggressor's swing, the kink at the start of the fall moves with coupling, and at 4 fF the victim is pushed back across 50 % and its last crossing jumps by 97 ps between skews of 200 and 225 ps. Each victim's coupling range is therefore kept where its delta delay stays well below the aggressor's swing. The break at a second crossing is not fitted (release1:crosstalk:skew-break), and the study counts every run whose first and last crossings differ. None did in the build at commit f32de6b.
+
+The time since the aggressor's edge ended was first taken over A only. On the a21oi_1 study at a run limit of 36, refitted with the kernel optimised on the first 20 points of every track, the worst held-out error was 4.06 of the bound (B1 to Y, A1=0 A2=1, input falling, same direction, long net, 0.92 fF, skew -170 ps, simulated -1.26 ps). Adding that time over the quiet victim's span and the logarithm of the span brought it to 0.54, because an early aggressor's disturbance decays at the victim's own pace.
+
+### Sampling and the gate
+
+Every delta-delay track starts from the four corners of its domain (coupling in logarithms, skew linearly) and 16 Sobol points, and every glitch track from its four corners and 4 Sobol points (seed 53). With 8 start points per delta-delay track (an earlier build with clkinv_8 coupled at 0.5 to 5 fF and before the span features were added), the kernel held from the start put a length scale at its lower bound and leave-one-out residuals reached 63 times the bound. With 16 the worst held-out error of that build was 0.29. Each round adds the three candidates of a track (256 Sobol points, seed 61) with the largest predicted deviation over the bound. A delta-delay track stops by the stop rule on delta delay and a glitch track on glitch peak, at the fraction 0.5, or at 36 training runs or 12 rounds.
+
+Every track has four held-out points from a Sobol sequence of its own (seed 59), never trained on, and the study refuses to fit when a held-out point or a committed playback point is in its training set. The model and the written table, read bilinearly, are judged against each held-out run, against max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak. `brisk-victim xtalk` fails when a figure of a cell misses there, when a held-out run failed or when a track has no settled held-out run, unless signoff/pending leaves that figure out (`xtalk:KIT/CORNER/CELL/FIGURE` with its measured error). It also fails when such a row stands on a figure that passes. The writer leaves out exactly the figures named there.
+
+### Tables
+
+Each table starts from 4 couplings spaced evenly in logarithm and, for delta delay, 13 skews spaced evenly over the window plus the two skews at which the aggressor's edge starts and ends at the quiet victim's 50 % point for the middle coupling, or for a glitch 4 aggressor transitions spaced evenly in logarithm. The grid gains interval midpoints by the writer's rule (half of the figure's bound at every interval midpoint and cell centre) up to 41 points per axis.
+
+### Playback and faults
+
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build. For each victim, direction and quiet level it takes the table with the largest figure and reads it at its largest grid value away from the table's corners (which the study trains on), between two couplings on its steepest interval of the second axis, in the last coupling interval and in the last interval of the second axis. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV. signoff/sky130hd.limits.toml holds them as spec rows, at most 1 and 30 mV.
+
+| fault | patch | build | caught by |
+|---|---|---|---|
+| coupling capacitor scaled by 1000 | tests/faults/coupling_x1000.patch, in the coupled deck's rendering, where the stop time follows the rendered value | the crosstalk study of clkinv_8 | spec delta_delay_clkinv_8 |
+| glitch polarity inverted | tests/faults/glitch_polarity.patch, in the switch-level quiet level | the crosstalk study of a21oi_1 | spec glitch_peak_a21oi_1 |
 
 ## Kit and tool hazards
 

@@ -55,4 +55,4 @@ The rows of one table share every key column and hold each combination of their 
 
 ## Reading
 
-A value between grid points is read by bilinear interpolation, linear in both axes. A query outside either axis is refused, not extrapolated. The delta-delay skew axis covers the window in which the aggressor's edge overlaps the victim's edge at the measured node, from the quiet victim's own timing, and the value approaches zero at both of its ends.
+A value between grid points is read by bilinear interpolation, linear in both axes. A query outside either axis is refused, not extrapolated. The delta-delay skew axis covers the window in which the aggressor's edge overlaps the victim's edge at the measured node, taken from the quiet victim's own timing with no coupling. At the window's late end the aggressor comes after the victim's edge and the delta delay is zero. At its early end the aggressor's disturbance has mostly decayed, and in the sky130 tables built at commit f32de6b it was at most 1.9 ps, against peaks of up to 31 ps.
