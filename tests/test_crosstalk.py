@@ -307,3 +307,72 @@ def test_grid_point_avoids_the_corners(tmp_path):
     tables = crosstalk.read_tables(table_file(tmp_path, values))
     grid = next(point for point in crosstalk.playback_points(tables) if point["place"] == "grid")
     assert (grid["coupling_capacitance"], grid["skew"]) == ("2e-15", "1e-10")
+
+
+def test_glitch_quiet_level_and_recovery_just_past_their_limits(sky130, tmp_path):
+    deck = decks.Deck("glitch", "", (), 1e-12, 1e-9, decks.GLITCH_NAMES, 1e-11, 1.8, 1.8)
+    text = "quiet = {quiet}\nsettle = {settle}\nextreme = 1.5\nwidth_start = 1e-10\nwidth_end = 2e-10\n"
+    # 10 % of 1.8 V is 0.18 V from the rail, and 2 % is 0.036 V back to the quiet level
+    assert decks.read_glitch(deck, text.format(quiet=1.625, settle=1.625))["peak"] == pytest.approx(-0.125)
+    with pytest.raises(MeasureError, match="quiet"):
+        decks.read_glitch(deck, text.format(quiet=1.615, settle=1.615))
+    decks.read_glitch(deck, text.format(quiet=1.8, settle=1.765))
+    with pytest.raises(MeasureError):
+        decks.read_glitch(deck, text.format(quiet=1.8, settle=1.763))
+
+
+def test_coupled_settle_just_past_its_limit():
+    deck = decks.Deck("coupled", "", (), 1e-12, 1e-9, decks.COUPLED_NAMES, 1e-11, 1.8, 0.0)
+    text = ("coupled_last = 2e-10\ncoupled_first = 2e-10\nquiet_05 = 1e-10\nquiet_50 = 1.5e-10\nquiet_95 = 2e-10\n"
+            "coupled_settle = {settle}\nquiet_settle = 0.0\n")
+    assert decks.read_coupled(deck, text.format(settle=0.035))["second_crossing"] == 0.0
+    with pytest.raises(MeasureError):
+        decks.read_coupled(deck, text.format(settle=0.037))
+
+
+def test_holding_network_of_quiet_states(sky130):
+    low = switch.holding_features(sky130, AOI, "Y", (("A1", 1), ("A2", 1), ("B1", 0)))
+    pair = switch.holding_features(sky130, AOI, "Y", (("A1", 0), ("A2", 0), ("B1", 0)))
+    one = switch.holding_features(sky130, AOI, "Y", (("A1", 0), ("A2", 1), ("B1", 0)))
+    assert low["level"] == 0 and pair["level"] == 1 and one["level"] == 1
+    # with A1 and A2 low both pfets of that pair conduct beside each other, in series with B1's
+    assert pair["holding_ratio"] > one["holding_ratio"]
+    assert low["holding_depth"] == 2 and pair["holding_depth"] == 2
+
+
+class FakeSweepStudy:
+    def __init__(self, fail_at=None):
+        self.simulated = []
+        self.fail_at = fail_at
+        self.cell = AOI
+
+    def simulate(self, requests):
+        self.simulated += [(coupling, second) for _, coupling, second, _ in requests]
+        return [(None, "did not settle", 1) if (coupling, second) == self.fail_at else
+                ({"delta": coupling * 1e3 + second}, "", 1) for _, coupling, second, _ in requests]
+
+    def figure(self, kind, target):
+        return target
+
+    def targets(self, kind, values):
+        return np.array([value["delta"] for value in values])
+
+
+def sweep_with(study):
+    sweep = object.__new__(crosstalk.CrosstalkSweep)
+    sweep.study, sweep.runs, sweep.failed, sweep.tables = study, 0, [], {}
+    return sweep
+
+
+def test_sweep_runs_each_point_once_and_stops_on_a_failure():
+    study = FakeSweepStudy()
+    sweep = sweep_with(study)
+    track = fake_track([])
+    evaluate = sweep.evaluate(track, "delta_delay", {})
+    x, y = np.meshgrid([1e-15, 2e-15], [0.0, 1e-10], indexing="ij")
+    assert evaluate(x, y) == pytest.approx(x * 1e3 + y)
+    evaluate(x, y)
+    assert sweep.runs == 4 and len(study.simulated) == 4
+    failing = sweep_with(FakeSweepStudy(fail_at=(2e-15, 1e-10)))
+    with pytest.raises(CrosstalkError, match="sweep run"):
+        failing.evaluate(track, "delta_delay", {})(x, y)

@@ -154,12 +154,13 @@ def characterise_xtalk(arguments):
     playback = crosstalk.read_playback(playback_path(kit.name))
     folder = xtalk_path(arguments.build, kit.name, arguments.corner)
     failures = []
+    built = commit()
     for cell in arguments.cell or list(kit.crosstalk.get("victims", [])):
         started = time.time()
         study = crosstalk.CrosstalkStudy(kit, arguments.corner, cell, build_root=arguments.build, jobs=arguments.jobs,
                                          playback=playback).run()
         tables = study.tables()
-        data = dict(crosstalk.results(study, tables, started), commit=commit())
+        data = dict(crosstalk.results(study, tables, started), commit=built)
         verdicts = crosstalk.judge(data)
         data["verdicts"] = {kind: {"passed": verdict.passed, "worst": verdict.worst, "problems": list(verdict.problems)}
                             for kind, verdict in verdicts.items()}
@@ -196,6 +197,7 @@ def characterise_xtalk(arguments):
 
 def sweep_xtalk(arguments):
     kit = load_kit(arguments.kit)
+    built = commit()
     for cell in arguments.cell or list(kit.crosstalk.get("victims", [])):
         started, cpu = time.time(), benchmark.cpu_seconds(own=True)
         result = crosstalk.CrosstalkSweep(kit, arguments.corner, cell, build_root=arguments.build,
@@ -203,7 +205,7 @@ def sweep_xtalk(arguments):
         cpu = benchmark.cpu_seconds(own=True) - cpu
         unconverged = [f"{result.study.tracks[stream].label()} {kind}"
                        for (stream, kind), (_, _, converged) in sorted(result.tables.items()) if not converged]
-        data = {"kit": kit.name, "corner": arguments.corner, "cell": cell, "commit": commit(), "jobs": arguments.jobs,
+        data = {"kit": kit.name, "corner": arguments.corner, "cell": cell, "commit": built, "jobs": arguments.jobs,
                 "runs": result.runs, "cpu_seconds": cpu, "wall_seconds": time.time() - started,
                 "points": sum(rows * columns for (_, kind), (rows, columns, _) in result.tables.items()
                               if kind != "glitch_width"),

@@ -98,17 +98,19 @@ def cell_report(kit, corner_name, build, commit):
 
 def xtalk_report(kit, corner_name, build, commit):
     victims = kit.crosstalk.get("victims", [])
-    lines = [f"# {kit.name} {corner_name} crosstalk", "",
-             f"Made by `brisk-victim xtalk --kit {kit.name} --corner {corner_name}` and "
-             f"`brisk-victim xtalk-report --kit {kit.name} --corner {corner_name}` at commit {commit}, from an empty cache "
-             "unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` where its "
-             "results are in the build folder.", ""]
     loaded, sweeps = [], {}
     for cell in victims:
         loaded.append(json.loads((Path(build) / "xtalk" / kit.name / corner_name / f"{cell}.json").read_text()))
         path = Path(build) / "sweep" / kit.name / corner_name / f"{cell}-xtalk.json"
         if path.is_file():
             sweeps[cell] = json.loads(path.read_text())
+    built = ", ".join(sorted({str(data.get("commit", "unknown")) for data in loaded}))
+    swept = ", ".join(sorted({str(data.get("commit", "unknown")) for data in sweeps.values()})) or "none"
+    lines = [f"# {kit.name} {corner_name} crosstalk", "",
+             f"Made by `brisk-victim xtalk --kit {kit.name} --corner {corner_name}` at commit {built} and "
+             f"`brisk-victim xtalk-report --kit {kit.name} --corner {corner_name}` at commit {commit}, from an empty "
+             "cache unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` "
+             f"(commit {swept}) where its results are in the build folder.", ""]
     lines += ["## Run counts", "",
               "The study's runs include its uncoupled anchor runs, its held-out runs and the receiver's pin "
               "capacitance. The written tables' points count one run per point of every delta-delay and "
