@@ -41,7 +41,7 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 
 ## Results
 
-From a clean clone at commit a521e76 on two cores with an empty cache (doc/budget.md, reports/sky130hd_tt.md), and from the benchmark at commit 7a5833c on eight cores with eight jobs (reports/benchmark_sky130hd_tt.md). Timing runs include the held-out runs. The sweep simulates the kit's grid for every side state and input edge and refines it from its own runs by the writer's rule, counting every run.
+Timing comes from a clean clone at commit a521e76 on two cores with an empty cache (reports/sky130hd_tt.md) and from the benchmark at commit 7a5833c on eight cores with eight jobs (reports/benchmark_sky130hd_tt.md). Timing runs include the held-out runs. The sweep simulates the kit's grid for every side state and input edge and refines it from its own runs by the writer's rule, counting every run.
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
 |---|---|---|
@@ -52,7 +52,19 @@ From a clean clone at commit a521e76 on two cores with an empty cache (doc/budge
 | worst written table at a held-out point, share of its bound | 0.40 | 0.43 |
 | signoff arcs items passed | 9 of 9 | 27 of 27 |
 
-Over both cells the study took 0.10 of the sweep's runs and 0.15 of its CPU seconds. `signoff run signoff/sky130hd.toml` in the two-core run gave a kit median error of 9.81 % against the shipped tables (bound 25 %) and passed every check but rebuilt, which compared the build with the previous committed sample. The sample in liberty/ is that build's library.
+Over both cells the study took 0.10 of the sweep's runs and 0.15 of its CPU seconds.
+
+Crosstalk comes from the study and its sweep at commit f32de6b on eight jobs (reports/xtalk_sky130hd_tt.md, Method, section Crosstalk) and from `signoff run signoff/sky130hd.toml` in a clean clone at commit 8cd2d2f on two cores (doc/budget.md), whose crosstalk study gave the same run counts and errors.
+
+| figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
+|---|---|---|
+| crosstalk runs of the study against its sweep | 412 of 1867 | 1610 of 9933 |
+| CPU seconds of the study against its sweep | 325.5 of 1420.3 | 553.1 of 3686.4 |
+| tracks stopped by the stop rule (delta delay, glitch) | 0 of 8, 4 of 4 | 25 of 40, 16 of 16 |
+| worst held-out error, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.43, 0.18, 0.11 | 0.86, 0.08, 0.19 |
+| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak) | 0.37, 4.35 mV | 0.38, 2.90 mV |
+
+The two-core signoff run passed every check with a kit median error of 9.81 % against the shipped tables (bound 25 %), 36 of 36 arcs items, the four playback spec rows, and both planted crosstalk faults, each caught by a value: glitch_polarity at 177.0 mV against 30 mV on a21oi_1, and coupling_x1000 at 8275 times the delta-delay bound on clkinv_8.
 
 ## Open items
 

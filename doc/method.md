@@ -205,6 +205,20 @@ Each table starts from 4 couplings spaced evenly in logarithm and, for delta del
 | coupling capacitor scaled by 1000 | tests/faults/coupling_x1000.patch, in the coupled deck's rendering, where the stop time follows the rendered value | the crosstalk study of clkinv_8 | spec delta_delay_clkinv_8 |
 | glitch polarity inverted | tests/faults/glitch_polarity.patch, in the switch-level quiet level | the crosstalk study of a21oi_1 | spec glitch_peak_a21oi_1 |
 
+### Cost and results
+
+`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It starts from the study's start grid, takes the bends of the skew axis from its own anchor runs, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. The study (`brisk-victim --build B xtalk --kit sky130hd --corner tt --jobs 8`) and then the sweep (`... xtalk-sweep ...`) were run from an empty build folder on this machine, with the code of commit f32de6b (the a21oi_1 sweep's record names 1d8b0d2, which was committed while it ran, because the command then read the commit at the end). CPU seconds include child processes.
+
+| cell | study runs | sweep runs | study CPU s | sweep CPU s | study wall s | sweep wall s |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 412 | 1867 | 325.5 | 1420.3 | 76.2 | 227.7 |
+| sky130_fd_sc_hd__a21oi_1 | 1610 | 9933 | 553.1 | 3686.4 | 120.4 | 604.9 |
+| whole command | 2022 | 11800 | 898.1 | 5109.8 | 198.7 | 834.2 |
+
+The rows of the cells come from each command's records (the study counts its simulations and fits, the sweep its own process and children) and the last row from `/usr/bin/time` of each whole command. Over both cells the study took 0.17 of the sweep's runs and 0.18 of its CPU seconds. The sweep's refined tables hold 556 and 2944 points, close to the 680 and 2924 of the study's tables, and no table of either reached its point limit.
+
+In that build every held-out point of every figure was within its bound. The worst were delta delay at 0.43 of the bound (clkinv_8) and 0.86 (a21oi_1, the written table), glitch peak at 0.18 and 0.08, and glitch width at 0.11 and 0.19 (reports/xtalk_sky130hd_tt.md). No run crossed 50 % twice. Of the delta-delay tracks, all 8 of clkinv_8 and 15 of the 40 of a21oi_1 stopped at the run limit, and every glitch track stopped by the rule.
+
 ## Kit and tool hazards
 
 | hazard | what showed it | what the project does |
@@ -217,3 +231,4 @@ Each table starts from 4 couplings spaced evenly in logarithm and, for delta del
 | ngspice buffers its output, so a killed process loses points it had finished | tests/test_runner.py::test_a_crash_in_a_batch_reruns_its_points_alone | unfinished points run again one by one |
 | with 50 steps a swing the input's breakpoints, at multiples of a twentieth of its swing, fell on half steps, and ngspice stopped a21oi_1 B1 to Y (A1=0 A2=1) at 0.2823 ns with "timestep too small" at the input's 10 % point | a sweep of the 588 kit grid points of clkinv_8 and a21oi_1 through the stage runner with no cache: 2 failed at 50 steps a swing, none at 47, 53 or 61; tests/test_runner.py::test_breakpoints_off_the_half_steps_settle | 53 steps a swing |
 | `reset` re-reads the whole deck, sky130's 2 MB models included, about 0.25 s a point | 20 clkinv_8 points: one batch 5.1 to 5.5 s, 20 processes 10.0 to 12.4 s | kept; points are batched per deck structure |
+| signoff copies the project with its .venv for a fault, and the editable install in it points at the original src/, so a fault build runs unpatched code | a scratch fault whose build listed the copy's folders (.venv among them), and the install's .pth file, which names the original tree's src/ by its absolute path | fault builds run with PYTHONPATH=src (tests/test_faults.py) |
