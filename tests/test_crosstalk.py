@@ -376,3 +376,18 @@ def test_sweep_runs_each_point_once_and_stops_on_a_failure():
     failing = sweep_with(FakeSweepStudy(fail_at=(2e-15, 1e-10)))
     with pytest.raises(CrosstalkError, match="sweep run"):
         failing.evaluate(track, "delta_delay", {})(x, y)
+
+
+def test_coupling_of_a_rendered_point_is_checked(sky130, tmp_path):
+    path = cut_cell(sky130, AOI, tmp_path)
+    decks.coupled_deck(sky130, "tt", coupled_point(sky130, coupling=0.0), path)
+    for coupling in (-1e-18, float("nan")):
+        with pytest.raises(decks.DeckError, match="coupling"):
+            decks.coupled_deck(sky130, "tt", coupled_point(sky130, coupling=coupling), path)
+    state = (("A1", 1), ("A2", 1), ("B1", 0))
+    quiet = switch.quiet_level(sky130, AOI, "Y", dict(state))
+    for coupling in (0.0, -1e-18):
+        point = GlitchPoint(sky130.name, "tt", AOI, "Y", state, quiet, Net("short", (1.5e-15, 2.5e-15), (40.0,)),
+                            ("A1", "A2", "B1"), "A1", 2e-15, coupling, ramp_times(5.31e-11, 0.2, 0.8), 20e3)
+        with pytest.raises(decks.DeckError, match="not positive"):
+            decks.glitch_deck(sky130, "tt", point, path)

@@ -322,16 +322,22 @@ def ramp_span(times):
     return first, last
 
 
-def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
-    corner = kit.corner(corner_name)
+def coupled_corner(kit, corner_name, point, label, stretch, zero_coupling):
+    """The corner of a coupled or glitch point, after checking the point's kit, coupling, resistance and stretch."""
     if point.kit != kit.name or point.corner != corner_name:
         raise DeckError(f"point for {point.kit}/{point.corner} rendered for {kit.name}/{corner_name}")
-    if not (math.isfinite(point.coupling) and point.coupling >= 0.0):
-        raise DeckError(f"{point.arc.label()}: coupling {point.coupling} is negative or not finite")
+    least = "negative" if zero_coupling else "not positive"
+    if not (math.isfinite(point.coupling) and (point.coupling > 0.0 or (zero_coupling and point.coupling == 0.0))):
+        raise DeckError(f"{label}: coupling {point.coupling} is {least} or not finite")
     if not (math.isfinite(point.resistance) and point.resistance > 0.0):
-        raise DeckError(f"{point.arc.label()}: resistance {point.resistance} is not positive")
+        raise DeckError(f"{label}: resistance {point.resistance} is not positive")
     if not 0 <= stretch <= MAX_DOUBLINGS:
         raise DeckError(f"stretch {stretch} is outside 0 to {MAX_DOUBLINGS}")
+    return kit.corner(corner_name)
+
+
+def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
+    corner = coupled_corner(kit, corner_name, point, point.arc.label(), stretch, zero_coupling=True)
     arc = point.arc
     vdd = corner.vdd
     ports = subckt_ports(cell_file, arc.cell)
@@ -400,15 +406,8 @@ def read_coupled(deck, text):
 
 
 def glitch_deck(kit, corner_name, point, cell_file, stretch=0):
-    corner = kit.corner(corner_name)
-    if point.kit != kit.name or point.corner != corner_name:
-        raise DeckError(f"point for {point.kit}/{point.corner} rendered for {kit.name}/{corner_name}")
-    if not (math.isfinite(point.coupling) and point.coupling > 0.0):
-        raise DeckError(f"{point.cell}: coupling {point.coupling} is not positive")
-    if not (math.isfinite(point.resistance) and point.resistance > 0.0):
-        raise DeckError(f"{point.cell}: resistance {point.resistance} is not positive")
-    if not 0 <= stretch <= MAX_DOUBLINGS:
-        raise DeckError(f"stretch {stretch} is outside 0 to {MAX_DOUBLINGS}")
+    # a glitch needs some coupling, where the uncoupled anchor of a coupled deck has none
+    corner = coupled_corner(kit, corner_name, point, point.cell, stretch, zero_coupling=False)
     vdd = corner.vdd
     ports = subckt_ports(cell_file, point.cell)
     _, sources = port_nodes(kit, corner, ports, (point.output,), point.state, cell_file)
