@@ -18,7 +18,8 @@ POINT_COLUMNS = ("cell", "kind", "related_pin", "output", "sense", "side", "inpu
 TABLE_COLUMNS = ("kit", "corner", "cell", "kind", "related_pin", "output", "sense", "side", "input_edge",
                  "output_edge", "quiet_level", "direction", "victim_transition", "aggressor_transition", "net",
                  "net_capacitance", "net_resistance", "coupling_split", "receiver_cell", "receiver_pin",
-                 "receiver_node", "slew_lower", "slew_upper", "coupling_capacitance", "skew", "value")
+                 "receiver_node", "slew_lower", "slew_upper", "coupling_capacitance", "skew", "branch", "break_low",
+                 "break_high", "value")
 KINDS = ("delta_delay", "glitch_peak")
 TABLE_KINDS = KINDS + ("glitch_width",)
 AXES = {
@@ -35,8 +36,10 @@ POINT_KEYS = {
 }
 EMPTY_IN_GLITCH = ("related_pin", "sense", "input_edge", "direction", "victim_transition", "skew")
 NUMBER_COLUMNS = ("victim_transition", "aggressor_transition", "slew_lower", "slew_upper", "coupling_capacitance",
-                  "skew", "value")
+                  "skew", "break_low", "break_high", "value")
 LIST_COLUMNS = ("net_capacitance", "net_resistance", "coupling_split")
+BRANCHES = ("before", "after")
+BREAK_COLUMNS = ("branch", "break_low", "break_high")
 TABLE_NEEDS = {
     "delta_delay": ("related_pin", "output", "sense", "side", "input_edge", "output_edge", "direction",
                     "victim_transition", "skew"),
@@ -109,6 +112,8 @@ class Table:
     first_axis: list
     second_axis: list
     grid: dict
+    after: dict = None
+    brackets: list = None
 
 
 @dataclass
@@ -293,6 +298,7 @@ def read_table_rows(path, kit, corner, cell):
                 parsed[name] = parse_number(row[name], f"{where}: {name}")
         for name in LIST_COLUMNS:
             parsed[name] = parse_list(row[name], f"{where}: {name}")
+        check_break(row, parsed, where)
         if not row["receiver_node"].isdigit() or int(row["receiver_node"]) < 1:
             raise PlaybackError(f"{where}: receiver_node {row['receiver_node']!r} is not a node from 1")
         parsed["receiver_node"] = int(row["receiver_node"])
@@ -305,7 +311,32 @@ def read_table_rows(path, kit, corner, cell):
     return rows
 
 
+def check_break(row, parsed, where):
+    branch, low, high = (row[name] for name in BREAK_COLUMNS)
+    if branch not in ("",) + BRANCHES:
+        raise PlaybackError(f"{where}: branch {branch!r} is not empty, before or after")
+    if row["kind"] != "delta_delay" and (branch or low or high):
+        raise PlaybackError(f"{where}: {row['kind']} row fills branch, break_low or break_high, "
+                            f"which only a delta_delay table with a break has")
+    if not branch and (low or high):
+        raise PlaybackError(f"{where}: break bracket {low or '-'} to {high or '-'} on a row without a branch")
+    if bool(low) != bool(high):
+        raise PlaybackError(f"{where}: break bracket {low or '-'} to {high or '-'} has one end empty")
+    if low and parsed["break_low"] > parsed["break_high"]:
+        raise PlaybackError(f"{where}: break_low {low} is above break_high {high}")
+
+
 # tables
+
+# the characterisation writes this same text from its table rows, so numbers keep the point file's spelling
+def table_key(row, kit, corner):
+    side = row["side"].replace(" ", ",")
+    head = f"xtalk:{kit}/{corner}/{row['cell']}/{row['kind']}"
+    if row["kind"] == "delta_delay":
+        return (f"{head}/{row['related_pin']}/{row['output']}/{row['sense']}/{side}/{row['input_edge']}/"
+                f"{row['direction']}/{row['victim_transition']}/{row['aggressor_transition']}/{row['net']}")
+    return f"{head}/{row['output']}/{side}/{row['net']}"
+
 
 def find_table(point, rows, where):
     texts, numbers = POINT_KEYS[point.kind]
@@ -314,9 +345,9 @@ def find_table(point, rows, where):
              and all(same(row[name], point.transitions[name]) for name in numbers)]
     if not found:
         return None
-    first_name, second_name = AXES[point.kind]
+    names = AXES[point.kind]
     for name in TABLE_COLUMNS:
-        if name in (first_name, second_name, "value"):
+        if name in names + ("value",) + BREAK_COLUMNS:
             continue
         for row in found[1:]:
             if name in NUMBER_COLUMNS and row["text"][name] and found[0]["text"][name]:
@@ -328,19 +359,63 @@ def find_table(point, rows, where):
                 agree = row["text"][name] == found[0]["text"][name]
             if not agree:
                 raise PlaybackError(f"{where}: rows {found[0]['line']} and {row['line']} of one table differ in {name}")
-    first_axis = axis_values(row[first_name] for row in found)
-    second_axis = axis_values(row[second_name] for row in found)
-    grid = {}
+
+    # sides of a break
+    sides = {}
     for row in found:
+        sides.setdefault(row["text"]["branch"], []).append(row)
+    head = found[0]["line"]
+    if list(sides) == [""]:
+        return Table(found, *full_grid(found, names, where))
+    if "" in sides:
+        raise PlaybackError(f"{where}: table at line {head} mixes rows with a branch and rows without one")
+    if len(sides) == 1:
+        present = next(iter(sides))
+        missing = next(branch for branch in BRANCHES if branch != present)
+        raise PlaybackError(f"{where}: table at line {head} has the {present} side of a break and no {missing} side")
+    first_axis, second_axis, grid = full_grid(sides["before"], names, where)
+    after_first, after_second, after = full_grid(sides["after"], names, where)
+    if not (same_axis(first_axis, after_first) and same_axis(second_axis, after_second)):
+        raise PlaybackError(f"{where}: the before and after sides of the table at line {head} differ in their axes")
+    return Table(found, first_axis, second_axis, grid, after, brackets(found, first_axis, names[0], where))
+
+
+def full_grid(rows, names, where):
+    first_name, second_name = names
+    first_axis = axis_values(row[first_name] for row in rows)
+    second_axis = axis_values(row[second_name] for row in rows)
+    grid = {}
+    for row in rows:
         cell = (axis_index(first_axis, row[first_name]), axis_index(second_axis, row[second_name]))
         if cell in grid:
             raise PlaybackError(f"{where}:{row['line']}: {first_name} {row['text'][first_name]} and "
                                 f"{second_name} {row['text'][second_name]} appear twice in one table")
         grid[cell] = row["value"]
     if len(grid) != len(first_axis) * len(second_axis):
-        raise PlaybackError(f"{where}: table at line {found[0]['line']} is not a full grid: {len(grid)} rows for "
+        raise PlaybackError(f"{where}: table at line {rows[0]['line']} is not a full grid: {len(grid)} rows for "
                             f"{len(first_axis)} by {len(second_axis)} axis values")
-    return Table(found, first_axis, second_axis, grid)
+    return first_axis, second_axis, grid
+
+
+def same_axis(first, second):
+    return len(first) == len(second) and all(same(a, b) for a, b in zip(first, second))
+
+
+def brackets(rows, first_axis, name, where):
+    """The break bracket of each coupling row, None where the row has no break; every row at one coupling, on
+    either side, carries the same one."""
+    found = {}
+    for row in rows:
+        index = axis_index(first_axis, row[name])
+        bracket = (row["break_low"], row["break_high"]) if row["text"]["break_low"] else None
+        if index not in found:
+            found[index] = (bracket, row["line"])
+            continue
+        known, line = found[index]
+        if (known is None) != (bracket is None) or (bracket and not all(map(same, known, bracket))):
+            raise PlaybackError(f"{where}: rows {line} and {row['line']} at {name} {row['text'][name]} differ in "
+                                f"their break bracket")
+    return [found[index][0] for index in range(len(first_axis))]
 
 
 def axis_values(values):
@@ -372,6 +447,25 @@ def interpolate(first_axis, second_axis, grid, first, second, names=("first axis
     left, right, v = locate(second_axis, second, names[1])
     return ((1 - u) * (1 - v) * grid[low, left] + u * (1 - v) * grid[high, left]
             + (1 - u) * v * grid[low, right] + u * v * grid[high, right])
+
+
+def table_value(table, point):
+    """The table read at a point, on the side of the break its skew lies on."""
+    names = AXES[point.kind]
+    before = interpolate(table.first_axis, table.second_axis, table.grid, point.coupling, point.second, names)
+    if table.after is None:
+        return before
+    low_index, high_index, share = locate(table.first_axis, point.coupling, names[0])
+    ends = (table.brackets[low_index], table.brackets[high_index])
+    if None in ends:
+        return before
+    low, high = (ends[0][k] + share * (ends[1][k] - ends[0][k]) for k in (0, 1))
+    if point.second <= low or same(point.second, low):
+        return before
+    if point.second >= high or same(point.second, high):
+        return interpolate(table.first_axis, table.second_axis, table.after, point.coupling, point.second, names)
+    raise PlaybackError(f"skew {point.second:.6g} s lies inside the break bracket {low:.6g} to {high:.6g} s at "
+                        f"coupling {point.coupling:.6g} F, where the table holds both sides")
 
 
 # circuit
@@ -635,7 +729,7 @@ def glitch_error_mv(table, simulated):
     return abs(table - simulated) * 1e3
 
 
-def figures(outcomes, excused):
+def figures(outcomes, skipped):
     """Info lines and figure lines of judged outcomes; fails over an empty set."""
     lines = []
     worst = {}
@@ -651,11 +745,11 @@ def figures(outcomes, excused):
             worst["glitch_peak"] = max(worst.get("glitch_peak", error), error)
             lines.append(f"{point.place} glitch_peak at line {point.line}: {point.label()}: "
                          f"table {table * 1e3:.4f} mV, simulated {simulated * 1e3:.4f} mV, error {error:.4f} mV")
-    for point, key in excused:
-        lines.append(f"excused {point.kind} at line {point.line}: {point.label()}: no table, pending row {key}")
+    for point, key in skipped:
+        lines.append(f"skipped {point.kind} at line {point.line}: {point.label()}: its table is pending, row {key}")
     for kind in KINDS:
         judged = sum(1 for outcome in outcomes if outcome.job.point.kind == kind)
-        lines.append(f"{kind}: {judged} judged, {sum(1 for point, _ in excused if point.kind == kind)} excused")
+        lines.append(f"{kind}: {judged} judged, {sum(1 for point, _ in skipped if point.kind == kind)} excused")
     for kind in KINDS:
         if kind not in worst:
             raise PlaybackError(f"no judged {kind} point, so no worst {kind} figure is printed")
@@ -722,23 +816,23 @@ def prepare(arguments):
 
 
 def plan(arguments, setting):
-    """Jobs for the judged points and the excused points with their pending keys."""
+    """Jobs for the judged points, and the skipped points with the pending keys of their tables."""
     cell = setting["cell"]
     points = read_points(arguments.points, cell)
     pending = read_pending(arguments.pending)
     table_path = Path(arguments.tables) / setting["corner"] / f"{cell}.csv"
     rows = read_table_rows(table_path, setting["kit"], setting["corner"], cell)
-    jobs, excused = [], []
+    jobs, skipped = [], []
     for point in points:
         where = f"{arguments.points}:{point.line}"
+        key = table_key(point.row, setting["kit"], setting["corner"])
+        if key in pending:
+            skipped.append((point, key))
+            continue
         table = find_table(point, rows, table_path)
         if table is None:
-            key = f"xtalk:{setting['kit']}/{setting['corner']}/{cell}/{point.kind}"
-            if key not in pending:
-                raise PlaybackError(f"{where}: {point.kind} {point.label()} has no table in {table_path} "
-                                    f"and no pending row {key}")
-            excused.append((point, key))
-            continue
+            raise PlaybackError(f"{where}: {point.kind} {point.label()} has no table in {table_path} "
+                                f"and no pending row {key}")
         circuit = table.rows[0]
         receiver = circuit["text"]["receiver_cell"]
         if receiver not in setting["subckts"]:
@@ -750,8 +844,7 @@ def plan(arguments, setting):
             check_sense(point.row["sense"], point.row["input_edge"], circuit["text"]["output_edge"],
                         f"{table_path}:{circuit['line']}")
         try:
-            value = interpolate(table.first_axis, table.second_axis, table.grid, point.coupling, point.second,
-                                AXES[point.kind])
+            value = table_value(table, point)
             job = Job(len(jobs), point, value, circuit)
             DECKS[point.kind](job, setting, 0)
         except PlaybackError as error:
@@ -760,9 +853,9 @@ def plan(arguments, setting):
     for kind in KINDS:
         if not any(job.point.kind == kind for job in jobs):
             raise PlaybackError(f"{cell} has no judged {kind} point in {arguments.points} "
-                                f"({sum(1 for point, _ in excused if point.kind == kind)} excused), "
+                                f"({sum(1 for point, _ in skipped if point.kind == kind)} excused), "
                                 f"so no worst {kind} figure is printed")
-    return jobs, excused
+    return jobs, skipped
 
 
 def check_sense(sense, input_edge, output_edge, where):
@@ -787,7 +880,7 @@ def main(argv=None):
 
     try:
         setting = prepare(arguments)
-        jobs, excused = plan(arguments, setting)
+        jobs, skipped = plan(arguments, setting)
     except PlaybackError as error:
         print(f"playback failed: {error}", file=sys.stderr)
         return 1
@@ -806,7 +899,7 @@ def main(argv=None):
         print(f"{len(failures)} of {len(outcomes)} points failed", file=sys.stderr)
         return 1
     try:
-        lines = figures(outcomes, excused)
+        lines = figures(outcomes, skipped)
     except PlaybackError as error:
         print(f"playback failed: {error}", file=sys.stderr)
         return 1

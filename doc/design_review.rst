@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, and X1 to X4 from the building of the crosstalk study. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, and X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - The first point list read the glitch tables at their largest value, which lies at the largest coupling and the fastest aggressor, a corner of the domain that the study trains on, and the fault builds stopped on the refusal instead of playing back.
      - medium
      - Points on the grid are taken away from the table's corners, and the study refuses to fit when a committed point is in its training set.
-     - tests/test_crosstalk.py::test_training_on_a_playback_point_is_refused, tests/test_crosstalk.py::test_grid_point_avoids_the_corners
+     - tests/test_crosstalk.py::test_training_on_a_playback_point_is_refused, tests/test_playback_points.py::test_grid_nodes_and_flat_cells_are_not_chosen (points are chosen off the grid nodes, corners included)
      - fixed
    * - X4
      - a fault build runs the original tree's code
@@ -253,4 +253,74 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - high
      - Every fault build runs the copy's own sources first (PYTHONPATH=src).
      - tests/test_faults.py::test_every_patch_has_a_fault_entry_with_a_limited_build, signoff faults check
+     - fixed
+   * - X5
+     - glitch tables leave out the fast aggressors
+     - On a21oi_1, short net, 1 fF, the study's own glitch deck gave 157.1 mV at a 10 ps aggressor against 57.4 mV at 53.1 ps, where the aggressor axis started (A1=1 A2=1 B1=0).
+     - high
+     - Glitch aggressor transitions run from the kit's first index value, 0.01 ns, to its fifth, 0.2823 ns, in kits/sky130hd.toml, and the start grid and the corners of every glitch track reach 10 ps.
+     - tests/test_crosstalk.py::test_coupling_follows_the_net, the held-out gate of every crosstalk build, the playback points of the glitch tables
+     - fixed
+   * - X6
+     - the coupling range stops where the model misses
+     - a21oi_1 B1 to Y missed by 1.86 to 2.73 times the bound at 1.2 fF and 7.5 at 1.8 fF, and its tables stopped at 1 fF, while the pending row named the skew break as the cause.
+     - high
+     - Coupling runs from 0.1 fF to 1.5 times the net's own ground capacitance for every victim, as a rule of the net in the kit description. Each table that misses is left out by its key with its measured error.
+     - tests/test_crosstalk.py::test_coupling_follows_the_net, the per-table gate of ``brisk-victim xtalk`` over the whole domain and the rows it names in signoff/pending
+     - fixed; the tables that miss stand in signoff/pending
+   * - X7
+     - the glitch gate cannot fail on half of the a21oi_1 glitch tracks
+     - On 8 of 16 tracks the largest peak in the old domain was 19.6 to 30.3 mV, so an all-zero table passed the held-out gate, and width took no part in stopping.
+     - high
+     - Every figure with a bound takes part in the stop rule (glitch peak and glitch width on a glitch track), and the wider domain gives those tracks peaks of up to several hundred millivolts.
+     - tests/test_crosstalk.py::test_glitch_tracks_stop_on_peak_and_width, the stop reasons of the crosstalk report
+     - fixed
+   * - X8
+     - playback points that cannot disagree with the table
+     - The last-skew-interval point lay where delta delay is 0.000 ps on all four clkinv_8 long-net tracks at 20 fF, and the grid point sat on a grid node, so two of four points per table tested interpolation.
+     - medium
+     - Points are chosen per table: the steepest interval, the last interval of each axis that changes by more than the bound, both sides of a break and the held-out location with the largest model error; a point on a grid node or in a flat cell is dropped.
+     - tests/test_playback_points.py::test_grid_nodes_and_flat_cells_are_not_chosen, tests/test_playback_points.py::test_last_interval_past_the_bound_along_each_axis, tests/test_playback_points.py::test_points_of_a_break_lie_on_their_own_side
+     - fixed
+   * - X9
+     - a track short of held-out runs passes
+     - ``crosstalk.judge`` flagged a missing held-out run only when it failed or the track had none.
+     - high
+     - Each table is judged against the count of held-out points its track drew.
+     - tests/test_crosstalk.py::test_gate_fails_a_track_one_held_out_run_short
+     - fixed
+   * - X10
+     - the coupling fault dominates CI
+     - Its rebuild took 813 s of the 842 s signoff step on two cores.
+     - medium
+     - Measured where the time goes and rebuilt the whole study of the cell from the cache (CI budget document).
+     - the CI budget document
+     - fixed
+   * - XD1
+     - skew features assume one victim transition and no coupling
+     - One anchor per track and a line in coupling through it fitted another variable once the quiet victim moved with coupling, and at 6 to 21 fF the victim's edge moves past the window's late end.
+     - high
+     - Quiet timing comes from each run's own quiet copy when training and from four anchors read linearly in coupling when reading, and the late end is checked with counted runs at the largest coupling and extended until the delta delay there is below 2 ps.
+     - tests/test_crosstalk.py::test_gate_fails_an_open_window_and_an_unconverged_grid (an open window fails its table), held-out points inside both window ends at the largest coupling in every build
+     - fixed
+   * - XD3
+     - leaving a figure out makes CI fail
+     - A row per cell and figure dropped every table of that figure, the bench printed no value, and the spec row could not be excused.
+     - high
+     - Tables are left out by their key, the bench skips the points of a listed table and says so, and each spec row holds the worst error over the written tables.
+     - tests/test_crosstalk.py::test_pending_rows_leave_out_a_table, tests/test_playback.py::test_listed_table_is_skipped_and_the_rest_judged
+     - fixed
+   * - XD4
+     - the skew break is rarely found and placed coarsely
+     - Deviation sampling never flagged an unsampled jump of 97 ps, and between the true and the located boundary a reading was off by the jump.
+     - high
+     - Every run counts its crossings, a scan at the largest coupling finds the break, rows are bisected for a fixed count of halvings, each side has its own model and grid, and readers never interpolate across the bracket.
+     - tests/test_breaks.py (search, tracing, sides and reading off the grid in both axes, in the last interval and inside the bracket), tests/test_playback.py::test_break_is_read_on_the_point_side, held-out points on both sides of every break
+     - fixed
+   * - XD5
+     - the budget breaks once all victims exist, and partial fault builds catch for the wrong reason
+     - About 3000 s of crosstalk on two cores for seven victims; a fault build limited to some tracks writes a CSV without the others and the bench fails on the absent rows.
+     - medium
+     - The arithmetic of runs and two-core time stands in the CI budget document before widening, and each crosstalk fault rebuilds the whole study of its cell from the cache.
+     - the CI budget document, signoff faults check with each fault caught by a value in its spec row
      - fixed

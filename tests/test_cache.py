@@ -53,6 +53,18 @@ def test_key_changes_with_every_input(tree):
         seen.add(key)
 
 
+def test_key_holds_no_build_folder_but_the_content_of_its_files(tmp_path):
+    keys = []
+    for name, cell in (("one", "r1 A Y 1"), ("two", "r1 A Y 1"), ("three", "r1 A Y 2")):
+        build = tmp_path / name / "build"
+        (build / "cells").mkdir(parents=True)
+        (build / "cells" / "cell.sp").write_text(f".subckt cell A Y\n{cell}\n.ends\n")
+        deck = f"* deck\n.include {build / 'cells' / 'cell.sp'}\n.end\n"
+        keys.append(Cache(build / "cache").key(deck, "set num_threads=1\n"))
+    # a copy of the build under another folder keys alike; another cell file does not
+    assert keys[0] == keys[1] and keys[2] != keys[0]
+
+
 def test_key_needs_the_tools_and_files(tree):
     root, deck, spiceinit = tree
     with pytest.raises(CacheError, match="no-such-ngspice"):

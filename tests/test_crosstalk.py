@@ -57,42 +57,58 @@ def test_table_read_outside_an_axis_is_refused(x, y):
 
 # the gate
 
-def track(label, ratios, kind="delta_delay", failed=()):
+def track(label, ratios, kind="delta_delay", failed=(), held_out=None, **extra):
     family = "delta" if kind == "delta_delay" else "glitch"
-    return {"label": label, "kind": family, "failed": list(failed),
-            "unseen": [{"kind": kind, "coupling": 1e-15, "second": 0.0, "simulated": 1e-11, "model": 1e-11,
-                        "table": 1e-11, "model_ratio": model, "table_ratio": table} for model, table in ratios]}
+    key = f"xtalk:{label}/{kind}"
+    return {"label": label, "kind": family, "failed": list(failed), "tables": {kind: {"key": key, "converged": True}},
+            "held_out": len(ratios) if held_out is None else held_out,
+            "unseen": [{"kind": kind, "key": key, "coupling": 1e-15, "second": 0.0, "simulated": 1e-11,
+                        "model": 1e-11, "table": 1e-11, "model_ratio": model, "table_ratio": table}
+                       for model, table in ratios]} | extra
 
 
-def glitch_tracks():
-    return [track("glitch", [(0.1, 0.1)], "glitch_peak") | {"unseen": [
-        dict(row, kind=kind) for kind in ("glitch_peak", "glitch_width")
-        for row in track("glitch", [(0.1, 0.1)], "glitch_peak")["unseen"]]}]
+def verdict(tracks, label="a", kind="delta_delay"):
+    return judge({"tracks": tracks})[f"xtalk:{label}/{kind}"]
 
 
 def test_gate_just_past_and_just_under_the_bound():
-    passing = judge({"tracks": [track("a", [(0.99, 0.5)])] + glitch_tracks()})
-    failing = judge({"tracks": [track("a", [(0.5, 1.01)])] + glitch_tracks()})
-    assert passing["delta_delay"].passed
-    assert not failing["delta_delay"].passed and failing["delta_delay"].worst["source"] == "table"
+    passing = verdict([track("a", [(0.99, 0.5)])])
+    failing = verdict([track("a", [(0.5, 1.01)])])
+    assert passing.passed
+    assert not failing.passed and failing.worst["source"] == "table"
 
 
 def test_gate_takes_the_worst_in_either_order():
     for ratios in ([(0.3, 0.2), (0.8, 0.1)], [(0.8, 0.1), (0.3, 0.2)]):
-        verdict = judge({"tracks": [track("a", ratios)] + glitch_tracks()})["delta_delay"]
-        assert verdict.worst["ratio"] == 0.8
+        assert verdict([track("a", ratios)]).worst["ratio"] == 0.8
     for tracks in ([track("a", [(0.2, 0.2)]), track("b", [(0.6, 0.6)])],
                    [track("b", [(0.6, 0.6)]), track("a", [(0.2, 0.2)])]):
-        assert judge({"tracks": tracks + glitch_tracks()})["delta_delay"].worst["label"] == "b"
+        worst = crosstalk.worst_of(judge({"tracks": tracks}), "delta_delay")
+        assert worst["label"] == "b"
+        assert crosstalk.worst_of(judge({"tracks": tracks}), "delta_delay", {"xtalk:a/delta_delay"})["label"] == "a"
 
 
 def test_gate_fails_on_a_failed_or_missing_held_out_run():
-    failed = judge({"tracks": [track("a", [(0.1, 0.1)], failed=[{"kind": "unseen"}])] + glitch_tracks()})
-    empty = judge({"tracks": [track("a", [])] + glitch_tracks()})
-    garbled = judge({"tracks": [track("a", [(float("nan"), 0.1)])] + glitch_tracks()})
-    assert not failed["delta_delay"].passed and not empty["delta_delay"].passed
-    assert not garbled["delta_delay"].passed
-    assert not judge({"tracks": [track("a", [(0.1, 0.1)])]})["glitch_peak"].passed
+    assert not verdict([track("a", [(0.1, 0.1)], failed=[{"kind": "unseen"}])]).passed
+    assert not verdict([track("a", [])]).passed
+    assert not verdict([track("a", [(float("nan"), 0.1)])]).passed
+
+
+def test_gate_fails_a_track_one_held_out_run_short():
+    assert verdict([track("a", [(0.1, 0.1)] * 6, held_out=6)]).passed
+    short = verdict([track("a", [(0.1, 0.1)] * 5, held_out=6)])
+    assert not short.passed and "5 settled held-out runs of 6" in short.problems[0]
+
+
+def test_gate_fails_an_open_window_and_an_unconverged_grid():
+    opened = verdict([track("a", [(0.1, 0.1)], window_open=(4e-10, 3e-12))])
+    assert not opened.passed and "3.0 ps at skew 400.0 ps" in opened.problems[0]
+    unconverged = track("a", [(0.1, 0.1)])
+    unconverged["tables"]["delta_delay"]["converged"] = False
+    assert not verdict([unconverged]).passed
+    # a break that the table carries is judged by its errors alone
+    found = {"coupling": 6e-15, "low": 1e-10, "high": 1.02e-10, "before": 1.9e-10, "after": 0.0, "crossings": [3, 1]}
+    assert verdict([track("a", [(0.1, 0.1)], breaks=[found])]).passed
 
 
 # setup and pending rows
@@ -105,12 +121,22 @@ def test_setup_of_the_kit(sky130):
 
 
 def test_setup_refuses_a_garbled_section(sky130):
-    broken = dict(sky130.crosstalk, coupling={AOI: [1e-15, 1e-16]})
-    with pytest.raises(CrosstalkError):
-        Setup.from_kit(type(sky130)(**{**sky130.__dict__, "crosstalk": broken}), AOI)
+    for change in ({"coupling_floor": 7e-15}, {"coupling_ground_share": -1.0}, {"coupling_floor": "small"},
+                   {"aggressor_range": [2.823e-10, 1e-11]}):
+        broken = dict(sky130.crosstalk, **change)
+        with pytest.raises(CrosstalkError):
+            Setup.from_kit(type(sky130)(**{**sky130.__dict__, "crosstalk": broken}), AOI)
     missing = {key: value for key, value in sky130.crosstalk.items() if key != "nets"}
     with pytest.raises(CrosstalkError):
         Setup.from_kit(type(sky130)(**{**sky130.__dict__, "crosstalk": missing}), AOI)
+
+
+def test_coupling_follows_the_net(sky130):
+    setup = Setup.from_kit(sky130, AOI)
+    ranges = {net.name: setup.coupling(net) for net in setup.nets}
+    # 1.5 times 4 fF and 14 fF of ground capacitance
+    assert ranges["short"] == pytest.approx((0.1e-15, 6e-15))
+    assert ranges["long"] == pytest.approx((0.1e-15, 21e-15))
 
 
 def test_wrong_kit_is_refused():
@@ -118,17 +144,36 @@ def test_wrong_kit_is_refused():
         load_kit("nokit")
 
 
-def test_pending_rows_leave_out_a_figure(tmp_path):
+DELTA_KEY = (f"xtalk:sky130hd/tt/{AOI}/delta_delay/B1/Y/negative_unate/A1=0,A2=1/fall/same/1.225e-10/1.225e-10/"
+             f"long")
+GLITCH_KEY = f"xtalk:sky130hd/tt/{AOI}/glitch_peak/Y/A1=1,A2=1,B1=0/short"
+
+
+def test_pending_rows_leave_out_a_table(tmp_path):
     path = tmp_path / "pending"
-    path.write_text(f"xtalk:sky130hd/tt/{AOI}/delta_delay  held-out error 2.9 ps against a bound of 2 ps\n")
+    path.write_text(f"{DELTA_KEY}  held-out error 2.9 ps against a bound of 2 ps\n"
+                    f"{GLITCH_KEY}  held-out error 31 mV against a bound of 30 mV\n"
+                    f"{GLITCH_KEY.replace('/tt/', '/ss/')}  held-out error 31 mV at the slow corner\n")
     rows = pending.read(path)
-    assert pending.xtalk_left_out(rows, "sky130hd", "tt") == {(AOI, "delta_delay")}
+    assert pending.xtalk_left_out(rows, "sky130hd", "tt") == {DELTA_KEY, GLITCH_KEY}
     assert pending.problems(rows, path) == []
-    path.write_text(f"xtalk:sky130hd/tt/{AOI}/delta_delay  the model misses somewhere\n")
+    path.write_text(f"{DELTA_KEY}  the model misses somewhere\n")
     assert pending.problems(pending.read(path), path)
-    path.write_text(f"xtalk:sky130hd/tt/{AOI}  held-out error 2.9 ps here\n")
-    with pytest.raises(pending.PendingError):
-        pending.xtalk_left_out(pending.read(path), "sky130hd", "tt")
+    for key in (f"xtalk:sky130hd/tt/{AOI}/delta_delay", DELTA_KEY.rsplit("/", 1)[0], GLITCH_KEY + "/extra",
+                f"xtalk:sky130hd/tt/{AOI}/glitch_slope/Y/A1=1/short", DELTA_KEY.replace("/same/", "//")):
+        path.write_text(f"{key}  held-out error 2.9 ps here\n")
+        with pytest.raises(pending.PendingError):
+            pending.xtalk_left_out(pending.read(path), "sky130hd", "tt")
+
+
+def test_table_key_of_both_kinds():
+    delta = {"kit": "sky130hd", "corner": "tt", "cell": AOI, "kind": "delta_delay", "related_pin": "B1",
+             "output": "Y", "sense": "negative_unate", "side": "A1=0 A2=1", "input_edge": "fall", "direction": "same",
+             "victim_transition": "1.225e-10", "aggressor_transition": "1.225e-10", "net": "long"}
+    glitch = {"kit": "sky130hd", "corner": "tt", "cell": AOI, "kind": "glitch_peak", "output": "Y",
+              "side": "A1=1 A2=1 B1=0", "net": "short"}
+    assert crosstalk.table_key(delta) == DELTA_KEY
+    assert crosstalk.table_key(glitch) == GLITCH_KEY
 
 
 # points and files
@@ -162,6 +207,7 @@ def test_playback_points_read_and_garbled(tmp_path):
 
 class FakeStudy:
     cell = INVERTER
+    points = crosstalk.CrosstalkStudy.points
 
 
 def fake_track(training):
@@ -205,17 +251,13 @@ def table_file(tmp_path, values, first=(1e-15, 2e-15), second=(0.0, 1e-10, 2e-10
     return path
 
 
-def test_tables_read_back_and_points_chosen(tmp_path):
+def test_tables_read_back_with_their_key(tmp_path):
     values = [[1e-12, 5e-12, 0.0], [2e-12, 9e-12, 1e-12]]
     tables = crosstalk.read_tables(table_file(tmp_path, values))
     (row, first, second, grid), = tables.values()
     assert grid.tolist() == values
-    points = {point["place"]: point for point in crosstalk.playback_points(tables)}
-    assert (points["grid"]["coupling_capacitance"], points["grid"]["skew"]) == ("2e-15", "1e-10")
-    # the steepest step is 9 ps to 1 ps on the 2 fF row, read between the rows and between 100 and 200 ps
-    assert float(points["steepest"]["skew"]) == pytest.approx(1.5e-10)
-    assert float(points["steepest"]["coupling_capacitance"]) == pytest.approx(math.sqrt(2) * 1e-15)
-    assert float(points["last second axis"]["skew"]) == pytest.approx(1.5e-10)
+    assert crosstalk.table_key(row) == (f"xtalk:sky130hd/tt/{INVERTER}/delta_delay/A/Y/negative_unate/-/rise/"
+                                        f"opposite/1.225e-10/1.225e-10/short")
 
 
 def test_table_that_is_not_a_full_grid_is_refused(tmp_path):
@@ -275,9 +317,10 @@ def test_skew_places_the_aggressor(sky130, tmp_path):
 def test_coupled_reading(sky130):
     deck = decks.Deck("coupled", "", (), 1e-12, 1e-9, decks.COUPLED_NAMES, 1e-11, 1.8, 0.0)
     text = ("coupled_last = 2.1e-10\ncoupled_first = 1.9e-10\nquiet_05 = 1.1e-10\nquiet_50 = 1.6e-10\n"
-            "quiet_95 = 2.4e-10\ncoupled_settle = 0.01\nquiet_settle = 0.0\n")
+            "quiet_95 = 2.4e-10\ncoupled_settle = 0.01\nquiet_settle = 0.0\ncoupled_crossings = 3\n")
     value = decks.read_coupled(deck, text)
     assert value["delta"] == pytest.approx(5e-11) and value["second_crossing"] == pytest.approx(2e-11)
+    assert value["crossings"] == 3
     with pytest.raises(MeasureError):
         decks.read_coupled(deck, text.replace("coupled_settle = 0.01", "coupled_settle = 0.05"))
     with pytest.raises(MeasureError):
@@ -301,14 +344,6 @@ def test_glitch_deck_and_reading(sky130, tmp_path):
         decks.read_glitch(deck, text.replace("width_end = 1.8e-10", "width_end = 0.9e-10"))
 
 
-def test_grid_point_avoids_the_corners(tmp_path):
-    # the largest value sits on a corner, which the study trains on; the next largest is taken
-    values = [[1e-12, 5e-12, 30e-12], [2e-12, 9e-12, 1e-12]]
-    tables = crosstalk.read_tables(table_file(tmp_path, values))
-    grid = next(point for point in crosstalk.playback_points(tables) if point["place"] == "grid")
-    assert (grid["coupling_capacitance"], grid["skew"]) == ("2e-15", "1e-10")
-
-
 def test_glitch_quiet_level_and_recovery_just_past_their_limits(sky130, tmp_path):
     deck = decks.Deck("glitch", "", (), 1e-12, 1e-9, decks.GLITCH_NAMES, 1e-11, 1.8, 1.8)
     text = "quiet = {quiet}\nsettle = {settle}\nextreme = 1.5\nwidth_start = 1e-10\nwidth_end = 2e-10\n"
@@ -324,7 +359,7 @@ def test_glitch_quiet_level_and_recovery_just_past_their_limits(sky130, tmp_path
 def test_coupled_settle_just_past_its_limit():
     deck = decks.Deck("coupled", "", (), 1e-12, 1e-9, decks.COUPLED_NAMES, 1e-11, 1.8, 0.0)
     text = ("coupled_last = 2e-10\ncoupled_first = 2e-10\nquiet_05 = 1e-10\nquiet_50 = 1.5e-10\nquiet_95 = 2e-10\n"
-            "coupled_settle = {settle}\nquiet_settle = 0.0\n")
+            "coupled_settle = {settle}\nquiet_settle = 0.0\ncoupled_crossings = 1\n")
     assert decks.read_coupled(deck, text.format(settle=0.035))["second_crossing"] == 0.0
     with pytest.raises(MeasureError):
         decks.read_coupled(deck, text.format(settle=0.037))
@@ -391,3 +426,15 @@ def test_coupling_of_a_rendered_point_is_checked(sky130, tmp_path):
                             ("A1", "A2", "B1"), "A1", 2e-15, coupling, ramp_times(5.31e-11, 0.2, 0.8), 20e3)
         with pytest.raises(decks.DeckError, match="not positive"):
             decks.glitch_deck(sky130, "tt", point, path)
+
+
+def test_glitch_tracks_stop_on_peak_and_width():
+    rule = crosstalk.sampling.StopRule(crosstalk.STOP_KINDS["glitch"], 0.5)
+    calm = {"glitch_peak": [0.1, 0.2], "glitch_width": [0.3]}
+    assert rule.judge(calm, calm).met
+    # the peak well inside, the width just past half its bound
+    wide = {"glitch_peak": [0.1], "glitch_width": [0.3, 0.51]}
+    judgement = rule.judge(wide, calm)
+    assert not judgement.met and judgement.figure == "glitch_width"
+    with pytest.raises(crosstalk.sampling.SamplingError):
+        rule.judge({"glitch_peak": [0.1]}, calm)

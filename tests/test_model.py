@@ -230,6 +230,12 @@ def test_save_and_load_predict_alike(fitted, tmp_path):
         assert np.array_equal(ours, theirs)
 
 
+def test_mean_without_the_deviation_is_the_same(fitted):
+    unseen = np.array([[0.25, 0.45], [0.9, 0.1]])
+    mean, deviation = fitted.predict(unseen, deviation=False)
+    assert deviation is None and np.allclose(mean, fitted.predict(unseen)[0], rtol=1e-12, atol=0)
+
+
 # leave-one-out
 
 @pytest.mark.parametrize("groups", [None, ((0,), tuple(range(1, len(LEVELS))))])

@@ -18,8 +18,11 @@ BENCH = ROOT / "benches" / "xtalk_playback.py"
 POINTS = CASES / "playback_points.csv"
 TABLE = CASES / "playback_table.csv"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
-DELTA_KEY = f"xtalk:sky130hd/tt/{INVERTER}/delta_delay"
-GLITCH_KEY = f"xtalk:sky130hd/tt/{INVERTER}/glitch_peak"
+DELTA_KEY = f"xtalk:sky130hd/tt/{INVERTER}/delta_delay/A/Y/negative_unate/-/rise/opposite/5e-11/5e-11/n2"
+SAME_KEY = f"xtalk:sky130hd/tt/{INVERTER}/delta_delay/A/Y/negative_unate/-/rise/same/5e-11/5e-11/n2"
+GLITCH_KEY = f"xtalk:sky130hd/tt/{INVERTER}/glitch_peak/Y/A=1/n2"
+HIGH_KEY = f"xtalk:sky130hd/tt/{INVERTER}/glitch_peak/Y/A=0/n2"
+FIGURE_KEY = f"xtalk:sky130hd/tt/{INVERTER}/delta_delay"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 VDD = 1.8
 
@@ -169,26 +172,45 @@ def test_damaged_inputs_fail(tmp_path, models, damage, words):
     failed(run_bench(tmp_path, models, points, table), words)
 
 
-def test_point_without_a_table_fails(tmp_path, models):
+@pytest.mark.parametrize("pending", [(), (FIGURE_KEY,)], ids=["no row", "figure row"])
+def test_point_without_a_table_fails(tmp_path, models, pending):
     point = dict(DELTA_POINT, direction="same")
-    completed = run_bench(tmp_path, models, points_text([point, GLITCH_POINT]), TABLE.read_text())
+    completed = run_bench(tmp_path, models, points_text([point, GLITCH_POINT]), TABLE.read_text(), pending)
     failed(completed, "has no table in")
-    assert DELTA_KEY in completed.stderr
+    assert f"no pending row {SAME_KEY}" in completed.stderr
 
 
 def test_point_without_a_table_is_excused_by_a_pending_row(tmp_path, models, monkeypatch):
     point = dict(DELTA_POINT, direction="same")
-    _, jobs, excused = plan(tmp_path, models, monkeypatch, points_text([DELTA_POINT, point, GLITCH_POINT]),
-                            TABLE.read_text(), pending=[DELTA_KEY])
+    _, jobs, skipped = plan(tmp_path, models, monkeypatch, points_text([DELTA_POINT, point, GLITCH_POINT]),
+                            TABLE.read_text(), pending=[SAME_KEY])
     assert [(item.point.kind, item.point.row["direction"]) for item in jobs] == [
         ("delta_delay", "opposite"), ("glitch_peak", "")]
-    assert [(item.row["direction"], key) for item, key in excused] == [("same", DELTA_KEY)]
+    assert [(item.row["direction"], key) for item, key in skipped] == [("same", SAME_KEY)]
+
+
+def test_listed_table_present_in_the_csv_is_skipped(tmp_path, models, monkeypatch):
+    points = points_text([DELTA_POINT, GLITCH_POINT, GLITCH_HIGH])
+    _, jobs, skipped = plan(tmp_path, models, monkeypatch, points, played_tables((0.0, 0.0, 0.0, 0.0)),
+                            pending=[HIGH_KEY])
+    assert [item.point.line for item in jobs] == [2, 3]
+    assert [(item.line, key) for item, key in skipped] == [(4, HIGH_KEY)]
 
 
 def test_only_excused_points_print_no_figure(tmp_path, models):
     points = [dict(DELTA_POINT, net="n9"), dict(GLITCH_POINT, net="n9")]
-    completed = run_bench(tmp_path, models, points_text(points), TABLE.read_text(), pending=[DELTA_KEY, GLITCH_KEY])
+    pending = [key.replace("/n2", "/n9") for key in (DELTA_KEY, GLITCH_KEY)]
+    completed = run_bench(tmp_path, models, points_text(points), TABLE.read_text(), pending)
     failed(completed, "no judged delta_delay point")
+
+
+@pytest.mark.parametrize("row, key", [
+    (dict(DELTA_POINT, side="A1=0 A2=1", victim_transition="1.225e-10"),
+     f"xtalk:sky130hd/tt/{INVERTER}/delta_delay/A/Y/negative_unate/A1=0,A2=1/rise/opposite/1.225e-10/5e-11/n2"),
+    (BASE_POINTS[2], "xtalk:sky130hd/tt/sky130_fd_sc_hd__a21oi_1/glitch_peak/Y/A1=1,A2=1,B1=0/n2"),
+], ids=["two-pin side", "glitch"])
+def test_table_key_by_hand(row, key):
+    assert playback.table_key(row, "sky130hd", "tt") == key
 
 
 def test_no_worst_figure_over_an_empty_kind():
@@ -233,6 +255,67 @@ def test_bilinear_interpolation_by_hand(tmp_path, models, monkeypatch, coupling,
     table = table_text(rows + BASE_ROWS[4:])
     _, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([point, GLITCH_POINT]), table)
     assert jobs[0].table == pytest.approx(hand * 1e-12, rel=1e-12)
+
+
+# a delta delay table with a break, read by hand
+
+AFTER_GRID = {(1e-14, 1e-11): 9, (1e-14, 2e-11): 14, (1e-14, 5e-11): 10,
+              (2e-14, 1e-11): 11, (2e-14, 2e-11): 13, (2e-14, 5e-11): 17,
+              (4e-14, 1e-11): 15, (4e-14, 2e-11): 20, (4e-14, 5e-11): 16}
+BRACKETS = {1e-14: ("", ""), 2e-14: ("1.1e-11", "1.3e-11"), 4e-14: ("1.3e-11", "1.7e-11")}
+
+
+def break_rows():
+    return [dict(DELTA_ROW, coupling_capacitance=repr(c), skew=repr(s), value=repr(v * 1e-12), branch=branch,
+                 break_low=BRACKETS[c][0], break_high=BRACKETS[c][1])
+            for branch, values in (("before", HAND_GRID), ("after", AFTER_GRID)) for (c, s), v in values.items()]
+
+
+@pytest.mark.parametrize("coupling, skew, hand", [
+    # bracket 1.15 to 1.4e-11 at u = 0.25, before grid at v = 0.1: 1.35 + 1.35 + 0.525 + 0.2
+    (2.5e-14, 1.1e-11, 3.425),
+    # bracket 1.2 to 1.5e-11 at u = 0.5, after grid at v = 0.8: 1.1 + 1.5 + 5.2 + 8.0
+    (3e-14, 1.8e-11, 15.8),
+    # last intervals, bracket 1.25 to 1.6e-11 at u = 0.75, after grid at v = 0.8: 0.65 + 3.0 + 3.4 + 9.6
+    (3.5e-14, 4.4e-11, 16.65),
+    # the 1e-14 row has no break, so the before grid stands at u = 0.5, v = 0.8: 0.3 + 0.7 + 1.6 + 2.0
+    (1.5e-14, 4.4e-11, 4.6),
+], ids=["before", "after", "last intervals", "row without a bracket"])
+def test_break_is_read_on_the_point_side(tmp_path, models, monkeypatch, coupling, skew, hand):
+    point = dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew=repr(skew))
+    table = table_text(break_rows() + BASE_ROWS[4:])
+    _, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([point, GLITCH_POINT]), table)
+    assert jobs[0].table == pytest.approx(hand * 1e-12, rel=1e-12)
+
+
+def test_point_inside_the_bracket_is_refused(tmp_path, models):
+    point = dict(DELTA_POINT, coupling_capacitance="3e-14", skew="1.35e-11")
+    table = table_text(break_rows() + BASE_ROWS[4:])
+    completed = run_bench(tmp_path, models, points_text([point, GLITCH_POINT]), table)
+    failed(completed, "skew 1.35e-11 s lies inside the break bracket 1.2e-11 to 1.5e-11 s")
+    assert "coupling 3e-14 F skew 1.35e-11 s" in completed.stderr
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("one branch", "has the before side of a break and no after side"),
+    ("one-ended bracket", "has one end empty"),
+    ("low above high", "break_low 1.3e-11 is above break_high 1.1e-11"),
+    ("branch on a glitch row", "glitch_peak row fills branch"),
+    ("sides differ in a bracket", "differ in their break bracket"),
+])
+def test_damaged_break_fails(tmp_path, models, damage, words):
+    rows, glitches = break_rows(), BASE_ROWS[4:]
+    if damage == "one branch":
+        rows = [row for row in rows if row["branch"] == "before"]
+    elif damage == "one-ended bracket":
+        rows[4]["break_high"] = ""
+    elif damage == "low above high":
+        rows[4].update(break_low="1.3e-11", break_high="1.1e-11")
+    elif damage == "branch on a glitch row":
+        glitches = [dict(row, branch="before") for row in glitches]
+    elif damage == "sides differ in a bracket":
+        rows[13]["break_high"] = "1.4e-11"
+    failed(run_bench(tmp_path, models, points_text([DELTA_POINT, GLITCH_POINT]), table_text(rows + glitches)), words)
 
 
 # judging
@@ -288,8 +371,8 @@ SKEW = (0.0, 4e-11)
 AGGRESSOR = (4e-11, 7e-11)
 
 
-def played_tables(targets):
-    """Tables whose bilinear reading at each played point gives its target, with four unequal corners."""
+def played_rows(targets):
+    """Rows of tables whose bilinear reading at each played point gives its target, with four unequal corners."""
     opposite, same, low, high = targets
 
     def delta(target):
@@ -302,7 +385,11 @@ def played_tables(targets):
     rows += grid(DELTA_ROW, COUPLING, SKEW, delta(same), input_edge="fall", output_edge="rise", direction="same")
     rows += grid(GLITCH_ROW, COUPLING, AGGRESSOR, glitch(low))
     rows += grid(GLITCH_ROW, COUPLING, AGGRESSOR, glitch(high), side="A=0", quiet_level="1")
-    return table_text(rows)
+    return rows
+
+
+def played_tables(targets):
+    return table_text(played_rows(targets))
 
 
 def results(folder):
@@ -317,7 +404,7 @@ def bound(delta):
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory, models):
     folder = tmp_path_factory.mktemp("played")
-    completed = run_bench(folder, models, points_text(PLAYED), played_tables((0.0, 0.0, 0.0, 0.0)), [DELTA_KEY])
+    completed = run_bench(folder, models, points_text(PLAYED), played_tables((0.0, 0.0, 0.0, 0.0)), [SAME_KEY])
     assert completed.returncode == 0, completed.stderr
     found = results(folder)
     return tuple(float(found[key]["simulated"]) for key in (
@@ -333,21 +420,42 @@ def test_played_figures_are_known(tmp_path, models, simulated):
     assert low > 0.0 > high
 
     targets = (opposite + 0.5 * bound(opposite), same - 0.8 * bound(same), low + 0.007, high - 0.003)
-    completed = run_bench(tmp_path, models, points_text(PLAYED), played_tables(targets), [DELTA_KEY])
+    completed = run_bench(tmp_path, models, points_text(PLAYED), played_tables(targets), [SAME_KEY])
     assert completed.returncode == 0, completed.stderr
     assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0},
                                                       abs=0.01)
     found = results(tmp_path)
     assert float(found["grid delta_delay"]["figure"]) == pytest.approx(0.5, abs=1e-3)
     assert float(found["last glitch_peak"]["figure"]) == pytest.approx(3.0, abs=0.01)
-    assert f"excused delta_delay at line 6" in completed.stdout
+    assert "skipped delta_delay at line 6: A->Y rise same side - net n2" in completed.stdout
+    assert f"its table is pending, row {SAME_KEY}" in completed.stdout
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("present", [False, True], ids=["absent", "present"])
+def test_listed_table_is_skipped_and_the_rest_judged(tmp_path, models, simulated, present):
+    opposite, same, low, high = simulated
+
+    # the listed table reads 40 mV off, so judging it would move the worst glitch figure
+    targets = (opposite + 0.5 * bound(opposite), same - 0.8 * bound(same), low + 0.007, high - 0.04)
+    rows = [row for row in played_rows(targets) if present or row["side"] != "A=0"]
+    completed = run_bench(tmp_path, models, points_text(PLAYED[:4]), table_text(rows), [HIGH_KEY])
+    assert completed.returncode == 0, completed.stderr
+    skips = [line for line in completed.stdout.splitlines() if line.startswith("skipped")]
+    assert len(skips) == 1 and skips[0].startswith("skipped glitch_peak at line 5:"), completed.stdout
+    assert skips[0].endswith(f"its table is pending, row {HIGH_KEY}")
+    assert "delta_delay: 2 judged, 0 excused" in completed.stdout
+    assert "glitch_peak: 1 judged, 1 excused" in completed.stdout
+    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0},
+                                                      abs=0.01)
+    assert "last glitch_peak" not in results(tmp_path)
 
 
 @pytest.mark.ngspice
 def test_swapped_signs_are_caught(tmp_path, models, simulated):
     opposite, same, low, high = simulated
     completed = run_bench(tmp_path, models, points_text(PLAYED), played_tables((-opposite, -same, -low, -high)),
-                          [DELTA_KEY])
+                          [SAME_KEY])
     assert completed.returncode == 0, completed.stderr
     printed = figures(completed.stdout)
     ratios = [2 * abs(delta) / bound(delta) for delta in (opposite, same)]

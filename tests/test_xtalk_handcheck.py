@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from brisk_victim.crosstalk import read_table, read_tables
+from brisk_victim.crosstalk import read_table, read_tables, written
 from brisk_victim.kit import load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -131,3 +131,43 @@ def test_delta_delay_against_a_second_simulation(tmp_path):
 
     assert written > 5e-12, "the hand check needs a delta that a factor of 2 moves past the bound"
     assert abs(written - delta) <= max(0.05 * abs(delta), 2e-12)
+
+
+def test_break_against_a_second_simulation(tmp_path):
+    # A1 falls and Y rises on the short net, beside a falling aggressor; its largest break row, read 1 ps outside
+    # each end of the bracket
+    listed = (f"xtalk:sky130hd/tt/{AOI}/delta_delay/A1/Y/negative_unate/A2=1,B1=0/fall/opposite/1.225e-10/1.225e-10/"
+              f"short")
+    if listed in (ROOT / "signoff" / "pending").read_text():
+        pytest.xfail(f"{listed} is left out of the written tables by its pending row")
+    tables = read_tables(TABLES / f"{AOI}.csv")
+    key = next(key for key, (row, *_) in tables.items()
+               if row["kind"] == "delta_delay" and row["branch"] == "before" and row["related_pin"] == "A1"
+               and row["input_edge"] == "fall" and row["direction"] == "opposite" and row["net"] == "short")
+    row, couplings, _, _ = tables[key]
+    table = written(tables, key[:-1])
+    index = int(np.flatnonzero(~np.isnan(row["highs"]))[-1])
+    coupling = couplings[index]
+    transition = float(row["victim_transition"])
+    aggressor = float(row["aggressor_transition"])
+    middle = START + transition / SWING / 2
+
+    found = {}
+    for side, skew in (("before", row["lows"][index] - 1e-12), ("after", row["highs"][index] + 1e-12)):
+        aggressor_start = middle + skew - aggressor / SWING / 2
+        body = "\n".join([SUPPLIES, ramp("va1", "A1", START, transition, rising=False), f"va2 A2 0 {VDD}",
+                          "vb1 B1 0 0", ramp("vagg", "agg", aggressor_start, aggressor, rising=False),
+                          f"vquiet still 0 {VDD}",
+                          f"xc A1 A2 B1 VGND VNB VPB VPWR c0 {AOI}", net("c", "agg", coupling),
+                          f"xq A1 A2 B1 VGND VNB VPB VPWR q0 {AOI}", net("q", "still", coupling)])
+        time, (coupled, quiet) = simulate(tmp_path / side, body, ["c1", "q1"])
+        delta = last_crossing(time, coupled, VDD / 2, True) - last_crossing(time, quiet, VDD / 2, True)
+        found[side] = (delta, table.read(coupling, skew))
+
+    # the simulated delta delay jumps down across the bracket, and each side of the table follows its own side
+    (before, read_before), (after, read_after) = found["before"], found["after"]
+    assert before - after > max(0.05 * abs(before), 2e-12), found
+    assert read_before - read_after > max(0.05 * abs(read_before), 2e-12), found
+    for simulated, read in ((before, read_before), (after, read_after)):
+        assert abs(read - simulated) <= max(0.2 * abs(simulated), 5e-12), found
+

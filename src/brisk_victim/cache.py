@@ -97,14 +97,18 @@ class Cache:
     def key(self, deck_text, spiceinit, base="."):
         hasher = hashlib.sha256()
 
+        # the build folder's own path is left out, because a copy of the project (a fault build) renders the same
+        # decks under another folder; every included file still enters by its content
+        build = str(self.root.resolve().parent)
+
         def add(label, value):
             data = value.encode() if isinstance(value, str) else value
             hasher.update(f"{label} {len(data)}\n".encode())
             hasher.update(data)
 
-        add("deck", deck_text)
+        add("deck", deck_text.replace(build, "$BUILD"))
         for path in included_files(deck_text, base, self.includes):
-            add("include", f"{path} {self.digest(path)}")
+            add("include", f"{str(path).replace(build, '$BUILD')} {self.digest(path)}")
         add("spiceinit", spiceinit)
         for path in osdi_files(spiceinit):
             add("osdi", f"{path} {self.digest(path)}")

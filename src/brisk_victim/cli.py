@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benchmark, crosstalk, gate, liberty, pending, report
+from . import benchmark, crosstalk, gate, liberty, pending, playback, report
 from .kit import ROOT, KitError, load_kit
 from .netlist import write_atomic
 from .study import CellStudy, StudyError
@@ -162,31 +162,32 @@ def characterise_xtalk(arguments):
         tables = study.tables()
         data = dict(crosstalk.results(study, tables, started), commit=built)
         verdicts = crosstalk.judge(data)
-        data["verdicts"] = {kind: {"passed": verdict.passed, "worst": verdict.worst, "problems": list(verdict.problems)}
-                            for kind, verdict in verdicts.items()}
+        data["verdicts"] = {key: {"kind": verdict.kind, "passed": verdict.passed, "worst": verdict.worst,
+                                  "problems": list(verdict.problems), "listed": key in left_out}
+                            for key, verdict in verdicts.items()}
         write_json(folder / f"{cell}.json", data)
-        kept = []
-        for kind, verdict in verdicts.items():
-            listed = (cell, kind) in left_out
+        for key in sorted(left_out):
+            if key.split("/")[2] == cell and key not in verdicts:
+                failures.append(f"{key}: the pending list leaves out a table that the study does not have; remove "
+                                f"its row")
+        for key, verdict in verdicts.items():
+            listed = key in left_out
             if verdict.passed and listed:
-                failures.append(f"{cell} {kind}: left out by the pending list but every held-out point is within its "
-                                f"bound; remove its row")
+                failures.append(f"{key}: left out by the pending list but every held-out point is within its bound; "
+                                f"remove its row")
             elif not verdict.passed and not listed:
-                failures += [f"{cell} {kind}: {problem}" for problem in verdict.problems]
-                if verdict.worst is not None and verdict.worst["ratio"] > 1:
-                    failures.append(f"{cell}: {crosstalk.describe(verdict.worst)} is beyond its bound and the pending "
-                                    f"list does not leave it out")
-            if not listed:
-                kept.append(kind)
-        rows_out = [row for row in crosstalk.table_rows(study, tables) if row["kind"] in kept]
-        crosstalk.write_csv(folder / f"{cell}.csv", rows_out)
-        second = sum(track["second_crossings"] for track in data["tracks"])
+                failures.append(f"{key}: misses and the pending list does not leave it out: "
+                                f"{crosstalk.miss_text(verdict)}")
+        crosstalk.write_csv(folder / f"{cell}.csv", crosstalk.table_rows(study, tables, left_out))
+        crossed = sum(track["crossings"] + track["scan_crossings"] for track in data["tracks"])
         print(f"{cell}: {data['runs']} crosstalk runs against {data['brute_force_runs']} points in its written tables, "
-              f"{study.rounds} rounds, {study.cpu_seconds:.0f} s CPU, {second} runs with a second crossing -> "
+              f"{study.rounds} rounds, {study.cpu_seconds:.0f} s CPU, {crossed} runs crossed 50 % more than once -> "
               f"{folder / (cell + '.csv')}")
-        for kind, verdict in verdicts.items():
-            if verdict.worst is not None:
-                print(f"  {kind}: worst held-out {crosstalk.describe(verdict.worst)}")
+        written = {key for key in verdicts if key not in left_out}
+        for kind in crosstalk.KINDS:
+            worst = crosstalk.worst_of(verdicts, kind, written)
+            if worst is not None:
+                print(f"  {kind}: worst held-out over the written tables {crosstalk.describe(worst)}")
     write_atomic(folder / "xtalk-schema.json", crosstalk.SCHEMA.read_text())
     if failures:
         for line in failures:
@@ -205,7 +206,7 @@ def sweep_xtalk(arguments):
         cpu = benchmark.cpu_seconds(own=True) - cpu
         unconverged = [f"{result.study.tracks[stream].label()} {kind}"
                        for (stream, kind), (_, _, converged) in sorted(result.tables.items()) if not converged]
-        data = {"kit": kit.name, "corner": arguments.corner, "cell": cell, "commit": built, "jobs": arguments.jobs,
+        data = {"kit": kit.name, "corner": arguments.corner, "cell": cell, "commit": built, "jobs": arguments.jobs, "cores": os.cpu_count(),
                 "runs": result.runs, "cpu_seconds": cpu, "wall_seconds": time.time() - started,
                 "points": sum(rows * columns for (_, kind), (rows, columns, _) in result.tables.items()
                               if kind != "glitch_width"),
@@ -221,9 +222,14 @@ def sweep_xtalk(arguments):
 def write_playback(arguments):
     kit = load_kit(arguments.kit)
     folder = xtalk_path(arguments.build, kit.name, arguments.corner)
+    left_out = pending.xtalk_left_out(pending.read(arguments.pending), kit.name, arguments.corner)
     points = []
     for cell in kit.crosstalk.get("victims", []):
-        points += crosstalk.playback_points(crosstalk.read_tables(folder / f"{cell}.csv"))
+        data = json.loads((folder / f"{cell}.json").read_text())
+        held_out = [row for track in data["tracks"] for row in track["unseen"]]
+        tables = {key: table for key, table in crosstalk.read_tables(folder / f"{cell}.csv").items()
+                  if crosstalk.table_key(table[0]) not in left_out}
+        points += playback.choose(tables, held_out)
     target = playback_path(kit.name)
     note = (f"generated by brisk-victim playback-points --kit {kit.name} --corner {arguments.corner} from the tables "
             f"built at {commit()}; the crosstalk study refuses to train on any of these points")

@@ -24,7 +24,10 @@ PEAK_BOUND = 0.030
 SCHEMA = ROOT / "doc" / "xtalk-schema.json"
 COLUMNS = tuple(json.loads(SCHEMA.read_text())["columns"]) if SCHEMA.is_file() else ()
 # raised whenever a stored crosstalk model would no longer load or predict as a fresh one does
-FORM = 1
+FORM = 2
+# delta delay is fitted as asinh(delta / 40 ps): linear within 40 ps, where the 2 ps floor of its bound rules, and
+# logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere
+DELTA_SCALE = 40e-12
 XTALK_SEED = 53
 XTALK_UNSEEN_SEED = 59
 XTALK_CANDIDATE_SEED = 61
@@ -43,6 +46,15 @@ def peak_bound(value):
 
 
 BOUNDS = {"delta_delay": delta_bound, "glitch_peak": peak_bound, "glitch_width": delta_bound}
+# one model per side of a break: delta_after beyond it, delta_delay before it and wherever a track has none
+MODELS = ("delta_delay", "delta_after", "glitch_peak", "glitch_width")
+FIGURES = {"delta_after": "delta_delay"}
+# every figure with a bound takes part in stopping its track
+STOP_KINDS = {"delta": ("delta_delay",), "glitch": ("glitch_peak", "glitch_width")}
+# the window's late end is closed where the delta delay at the largest coupling is below this
+WINDOW_CLOSED = 2e-12
+# a row is searched between two break rows while the break there lies this far from the line between them
+BREAK_BEND = 5e-12
 
 
 @dataclass(frozen=True)
@@ -52,7 +64,8 @@ class Setup:
     victim_transitions: tuple[float, ...]
     aggressor_transitions: tuple[float, ...]
     aggressor_range: tuple[float, float]
-    coupling: tuple[float, float]
+    coupling_floor: float
+    coupling_ground_share: float
     receiver_pin: str
 
     @staticmethod
@@ -66,19 +79,30 @@ class Setup:
             nets = tuple(Net(name, tuple(float(c) for c in value["capacitance"]),
                              tuple(float(r) for r in value["resistance"]))
                          for name, value in sorted(section["nets"].items()))
-            coupling = tuple(float(value) for value in section["coupling"][cell])
             aggressor_range = tuple(float(value) for value in section["aggressor_range"])
             setup = Setup(nets, tuple(float(t) for t in section["victim_transitions"]),
-                          tuple(float(t) for t in section["aggressor_transitions"]), aggressor_range, coupling,
+                          tuple(float(t) for t in section["aggressor_transitions"]), aggressor_range,
+                          float(section["coupling_floor"]), float(section["coupling_ground_share"]),
                           section["receiver_pins"][cell])
         except KeyError as error:
             raise CrosstalkError(f"{kit.source}: [crosstalk] lacks {error.args[0]!r}") from None
-        for name, (low, high) in (("coupling", setup.coupling), ("aggressor_range", setup.aggressor_range)):
-            if not 0 < low < high:
-                raise CrosstalkError(f"{kit.source}: crosstalk {name} {low}..{high} is not a positive interval")
+        except (TypeError, ValueError) as error:
+            raise CrosstalkError(f"{kit.source}: [crosstalk] holds a garbled value ({error})") from None
+        if len(aggressor_range) != 2 or not 0 < aggressor_range[0] < aggressor_range[1]:
+            raise CrosstalkError(f"{kit.source}: crosstalk aggressor_range {aggressor_range} is not a positive "
+                                 f"interval")
         if not setup.nets or not setup.victim_transitions or not setup.aggressor_transitions:
             raise CrosstalkError(f"{kit.source}: crosstalk needs nets and transitions")
+        for net in setup.nets:
+            low, high = setup.coupling(net)
+            if not (math.isfinite(high) and 0 < low < high):
+                raise CrosstalkError(f"{kit.source}: crosstalk coupling {low:.4g} to {high:.4g} F on net {net.name} "
+                                     f"is not a positive interval")
         return setup
+
+    def coupling(self, net):
+        """Coupling range of a net: the floor up to the share of the net's own ground capacitance."""
+        return self.coupling_floor, self.coupling_ground_share * sum(net.capacitances)
 
 
 @dataclass(frozen=True)
@@ -93,11 +117,19 @@ class Limits:
     stop_fraction: float = 0.5
     candidates: int = 256
     seed: int = 1
-    training: int = 2500
+    # the kernel is optimised once on at most 500 points and then held: a held-kernel fit with its leave-one-out
+    # residuals took 0.85 GB and 15.7 s on one thread at 5000 points of 26 features
+    training: int = 5000
     coupling_points: int = 4
     skew_points: int = 13
     transition_points: int = 4
-    max_points: int = 41
+    max_points: int = 81
+    anchor_points: int = 4
+    window_extensions: int = 4
+    scan_points: int = 17
+    row_points: int = 5
+    halvings: int = 6
+    break_rounds: int = 3
 
 
 @dataclass
@@ -118,7 +150,14 @@ class Track:
     after: int = 0
     lower: tuple = (0.0, 0.0)
     upper: tuple = (0.0, 0.0)
-    anchor: tuple = ()
+    anchors: tuple = ()
+    window_runs: int = 0
+    window_open: object = None
+    scan_runs: int = 0
+    scan_crossings: int = 0
+    breaks: list = field(default_factory=list)
+    break_floor: object = None
+    scanned: list = field(default_factory=list)
     held_out: tuple = ()
     training: list = field(default_factory=list)
     unseen: list = field(default_factory=list)
@@ -173,8 +212,8 @@ class CrosstalkStudy:
         if limits.stop_fraction + liberty.REFINE_MARGIN > 1:
             raise CrosstalkError(f"stop fraction {limits.stop_fraction} and refinement margin "
                                  f"{liberty.REFINE_MARGIN} together exceed the bound")
-        self.rules = {"delta": sampling.StopRule(("delta_delay",), limits.stop_fraction),
-                      "glitch": sampling.StopRule(("glitch_peak",), limits.stop_fraction)}
+        self.rules = {"delta": sampling.StopRule(STOP_KINDS["delta"], limits.stop_fraction),
+                      "glitch": sampling.StopRule(STOP_KINDS["glitch"], limits.stop_fraction)}
         self.cache = Cache(self.build_root / "cache")
         self.run_root = self.build_root / "runs" / kit.name / corner_name / cell / "xtalk"
         self.prepared = netlist.prepare(kit, cell, self.build_root)
@@ -184,6 +223,7 @@ class CrosstalkStudy:
         self.playback = playback or []
         self.receiver_capacitance = None
         self.models = {}
+        self.owners = {}
         self.cpu_seconds = 0.0
         self.rounds = 0
         self.anchor_runs = 0
@@ -210,8 +250,8 @@ class CrosstalkStudy:
                 for net in self.setup.nets:
                     self.tracks.append(Track(
                         "glitch", net, len(self.tracks), state=state, quiet=quiet, driver=holding,
-                        lower=(self.setup.coupling[0], self.setup.aggressor_range[0]),
-                        upper=(self.setup.coupling[1], self.setup.aggressor_range[1])))
+                        lower=(self.setup.coupling(net)[0], self.setup.aggressor_range[0]),
+                        upper=(self.setup.coupling(net)[1], self.setup.aggressor_range[1])))
         if not any(track.kind == "delta" for track in self.tracks):
             raise CrosstalkError(f"{cell}: the switch-level evaluation found no arc")
 
@@ -263,7 +303,7 @@ class CrosstalkStudy:
         self.cpu_seconds += (time.process_time() - started) + (after.children_user - children.children_user) \
             + (after.children_system - children.children_system)
         for (track, coupling, second, kind), (value, log, runs) in zip(requests, outcomes):
-            if kind in ("anchor", "sweep"):
+            if kind in ("anchor", "sweep", "window", "scan"):
                 continue
             track.runs += runs
             if value is None:
@@ -284,42 +324,185 @@ class CrosstalkStudy:
         return measured.runs
 
     def anchor(self):
-        """The quiet victim's 5, 50 and 95 % points at the receiver with no coupling, per arc, edge, transition and
-        net; they place each delta-delay track's skew window, which no coupling value moves."""
+        """The quiet victim's 5, 50 and 95 % points after the victim input's 50 % point, from anchor runs at a few
+        couplings per arc, edge, victim transition and net; the quiet copy carries the coupling capacitors to a fixed
+        level, so its timing moves with coupling but not with the aggressor."""
         keys = {}
         for track in self.tracks:
             if track.kind == "delta":
                 keys.setdefault((track.arc, track.input_edge, track.victim_transition, track.net), []).append(track)
-        requests = [(tracks[0], 0.0, 0.0, "anchor") for tracks in keys.values()]
-        outcomes = self.simulate(requests)
-        for (key, tracks), (value, log, runs) in zip(keys.items(), outcomes):
+        requests, places = [], []
+        for key, tracks in keys.items():
+            for coupling in np.geomspace(*self.setup.coupling(key[3]), self.limits.anchor_points):
+                requests.append((tracks[0], float(coupling), 0.0, "anchor"))
+                places.append(key)
+        anchors = {key: [] for key in keys}
+        for (track, coupling, _, _), key, (value, log, runs) in zip(requests, places, self.simulate(requests)):
             self.anchor_runs += runs
             if value is None:
-                raise CrosstalkError(f"{self.cell} {tracks[0].label()}: the uncoupled anchor run failed\n{log}")
+                raise CrosstalkError(f"{self.cell} {track.label()}: the anchor run at {coupling * 1e15:.3g} fF "
+                                     f"failed\n{log}")
             middle = self.ramp(key[2])[MIDDLE]
-            quiet = tuple(time - middle for time in value["quiet"])
+            anchors[key].append((coupling,) + tuple(time - middle for time in value["quiet"]))
+        for key, tracks in keys.items():
             for track in tracks:
+                track.anchors = tuple(anchors[key])
                 half = self.swing(track.aggressor_transition) / 2
-                spread = quiet[2] - quiet[0]
-                track.anchor = quiet
-                track.lower = (self.setup.coupling[0], quiet[0] - half - spread)
-                track.upper = (self.setup.coupling[1], quiet[2] + half + spread / 2)
+                early = min(q05 - half - (q95 - q05) for _, q05, _, q95 in track.anchors)
+                late = max(q95 + half + (q95 - q05) / 2 for _, q05, _, q95 in track.anchors)
+                track.lower = (self.setup.coupling(track.net)[0], early)
+                track.upper = (self.setup.coupling(track.net)[1], late)
+
+    def close_windows(self):
+        """Extend each delta-delay track's late end until the delta delay there, at the largest coupling, is below
+        WINDOW_CLOSED, because strong coupling moves the victim's edge later; a window still open after the
+        extension count is kept on the track and fails its tables."""
+        open_tracks = [track for track in self.tracks if track.kind == "delta"]
+        for extension in range(self.limits.window_extensions + 1):
+            if not open_tracks:
+                return
+            requests = [(track, track.upper[0], track.upper[1], "window") for track in open_tracks]
+            still = []
+            for track, (value, log, runs) in zip(open_tracks, self.simulate(requests)):
+                track.window_runs += runs
+                if value is None:
+                    raise CrosstalkError(f"{self.cell} {track.label()}: the window run at skew "
+                                         f"{track.upper[1] * 1e12:.1f} ps failed\n{log}")
+                if abs(value["delta"]) < WINDOW_CLOSED:
+                    track.window_open = None
+                    continue
+                track.window_open = (track.upper[1], value["delta"])
+                if extension < self.limits.window_extensions:
+                    _, q05, _, q95 = track.anchors[-1]
+                    step = self.swing(track.aggressor_transition) / 2 + (q95 - q05) / 2
+                    track.upper = (track.upper[0], track.upper[1] + step)
+                    still.append(track)
+            open_tracks = still
+
+    def search_rows(self, jobs):
+        """Breaks on coupling rows, jobs of (track, coupling, first skew, last skew, scan points): each row is scanned
+        evenly, then its widest step (the neighbours whose delta delays differ most) is halved a fixed number of
+        times. Every run is counted and kept as training data of its side of the row's bracket. A jump still beyond
+        its bound after every halving is a break, because a smooth slope halves with its interval."""
+        requests = [(track, coupling, float(skew), "scan") for track, coupling, first, last, points in jobs
+                    for skew in np.linspace(first, last, points)]
+        outcomes = iter(self.simulate(requests))
+        steps = []
+        for track, coupling, first, last, points in jobs:
+            runs = [(skew, self.scanned(track, coupling, skew, next(outcomes)))
+                    for skew in np.linspace(first, last, points)]
+            steps.append(widest_step(runs))
+        for _ in range(self.limits.halvings):
+            requests = [(track, job[1], (low[0] + high[0]) / 2, "scan")
+                        for job, (low, high), track in zip(jobs, steps, (job[0] for job in jobs))]
+            for index, (request, outcome) in enumerate(zip(requests, self.simulate(requests))):
+                low, high = steps[index]
+                middle = (request[2], self.scanned(request[0], request[1], request[2], outcome))
+                steps[index] = widest_step([low, middle, high])
+        rows = []
+        for (track, coupling, *_), ((low, before), (high, after)) in zip(jobs, steps):
+            rows.append({"coupling": float(coupling), "low": float(low), "high": float(high),
+                         "before": before["delta"], "after": after["delta"],
+                         "crossings": (before["crossings"], after["crossings"]),
+                         "jump": bool(abs(after["delta"] - before["delta"])
+                                      > delta_bound(max(abs(before["delta"]), abs(after["delta"]))))})
+        return rows
+
+    def scanned(self, track, coupling, skew, outcome):
+        value, log, runs = outcome
+        track.scan_runs += runs
+        if value is None:
+            raise CrosstalkError(f"{self.cell} {track.label()}: the break search run at {coupling * 1e15:.3g} fF and "
+                                 f"skew {skew * 1e12:.1f} ps failed\n{log}")
+        track.scan_crossings += value["crossings"] > 1
+        track.scanned.append((float(coupling), float(skew), value))
+        return value
+
+    def trace_breaks(self):
+        """The break of every delta-delay track on its coupling rows. A scan of the whole window at the largest
+        coupling finds it; below that it is followed down the start grid's couplings, which move it to earlier skews,
+        until a row has none; the coupling at which it vanishes is halved once more, and a row is searched between
+        every two neighbouring break rows, so that the bracket read between rows stays close to the break."""
+        tracks = [track for track in self.tracks if track.kind == "delta"]
+        found = self.search_rows([(track, track.upper[0], track.lower[1], track.upper[1], self.limits.scan_points)
+                                  for track in tracks])
+        broken = []
+        for track, row in zip(tracks, found):
+            if row["jump"]:
+                track.breaks = [row]
+                broken.append(track)
+        floors = {}
+        for step in range(self.limits.coupling_points - 1):
+            if not broken:
+                break
+            jobs = [(track, float(np.geomspace(track.lower[0], track.upper[0], self.limits.coupling_points)[-2 - step]),
+                     track.lower[1], track.breaks[0]["high"], self.limits.row_points) for track in broken]
+            still = []
+            for track, row in zip(broken, self.search_rows(jobs)):
+                if row["jump"]:
+                    track.breaks.insert(0, row)
+                    still.append(track)
+                else:
+                    floors[track.stream] = row["coupling"]
+            broken = still
+        vanishing = [track for track in tracks if track.stream in floors]
+        if vanishing:
+            jobs = [(track, float(np.sqrt(floors[track.stream] * track.breaks[0]["coupling"])), track.lower[1],
+                     track.breaks[0]["high"], self.limits.row_points) for track in vanishing]
+            for track, row in zip(vanishing, self.search_rows(jobs)):
+                if row["jump"]:
+                    track.breaks.insert(0, row)
+                else:
+                    floors[track.stream] = row["coupling"]
+        for track in tracks:
+            track.break_floor = floors.get(track.stream)
+
+        # rows between break rows, for a fixed count of rounds, where the break bends away from the line between
+        # them by more than BREAK_BEND
+        open_intervals = [(track, below, above) for track in tracks for below, above in zip(track.breaks,
+                                                                                             track.breaks[1:])]
+        for _ in range(self.limits.break_rounds):
+            if not open_intervals:
+                break
+            jobs = [(track, float(np.sqrt(below["coupling"] * above["coupling"])), min(below["low"], above["low"]),
+                     max(below["high"], above["high"]), self.limits.row_points)
+                    for track, below, above in open_intervals]
+            following = []
+            for (track, below, above), row in zip(open_intervals, self.search_rows(jobs)):
+                low, high = bracket_at([below, above], [row["coupling"]])
+                track.breaks = sorted(track.breaks + [row], key=lambda item: item["coupling"])
+                if abs((row["low"] + row["high"]) / 2 - (low[0] + high[0]) / 2) > BREAK_BEND:
+                    following += [(track, below, row), (track, row, above)]
+            open_intervals = following
+
+    def side(self, track, couplings, skews, crossings=None):
+        """Side of the break of each point: "" where the track or the coupling has no break, else "before" or
+        "after" of the bracket read linearly in coupling between break rows; a point inside the bracket takes the
+        side its own run shows by its crossing count when given, else the nearer end."""
+        couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
+        skews = np.atleast_1d(np.asarray(skews, dtype=float))
+        if track.kind != "delta" or not track.breaks:
+            return np.full(couplings.shape, "", dtype=object)
+        low, high = bracket_at(track.breaks, couplings)
+        sides = np.where(skews <= (low + high) / 2, "before", "after").astype(object)
+        if crossings is not None:
+            inside = (skews > low) & (skews < high)
+            sides = np.where(inside, np.where(np.asarray(crossings) > 1, "before", "after"), sides).astype(object)
+        sides[np.isnan(low)] = ""
+        return sides
 
     # features
 
-    def quiet_middle(self, track, couplings):
-        """The quiet victim's 50 % point against coupling, a straight line through the anchor and the track's runs;
-        the copy beside the quiet aggressor carries the coupling capacitors to a fixed level."""
-        couplings = np.asarray(couplings, dtype=float)
-        middle = self.ramp(track.victim_transition)[MIDDLE]
-        x = [0.0] + [c for c, _, _ in track.training]
-        y = [track.anchor[1]] + [value["quiet"][1] - middle for _, _, value in track.training]
-        if len(x) < 2:
-            return np.full(couplings.shape, track.anchor[1])
-        slope, intercept = np.polyfit(x, y, 1)
-        return intercept + slope * couplings
+    def quiet_at(self, track, couplings):
+        """The quiet victim's 5, 50 and 95 % points at arrays of coupling, read linearly in coupling between the
+        track's anchors, because the quiet copy's delay grows about linearly with the capacitance it carries."""
+        couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
+        anchors = np.array(track.anchors, dtype=float)
+        return tuple(np.interp(couplings, anchors[:, 0], anchors[:, column]) for column in (1, 2, 3))
 
-    def vector(self, track, coupling, second, quiet_middle=None):
+    def vector(self, track, coupling, second, quiet=None):
+        """Feature rows at arrays of coupling and skew (or aggressor transition); quiet holds the quiet victim's 5,
+        50 and 95 % points per row, from each run's own quiet copy when training and from the anchors when not."""
         coupling = np.atleast_1d(np.asarray(coupling, dtype=float))
         second = np.atleast_1d(np.asarray(second, dtype=float))
         net = track.net.features(self.receiver_capacitance)
@@ -336,8 +519,7 @@ class CrosstalkStudy:
                    driver["stack_position"], np.log(driver["gate_area"] / 1e-12), driver["inverting_stages"],
                    track.before, track.after, 1.0 if track.direction == "opposite" else 0.0,
                    np.log(track.victim_transition / 1e-12), np.log(track.aggressor_transition / 1e-12), *common]
-        if quiet_middle is None:
-            quiet_middle = self.quiet_middle(track, coupling)
+        early, middle, late = self.quiet_at(track, coupling) if quiet is None else np.asarray(quiet, dtype=float).T
         swing = self.swing(track.aggressor_transition)
 
         # the aggressor moves the victim's last crossing only while its edge overlaps the victim's, so the skew
@@ -345,42 +527,73 @@ class CrosstalkStudy:
         # aggressor's edge ended; a plain skew put kinks at both ends of the overlap that no kernel followed. An
         # early aggressor's disturbance decays at the victim's own pace, so that time is also taken over the
         # quiet victim's 5 to 95 % span
-        spread = track.anchor[2] - track.anchor[0]
-        position = (second - quiet_middle) / swing
+        spread = late - early
+        position = (second - middle) / swing
         done = np.clip(0.5 - position, 0.0, 1.0)
-        ended = np.maximum(quiet_middle - second - swing / 2, 0.0)
-        rows = [columns + [np.log(c / 1e-15), p, d, np.arcsinh(e / swing), np.log(spread / 1e-12),
-                           np.arcsinh(e / spread)]
-                for c, p, d, e in zip(coupling, position, done, ended)]
+        ended = np.maximum(middle - second - swing / 2, 0.0)
+        rows = [columns + [np.log(c / 1e-15), p, d, np.arcsinh(e / swing), np.log(w / 1e-12), np.arcsinh(e / w)]
+                for c, p, d, e, w in zip(coupling, position, done, ended, spread)]
         return np.array(rows, dtype=float)
 
+    def quiet_of(self, track, values):
+        """The quiet victim's 5, 50 and 95 % points of runs, after the victim input's 50 % point."""
+        middle = self.ramp(track.victim_transition)[MIDDLE]
+        return np.array([[time - middle for time in value["quiet"]] for value in values])
+
     def targets(self, kind, values):
+        kind = FIGURES.get(kind, kind)
         if kind == "delta_delay":
-            return np.array([value["delta"] for value in values])
+            return np.arcsinh(np.array([value["delta"] for value in values]) / DELTA_SCALE)
         if kind == "glitch_peak":
             return np.array([value["peak"] for value in values])
         return np.log(np.array([value["width"] for value in values]) / 1e-12)
 
     def figure(self, kind, target):
+        kind = FIGURES.get(kind, kind)
+        if kind == "delta_delay":
+            return DELTA_SCALE * np.sinh(target)
         return np.exp(target) * 1e-12 if kind == "glitch_width" else target
 
-    def data(self, kind):
-        family = "delta" if kind == "delta_delay" else "glitch"
-        rows, targets = [], []
+    def points(self, track):
+        """Every settled run a track trains on: its start and sampled points and its break-search runs."""
+        return track.training + track.scanned
+
+    def model_of(self, track, couplings, skews, crossings=None):
+        """The model of each point's side: delta_after beyond a break, delta_delay elsewhere."""
+        sides = self.side(track, couplings, skews, crossings)
+        return np.where(sides == "after", "delta_after", "delta_delay")
+
+    def data(self, model):
+        """Rows, targets and (stream, point index) owners of one model's training data."""
+        family = "glitch" if model.startswith("glitch") else "delta"
+        rows, targets, owners = [], [], []
         for track in self.tracks:
-            if track.kind != family or not track.training:
+            points = self.points(track)
+            if track.kind != family or not points:
                 continue
-            couplings = np.array([c for c, _, _ in track.training])
-            seconds = np.array([s for _, s, _ in track.training])
-            rows.append(self.vector(track, couplings, seconds))
-            targets.append(self.targets(kind, [value for _, _, value in track.training]))
-        return np.vstack(rows), np.concatenate(targets)
+            couplings = np.array([c for c, _, _ in points])
+            seconds = np.array([s for _, s, _ in points])
+            values = [value for _, _, value in points]
+            chosen = np.arange(len(points))
+            quiet = None
+            if family == "delta":
+                crossings = [value["crossings"] for value in values]
+                chosen = np.flatnonzero(self.model_of(track, couplings, seconds, crossings) == model)
+                quiet = self.quiet_of(track, values)[chosen] if len(chosen) else None
+            if not len(chosen):
+                continue
+            rows.append(self.vector(track, couplings[chosen], seconds[chosen], quiet))
+            targets.append(self.targets(model, [values[index] for index in chosen]))
+            owners += [(track.stream, int(index)) for index in chosen]
+        if not rows:
+            return np.zeros((0, 0)), np.zeros(0), []
+        return np.vstack(rows), np.concatenate(targets), owners
 
     # fitting
 
     def refuse_playback(self):
         for track in self.tracks:
-            trained = np.array([(c, s) for c, s, _ in track.training])
+            trained = np.array([(c, s) for c, s, _ in self.points(track)])
             for point in self.playback:
                 if matches(point, self, track) and len(trained) and sampling.same_points(
                         np.array([point["axes"]]), trained):
@@ -391,14 +604,20 @@ class CrosstalkStudy:
 
     def fit(self):
         self.refuse_playback()
-        for kind in KINDS:
-            rows, targets = self.data(kind)
+        self.owners = {}
+        for model in MODELS:
+            rows, targets, owners = self.data(model)
+            if not len(owners):
+                if model != "delta_after":
+                    raise CrosstalkError(f"{self.cell} {model}: no training point")
+                continue
             if len(rows) > self.limits.training:
-                raise CrosstalkError(f"{self.cell} {kind}: {len(rows)} training points exceed the cap of "
+                raise CrosstalkError(f"{self.cell} {model}: {len(rows)} training points exceed the cap of "
                                      f"{self.limits.training}")
-            if kind not in self.models:
-                self.models[kind] = self.optimised(kind, rows, targets)
-            self.models[kind].fit(rows, targets)
+            if model not in self.models:
+                self.models[model] = self.optimised(model, rows, targets)
+            self.models[model].fit(rows, targets)
+            self.owners[model] = owners
 
     def optimised(self, kind, rows, targets):
         model = StageModel(self.limits.seed, groups=((0,),))
@@ -413,36 +632,81 @@ class CrosstalkStudy:
         model.save(path)
         return model
 
-    def predict(self, kind, track, couplings, seconds):
-        """Figure and its deviation at arrays of coupling and skew (or aggressor transition)."""
+    def predict_model(self, model, track, couplings, seconds, deviation=True):
+        """Figure and its deviation from one model at arrays of coupling and skew (or aggressor transition); without
+        the deviation, which tables do not need, it is zero."""
         couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
         seconds = np.atleast_1d(np.asarray(seconds, dtype=float))
-        mean, deviation = self.models[kind].predict(self.vector(track, couplings, seconds))
-        mean, deviation = mean[:, 0], deviation[:, 0]
+        if model not in self.models:
+            raise CrosstalkError(f"{self.cell} {track.label()}: no {model} model, so no side of a break was sampled")
+        mean, spread = self.models[model].predict(self.vector(track, couplings, seconds), deviation=deviation)
+        mean = mean[:, 0]
+        deviation = spread[:, 0] if deviation else np.zeros(len(mean))
+        kind = FIGURES.get(model, model)
         if kind == "glitch_width":
             figure = self.figure(kind, mean)
             return figure, figure * deviation
+        if kind == "delta_delay":
+            return self.figure(kind, mean), DELTA_SCALE * np.cosh(mean) * deviation
         return mean, deviation
 
-    def stop_kind(self, track):
-        return "delta_delay" if track.kind == "delta" else "glitch_peak"
+    def predict(self, kind, track, couplings, seconds, crossings=None, deviation=True):
+        """Figure and deviation of each point from the model of its side of the break."""
+        couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
+        seconds = np.atleast_1d(np.asarray(seconds, dtype=float))
+        if kind != "delta_delay":
+            return self.predict_model(kind, track, couplings, seconds, deviation)
+        models = self.model_of(track, couplings, seconds, crossings)
+        figure, spread = np.zeros(len(couplings)), np.zeros(len(couplings))
+        for model in set(models):
+            chosen = models == model
+            figure[chosen], spread[chosen] = self.predict_model(model, track, couplings[chosen], seconds[chosen],
+                                                                deviation)
+        return figure, spread
 
     # the adaptive loop
 
     def run(self):
         self.pin_runs = self.measure_receiver()
         self.anchor()
+        self.close_windows()
+        self.trace_breaks()
         requests = []
         for track in self.tracks:
             count = self.limits.start if track.kind == "delta" else self.limits.glitch_start
             unit = sampling.sobol(count, XTALK_SEED, track.stream)
             for coupling, second in np.vstack([track.corners(), track.unit(unit)]):
                 requests.append((track, coupling, second, "training"))
-            track.held_out = tuple(map(tuple, track.unit(sampling.sobol(self.limits.unseen, XTALK_UNSEEN_SEED,
-                                                                        track.stream))))
+            track.held_out = tuple(map(tuple, np.vstack([
+                track.unit(sampling.sobol(self.limits.unseen, XTALK_UNSEEN_SEED, track.stream)),
+                self.edge_points(track)])))
             for coupling, second in track.held_out:
                 requests.append((track, coupling, second, "unseen"))
         return sample_rounds(self, requests)
+
+    def edge_points(self, track):
+        """Held-out points of a delta-delay track at its largest coupling inside both ends of the window, and where it
+        has a break, half a start-grid interval beyond each side of it at the largest coupling, between its two
+        highest break rows, where the bracket is read between rows, and between its lowest break row and the
+        coupling below it that has none."""
+        if track.kind != "delta":
+            return np.zeros((0, 2))
+        step = (track.upper[1] - track.lower[1]) / (self.limits.skew_points - 1) / 2
+        points = [(track.upper[0], track.lower[1] + step), (track.upper[0], track.upper[1] - step)]
+        places = [track.upper[0]]
+        if len(track.breaks) > 1:
+            places.append(float(np.sqrt(track.breaks[-1]["coupling"] * track.breaks[-2]["coupling"])))
+        for coupling in places if track.breaks else []:
+            low, high = bracket_at(track.breaks, [coupling])
+            points += [(coupling, max(low[0] - step, track.lower[1] + step / 2)),
+                       (coupling, min(high[0] + step, track.upper[1] - step / 2))]
+
+        # where the break vanishes the table has none, which a pair beside the lowest bracket checks
+        if track.breaks and track.break_floor is not None:
+            coupling = float(np.sqrt(track.break_floor * track.breaks[0]["coupling"]))
+            points += [(coupling, max(track.breaks[0]["low"] - step, track.lower[1] + step / 2)),
+                       (coupling, min(track.breaks[0]["high"] + step, track.upper[1] - step / 2))]
+        return np.array(points)
 
     def check_fittable(self):
         short = [track.label() for track in self.tracks if len(track.training) < 4]
@@ -453,19 +717,16 @@ class CrosstalkStudy:
         return self.limits.runs - (len(track.training) + sum(1 for f in track.failed if f[2] == "training"))
 
     def leave_one_out(self, kind):
-        predicted = self.models[kind].leave_one_out()[:, 0]
-        family = "delta" if kind == "delta_delay" else "glitch"
-        result, start = {}, 0
-        for track in self.tracks:
-            if track.kind != family:
-                continue
-            count = len(track.training)
-            actual = self.targets(kind, [value for _, _, value in track.training])
-            figure = self.figure(kind, actual)
-            result[track.stream] = np.abs(self.figure(kind, predicted[start:start + count]) - figure) \
-                / BOUNDS[kind](figure)
-            start += count
-        return result
+        """Per stream, the leave-one-out errors over the bound of every training point of a figure, from the model of
+        each point's side."""
+        result = {track.stream: [] for track in self.tracks}
+        values = {track.stream: self.points(track) for track in self.tracks}
+        for model in [name for name in MODELS if FIGURES.get(name, name) == kind and name in self.models]:
+            predicted = self.models[model].leave_one_out()[:, 0]
+            for (stream, index), guess in zip(self.owners[model], predicted):
+                actual = self.figure(kind, self.targets(kind, [values[stream][index][2]]))[0]
+                result[stream].append(abs(self.figure(kind, guess) - actual) / BOUNDS[kind](actual))
+        return {stream: np.array(errors) for stream, errors in result.items()}
 
     def last_round(self, track, kind):
         settled = {(c, s): value for c, s, value in track.training}
@@ -474,73 +735,125 @@ class CrosstalkStudy:
             if (coupling, second) not in settled:
                 return []
             actual = self.figure(kind, self.targets(kind, [settled[(coupling, second)]]))[0]
-            errors.append(abs(predicted - actual) / BOUNDS[kind](actual))
+            errors.append(abs(predicted[kind] - actual) / BOUNDS[kind](actual))
         return errors
 
     def judge_stops(self):
-        residuals = {kind: self.leave_one_out(kind) for kind in ("delta_delay", "glitch_peak")}
+        residuals = {kind: self.leave_one_out(kind) for kind in KINDS}
         for track in self.tracks:
             if track.stop:
                 continue
-            kind = self.stop_kind(track)
-            track.judgement = self.rules[track.kind].judge({kind: residuals[kind][track.stream]},
-                                                           {kind: self.last_round(track, kind)})
+            kinds = STOP_KINDS[track.kind]
+            track.judgement = self.rules[track.kind].judge({kind: residuals[kind][track.stream] for kind in kinds},
+                                                           {kind: self.last_round(track, kind) for kind in kinds})
             if track.judgement.met:
                 track.stop = "stop rule"
                 track.stop_round = self.rounds
 
     def next_requests(self):
+        """Per track, the candidates with the largest predicted deviation over the bound in any of its figures."""
         requests = []
         for track in self.tracks:
             track.checks = []
             room = self.room(track)
             if track.stop or room <= 0:
                 continue
-            kind = self.stop_kind(track)
             candidates = track.unit(sampling.sobol(self.limits.candidates, XTALK_CANDIDATE_SEED, track.stream))
-            used = np.array([(c, s) for c, s, _ in track.training] + [(c, s) for c, s, _, _ in track.failed]
+            used = np.array([(c, s) for c, s, _ in self.points(track)] + [(c, s) for c, s, _, _ in track.failed]
                             + [(c, s) for c, s, _ in track.unseen])
             taken = {i for i, _ in sampling.same_points(candidates, used)}
             candidates = candidates[[i for i in range(len(candidates)) if i not in taken]]
-            figure, deviation = self.predict(kind, track, candidates[:, 0], candidates[:, 1])
-            chosen = sampling.pick(deviation / BOUNDS[kind](figure), min(self.limits.per_round, room))
+            figures, ratios = {}, []
+            for kind in STOP_KINDS[track.kind]:
+                figure, deviation = self.predict(kind, track, candidates[:, 0], candidates[:, 1])
+                figures[kind] = figure
+                ratios.append(deviation / BOUNDS[kind](figure))
+            chosen = sampling.pick(np.max(ratios, axis=0), min(self.limits.per_round, room))
             for index in chosen:
                 coupling, second = float(candidates[index, 0]), float(candidates[index, 1])
-                track.checks.append((coupling, second, float(figure[index])))
+                track.checks.append((coupling, second, {kind: float(figures[kind][index]) for kind in figures}))
                 requests.append((track, coupling, second, "training"))
         return requests
 
     # tables
 
     def start_grid(self, track):
-        coupling = np.geomspace(self.setup.coupling[0], self.setup.coupling[1], self.limits.coupling_points)
-        if track.kind == "glitch":
-            second = np.geomspace(track.lower[1], track.upper[1], self.limits.transition_points)
-            return coupling, second
-        middle = float(self.quiet_middle(track, [np.sqrt(self.setup.coupling[0] * self.setup.coupling[1])])[0])
-        half = self.swing(track.aggressor_transition) / 2
-        uniform = np.linspace(track.lower[1], track.upper[1], self.limits.skew_points)
-        bends = [value for value in (middle - half, middle + half) if track.lower[1] < value < track.upper[1]]
-        return coupling, np.unique(np.concatenate([uniform, bends]))
+        return start_grid(self, track)
 
     def tables(self):
-        """Per track and kind: (coupling axis, second axis, values) on the start grid plus refinement."""
+        """Per track and kind, the written table on the start grid plus refinement; a table that reached the point
+        limit is kept for its report and fails its gate."""
         result = {}
         for track in self.tracks:
             kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
             for kind in kinds:
+                if track.breaks:
+                    result[(track.stream, kind)] = self.break_table(track)
+                    continue
+
                 def evaluate(x, y, kind=kind, track=track):
                     shape = np.shape(x)
-                    return self.predict(kind, track, np.ravel(x), np.ravel(y))[0].reshape(shape)
+                    return self.predict(kind, track, np.ravel(x), np.ravel(y), deviation=False)[0].reshape(shape)
 
                 first, second = self.start_grid(track)
                 first, second, converged = liberty.refine(first, second, evaluate, bound=BOUNDS[kind],
                                                           max_points=self.limits.max_points)
-                if not converged:
-                    raise CrosstalkError(f"{self.cell} {track.label()} {kind}: grid refinement hit its point limit")
                 x, y = np.meshgrid(first, second, indexing="ij")
-                result[(track.stream, kind)] = (tuple(first), tuple(second), evaluate(x, y))
+                result[(track.stream, kind)] = Written(tuple(first), tuple(second), evaluate(x, y), converged)
         return result
+
+    def break_table(self, track):
+        """A delta-delay table with a break: one grid per side, each refined on its own model, on the union of their
+        axes, which hold every break row. Every coupling row from the lowest break row up carries its bracket, read
+        linearly between break rows as a reader does between table rows; the rows below it have no break, and there
+        the after grid repeats the before grid, which no reading takes."""
+        rows = [row["coupling"] for row in track.breaks]
+
+        # each side's grid holds, beyond its break, its own value at the bracket, which no reading takes there; a
+        # model carried past its own points would bend freely and draw refinement where nothing is read
+        def evaluator(model):
+            def evaluate(x, y):
+                shape = np.shape(x)
+                x, y = np.ravel(x), np.ravel(y)
+                low, high = bracket_at(track.breaks, np.clip(x, rows[0], rows[-1]))
+                if model == "delta_delay":
+                    y = np.where(x >= rows[0] * (1 - 1e-9), np.minimum(y, low), y)
+                else:
+                    y = np.maximum(y, high)
+                return self.predict_model(model, track, x, y, deviation=False)[0].reshape(shape)
+            return evaluate
+
+        first, second = self.start_grid(track)
+        first = np.unique(np.concatenate([first, rows]))
+        before = liberty.refine(first, second, evaluator("delta_delay"), bound=delta_bound,
+                                max_points=self.limits.max_points)
+        # the after grid from the row below the lowest break row, so that it has two rows where the break has one
+        start = max(0, int(np.searchsorted(first, rows[0] * (1 - 1e-9))) - 1)
+        after = liberty.refine(first[start:], second, evaluator("delta_after"), bound=delta_bound,
+                               max_points=self.limits.max_points)
+        first = np.unique(np.concatenate([before[0], after[0]]))
+        second = np.unique(np.concatenate([before[1], after[1]]))
+
+        lows, highs = bracket_at(track.breaks, first)
+
+        x, y = np.meshgrid(first, second, indexing="ij")
+        values = evaluator("delta_delay")(x, y)
+        beyond = evaluator("delta_after")(x, y)
+        beyond[np.isnan(lows)] = values[np.isnan(lows)]
+        return Written(tuple(first), tuple(second), values, before[2] and after[2], beyond, tuple(lows), tuple(highs))
+
+    def key(self, track, kind):
+        return table_key(self.key_row(track, kind))
+
+    def key_row(self, track, kind):
+        """The key columns of a track's table as the CSV writes them."""
+        row = {"kit": self.kit.name, "corner": self.corner_name, "cell": self.cell, "kind": kind, "net": track.net.name}
+        if track.kind == "delta":
+            return dict(row, related_pin=track.arc.related_pin, output=track.arc.output, sense=track.arc.sense,
+                        side=side_text(track.arc.side), input_edge=track.input_edge, direction=track.direction,
+                        victim_transition=number(track.victim_transition),
+                        aggressor_transition=number(track.aggressor_transition))
+        return dict(row, output=track.quiet.output, side=side_text(track.state))
 
     def held_out_errors(self, tables):
         """Model and written table against every held-out run, as errors over the bound."""
@@ -550,13 +863,95 @@ class CrosstalkStudy:
             for coupling, second, value in track.unseen:
                 for kind in kinds:
                     actual = float(self.figure(kind, self.targets(kind, [value]))[0])
-                    model = float(self.predict(kind, track, [coupling], [second])[0][0])
-                    written = float(read_table(*tables[(track.stream, kind)], coupling, second))
+                    crossings = [value.get("crossings", 1)] if kind == "delta_delay" else None
+                    model = float(self.predict(kind, track, [coupling], [second], crossings, deviation=False)[0][0])
+                    written = tables[(track.stream, kind)].read(coupling, second, crossings)
                     bound = float(BOUNDS[kind](np.array(actual)))
-                    rows.append({"stream": track.stream, "kind": kind, "coupling": coupling, "second": second,
+                    rows.append({"stream": track.stream, "key": self.key(track, kind), "kind": kind,
+                                 "coupling": coupling, "second": second, "crossings": value.get("crossings", 1),
                                  "simulated": actual, "model": model, "table": written,
                                  "model_ratio": abs(model - actual) / bound, "table_ratio": abs(written - actual) / bound})
         return rows
+
+
+@dataclass(frozen=True)
+class Written:
+    """A written table: its axes, its values, and where it has a break, the values beyond the break and the bracket
+    of every coupling row (NaN on rows without one)."""
+    first: tuple
+    second: tuple
+    values: object
+    converged: bool
+    after: object = None
+    lows: tuple = ()
+    highs: tuple = ()
+
+    def read(self, coupling, second, crossings=None):
+        return read_branches(self, coupling, second, crossings)
+
+
+def read_branches(table, x, y, crossings=None):
+    """A table read bilinearly on the side of its break that the query lies on. The bracket is read linearly between
+    the two coupling rows around the query, and where either row has none the table has no break there. Inside the
+    bracket both sides' values stand and the larger is returned, unless a run's crossing count names its side (more
+    than one crossing: before the break)."""
+    before = read_table(table.first, table.second, table.values, x, y)
+    if table.after is None:
+        return float(before)
+    first = np.asarray(table.first)
+    index = int(np.clip(np.searchsorted(first, x, side="right") - 1, 0, len(first) - 2))
+    lows, highs = np.asarray(table.lows, dtype=float), np.asarray(table.highs, dtype=float)
+    if np.isnan(lows[index:index + 2]).any():
+        return float(before)
+    share = (x - first[index]) / (first[index + 1] - first[index])
+    low = lows[index] + share * (lows[index + 1] - lows[index])
+    high = highs[index] + share * (highs[index + 1] - highs[index])
+    after = read_table(table.first, table.second, table.after, x, y)
+    if y <= low:
+        return float(before)
+    if y >= high:
+        return float(after)
+    if crossings is not None:
+        return float(before if np.ravel(crossings)[0] > 1 else after)
+    return float(max(before, after))
+
+
+def bracket_at(rows, couplings):
+    """The break bracket at each coupling, read linearly in coupling between break rows; NaN below the lowest row
+    and above the highest, where the table has no break."""
+    couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
+    first = np.array([row["coupling"] for row in rows])
+    tolerance = 1e-9 * first[-1]
+    outside = (couplings < first[0] - tolerance) | (couplings > first[-1] + tolerance)
+    low = np.interp(couplings, first, [row["low"] for row in rows])
+    high = np.interp(couplings, first, [row["high"] for row in rows])
+    low[outside], high[outside] = np.nan, np.nan
+    return low, high
+
+
+def widest_step(runs):
+    """The pair of neighbouring runs (skew, value), in skew order, whose delta delays differ most."""
+    runs = sorted(runs, key=lambda run: run[0])
+    if len(runs) < 2:
+        raise CrosstalkError("a break search needs two runs")
+    steps = [abs(high[1]["delta"] - low[1]["delta"]) for low, high in zip(runs, runs[1:])]
+    index = int(np.argmax(steps))
+    return runs[index], runs[index + 1]
+
+
+def start_grid(study, track):
+    """A table's first grid: couplings evenly in logarithm and, for delta delay, skews evenly over the window plus
+    the skews at which the aggressor's edge starts and ends at the quiet victim's 50 % point, at the middle and the
+    largest coupling; for a glitch, aggressor transitions evenly in logarithm."""
+    coupling = np.geomspace(track.lower[0], track.upper[0], study.limits.coupling_points)
+    if track.kind == "glitch":
+        return coupling, np.geomspace(track.lower[1], track.upper[1], study.limits.transition_points)
+    half = study.swing(track.aggressor_transition) / 2
+    _, middles, _ = study.quiet_at(track, [np.sqrt(track.lower[0] * track.upper[0]), track.upper[0]])
+    uniform = np.linspace(track.lower[1], track.upper[1], study.limits.skew_points)
+    bends = [value for middle in middles for value in (middle - half, middle + half)
+             if track.lower[1] < value < track.upper[1]]
+    return coupling, np.unique(np.concatenate([uniform, bends]))
 
 
 def read_table(first, second, values, x, y):
@@ -587,6 +982,17 @@ def side_text(side):
     return " ".join(f"{pin}={value}" for pin, value in side) or "-"
 
 
+def table_key(row):
+    """The pending-list key of the table a CSV row belongs to; the side's spaces become commas, and numbers stand as
+    the CSV writes them."""
+    side = row["side"].replace(" ", ",")
+    head = f"xtalk:{row['kit']}/{row['corner']}/{row['cell']}/{row['kind']}"
+    if row["kind"] == "delta_delay":
+        return (f"{head}/{row['related_pin']}/{row['output']}/{row['sense']}/{side}/{row['input_edge']}/"
+                f"{row['direction']}/{row['victim_transition']}/{row['aggressor_transition']}/{row['net']}")
+    return f"{head}/{row['output']}/{side}/{row['net']}"
+
+
 def read_playback(path):
     """Committed playback points; a missing list means no point yet, a garbled one stops the study."""
     path = Path(path)
@@ -610,8 +1016,9 @@ def read_playback(path):
     return points
 
 
-def table_rows(study, tables):
-    """CSV rows of every table, one per grid point, in the schema's column order."""
+def table_rows(study, tables, left_out=frozenset()):
+    """CSV rows of every table, one per grid point, in the schema's column order; tables whose key is in left_out
+    are not written."""
     rows = []
     for track in study.tracks:
         kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
@@ -624,7 +1031,9 @@ def table_rows(study, tables):
                   "receiver_node": str(net.far), "slew_lower": number(study.lower_threshold),
                   "slew_upper": number(study.upper_threshold)}
         for kind in kinds:
-            first, second, values = tables[(track.stream, kind)]
+            if study.key(track, kind) in left_out:
+                continue
+            table = tables[(track.stream, kind)]
             if track.kind == "delta":
                 key = {"related_pin": track.arc.related_pin, "output": track.arc.output, "sense": track.arc.sense,
                        "side": side_text(track.arc.side), "input_edge": track.input_edge,
@@ -635,16 +1044,22 @@ def table_rows(study, tables):
                 key = {"related_pin": "", "output": track.quiet.output, "sense": "", "side": side_text(track.state),
                        "input_edge": "", "output_edge": "", "quiet_level": str(track.driver["level"]),
                        "direction": "", "victim_transition": ""}
-            for i, coupling in enumerate(first):
-                for j, other in enumerate(second):
-                    row = dict(common, **key, kind=kind, coupling_capacitance=number(coupling),
-                               value=number(values[i][j]))
-                    if track.kind == "delta":
-                        row["skew"] = number(other)
-                    else:
-                        row["skew"] = ""
-                        row["aggressor_transition"] = number(other)
-                    rows.append(row)
+            branches = [("", table.values)] if table.after is None else [("before", table.values),
+                                                                          ("after", table.after)]
+            for branch, values in branches:
+                for i, coupling in enumerate(table.first):
+                    bracket = {"break_low": "", "break_high": ""}
+                    if branch and not math.isnan(table.lows[i]):
+                        bracket = {"break_low": number(table.lows[i]), "break_high": number(table.highs[i])}
+                    for j, other in enumerate(table.second):
+                        row = dict(common, **key, **bracket, kind=kind, branch=branch,
+                                   coupling_capacitance=number(coupling), value=number(values[i][j]))
+                        if track.kind == "delta":
+                            row["skew"] = number(other)
+                        else:
+                            row["skew"] = ""
+                            row["aggressor_transition"] = number(other)
+                        rows.append(row)
     return rows
 
 
@@ -675,31 +1090,49 @@ class Verdict:
 
 
 def judge(data):
-    """Per figure: the worst held-out error over the bound, of the model and of the written table, and the problems
-    that leave a figure unjudged (a failed held-out run, a track without held-out runs)."""
+    """Per table key: the worst held-out error over the bound, of the model and of the written table, and the
+    problems that fail a table whatever its errors (a failed held-out run, fewer settled held-out runs than the track
+    drew, a grid at its point limit, a window whose late end stayed open)."""
     verdicts = {}
-    for kind in KINDS:
-        family = "delta" if kind == "delta_delay" else "glitch"
-        tracks = [track for track in data["tracks"] if track["kind"] == family]
-        problems, worst = [], None
-        if not tracks:
-            problems.append(f"{kind}: no track")
-        for track in tracks:
-            failed = [item for item in track["failed"] if item["kind"] == "unseen"]
+    for track in data["tracks"]:
+        failed = [item for item in track["failed"] if item["kind"] == "unseen"]
+        for kind, table in track["tables"].items():
+            problems, worst = [], None
             if failed:
                 problems.append(f"{track['label']}: {len(failed)} held-out runs failed")
             rows = [row for row in track["unseen"] if row["kind"] == kind]
-            if not rows:
-                problems.append(f"{track['label']}: no settled held-out run")
+            if len(rows) < track["held_out"]:
+                problems.append(f"{track['label']} {kind}: {len(rows)} settled held-out runs of {track['held_out']}")
+            if not table["converged"]:
+                problems.append(f"{track['label']} {kind}: grid refinement hit its point limit")
+            if track.get("window_open"):
+                skew, delta = track["window_open"]
+                problems.append(f"{track['label']}: the window's late end stayed open, delta delay "
+                                f"{delta * 1e12:.1f} ps at skew {skew * 1e12:.1f} ps and the largest coupling")
             for row in rows:
                 for source in ("model", "table"):
                     ratio = row[f"{source}_ratio"]
                     if not math.isfinite(ratio):
-                        problems.append(f"{track['label']}: {source} error is not finite")
+                        problems.append(f"{track['label']} {kind}: {source} error is not finite")
                     elif worst is None or ratio > worst["ratio"]:
                         worst = dict(row, ratio=ratio, source=source, label=track["label"])
-        verdicts[kind] = Verdict(kind, worst, tuple(problems))
+            if worst is None and not problems:
+                problems.append(f"{track['label']} {kind}: no settled held-out run")
+            verdicts[table["key"]] = Verdict(kind, worst, tuple(problems))
     return verdicts
+
+
+def worst_of(verdicts, kind, keys=None):
+    """The worst held-out error of one figure over the tables named in keys (every table when None)."""
+    chosen = [verdict.worst for key, verdict in verdicts.items() if verdict.kind == kind
+              and verdict.worst is not None and (keys is None or key in keys)]
+    return max(chosen, key=lambda worst: worst["ratio"]) if chosen else None
+
+
+def miss_text(verdict):
+    """One line with a failing table's measured error and its problems, for its row in the pending list."""
+    parts = [] if verdict.worst is None else [f"worst held-out {describe(verdict.worst)}"]
+    return "; ".join(parts + list(verdict.problems))
 
 
 def describe(worst):
@@ -713,25 +1146,37 @@ def results(study, tables, started):
     errors = study.held_out_errors(tables)
     tracks = []
     for track in study.tracks:
+        kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
         tracks.append({
             "label": track.label(), "kind": track.kind, "stream": track.stream, "net": track.net.name,
             "runs": track.runs, "training": len(track.training), "stop": track.stop, "stop_round": track.stop_round,
             "stop_worst": None if track.judgement is None or track.judgement.figure is None else {
                 "figure": track.judgement.figure, "source": track.judgement.source, "ratio": track.judgement.ratio},
-            "second_crossings": sum(1 for _, _, value in track.training + track.unseen
-                                    if track.kind == "delta" and value["second_crossing"] > 0.0),
+            "crossings": sum(1 for _, _, value in track.training + track.unseen
+                             if track.kind == "delta" and value["crossings"] > 1),
+            "scan_crossings": track.scan_crossings,
             "window": [track.lower[1], track.upper[1]] if track.kind == "delta" else None,
+            "window_open": track.window_open, "window_runs": track.window_runs, "scan_runs": track.scan_runs,
+            "breaks": track.breaks, "held_out": len(track.held_out),
+            "tables": {kind: {"key": study.key(track, kind), "converged": tables[(track.stream, kind)].converged,
+                              "points": len(tables[(track.stream, kind)].first) * len(tables[(track.stream, kind)].second)
+                              * (1 if tables[(track.stream, kind)].after is None else 2)}
+                       for kind in kinds},
             "failed": [{"coupling": c, "second": s, "kind": kind, "log": log} for c, s, kind, log in track.failed],
             "unseen": [row for row in errors if row["stream"] == track.stream],
         })
-    grid = sum(len(first) * len(second) for (stream, kind), (first, second, _) in tables.items()
-               if kind != "glitch_width")
+    grid = sum(len(table.first) * len(table.second) * (1 if table.after is None else 2)
+               for (stream, kind), table in tables.items() if kind != "glitch_width")
     return {
         "kit": study.kit.name, "corner": study.corner_name, "cell": study.cell,
         "limits": {key: getattr(study.limits, key) for key in study.limits.__dataclass_fields__},
         "rounds": study.rounds, "cpu_seconds": study.cpu_seconds, "wall_seconds": time.time() - started,
-        "runs": sum(track.runs for track in study.tracks) + study.anchor_runs + study.pin_runs,
+        "cores": os.cpu_count(), "jobs": study.jobs,
+        "runs": sum(track.runs + track.window_runs + track.scan_runs for track in study.tracks) + study.anchor_runs
+        + study.pin_runs,
         "anchor_runs": study.anchor_runs, "pin_runs": study.pin_runs,
+        "window_runs": sum(track.window_runs for track in study.tracks),
+        "scan_runs": sum(track.scan_runs for track in study.tracks),
         "brute_force_runs": grid, "receiver_capacitance": study.receiver_capacitance, "tracks": tracks,
     }
 
@@ -745,7 +1190,9 @@ TABLE_KEYS = ("cell", "kind", "related_pin", "output", "sense", "side", "input_e
 
 
 def read_tables(path):
-    """Tables of one CSV file: key -> (key row, axis 1, axis 2, values); each must be a full grid."""
+    """Tables of one CSV file: key -> (key row, axis 1, axis 2, values), each a full grid, a break's two sides as two
+    tables whose key ends in their branch; the key row of a side also holds the bracket of every coupling row
+    ("lows" and "highs", NaN where the row has no break)."""
     path = Path(path)
     if not path.is_file():
         raise CrosstalkError(f"{path}: no crosstalk tables")
@@ -753,13 +1200,19 @@ def read_tables(path):
     for number_, row in enumerate(csv.DictReader(path.read_text().splitlines()), 2):
         if set(row) != set(COLUMNS):
             raise CrosstalkError(f"{path}:{number_}: columns differ from the schema")
+        if row["branch"] not in ("", "before", "after") or (row["branch"] and row["kind"] != "delta_delay"):
+            raise CrosstalkError(f"{path}:{number_}: branch {row['branch']!r} on a {row['kind']} row")
         axis = "skew" if row["kind"] == "delta_delay" else "aggressor_transition"
         key = tuple(row[column] for column in TABLE_KEYS) + (
-            (row["aggressor_transition"],) if row["kind"] == "delta_delay" else ())
+            (row["aggressor_transition"],) if row["kind"] == "delta_delay" else ()) + (row["branch"],)
         try:
-            entry = (float(row["coupling_capacitance"]), float(row[axis]), float(row["value"]))
+            entry = (float(row["coupling_capacitance"]), float(row[axis]), float(row["value"]),
+                     float(row["break_low"] or "nan"), float(row["break_high"] or "nan"))
         except ValueError:
             raise CrosstalkError(f"{path}:{number_}: garbled number") from None
+        if row["branch"] and not (math.isnan(entry[3]) == math.isnan(entry[4])
+                                  and (math.isnan(entry[3]) or entry[3] <= entry[4])):
+            raise CrosstalkError(f"{path}:{number_}: garbled break bracket")
         groups.setdefault(key, (row, []))[1].append(entry)
     tables = {}
     for key, (row, entries) in groups.items():
@@ -768,10 +1221,27 @@ def read_tables(path):
         if len(entries) != len(first) * len(second):
             raise CrosstalkError(f"{path}: a {row['kind']} table is not a full grid")
         values = np.full((len(first), len(second)), np.nan)
-        for coupling, other, value in entries:
+        lows, highs = np.full(len(first), np.nan), np.full(len(first), np.nan)
+        for coupling, other, value, low, high in entries:
             values[first.index(coupling), second.index(other)] = value
-        tables[key] = (row, np.array(first), np.array(second), values)
+            lows[first.index(coupling)], highs[first.index(coupling)] = low, high
+        tables[key] = (dict(row, lows=lows, highs=highs), np.array(first), np.array(second), values)
+    for key in tables:
+        if key[-1] and key[:-1] + ({"before": "after", "after": "before"}[key[-1]],) not in tables:
+            raise CrosstalkError(f"{path}: the {key[-1]} side of a break has no other side")
     return tables
+
+
+def written(tables, key):
+    """A Written table from read_tables, by the key without its branch."""
+    if key + ("",) in tables:
+        _, first, second, values = tables[key + ("",)]
+        return Written(tuple(first), tuple(second), values, True)
+    row, first, second, values = tables[key + ("before",)]
+    _, other_first, other_second, after = tables[key + ("after",)]
+    if not (np.array_equal(first, other_first) and np.array_equal(second, other_second)):
+        raise CrosstalkError("the two sides of a break differ in their axes")
+    return Written(tuple(first), tuple(second), values, True, after, tuple(row["lows"]), tuple(row["highs"]))
 
 
 def point_row(row, coupling, second, place):
@@ -782,46 +1252,6 @@ def point_row(row, coupling, second, place):
             "aggressor_transition": row["aggressor_transition"] if delta else number(second),
             "net": row["net"], "coupling_capacitance": number(coupling), "skew": number(second) if delta else "",
             "place": place}
-
-
-def middle(axis, index, geometric):
-    low, high = axis[index], axis[index + 1]
-    return float(np.sqrt(low * high)) if geometric and low > 0 else float((low + high) / 2)
-
-
-def playback_points(tables):
-    """Points a playback bench runs on one cell's tables: for each delta direction and each quiet level, the table
-    with the largest figure, read on its largest grid value away from the table's corners, between grid points on
-    its steepest interval of the second axis, and in the last interval of each axis."""
-    chosen = {}
-    for key, (row, first, second, values) in tables.items():
-        if row["kind"] == "glitch_width":
-            continue
-        group = (row["kind"], row["direction"] or row["quiet_level"])
-        size = float(np.max(np.abs(values)))
-        if group not in chosen or size > chosen[group][0]:
-            chosen[group] = (size, row, first, second, values)
-    points = []
-    for group in sorted(chosen):
-        _, row, first, second, values = chosen[group]
-        geometric = row["kind"] != "delta_delay"
-
-        # the study trains on the corners of its domain, which are corners of every table
-        size = np.abs(values).copy()
-        for i in (0, len(first) - 1):
-            for j in (0, len(second) - 1):
-                size[i, j] = -1.0
-        i, j = np.unravel_index(int(np.argmax(size)), values.shape)
-        points.append(point_row(row, first[i], second[j], "grid"))
-
-        # steepest step along the second axis, read between two coupling rows as well
-        steps = np.abs(np.diff(values, axis=1))
-        row_index, column = np.unravel_index(int(np.argmax(steps)), steps.shape)
-        lower = min(row_index, len(first) - 2)
-        points.append(point_row(row, middle(first, lower, True), middle(second, column, geometric), "steepest"))
-        points.append(point_row(row, middle(first, len(first) - 2, True), second[j], "last coupling"))
-        points.append(point_row(row, first[i], middle(second, len(second) - 2, geometric), "last second axis"))
-    return points
 
 
 def write_points(path, points, note):
@@ -838,8 +1268,8 @@ def write_points(path, points, note):
 
 class CrosstalkSweep:
     """Every table of a victim simulated point by point: the study's start grid, refined from its own simulated
-    midpoints by the writer's rule, every run counted. The delta-delay skew grid takes its bends from the uncoupled
-    anchor runs, because the sweep has no model to place them."""
+    midpoints by the writer's rule, every run counted. The skew window and the bends of the skew grid come from the
+    sweep's own anchor and window runs, because the sweep has no model to place them."""
 
     def __init__(self, kit, corner_name, cell, *, build_root, jobs=None, limits=Limits()):
         self.study = CrosstalkStudy(kit, corner_name, cell, build_root=build_root, jobs=jobs, limits=limits)
@@ -872,24 +1302,14 @@ class CrosstalkSweep:
         study = self.study
         self.runs += study.measure_receiver()
         study.anchor()
-        self.runs += study.anchor_runs
+        study.close_windows()
+        self.runs += study.anchor_runs + sum(track.window_runs for track in study.tracks)
         for track in study.tracks:
             memo = {}
             kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
             for kind in kinds:
-                first, second = self.start_grid(track)
+                first, second = start_grid(study, track)
                 first, second, converged = liberty.refine(first, second, self.evaluate(track, kind, memo),
                                                           bound=BOUNDS[kind], max_points=study.limits.max_points)
                 self.tables[(track.stream, kind)] = (len(first), len(second), converged)
         return self
-
-    def start_grid(self, track):
-        study = self.study
-        coupling = np.geomspace(study.setup.coupling[0], study.setup.coupling[1], study.limits.coupling_points)
-        if track.kind == "glitch":
-            return coupling, np.geomspace(track.lower[1], track.upper[1], study.limits.transition_points)
-        half = study.swing(track.aggressor_transition) / 2
-        uniform = np.linspace(track.lower[1], track.upper[1], study.limits.skew_points)
-        bends = [value for value in (track.anchor[1] - half, track.anchor[1] + half)
-                 if track.lower[1] < value < track.upper[1]]
-        return coupling, np.unique(np.concatenate([uniform, bends]))

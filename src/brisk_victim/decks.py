@@ -277,7 +277,7 @@ def split_points(stdout):
 # coupled stage and glitch
 
 COUPLED_NAMES = ("coupled_last", "coupled_first", "quiet_05", "quiet_50", "quiet_95", "coupled_settle",
-                 "quiet_settle")
+                 "quiet_settle", "coupled_crossings")
 GLITCH_NAMES = ("quiet", "settle", "extreme", "width_start", "width_end")
 QUIET_TOLERANCE = 0.1
 
@@ -386,8 +386,16 @@ def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
         quiet_ports=victim_nodes(ports, arc.output, "q0"), quiet_net=lines["q"],
         coupled_node=f"c{point.net.far}", quiet_node=f"q{point.net.far}", output_edge=output_edge,
         step=number(step), stop=number(stop), **values)
+
+    # every crossing of half the swing at the coupled receiver pin, in either direction; a victim pushed back
+    # across 50 % crosses three times or more
+    node = f"v(c{point.net.far})"
+    after = (f"let bv_above = {node} gt {values['v50']}",
+             "let bv_count = length(bv_above)",
+             "let coupled_crossings = mean(abs(bv_above[1,bv_count-1] - bv_above[0,bv_count-2])) * (bv_count - 1)",
+             'echo "coupled_crossings = $&coupled_crossings"')
     return Deck("coupled", text, tuple(params), float(number(step)), float(number(stop)), COUPLED_NAMES,
-                float(number(start)), vdd, level_voltage(1.0, output_edge, vdd), stretch=stretch)
+                float(number(start)), vdd, level_voltage(1.0, output_edge, vdd), stretch=stretch, after=after)
 
 
 def read_coupled(deck, text):
@@ -397,11 +405,12 @@ def read_coupled(deck, text):
         if abs(values[name] - deck.final) > SETTLE_TOLERANCE * deck.vdd:
             raise MeasureError(f"{name.split('_')[0]} victim at {values[name]:.4g} V, not within "
                                f"{SETTLE_TOLERANCE:.0%} of {deck.final:.4g} V at {deck.stop:.4g} s")
-    times = {name: values[name] - deck.origin for name in COUPLED_NAMES if not name.endswith("settle")}
+    times = {name: values[name] - deck.origin for name in COUPLED_NAMES[:5]}
     if not times["quiet_05"] < times["quiet_50"] < times["quiet_95"]:
         raise MeasureError("quiet victim's 5, 50 and 95 % points are out of order")
     return {"delta": times["coupled_last"] - times["quiet_50"],
             "second_crossing": times["coupled_last"] - times["coupled_first"],
+            "crossings": int(round(values["coupled_crossings"])),
             "quiet": (times["quiet_05"], times["quiet_50"], times["quiet_95"])}
 
 

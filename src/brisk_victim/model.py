@@ -200,13 +200,17 @@ class StageModel:
         return result
 
     @one_thread
-    def predict(self, features):
+    def predict(self, features, deviation=True):
+        """Mean and deviation of every row; without the deviation, which costs a solve against every training row
+        per query, the second is None."""
         if self.regressors is None:
             raise ModelError("the model is not fitted")
         scaled = self.scaler(features)
+        if not deviation:
+            return self.assemble([regressor.predict(scaled) for regressor in self.regressors], len(scaled)), None
         results = [regressor.predict(scaled, return_std=True) for regressor in self.regressors]
         return (self.assemble([mean for mean, _ in results], len(scaled)),
-                self.assemble([deviation for _, deviation in results], len(scaled)))
+                self.assemble([spread for _, spread in results], len(scaled)))
 
     @one_thread
     def leave_one_out(self):

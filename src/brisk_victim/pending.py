@@ -106,14 +106,21 @@ def group_key(kit_name, corner_name, cell, pin, output, sense):
 
 
 def xtalk_left_out(rows, kit_name, corner_name):
-    """(cell, figure) pairs whose crosstalk tables the writer leaves out, from rows xtalk:KIT/CORNER/CELL/FIGURE."""
+    """Keys of the crosstalk tables that the writer leaves out, from rows xtalk:KIT/CORNER/CELL/KIND/... whose fields
+    after the kind are the table's key columns (delta_delay: pin, output, sense, side, input edge, direction, victim
+    and aggressor transition, net; glitch_peak and glitch_width: output, side, net)."""
     found = set()
     for row in rows:
         if row.name != "xtalk":
             continue
-        parts = row.check.split("/") if row.check else []
-        if len(parts) != 4 or ":" in row.key[len("xtalk:"):]:
-            raise PendingError(f"{row.source}:{row.line}: crosstalk row {row.key} is not xtalk:KIT/CORNER/CELL/FIGURE")
+        parts = row.key[len("xtalk:"):].split("/")
+        fields = XTALK_FIELDS.get(parts[3]) if len(parts) > 3 else None
+        if ":" in row.key[len("xtalk:"):] or fields is None or len(parts) != 4 + fields or not all(parts):
+            raise PendingError(f"{row.source}:{row.line}: crosstalk row {row.key} is not "
+                               f"xtalk:KIT/CORNER/CELL/KIND followed by the table's key columns")
         if parts[0] == kit_name and parts[1] == corner_name:
-            found.add((parts[2], parts[3]))
+            found.add(row.key)
     return found
+
+
+XTALK_FIELDS = {"delta_delay": 9, "glitch_peak": 3, "glitch_width": 3}

@@ -112,49 +112,77 @@ def xtalk_report(kit, corner_name, build, commit):
              "cache unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` "
              f"(commit {swept}) where its results are in the build folder.", ""]
     lines += ["## Run counts", "",
-              "The study's runs include its uncoupled anchor runs, its held-out runs and the receiver's pin "
-              "capacitance. The written tables' points count one run per point of every delta-delay and "
-              "glitch-peak grid. The sweep simulates the same tables point by point from the study's start grid and "
-              "refines them from its own runs by the writer's rule, counting every run.", "",
-              "| cell | study runs | written table points | sweep runs | study CPU s | sweep CPU s | rounds |",
-              "|---|---|---|---|---|---|---|"]
+              "The study's runs include its anchor runs (the quiet victim at a few couplings), the runs that close "
+              "each skew window at the largest coupling, the break scans and their halvings, its held-out runs and "
+              "the receiver's pin capacitance. The written tables' points count one run per point of every "
+              "delta-delay and glitch-peak grid, left-out tables included. The sweep simulates the same tables point "
+              "by point from the study's start grid and refines them from its own runs by the writer's rule, "
+              "counting every run. CPU seconds include child processes.", "",
+              "| cell | study runs | anchor, window, scan runs | written table points | sweep runs | study CPU s | "
+              "sweep CPU s | cores | rounds |", "|---|---|---|---|---|---|---|---|---|"]
     for data in loaded:
         sweep = sweeps.get(data["cell"])
-        lines.append(f"| {data['cell']} | {data['runs']} | {data['brute_force_runs']} | "
+        lines.append(f"| {data['cell']} | {data['runs']} | {data['anchor_runs']}, {data['window_runs']}, "
+                     f"{data['scan_runs']} | {data['brute_force_runs']} | "
                      f"{sweep['runs'] if sweep else 'not run'} | {data['cpu_seconds']:.0f} | "
-                     f"{sweep['cpu_seconds']:.0f} | {data['rounds']} |" if sweep else
-                     f"| {data['cell']} | {data['runs']} | {data['brute_force_runs']} | not run | "
-                     f"{data['cpu_seconds']:.0f} | not run | {data['rounds']} |")
+                     f"{format(sweep['cpu_seconds'], '.0f') if sweep else 'not run'} | {data.get('cores', '')} | "
+                     f"{data['rounds']} |")
     lines += ["", "## Stopping", "",
               "A delta-delay track stops on its leave-one-out and last-round errors in delta delay, a glitch track on "
-              "those in glitch peak, each below the stop fraction of its bound, or else at its run or round limit.",
-              "", "| cell | kind | tracks | stopped by the rule | run limit | round limit | runs with a second crossing |",
-              "|---|---|---|---|---|---|---|"]
+              "those in glitch peak and glitch width, each below the stop fraction of its bound, or else at its run "
+              "or round limit. A run crossed 50 % more than once where the coupled victim was pushed back across "
+              "half the swing.", "",
+              "| cell | kind | tracks | stopped by the rule | run limit | round limit | runs that crossed 50 % more "
+              "than once | breaks |", "|---|---|---|---|---|---|---|---|"]
     for data in loaded:
         for family in ("delta", "glitch"):
             tracks = [track for track in data["tracks"] if track["kind"] == family]
             count = {reason: sum(track["stop"] == reason for track in tracks)
                      for reason in ("stop rule", "run limit", "round limit")}
+            crossed = sum(track["crossings"] + track["scan_crossings"] for track in tracks)
+            breaks = sum(len(track["breaks"]) for track in tracks)
             lines.append(f"| {data['cell']} | {family} | {len(tracks)} | {count['stop rule']} | {count['run limit']} | "
-                         f"{count['round limit']} | {sum(track['second_crossings'] for track in tracks)} |")
+                         f"{count['round limit']} | {crossed} | {breaks} |")
+    found = [(data["cell"], track, item) for data in loaded for track in data["tracks"] for item in track["breaks"]]
+    lines += ["", "## Breaks", "",
+              "A break is a jump of the delta delay against skew at the largest coupling that stayed beyond its bound "
+              "through every halving of the scan's widest step. The bracket is the last interval of the halving.", ""]
+    if found:
+        lines += ["| cell | track | coupling fF | bracket ps | width ps | delta before and after ps | crossings |",
+                  "|---|---|---|---|---|---|---|"]
+        for cell, track, item in found:
+            lines.append(f"| {cell} | {track['label']} | {item['coupling'] * 1e15:.3g} | {item['low'] * 1e12:.1f} to "
+                         f"{item['high'] * 1e12:.1f} | {(item['high'] - item['low']) * 1e12:.2f} | "
+                         f"{item['before'] * 1e12:.1f}, {item['after'] * 1e12:.1f} | "
+                         f"{item['crossings'][0]}, {item['crossings'][1]} |")
+    else:
+        lines.append("No track has a break.")
     lines += ["", "## Errors at held-out points", "",
-              "Every track has its held-out points from a Sobol sequence with a seed of its own, never trained on. "
-              "The model and the written table, read bilinearly, are judged against each run. The bound is "
-              "max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak.", "",
-              "| cell | figure | points | model MAE | table MAE | worst model / bound | worst table / bound | "
-              "worst track |", "|---|---|---|---|---|---|---|---|"]
+              "Every track has its held-out points from a Sobol sequence with a seed of its own, plus points inside "
+              "both ends of the skew window and beside each break at the largest coupling, never trained on. The "
+              "model and the written table, read bilinearly, are judged against each run. The bound is "
+              "max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak. Tables left out stand in "
+              "signoff/pending with their measured error.", "",
+              "| cell | figure | tables written | tables left out | points | model MAE | table MAE | "
+              "worst model / bound | worst table / bound | worst written track |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for data in loaded:
         for kind in ("delta_delay", "glitch_peak", "glitch_width"):
-            rows = [row for track in data["tracks"] for row in track["unseen"] if row["kind"] == kind]
+            keys = {key for key, verdict in data["verdicts"].items() if verdict["kind"] == kind}
+            written = {key for key in keys if not data["verdicts"][key]["listed"]}
+            rows = [row for track in data["tracks"] for row in track["unseen"]
+                    if row["kind"] == kind and row["key"] in written]
             if not rows:
-                lines.append(f"| {data['cell']} | {kind} | 0 | | | | | not judged |")
+                lines.append(f"| {data['cell']} | {kind} | {len(written)} | {len(keys) - len(written)} | 0 | | | | | "
+                             f"not judged |")
                 continue
             unit, scale = ("mV", 1e3) if kind == "glitch_peak" else ("ps", 1e12)
             model = np.mean([abs(row["model"] - row["simulated"]) for row in rows]) * scale
             table = np.mean([abs(row["table"] - row["simulated"]) for row in rows]) * scale
             worst = max(rows, key=lambda row: max(row["model_ratio"], row["table_ratio"]))
             label = next(track["label"] for track in data["tracks"] if track["stream"] == worst["stream"])
-            lines.append(f"| {data['cell']} | {kind} | {len(rows)} | {model:.3f} {unit} | {table:.3f} {unit} | "
+            lines.append(f"| {data['cell']} | {kind} | {len(written)} | {len(keys) - len(written)} | {len(rows)} | "
+                         f"{model:.3f} {unit} | {table:.3f} {unit} | "
                          f"{max(row['model_ratio'] for row in rows):.2f} | "
                          f"{max(row['table_ratio'] for row in rows):.2f} | {label} |")
     return "\n".join(lines) + "\n"

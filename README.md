@@ -10,7 +10,7 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 
 | command | what it does |
 |---|---|
-| `make build` | characterises every cell of kits/sky130hd.toml at tt, writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises the crosstalk victims of the kit and writes their tables to build/xtalk/sky130hd/tt/ |
+| `make build` | characterises every cell of kits/sky130hd.toml at tt, writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises the crosstalk victims of the kit over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
 | `make test` | unit tests, `make build`, the checks on the built library and tables, `signoff run signoff/sky130hd.toml` (with the crosstalk playback bench and the planted faults) and the pending list |
 
 `KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|xtalk|report|xtalk-report|pending|release`. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, and the study refuses to train on any of them.
@@ -34,8 +34,8 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 |---|---|
 | build/lib/KIT/CORNER/KIT_CORNER.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition, fall_transition per timing group, pin capacitances, max_capacitance and max_transition |
 | build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, held-out points with their errors, run counts |
-| build/xtalk/KIT/CORNER/CELL.csv, xtalk-schema.json | delta delay, glitch peak and glitch width tables of one victim, one row per grid point, in the format of doc/xtalk-schema.md |
-| build/xtalk/KIT/CORNER/CELL.json | one victim's crosstalk study: run counts, stop reasons, held-out errors of the models and the written tables |
+| build/xtalk/KIT/CORNER/CELL.csv, xtalk-schema.json | delta delay, glitch peak and glitch width tables of one victim, one row per grid point, a delta-delay table with a skew break as one grid per side of it with the break's bracket on every row, in the format of doc/xtalk-schema.md |
+| build/xtalk/KIT/CORNER/CELL.json | one victim's crosstalk study: run counts, stop reasons, skew windows and breaks, held-out errors of the models and the written tables, and the verdict of every table by its key |
 | liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
 | reports/ | short reports with run counts, stop reasons, MAE and MARE at held-out points and the written tables' errors there, and the benchmark against the brute-force sweep |
 

@@ -144,33 +144,48 @@ The crosstalk study characterises a victim cell on a pi net with a coupled aggre
 
 The receivers are copies of the victim cell on one of its inputs (the receiver pin), with the other inputs at ground and the output open, so the playback bench needs only the one netlist that signoff supplies. Delta delay and glitch are measured at the receiver pin on the far node, and every row names that pin and node. The coupling capacitance is split evenly over the net's nodes. Delta delay is the coupled victim's last 50 % crossing less the quiet victim's. A point settles when both receiver pins end within 2 % of the final rail, or for a glitch when the pin is back within 2 % of its quiet level, which must lie within 10 % of the rail that the switch-level evaluation gives. The stop time is that of the stage deck with the net's resistance added to the driver's and the net's capacitance, the receivers' pin capacitance and the coupling capacitance added to the load, all taken from the values as rendered.
 
-The tables of kits/sky130hd.toml are these.
+The tables of kits/sky130hd.toml are these. The coupling range is a rule of the net, so every victim on a net has the same one.
 
 | setting | value |
 |---|---|
 | victims and receiver pins | sky130_fd_sc_hd__clkinv_8 on A, sky130_fd_sc_hd__a21oi_1 on A1 |
 | nets | short: 1.5 and 2.5 fF joined by 40 ohm; long: 3, 4, 4 and 3 fF joined by three 120 ohm resistors |
-| coupling | clkinv_8 1 to 20 fF, a21oi_1 0.1 to 1 fF |
+| coupling | 0.1 fF to 1.5 times the net's own ground capacitance: 6 fF on the short net, 21 fF on the long net |
 | victim input transition | 0.1225 ns |
-| aggressor transition | 0.1225 ns for delta delay; 0.0531 to 0.2823 ns, the second axis of the glitch tables |
+| aggressor transition | 0.1225 ns for delta delay; 0.01 to 0.2823 ns (the kit's first to fifth index value), the second axis of the glitch tables |
 | aggressor direction | opposite and same |
 
 A track is one table's worth of points. A delta-delay track is one arc with its side state, input edge, direction, transition pair and net, and a glitch track is one full input state and net. clkinv_8 has 8 delta-delay and 4 glitch tracks, and a21oi_1 has 40 and 16.
 
 ### Skew window
 
-Before sampling, every arc, edge, victim transition and net has one anchor run of the coupled deck with no coupling. Its quiet receiver pin gives the 5, 50 and 95 % points q05, q50 and q95 after the victim input's 50 % point. With A the aggressor's full swing (transition over the difference of the slew thresholds), the skew window of the track runs from q05 - A/2 - (q95 - q05) to q95 + A/2 + (q95 - q05)/2. The window covers every skew at which the aggressor's edge overlaps the victim's, with time on the early side for the victim to recover from an aggressor that came first. Because the anchor has no coupling, no coupling value moves the window, and the committed playback points stay inside it.
+Before sampling, every arc, edge, victim transition and net has four anchor runs of the coupled deck, at couplings spaced evenly in logarithm over the net's range. The quiet copy of each gives the 5, 50 and 95 % points q05, q50 and q95 after the victim input's 50 % point. The quiet copy carries its coupling capacitors to a fixed level, so its timing moves with coupling (on a21oi_1 B1 to Y on the long net by about 1 ns between 0.1 and 21 fF) but not with the aggressor. With A the aggressor's full swing (transition over the difference of the slew thresholds), the skew window of a track runs from the earliest q05 - A/2 - (q95 - q05) to the latest q95 + A/2 + (q95 - q05)/2 over the anchors. The late end is then checked with a run at the largest coupling and extended by A/2 + (q95 - q05)/2 of the largest-coupling anchor, up to four times, until the delta delay there is below 2 ps. A window that stays open fails its table.
+
+When training, the skew features take the quiet timing of each run's own quiet copy. When the model is read (candidates, held-out points, tables), they take it from the anchors, read linearly in coupling between them, because the quiet copy's delay grows about linearly with the capacitance it carries.
+
+### Breaks
+
+Where a strong opposite aggressor pushes the victim back across half the swing after it crossed, its last crossing jumps as the skew passes the point at which the push-back stops. On a21oi_1 with input falling at 21 fF on the long net the delta delay falls from about 940 ps to 0 within 4 ps of skew. Each coupled run counts every crossing of half the swing at the coupled receiver pin in the control block (three or more where the victim was pushed back), and the study finds and brackets the break with counted runs.
+
+| step | runs per track |
+|---|---|
+| scan of the whole window at the largest coupling | 17 skews, then 6 halvings of the widest step (the neighbours whose delta delays differ most) |
+| break on a row | a jump still beyond its bound after every halving, because a smooth slope halves with its interval |
+| rows below | each lower coupling of the start grid, scanned at 5 skews from the window's start to the bracket of the row above and halved 6 times, until a row has no break; the coupling at which it vanishes is halved once more |
+| rows between | the middle coupling of two neighbouring break rows, searched the same way, for up to three rounds, where the break lies more than 5 ps from the line between them |
+
+Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side has its own model per cell (delta_delay and delta_after), fitted on its own points, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely and drew refinement to the point limit where nothing is read (every a21oi_1 table with a break reached 81 points on an axis before this). Table rows between break rows carry the bracket read linearly between them, which is the reading of the schema.
 
 ### Features and models
 
-Each target kind has one model per kit, corner and cell: delta delay in seconds, glitch peak in volts and glitch width in the logarithm of picoseconds, each one Gaussian process with one kernel that is optimised once on the start points and then held.
+Each target kind has one model per kit, corner and cell: delta delay as asinh(delta / 40 ps) (and its after-break side the same way), glitch peak in volts and glitch width in the logarithm of picoseconds, each one Gaussian process with one kernel that is optimised once on the start points and then held. The delta delay's transform is linear within 40 ps, where the 2 ps floor of the bound rules, and logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere. Over the wider domain the delta delays of a21oi_1 reach -590 and +945 ps. Fitted in seconds, the worst held-out error of the same-direction tables, which have no break, was 1.2 to 8.9 times the bound where the delta delay was small (B1 to Y, A1=0 A2=1, input falling, long net: -20.7 ps against -2.8 ps at 17.5 fF). Fitted through the transform on the same runs it was 0.38 to 6.3 times the bound, and 7 of those 10 tables fell within it (scratch builds of this change from one cache, the second differing only in the transform).
 
 | model | features |
 |---|---|
 | delta delay | the driver features of the arc and edge (as in Stage features), output before and after, direction, logarithms of both transitions, the net reduced by its first three admittance moments with a receiver's pin capacitance on every node past the driver's, fanout, logarithm of the coupling, and the skew taken as below |
 | glitch peak and width | W/L of the on network that holds the quiet output, its depth, the diffusion attached to the output, quiet level, the reduced net, fanout, logarithms of the coupling and of the aggressor transition |
 
-The aggressor moves the victim's last crossing only while its edge overlaps the victim's, so delta delay against skew runs flat, rises, and falls to zero with kinks at both ends of the overlap. With t the quiet victim's 50 % point at that coupling (a straight line in coupling through the anchor and the quiet copies of the track's runs), the skew s enters as the position (s - t) / A, the share of the aggressor's swing done by t (the position taken from one half and clipped to 0 to 1), and the time by which the aggressor's edge ended before t, over A and over the quiet victim's 5 to 95 % span. The kinks then lie where these features bend and not inside the kernel's reach.
+The aggressor moves the victim's last crossing only while its edge overlaps the victim's, so delta delay against skew runs flat, rises, and falls to zero with kinks at both ends of the overlap. With t the quiet victim's 50 % point, the skew s enters as the position (s - t) / A, the share of the aggressor's swing done by t (the position taken from one half and clipped to 0 to 1), and the time by which the aggressor's edge ended before t, over A and over the quiet victim's 5 to 95 % span. The kinks then lie where these features bend and not inside the kernel's reach.
 
 The features were chosen from scratch runs, whose script is not committed. They simulated a21oi_1 B1 to Y with A1=0 A2=0, input falling, opposite aggressor, short net and both ramps at 0.0531 ns, at six couplings from 0.5 to 4 fF and 51 skews 10 ps apart (306 points). A Gaussian process (anisotropic Matern, nu 2.5, one kernel optimised on its training points) was fitted on three random subsets of each size and judged on every point up to a coupling limit. The table gives the worst of the three.
 
@@ -182,28 +197,28 @@ The features were chosen from scratch runs, whose script is not committed. They 
 | the same | 1.2 fF | 153 | 2.73 | 1.86 |
 | the same | 1.8 fF | 204 | 8.62 | 7.46 |
 
-The errors are worst errors over max(5 %, 2 ps). Beyond about 1 fF on this arc the coupled victim's own crossing moves by a good part of the aggressor's swing, the kink at the start of the fall moves with coupling, and at 4 fF the victim is pushed back across 50 % and its last crossing jumps by 97 ps between skews of 200 and 225 ps. Each victim's coupling range is therefore kept where its delta delay stays well below the aggressor's swing. The break at a second crossing is not fitted (release1:crosstalk:skew-break), and the study counts every run whose first and last crossings differ. None did in the build at commit f32de6b.
-
-The time since the aggressor's edge ended was first taken over A only. On the a21oi_1 study at a run limit of 36, refitted with the kernel optimised on the first 20 points of every track, the worst held-out error was 4.06 of the bound (B1 to Y, A1=0 A2=1, input falling, same direction, long net, 0.92 fF, skew -170 ps, simulated -1.26 ps). Adding that time over the quiet victim's span and the logarithm of the span brought it to 0.54, because an early aggressor's disturbance decays at the victim's own pace.
+The errors are worst errors over max(5 %, 2 ps). Those runs took the quiet timing from a straight line in coupling through one uncoupled anchor, which is what failed beyond about 1 fF: the coupled victim's own crossing then moves by a good part of the aggressor's swing. The time since the aggressor's edge ended was first taken over A only. On the a21oi_1 study at a run limit of 36, refitted with the kernel optimised on the first 20 points of every track, the worst held-out error was 4.06 of the bound (B1 to Y, A1=0 A2=1, input falling, same direction, long net, 0.92 fF, skew -170 ps, simulated -1.26 ps). Adding that time over the quiet victim's span and the logarithm of the span brought it to 0.54, because an early aggressor's disturbance decays at the victim's own pace.
 
 ### Sampling and the gate
 
-Every delta-delay track starts from the four corners of its domain (coupling in logarithms, skew linearly) and 16 Sobol points, and every glitch track from its four corners and 4 Sobol points (seed 53). With 8 start points per delta-delay track (an earlier build with clkinv_8 coupled at 0.5 to 5 fF and before the span features were added), the kernel held from the start put a length scale at its lower bound and leave-one-out residuals reached 63 times the bound. With 16 the worst held-out error of that build was 0.29. Each round adds the three candidates of a track (256 Sobol points, seed 61) with the largest predicted deviation over the bound. A delta-delay track stops by the stop rule on delta delay and a glitch track on glitch peak, at the fraction 0.5, or at 36 training runs or 12 rounds.
+Every delta-delay track starts from the four corners of its domain (coupling in logarithms, skew linearly in the window), 16 Sobol points and its break-search runs, and every glitch track from its four corners and 4 Sobol points (seed 53). Each round adds the three candidates of a track (256 Sobol points, seed 61) with the largest predicted deviation over the bound in any of its figures. A delta-delay track stops by the stop rule on delta delay and a glitch track on glitch peak and glitch width together, at the fraction 0.5, or at 36 training runs or 12 rounds. Each model holds at most 5000 training points. Its kernel is optimised once on at most 500 and then held, and a held-kernel fit with its leave-one-out residuals took 0.85 GB and 15.7 s on one thread at 5000 points of 26 features (2500 points: 0.30 GB and 2.6 s), so the cap of 2500 that the optimisation's gradients set does not apply. The a21oi_1 delta-delay model before the break passed 2500 points once the break-search runs joined its training data.
 
-Every track has four held-out points from a Sobol sequence of its own (seed 59), never trained on, and the study refuses to fit when a held-out point or a committed playback point is in its training set. The model and the written table, read bilinearly, are judged against each held-out run, against max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak. `brisk-victim xtalk` fails when a figure of a cell misses there, when a held-out run failed or when a track has no settled held-out run, unless signoff/pending leaves that figure out (`xtalk:KIT/CORNER/CELL/FIGURE` with its measured error). It also fails when such a row stands on a figure that passes. The writer leaves out exactly the figures named there.
+Every track has four held-out points from a Sobol sequence of its own (seed 59). A delta-delay track has two more at its largest coupling, half a start-grid interval inside each end of the window, and where it has a break, one on each side of it half a start-grid interval from its bracket at the largest coupling, at the middle of its two highest break rows, where the bracket is read between rows, and at the middle of its lowest break row and the coupling below it where the break was not found, where the table has none. No held-out point is trained on, and the study refuses to fit when a held-out point or a committed playback point is in its training set. The model and the written table, each read on the side of the break that the held-out run shows, are judged against it, against max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak.
+
+`brisk-victim xtalk` judges every table on its own. A table fails when a held-out error is beyond its bound, when a held-out run of its track failed, when fewer of its track's held-out runs settled than were drawn, when its grid reached the point limit, or when its window stayed open. The build fails on a failing table unless signoff/pending leaves it out by its key (`xtalk:KIT/CORNER/CELL/KIND/...` with the table's key columns, as the crosstalk schema gives them) with its measured error, and it also fails when such a row stands on a table that passes or that the study does not have. The writer leaves out exactly the tables named there, and the command prints each failing table's key and measured error.
 
 ### Tables
 
-Each table starts from 4 couplings spaced evenly in logarithm and, for delta delay, 13 skews spaced evenly over the window plus the two skews at which the aggressor's edge starts and ends at the quiet victim's 50 % point for the middle coupling, or for a glitch 4 aggressor transitions spaced evenly in logarithm. The grid gains interval midpoints by the writer's rule (half of the figure's bound at every interval midpoint and cell centre) up to 41 points per axis.
+Each table starts from 4 couplings spaced evenly in logarithm over its net's range and, for delta delay, 13 skews spaced evenly over the window plus the skews at which the aggressor's edge starts and ends at the quiet victim's 50 % point at the middle and the largest coupling, or for a glitch 4 aggressor transitions spaced evenly in logarithm. The grid gains interval midpoints by the writer's rule (half of the figure's bound at every interval midpoint and cell centre) up to 81 points per axis. At 41 points the a21oi_1 long-net delta-delay grids did not converge, because the victim's edge, and with it the kinks of delta delay against skew, moves by about 1 ns over the coupling range, and a grid in plain skew must follow that move row by row.
 
 ### Playback and faults
 
-`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build. For each victim, direction and quiet level it takes the table with the largest figure and reads it at its largest grid value away from the table's corners (which the study trains on), between two couplings on its steepest interval of the second axis, in the last coupling interval and in the last interval of the second axis. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV. signoff/sky130hd.limits.toml holds them as spec rows, at most 1 and 30 mV.
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a break, for each side as a table of its own: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, the held-out location with the largest model error, and beside the break on its largest break row, half-way from the bracket to the skew grid value before it on that side. A point on a grid node, in a cell whose corners differ by no more than the bound, or of one side lying on the other side of the break checks nothing and is dropped. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. signoff/sky130hd.limits.toml holds them as spec rows, at most 1 and 30 mV.
 
 | fault | patch | build | caught by |
 |---|---|---|---|
-| coupling capacitor scaled by 1000 | tests/faults/coupling_x1000.patch, in the coupled deck's rendering, where the stop time follows the rendered value | the crosstalk study of clkinv_8 | spec delta_delay_clkinv_8 |
-| glitch polarity inverted | tests/faults/glitch_polarity.patch, in the switch-level quiet level | the crosstalk study of a21oi_1 | spec glitch_peak_a21oi_1 |
+| coupling capacitor scaled by 1000 | tests/faults/coupling_x1000.patch, in the coupled deck's rendering, where the stop time follows the rendered value | the whole crosstalk study of clkinv_8 | spec delta_delay_clkinv_8 |
+| glitch polarity inverted | tests/faults/glitch_polarity.patch, in the switch-level quiet level | the whole crosstalk study of a21oi_1 | spec glitch_peak_a21oi_1 |
 
 ### Cost and results
 

@@ -49,10 +49,18 @@ Skew is the aggressor's 50 % point less the victim input's 50 % point.
 | slew_lower, slew_upper | the kit's slew thresholds | the kit's slew thresholds |
 | coupling_capacitance | axis 1 | axis 1 |
 | skew | axis 2 | empty |
+| branch | empty, or `before` and `after` for the two sides of a break | empty |
+| break_low, break_high | empty, or on a side of a break the bracket of the row's coupling (s of skew), empty on a row without a break | empty |
 | value | the figure | the figure |
 
-The rows of one table share every key column and hold each combination of their two axes exactly once, so the table is a full grid. Axes need not be evenly spaced, because each grid starts from the study's own points and gains interval midpoints wherever linear interpolation would miss the figure's bound by more than half (delta delay and glitch width max(5 %, 2 ps), glitch peak 30 mV).
+The rows of one table share every key column and branch and hold each combination of their two axes exactly once, so the table is a full grid. The pending-list key of a table (`xtalk:KIT/CORNER/CELL/KIND/...`) names its key columns in the order of this table, the side with commas for spaces; both sides of a break share one key. Axes need not be evenly spaced, because each grid starts from the study's own points and gains interval midpoints wherever linear interpolation would miss the figure's bound by more than half (delta delay and glitch width max(5 %, 2 ps), glitch peak 30 mV).
 
 ## Reading
 
-A value between grid points is read by bilinear interpolation, linear in both axes. A query outside either axis is refused, not extrapolated. The delta-delay skew axis covers the window in which the aggressor's edge overlaps the victim's edge at the measured node, taken from the quiet victim's own timing with no coupling. At the window's late end the aggressor comes after the victim's edge and the delta delay is zero. At its early end the aggressor's disturbance has mostly decayed, and in the sky130 tables built at commit f32de6b it was at most 1.9 ps, against peaks of up to 31 ps.
+A value between grid points is read by bilinear interpolation, linear in both axes. A query outside either axis is refused, not extrapolated. The delta-delay skew axis covers the window in which the aggressor's edge overlaps the victim's edge at the measured node, from the quiet victim's own timing at the smallest and largest coupling, and its late end is extended until the delta delay there at the largest coupling is below 2 ps.
+
+## Breaks
+
+Where a strong aggressor pushes the victim back across half the swing after it crossed, its last crossing, and with it the delta delay, jumps as the skew moves past the point at which the push-back stops. No interpolation can read across that jump. Such a table is written as two full grids over the same axes, one per side of the break (`branch` `before` for the earlier skews, `after` for the later), and every row of both carries the bracket of the break on its coupling row (`break_low`, `break_high`). A row without a bracket has no break.
+
+A query at coupling c and skew s is read as follows. The two coupling rows around c are the ones bilinear interpolation uses. Where either of them has no bracket, the table has no break at c and the `before` grid is read. Otherwise the bracket at c is `break_low` and `break_high`, each read linearly in coupling between the two rows. A skew at or below the low end reads the `before` grid and one at or above the high end reads the `after` grid. Inside the bracket both sides' values stand, and the larger is the sign-off value. A reader that knows from its own run whether the victim crossed half the swing more than once takes the `before` side when it did and the `after` side when it did not. Beyond its break each side's grid holds its own value at the bracket, and the `after` grid repeats the `before` grid on rows without a bracket; no reading takes either.
