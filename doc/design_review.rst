@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, and X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, and X11 to X14 from the building of that change. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +118,9 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - delta delay jumps with skew near the break
      - Where an opposing aggressor stops pushing the victim back across 50 %, the last 50 % crossing and with it the delta delay jump with skew, so a skew table read linearly cannot meet its bound near the jump.
      - high
-     - The coupling range of each victim is kept where its delta delay stays well below the aggressor's swing, and every run whose first and last 50 % crossings differ is counted in the results. The break itself is not fitted (Method, section Crosstalk).
-     - second-crossing counts in build/xtalk/KIT/CORNER/CELL.json and the crosstalk report; no run of the build at f32de6b had one
-     - not built (release1:crosstalk:skew-break)
+     - Every run counts its crossings of half the swing, the break is searched with counted runs, bracketed on every break row and fitted per side, and a reader takes the side its query lies on (Method, section Crosstalk, Breaks; XD4).
+     - tests/test_breaks.py, tests/test_playback.py::test_break_is_read_on_the_point_side, tests/test_xtalk_handcheck.py::test_break_against_a_second_simulation, the crossing counts and breaks of the crosstalk report
+     - built; every a21oi_1 table with a break misses its bound and stands in signoff/pending by its key
    * - C2
      - crosstalk rows do not name the measured node
      - A row that does not name its node lets the characterisation deck and the playback bench measure delta delay and glitch at different nodes of the victim net, so the bench compares unlike figures.
@@ -232,7 +232,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - high
      - The skew enters as the share of the aggressor's swing done by the quiet victim's 50 % point and the time by which its edge ended, so the kinks lie where the features bend, and each victim's coupling is kept where the kinks do not move with it (Method, section Crosstalk).
      - the scratch runs in the Features and models table of the method document, the held-out gate of every crosstalk build, the playback spec rows
-     - fixed within the coupling ranges; beyond them pending with the break (release1:crosstalk:skew-break)
+     - fixed; over the wider domain of X6 the a21oi_1 tables that miss stand in signoff/pending by their keys
    * - X2
      - an early aggressor's disturbance decays at the victim's pace, not the aggressor's
      - With the time since the aggressor's edge taken over its swing only, the a21oi_1 study at a run limit of 36 read a held-out point (B1 to Y, A1=0 A2=1, input falling, same direction, long net, 0.92 fF, skew -170 ps) at -9.39 ps against -1.26 ps simulated, 4.06 of the bound.
@@ -324,3 +324,31 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - The arithmetic of runs and two-core time stands in the CI budget document before widening, and each crosstalk fault rebuilds the whole study of its cell from the cache.
      - the CI budget document, signoff faults check with each fault caught by a value in its spec row
      - fixed
+   * - X11
+     - fault builds ran without the cache
+     - Each cache key held the rendered deck, whose include lines name the prepared cell file by the build folder's absolute path, so signoff's copy of the project under another folder missed every entry and rebuilt the whole study of the cell, unpatched decks included.
+     - medium
+     - The key takes the build folder's path out of the deck and the include names; every included file still enters by its content.
+     - tests/test_cache.py::test_key_holds_no_build_folder_but_the_content_of_its_files
+     - fixed
+   * - X12
+     - delta delay fitted in seconds misses where it is small
+     - Over the wider domain a21oi_1's delta delays reach -590 and +945 ps, and the model in seconds put its error where the bound is 2 ps: B1 to Y (A1=0 A2=1, input falling, same direction, long net) read -20.7 ps against -2.8 ps at 17.5 fF, 8.9 times the bound, and the same-direction tables without a break missed by 1.2 to 8.9 times.
+     - high
+     - Delta delay is fitted as asinh(delta / 40 ps), linear where the 2 ps floor rules and logarithmic where 5 % rules. On the same runs 7 of those 10 tables fell within their bound (Method, section Crosstalk, Features and models).
+     - scratch builds b1 and b2 of this change, which differed only in the transform, and the held-out gate of every build
+     - fixed for those 7; the rest stand in signoff/pending by their keys
+   * - X13
+     - plain-skew grids of the long net do not converge
+     - The a21oi_1 victim's edge, and with it the kinks of delta delay against skew, moves by about 1 ns over the coupling range of the long net, so a grid in plain skew must follow it row by row; at 41 points per axis 20 a21oi_1 tables reached the limit, and at 81 points 17 still do.
+     - medium
+     - The point limit is 81 per axis, and a table that reaches it fails its gate and stands in signoff/pending by its key with its measured error. A skew axis taken from the quiet victim's own timing on every row would follow the move, and is not built.
+     - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
+     - open (signoff/pending)
+   * - X14
+     - the side grids of a break reach the point limit
+     - Every a21oi_1 table with a break reached 81 points on an axis. With each side's model carried past its own points the two grids held 5,330 to 14,924 points (scratch build b6). With each side's grid holding its own value at the bracket beyond its break, which no reading takes, they held 8,976 to 21,008 (scratch build b7), because refinement then follows the bracket's line, which crosses the plain skew axis as the break moves with coupling.
+     - medium
+     - The held value beyond the break is kept, because it keeps a side's grid from bending where it is not read, and each table that reaches the limit fails its gate and stands in signoff/pending. The skew axis of X13 is the fix, and is not built.
+     - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
+     - open (signoff/pending)

@@ -438,3 +438,18 @@ def test_glitch_tracks_stop_on_peak_and_width():
     assert not judgement.met and judgement.figure == "glitch_width"
     with pytest.raises(crosstalk.sampling.SamplingError):
         rule.judge({"glitch_peak": [0.1]}, calm)
+
+
+def test_listing_agrees_with_the_verdicts():
+    passing = verdict([track("a", [(0.5, 0.5)])])
+    failing = verdict([track("a", [(0.5, 1.5)])])
+    verdicts = {"xtalk:a": passing, "xtalk:b": failing}
+    assert crosstalk.listing_problems(verdicts, {"xtalk:b": "misses: 1.5 times its bound"}) == []
+    assert crosstalk.listing_problems(verdicts, {"xtalk:a": "misses at playback: 2.37 times its bound",
+                                                 "xtalk:b": "misses: 1.5 times its bound"}) == []
+    stale = crosstalk.listing_problems(verdicts, {"xtalk:a": "misses: 0.5 times its bound",
+                                                  "xtalk:b": "misses: 1.5 times its bound"})
+    assert len(stale) == 1 and stale[0].startswith("xtalk:a: left out")
+    unlisted = crosstalk.listing_problems(verdicts, {})
+    assert len(unlisted) == 1 and unlisted[0].startswith("xtalk:b: misses")
+

@@ -170,14 +170,8 @@ def characterise_xtalk(arguments):
             if key.split("/")[2] == cell and key not in verdicts:
                 failures.append(f"{key}: the pending list leaves out a table that the study does not have; remove "
                                 f"its row")
-        for key, verdict in verdicts.items():
-            listed = key in left_out
-            if verdict.passed and listed:
-                failures.append(f"{key}: left out by the pending list but every held-out point is within its bound; "
-                                f"remove its row")
-            elif not verdict.passed and not listed:
-                failures.append(f"{key}: misses and the pending list does not leave it out: "
-                                f"{crosstalk.miss_text(verdict)}")
+        failures += crosstalk.listing_problems(verdicts, {row.key: row.reason for row in rows
+                                                         if row.key in left_out})
         crosstalk.write_csv(folder / f"{cell}.csv", crosstalk.table_rows(study, tables, left_out))
         crossed = sum(track["crossings"] + track["scan_crossings"] for track in data["tracks"])
         print(f"{cell}: {data['runs']} crosstalk runs against {data['brute_force_runs']} points in its written tables, "

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, netlist, runner, sampling, switch, waveform
+from . import liberty, netlist, pending, runner, sampling, switch, waveform
 from .cache import Cache
 from .decks import coupled_deck, glitch_deck, number, read_coupled, read_glitch
 from .kit import ROOT
@@ -1127,6 +1127,19 @@ def worst_of(verdicts, kind, keys=None):
     chosen = [verdict.worst for key, verdict in verdicts.items() if verdict.kind == kind
               and verdict.worst is not None and (keys is None or key in keys)]
     return max(chosen, key=lambda worst: worst["ratio"]) if chosen else None
+
+
+def listing_problems(verdicts, listed):
+    """Tables whose listing disagrees with their verdict: a failing table that no row leaves out, and a passing one
+    that a row leaves out without naming a miss at playback, which the study cannot see."""
+    problems = []
+    for key, verdict in verdicts.items():
+        if verdict.passed and key in listed and not listed[key].startswith(pending.PLAYBACK_MISS):
+            problems.append(f"{key}: left out by the pending list but every held-out point is within its bound and "
+                            f"its row names no miss at playback; remove its row")
+        elif not verdict.passed and key not in listed:
+            problems.append(f"{key}: misses and the pending list does not leave it out: {miss_text(verdict)}")
+    return problems
 
 
 def miss_text(verdict):

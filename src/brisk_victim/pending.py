@@ -124,3 +124,6 @@ def xtalk_left_out(rows, kit_name, corner_name):
 
 
 XTALK_FIELDS = {"delta_delay": 9, "glitch_peak": 3, "glitch_width": 3}
+# a table that passes its held-out gate but misses at a committed playback point is left out by a row whose reason
+# starts so, because the study itself never sees the bench's runs
+PLAYBACK_MISS = "misses at playback"

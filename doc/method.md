@@ -174,7 +174,7 @@ Where a strong opposite aggressor pushes the victim back across half the swing a
 | rows below | each lower coupling of the start grid, scanned at 5 skews from the window's start to the bracket of the row above and halved 6 times, until a row has no break; the coupling at which it vanishes is halved once more |
 | rows between | the middle coupling of two neighbouring break rows, searched the same way, for up to three rounds, where the break lies more than 5 ps from the line between them |
 
-Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side has its own model per cell (delta_delay and delta_after), fitted on its own points, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely and drew refinement to the point limit where nothing is read (every a21oi_1 table with a break reached 81 points on an axis before this). Table rows between break rows carry the bracket read linearly between them, which is the reading of the schema.
+Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side has its own model per cell (delta_delay and delta_after), fitted on its own points, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely where nothing is read. Every a21oi_1 table with a break still reaches the limit of 81 points on an axis, with or without that held value (design review, X13 and X14). Table rows between break rows carry the bracket read linearly between them, which is the reading of the schema.
 
 ### Features and models
 
@@ -222,17 +222,16 @@ Each table starts from 4 couplings spaced evenly in logarithm over its net's ran
 
 ### Cost and results
 
-`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It starts from the study's start grid, takes the bends of the skew axis from its own anchor runs, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. The study (`brisk-victim --build B xtalk --kit sky130hd --corner tt --jobs 8`) and then the sweep (`... xtalk-sweep ...`) were run from an empty build folder on this machine, with the code of commit f32de6b (the a21oi_1 sweep's record names 1d8b0d2, which was committed while it ran, because the command then read the commit at the end). CPU seconds include child processes.
+`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. Over the domain of this release the study (`brisk-victim --build B xtalk --kit sky130hd --corner tt --jobs 8`, scratch build b7) and the sweep of clkinv_8 (`... xtalk-sweep ... --jobs 3 --cell sky130_fd_sc_hd__clkinv_8`) were run on this machine (8 cores) with the code of commit 4184375 before it was committed, each from an empty build folder. CPU seconds include child processes.
 
 | cell | study runs | sweep runs | study CPU s | sweep CPU s | study wall s | sweep wall s |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 412 | 1867 | 325.5 | 1420.3 | 76.2 | 227.7 |
-| sky130_fd_sc_hd__a21oi_1 | 1610 | 9933 | 553.1 | 3686.4 | 120.4 | 604.9 |
-| whole command | 2022 | 11800 | 898.1 | 5109.8 | 198.7 | 834.2 |
+| sky130_fd_sc_hd__clkinv_8 | 530 | 2181 | 774 | 2374 | 161 | 944 |
+| sky130_fd_sc_hd__a21oi_1 | 4092 | not run | 2936 | not run | 982 | not run |
 
-The rows of the cells come from each command's records (the study counts its simulations and fits, the sweep its own process and children) and the last row from `/usr/bin/time` of each whole command. Over both cells the study took 0.17 of the sweep's runs and 0.18 of its CPU seconds. The sweep's refined tables hold 556 and 2944 points, close to the 680 and 2924 of the study's tables, and no table of either reached its point limit.
+On clkinv_8 the study took 0.24 of the sweep's runs and 0.33 of its CPU seconds, and the sweep's tables hold 636 points against the study's 679. The sweep of a21oi_1 was not run over this domain. Its written and left-out tables hold 234,500 grid points, and the sweep simulates every point of its own refined grids and every midpoint and cell centre it checks, so it would take more than 234,500 runs against the study's 4092, about 36 hours of CPU at the study's 0.55 s a run, which no session here has.
 
-In that build every held-out point of every figure was within its bound. The worst were delta delay at 0.43 of the bound (clkinv_8) and 0.86 (a21oi_1, the written table), glitch peak at 0.18 and 0.08, and glitch width at 0.11 and 0.19 (reports/xtalk_sky130hd_tt.md). No run crossed 50 % twice. Of the delta-delay tracks, all 8 of clkinv_8 and 15 of the 40 of a21oi_1 stopped at the run limit, and every glitch track stopped by the rule.
+In that build every clkinv_8 table passed its gate: the worst held-out errors were 0.19 of the bound for delta delay, 0.32 for glitch peak and 0.30 for glitch width. Of a21oi_1's 72 tables, all 32 glitch tables passed (worst 0.25 and 0.49) and 17 of the 40 delta-delay tables (worst 0.96). The other 23 stand in signoff/pending by their keys: the 12 with a break, whose worst errors are 0.99 to 9.41 of the bound and whose grids reach the point limit, and 11 without, at 0.52 to 13.85 of the bound, 5 of them at the point limit. 141 runs of a21oi_1 crossed 50 % more than once (130 of them in break searches), none of clkinv_8. Every delta-delay track of a21oi_1 stopped at its run limit, and every one of clkinv_8 by the stop rule.
 
 ## Kit and tool hazards
 
