@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from brisk_victim import crosstalk, decks, pending, switch
+from brisk_victim import cli, crosstalk, decks, pending, switch
 from brisk_victim.crosstalk import CrosstalkError, Setup, judge, read_table
 from brisk_victim.kit import load_kit
 from brisk_victim.net import Net
@@ -452,4 +452,36 @@ def test_listing_agrees_with_the_verdicts():
     assert len(stale) == 1 and stale[0].startswith("xtalk:a: left out")
     unlisted = crosstalk.listing_problems(verdicts, {})
     assert len(unlisted) == 1 and unlisted[0].startswith("xtalk:b: misses")
+
+
+class WrittenStudy:
+    rounds = 1
+    cpu_seconds = 0.0
+
+    def __init__(self, *arguments, **keywords):
+        pass
+
+    def run(self):
+        return self
+
+    def tables(self):
+        return {}
+
+
+@pytest.mark.parametrize("problems, status", [([], 0), (["xtalk:a: misses"], cli.TABLES_MISS)])
+def test_xtalk_exits_3_on_written_tables_that_miss(tmp_path, monkeypatch, problems, status):
+    written = []
+    monkeypatch.setattr(crosstalk, "CrosstalkStudy", WrittenStudy)
+    monkeypatch.setattr(crosstalk, "results", lambda study, tables, started: {"runs": 0, "brute_force_runs": 0,
+                                                                              "tracks": []})
+    monkeypatch.setattr(crosstalk, "judge", lambda data: {})
+    monkeypatch.setattr(crosstalk, "listing_problems", lambda verdicts, listed: list(problems))
+    monkeypatch.setattr(crosstalk, "table_rows", lambda study, tables, left_out: [])
+    monkeypatch.setattr(crosstalk, "write_csv", lambda path, rows: written.append(path))
+    pending_file = tmp_path / "pending"
+    pending_file.write_text("release1:kit:asap7  not built: no ASAP7 library is written\n")
+    assert cli.main(["--build", str(tmp_path), "--pending", str(pending_file), "xtalk", "--kit", "sky130hd",
+                     "--corner", "tt", "--cell", INVERTER]) == status
+    # the tables are written either way, so a fault build can judge them
+    assert [path.name for path in written] == [f"{INVERTER}.csv"]
 

@@ -31,3 +31,5 @@ def test_every_patch_has_a_fault_entry_with_a_limited_build():
         entry = entries[patch.name]
         assert entry["fails"].startswith("spec:")
         assert "--cell" in entry["build"] and "PYTHONPATH=src" in entry["build"]
+        # only the exit status of written tables whose gate failed counts as built, never an error's
+        assert entry["build"].endswith("|| test $? -eq 3")

@@ -139,6 +139,11 @@ def write_liberty(arguments):
     return 0
 
 
+# the exit status of a crosstalk build whose tables are all written but whose gate or listing fails, apart from the
+# 1 of an error that stopped it; a fault build that judges the written tables by the bench takes it as built
+TABLES_MISS = 3
+
+
 def xtalk_path(build, kit_name, corner_name):
     return Path(build) / "xtalk" / kit_name / corner_name
 
@@ -186,7 +191,7 @@ def characterise_xtalk(arguments):
     if failures:
         for line in failures:
             print(f"error: {line}", file=sys.stderr)
-        return 1
+        return TABLES_MISS
     return 0
 
 

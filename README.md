@@ -13,7 +13,7 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 | `make build` | characterises every cell of kits/sky130hd.toml at tt, writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises the crosstalk victims of the kit over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
 | `make test` | unit tests, `make build`, the checks on the built library and tables, `signoff run signoff/sky130hd.toml` (with the crosstalk playback bench and the planted faults) and the pending list |
 
-`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|xtalk|report|xtalk-report|pending|release`. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, and the study refuses to train on any of them.
+`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|xtalk|report|xtalk-report|pending|release`. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, and the study refuses to train on any of them. `brisk-victim xtalk` exits 3 when it has written every table but a table misses its gate without a pending row, or a row leaves out a table that passes, and 1 on an error that stopped it.
 
 The cost of a study is measured outside CI by `.venv/bin/brisk-victim benchmark --kit sky130hd --corner tt --jobs 8 --repeats 2 --per-process`. It runs a brute-force sweep of the same cells (`brisk-victim sweep`, the kit grid refined from its own runs) and `characterise`, alternating, each from an empty cache, and writes runs, CPU seconds and their ratios to reports/benchmark_sky130hd_tt.md. The crosstalk tables have their own sweep, `brisk-victim xtalk-sweep`, whose runs and CPU seconds `brisk-victim xtalk-report` sets beside the study's in reports/xtalk_sky130hd_tt.md.
 
@@ -54,17 +54,19 @@ Timing comes from a clean clone at commit a521e76 on two cores with an empty cac
 
 Over both cells the study took 0.10 of the sweep's runs and 0.15 of its CPU seconds.
 
-Crosstalk comes from the study and its sweep at commit f32de6b on eight jobs (reports/xtalk_sky130hd_tt.md, Method, section Crosstalk) and from `signoff run signoff/sky130hd.toml` in a clean clone at commit 8cd2d2f on two cores (doc/budget.md), whose crosstalk study gave the same run counts and errors.
+Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns. Study figures come from `brisk-victim xtalk` from an empty build folder on eight jobs with the code of commit 4184375 (Method, section Crosstalk), which CI rebuilt with the same run counts, and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on three jobs. Playback figures come from signoff's bench in the clean-clone CI run of PLAYBACK_COMMIT.
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
 |---|---|---|
-| crosstalk runs of the study against its sweep | 412 of 1867 | 1610 of 9933 |
-| CPU seconds of the study against its sweep | 325.5 of 1420.3 | 553.1 of 3686.4 |
-| tracks stopped by the stop rule (delta delay, glitch) | 0 of 8, 4 of 4 | 25 of 40, 16 of 16 |
-| worst held-out error, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.43, 0.18, 0.11 | 0.86, 0.08, 0.19 |
-| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak) | 0.37, 4.35 mV | 0.38, 2.90 mV |
+| crosstalk runs of the study against its sweep | 530 of 2181 | 4092, sweep not run (more than 234,500 runs) |
+| CPU seconds of the study against its sweep | 774 of 2374 | 2936, sweep not run |
+| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 11 of 40, 16 of 16, 16 of 16 |
+| tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 2 of 4 | 0 of 40, 11 of 16 |
+| runs that crossed 50 % more than once, breaks found | 0, 0 | 141, 12 tracks |
+| worst held-out error of the written tables, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.19, 0.32, 0.30 | 0.96, 0.25, 0.49 |
+| worst playback error at the committed points of the written tables (delta delay over max(5 %, 2 ps), glitch peak) | PLAYBACK_INV | PLAYBACK_AOI |
 
-The two-core signoff run passed every check with a kit median error of 9.81 % against the shipped tables (bound 25 %), 36 of 36 arcs items, the four playback spec rows, and both planted crosstalk faults, each caught by a value: glitch_polarity at 177.0 mV against 30 mV on a21oi_1, and coupling_x1000 at 8275 times the delta-delay bound on clkinv_8.
+The 29 a21oi_1 delta-delay tables that are not written stand in signoff/pending by their keys with their measured errors: 23 miss at held-out points (all 12 with a skew break among them) and 6 pass there but miss at committed playback points.
 
 ## Open items
 

@@ -215,6 +215,8 @@ Each table starts from 4 couplings spaced evenly in logarithm over its net's ran
 
 `brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a break, for each side as a table of its own: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, the held-out location with the largest model error, and beside the break on its largest break row, half-way from the bracket to the skew grid value before it on that side. A point on a grid node, in a cell whose corners differ by no more than the bound, or of one side lying on the other side of the break checks nothing and is dropped. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. signoff/sky130hd.limits.toml holds them as spec rows, at most 1 and 30 mV.
 
+Each fault build runs the whole crosstalk study of its cell in signoff's copy of the project. The study exits 3 when it has written every table but its own gate fails, which a fault build takes as built, because the fault is judged by the bench on those tables; an error that stops the study fails the build.
+
 | fault | patch | build | caught by |
 |---|---|---|---|
 | coupling capacitor scaled by 1000 | tests/faults/coupling_x1000.patch, in the coupled deck's rendering, where the stop time follows the rendered value | the whole crosstalk study of clkinv_8 | spec delta_delay_clkinv_8 |
