@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, and X11 to X14 from the building of that change. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, and X11 to X15 from the building of that change. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - high
      - Every run counts its crossings of half the swing, the break is searched with counted runs, bracketed on every break row and fitted per side, and a reader takes the side its query lies on (Method, section Crosstalk, Breaks; XD4).
      - tests/test_breaks.py, tests/test_playback.py::test_break_is_read_on_the_point_side, tests/test_xtalk_handcheck.py::test_break_against_a_second_simulation, the crossing counts and breaks of the crosstalk report
-     - built; every a21oi_1 table with a break misses its bound and stands in signoff/pending by its key
+     - built, with a weakness (X15); every a21oi_1 table with a break misses its bound and stands in signoff/pending by its key (release1:crosstalk:skew-break)
    * - C2
      - crosstalk rows do not name the measured node
      - A row that does not name its node lets the characterisation deck and the playback bench measure delta delay and glitch at different nodes of the victim net, so the bench compares unlike figures.
@@ -293,9 +293,9 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - the coupling fault dominates CI
      - Its rebuild took 813 s of the 842 s signoff step on two cores.
      - medium
-     - Measured where the time goes and rebuilt the whole study of the cell from the cache (CI budget document).
-     - the CI budget document
-     - fixed
+     - Measured where the time goes: every coupled run of clkinv_8 changes under the patch, and at 1000 times the coupling each run takes the 5000-step cap, 7.1 CPU s against 1.5 s in the clean study (CI budget document). The whole study of the cell is rebuilt, now from the cache for every deck the patch leaves alone (X11). The cost per run follows from the rendered circuit (DR7), so nothing was cut.
+     - the CI budget document, signoff faults check (coupling_x1000 caught by spec delta_delay_clkinv_8 at 4990.54 times the bound in the clean-clone CI run of commit d3c31ca)
+     - measured; the fault still dominates CI and the two-core budget is open (release1:ci:two-core-budget)
    * - XD1
      - skew features assume one victim transition and no coupling
      - One anchor per track and a line in coupling through it fitted another variable once the quiet victim moved with coupling, and at 6 to 21 fF the victim's edge moves past the window's late end.
@@ -316,7 +316,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - high
      - Every run counts its crossings, a scan at the largest coupling finds the break, rows are bisected for a fixed count of halvings, each side has its own model and grid, and readers never interpolate across the bracket.
      - tests/test_breaks.py (search, tracing, sides and reading off the grid in both axes, in the last interval and inside the bracket), tests/test_playback.py::test_break_is_read_on_the_point_side, held-out points on both sides of every break
-     - fixed
+     - built; the search is open by X15 (release1:crosstalk:skew-break)
    * - XD5
      - the budget breaks once all victims exist, and partial fault builds catch for the wrong reason
      - About 3000 s of crosstalk on two cores for seven victims; a fault build limited to some tracks writes a CSV without the others and the bench fails on the absent rows.
@@ -352,3 +352,10 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - The held value beyond the break is kept, because it keeps a side's grid from bending where it is not read, and each table that reaches the limit fails its gate and stands in signoff/pending. The skew axis of X13 is the fix, and is not built.
      - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
      - open (signoff/pending)
+   * - X15
+     - the break search takes a steep slope for a break
+     - A jump is called a break when the step left after the last halving exceeds the bound, and a smooth slope steeper than the bound over the final interval passes that test: on a21oi_1 A1 to Y (input rising, opposite, long net) the rows at 8.61 to 16.8 fF carry brackets across which the delta delay moves by 0.1 to 5.5 ps (at 12 fF 20.2 ps on both sides of a bracket 0.00 ps wide), while the victim is pushed back across 50 % only at 18.8 and 21 fF. Such rows split the track's points between the two side models where the delta delay is smooth.
+     - high
+     - None in this change. A break should also keep its step through the last halving, where a slope halves it; with that test the rows without a push-back would have no bracket. Every a21oi_1 table with a break misses its held-out points and is left out of the written tables by its key.
+     - the Breaks table of reports/xtalk_sky130hd_tt.md (the clean-clone CI build of commit d3c31ca)
+     - open (release1:crosstalk:skew-break)

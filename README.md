@@ -54,7 +54,7 @@ Timing comes from a clean clone at commit a521e76 on two cores with an empty cac
 
 Over both cells the study took 0.10 of the sweep's runs and 0.15 of its CPU seconds.
 
-Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns. Study figures come from `brisk-victim xtalk` from an empty build folder on eight jobs with the code of commit 4184375 (Method, section Crosstalk), which CI rebuilt with the same run counts, and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on three jobs. Playback figures come from signoff's bench in the clean-clone CI run of PLAYBACK_COMMIT.
+Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns. Study figures come from `brisk-victim xtalk` from an empty build folder on eight jobs with the code of commit 4184375 (Method, section Crosstalk), which CI rebuilt with the same run counts, and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on three jobs. Playback figures come from signoff's bench in the clean-clone CI run of commit d3c31ca (Method, section Crosstalk).
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
 |---|---|---|
@@ -64,9 +64,11 @@ Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 
 | tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 2 of 4 | 0 of 40, 11 of 16 |
 | runs that crossed 50 % more than once, breaks found | 0, 0 | 141, 12 tracks |
 | worst held-out error of the written tables, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.19, 0.32, 0.30 | 0.96, 0.25, 0.49 |
-| worst playback error at the committed points of the written tables (delta delay over max(5 %, 2 ps), glitch peak) | PLAYBACK_INV | PLAYBACK_AOI |
+| worst playback error at the committed points of the written tables (delta delay over max(5 %, 2 ps), glitch peak) | 0.25 (17 points), 10.3 mV (11 points) | 0.99 (37 points, 19 of left-out tables skipped), 11.1 mV (55 points) |
 
-The 29 a21oi_1 delta-delay tables that are not written stand in signoff/pending by their keys with their measured errors: 23 miss at held-out points (all 12 with a skew break among them) and 6 pass there but miss at committed playback points.
+The 29 a21oi_1 delta-delay tables that are not written stand in signoff/pending by their keys with their measured errors: 23 miss at held-out points (all 12 with a skew break among them) and 6 pass there but missed by 1.02 to 2.37 times the bound at committed playback points in the CI run of commit 0e0b5cc. The break search still takes steep smooth slopes for breaks (design review, X15), so the skew-break row stays in signoff/pending.
+
+The clean-clone CI run of commit d3c31ca ended in SIGNOFF PASS: rebuilt, liberty, logic, reference, arcs (36 of 36), the four playback spec rows and both planted crosstalk faults, each caught by a value (glitch_polarity at 1462.69 mV against 30 mV on a21oi_1, coupling_x1000 at 4990.54 times the delta-delay bound on clkinv_8). On two cores `make test` takes more than 60 minutes (doc/budget.md, release1:ci:two-core-budget).
 
 ## Open items
 

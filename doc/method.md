@@ -174,7 +174,7 @@ Where a strong opposite aggressor pushes the victim back across half the swing a
 | rows below | each lower coupling of the start grid, scanned at 5 skews from the window's start to the bracket of the row above and halved 6 times, until a row has no break; the coupling at which it vanishes is halved once more |
 | rows between | the middle coupling of two neighbouring break rows, searched the same way, for up to three rounds, where the break lies more than 5 ps from the line between them |
 
-Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side has its own model per cell (delta_delay and delta_after), fitted on its own points, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely where nothing is read. Every a21oi_1 table with a break still reaches the limit of 81 points on an axis, with or without that held value (design review, X13 and X14). Table rows between break rows carry the bracket read linearly between them, which is the reading of the schema.
+A slope steeper than the bound over the last halved interval also passes the test of a break, and on a21oi_1 such rows carry brackets where the victim is never pushed back (design review, X15). Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side has its own model per cell (delta_delay and delta_after), fitted on its own points, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely where nothing is read. Every a21oi_1 table with a break still reaches the limit of 81 points on an axis, with or without that held value (design review, X13 and X14). Table rows between break rows carry the bracket read linearly between them, which is the reading of the schema.
 
 ### Features and models
 
