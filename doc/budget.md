@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine, with at least 10 minutes in reserve. The table gives the wall time of every step of `make test` for what is built now, sky130_fd_sc_hd at tt with clkinv_8 and a21oi_1, their crosstalk tables over the domain of the kit description and the two crosstalk faults. Each step was run once, from a fresh clone at commit 0e0b5cc with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1`, one make target at a time, while clean clones of the following commits ran `.ci/run` on the other six cores of the machine. The code of the steps is that of commit d3c31ca except the fault entries' exit status and the pending rows of six tables, so the sign-off of that run ended in SIGNOFF FAIL (a playback spec row and the coupling fault's build), and its times stand for the times of d3c31ca.
+CI must end within 60 minutes on a two-core machine, with at least 10 minutes in reserve. The table gives the wall time of every step of `make test` for what is built now, sky130_fd_sc_hd at tt with clkinv_8 and a21oi_1, their crosstalk tables over the domain of the kit description and the two crosstalk faults. Each step was run once, from a fresh clone at commit 0e0b5cc with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1`, one make target at a time, while clean clones of the following commits ran `.ci/run` on the other six cores of the machine. The code of the steps is that of commit d3c31ca except the fault entries' exit status, the rule that lets a row leave out a table for a playback miss and the pending rows of six tables, so the sign-off of that run ended in SIGNOFF FAIL (a playback spec row and the coupling fault's build), and its times stand for the times of d3c31ca.
 
 | step | make target | wall s |
 |---|---|---|
