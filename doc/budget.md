@@ -14,7 +14,7 @@ CI must end within 60 minutes on a two-core machine, with at least 10 minutes in
 | pending list and its check | pending | not reached |
 | total | test | more than 5975 |
 
-The two-core CI does not fit the 60 minutes. Without sign-off the steps above take 2275 s (38 minutes), and the two fault rebuilds then run at once on the same two cores: glitch_polarity's build took 1555 s (21:04:49 to 21:30:44 by its log), and coupling_x1000's was still running after 3700 s when this table was written, so the sign-off step and the total are lower bounds. On six of this machine's eight cores (`taskset -c 2-7`, beside the two-core run) the clean-clone `.ci/run` of commit d3c31ca took 52 minutes (21:12:55 to 22:05:24) and ended in SIGNOFF PASS, its faults check 1492 s of it. The budget row stands in signoff/pending (release1:ci:two-core-budget) until the crosstalk build or its faults are cut back to a fixed sample under their own sign-off configuration, which is not built.
+The two-core CI does not fit the 60 minutes. Without sign-off the steps above take 2275 s (38 minutes), and the two fault rebuilds then run at once on the same two cores: glitch_polarity's build took 1555 s (21:04:49 to 21:30:44 by its log), and coupling_x1000's was still running after 3700 s when this table was written, so the sign-off step and the total are lower bounds. On six of this machine's eight cores (`taskset -c 2-7`, beside the two-core run) the clean-clone `.ci/run` of commit d3c31ca took 52 minutes (21:12:55 to 22:05:24) and ended in SIGNOFF PASS, its faults check 1492 s of it. On all eight cores, alone, the clean-clone run of commit dd8453f (the same code) took 37 minutes (22:08:56 to 22:46:25), its faults check 956 s of it. The budget row stands in signoff/pending (release1:ci:two-core-budget) until the crosstalk build or its faults are cut back to a fixed sample under their own sign-off configuration, which is not built.
 
 ## Crosstalk runs and time
 
