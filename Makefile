@@ -6,7 +6,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 LIBRARY := build/lib/$(KIT)/$(CORNER)/$(KIT)_$(CORNER).lib
 
-.PHONY: setup build characterise liberty xtalk report unit check signoff pending test release clean
+.PHONY: setup build build-sample characterise liberty xtalk xtalk-sample report unit check check-whole signoff \
+	signoff-sample pending test test-whole release clean
 
 setup: $(BIN)/brisk-victim
 
@@ -25,15 +26,24 @@ liberty: setup
 xtalk: setup
 	$(BIN)/brisk-victim xtalk --kit $(KIT) --corner $(CORNER) --jobs $(JOBS)
 
+# CI's fixed sample of crosstalk victims, within its two-core budget
+xtalk-sample: setup
+	$(BIN)/brisk-victim xtalk --kit $(KIT) --corner $(CORNER) --jobs $(JOBS) --sample
+
 report: setup
 	$(BIN)/brisk-victim report --kit $(KIT) --corner $(CORNER)
 
 build: characterise liberty xtalk
 
+build-sample: characterise liberty xtalk-sample
+
 unit: setup
 	$(BIN)/python -m pytest -q -m "not built"
 
 check: setup
+	$(BIN)/python -m pytest -q -m "built and not whole"
+
+check-whole: setup
 	$(BIN)/python -m pytest -q -m built
 
 # only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 and must still fail here
@@ -41,10 +51,18 @@ signoff:
 	signoff run signoff/$(KIT).toml | tee build/signoff-$(KIT).txt
 	tail -n 1 build/signoff-$(KIT).txt | grep -q "^SIGNOFF PASS "
 
+signoff-sample:
+	signoff run signoff/$(KIT)-sample.toml | tee build/signoff-$(KIT)-sample.txt
+	tail -n 1 build/signoff-$(KIT)-sample.txt | grep -q "^SIGNOFF PASS "
+
 pending: setup
 	$(BIN)/brisk-victim pending
 
-test: unit build check signoff pending
+# CI: the whole timing library and the kit's sample of crosstalk victims
+test: unit build-sample check signoff-sample pending
+
+# every victim, by command outside CI
+test-whole: unit build check-whole signoff pending
 
 release: setup
 	$(BIN)/brisk-victim release

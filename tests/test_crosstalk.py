@@ -485,3 +485,28 @@ def test_xtalk_exits_3_on_written_tables_that_miss(tmp_path, monkeypatch, proble
     # the tables are written either way, so a fault build can judge them
     assert [path.name for path in written] == [f"{INVERTER}.csv"]
 
+
+
+def test_sample_of_victims(sky130):
+    class Arguments:
+        cell = None
+        sample = True
+
+    assert cli.victims(sky130, Arguments()) == [INVERTER]
+    Arguments.sample = False
+    assert cli.victims(sky130, Arguments()) == [INVERTER, AOI]
+    Arguments.cell = [AOI]
+    assert cli.victims(sky130, Arguments()) == [AOI]
+
+
+@pytest.mark.parametrize("sample", [None, [], ["sky130_fd_sc_hd__nand2_1"]])
+def test_sample_that_is_missing_or_not_a_victim_is_refused(sky130, sample):
+    class Arguments:
+        cell = None
+        sample = True
+
+    section = {key: value for key, value in sky130.crosstalk.items() if key != "sample"}
+    if sample is not None:
+        section["sample"] = sample
+    with pytest.raises(cli.KitError):
+        cli.victims(type(sky130)(**{**sky130.__dict__, "crosstalk": section}), Arguments)

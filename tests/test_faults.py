@@ -9,8 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def fault_entries():
-    return tomllib.loads((ROOT / "signoff" / "sky130hd.toml").read_text()).get("fault", [])
+CONFIGURATIONS = ("sky130hd.toml", "sky130hd-sample.toml")
+
+
+def fault_entries(name):
+    return tomllib.loads((ROOT / "signoff" / name).read_text()).get("fault", [])
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.name)
@@ -25,11 +28,20 @@ def test_patch_says_it_is_deliberate_and_applies(patch, tmp_path):
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
 
-def test_every_patch_has_a_fault_entry_with_a_limited_build():
-    entries = {Path(entry["patch"]).name: entry for entry in fault_entries() if "patch" in entry}
+@pytest.mark.parametrize("configuration", CONFIGURATIONS)
+def test_every_patch_has_a_fault_entry_with_a_limited_build(configuration):
+    entries = {Path(entry["patch"]).name: entry for entry in fault_entries(configuration) if "patch" in entry}
     for patch in FAULTS:
         entry = entries[patch.name]
         assert entry["fails"].startswith("spec:")
         assert "--cell" in entry["build"] and "PYTHONPATH=src" in entry["build"]
         # only the exit status of written tables whose gate failed counts as built, never an error's
         assert entry["build"].endswith("|| test $? -eq 3")
+
+
+def test_sample_faults_rebuild_only_victims_that_ci_built():
+    # a fault on a victim outside the sample would simulate that victim's whole study in the fault build
+    sample = tomllib.loads((ROOT / "kits" / "sky130hd.toml").read_text())["crosstalk"]["sample"]
+    for entry in fault_entries("sky130hd-sample.toml"):
+        words = entry["build"].split()
+        assert words[words.index("--cell") + 1] in sample

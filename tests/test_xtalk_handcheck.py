@@ -11,6 +11,8 @@ from brisk_victim.kit import load_kit
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "xtalk" / "sky130hd" / "tt"
 AOI = "sky130_fd_sc_hd__a21oi_1"
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+INPUTS = {AOI: ("A1", "A2", "B1"), INVERTER: ("A",)}
 VDD = 1.8
 SWING = 0.6
 STEP = 0.2e-12
@@ -38,10 +40,11 @@ def table(cell, kind, **key):
     return found[0]
 
 
-def simulate(folder, body, nodes):
+def simulate(folder, body, nodes, cells):
     """Waveforms of nodes from a plain transient with a fixed step, as (time, voltage per node)."""
     kit = load_kit("sky130hd")
-    deck = "\n".join(["* crosstalk hand check", *kit.model_lines("tt"), cut_cell(kit, AOI), ".temp 25", body,
+    deck = "\n".join(["* crosstalk hand check", *kit.model_lines("tt"), *(cut_cell(kit, cell) for cell in cells),
+                      ".temp 25", body,
                       f".tran {STEP} {STOP} 0 {STEP}", ".control", "run",
                       f"wrdata waves.txt {' '.join(f'v({node})' for node in nodes)}", "quit", ".endc", ".end"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,12 +62,29 @@ def ramp(name, node, start, transition, rising):
     return f"{name} {node} 0 pwl(0 {low} {start} {low} {start + full} {high})"
 
 
-def net(prefix, aggressor, coupling):
-    # the short net: 1.5 fF, 40 ohm, 2.5 fF, an a21oi_1 on A1 at the far node, coupling split evenly
-    return "\n".join([
-        f"c{prefix}0 {prefix}0 0 1.5e-15", f"c{prefix}1 {prefix}1 0 2.5e-15", f"r{prefix}1 {prefix}0 {prefix}1 40",
-        f"cc{prefix}0 {prefix}0 {aggressor} {coupling / 2}", f"cc{prefix}1 {prefix}1 {aggressor} {coupling / 2}",
-        f"x{prefix}r {prefix}1 0 0 VGND VNB VPB VPWR {prefix}rout {AOI}"])
+def instance(name, cell, inputs, output):
+    """A cell instance with the inputs given by pin and every other input at 0."""
+    return f"{name} {' '.join(inputs.get(pin, '0') for pin in INPUTS[cell])} VGND VNB VPB VPWR {output} {cell}"
+
+
+def net(prefix, aggressor, coupling, row):
+    """The table row's net, written out by hand: a capacitor per node, the resistors between them, the coupling
+    split over the nodes as the row gives it and a receiver on every node past the driver's."""
+    capacitances = [float(value) for value in row["net_capacitance"].split()]
+    resistances = [float(value) for value in row["net_resistance"].split()]
+    split = [float(value) for value in row["coupling_split"].split()]
+    lines = [f"c{prefix}{k} {prefix}{k} 0 {value}" for k, value in enumerate(capacitances)]
+    lines += [f"r{prefix}{k + 1} {prefix}{k} {prefix}{k + 1} {value}" for k, value in enumerate(resistances)]
+    lines += [f"cc{prefix}{k} {prefix}{k} {aggressor} {coupling * share}" for k, share in enumerate(split)]
+    lines += [instance(f"x{prefix}r{k}", row["receiver_cell"], {row["receiver_pin"]: f"{prefix}{k}"}, f"{prefix}out{k}")
+              for k in range(1, len(capacitances))]
+    return "\n".join(lines)
+
+
+def held(side):
+    """Sources holding the side inputs of a table's side column, such as A2=1,B1=0 or A1=0 A2=1 B1=0."""
+    pairs = [item.split("=") for item in side.replace(",", " ").split() if "=" in item]
+    return [f"v{pin.lower()} {pin} 0 {VDD if value == '1' else 0}" for pin, value in pairs]
 
 
 SUPPLIES = f"vpwr VPWR 0 {VDD}\nvpb VPB 0 {VDD}\nvgnd VGND 0 0\nvnb VNB 0 0"
@@ -78,23 +98,32 @@ def last_crossing(time, voltage, level, rising):
     return time[index] + (level - voltage[index]) * (time[index + 1] - time[index]) / (voltage[index + 1] - voltage[index])
 
 
-def test_glitch_peak_against_charge_sharing_and_a_second_simulation(tmp_path):
-    # the weakest hold of a21oi_1, quiet high, hit by the fastest aggressor in the last coupling interval, away
-    # from the domain's corners where the study trains
-    row, couplings, transitions, values = table(AOI, "glitch_peak", side="A1=0 A2=1 B1=0", net="short")
+# the weakest hold of each victim, quiet high, on the net where its glitch is largest
+GLITCH_CASES = [pytest.param(INVERTER, "A=0", "long", id="clkinv_8"),
+                pytest.param(AOI, "A1=0 A2=1 B1=0", "short", id="a21oi_1", marks=pytest.mark.whole)]
+
+
+@pytest.mark.parametrize("cell, side, net_name", GLITCH_CASES)
+def test_glitch_peak_against_charge_sharing_and_a_second_simulation(tmp_path, cell, side, net_name):
+    # the fastest aggressor in the last coupling interval, away from the domain's corners where the study trains
+    row, couplings, transitions, values = table(cell, "glitch_peak", side=side, net=net_name)
     coupling, transition = float(np.sqrt(couplings[-2] * couplings[-1])), transitions[0]
     written = read_table(couplings, transitions, values, coupling, transition)
-    _, width_couplings, width_transitions, widths = table(AOI, "glitch_width", side="A1=0 A2=1 B1=0", net="short")
+    _, width_couplings, width_transitions, widths = table(cell, "glitch_width", side=side, net=net_name)
     written_width = read_table(width_couplings, width_transitions, widths, coupling, transition)
 
-    body = "\n".join([SUPPLIES, "va1 A1 0 0", f"va2 A2 0 {VDD}", "vb1 B1 0 0",
+    levels = dict(item.split("=") for item in side.split())
+    inputs = {pin: f"i{pin.lower()}" for pin in INPUTS[cell]}
+    body = "\n".join([SUPPLIES, *(f"v{pin.lower()} i{pin.lower()} 0 {VDD if levels[pin] == '1' else 0}"
+                                   for pin in INPUTS[cell]),
                       ramp("vagg", "agg", START, transition, rising=False),
-                      f"xdut A1 A2 B1 VGND VNB VPB VPWR n0 {AOI}", net("n", "agg", coupling)])
-    time, (far,) = simulate(tmp_path, body, ["n1"])
-    quiet = far[time < START][-1]
-    peak = far.min() - quiet
+                      instance("xdut", cell, inputs, "n0"), net("n", "agg", coupling, row)])
+    far = f"n{row['receiver_node']}"
+    time, (voltage,) = simulate(tmp_path, body, [far], {cell, row["receiver_cell"]})
+    quiet = voltage[time < START][-1]
+    peak = voltage.min() - quiet
     half = quiet + peak / 2
-    below = time[far < half]
+    below = time[voltage < half]
     width = below[-1] - below[0]
 
     # a falling aggressor pulls a quiet-high victim down, so the peak is negative
@@ -103,16 +132,26 @@ def test_glitch_peak_against_charge_sharing_and_a_second_simulation(tmp_path):
     assert abs(written - peak) <= max(0.1 * abs(peak), 5e-3)
     assert abs(written_width - width) <= max(0.05 * width, 2e-12)
 
-    # charge sharing onto the whole victim net, with no help from its driver, bounds the peak from above
-    receiver = float(json.loads((TABLES / f"{AOI}.json").read_text())["receiver_capacitance"])
-    total = 1.5e-15 + 2.5e-15 + receiver + DRIVER_CAPACITANCE + coupling
+    # charge sharing onto the whole victim net, with no help from its driver, bounds the peak from above; a 1x
+    # driver holds so little that the peak reaches at least half of it
+    receiver = float(json.loads((TABLES / f"{cell}.json").read_text())["receiver_capacitance"])
+    total = sum(float(value) for value in row["net_capacitance"].split()) + receiver + DRIVER_CAPACITANCE + coupling
     estimate = VDD * coupling / total
-    assert estimate / 2 <= abs(written) <= estimate
+    assert abs(written) <= estimate
+    if cell == AOI:
+        assert abs(written) >= estimate / 2
 
 
-def test_delta_delay_against_a_second_simulation(tmp_path):
-    row, couplings, skews, values = table(AOI, "delta_delay", related_pin="A1", input_edge="rise",
-                                          direction="opposite", net="short")
+DELTA_CASES = [pytest.param(INVERTER, "A", "long", id="clkinv_8"),
+               pytest.param(AOI, "A1", "short", id="a21oi_1", marks=pytest.mark.whole)]
+
+
+@pytest.mark.parametrize("cell, pin, net_name", DELTA_CASES)
+def test_delta_delay_against_a_second_simulation(tmp_path, cell, pin, net_name):
+    # the input rises and the output falls beside a rising aggressor, at the largest coupling and the skew of the
+    # largest delta there
+    row, couplings, skews, values = table(cell, "delta_delay", related_pin=pin, input_edge="rise",
+                                          direction="opposite", net=net_name)
     i = len(couplings) - 1
     j = int(np.argmax(values[i]))
     written, skew = values[i, j], skews[j]
@@ -121,18 +160,26 @@ def test_delta_delay_against_a_second_simulation(tmp_path):
     middle = START + transition / SWING / 2
     aggressor_start = middle + skew - aggressor / SWING / 2
 
-    # A1 rises, Y falls; the opposite aggressor rises, the quiet copy's sits at 0
-    body = "\n".join([SUPPLIES, ramp("va1", "A1", START, transition, rising=True), f"va2 A2 0 {VDD}", "vb1 B1 0 0",
+    # the quiet copy's aggressor sits at 0
+    body = "\n".join([SUPPLIES, ramp("vin", "in", START, transition, rising=True), *held(row["side"]),
                       ramp("vagg", "agg", aggressor_start, aggressor, rising=True), "vquiet still 0 0",
-                      f"xc A1 A2 B1 VGND VNB VPB VPWR c0 {AOI}", net("c", "agg", couplings[i]),
-                      f"xq A1 A2 B1 VGND VNB VPB VPWR q0 {AOI}", net("q", "still", couplings[i])])
-    time, (coupled, quiet) = simulate(tmp_path, body, ["c1", "q1"])
+                      instance("xc", cell, {pin: "in"} | side_nodes(row["side"]), "c0"),
+                      net("c", "agg", couplings[i], row),
+                      instance("xq", cell, {pin: "in"} | side_nodes(row["side"]), "q0"),
+                      net("q", "still", couplings[i], row)])
+    far = row["receiver_node"]
+    time, (coupled, quiet) = simulate(tmp_path, body, [f"c{far}", f"q{far}"], {cell, row["receiver_cell"]})
     delta = last_crossing(time, coupled, VDD / 2, False) - last_crossing(time, quiet, VDD / 2, False)
 
     assert written > 5e-12, "the hand check needs a delta that a factor of 2 moves past the bound"
     assert abs(written - delta) <= max(0.05 * abs(delta), 2e-12)
 
 
+def side_nodes(side):
+    return {item.split("=")[0]: item.split("=")[0] for item in side.replace(",", " ").split() if "=" in item}
+
+
+@pytest.mark.whole
 def test_break_against_a_second_simulation(tmp_path):
     # A1 falls and Y rises on the short net, beside a falling aggressor; its largest break row, read 1 ps outside
     # each end of the bracket
@@ -158,9 +205,9 @@ def test_break_against_a_second_simulation(tmp_path):
         body = "\n".join([SUPPLIES, ramp("va1", "A1", START, transition, rising=False), f"va2 A2 0 {VDD}",
                           "vb1 B1 0 0", ramp("vagg", "agg", aggressor_start, aggressor, rising=False),
                           f"vquiet still 0 {VDD}",
-                          f"xc A1 A2 B1 VGND VNB VPB VPWR c0 {AOI}", net("c", "agg", coupling),
-                          f"xq A1 A2 B1 VGND VNB VPB VPWR q0 {AOI}", net("q", "still", coupling)])
-        time, (coupled, quiet) = simulate(tmp_path / side, body, ["c1", "q1"])
+                          instance("xc", AOI, {"A1": "A1", "A2": "A2", "B1": "B1"}, "c0"), net("c", "agg", coupling, row),
+                          instance("xq", AOI, {"A1": "A1", "A2": "A2", "B1": "B1"}, "q0"), net("q", "still", coupling, row)])
+        time, (coupled, quiet) = simulate(tmp_path / side, body, ["c1", "q1"], {AOI})
         delta = last_crossing(time, coupled, VDD / 2, True) - last_crossing(time, quiet, VDD / 2, True)
         found[side] = (delta, table.read(coupling, skew))
 

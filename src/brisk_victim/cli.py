@@ -152,6 +152,22 @@ def playback_path(kit_name):
     return ROOT / "benches" / f"xtalk_points_{kit_name}.csv"
 
 
+def victims(kit, arguments):
+    """The victims a crosstalk build takes: those named, else the kit's fixed CI sample with --sample, else all."""
+    every = list(kit.crosstalk.get("victims", []))
+    if arguments.cell:
+        return arguments.cell
+    if not getattr(arguments, "sample", False):
+        return every
+    sample = kit.crosstalk.get("sample")
+    if not sample:
+        raise KitError(f"{kit.name}: the crosstalk description has no sample of victims")
+    unknown = [cell for cell in sample if cell not in every]
+    if unknown:
+        raise KitError(f"{kit.name}: crosstalk sample names {', '.join(unknown)}, which are not victims")
+    return list(sample)
+
+
 def characterise_xtalk(arguments):
     kit = load_kit(arguments.kit)
     rows = pending.read(arguments.pending)
@@ -160,7 +176,7 @@ def characterise_xtalk(arguments):
     folder = xtalk_path(arguments.build, kit.name, arguments.corner)
     failures = []
     built = commit()
-    for cell in arguments.cell or list(kit.crosstalk.get("victims", [])):
+    for cell in victims(kit, arguments):
         started = time.time()
         study = crosstalk.CrosstalkStudy(kit, arguments.corner, cell, build_root=arguments.build, jobs=arguments.jobs,
                                          playback=playback).run()
@@ -322,8 +338,9 @@ def main(argv=None):
         return step
 
     kit_step("characterise", "sample, simulate and fit the stage model of cells", characterise, cells=True)
-    kit_step("xtalk", "sample, simulate and fit the crosstalk study of victims and write their tables",
-             characterise_xtalk, cells=True)
+    step = kit_step("xtalk", "sample, simulate and fit the crosstalk study of victims and write their tables",
+                    characterise_xtalk, cells=True)
+    step.add_argument("--sample", action="store_true", help="only the kit's fixed sample of victims, as CI builds")
     kit_step("xtalk-sweep", "brute-force sweep of the crosstalk tables, refined from its own runs, outside CI",
              sweep_xtalk, cells=True)
     kit_step("playback-points", "choose the committed playback points from built crosstalk tables", write_playback)
