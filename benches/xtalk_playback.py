@@ -18,8 +18,8 @@ POINT_COLUMNS = ("cell", "kind", "related_pin", "output", "sense", "side", "inpu
 TABLE_COLUMNS = ("kit", "corner", "cell", "kind", "related_pin", "output", "sense", "side", "input_edge",
                  "output_edge", "quiet_level", "direction", "victim_transition", "aggressor_transition", "net",
                  "net_capacitance", "net_resistance", "coupling_split", "receiver_cell", "receiver_pin",
-                 "receiver_node", "slew_lower", "slew_upper", "coupling_capacitance", "skew", "branch", "break_low",
-                 "break_high", "value")
+                 "receiver_node", "slew_lower", "slew_upper", "coupling_capacitance", "skew", "quiet_delay", "branch",
+                 "break_low", "break_high", "value")
 KINDS = ("delta_delay", "glitch_peak")
 TABLE_KINDS = KINDS + ("glitch_width",)
 AXES = {
@@ -36,13 +36,15 @@ POINT_KEYS = {
 }
 EMPTY_IN_GLITCH = ("related_pin", "sense", "input_edge", "direction", "victim_transition", "skew")
 NUMBER_COLUMNS = ("victim_transition", "aggressor_transition", "slew_lower", "slew_upper", "coupling_capacitance",
-                  "skew", "break_low", "break_high", "value")
+                  "skew", "quiet_delay", "break_low", "break_high", "value")
 LIST_COLUMNS = ("net_capacitance", "net_resistance", "coupling_split")
 BRANCHES = ("before", "after")
 BREAK_COLUMNS = ("branch", "break_low", "break_high")
+# columns that hold one value per coupling row of a table
+ROW_COLUMNS = BREAK_COLUMNS + ("quiet_delay",)
 TABLE_NEEDS = {
     "delta_delay": ("related_pin", "output", "sense", "side", "input_edge", "output_edge", "direction",
-                    "victim_transition", "skew"),
+                    "victim_transition", "skew", "quiet_delay"),
     "glitch_peak": ("output", "side", "quiet_level"),
     "glitch_width": ("output", "side", "quiet_level"),
 }
@@ -114,6 +116,7 @@ class Table:
     grid: dict
     after: dict = None
     brackets: list = None
+    quiet_delays: list = None
 
 
 @dataclass
@@ -122,6 +125,7 @@ class Job:
     point: Point
     table: float
     circuit: dict
+    quiet_delay: float = 0.0
 
 
 @dataclass
@@ -347,7 +351,7 @@ def find_table(point, rows, where):
         return None
     names = AXES[point.kind]
     for name in TABLE_COLUMNS:
-        if name in names + ("value",) + BREAK_COLUMNS:
+        if name in names + ("value",) + ROW_COLUMNS:
             continue
         for row in found[1:]:
             if name in NUMBER_COLUMNS and row["text"][name] and found[0]["text"][name]:
@@ -366,7 +370,8 @@ def find_table(point, rows, where):
         sides.setdefault(row["text"]["branch"], []).append(row)
     head = found[0]["line"]
     if list(sides) == [""]:
-        return Table(found, *full_grid(found, names, where))
+        first_axis, second_axis, grid = full_grid(found, names, where)
+        return Table(found, first_axis, second_axis, grid, quiet_delays=quiet_delays(found, first_axis, names, where))
     if "" in sides:
         raise PlaybackError(f"{where}: table at line {head} mixes rows with a branch and rows without one")
     if len(sides) == 1:
@@ -377,7 +382,29 @@ def find_table(point, rows, where):
     after_first, after_second, after = full_grid(sides["after"], names, where)
     if not (same_axis(first_axis, after_first) and same_axis(second_axis, after_second)):
         raise PlaybackError(f"{where}: the before and after sides of the table at line {head} differ in their axes")
-    return Table(found, first_axis, second_axis, grid, after, brackets(found, first_axis, names[0], where))
+    return Table(found, first_axis, second_axis, grid, after, brackets(found, first_axis, names[0], where),
+                 quiet_delays(found, first_axis, names, where))
+
+
+def quiet_delays(rows, first_axis, names, where):
+    """The quiet victim's delay of each coupling row of a delta-delay table, from which its skew is taken; every row
+    at one coupling, on either side of a break, carries the same one."""
+    if names != AXES["delta_delay"]:
+        return None
+    found = {}
+    for row in rows:
+        index = axis_index(first_axis, row[names[0]])
+        if index in found and not same(found[index][0], row["quiet_delay"]):
+            raise PlaybackError(f"{where}: rows {found[index][1]} and {row['line']} at {names[0]} "
+                                f"{row['text'][names[0]]} differ in quiet_delay")
+        found.setdefault(index, (row["quiet_delay"], row["line"]))
+    return [found[index][0] for index in range(len(first_axis))]
+
+
+def quiet_delay_at(table, point):
+    """The quiet delay at a point's coupling, linear between the table's coupling rows as the study's anchors are."""
+    low, high, share = locate(table.first_axis, point.coupling, "coupling_capacitance")
+    return table.quiet_delays[low] + share * (table.quiet_delays[high] - table.quiet_delays[low])
 
 
 def full_grid(rows, names, where):
@@ -456,10 +483,14 @@ def table_value(table, point):
     if table.after is None:
         return before
     low_index, high_index, share = locate(table.first_axis, point.coupling, names[0])
-    ends = (table.brackets[low_index], table.brackets[high_index])
-    if None in ends:
+    ends = [end for end in (table.brackets[low_index], table.brackets[high_index]) if end is not None]
+    if not ends:
         return before
-    low, high = (ends[0][k] + share * (ends[1][k] - ends[0][k]) for k in (0, 1))
+    # where one row has no bracket the break vanishes between the rows, and the other row's bracket stands
+    if len(ends) == 1:
+        low, high = ends[0]
+    else:
+        low, high = (ends[0][k] + share * (ends[1][k] - ends[0][k]) for k in (0, 1))
     if point.second <= low or same(point.second, low):
         return before
     if point.second >= high or same(point.second, high):
@@ -570,13 +601,15 @@ def delta_deck(job, setting, stretch):
     input_edge, output_edge = point.row["input_edge"], row["text"]["output_edge"]
     aggressor_edge = output_edge if point.row["direction"] == "same" else flip(output_edge)
 
-    # ramps, the earlier one starting at the lead
+    # ramps, the earlier one starting at the lead; the table's skew is taken from the quiet victim's 50 % point at
+    # the measured node, which lies the row's quiet delay after the victim input's
+    skew = point.second + job.quiet_delay
     victim_length = ramp_length(point.transitions["victim_transition"], row)
     aggressor_length = ramp_length(point.transitions["aggressor_transition"], row)
     lead = LEAD_SHARE * max(victim_length, aggressor_length)
-    middle = lead + max(victim_length / 2, aggressor_length / 2 - point.second)
+    middle = lead + max(victim_length / 2, aggressor_length / 2 - skew)
     victim_start = middle - victim_length / 2
-    aggressor_start = middle + point.second - aggressor_length / 2
+    aggressor_start = middle + skew - aggressor_length / 2
     end = max(victim_start + victim_length, aggressor_start + aggressor_length)
     lengths = (victim_length, aggressor_length)
     step, stop = timing(lengths, end, net_constant(row, point.coupling), stretch)
@@ -846,6 +879,8 @@ def plan(arguments, setting):
         try:
             value = table_value(table, point)
             job = Job(len(jobs), point, value, circuit)
+            if point.kind == "delta_delay":
+                job.quiet_delay = quiet_delay_at(table, point)
             DECKS[point.kind](job, setting, 0)
         except PlaybackError as error:
             raise PlaybackError(f"{where}: {point.kind} {point.label()}: {error}") from None

@@ -25,6 +25,24 @@ def test_widest_step_in_either_order():
         crosstalk.widest_step(runs[:1])
 
 
+def test_widest_step_takes_a_change_of_crossings_before_a_wider_smooth_step():
+    runs = [(0.0, run(1e-12)), (1e-10, run(30e-12)), (2e-10, run(34e-12)), (3e-10, run(40e-12, 3))]
+    assert [skew for skew, _ in crosstalk.widest_step(runs)] == [2e-10, 3e-10]
+    assert [skew for skew, _ in crosstalk.widest_step(runs[::-1])] == [2e-10, 3e-10]
+
+
+# a break keeps its step at the last halving, and must be beyond its bound
+
+@pytest.mark.parametrize("before, after, previous, expected", [
+    (30e-12, 10e-12, 20e-12 / 0.76, True), (30e-12, 10e-12, 20e-12 / 0.74, False),
+    (10e-12, 30e-12, 20e-12 / 0.76, True), (10e-12, 30e-12, 20e-12 / 0.74, False),
+    (40e-12, 37.9e-12, 2.1e-12, True), (40e-12, 38.1e-12, 1.9e-12, False),
+    (38.1e-12, 40e-12, 1.9e-12, False)])
+def test_break_just_past_its_limits(before, after, previous, expected):
+    # 2 ps is the bound below 40 ps
+    assert crosstalk.is_break(before, after, previous) is expected
+
+
 # the bracket between rows
 
 ROWS = [{"coupling": 2e-15, "low": 100e-12, "high": 102e-12}, {"coupling": 6e-15, "low": 300e-12, "high": 304e-12}]
@@ -70,11 +88,33 @@ def test_break_read_after_it_in_the_last_interval_of_both_axes():
     assert read_branches(table, 6e-15, 400e-12) == pytest.approx(1.1e-12)
 
 
-def test_break_absent_where_a_row_has_none():
+def test_break_fades_where_one_row_has_none():
     table = broken_table()
-    # between 1 and 2 fF the lower row has no bracket, so the before side is read at any skew
-    expected = bilinear(table.values, 0, 2, 0.5, 0.5)
-    assert read_branches(table, 1.5e-15, 300e-12) == pytest.approx(expected)
+    # between 1 and 2 fF the lower row has no bracket, so the 2 fF row's bracket, 100 to 102 ps, stands
+    assert read_branches(table, 1.5e-15, 300e-12) == pytest.approx(bilinear(table.after, 0, 2, 0.5, 0.5))
+    assert read_branches(table, 1.5e-15, 50e-12) == pytest.approx(bilinear(table.values, 0, 0, 0.5, 0.5))
+
+
+def test_break_absent_where_no_row_has_one():
+    table = broken_table()
+    table = Written(table.first, table.second, table.values, True, table.after, (math.nan, math.nan, 300e-12),
+                    (math.nan, math.nan, 304e-12))
+    assert read_branches(table, 1.5e-15, 300e-12) == pytest.approx(bilinear(table.values, 0, 2, 0.5, 0.5))
+
+
+@pytest.mark.parametrize("coupling, skew, side", [(6e-15, 400e-12, "after"), (5e-15, 350e-12, "after"),
+                                                  (6e-15, 200e-12, "before"), (4e-15, 100e-12, "before")])
+def test_break_on_the_last_row_alone(coupling, skew, side):
+    # a break found at the largest coupling only, bracket 300 to 304 ps, which stands down to 2 fF
+    table = broken_table()
+    table = Written(table.first, table.second, table.values, True, table.after, (math.nan, math.nan, 300e-12),
+                    (math.nan, math.nan, 304e-12))
+    grid = table.after if side == "after" else table.values
+    u = (coupling - 2e-15) / 4e-15
+    j = int(np.searchsorted(table.second, skew, side="right") - 1)
+    j = min(j, len(table.second) - 2)
+    v = (skew - table.second[j]) / (table.second[j + 1] - table.second[j])
+    assert read_branches(table, coupling, skew) == pytest.approx(bilinear(grid, 1, j, u, v))
 
 
 def test_inside_the_bracket_both_sides_stand():
@@ -147,6 +187,46 @@ def test_a_smooth_slope_is_no_break():
     track = break_track()
     row, = study.search_rows([(track, 6e-15, -200e-12, 600e-12, 17)])
     assert not row["jump"]
+
+
+class Steep(Searching):
+    """A smooth delta delay whose slope reaches 20 ps a picosecond at the place, with no change of crossings."""
+
+    def simulate(self, requests):
+        self.requests += requests
+        return [(run(100e-12 * math.tanh((self.place(coupling) - skew) / 5e-12)), "", 1)
+                for _, coupling, skew, _ in requests]
+
+
+def test_a_steep_smooth_slope_is_no_break():
+    # after six halvings the step across 0.78 ps is still about 15 ps, far beyond the bound, but it halved
+    row, = Steep().search_rows([(break_track(), 6e-15, -200e-12, 600e-12, 17)])
+    assert abs(row["before"] - row["after"]) > 10e-12
+    assert not row["jump"]
+
+
+class Gap(Searching):
+    """The made-up break, smoothed into a steep slope between 2.5 and 3.5 fF."""
+
+    def simulate(self, requests):
+        outcomes = Searching.simulate(self, [request for request in requests if not 2.5e-15 < request[1] < 3.5e-15])
+        smooth = iter([(run(100e-12 * math.tanh((self.place(coupling) - skew) / 5e-12)), "", 1)
+                       for _, coupling, skew, _ in requests if 2.5e-15 < coupling < 3.5e-15])
+        self.requests += [request for request in requests if 2.5e-15 < request[1] < 3.5e-15]
+        plain = iter(outcomes)
+        return [next(smooth) if 2.5e-15 < request[1] < 3.5e-15 else next(plain) for request in requests]
+
+
+def test_a_middle_row_without_a_break_is_not_kept():
+    study = Gap(threshold=0.45e-15)
+    track = break_track()
+    study.tracks = [track]
+    study.trace_breaks()
+    couplings = [row["coupling"] for row in track.breaks]
+    # as in the plain case, but the row at 3.03 fF finds a smooth step, so it is dropped and its halves are not
+    # searched, and the bracket between 1.53 and 6 fF is read on the line between them
+    assert couplings == pytest.approx([0.775e-15, 1.09e-15, 1.533e-15, 6e-15], rel=3e-3)
+    assert all(row["jump"] for row in track.breaks)
 
 
 def test_a_failed_search_run_stops_the_study():

@@ -510,3 +510,87 @@ def test_sample_that_is_missing_or_not_a_victim_is_refused(sky130, sample):
         section["sample"] = sample
     with pytest.raises(cli.KitError):
         cli.victims(type(sky130)(**{**sky130.__dict__, "crosstalk": section}), Arguments)
+
+
+# skew from the quiet victim's 50 % point
+
+ANCHORS = ((0.1e-15, 50e-12, 100e-12, 180e-12), (0.4e-15, 60e-12, 120e-12, 200e-12),
+           (1.5e-15, 90e-12, 170e-12, 260e-12), (6e-15, 200e-12, 400e-12, 600e-12))
+
+
+@pytest.fixture
+def anchored(sky130, tmp_path):
+    study = crosstalk.CrosstalkStudy(sky130, "tt", AOI, build_root=tmp_path)
+    study.receiver_capacitance = 2e-15
+    track = next(track for track in study.tracks if track.kind == "delta" and track.net.name == "short")
+    track.anchors = ANCHORS
+    track.lower, track.upper = (0.1e-15, -300e-12), (6e-15, 500e-12)
+    return study, track
+
+
+@pytest.mark.parametrize("coupling, middle", [
+    # off the anchors, a third of the way from 1.5 to 6 fF, and on the last anchor
+    (3e-15, 170e-12 + 230e-12 / 3), (6e-15, 400e-12), (0.25e-15, 110e-12)])
+def test_deck_skew_taken_from_the_quiet_victim(anchored, coupling, middle):
+    study, track = anchored
+    assert study.point(track, coupling, 30e-12).skew == pytest.approx(middle + 30e-12, rel=1e-12)
+    # an anchor run finds the quiet victim's timing, so its skew stands as given
+    assert study.point(track, coupling, 0.0, "anchor").skew == 0.0
+
+
+def test_skew_feature_is_the_share_of_the_aggressor_swing(anchored):
+    study, track = anchored
+    swing = study.swing(track.aggressor_transition)
+    row = study.vector(track, [3e-15, 6e-15], [0.25 * swing, -swing])
+    # position, the share done and the time since the aggressor's edge ended, at the quiet victim's own timing
+    assert row[:, -5] == pytest.approx([0.25, -1.0])
+    assert row[:, -4] == pytest.approx([0.25, 1.0])
+    assert row[:, -3] == pytest.approx([0.0, np.arcsinh(0.5)])
+
+
+def test_rows_carry_the_quiet_delay_of_their_coupling(anchored):
+    study, track = anchored
+    first, second = study.start_grid(track)
+    # the anchors' couplings are rows of the start grid, and the aggressor's edge starts and ends at the quiet
+    # victim's 50 % point on two of its skews
+    half = study.swing(track.aggressor_transition) / 2
+    assert {anchor[0] for anchor in ANCHORS} <= set(first)
+    assert {-half, half} <= set(second)
+    values = np.zeros((len(first), len(second)))
+    tables = {(track.stream, "delta_delay"): crosstalk.Written(tuple(first), tuple(second), values, True)}
+    study.tracks = [track]
+    rows = crosstalk.table_rows(study, tables)
+    delays = {float(row["coupling_capacitance"]): float(row["quiet_delay"]) for row in rows}
+    assert delays[6e-15] == pytest.approx(400e-12) and delays[0.4e-15] == pytest.approx(120e-12)
+
+
+def quiet_value(study, track, coupling, delta):
+    middle = study.ramp(track.victim_transition)[crosstalk.MIDDLE]
+    early, centre, late = (float(times[0]) for times in study.quiet_at(track, [coupling]))
+    return {"delta": delta, "crossings": 1, "quiet": (middle + early, middle + centre, middle + late)}
+
+
+def test_track_model_trains_on_its_own_track_and_a_repeated_run_once(anchored):
+    study, track = anchored
+    other = next(item for item in study.tracks if item.kind == "delta" and item is not track)
+    other.anchors, other.lower, other.upper = track.anchors, track.lower, track.upper
+    track.training = [(3e-15, 0.0, quiet_value(study, track, 3e-15, 5e-12)),
+                      (6e-15, 1e-11, quiet_value(study, track, 6e-15, 9e-12))]
+    # a scan that took the same coupling and skew as a corner
+    track.scanned = [(6e-15, 1e-11, quiet_value(study, track, 6e-15, 9e-12)),
+                     (6e-15, 2e-11, quiet_value(study, track, 6e-15, 7e-12))]
+    other.training = [(1e-15, 0.0, quiet_value(study, other, 1e-15, 1e-12))]
+    rows, targets, owners = study.data("delta_delay", track.stream)
+    assert owners == [(track.stream, 0), (track.stream, 1), (track.stream, 3)]
+    assert len(rows) == 3 and targets == pytest.approx(np.arcsinh(np.array([5, 9, 7]) / 40))
+    _, _, together = study.data("delta_delay")
+    assert (other.stream, 0) in together and len(together) == 4
+
+
+def test_delta_models_per_track_and_glitch_models_per_cell(anchored):
+    study, _ = anchored
+    keys = study.model_keys()
+    delta = [track.stream for track in study.tracks if track.kind == "delta"]
+    assert ("glitch_peak", None) in keys and ("glitch_width", None) in keys
+    assert {key for key in keys if key[0] == "delta_delay"} == {("delta_delay", stream) for stream in delta}
+    assert {key for key in keys if key[0] == "delta_after"} == {("delta_after", stream) for stream in delta}

@@ -278,14 +278,70 @@ def break_rows():
     (3e-14, 1.8e-11, 15.8),
     # last intervals, bracket 1.25 to 1.6e-11 at u = 0.75, after grid at v = 0.8: 0.65 + 3.0 + 3.4 + 9.6
     (3.5e-14, 4.4e-11, 16.65),
-    # the 1e-14 row has no break, so the before grid stands at u = 0.5, v = 0.8: 0.3 + 0.7 + 1.6 + 2.0
-    (1.5e-14, 4.4e-11, 4.6),
-], ids=["before", "after", "last intervals", "row without a bracket"])
+    # the 1e-14 row has no break, so the 2e-14 row's bracket stands and the after grid is read at u = 0.5, v = 0.8:
+    # 1.4 + 1.3 + 4.0 + 6.8
+    (1.5e-14, 4.4e-11, 13.5),
+    # and below that bracket the before grid, at u = 0.5, v = 0.05: 0.475 + 0.95 + 0.075 + 0.175
+    (1.5e-14, 1.05e-11, 1.675),
+], ids=["before", "after", "last intervals", "after beside a row without a bracket",
+        "before beside a row without a bracket"])
 def test_break_is_read_on_the_point_side(tmp_path, models, monkeypatch, coupling, skew, hand):
     point = dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew=repr(skew))
     table = table_text(break_rows() + BASE_ROWS[4:])
     _, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([point, GLITCH_POINT]), table)
     assert jobs[0].table == pytest.approx(hand * 1e-12, rel=1e-12)
+
+
+# the quiet delay from which a table's skew is taken
+
+QUIET_DELAYS = {1e-14: 80e-12, 2e-14: 100e-12, 4e-14: 160e-12}
+
+
+def quiet_rows(**changes):
+    return [dict(DELTA_ROW, coupling_capacitance=repr(c), skew=repr(s), value=repr(v * 1e-12),
+                 quiet_delay=repr(QUIET_DELAYS[c]), **changes) for (c, s), v in HAND_GRID.items()]
+
+
+def aggressor_after_victim(deck):
+    """The aggressor ramp's start less the victim ramp's, from the pwl sources of a coupled deck."""
+    starts = {}
+    for line in deck.splitlines():
+        words = line.replace("(", " ").replace(")", " ").split()
+        if words[:1] in (["v_input"], ["v_aggressor"]):
+            starts[words[0]] = float(words[words.index("pwl") + 3])
+    return starts["v_aggressor"] - starts["v_input"]
+
+
+@pytest.mark.parametrize("coupling, hand", [
+    # off the rows at u = 0.25, and in the last interval at u = 0.75: 100 + 0.75 * 60
+    (1.25e-14, 85e-12), (3.5e-14, 145e-12), (4e-14, 160e-12)])
+def test_quiet_delay_read_between_rows_by_hand(tmp_path, models, monkeypatch, coupling, hand):
+    point = dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew="2e-11")
+    _, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([point, GLITCH_POINT]),
+                      table_text(quiet_rows() + BASE_ROWS[4:]))
+    assert jobs[0].quiet_delay == pytest.approx(hand, rel=1e-12)
+
+
+def test_aggressor_placed_by_the_quiet_delay(tmp_path, models, monkeypatch):
+    # the same victim and aggressor ramps, so the aggressor starts skew plus quiet delay after the victim
+    point = dict(DELTA_POINT, coupling_capacitance="2e-14", skew="2e-11")
+    setting, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([point, GLITCH_POINT]),
+                            table_text(quiet_rows() + BASE_ROWS[4:]))
+    deck = playback.DECKS["delta_delay"](jobs[0], setting, 0)
+    assert aggressor_after_victim(deck) == pytest.approx(120e-12, rel=1e-9)
+
+
+def test_rows_of_one_coupling_that_differ_in_quiet_delay_fail(tmp_path, models):
+    rows = quiet_rows()
+    rows[4] = dict(rows[4], quiet_delay="1.01e-10")
+    completed = run_bench(tmp_path, models, points_text([DELTA_POINT, GLITCH_POINT]), table_text(rows + BASE_ROWS[4:]))
+    failed(completed, "differ in quiet_delay")
+
+
+def test_delta_row_without_a_quiet_delay_fails(tmp_path, models):
+    rows = [dict(row, quiet_delay="") if row["kind"] == "delta_delay" else row for row in BASE_ROWS]
+    failed(run_bench(tmp_path, models, points_text([DELTA_POINT, GLITCH_POINT]), table_text(rows)),
+           "leaves quiet_delay empty")
 
 
 def test_point_inside_the_bracket_is_refused(tmp_path, models):

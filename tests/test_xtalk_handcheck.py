@@ -157,7 +157,8 @@ def test_delta_delay_against_a_second_simulation(tmp_path, cell, pin, net_name):
     written, skew = values[i, j], skews[j]
     transition = float(row["victim_transition"])
     aggressor = float(row["aggressor_transition"])
-    middle = START + transition / SWING / 2
+    # the table's skew is taken from the quiet victim's 50 % point at the measured node
+    middle = START + transition / SWING / 2 + row["quiet_delays"][i]
     aggressor_start = middle + skew - aggressor / SWING / 2
 
     # the quiet copy's aggressor sits at 0
@@ -197,7 +198,7 @@ def test_break_against_a_second_simulation(tmp_path):
     coupling = couplings[index]
     transition = float(row["victim_transition"])
     aggressor = float(row["aggressor_transition"])
-    middle = START + transition / SWING / 2
+    middle = START + transition / SWING / 2 + row["quiet_delays"][index]
 
     found = {}
     for side, skew in (("before", row["lows"][index] - 1e-12), ("after", row["highs"][index] + 1e-12)):

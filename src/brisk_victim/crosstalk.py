@@ -48,6 +48,11 @@ def peak_bound(value):
 BOUNDS = {"delta_delay": delta_bound, "glitch_peak": peak_bound, "glitch_width": delta_bound}
 # one model per side of a break: delta_after beyond it, delta_delay before it and wherever a track has none
 MODELS = ("delta_delay", "delta_after", "glitch_peak", "glitch_width")
+# delta delay has a model per track and side of its break, fitted on that track's own points, because one model over
+# a cell's tracks took its length scales from its steepest tracks and read the others wrongly between their own runs;
+# such a model's kernel is optimised again once its points have grown by this factor since the last optimisation
+PER_TRACK = ("delta_delay", "delta_after")
+REOPTIMISE = 1.5
 FIGURES = {"delta_after": "delta_delay"}
 # every figure with a bound takes part in stopping its track
 STOP_KINDS = {"delta": ("delta_delay",), "glitch": ("glitch_peak", "glitch_width")}
@@ -55,6 +60,9 @@ STOP_KINDS = {"delta": ("delta_delay",), "glitch": ("glitch_peak", "glitch_width
 WINDOW_CLOSED = 2e-12
 # a row is searched between two break rows while the break there lies this far from the line between them
 BREAK_BEND = 5e-12
+# a jump keeps its size when its interval is halved and a smooth slope's step halves with it; a step that keeps
+# more than this share of the one before the last halving is a break
+BREAK_KEPT = 0.75
 
 
 @dataclass(frozen=True)
@@ -111,9 +119,9 @@ class Limits:
     start: int = 16
     glitch_start: int = 4
     unseen: int = 4
-    runs: int = 36
+    runs: int = 80
     rounds: int = 12
-    per_round: int = 3
+    per_round: int = 6
     stop_fraction: float = 0.5
     candidates: int = 256
     seed: int = 1
@@ -223,6 +231,7 @@ class CrosstalkStudy:
         self.playback = playback or []
         self.receiver_capacitance = None
         self.models = {}
+        self.optimised_at = {}
         self.owners = {}
         self.cpu_seconds = 0.0
         self.rounds = 0
@@ -268,13 +277,17 @@ class CrosstalkStudy:
             raise CrosstalkError(f"{self.kit.source}: devices.square_resistance has no {polarity} entry")
         return self.kit.square_resistance[polarity] / max(conductance, 1e-3)
 
-    def point(self, track, coupling, second):
+    def point(self, track, coupling, second, kind="training"):
+        """The deck's point of a request; a delta-delay skew is taken from the quiet victim's 50 % point at the
+        request's coupling, except in an anchor run, which finds that point and places its aggressor at the victim
+        input's."""
         if track.kind == "delta":
             polarity = "p" if track.output_edge == "rise" else "n"
+            skew = float(second) if kind == "anchor" else float(self.plain(track, coupling, second)[0])
             return CoupledPoint(
                 self.kit.name, self.corner_name, track.arc, track.input_edge, self.ramp(track.victim_transition),
                 track.net, self.table.inputs, self.setup.receiver_pin, self.receiver_capacitance, float(coupling),
-                self.ramp(track.aggressor_transition), float(second), track.direction,
+                self.ramp(track.aggressor_transition), skew, track.direction,
                 self.resistance(polarity, track.driver["conductance_ratio"]))
         polarity = "p" if track.driver["level"] == 1 else "n"
         return GlitchPoint(
@@ -293,7 +306,7 @@ class CrosstalkStudy:
             chosen = [index for index, request in enumerate(requests) if request[0].kind == kind]
             if not chosen:
                 continue
-            points = [self.point(*requests[index][:3]) for index in chosen]
+            points = [self.point(*requests[index]) for index in chosen]
             results = runner.simulate_points(self.kit, self.corner_name, points, [self.prepared] * len(points),
                                              render, read, cache=self.cache, run_root=self.run_root,
                                              jobs=self.jobs, executor=self.executor)
@@ -348,8 +361,8 @@ class CrosstalkStudy:
             for track in tracks:
                 track.anchors = tuple(anchors[key])
                 half = self.swing(track.aggressor_transition) / 2
-                early = min(q05 - half - (q95 - q05) for _, q05, _, q95 in track.anchors)
-                late = max(q95 + half + (q95 - q05) / 2 for _, q05, _, q95 in track.anchors)
+                early = min(q05 - q50 - half - (q95 - q05) for _, q05, q50, q95 in track.anchors)
+                late = max(q95 - q50 + half + (q95 - q05) / 2 for _, q05, q50, q95 in track.anchors)
                 track.lower = (self.setup.coupling(track.net)[0], early)
                 track.upper = (self.setup.coupling(track.net)[1], late)
 
@@ -392,7 +405,9 @@ class CrosstalkStudy:
             runs = [(skew, self.scanned(track, coupling, skew, next(outcomes)))
                     for skew in np.linspace(first, last, points)]
             steps.append(widest_step(runs))
+        previous = [step_size(step) for step in steps]
         for _ in range(self.limits.halvings):
+            previous = [step_size(step) for step in steps]
             requests = [(track, job[1], (low[0] + high[0]) / 2, "scan")
                         for job, (low, high), track in zip(jobs, steps, (job[0] for job in jobs))]
             for index, (request, outcome) in enumerate(zip(requests, self.simulate(requests))):
@@ -400,12 +415,11 @@ class CrosstalkStudy:
                 middle = (request[2], self.scanned(request[0], request[1], request[2], outcome))
                 steps[index] = widest_step([low, middle, high])
         rows = []
-        for (track, coupling, *_), ((low, before), (high, after)) in zip(jobs, steps):
+        for (track, coupling, *_), ((low, before), (high, after)), earlier in zip(jobs, steps, previous):
             rows.append({"coupling": float(coupling), "low": float(low), "high": float(high),
                          "before": before["delta"], "after": after["delta"],
-                         "crossings": (before["crossings"], after["crossings"]),
-                         "jump": bool(abs(after["delta"] - before["delta"])
-                                      > delta_bound(max(abs(before["delta"]), abs(after["delta"]))))})
+                         "crossings": (before["crossings"], after["crossings"]), "previous_step": float(earlier),
+                         "jump": is_break(before["delta"], after["delta"], earlier)})
         return rows
 
     def scanned(self, track, coupling, skew, outcome):
@@ -469,6 +483,9 @@ class CrosstalkStudy:
                     for track, below, above in open_intervals]
             following = []
             for (track, below, above), row in zip(open_intervals, self.search_rows(jobs)):
+                # a row without a break between two with one found a smooth step, so the line between them stands
+                if not row["jump"]:
+                    continue
                 low, high = bracket_at([below, above], [row["coupling"]])
                 track.breaks = sorted(track.breaks + [row], key=lambda item: item["coupling"])
                 if abs((row["low"] + row["high"]) / 2 - (low[0] + high[0]) / 2) > BREAK_BEND:
@@ -500,6 +517,11 @@ class CrosstalkStudy:
         anchors = np.array(track.anchors, dtype=float)
         return tuple(np.interp(couplings, anchors[:, 0], anchors[:, column]) for column in (1, 2, 3))
 
+    def plain(self, track, couplings, seconds):
+        """Skews taken from the victim input's 50 % point, for skews taken from the quiet victim's 50 % point at the
+        measured node at each coupling, which the study and its tables use."""
+        return np.atleast_1d(np.asarray(seconds, dtype=float)) + self.quiet_at(track, couplings)[1]
+
     def vector(self, track, coupling, second, quiet=None):
         """Feature rows at arrays of coupling and skew (or aggressor transition); quiet holds the quiet victim's 5,
         50 and 95 % points per row, from each run's own quiet copy when training and from the anchors when not."""
@@ -521,6 +543,7 @@ class CrosstalkStudy:
                    np.log(track.victim_transition / 1e-12), np.log(track.aggressor_transition / 1e-12), *common]
         early, middle, late = self.quiet_at(track, coupling) if quiet is None else np.asarray(quiet, dtype=float).T
         swing = self.swing(track.aggressor_transition)
+        second = self.plain(track, coupling, second)
 
         # the aggressor moves the victim's last crossing only while its edge overlaps the victim's, so the skew
         # enters as the share of the aggressor's swing done by the victim's 50 % point and the time since the
@@ -563,22 +586,36 @@ class CrosstalkStudy:
         sides = self.side(track, couplings, skews, crossings)
         return np.where(sides == "after", "delta_after", "delta_delay")
 
-    def data(self, model):
-        """Rows, targets and (stream, point index) owners of one model's training data."""
+    def model_keys(self):
+        """(model, stream) of every model: a stream for a track's own delta-delay models, None for a cell's."""
+        keys = [(model, None) for model in MODELS if model not in PER_TRACK]
+        return keys + [(model, track.stream) for track in self.tracks if track.kind == "delta" for model in PER_TRACK]
+
+    def model_key(self, model, track):
+        return (model, track.stream if model in PER_TRACK else None)
+
+    def data(self, model, stream=None):
+        """Rows, targets and (stream, point index) owners of one model's training data, of one track where stream is
+        given. A run repeated at the same coupling and skew, such as a corner of the domain that a scan also took,
+        trains once."""
         family = "glitch" if model.startswith("glitch") else "delta"
         rows, targets, owners = [], [], []
         for track in self.tracks:
             points = self.points(track)
-            if track.kind != family or not points:
+            if track.kind != family or not points or (stream is not None and track.stream != stream):
                 continue
             couplings = np.array([c for c, _, _ in points])
             seconds = np.array([s for _, s, _ in points])
             values = [value for _, _, value in points]
-            chosen = np.arange(len(points))
+            first = {}
+            for index, (coupling, second, _) in enumerate(points):
+                first.setdefault((round(float(np.log(coupling)), 9), round(second * 1e15)), index)
+            chosen = np.array(sorted(first.values()), dtype=int)
             quiet = None
             if family == "delta":
                 crossings = [value["crossings"] for value in values]
-                chosen = np.flatnonzero(self.model_of(track, couplings, seconds, crossings) == model)
+                chosen = chosen[self.model_of(track, couplings[chosen], seconds[chosen],
+                                              [crossings[index] for index in chosen]) == model]
                 quiet = self.quiet_of(track, values)[chosen] if len(chosen) else None
             if not len(chosen):
                 continue
@@ -605,8 +642,9 @@ class CrosstalkStudy:
     def fit(self):
         self.refuse_playback()
         self.owners = {}
-        for model in MODELS:
-            rows, targets, owners = self.data(model)
+        for key in self.model_keys():
+            model, stream = key
+            rows, targets, owners = self.data(model, stream)
             if not len(owners):
                 if model != "delta_after":
                     raise CrosstalkError(f"{self.cell} {model}: no training point")
@@ -614,10 +652,11 @@ class CrosstalkStudy:
             if len(rows) > self.limits.training:
                 raise CrosstalkError(f"{self.cell} {model}: {len(rows)} training points exceed the cap of "
                                      f"{self.limits.training}")
-            if model not in self.models:
-                self.models[model] = self.optimised(model, rows, targets)
-            self.models[model].fit(rows, targets)
-            self.owners[model] = owners
+            if key not in self.models or (model in PER_TRACK and len(rows) >= REOPTIMISE * self.optimised_at[key]):
+                self.models[key] = self.optimised(model, rows, targets)
+                self.optimised_at[key] = len(rows)
+            self.models[key].fit(rows, targets)
+            self.owners[key] = owners
 
     def optimised(self, kind, rows, targets):
         model = StageModel(self.limits.seed, groups=((0,),))
@@ -637,9 +676,10 @@ class CrosstalkStudy:
         the deviation, which tables do not need, it is zero."""
         couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
         seconds = np.atleast_1d(np.asarray(seconds, dtype=float))
-        if model not in self.models:
+        key = self.model_key(model, track)
+        if key not in self.models:
             raise CrosstalkError(f"{self.cell} {track.label()}: no {model} model, so no side of a break was sampled")
-        mean, spread = self.models[model].predict(self.vector(track, couplings, seconds), deviation=deviation)
+        mean, spread = self.models[key].predict(self.vector(track, couplings, seconds), deviation=deviation)
         mean = mean[:, 0]
         deviation = spread[:, 0] if deviation else np.zeros(len(mean))
         kind = FIGURES.get(model, model)
@@ -721,9 +761,9 @@ class CrosstalkStudy:
         each point's side."""
         result = {track.stream: [] for track in self.tracks}
         values = {track.stream: self.points(track) for track in self.tracks}
-        for model in [name for name in MODELS if FIGURES.get(name, name) == kind and name in self.models]:
-            predicted = self.models[model].leave_one_out()[:, 0]
-            for (stream, index), guess in zip(self.owners[model], predicted):
+        for key in [key for key in self.models if FIGURES.get(key[0], key[0]) == kind and key in self.owners]:
+            predicted = self.models[key].leave_one_out()[:, 0]
+            for (stream, index), guess in zip(self.owners[key], predicted):
                 actual = self.figure(kind, self.targets(kind, [values[stream][index][2]]))[0]
                 result[stream].append(abs(self.figure(kind, guess) - actual) / BOUNDS[kind](actual))
         return {stream: np.array(errors) for stream, errors in result.items()}
@@ -819,7 +859,10 @@ class CrosstalkStudy:
                 if model == "delta_delay":
                     y = np.where(x >= rows[0] * (1 - 1e-9), np.minimum(y, low), y)
                 else:
+                    # below the lowest break row the after grid repeats the before grid, and the after model,
+                    # trained from that row up, is not read there
                     y = np.maximum(y, high)
+                    x = np.maximum(x, rows[0])
                 return self.predict_model(model, track, x, y, deviation=False)[0].reshape(shape)
             return evaluate
 
@@ -892,7 +935,8 @@ class Written:
 
 def read_branches(table, x, y, crossings=None):
     """A table read bilinearly on the side of its break that the query lies on. The bracket is read linearly between
-    the two coupling rows around the query, and where either row has none the table has no break there. Inside the
+    the two coupling rows around the query; where only one of them has one, the break vanishes between them and
+    that row's bracket stands over the interval, and where neither has one the table has no break there. Inside the
     bracket both sides' values stand and the larger is returned, unless a run's crossing count names its side (more
     than one crossing: before the break)."""
     before = read_table(table.first, table.second, table.values, x, y)
@@ -901,11 +945,16 @@ def read_branches(table, x, y, crossings=None):
     first = np.asarray(table.first)
     index = int(np.clip(np.searchsorted(first, x, side="right") - 1, 0, len(first) - 2))
     lows, highs = np.asarray(table.lows, dtype=float), np.asarray(table.highs, dtype=float)
-    if np.isnan(lows[index:index + 2]).any():
+    missing = np.isnan(lows[index:index + 2])
+    if missing.all():
         return float(before)
-    share = (x - first[index]) / (first[index + 1] - first[index])
-    low = lows[index] + share * (lows[index + 1] - lows[index])
-    high = highs[index] + share * (highs[index + 1] - highs[index])
+    if missing.any():
+        row = index + 1 if missing[0] else index
+        low, high = lows[row], highs[row]
+    else:
+        share = (x - first[index]) / (first[index + 1] - first[index])
+        low = lows[index] + share * (lows[index + 1] - lows[index])
+        high = highs[index] + share * (highs[index + 1] - highs[index])
     after = read_table(table.first, table.second, table.after, x, y)
     if y <= low:
         return float(before)
@@ -929,28 +978,42 @@ def bracket_at(rows, couplings):
     return low, high
 
 
+def step_size(step):
+    (_, low), (_, high) = step
+    return abs(high["delta"] - low["delta"])
+
+
+def is_break(before, after, previous):
+    """A step in delta delay across a bracket is a break when it is beyond its bound and kept more than BREAK_KEPT of
+    the step before the last halving."""
+    step = abs(after - before)
+    return bool(step > delta_bound(max(abs(before), abs(after))) and step > BREAK_KEPT * previous)
+
+
 def widest_step(runs):
-    """The pair of neighbouring runs (skew, value), in skew order, whose delta delays differ most."""
+    """The pair of neighbouring runs (skew, value), in skew order, whose delta delays differ most, among the pairs
+    across which the count of 50 % crossings changes where there are any, because that change is what makes the
+    last crossing jump."""
     runs = sorted(runs, key=lambda run: run[0])
     if len(runs) < 2:
         raise CrosstalkError("a break search needs two runs")
-    steps = [abs(high[1]["delta"] - low[1]["delta"]) for low, high in zip(runs, runs[1:])]
-    index = int(np.argmax(steps))
-    return runs[index], runs[index + 1]
+    pairs = list(zip(runs, runs[1:]))
+    changed = [pair for pair in pairs if pair[0][1]["crossings"] != pair[1][1]["crossings"]]
+    return max(changed or pairs, key=step_size)
 
 
 def start_grid(study, track):
     """A table's first grid: couplings evenly in logarithm and, for delta delay, skews evenly over the window plus
-    the skews at which the aggressor's edge starts and ends at the quiet victim's 50 % point, at the middle and the
-    largest coupling; for a glitch, aggressor transitions evenly in logarithm."""
+    the skews at which the aggressor's edge starts and ends at the quiet victim's 50 % point; for a glitch,
+    aggressor transitions evenly in logarithm."""
     coupling = np.geomspace(track.lower[0], track.upper[0], study.limits.coupling_points)
     if track.kind == "glitch":
         return coupling, np.geomspace(track.lower[1], track.upper[1], study.limits.transition_points)
+    # the anchors' couplings are rows, so that the quiet delay of every row lies on the anchors' line
+    coupling = np.unique(np.concatenate([coupling, [anchor[0] for anchor in track.anchors]]))
     half = study.swing(track.aggressor_transition) / 2
-    _, middles, _ = study.quiet_at(track, [np.sqrt(track.lower[0] * track.upper[0]), track.upper[0]])
     uniform = np.linspace(track.lower[1], track.upper[1], study.limits.skew_points)
-    bends = [value for middle in middles for value in (middle - half, middle + half)
-             if track.lower[1] < value < track.upper[1]]
+    bends = [value for value in (-half, half) if track.lower[1] < value < track.upper[1]]
     return coupling, np.unique(np.concatenate([uniform, bends]))
 
 
@@ -1056,8 +1119,9 @@ def table_rows(study, tables, left_out=frozenset()):
                                    coupling_capacitance=number(coupling), value=number(values[i][j]))
                         if track.kind == "delta":
                             row["skew"] = number(other)
+                            row["quiet_delay"] = number(float(study.quiet_at(track, [coupling])[1][0]))
                         else:
-                            row["skew"] = ""
+                            row["skew"] = row["quiet_delay"] = ""
                             row["aggressor_transition"] = number(other)
                         rows.append(row)
     return rows
@@ -1205,7 +1269,8 @@ TABLE_KEYS = ("cell", "kind", "related_pin", "output", "sense", "side", "input_e
 def read_tables(path):
     """Tables of one CSV file: key -> (key row, axis 1, axis 2, values), each a full grid, a break's two sides as two
     tables whose key ends in their branch; the key row of a side also holds the bracket of every coupling row
-    ("lows" and "highs", NaN where the row has no break)."""
+    ("lows" and "highs", NaN where the row has no break), and that of a delta-delay table the quiet delay of every
+    coupling row ("quiet_delays")."""
     path = Path(path)
     if not path.is_file():
         raise CrosstalkError(f"{path}: no crosstalk tables")
@@ -1220,7 +1285,8 @@ def read_tables(path):
             (row["aggressor_transition"],) if row["kind"] == "delta_delay" else ()) + (row["branch"],)
         try:
             entry = (float(row["coupling_capacitance"]), float(row[axis]), float(row["value"]),
-                     float(row["break_low"] or "nan"), float(row["break_high"] or "nan"))
+                     float(row["break_low"] or "nan"), float(row["break_high"] or "nan"),
+                     float(row["quiet_delay"] or "nan"))
         except ValueError:
             raise CrosstalkError(f"{path}:{number_}: garbled number") from None
         if row["branch"] and not (math.isnan(entry[3]) == math.isnan(entry[4])
@@ -1234,11 +1300,13 @@ def read_tables(path):
         if len(entries) != len(first) * len(second):
             raise CrosstalkError(f"{path}: a {row['kind']} table is not a full grid")
         values = np.full((len(first), len(second)), np.nan)
-        lows, highs = np.full(len(first), np.nan), np.full(len(first), np.nan)
-        for coupling, other, value, low, high in entries:
+        lows, highs, delays = (np.full(len(first), np.nan) for _ in range(3))
+        for coupling, other, value, low, high, delay in entries:
             values[first.index(coupling), second.index(other)] = value
-            lows[first.index(coupling)], highs[first.index(coupling)] = low, high
-        tables[key] = (dict(row, lows=lows, highs=highs), np.array(first), np.array(second), values)
+            index = first.index(coupling)
+            lows[index], highs[index], delays[index] = low, high, delay
+        tables[key] = (dict(row, lows=lows, highs=highs, quiet_delays=delays), np.array(first), np.array(second),
+                       values)
     for key in tables:
         if key[-1] and key[:-1] + ({"before": "after", "after": "before"}[key[-1]],) not in tables:
             raise CrosstalkError(f"{path}: the {key[-1]} side of a break has no other side")

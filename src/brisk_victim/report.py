@@ -145,8 +145,11 @@ def xtalk_report(kit, corner_name, build, commit):
                          f"{count['round limit']} | {crossed} | {breaks} |")
     found = [(data["cell"], track, item) for data in loaded for track in data["tracks"] for item in track["breaks"]]
     lines += ["", "## Breaks", "",
-              "A break is a jump of the delta delay against skew at the largest coupling that stayed beyond its bound "
-              "through every halving of the scan's widest step. The bracket is the last interval of the halving.", ""]
+              "A break is a step of the delta delay against skew, found by halving the scan's widest step (one "
+              "across which the count of 50 % crossings changes, where there is one), that is beyond its bound after "
+              "the last halving and kept more than three quarters of its size through it, where a smooth slope's "
+              "step halves. The bracket is the last interval of the halving, in skew from the quiet victim's 50 % "
+              "point at the measured node.", ""]
     if found:
         lines += ["| cell | track | coupling fF | bracket ps | width ps | delta before and after ps | crossings |",
                   "|---|---|---|---|---|---|---|"]

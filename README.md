@@ -10,8 +10,10 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 
 | command | what it does |
 |---|---|
-| `make build` | characterises every cell of kits/sky130hd.toml at tt, writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises the crosstalk victims of the kit over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
-| `make test` | unit tests, `make build`, the checks on the built library and tables, `signoff run signoff/sky130hd.toml` (with the crosstalk playback bench and the planted faults) and the pending list |
+| `make build` | the main job: characterises every cell of kits/sky130hd.toml at tt, writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises every crosstalk victim of the kit over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
+| `make test` | CI's command: unit tests, the library and the crosstalk tables of the kit's fixed CI sample of victims (`sample` in kits/sky130hd.toml, now clkinv_8), the checks on them, `signoff run signoff/sky130hd-sample.toml` (the playback bench of the sample and the planted faults) and the pending list |
+
+`make test-whole` does what `make test` does for every victim, with `signoff run signoff/sky130hd.toml`, outside CI, because the whole crosstalk study does not fit CI's two-core budget (doc/budget.md). Its checks include those marked `whole`, which read the tables of victims outside the sample.
 
 `KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|xtalk|report|xtalk-report|pending|release`. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, and the study refuses to train on any of them. `brisk-victim xtalk` exits 3 when it has written every table but a table misses its gate without a pending row, or a row leaves out a table that passes, and 1 on an error that stopped it.
 
@@ -24,7 +26,7 @@ The cost of a study is measured outside CI by `.venv/bin/brisk-victim benchmark 
 | ngspice 45 | every simulation (one thread per run) |
 | OpenSTA (`sta`) | reading each written library (sta/read_liberty.tcl) |
 | Yosys | reading each written library |
-| `signoff` | the project's sign-off of the written libraries (signoff/sky130hd.toml) |
+| `signoff` | the project's sign-off of the written libraries (signoff/sky130hd-sample.toml in CI, signoff/sky130hd.toml for every victim) |
 
 The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not, and `make signoff` fails on each of them.
 

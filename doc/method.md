@@ -159,7 +159,7 @@ A track is one table's worth of points. A delta-delay track is one arc with its 
 
 ### Skew window
 
-Before sampling, every arc, edge, victim transition and net has four anchor runs of the coupled deck, at couplings spaced evenly in logarithm over the net's range. The quiet copy of each gives the 5, 50 and 95 % points q05, q50 and q95 after the victim input's 50 % point. The quiet copy carries its coupling capacitors to a fixed level, so its timing moves with coupling (on a21oi_1 B1 to Y on the long net by about 1 ns between 0.1 and 21 fF) but not with the aggressor. With A the aggressor's full swing (transition over the difference of the slew thresholds), the skew window of a track runs from the earliest q05 - A/2 - (q95 - q05) to the latest q95 + A/2 + (q95 - q05)/2 over the anchors. The late end is then checked with a run at the largest coupling and extended by A/2 + (q95 - q05)/2 of the largest-coupling anchor, up to four times, until the delta delay there is below 2 ps. A window that stays open fails its table.
+Before sampling, every arc, edge, victim transition and net has four anchor runs of the coupled deck, at couplings spaced evenly in logarithm over the net's range. The quiet copy of each gives the 5, 50 and 95 % points q05, q50 and q95 after the victim input's 50 % point. The quiet copy carries its coupling capacitors to a fixed level, so its timing moves with coupling (on a21oi_1 B1 to Y on the long net by about 1 ns between 0.1 and 21 fF) but not with the aggressor. The study, its runs and its tables take the skew from the quiet victim's 50 % point at the measured node, q50 at the run's coupling read linearly between the anchors, and a deck places the aggressor's 50 % point at q50 plus that skew after the victim input's. The ends of the overlap then lie at about the same skew at every coupling, where a skew from the victim input moved with q50 and a table in it had to follow the move row by row (design review, X13). With A the aggressor's full swing (transition over the difference of the slew thresholds), the skew window of a track runs from the earliest q05 - q50 - A/2 - (q95 - q05) to the latest q95 - q50 + A/2 + (q95 - q05)/2 over the anchors. The late end is then checked with a run at the largest coupling and extended by A/2 + (q95 - q05)/2 of the largest-coupling anchor, up to four times, until the delta delay there is below 2 ps. A window that stays open fails its table.
 
 When training, the skew features take the quiet timing of each run's own quiet copy. When the model is read (candidates, held-out points, tables), they take it from the anchors, read linearly in coupling between them, because the quiet copy's delay grows about linearly with the capacitance it carries.
 
@@ -169,12 +169,12 @@ Where a strong opposite aggressor pushes the victim back across half the swing a
 
 | step | runs per track |
 |---|---|
-| scan of the whole window at the largest coupling | 17 skews, then 6 halvings of the widest step (the neighbours whose delta delays differ most) |
+| scan of the whole window at the largest coupling | 17 skews, then 6 halvings of the widest step (the neighbours whose delta delays differ most, among those across which the count of crossings changes where there are any) |
 | break on a row | a jump still beyond its bound after every halving, because a smooth slope halves with its interval |
 | rows below | each lower coupling of the start grid, scanned at 5 skews from the window's start to the bracket of the row above and halved 6 times, until a row has no break; the coupling at which it vanishes is halved once more |
 | rows between | the middle coupling of two neighbouring break rows, searched the same way, for up to three rounds, where the break lies more than 5 ps from the line between them |
 
-A slope steeper than the bound over the last halved interval also passes the test of a break, and on a21oi_1 such rows carry brackets where the victim is never pushed back (design review, X15). Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side has its own model per cell (delta_delay and delta_after), fitted on its own points, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely where nothing is read. Every a21oi_1 table with a break still reaches the limit of 81 points on an axis, with or without that held value (design review, X13 and X14). Table rows between break rows carry the bracket read linearly between them, which is the reading of the schema.
+A row has a break where the step across its last interval is beyond the bound and kept more than 0.75 of the step before the last halving, because a jump keeps its size when its interval is halved and a smooth slope's step halves with it. A slope steeper than the bound over the last interval passed the test before that second condition, and on a21oi_1 such rows carried brackets where the victim was never pushed back (design review, X15). A row between two break rows that finds no break is dropped, and the bracket there is read on the line between its neighbours. Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side has its own model per cell (delta_delay and delta_after), fitted on its own points, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely where nothing is read. Every a21oi_1 table with a break still reaches the limit of 81 points on an axis, with or without that held value (design review, X13 and X14). Table rows between break rows carry the bracket read linearly between them, which is the reading of the schema.
 
 ### Features and models
 
@@ -209,18 +209,20 @@ Every track has four held-out points from a Sobol sequence of its own (seed 59).
 
 ### Tables
 
-Each table starts from 4 couplings spaced evenly in logarithm over its net's range and, for delta delay, 13 skews spaced evenly over the window plus the skews at which the aggressor's edge starts and ends at the quiet victim's 50 % point at the middle and the largest coupling, or for a glitch 4 aggressor transitions spaced evenly in logarithm. The grid gains interval midpoints by the writer's rule (half of the figure's bound at every interval midpoint and cell centre) up to 81 points per axis. At 41 points the a21oi_1 long-net delta-delay grids did not converge, because the victim's edge, and with it the kinks of delta delay against skew, moves by about 1 ns over the coupling range, and a grid in plain skew must follow that move row by row.
+Each table starts from 4 couplings spaced evenly in logarithm over its net's range and, for delta delay, 13 skews spaced evenly over the window plus the skews -A/2 and A/2, at which the aggressor's edge starts and ends at the quiet victim's 50 % point, with the anchors' couplings among its rows, or for a glitch 4 aggressor transitions spaced evenly in logarithm. The grid gains interval midpoints by the writer's rule (half of the figure's bound at every interval midpoint and cell centre) up to 81 points per axis. At 41 and at 81 points the a21oi_1 long-net delta-delay grids in skew from the victim input did not converge, because the victim's edge, and with it the kinks of delta delay against skew, moves by about 1 ns over the coupling range, and such a grid must follow that move row by row. Every row of a delta-delay table therefore carries its quiet delay (q50 at its coupling), and its skew is taken from that point.
 
 ### Playback and faults
 
-`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a break, for each side as a table of its own: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, the held-out location with the largest model error, and beside the break on its largest break row, half-way from the bracket to the skew grid value before it on that side. A point on a grid node, in a cell whose corners differ by no more than the bound, or of one side lying on the other side of the break checks nothing and is dropped. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. signoff/sky130hd.limits.toml holds them as spec rows, at most 1 and 30 mV.
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a break, for each side as a table of its own: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, the held-out location with the largest model error, and beside the break on its largest break row, half-way from the bracket to the skew grid value before it on that side. A point on a grid node, in a cell whose corners differ by no more than the bound, or of one side lying on the other side of the break checks nothing and is dropped. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
 
 Each fault build runs the whole crosstalk study of its cell in signoff's copy of the project. The study exits 3 when it has written every table but its own gate fails, which a fault build takes as built, because the fault is judged by the bench on those tables; an error that stops the study fails the build.
 
 | fault | patch | build | caught by |
 |---|---|---|---|
-| coupling capacitor scaled by 1000 | tests/faults/coupling_x1000.patch, in the coupled deck's rendering, where the stop time follows the rendered value | the whole crosstalk study of clkinv_8 | spec delta_delay_clkinv_8 |
-| glitch polarity inverted | tests/faults/glitch_polarity.patch, in the switch-level quiet level | the whole crosstalk study of a21oi_1 | spec glitch_peak_a21oi_1 |
+| coupling capacitor scaled by 2 | tests/faults/coupling_x2.patch, in the coupled deck's rendering, where the stop time follows the rendered value | the whole crosstalk study of clkinv_8 | spec delta_delay_clkinv_8 |
+| glitch polarity inverted | tests/faults/glitch_polarity.patch, in the switch-level quiet level | the whole crosstalk study of clkinv_8 | spec glitch_peak_clkinv_8 |
+
+Both faults are planted on clkinv_8, the victim of CI's fixed sample, so that their builds in CI find that victim's runs in the cache and simulate only the decks the patch changes. The architecture's table of faults scales the coupling by 1000, as a femtofarad value read as picofarads. At that scale every coupled run of clkinv_8 took the 5000-step cap at 7.1 CPU s (design review, X10), and the fault's rebuild alone would have taken most of CI's two-core hour. A factor of 2, as a Miller factor applied to a capacitor whose aggressor the transient already switches, keeps the rebuild's runs at the cost of the clean study's and is harder to catch, because the tables then miss by about the delta delay itself and not by a thousand times it.
 
 ### Cost and results
 

@@ -28,7 +28,7 @@ A glitch row simulates one victim held quiet. A victim at `quiet_level` 0 is dis
 | glitch_peak | V | largest excursion of the measured node from its quiet level, signed | coupling_capacitance, aggressor_transition |
 | glitch_width | s | time the excursion stays beyond half of the peak | coupling_capacitance, aggressor_transition |
 
-Skew is the aggressor's 50 % point less the victim input's 50 % point.
+Skew is the aggressor's 50 % point less the quiet victim's 50 % point at the measured node, at the row's coupling. The quiet victim is the copy beside the quiet aggressor, whose coupling capacitors load its net as capacitors to ground, so its 50 % point is where a timing analysis with grounded coupling places the victim's arrival. `quiet_delay` gives that point after the victim input's 50 % point, so the aggressor's 50 % point lies `quiet_delay` + `skew` after the victim input's. Taken this way, the ends of the aggressor's overlap with the victim's edge lie at about the same skew at every coupling, where a skew from the victim input moves with the victim's delay (on a21oi_1's long net by about 1 ns over the coupling range).
 
 ## Columns
 
@@ -49,6 +49,7 @@ Skew is the aggressor's 50 % point less the victim input's 50 % point.
 | slew_lower, slew_upper | the kit's slew thresholds | the kit's slew thresholds |
 | coupling_capacitance | axis 1 | axis 1 |
 | skew | axis 2 | empty |
+| quiet_delay | the quiet victim's 50 % point at the measured node after the victim input's 50 % point, at the row's coupling; the same on every row of one coupling | empty |
 | branch | empty, or `before` and `after` for the two sides of a break | empty |
 | break_low, break_high | empty, or on a side of a break the bracket of the row's coupling (s of skew), empty on a row without a break | empty |
 | value | the figure | the figure |
@@ -57,10 +58,10 @@ The rows of one table share every key column and branch and hold each combinatio
 
 ## Reading
 
-A value between grid points is read by bilinear interpolation, linear in both axes. A query outside either axis is refused, not extrapolated. The delta-delay skew axis covers the window in which the aggressor's edge overlaps the victim's edge at the measured node, from the quiet victim's own timing at the smallest and largest coupling, and its late end is extended until the delta delay there at the largest coupling is below 2 ps.
+A value between grid points is read by bilinear interpolation, linear in both axes. The quiet delay between two coupling rows is read linearly in coupling, as the study reads it between its anchor runs, whose couplings are rows of every table. A query outside either axis is refused, not extrapolated. The delta-delay skew axis covers the window in which the aggressor's edge overlaps the victim's edge at the measured node, from the quiet victim's own timing at every anchor coupling, and its late end is extended until the delta delay there at the largest coupling is below 2 ps.
 
 ## Breaks
 
 Where a strong aggressor pushes the victim back across half the swing after it crossed, its last crossing, and with it the delta delay, jumps as the skew moves past the point at which the push-back stops. No interpolation can read across that jump. Such a table is written as two full grids over the same axes, one per side of the break (`branch` `before` for the earlier skews, `after` for the later), and every row of both carries the bracket of the break on its coupling row (`break_low`, `break_high`). A row without a bracket has no break.
 
-A query at coupling c and skew s is read as follows. The two coupling rows around c are the ones bilinear interpolation uses. Where either of them has no bracket, the table has no break at c and the `before` grid is read. Otherwise the bracket at c is `break_low` and `break_high`, each read linearly in coupling between the two rows. A skew at or below the low end reads the `before` grid and one at or above the high end reads the `after` grid. Inside the bracket both sides' values stand, and the larger is the sign-off value. A reader that knows from its own run whether the victim crossed half the swing more than once takes the `before` side when it did and the `after` side when it did not. Beyond its break each side's grid holds its own value at the bracket, and the `after` grid repeats the `before` grid on rows without a bracket; no reading takes either.
+A query at coupling c and skew s is read as follows. The two coupling rows around c are the ones bilinear interpolation uses. Where neither of them has a bracket, the table has no break at c and the `before` grid is read. Where both have one, the bracket at c is `break_low` and `break_high`, each read linearly in coupling between the two rows. Where only one has one, the break vanishes between them, and that row's bracket stands over the interval. A skew at or below the low end reads the `before` grid and one at or above the high end reads the `after` grid. Inside the bracket both sides' values stand, and the larger is the sign-off value. A reader that knows from its own run whether the victim crossed half the swing more than once takes the `before` side when it did and the `after` side when it did not. Beyond its break each side's grid holds its own value at the bracket, which no reading takes. The `after` grid repeats the `before` grid on rows without a bracket, so a reading beside such a row goes smoothly over to the table without a break.
