@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, and X11 to X15 from the building of that change. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, and X16 to X21 from its repair. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -293,9 +293,9 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - the coupling fault dominates CI
      - Its rebuild took 813 s of the 842 s signoff step on two cores.
      - medium
-     - Measured where the time goes: every coupled run of clkinv_8 changes under the patch, and at 1000 times the coupling each run takes the 5000-step cap, 7.1 CPU s against 1.5 s in the clean study (CI budget document). The whole study of the cell is rebuilt, now from the cache for every deck the patch leaves alone (X11). The cost per run follows from the rendered circuit (DR7), so nothing was cut.
-     - the CI budget document, signoff faults check (coupling_x1000 caught by spec delta_delay_clkinv_8 at 4990.54 times the bound in the clean-clone CI run of commit d3c31ca)
-     - measured; the fault still dominates CI and the two-core budget is open (release1:ci:two-core-budget)
+     - Measured where the time goes: every coupled run of clkinv_8 changes under the patch, and at 1000 times the coupling each run took the 5000-step cap, 7.1 CPU s against 1.5 s in the clean study (CI budget document). The fault now scales the coupling by 2, as a Miller factor applied to a capacitor whose aggressor the transient already switches, which differs from the architecture's table of faults: a smaller error is harder to catch and costs no more per run than the clean study. Both crosstalk faults are planted on clkinv_8, the victim that CI builds, so each rebuild finds the cell's other runs in the cache (X11).
+     - signoff faults check in the two-core clean-clone CI run of commit 21107dc: coupling_x2 caught by spec delta_delay_clkinv_8 at 4.95 times the bound, glitch_polarity by spec glitch_peak_clkinv_8 at 751.5 mV, both rebuilds in 449 s
+     - fixed
    * - XD1
      - skew features assume one victim transition and no coupling
      - One anchor per track and a line in coupling through it fitted another variable once the quiet victim moved with coupling, and at 6 to 21 fF the victim's edge moves past the window's late end.
@@ -342,20 +342,62 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - plain-skew grids of the long net do not converge
      - The a21oi_1 victim's edge, and with it the kinks of delta delay against skew, moves by about 1 ns over the coupling range of the long net, so a grid in plain skew must follow it row by row; at 41 points per axis 20 a21oi_1 tables reached the limit, and at 81 points 17 still do.
      - medium
-     - The point limit is 81 per axis, and a table that reaches it fails its gate and stands in signoff/pending by its key with its measured error. A skew axis taken from the quiet victim's own timing on every row would follow the move, and is not built.
-     - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
-     - open (signoff/pending)
+     - Skew is taken from the quiet victim's 50 % point at the measured node at each coupling, read between the anchors, and every row of a delta-delay table carries that quiet delay, which the playback bench adds when it places the aggressor. The ends of the overlap then lie at the same skew on every row.
+     - tests/test_crosstalk.py::test_deck_skew_taken_from_the_quiet_victim, tests/test_crosstalk.py::test_rows_carry_the_quiet_delay_of_their_coupling, tests/test_playback.py::test_aggressor_placed_by_the_quiet_delay, tests/test_playback.py::test_quiet_delay_read_between_rows_by_hand; the per-table gate of ``brisk-victim xtalk`` in scratch build b12 of commit 9b55a6e, where 28 of the 29 a21oi_1 tables without a break converged in 75 to 2,200 points and the other reached the limit on a steep fall (X20)
+     - fixed for tables without a break; X14 and X20 stay open
    * - X14
      - the side grids of a break reach the point limit
      - Every a21oi_1 table with a break reached 81 points on an axis. With each side's model carried past its own points the two grids held 5,330 to 14,924 points (scratch build b6). With each side's grid holding its own value at the bracket beyond its break, which no reading takes, they held 8,976 to 21,008 (scratch build b7), because refinement then follows the bracket's line, which crosses the plain skew axis as the break moves with coupling.
      - medium
-     - The held value beyond the break is kept, because it keeps a side's grid from bending where it is not read, and each table that reaches the limit fails its gate and stands in signoff/pending. The skew axis of X13 is the fix, and is not built.
+     - The held value beyond the break is kept, because it keeps a side's grid from bending where it is not read, and each table that reaches the limit fails its gate and stands in signoff/pending. With the skew of X13 the break still moves with coupling, from 183 to 843 ps of skew between 8.61 and 21 fF on a21oi_1 A2 to Y (input falling, opposite, long net), and all 7 tables with a break reached the limit with 6,318 to 11,016 points (scratch build b12).
      - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
-     - open (signoff/pending)
+     - open (release1:crosstalk:skew-break)
    * - X15
      - the break search takes a steep slope for a break
      - A jump is called a break when the step left after the last halving exceeds the bound, and a smooth slope steeper than the bound over the final interval passes that test: on a21oi_1 A1 to Y (input rising, opposite, long net) the rows at 8.61 to 16.8 fF carry brackets across which the delta delay moves by 0.1 to 5.5 ps (at 12 fF 20.2 ps on both sides of a bracket 0.00 ps wide), while the victim is pushed back across 50 % only at 18.8 and 21 fF. Such rows split the track's points between the two side models where the delta delay is smooth.
      - high
-     - None in this change. A break should also keep its step through the last halving, where a slope halves it; with that test the rows without a push-back would have no bracket. Every a21oi_1 table with a break misses its held-out points and is left out of the written tables by its key.
-     - the Breaks table of reports/xtalk_sky130hd_tt.md (the clean-clone CI build of commit d3c31ca)
+     - A break must also keep more than 0.75 of its step through the last halving, where a slope's step halves; the search bisects a step across which the count of crossings changes before a wider one that keeps it, and a row between two break rows that finds no break is dropped. On the runs of the CI build of commit dd8453f the ratio at the last halving was 1.00 on all 33 rows with a change of crossings and 0.50 to 0.56 on the 49 without, and 22 of those 49 had been kept by the rows between break rows without any test.
+     - tests/test_breaks.py::test_break_just_past_its_limits, tests/test_breaks.py::test_a_steep_smooth_slope_is_no_break, tests/test_breaks.py::test_a_middle_row_without_a_break_is_not_kept, tests/test_breaks.py::test_widest_step_takes_a_change_of_crossings_before_a_wider_smooth_step; scratch build b12, where all 41 break rows on 7 tracks cross 50 % three times before the bracket and once after it, and no short-net track has a break
+     - fixed
+   * - X16
+     - one delta-delay model per cell misreads tracks between their own runs
+     - With the skew of X13, one model over a21oi_1's 40 delta-delay tracks took its length scales from the steepest (the breaks of the long net), and 38 tracks missed at a held-out point: B1 to Y (A1=1 A2=0, input rising, same direction, long net) read -345 ps at 21 fF between its own runs of -77 and -67 ps, against -73.6 ps simulated (scratch build b9, replayed from its cache). Noise floors of 1e-6 and 1e-4 and training a repeated run once left 32 to 38 tracks missing.
+     - high
+     - Delta delay has a model per track and side of its break, fitted on that track's own runs with its constant features dropped, and its kernel is optimised again whenever its points have grown by half. Refitted per track on the runs of b9, 18 tracks missed; with six candidates a round up to 80 runs (at 36 runs no track had met the stop rule), 12 tables miss, every one with a break or a steep fall (X20, X21).
+     - tests/test_crosstalk.py::test_delta_models_per_track_and_glitch_models_per_cell, tests/test_crosstalk.py::test_track_model_trains_on_its_own_track_and_a_repeated_run_once; the per-table gate in scratch build b12 of commit 9b55a6e (28 of 40 a21oi_1 delta-delay tables and all 8 of clkinv_8 written)
+     - fixed
+   * - X17
+     - a break found on one row only is read as none
+     - The reading took the before grid wherever either coupling row around a query had no bracket, so a break found at the largest coupling alone was never read: a21oi_1 B1 to Y (A1=0 A2=0, input falling, opposite, short net) read 18.8 ps at 6 fF past its break against 0.0 ps simulated (CI build of commit dd8453f, found by replaying the study from the cache of that build).
+     - high
+     - Where only one of the two rows has a bracket, the break vanishes between them and that row's bracket stands over the interval; the after grid repeats the before grid on the row without one, so the reading goes over smoothly. The study, the schema and the playback bench read the same way.
+     - tests/test_breaks.py::test_break_on_the_last_row_alone, tests/test_breaks.py::test_break_fades_where_one_row_has_none, tests/test_playback.py::test_break_is_read_on_the_point_side
+     - fixed
+   * - X18
+     - the whole crosstalk study does not fit CI on two cores
+     - At commit 0e0b5cc ``make test`` took 2275 s on two cores before sign-off and the coupling fault's rebuild more than 3700 s more; a21oi_1 alone took 1820 s of crosstalk by the arithmetic of its runs.
+     - medium
+     - CI builds the whole timing library and the crosstalk of the kit's fixed sample of victims (clkinv_8, ``sample`` in the kit description) and signs them off under signoff/sky130hd-sample.toml, with both crosstalk faults planted on that victim; ``make test-whole`` builds and signs off every victim by command. The hand checks of crosstalk run on clkinv_8 in CI and on a21oi_1 in the whole build.
+     - the CI budget document (two-core clean-clone CI runs); tests/test_faults.py::test_sample_faults_rebuild_only_victims_that_ci_built, tests/test_crosstalk.py::test_sample_of_victims
+     - fixed
+   * - X19
+     - a corner of the domain trains twice
+     - The scan at the largest coupling takes both ends of the window, which are also corners of the start set, so 80 of a21oi_1's delta-delay runs stood twice in the training data of one model (CI build of commit dd8453f).
+     - low
+     - A run repeated at the same coupling and skew trains once.
+     - tests/test_crosstalk.py::test_track_model_trains_on_its_own_track_and_a_repeated_run_once
+     - fixed
+   * - X20
+     - steep falls on the short net reach the point limit
+     - With input falling and an opposite aggressor on the short net, a21oi_1's delta delay falls steeply against skew with no push-back across 50 % (from 194 to 17 ps within 11 ps of skew at 6 fF in the CI build of commit dd8453f). Four of the five such tables reach the limit of 81 skews, and three of those miss their held-out points by 8.73 to 9.92 times the bound (scratch build b12).
+     - medium
+     - None in this change. The tables are left out by their keys with their measured errors.
+     - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
+     - open (signoff/pending)
+   * - X21
+     - the vanishing of a break is bisected only once
+     - Below its lowest break row a track has no break, and the coupling at which the break vanishes is halved once, so the interval between the lowest break row and the coupling below it where none was found spans a factor of 2.4 in coupling on the long net. Every one of the 7 a21oi_1 tables with a break has its worst held-out point there, 5.22 to 111.49 times the bound (B1 to Y, A1=0 A2=1, input falling, opposite: 223.0 ps against 0.0 ps at 8.611 fF, below the lowest break row at 8.614 fF; scratch build b12).
+     - high
+     - None in this change; a fixed count of halvings of the vanishing coupling would narrow the interval. The tables are left out by their keys with their measured errors.
+     - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
      - open (release1:crosstalk:skew-break)

@@ -174,11 +174,11 @@ Where a strong opposite aggressor pushes the victim back across half the swing a
 | rows below | each lower coupling of the start grid, scanned at 5 skews from the window's start to the bracket of the row above and halved 6 times, until a row has no break; the coupling at which it vanishes is halved once more |
 | rows between | the middle coupling of two neighbouring break rows, searched the same way, for up to three rounds, where the break lies more than 5 ps from the line between them |
 
-A row has a break where the step across its last interval is beyond the bound and kept more than 0.75 of the step before the last halving, because a jump keeps its size when its interval is halved and a smooth slope's step halves with it. A slope steeper than the bound over the last interval passed the test before that second condition, and on a21oi_1 such rows carried brackets where the victim was never pushed back (design review, X15). A row between two break rows that finds no break is dropped, and the bracket there is read on the line between its neighbours. Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side has its own model per cell (delta_delay and delta_after), fitted on its own points, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely where nothing is read. Every a21oi_1 table with a break still reaches the limit of 81 points on an axis, with or without that held value (design review, X13 and X14). Table rows between break rows carry the bracket read linearly between them, which is the reading of the schema.
+A row has a break where the step across its last interval is beyond the bound and kept more than 0.75 of the step before the last halving, because a jump keeps its size when its interval is halved and a smooth slope's step halves with it. A slope steeper than the bound over the last interval passed the test before that second condition, and on a21oi_1 such rows carried brackets where the victim was never pushed back (design review, X15). A row between two break rows that finds no break is dropped, and the bracket there is read on the line between its neighbours. Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side of a track has its own model (delta_delay and delta_after), fitted on that track's points on that side, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely where nothing is read. Table rows between break rows carry the bracket read linearly between them, and rows between a break row and one without a break carry none, which is the reading of the schema. A break found on the largest coupling alone stands down to the row below it.
 
 ### Features and models
 
-Each target kind has one model per kit, corner and cell: delta delay as asinh(delta / 40 ps) (and its after-break side the same way), glitch peak in volts and glitch width in the logarithm of picoseconds, each one Gaussian process with one kernel that is optimised once on the start points and then held. The delta delay's transform is linear within 40 ps, where the 2 ps floor of the bound rules, and logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere. Over the wider domain the delta delays of a21oi_1 reach -590 and +945 ps. Fitted in seconds, the worst held-out error of the same-direction tables, which have no break, was 1.2 to 8.9 times the bound where the delta delay was small (B1 to Y, A1=0 A2=1, input falling, long net: -20.7 ps against -2.8 ps at 17.5 fF). Fitted through the transform on the same runs it was 0.38 to 6.3 times the bound, and 7 of those 10 tables fell within it (scratch builds of this change from one cache, the second differing only in the transform).
+Glitch peak (in volts) and glitch width (in the logarithm of picoseconds) have one model per kit, corner and cell, each one Gaussian process with one kernel that is optimised once on the start points and then held. Delta delay, as asinh(delta / 40 ps), has one model per track and side of its break, fitted on that track's own runs, with the track's constant features dropped, and its kernel is optimised again whenever its points have grown by half since the last optimisation. One delta-delay model per cell took its length scales from the steepest tracks (the breaks of the long net) and read the flat tracks wrongly between their own runs: with the skew from the quiet victim, 38 of the 40 a21oi_1 tracks missed at a held-out point, where B1 to Y (A1=1 A2=0, input rising, same direction, long net) read -345 ps at 21 fF between its own runs of -77 and -67 ps against -73.6 ps simulated. Refitted per track on the same runs, 18 of 40 missed (scratch build b9, replayed from its cache). The delta delay's transform is linear within 40 ps, where the 2 ps floor of the bound rules, and logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere. Over the wider domain the delta delays of a21oi_1 reach -590 and +945 ps. Fitted in seconds, the worst held-out error of the same-direction tables, which have no break, was 1.2 to 8.9 times the bound where the delta delay was small (B1 to Y, A1=0 A2=1, input falling, long net: -20.7 ps against -2.8 ps at 17.5 fF). Fitted through the transform on the same runs it was 0.38 to 6.3 times the bound, and 7 of those 10 tables fell within it (scratch builds of this change from one cache, the second differing only in the transform).
 
 | model | features |
 |---|---|
@@ -201,7 +201,7 @@ The errors are worst errors over max(5 %, 2 ps). Those runs took the quiet timin
 
 ### Sampling and the gate
 
-Every delta-delay track starts from the four corners of its domain (coupling in logarithms, skew linearly in the window), 16 Sobol points and its break-search runs, and every glitch track from its four corners and 4 Sobol points (seed 53). Each round adds the three candidates of a track (256 Sobol points, seed 61) with the largest predicted deviation over the bound in any of its figures. A delta-delay track stops by the stop rule on delta delay and a glitch track on glitch peak and glitch width together, at the fraction 0.5, or at 36 training runs or 12 rounds. Each model holds at most 5000 training points. Its kernel is optimised once on at most 500 and then held, and a held-kernel fit with its leave-one-out residuals took 0.85 GB and 15.7 s on one thread at 5000 points of 26 features (2500 points: 0.30 GB and 2.6 s), so the cap of 2500 that the optimisation's gradients set does not apply. The a21oi_1 delta-delay model before the break passed 2500 points once the break-search runs joined its training data.
+Every delta-delay track starts from the four corners of its domain (coupling in logarithms, skew linearly in the window), 16 Sobol points and its break-search runs (a corner that the scan at the largest coupling also took trains once), and every glitch track from its four corners and 4 Sobol points (seed 53). Each round adds the six candidates of a track (256 Sobol points, seed 61) with the largest predicted deviation over the bound in any of its figures. A delta-delay track stops by the stop rule on delta delay and a glitch track on glitch peak and glitch width together, at the fraction 0.5, or at 80 training runs or 12 rounds. At 36 runs and three candidates a round no a21oi_1 delta-delay track met the stop rule. Each model holds at most 5000 training points. A kernel is optimised on at most 500 points, and a held-kernel fit with its leave-one-out residuals took 0.85 GB and 15.7 s on one thread at 5000 points of 26 features (2500 points: 0.30 GB and 2.6 s), so the cap of 2500 that the optimisation's gradients set does not apply. The a21oi_1 delta-delay model before the break passed 2500 points once the break-search runs joined its training data.
 
 Every track has four held-out points from a Sobol sequence of its own (seed 59). A delta-delay track has two more at its largest coupling, half a start-grid interval inside each end of the window, and where it has a break, one on each side of it half a start-grid interval from its bracket at the largest coupling, at the middle of its two highest break rows, where the bracket is read between rows, and at the middle of its lowest break row and the coupling below it where the break was not found, where the table has none. No held-out point is trained on, and the study refuses to fit when a held-out point or a committed playback point is in its training set. The model and the written table, each read on the side of the break that the held-out run shows, are judged against it, against max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak.
 
