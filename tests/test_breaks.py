@@ -217,12 +217,16 @@ class Gap(Searching):
         return [next(smooth) if 2.5e-15 < request[1] < 3.5e-15 else next(plain) for request in requests]
 
 
-def test_a_middle_row_without_a_break_is_not_kept():
-    study = Gap(threshold=0.45e-15)
+def traced(study):
+    """A break track traced by a made-up study, and the couplings of its break rows."""
     track = break_track()
     study.tracks = [track]
     study.trace_breaks()
-    couplings = [row["coupling"] for row in track.breaks]
+    return track, [row["coupling"] for row in track.breaks]
+
+
+def test_a_middle_row_without_a_break_is_not_kept():
+    track, couplings = traced(Gap(threshold=0.45e-15))
     # as in the plain case, but the row at 3.03 fF finds a smooth step, so it is dropped and its halves are not
     # searched, and the bracket between 1.53 and 6 fF is read on the line between them
     assert couplings == pytest.approx([0.775e-15, 1.09e-15, 1.533e-15, 6e-15], rel=3e-3)
@@ -236,10 +240,7 @@ def test_a_failed_search_run_stops_the_study():
 
 def test_the_break_is_followed_down_to_where_it_vanishes():
     study = Searching(threshold=0.45e-15)
-    track = break_track()
-    study.tracks = [track]
-    study.trace_breaks()
-    couplings = [row["coupling"] for row in track.breaks]
+    track, couplings = traced(study)
     starts = np.geomspace(0.1e-15, 6e-15, 4)
     # start rows at 6, 1.53 and 0.39 fF: the last has no jump, so the vanishing coupling is halved once between
     # 0.39 and 1.53 fF (0.77 fF, a break). Between break rows the made-up break bends in log coupling: at 3.03 fF

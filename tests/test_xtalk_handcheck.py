@@ -40,12 +40,12 @@ def table(cell, kind, **key):
     return found[0]
 
 
-def simulate(folder, body, nodes, cells):
+def simulate(folder, body, nodes, cells, stop=STOP):
     """Waveforms of nodes from a plain transient with a fixed step, as (time, voltage per node)."""
     kit = load_kit("sky130hd")
     deck = "\n".join(["* crosstalk hand check", *kit.model_lines("tt"), *(cut_cell(kit, cell) for cell in cells),
                       ".temp 25", body,
-                      f".tran {STEP} {STOP} 0 {STEP}", ".control", "run",
+                      f".tran {STEP} {stop} 0 {STEP}", ".control", "run",
                       f"wrdata waves.txt {' '.join(f'v({node})' for node in nodes)}", "quit", ".endc", ".end"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -182,16 +182,16 @@ def side_nodes(side):
 
 @pytest.mark.whole
 def test_break_against_a_second_simulation(tmp_path):
-    # A1 falls and Y rises on the short net, beside a falling aggressor; its largest break row, read 1 ps outside
-    # each end of the bracket
-    listed = (f"xtalk:sky130hd/tt/{AOI}/delta_delay/A1/Y/negative_unate/A2=1,B1=0/fall/opposite/1.225e-10/1.225e-10/"
-              f"short")
+    # A2 falls and Y rises on the long net, beside a falling aggressor; its largest break row, read 1 ps outside
+    # each end of the bracket, where the victim's edge ends near 2 ns after the input's
+    listed = (f"xtalk:sky130hd/tt/{AOI}/delta_delay/A2/Y/negative_unate/A1=1,B1=0/fall/opposite/1.225e-10/1.225e-10/"
+              f"long")
     if listed in (ROOT / "signoff" / "pending").read_text():
         pytest.xfail(f"{listed} is left out of the written tables by its pending row")
     tables = read_tables(TABLES / f"{AOI}.csv")
     key = next(key for key, (row, *_) in tables.items()
-               if row["kind"] == "delta_delay" and row["branch"] == "before" and row["related_pin"] == "A1"
-               and row["input_edge"] == "fall" and row["direction"] == "opposite" and row["net"] == "short")
+               if row["kind"] == "delta_delay" and row["branch"] == "before" and row["related_pin"] == "A2"
+               and row["input_edge"] == "fall" and row["direction"] == "opposite" and row["net"] == "long")
     row, couplings, _, _ = tables[key]
     table = written(tables, key[:-1])
     index = int(np.flatnonzero(~np.isnan(row["highs"]))[-1])
@@ -203,12 +203,13 @@ def test_break_against_a_second_simulation(tmp_path):
     found = {}
     for side, skew in (("before", row["lows"][index] - 1e-12), ("after", row["highs"][index] + 1e-12)):
         aggressor_start = middle + skew - aggressor / SWING / 2
-        body = "\n".join([SUPPLIES, ramp("va1", "A1", START, transition, rising=False), f"va2 A2 0 {VDD}",
+        body = "\n".join([SUPPLIES, ramp("va2", "A2", START, transition, rising=False), f"va1 A1 0 {VDD}",
                           "vb1 B1 0 0", ramp("vagg", "agg", aggressor_start, aggressor, rising=False),
                           f"vquiet still 0 {VDD}",
                           instance("xc", AOI, {"A1": "A1", "A2": "A2", "B1": "B1"}, "c0"), net("c", "agg", coupling, row),
                           instance("xq", AOI, {"A1": "A1", "A2": "A2", "B1": "B1"}, "q0"), net("q", "still", coupling, row)])
-        time, (coupled, quiet) = simulate(tmp_path / side, body, ["c1", "q1"], {AOI})
+        far = row["receiver_node"]
+        time, (coupled, quiet) = simulate(tmp_path / side, body, [f"c{far}", f"q{far}"], {AOI}, stop=6e-9)
         delta = last_crossing(time, coupled, VDD / 2, True) - last_crossing(time, quiet, VDD / 2, True)
         found[side] = (delta, table.read(coupling, skew))
 

@@ -56,21 +56,21 @@ Timing comes from a clean clone at commit a521e76 on two cores with an empty cac
 
 Over both cells the study took 0.10 of the sweep's runs and 0.15 of its CPU seconds.
 
-Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns. Study figures come from `brisk-victim xtalk` from an empty build folder on eight jobs with the code of commit 4184375 (Method, section Crosstalk), which CI rebuilt with the same run counts, and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on three jobs. Playback figures come from signoff's bench in the clean-clone CI run of commit d3c31ca (Method, section Crosstalk).
+Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Study figures come from `brisk-victim xtalk` from an empty build folder on six jobs with the code of commit 9b55a6e (scratch build b12, reports/xtalk_sky130hd_tt.md) and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on two jobs at that commit. Playback figures come from `signoff run signoff/sky130hd.toml` on that build (Method, section Crosstalk).
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
 |---|---|---|
-| crosstalk runs of the study against its sweep | 530 of 2181 | 4092, sweep not run (more than 234,500 runs) |
-| CPU seconds of the study against its sweep | 774 of 2374 | 2936, sweep not run |
-| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 11 of 40, 16 of 16, 16 of 16 |
-| tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 2 of 4 | 0 of 40, 11 of 16 |
-| runs that crossed 50 % more than once, breaks found | 0, 0 | 141, 12 tracks |
-| worst held-out error of the written tables, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.19, 0.32, 0.30 | 0.96, 0.25, 0.49 |
-| worst playback error at the committed points of the written tables (delta delay over max(5 %, 2 ps), glitch peak) | 0.25 (17 points), 10.3 mV (11 points) | 0.99 (37 points, 19 of left-out tables skipped), 11.1 mV (55 points) |
+| crosstalk runs of the study against its sweep | 699 of 1985 | 5340, sweep not run |
+| CPU seconds of the study against its sweep | 835 of 2177 | 3574, sweep not run |
+| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 28 of 40, 16 of 16, 16 of 16 |
+| tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 2 of 4 | 6 of 40, 16 of 16 |
+| runs that crossed 50 % more than once, breaks found | 0, 0 | 202, 41 rows on 7 tracks |
+| worst held-out error of the written tables, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.28, 0.23, 0.51 | 0.38, 0.31, 0.51 |
+| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak) | 0.54, 15.9 mV (29 points) | 0.50, 9.3 mV (95 points) |
 
-The 29 a21oi_1 delta-delay tables that are not written stand in signoff/pending by their keys with their measured errors: 23 miss at held-out points (all 12 with a skew break among them) and 6 pass there but missed by 1.02 to 2.37 times the bound at committed playback points in the CI run of commit 0e0b5cc. The break search still takes steep smooth slopes for breaks (design review, X15), so the skew-break row stays in signoff/pending.
+The 12 a21oi_1 delta-delay tables that are not written stand in signoff/pending by their keys with their measured errors. Seven are the tables of every track with a skew break (long net, opposite aggressor), each worst just below its lowest break row, where the study bisects the coupling at which the break vanishes only once (design review, X21). Four are short-net tables whose delta delay falls steeply against skew and reach the point limit (X20), and one misses by 1.40 times the bound at a delta delay near zero. The skew-break row stays in signoff/pending.
 
-The clean-clone CI run of commit d3c31ca ended in SIGNOFF PASS: rebuilt, liberty, logic, reference, arcs (36 of 36), the four playback spec rows and both planted crosstalk faults, each caught by a value (glitch_polarity at 1462.69 mV against 30 mV on a21oi_1, coupling_x1000 at 4990.54 times the delta-delay bound on clkinv_8). On two cores `make test` takes more than 60 minutes (doc/budget.md, release1:ci:two-core-budget).
+`signoff run signoff/sky130hd.toml` on that build ended in SIGNOFF PASS, with both faults caught by a value (glitch_polarity at 569.16 mV against 30 mV and coupling_x2 at 9.16 times the delta-delay bound, both on clkinv_8). CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml: the clean-clone CI run of commit efc04a6 on two cores took 1363 s and ended in SIGNOFF PASS, with the same playback figures for clkinv_8 and both faults caught at the same values (doc/budget.md).
 
 ## Open items
 

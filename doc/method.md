@@ -226,16 +226,16 @@ Both faults are planted on clkinv_8, the victim of CI's fixed sample, so that th
 
 ### Cost and results
 
-`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. Over the domain of this release the study (`brisk-victim --build B xtalk --kit sky130hd --corner tt --jobs 8`, scratch build b7) and the sweep of clkinv_8 (`... xtalk-sweep ... --jobs 3 --cell sky130_fd_sc_hd__clkinv_8`) were run on this machine (8 cores) with the code of commit 4184375 before it was committed, each from an empty build folder. CPU seconds include child processes.
+`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. Over the domain of this release the study (`brisk-victim --build B xtalk --kit sky130hd --corner tt --jobs 6`, scratch build b12) and the sweep of clkinv_8 (`... xtalk-sweep ... --jobs 2 --cell sky130_fd_sc_hd__clkinv_8`) were run on this machine (8 cores) with the code of commit 9b55a6e, the study before that commit, each from an empty build folder and pinned to cores of their own. CPU seconds include child processes.
 
 | cell | study runs | sweep runs | study CPU s | sweep CPU s | study wall s | sweep wall s |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 530 | 2181 | 774 | 2374 | 161 | 944 |
-| sky130_fd_sc_hd__a21oi_1 | 4092 | not run | 2936 | not run | 982 | not run |
+| sky130_fd_sc_hd__clkinv_8 | 699 | 1985 | 835 | 2177 | 238 | 1155 |
+| sky130_fd_sc_hd__a21oi_1 | 5340 | not run | 3574 | not run | 923 | not run |
 
-On clkinv_8 the study took 0.24 of the sweep's runs and 0.33 of its CPU seconds, and the sweep's tables hold 636 points against the study's 679. The sweep of a21oi_1 was not run over this domain. Its written and left-out tables hold 234,500 grid points, and the sweep simulates every point of its own refined grids and every midpoint and cell centre it checks, so it would take more than 234,500 runs against the study's 4092, about 36 hours of CPU at the study's 0.55 s a run, which no session here has.
+On clkinv_8 the study took 0.35 of the sweep's runs and 0.38 of its CPU seconds, and the sweep's tables hold 580 points against the study's 614. The sweep of a21oi_1 was not run over this domain. Its written and left-out tables hold 77,138 grid points, and the sweep simulates every point of its own refined grids and every midpoint and cell centre it checks, so it would take more than 77,138 runs against the study's 5340, more than 14 hours of CPU at the study's 0.67 s a run.
 
-In that build every clkinv_8 table passed its gate: the worst held-out errors were 0.19 of the bound for delta delay, 0.32 for glitch peak and 0.30 for glitch width. Of a21oi_1's 72 tables, all 32 glitch tables passed (worst 0.25 and 0.49) and 17 of the 40 delta-delay tables (worst 0.96). The other 23 stand in signoff/pending by their keys: the 12 with a break, whose worst errors are 0.99 to 9.41 of the bound and whose grids reach the point limit, and 11 without, at 0.52 to 13.85 of the bound, 5 of them at the point limit. 141 runs of a21oi_1 crossed 50 % more than once (130 of them in break searches), none of clkinv_8. Every delta-delay track of a21oi_1 stopped at its run limit, and every one of clkinv_8 by the stop rule.
+In that build every clkinv_8 table passed its gate: the worst held-out errors of the written tables were 0.28 of the bound for delta delay, 0.23 for glitch peak and 0.51 for glitch width. Of a21oi_1's 72 tables, all 32 glitch tables passed (worst 0.31 and 0.51) and 28 of the 40 delta-delay tables (worst 0.38). The other 12 stand in signoff/pending by their keys: the 7 with a break, whose worst errors are 5.22 to 111.49 of the bound, each just below the lowest break row (design review, X21), the 4 short-net tables with input falling and an opposite aggressor that reach the point limit on a steep fall (X20), 3 of them at 8.73 to 9.92 of the bound, and one at 1.40 of the bound where the delta delay is near zero. 202 runs of a21oi_1 crossed 50 % more than once, none of clkinv_8. Of a21oi_1's delta-delay tracks 6 stopped by the stop rule and 34 at the run limit of 80, and every one of clkinv_8 by the stop rule.
 
 ## Kit and tool hazards
 
