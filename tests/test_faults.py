@@ -9,11 +9,14 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-CONFIGURATIONS = ("sky130hd.toml", "sky130hd-sample.toml")
-
-
 def fault_entries(name):
     return tomllib.loads((ROOT / "signoff" / name).read_text()).get("fault", [])
+
+
+def test_whole_configuration_takes_the_sample_and_its_faults():
+    # the whole sign-off adds benches to CI's sample, so both judge the same faults
+    whole = tomllib.loads((ROOT / "signoff" / "sky130hd.toml").read_text())
+    assert whole["include"] == "signoff/sky130hd-sample.toml" and "fault" not in whole
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.name)
@@ -28,9 +31,8 @@ def test_patch_says_it_is_deliberate_and_applies(patch, tmp_path):
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
 
-@pytest.mark.parametrize("configuration", CONFIGURATIONS)
-def test_every_patch_has_a_fault_entry_with_a_limited_build(configuration):
-    entries = {Path(entry["patch"]).name: entry for entry in fault_entries(configuration) if "patch" in entry}
+def test_every_patch_has_a_fault_entry_with_a_limited_build():
+    entries = {Path(entry["patch"]).name: entry for entry in fault_entries("sky130hd-sample.toml") if "patch" in entry}
     for patch in FAULTS:
         entry = entries[patch.name]
         assert entry["fails"].startswith("spec:")

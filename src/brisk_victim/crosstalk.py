@@ -1114,12 +1114,13 @@ def table_rows(study, tables, left_out=frozenset()):
                     bracket = {"break_low": "", "break_high": ""}
                     if branch and not math.isnan(table.lows[i]):
                         bracket = {"break_low": number(table.lows[i]), "break_high": number(table.highs[i])}
+                    delay = number(float(study.quiet_at(track, [coupling])[1][0])) if track.kind == "delta" else ""
                     for j, other in enumerate(table.second):
                         row = dict(common, **key, **bracket, kind=kind, branch=branch,
                                    coupling_capacitance=number(coupling), value=number(values[i][j]))
                         if track.kind == "delta":
                             row["skew"] = number(other)
-                            row["quiet_delay"] = number(float(study.quiet_at(track, [coupling])[1][0]))
+                            row["quiet_delay"] = delay
                         else:
                             row["skew"] = row["quiet_delay"] = ""
                             row["aggressor_transition"] = number(other)
