@@ -6,7 +6,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 LIBRARY := build/lib/$(KIT)/$(CORNER)/$(KIT)_$(CORNER).lib
 
-.PHONY: setup build build-sample characterise liberty xtalk xtalk-sample report unit check check-whole signoff \
+.PHONY: setup build build-sample characterise liberty map xtalk xtalk-sample report unit check check-whole signoff \
 	signoff-sample pending test test-whole release clean
 
 setup: $(BIN)/brisk-victim
@@ -22,6 +22,10 @@ characterise: setup
 
 liberty: setup
 	$(BIN)/brisk-victim liberty --kit $(KIT) --corner $(CORNER)
+
+# yosys maps designs/adder4_mux.v onto the written library and OpenSTA times it; the built checks run it too
+map: setup
+	$(BIN)/brisk-victim map --kit $(KIT) --corner $(CORNER)
 
 xtalk: setup
 	$(BIN)/brisk-victim xtalk --kit $(KIT) --corner $(CORNER) --jobs $(JOBS)

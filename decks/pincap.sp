@@ -3,6 +3,10 @@ $models
 .include $cell_file
 .param $params
 .temp $temp
+* trapezoidal integration leaves a spurious pin current of a few nA long after the edge (mux2_2 A0: 3.3 nA at the
+* end of a 16 ns hold, 0.2 pA with gear), which the settle check reads as charge still moving; the charge agrees
+* within 0.02 % either way
+.option method=gear
 
 * supplies and side inputs
 $sources

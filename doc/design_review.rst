@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, and X16 to X21 from its repair. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, and L1 to L5 from the building of the six-cell sky130 library. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +56,8 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - The clkinv_8 length patch changes build/sky130hd/cells.sp, which every deck includes, so the rebuild for that fault characterises the whole kit again (about 20 CPU minutes).
      - low
      - One prepared file per cell, each deck includes only its own cells, and each fault build is limited to its kit, corner and cell.
-     - tests/test_netlist.py::test_prepare_sky130 (one file per cell), tests/test_cache.py::test_key_changes_with_every_input
-     - built, the fault rebuild time is pending with its fault (release1:fault:clkinv8-pulldown-length)
+     - tests/test_netlist.py::test_prepare_sky130 (one file per cell), tests/test_cache.py::test_key_changes_with_every_input, tests/faults/clkinv_8_pulldown_length.patch in the signoff faults check (its rebuild time in the CI budget document)
+     - fixed
    * - DR7
      - the coupling x1000 fault ends in failed runs
      - With 10 fF rendered as 10 pF on an a21oi_1 victim, the 50 % point moves to about 140 ns, past a stop time taken from the nominal delay of the sample. Every measure fails and the arc drops out instead of showing a value out of tolerance.
@@ -70,8 +70,8 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - For mux2_2 A0 to X the rise and fall delays agree within 2 % near 0.1 pF, so a swap of the delays alone passes at 5 to 7 grid points, and the points chosen by signoff may fall there.
      - high
      - The patch swaps the whole edge of the A0 to X group, transitions included (they differ by about 2x there), and the fault entry names that item.
-     - the whole-edge swap patch in the signoff faults check on the mux2 item
-     - pending (release1:fault:mux2-rise-fall-swap)
+     - tests/faults/mux2_edge_swap.patch in the signoff faults check, which names arcs item sky130_fd_sc_hd__mux2_2/tt/slew/A0-X/fall; in the written library the A0 to X delays cross near 50 fF at 10 ps of input transition, 100 fF at 0.65 ns and 200 fF at 1.5 ns, where the transitions differ by 1.9 to 2.3 times (scratch build b2)
+     - fixed
    * - DR9
      - CI over budget once slow and fast corners are added
      - 2 kits by 3 corners at 20 CPU minutes each take 60 minutes of wall time on two cores before faults and signoff.
@@ -91,8 +91,8 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - A library without a two-input AND, NAND, OR or NOR makes ABC warn, and ABC then cannot map at all.
      - medium
      - Each library gains a two-input NAND (and sky130 a buffer) characterised by the same method, and the remaining notes of ABC are listed with their reasons.
-     - nand2_1 and buf_1 in the library, Yosys mapping
-     - pending (release1:cell:sky130_fd_sc_hd__nand2_1, release1:cell:sky130_fd_sc_hd__buf_1, release1:mapping:yosys)
+     - nand2_1 and buf_1 in the library; ``brisk-victim map`` (Method, Mapping) in the built checks (tests/test_mapping.py::test_map_on_written_library), whose unit tests fail on every other warning or error of Yosys and OpenSTA
+     - fixed
    * - M2
      - a process that dies in a batch fails points it did not cause
      - When one ngspice process dies, every point of its batch that had not finished fails, although nothing in those points caused it.
@@ -401,3 +401,38 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - None in this change; a fixed count of halvings of the vanishing coupling would narrow the interval. The tables are left out by their keys with their measured errors.
      - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
      - open (release1:crosstalk:skew-break)
+   * - L1
+     - the arcs of a cell of several stages share one feature vector
+     - The output stage of mux2_2 is the same inverter for every arc, so A0 to X and A1 to X, each with both side states, gave one vector with the output-stage features alone. Every mux2_2 track reached its run limit with leave-one-out errors of 3.0 to 11.8 times the bound, and grid refinement of A0 to X cell_rise hit its point limit, which stopped the build.
+     - high
+     - The driver group gains the first stage (the one whose gate is the related pin): the W/L of its final and holding paths and the diffusion attached to its output net, which the side state changes (Method, Stage features). 10 of the 12 mux2_2 tracks then stopped by the stop rule.
+     - tests/test_switch.py::test_features_mux_first_stage (hand values of the first stage of mux2_2 under both side states), tests/test_switch.py::test_features_clkinv
+     - fixed
+   * - L2
+     - tracks of fa_1 that the device features cannot tell apart
+     - With the first-stage features, 10 sets of fa_1 tracks still shared a vector (A to COUT with B=0 CIN=1 and with B=1 CIN=0, and B to COUT with A=0 CIN=1, are one), so all 36 tracks reached the run limit with leave-one-out errors of 1.1 to 7.8 times the bound, and refinement of A to SUM cell_fall hit its point limit.
+     - high
+     - Every input's level before the event and a flag on the input that switches join the logic group, and the glitch models take the input levels of their quiet state. 29 of the 36 fa_1 tracks then stopped by the stop rule (scratch build b2).
+     - tests/test_features.py::test_vector_matches_names, the study's stop table in the sky130hd tt report
+     - fixed
+   * - L3
+     - a written table beyond its bound at a grid point that its held-out gate passed
+     - ``signoff run`` failed sky130_fd_sc_hd__fa_1 CIN to SUM fall_transition at 0.6507 ns and 0.5 fF, 45.03 ps against 42.8 ps (5.2 %, bound 2.14 ps), where the gate's worst held-out point of that group was at 0.52 of its bound (scratch build b3). A simulation of every kit grid point of the lightest-load row of fa_1 (252 runs) found that one point beyond the bound and 7 beyond half of it.
+     - high
+     - The transition of a cell of several stages bends where the input transition passes its first stage's time constant, which does not move with the load, and a feature of the input transition over that time constant was added. On the same 252 points the worst is then at 0.80 of the bound and 4 are beyond half of it (scratch build b5, the same cache). The held-out locations were not changed, so the gate still does not look at the grid points of that row.
+     - the signoff arcs check in CI, the lightest-load row comparison in the Method document (Stage features)
+     - fixed
+   * - L4
+     - the pin capacitance of mux2_2 A0 is never measured
+     - With trapezoidal integration the pin current of mux2_2 A0 (A1=0 S=0) is still 3.34 nA at the end of a 16 ns hold, so the deck's settle check refuses it after every doubling and the characterisation stops. With gear integration it is 0.17 pA, and the charge agrees within 0.02 % either way.
+     - medium
+     - The pin deck sets ``.option method=gear``. The settle check is unchanged.
+     - the pin capacitances of the six cells in every build, compared within a factor of 1.35 by the signoff arcs check
+     - fixed
+   * - L5
+     - ABC picks few of the library's cells
+     - On the library of scratch build b3, ABC maps designs/adder4_mux.v onto nand2_1, clkinv_8 and a21oi_1 only, so the mapping does not reach mux2_2, fa_1 or buf_1. fa_1 is left out by ABC's default script as a cell of two outputs.
+     - low
+     - None. The mapping check asks for no unmapped cell and no warning, which holds, and the cells ABC leaves out are judged by signoff's arcs check.
+     - ``brisk-victim map`` in the built checks
+     - open

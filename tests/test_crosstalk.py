@@ -494,7 +494,7 @@ def test_sample_of_victims(sky130):
 
     assert cli.victims(sky130, Arguments()) == [INVERTER]
     Arguments.sample = False
-    assert cli.victims(sky130, Arguments()) == [INVERTER, AOI]
+    assert cli.victims(sky130, Arguments()) == [INVERTER, AOI, "sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__fa_1"]
     Arguments.cell = [AOI]
     assert cli.victims(sky130, Arguments()) == [AOI]
 

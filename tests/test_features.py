@@ -8,6 +8,7 @@ from brisk_victim.waveform import ramp_times
 DRIVER = {
     "conductance_ratio": 2.5, "holding_ratio": 0.8, "holding_position": 1, "attached_width": 1.3, "fins": 0,
     "switch_length": 150e-9, "stack_depth": 2, "stack_position": 1, "gate_area": 0.4e-12, "inverting_stages": 1,
+    "first_conductance_ratio": 1.2, "first_holding_ratio": 0.6, "first_attached_width": 2.1,
 }
 
 

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from brisk_victim.report import cell_report, mean_errors, xtalk_report
+from brisk_victim.report import ReportError, cell_report, kit_median, mean_errors, side_state_rows, xtalk_report
 
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
 
@@ -121,13 +121,14 @@ def xtalk_results(cell, model_error):
 def test_xtalk_report_counts_and_errors(sky130, tmp_path):
     folder = tmp_path / "xtalk" / "sky130hd" / "tt"
     folder.mkdir(parents=True)
-    victims = sky130.crosstalk["victims"]
+    victims = sky130.crosstalk["victims"][:2]
+    kit = SimpleNamespace(name=sky130.name, crosstalk={**sky130.crosstalk, "victims": victims})
     for cell, error in zip(victims, (1e-12, 0.5e-12)):
         (folder / f"{cell}.json").write_text(json.dumps(xtalk_results(cell, error)))
     sweep = tmp_path / "sweep" / "sky130hd" / "tt"
     sweep.mkdir(parents=True)
     (sweep / f"{victims[0]}-xtalk.json").write_text(json.dumps({"runs": 900, "cpu_seconds": 120.0}))
-    text = xtalk_report(sky130, "tt", tmp_path, "abc1234")
+    text = xtalk_report(kit, "tt", tmp_path, "abc1234")
     assert f"| {victims[0]} | 100 | 8, 2, 20 | 400 | 900 | 50 | 120 | 8 | 3 |" in text
     assert f"| {victims[1]} | 100 | 8, 2, 20 | 400 | not run | 50 | not run | 8 | 3 |" in text
     assert f"| {victims[0]} | delta | 2 | 1 | 1 | 0 | 3 | 1 |" in text
@@ -142,3 +143,97 @@ def test_xtalk_report_counts_and_errors(sky130, tmp_path):
 def test_xtalk_report_needs_every_victim(sky130, tmp_path):
     with pytest.raises(FileNotFoundError):
         xtalk_report(sky130, "tt", tmp_path, "abc1234")
+
+
+# side states
+
+def state_row(side, delay, slew):
+    return {"arc": f"B1->Y negative_unate [{side}]", "related_pin": "B1", "output": "Y", "sense": "negative_unate",
+            "side": [pair.split("=") for pair in side.split()], "input_edge": "rise",
+            "index_1": [10e-12, 100e-12, 1000e-12], "index_2": [1e-15, 10e-15],
+            "delay": delay, "slew": slew}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_side_states_measure_each_against_the_slowest_in_either_order(order):
+    # the faster state is 20 % below the slower at the last point, 10 % at the middle row
+    slow = state_row("A1=0 A2=0", [[10e-12, 20e-12], [40e-12, 50e-12], [100e-12, 200e-12]],
+                     [[5e-12, 6e-12], [7e-12, 8e-12], [9e-12, 10e-12]])
+    fast = state_row("A1=1 A2=0", [[10e-12, 20e-12], [36e-12, 50e-12], [100e-12, 160e-12]],
+                     [[4e-12, 5e-12], [6e-12, 7e-12], [8e-12, 9e-12]])
+    single = {**state_row("A2=1 B1=0", [[1e-12] * 2] * 3, [[1e-12] * 2] * 3), "related_pin": "A1"}
+    rows = side_state_rows({"cell": "sky130_fd_sc_hd__a21oi_1", "per_state": [slow, fast][::order] + [single]})
+    assert len(rows) == 2
+    assert ("| sky130_fd_sc_hd__a21oi_1 | B1->Y negative_unate | rise | A1=0 A2=0 | 40.00 | 7.00 | 0.1 ns, "
+            "0.001 pF | 0.0 |") in rows
+    assert ("| sky130_fd_sc_hd__a21oi_1 | B1->Y negative_unate | rise | A1=1 A2=0 | 36.00 | 6.00 | 0.1 ns, "
+            "0.001 pF | 20.0 |") in rows
+
+
+# kit median
+
+def signoff_folder(tmp_path, value=10.0, rows=None, figures=None):
+    folder = tmp_path / "signoff"
+    (folder / "models").mkdir(parents=True)
+    report = {"name": "sky130hd-sample", "verdict": "PASS",
+              "figures": figures if figures is not None else {
+                  "kit_median_error_tt_plain_pct": {"value": value, "recorded": False, "scale": None},
+                  "spec.delta_delay_clkinv_8": 0.5}}
+    (folder / "report.json").write_text(json.dumps(report))
+    # errors 10 % and 30 % on clkinv_8, 5 %, 10 % and 20 % on a21oi_1: median 10 % over five entries
+    rows = rows if rows is not None else [
+        f"{INVERTER},A-Y,combinational,cell_fall,0 0,110,100",
+        f"{INVERTER},A-Y,combinational,cell_rise,0 0,70,100",
+        "sky130_fd_sc_hd__a21oi_1,A1-Y,combinational,cell_fall,0 0,19,20",
+        "sky130_fd_sc_hd__a21oi_1,A1-Y,combinational,cell_fall,0 1,22,20",
+        "sky130_fd_sc_hd__a21oi_1,A1-Y,combinational,cell_fall,0 2,48,40",
+    ]
+    (folder / "models" / "reference.tt.csv").write_text(
+        "cell,arc,timing_type,table,index,own_ps,kit_ps\n" + "\n".join(rows) + "\n")
+    return folder
+
+
+def test_kit_median_per_cell_by_hand(tmp_path):
+    median = kit_median(signoff_folder(tmp_path), "tt")
+    assert median["value"] == 10.0 and median["entries"] == 5
+    assert median["cells"][INVERTER] == pytest.approx((20.0, 2))
+    assert median["cells"]["sky130_fd_sc_hd__a21oi_1"] == pytest.approx((10.0, 3))
+
+
+def test_kit_median_must_agree_with_signoff(tmp_path):
+    with pytest.raises(ReportError, match="against signoff's 10.0200"):
+        kit_median(signoff_folder(tmp_path, value=10.02), "tt")
+
+
+def test_kit_median_just_inside_the_rounding_of_the_table(tmp_path):
+    assert kit_median(signoff_folder(tmp_path, value=10.009), "tt")["value"] == 10.009
+
+
+@pytest.mark.parametrize("figures, match", [
+    ({}, "0 kit median figures"),
+    ({"kit_median_error_ss_plain_pct": 3.0}, "0 kit median figures"),
+    ({"kit_median_error_tt_plain_pct": 3.0, "kit_median_error_tt_extracted_pct": 3.0}, "2 kit median figures"),
+])
+def test_kit_median_needs_one_figure_of_its_corner(tmp_path, figures, match):
+    with pytest.raises(ReportError, match=match):
+        kit_median(signoff_folder(tmp_path, figures=figures), "tt")
+
+
+@pytest.mark.parametrize("rows, match", [
+    ([f"{INVERTER},A-Y,combinational,cell_fall,0 0,abc,100"], "no own_ps and kit_ps numbers"),
+    ([f"{INVERTER},A-Y,combinational,cell_fall,0 0,110"], "no own_ps and kit_ps numbers"),
+    ([f"{INVERTER},A-Y,combinational,cell_fall,0 0,110,0"], "gives no relative error"),
+    ([], "no entries"),
+])
+def test_kit_median_refuses_a_garbled_table(tmp_path, rows, match):
+    with pytest.raises(ReportError, match=match):
+        kit_median(signoff_folder(tmp_path, rows=rows), "tt")
+
+
+def test_kit_median_needs_its_files(tmp_path):
+    with pytest.raises(ReportError, match="no signoff report"):
+        kit_median(tmp_path, "tt")
+    folder = signoff_folder(tmp_path)
+    (folder / "models" / "reference.tt.csv").unlink()
+    with pytest.raises(ReportError, match="no reference table"):
+        kit_median(folder, "tt")

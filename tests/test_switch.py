@@ -217,9 +217,14 @@ def test_features_clkinv(sky130):
     rise = driver_features(sky130, cell, arc, "fall")
     assert rise["conductance_ratio"] == pytest.approx(12 * 1.0 / 0.15)
     assert set(rise) == {"conductance_ratio", "holding_ratio", "holding_position", "attached_width", "fins",
-                         "switch_length", "stack_depth", "stack_position", "gate_area", "inverting_stages"}
+                         "switch_length", "stack_depth", "stack_position", "gate_area", "inverting_stages",
+                         "first_conductance_ratio", "first_holding_ratio", "first_attached_width"}
     assert rise["holding_ratio"] == pytest.approx(8 * 0.42 / 0.15)
     assert rise["attached_width"] == pytest.approx(12 * 1.0 + 8 * 0.42)
+    # one stage: the first stage is the output stage
+    assert rise["first_conductance_ratio"] == rise["conductance_ratio"]
+    assert rise["first_holding_ratio"] == rise["holding_ratio"]
+    assert rise["first_attached_width"] == rise["attached_width"]
 
 
 def test_features_a21oi_side_states(sky130):
@@ -272,6 +277,23 @@ def test_features_mux_select(sky130):
     positive, negative = [arc for arc in arcs(sky130, cell) if arc.related_pin == "S"]
     assert driver_features(sky130, cell, positive, "rise")["inverting_stages"] == 2
     assert driver_features(sky130, cell, negative, "rise")["inverting_stages"] == 3
+
+
+def test_features_mux_first_stage(sky130):
+    # A0 to X with S=0: the first stage pulls a_79_21# low through nA0 and the nfet on S's inverse, and the
+    # unselected branch hangs on that net by pA1 (A1=0) or nA1 (A1=1)
+    cell = hd("mux2_2")
+    low, high = [arc for arc in arcs(sky130, cell) if arc.related_pin == "A0"]
+    assert (dict(low.side)["A1"], dict(high.side)["A1"]) == (0, 1)
+    one = driver_features(sky130, cell, low, "rise")
+    two = driver_features(sky130, cell, high, "rise")
+    assert one["conductance_ratio"] == two["conductance_ratio"] == pytest.approx(2 * 1.0 / 0.15)
+    assert one["first_conductance_ratio"] == pytest.approx(1 / (0.15 / 0.42 + 0.15 / 0.42))
+    assert one["first_holding_ratio"] == pytest.approx(1 / (0.15 / 0.64 + 0.15 / 0.64))
+    # widths in um: nS-bar source 0.42, nA0 both ends 0.84, pA0 and nA1 drains 0.64 and 0.42, then pA1 both
+    # ends and its series pfet's drain (A1=0), or nA1's other end and nS's drain (A1=1)
+    assert one["first_attached_width"] == pytest.approx(0.42 + 0.84 + 0.64 + 0.42 + 2 * 0.64 + 0.64)
+    assert two["first_attached_width"] == pytest.approx(0.42 + 0.84 + 0.64 + 0.64 + 2 * 0.42 + 0.42)
 
 
 def test_features_fins(asap7):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benchmark, crosstalk, gate, liberty, pending, playback, report
+from . import benchmark, crosstalk, gate, liberty, mapping, pending, playback, report
 from .kit import ROOT, KitError, load_kit
 from .netlist import write_atomic
 from .study import CellStudy, StudyError
@@ -275,7 +275,7 @@ def release(arguments):
 
 def write_report(arguments):
     kit = load_kit(arguments.kit)
-    text = report.cell_report(kit, arguments.corner, arguments.build, commit())
+    text = report.cell_report(kit, arguments.corner, arguments.build, commit(), signoff=arguments.signoff)
     target = ROOT / "reports" / f"{kit.name}_{arguments.corner}.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
@@ -346,8 +346,11 @@ def main(argv=None):
     kit_step("playback-points", "choose the committed playback points from built crosstalk tables", write_playback)
     step = kit_step("liberty", "write the NLDM library of a kit and corner", write_liberty)
     step.add_argument("--sample", action="store_true", help="also copy the library to liberty/")
-    kit_step("report", "write the short error and run-count report to reports/", write_report)
+    step = kit_step("report", "write the short error and run-count report to reports/", write_report)
+    step.add_argument("--signoff", type=Path, help="signoff's output folder of this build, for the kit median")
     kit_step("xtalk-report", "write the short crosstalk report to reports/", write_xtalk_report)
+    kit_step("map", "map designs/adder4_mux.v onto the written library with Yosys and time it with OpenSTA",
+             mapping.run)
     step = kit_step("sweep", "brute-force sweep of cells on the kit grid, refined from its own runs", sweep_cells,
                     cells=True)
     step.add_argument("--per-process", action="store_true", help="one ngspice process a point, without the cache")
@@ -366,7 +369,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (KitError, StudyError, pending.PendingError, liberty.LibertyError, benchmark.SweepError,
-            benchmark.BenchmarkError, crosstalk.CrosstalkError) as error:
+            benchmark.BenchmarkError, crosstalk.CrosstalkError, mapping.MappingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -531,8 +531,10 @@ class CrosstalkStudy:
         common = [np.log(net.total_capacitance / 1e-15), net.near_share, np.arcsinh(net.far_time_constant / 1e-12),
                   track.net.fanout]
         if track.kind == "glitch":
+            # the input levels tell apart quiet states whose output stage looks alike, as on a cell of two stages
             columns = [np.log(track.driver["holding_ratio"]), track.driver["holding_depth"],
-                       np.log(track.driver["attached_width"]), track.driver["level"], *common]
+                       np.log(track.driver["attached_width"]), track.driver["level"],
+                       *(level for _, level in track.state), *common]
             rows = [columns + [np.log(c / 1e-15), np.log(t / 1e-12)] for c, t in zip(coupling, second)]
             return np.array(rows, dtype=float)
         driver = track.driver

@@ -6,11 +6,11 @@ from .decks import CELL_OUTPUT_CAPACITANCE
 from .stage import LEVELS
 
 DRIVER_KEYS = ("conductance_ratio", "holding_ratio", "holding_position", "attached_width", "fins", "switch_length", "stack_depth", "stack_position", "gate_area",
-               "inverting_stages")
+               "inverting_stages", "first_conductance_ratio", "first_holding_ratio", "first_attached_width")
 NAMES = (
     "log_conductance_ratio", "log_holding_ratio", "holding_position", "log_attached_width", "fins", "log_switch_length", "stack_depth", "stack_position", "log_gate_area",
-    "inverting_stages", "fanout", "output_before", "output_after", "log_total_capacitance", "near_share",
-    "far_time_constant", "log_transition", "log_transition_over_time_constant",
+    "inverting_stages", "log_first_conductance_ratio", "log_first_holding_ratio", "log_first_attached_width", "fanout", "output_before", "output_after", "log_total_capacitance", "near_share",
+    "far_time_constant", "log_transition", "log_transition_over_time_constant", "log_transition_over_first_stage",
     *(f"shape_{int(level * 100)}" for level in LEVELS[1:-1]),
 )
 
@@ -42,7 +42,9 @@ def shape(input_times):
     return (times[1:-1] - ramp[1:-1]) / span
 
 
-def stage_vector(driver, output_before, output_after, fanout, net, input_times, transition):
+def stage_vector(driver, output_before, output_after, fanout, net, input_times, transition, inputs=()):
+    """Feature vector of a stage; inputs holds (pin, level before the event, 1 where the pin switches) for every
+    input of the cell, which tells apart arcs and side states whose devices look alike to the other groups."""
     missing = [key for key in DRIVER_KEYS if key not in driver]
     if missing:
         raise FeatureError(f"driver features lack {', '.join(missing)}")
@@ -57,6 +59,9 @@ def stage_vector(driver, output_before, output_after, fanout, net, input_times, 
         driver["stack_position"],
         np.log(driver["gate_area"] / 1e-12),
         driver["inverting_stages"],
+        np.log(driver["first_conductance_ratio"]),
+        np.log(driver["first_holding_ratio"]),
+        np.log(driver["first_attached_width"]),
         fanout,
         output_before,
         output_after,
@@ -69,10 +74,14 @@ def stage_vector(driver, output_before, output_after, fanout, net, input_times, 
         # (a21oi_1 A1 to Y rise_transition 2.2 ps high at 0.1225 ns and 0.5 fF), and this ratio straightens it
         np.log(transition / 1e-12) - np.log((net.total_capacitance + CELL_OUTPUT_CAPACITANCE) / 1e-15)
         + np.log(driver["conductance_ratio"]),
+        # the same bend for the first stage of a cell of several stages, whose load does not move with the output's
+        np.log(transition / 1e-12) + np.log(driver["first_conductance_ratio"]) - np.log(driver["first_attached_width"]),
         *shape(input_times),
+        *(value for _, level, switching in inputs for value in (level, switching)),
     ]
+    names = NAMES + tuple(name for pin, _, _ in inputs for name in (f"level_{pin}", f"switching_{pin}"))
     vector = np.asarray(values, dtype=float)
     if not np.all(np.isfinite(vector)):
-        bad = [name for name, value in zip(NAMES, vector) if not np.isfinite(value)]
+        bad = [name for name, value in zip(names, vector) if not np.isfinite(value)]
         raise FeatureError(f"features not finite: {', '.join(bad)}")
     return vector

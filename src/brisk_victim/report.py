@@ -1,3 +1,4 @@
+import csv
 import json
 from pathlib import Path
 
@@ -19,7 +20,74 @@ def mean_errors(measured, predicted):
     return float(error.mean()), float((error / np.abs(measured)).mean())
 
 
-def cell_report(kit, corner_name, build, commit):
+class ReportError(Exception):
+    pass
+
+
+def side_state_rows(data):
+    """Rows of every timing group and input edge with more than one side state: each state's delay and slew at the
+    middle point of the kit grid, and how far its delay lies below the slowest state's anywhere on that grid."""
+    groups = {}
+    for row in data.get("per_state", []):
+        key = (row["related_pin"], row["output"], row["sense"], row["input_edge"])
+        groups.setdefault(key, []).append(row)
+    rows = []
+    for (pin, output, sense, input_edge), members in sorted(groups.items()):
+        if len(members) < 2:
+            continue
+        delays = np.array([member["delay"] for member in members], dtype=float)
+        slowest = delays.max(axis=0)
+        for member, delay in zip(members, delays):
+            i, j = (len(member["index_1"]) - 1) // 2, (len(member["index_2"]) - 1) // 2
+            side = " ".join(f"{name}={value}" for name, value in member["side"])
+            below = float(np.max((slowest - delay) / slowest))
+            rows.append(f"| {data['cell']} | {pin}->{output} {sense} | {input_edge} | {side} | "
+                        f"{delay[i][j] * 1e12:.2f} | {member['slew'][i][j] * 1e12:.2f} | "
+                        f"{member['index_1'][i] * 1e9:.4g} ns, {member['index_2'][j] * 1e12:.4g} pF | "
+                        f"{100 * below:.1f} |")
+    return rows
+
+
+def kit_median(folder, corner_name):
+    """signoff's kit median from its report.json and every cell's median from its reference table, whose median
+    over all entries must agree with signoff's figure."""
+    folder = Path(folder)
+    path = folder / "report.json"
+    if not path.is_file():
+        raise ReportError(f"{path}: no signoff report")
+    report = json.loads(path.read_text())
+    prefix = f"kit_median_error_{corner_name}_"
+    figures = {name: figure for name, figure in report.get("figures", {}).items()
+               if name.startswith(prefix) and name.endswith("_pct") and "constraints" not in name}
+    if len(figures) != 1:
+        raise ReportError(f"{path}: {len(figures)} kit median figures for corner {corner_name}, not one")
+    (name, figure), = figures.items()
+    value = figure["value"] if isinstance(figure, dict) else figure
+    table = folder / "models" / f"reference.{corner_name}.csv"
+    if not table.is_file():
+        raise ReportError(f"{table}: no reference table")
+    errors = {}
+    with table.open(newline="") as handle:
+        for line, row in enumerate(csv.DictReader(handle), 2):
+            try:
+                own, shipped = float(row["own_ps"]), float(row["kit_ps"])
+            except (KeyError, TypeError, ValueError):
+                raise ReportError(f"{table}:{line}: no own_ps and kit_ps numbers") from None
+            if shipped == 0 or not np.isfinite(own) or not np.isfinite(shipped):
+                raise ReportError(f"{table}:{line}: kit value {shipped} gives no relative error")
+            errors.setdefault(row["cell"], []).append(100 * abs(own - shipped) / abs(shipped))
+    if not errors:
+        raise ReportError(f"{table}: no entries")
+    overall = float(np.median([error for values in errors.values() for error in values]))
+    # the table is printed with fewer digits than signoff computes with
+    if abs(overall - value) > 0.01:
+        raise ReportError(f"{table}: median {overall:.4f} % of its entries, against signoff's {value:.4f} %")
+    cells = {cell: (float(np.median(values)), len(values)) for cell, values in sorted(errors.items())}
+    return {"figure": name, "value": float(value), "verdict": report.get("verdict"), "name": report.get("name"),
+            "entries": sum(len(values) for values in errors.values()), "cells": cells}
+
+
+def cell_report(kit, corner_name, build, commit, signoff=None):
     lines = [f"# {kit.name} {corner_name}", "",
              f"Made by `brisk-victim characterise --kit {kit.name} --corner {corner_name}` and "
              f"`brisk-victim report --kit {kit.name} --corner {corner_name}` at commit {commit}, "
@@ -88,11 +156,31 @@ def cell_report(kit, corner_name, build, commit):
             lines.append(f"| {data['cell']} | {pin}->{output} {sense} | {worst['ratio']:.2f} | {worst['arc']} "
                          f"input {worst['input_edge']} at {worst['transition'] * 1e9:.4g} ns, "
                          f"{worst['load'] * 1e12:.4g} pF |")
+    state_rows = [row for data in loaded for row in side_state_rows(data)]
+    if state_rows:
+        lines += ["", "## Side states", "",
+                  "Where several side states sensitise a timing group, each table holds the slowest state at every "
+                  "point. Each state's model values are given at the middle point of the kit grid, with the largest "
+                  "share by which its delay lies below the slowest state's anywhere on that grid.", "",
+                  "| cell | timing group | input | side state | delay ps | slew ps | at | below the slowest, % |",
+                  "|---|---|---|---|---|---|---|---|", *state_rows]
     lines += ["", "## Pin capacitance", "", "| cell | pin | rise fF | fall fF |", "|---|---|---|---|"]
     for data in loaded:
         for pin, values in sorted(data["pins"].items()):
             lines.append(f"| {data['cell']} | {pin} | {values['rise_capacitance'] * 1e15:.2f} | "
                          f"{values['fall_capacitance'] * 1e15:.2f} |")
+    if signoff is not None:
+        median = kit_median(signoff, corner_name)
+        lines += ["", "## Kit median", "",
+                  f"`signoff run signoff/{median['name']}.toml` on this build ended in {median['verdict']}. Its "
+                  f"reference check compares every delay and slew entry of the written library with the kit's own "
+                  f"table at the same index and gives the median relative difference, {median['value']:.2f} % over "
+                  f"{median['entries']} entries ({median['figure']}, bound 25 % on the plain netlist). Each cell's "
+                  "median is taken here from signoff's reference table by the same definition, and the median of "
+                  "all its entries agrees with signoff's figure.", "",
+                  "| cell | entries | median % |", "|---|---|---|"]
+        for cell, (value, count) in median["cells"].items():
+            lines.append(f"| {cell} | {count} | {value:.2f} |")
     return "\n".join(lines) + "\n"
 
 

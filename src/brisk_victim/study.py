@@ -209,7 +209,8 @@ class CellStudy:
     def vector(self, track, transition, load):
         times = waveform.ramp_times(transition, self.thresholds.lower, self.thresholds.upper)
         return features.stage_vector(track.driver, track.before, track.after, 0,
-                                     features.NetFeatures.lone_capacitor(load), times, transition)
+                                     features.NetFeatures.lone_capacitor(load), times, transition,
+                                     switch.input_logic(track.arc, track.input_edge))
 
     def data(self):
         rows, targets = [], []
@@ -449,7 +450,9 @@ class CellStudy:
             index_1, index_2 = self.grids[(track.arc.related_pin, track.arc.output, kind)]
             x, y = np.meshgrid(index_1, index_2, indexing="ij")
             delay, slew, _, _ = self.predict(track, x.ravel(), y.ravel())
-            rows.append({"arc": track.arc.label(), "input_edge": track.input_edge,
+            rows.append({"arc": track.arc.label(), "related_pin": track.arc.related_pin, "output": track.arc.output,
+                         "sense": track.arc.sense, "side": [list(pair) for pair in track.arc.side],
+                         "input_edge": track.input_edge, "index_1": list(index_1), "index_2": list(index_2),
                          "delay": delay.reshape(x.shape).tolist(), "slew": slew.reshape(x.shape).tolist()})
         return rows
 

@@ -365,6 +365,12 @@ def edge_states(arc, input_edge):
     return {**side, arc.related_pin: start}, {**side, arc.related_pin: 1 - start}
 
 
+def input_logic(arc, input_edge):
+    """(pin, level before the event, 1 where the pin switches) of every input of the arc, by pin name."""
+    start, _ = edge_states(arc, input_edge)
+    return tuple((pin, start[pin], int(pin == arc.related_pin)) for pin in sorted(start))
+
+
 def output_levels(kit, cell, arc, input_edge):
     table = truth_table(kit, cell)
     if arc.output not in table.outputs or arc.related_pin not in table.inputs:
@@ -592,7 +598,7 @@ def driver_features(kit, cell, arc, input_edge):
                 for position, step in enumerate(path_steps(path), 1):
                     for item in stage_steps[step]:
                         if item.gate == arc.related_pin:
-                            candidates.append((position, item))
+                            candidates.append((position, item, net))
                         elif (item.gate not in final_drive and item.gate not in seen
                               and final_values[item.gate] is not None
                               and final_values[item.gate] != start_values[item.gate]):
@@ -601,8 +607,17 @@ def driver_features(kit, cell, arc, input_edge):
         level_nets = sorted(feeding)
     if not candidates:
         raise SwitchError(f"{net_view.name}: no device on {arc.related_pin} conducts a switching net on {arc.label()}")
-    position = min(position for position, _ in candidates)
-    length = max(geometry(net_view, item)[1] for _, item in candidates)
+    position = min(position for position, _, _ in candidates)
+    length = max(geometry(net_view, item)[1] for _, item, _ in candidates)
+
+    # first stage, the one whose gate is the related pin; in a cell of several stages the side state changes the
+    # diffusion that its output net sees (mux2_2 A0 to X: the A1 branch hangs an n or a p stack on that net)
+    first = min(net for place, _, net in candidates if place == position)
+    first_paths, first_steps = on_paths(net_view, final_values, final_drive, first, final_values[first])
+    first_conductance = reduce_network(net_view, first_paths, first_steps, final_drive, first, ratio)
+    first_held_paths, first_held_steps = on_paths(net_view, start_values, start_drive, first, start_values[first])
+    first_holding = reduce_network(net_view, first_held_paths, first_held_steps, start_drive, first, ratio)
+    first_attached = attached_diffusion(net_view, final_values, final_drive, first)
 
     area = 0.0
     for item in net_view.transistors:
@@ -623,6 +638,9 @@ def driver_features(kit, cell, arc, input_edge):
         "stack_position": float(position),
         "gate_area": float(area),
         "inverting_stages": float(stages),
+        "first_conductance_ratio": float(first_conductance),
+        "first_holding_ratio": float(first_holding),
+        "first_attached_width": float(first_attached),
     }
 
 

@@ -10,12 +10,12 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 
 | command | what it does |
 |---|---|
-| `make build` | the main job: characterises every cell of kits/sky130hd.toml at tt, writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises every crosstalk victim of the kit over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
-| `make test` | CI's command: unit tests, the library and the crosstalk tables of the kit's fixed CI sample of victims (`sample` in kits/sky130hd.toml, now clkinv_8), the checks on them, `signoff run signoff/sky130hd-sample.toml` (the playback bench of the sample and the planted faults) and the pending list |
+| `make build` | the main job: characterises every cell of kits/sky130hd.toml at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises every crosstalk victim of the kit (clkinv_8, a21oi_1, mux2_2 and fa_1) over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
+| `make test` | CI's command: unit tests, the library and the crosstalk tables of the kit's fixed CI sample of victims (`sample` in kits/sky130hd.toml, now clkinv_8), the checks on them (the mapping of designs/adder4_mux.v among them), `signoff run signoff/sky130hd-sample.toml` (the playback bench of the sample and the planted faults) and the pending list |
 
 `make test-whole` does what `make test` does for every victim, with `signoff run signoff/sky130hd.toml`, outside CI, because the whole crosstalk study does not fit CI's two-core budget (doc/budget.md). Its checks include those marked `whole`, which read the tables of victims outside the sample.
 
-`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|xtalk|report|xtalk-report|pending|release`. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, and the study refuses to train on any of them. `brisk-victim xtalk` exits 3 when it has written every table but a table misses its gate without a pending row, or a row leaves out a table that passes, and 1 on an error that stopped it.
+`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|map|xtalk|report|xtalk-report|pending|release`. `brisk-victim map` (`make map`) maps designs/adder4_mux.v with Yosys onto the written library through Yosys's default ABC script and times it with OpenSTA, and fails on an unmapped cell or on any warning or error but the two notes of ABC that the Method document lists with their reasons. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, and the study refuses to train on any of them. `brisk-victim xtalk` exits 3 when it has written every table but a table misses its gate without a pending row, or a row leaves out a table that passes, and 1 on an error that stopped it.
 
 The cost of a study is measured outside CI by `.venv/bin/brisk-victim benchmark --kit sky130hd --corner tt --jobs 8 --repeats 2 --per-process`. It runs a brute-force sweep of the same cells (`brisk-victim sweep`, the kit grid refined from its own runs) and `characterise`, alternating, each from an empty cache, and writes runs, CPU seconds and their ratios to reports/benchmark_sky130hd_tt.md. The crosstalk tables have their own sweep, `brisk-victim xtalk-sweep`, whose runs and CPU seconds `brisk-victim xtalk-report` sets beside the study's in reports/xtalk_sky130hd_tt.md.
 
@@ -24,8 +24,8 @@ The cost of a study is measured outside CI by `.venv/bin/brisk-victim benchmark 
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation (one thread per run) |
-| OpenSTA (`sta`) | reading each written library (sta/read_liberty.tcl) |
-| Yosys | reading each written library |
+| OpenSTA (`sta`) | reading each written library (sta/read_liberty.tcl) and timing the mapped design (sta/time_mapped.tcl) |
+| Yosys | reading each written library and mapping designs/adder4_mux.v onto it (synth/map.tcl) |
 | `signoff` | the project's sign-off of the written libraries (signoff/sky130hd-sample.toml in CI, signoff/sky130hd.toml for every victim) |
 
 The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not, and `make signoff` fails on each of them.
@@ -37,6 +37,7 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 | build/lib/KIT/CORNER/KIT_CORNER.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition, fall_transition per timing group, pin capacitances, max_capacitance and max_transition |
 | build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, held-out points with their errors, run counts |
 | build/xtalk/KIT/CORNER/CELL.csv, xtalk-schema.json | delta delay, glitch peak and glitch width tables of one victim, one row per grid point, a delta-delay table with a skew break as one grid per side of it with the break's bracket on every row, in the format of doc/xtalk-schema.md |
+| build/mapping/KIT/CORNER/ | the mapped netlist of designs/adder4_mux.v, the Yosys and OpenSTA logs and a summary of the mapping check |
 | build/xtalk/KIT/CORNER/CELL.json | one victim's crosstalk study: run counts, stop reasons, skew windows and breaks, held-out errors of the models and the written tables, and the verdict of every table by its key |
 | liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
 | reports/ | short reports with run counts, stop reasons, MAE and MARE at held-out points and the written tables' errors there, and the benchmark against the brute-force sweep |

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine, with at least 10 minutes in reserve. The whole crosstalk study does not fit that budget (design review, X18), so CI builds a fixed sample. `make test` builds the whole timing library of sky130_fd_sc_hd at tt (clkinv_8 and a21oi_1), the crosstalk tables of the kit's sample of victims (`sample` in kits/sky130hd.toml, clkinv_8 alone) and signs them off with signoff/sky130hd-sample.toml, whose two crosstalk faults are planted on clkinv_8. `make test-whole` builds every victim and signs off with signoff/sky130hd.toml, by command and outside CI.
+CI must end within 60 minutes on a two-core machine, with at least 10 minutes in reserve. The whole crosstalk study does not fit that budget (design review, X18), so CI builds a fixed sample. `make test` builds the whole timing library of sky130_fd_sc_hd at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), the crosstalk tables of the kit's sample of victims (`sample` in kits/sky130hd.toml, clkinv_8 alone) and signs them off with signoff/sky130hd-sample.toml, whose two crosstalk faults are planted on clkinv_8. `make test-whole` builds every victim and signs off with signoff/sky130hd.toml, by command and outside CI.
 
 The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit efc04a6, with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while nothing else ran on those cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS.
 
@@ -17,6 +17,24 @@ The table gives the wall time of every step of `make test` in one clean-clone `.
 | total | test | 1363 |
 
 That is 23 minutes, 27 minutes inside the budget and 17 inside its reserve. The run of commit 21107dc, the same split with the earlier crosstalk method, took 1049 s on the same two cores (xtalk-sample 304 s, faults 449 s).
+
+## The six-cell timing library
+
+The library grows from clkinv_8 and a21oi_1 to six cells with mux2_2, fa_1, nand2_1 and buf_1, and CI characterises all six. Each arc, side state and input edge is one track of at most 36 training runs, and each timing group and input edge has 12 held-out locations at which every side state is simulated. At that limit the four new cells come to at most 576 runs (mux2_2, 12 tracks), 1728 (fa_1, 36), 192 (nand2_1, 4) and 96 (buf_1, 2), and the six cells to at most 3120 runs where clkinv_8 and a21oi_1 took 536. At the 0.21 s of two-core wall time per run that the first two cells took in CI (113 s) that would be about 660 s, but the serial fit grows faster than the runs on a cell of 36 tracks.
+
+The counted build, scratch build b6, characterised the six cells from an empty folder on two jobs at the code of this change, while four other ngspice jobs ran on the same eight cores.
+
+| cell | tracks | timing runs | held-out runs | stopped by the rule | CPU s | wall s at 2 jobs |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 2 | 96 | 24 | 0 of 2 | 61 | 42 |
+| sky130_fd_sc_hd__a21oi_1 | 10 | 452 | 120 | 6 of 10 | 111 | 73 |
+| sky130_fd_sc_hd__mux2_2 | 12 | 562 | 144 | 10 of 12 | 240 | 144 |
+| sky130_fd_sc_hd__fa_1 | 36 | 1587 | 432 | 30 of 36 | 1063 | 619 |
+| sky130_fd_sc_hd__nand2_1 | 4 | 192 | 48 | 2 of 4 | 30 | 21 |
+| sky130_fd_sc_hd__buf_1 | 2 | 88 | 24 | 1 of 2 | 16 | 11 |
+| total | 66 | 2977 | 792 | 49 of 66 | 1521 | 910 |
+
+The characterise step of CI therefore grows from 113 s to about 910 s, and its fa_1 alone takes two thirds of it. With the rest of the efc04a6 table unchanged and the two timing faults added to the faults check (the clkinv_8 rebuild characterises that cell again, 96 runs, about 70 s beside the other fault builds, and the mux2 rebuild only writes the library, about 10 s), CI comes to about 2250 s, inside the budget of 3000 s with its reserve.
 
 ## Crosstalk runs and time
 

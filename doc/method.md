@@ -25,11 +25,11 @@ A point is settled when the output at the end of the transient is within 2 % of 
 
 | group | features |
 |---|---|
-| driver devices | W/L of the final conducting path (parallel devices add, series devices combine harmonically), W/L and stack position of the path that held the output before the event, width of diffusion still attached to the output after the event, fin count, L and stack position of the switching device, stack depth, gate area on the related pin, inverting stages from pin to output |
+| driver devices | W/L of the final conducting path (parallel devices add, series devices combine harmonically), W/L and stack position of the path that held the output before the event, width of diffusion still attached to the output after the event, fin count, L and stack position of the switching device, stack depth, gate area on the related pin, inverting stages from pin to output, and for the first stage (the one whose gate is the related pin) the W/L of its final and of its holding path and the diffusion attached to its output net |
 | fanout | receiver pins on the net (zero for a lone capacitor) |
-| logic | output before and after the event |
+| logic | output before and after the event, and every input's level before the event with a flag on the input that switches |
 | net | logarithm of total capacitance, near-end share, far-end time constant through asinh (a lone capacitor gives 1 and 0) |
-| input | logarithm of the transition, logarithm of the transition over the driver's time constant (load plus 2 fF, divided by the W/L of the final conducting path), and the deviation of the nine inner levels from a ramp |
+| input | logarithm of the transition, logarithm of the transition over the driver's time constant (load plus 2 fF, divided by the W/L of the final conducting path) and over the first stage's (its attached diffusion divided by its final W/L), and the deviation of the nine inner levels from a ramp |
 
 The holding path and the attached diffusion separate side states that share one final path. In a21oi_1, A1 and A2 falling both raise Y through pB1 and one parallel pfet, but with A2 falling the pull-down node a_199_47 stays joined to Y through nA1. Without these three features a pooled a21oi_1 model put its worst unseen point at 3.3 times its bound (B1 to Y with A1=1, A2=0, input falling) and treated the difference between side states as noise. With them the worst unseen point of that cell is at 0.46 of its bound. Both runs used this release's study (CellStudy) at a start of 24 and a run limit of 40 points per arc and edge, and differed only in those three features.
 
@@ -39,6 +39,17 @@ The output transition bends where the input transition passes the driver's own t
 |---|---|---|---|---|
 | without the time-constant feature | 1.61 (B1 to Y, A1=0 A2=1, input fall, 0.1225 ns, 0.5 fF) | 0.071 | 2 of 490 | 9 |
 | with it | 0.88 (same arc and point) | 0.022 | 0 of 490 | 1 |
+
+A cell of several stages needs the first stage as well, because its output stage is the same for every arc. In mux2_2 the output inverter drives X on every arc, so A0 to X and A1 to X with either side state gave one feature vector with the output-stage features alone. The side state changes only the diffusion that the first stage's output net a_79_21# carries (the unselected branch hangs a p stack on it when its input is low and an n stack when it is high). With the output-stage features alone every mux2_2 track reached the run limit with leave-one-out errors of 3.0 to 11.8 times the bound, and grid refinement of A0 to X cell_rise hit its point limit. With the first stage's three features, 10 of its 12 tracks stopped by the stop rule (scratch builds from one cache at the code of commit 3162348 with the six cells added, differing only in those features).
+
+In fa_1 the first-stage features still left 10 sets of tracks with one vector (A to COUT with B=0 CIN=1 and with B=1 CIN=0, and B to COUT with A=0 CIN=1, are one of them), so all 36 tracks reached the run limit with leave-one-out errors of 1.1 to 7.8 times the bound and refinement of A to SUM cell_fall hit its point limit. The input levels and the switching flag give every track its own vector, and a model of a cell sees each side state as a place in its input space rather than as noise. With them 29 of the 36 fa_1 tracks stopped by the stop rule (scratch build b2, the same cache). For a cell of one stage the first-stage features equal the output stage's.
+
+The transition of a cell of several stages also bends where the input transition passes the first stage's own time constant, which does not move with the output load. Both runs below characterised fa_1 from one cache and simulated every kit grid point of the lightest-load row for each of its 36 arcs and edges (252 runs). They differed only in the ratio of the input transition to that time constant. `signoff run` on the library without it failed sky130_fd_sc_hd__fa_1 CIN to SUM (A=0 B=0) fall_transition at 0.6507 ns and 0.5 fF, 45.03 ps against 42.8 ps (5.2 %, bound 2.14 ps), where its own held-out gate had passed.
+
+| model (scratch builds b3 and b5) | worst error / bound on the row | points beyond half the bound | worst held-out error / bound |
+|---|---|---|---|
+| without the first-stage time constant | 1.13 (CIN to SUM, A=0 B=0, input fall, 0.6507 ns) | 7 of 252 | 0.98 |
+| with it | 0.80 (same arc and point) | 4 of 252 | 0.83 |
 
 ## Model
 
@@ -110,6 +121,17 @@ The build fails when either misses, when a held-out run failed, when a state has
 A timing group is one (related pin, output, sense). Each of its tables holds, at every point, the largest value of that table's own figure over the side states that sensitise the group. Taking the transition of the slowest-delay state instead jumps where that state changes, and the grid refinement then cannot converge (a21oi_1 B1 to Y fall_transition hit the point limit of 25 per axis). The per-state values are kept in build/results.
 
 Every table starts from the kit's index grid for that cell and table kind. Bilinear interpolation is compared with the model at the midpoint of every interval on the grid lines and at every cell centre. Where an interval midpoint misses by more than half of max(5 %, 2 ps), that interval is split. Where a cell centre misses, the cell is split on the axis whose own midpoints miss more there (both at a tie). This repeats until nothing misses or an axis holds 25 points, and a table that does not converge stops the build. Half of the bound at a cell centre goes to interpolation, so the model's stop fraction is the other half. Pin capacitance is the charge into the pin over a rising and a falling ramp divided by the swing, with the side inputs of the pin's first arc. The output pin carries max_capacitance and max_transition equal to the largest characterised load and transition. Header fields (units, thresholds, operating conditions, voltage_map) come from the shipped Liberty and area from the kit's LEF.
+
+## Mapping
+
+`brisk-victim map` maps designs/adder4_mux.v (a 4-bit adder with a carry in and out whose result or first operand a 2-to-1 multiplexer selects) with Yosys onto the written library alone, through `synth` and Yosys's default ABC script (`abc -liberty`), and times the mapped netlist with OpenSTA against a virtual clock (synth/map.tcl, sta/time_mapped.tcl). Its logs, the netlist and a summary go to build/mapping/KIT/CORNER/. It fails when a tool is missing, exits non-zero or leaves no log, when a cell of the netlist is not in the library or a Yosys internal cell is left, when a report section is missing, and on every warning or error line of either log other than the two notes of ABC below. The built checks run it on every build.
+
+| note of ABC | reason it is allowed |
+|---|---|
+| `ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").` | the design has no latch, and the default script's scorr step looks for equivalent latches |
+| `ABC: Warning: Detected 1 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").` | the default script maps onto single-output cells, so the full adder is left out of the mapping |
+
+On the library of scratch build b3, ABC mapped the design onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 (53 cells, 415.398 um2), and OpenSTA put the worst path from b[0] to result[3] at 1.107 ns.
 
 ## Benchmark
 
@@ -183,7 +205,7 @@ Glitch peak (in volts) and glitch width (in the logarithm of picoseconds) have o
 | model | features |
 |---|---|
 | delta delay | the driver features of the arc and edge (as in Stage features), output before and after, direction, logarithms of both transitions, the net reduced by its first three admittance moments with a receiver's pin capacitance on every node past the driver's, fanout, logarithm of the coupling, and the skew taken as below |
-| glitch peak and width | W/L of the on network that holds the quiet output, its depth, the diffusion attached to the output, quiet level, the reduced net, fanout, logarithms of the coupling and of the aggressor transition |
+| glitch peak and width | W/L of the on network that holds the quiet output, its depth, the diffusion attached to the output, quiet level, every input's level, the reduced net, fanout, logarithms of the coupling and of the aggressor transition |
 
 The aggressor moves the victim's last crossing only while its edge overlaps the victim's, so delta delay against skew runs flat, rises, and falls to zero with kinks at both ends of the overlap. With t the quiet victim's 50 % point, the skew s enters as the position (s - t) / A, the share of the aggressor's swing done by t (the position taken from one half and clipped to 0 to 1), and the time by which the aggressor's edge ended before t, over A and over the quiet victim's 5 to 95 % span. The kinks then lie where these features bend and not inside the kernel's reach.
 
@@ -249,4 +271,6 @@ In that build every clkinv_8 table passed its gate: the worst held-out errors of
 | ngspice buffers its output, so a killed process loses points it had finished | tests/test_runner.py::test_a_crash_in_a_batch_reruns_its_points_alone | unfinished points run again one by one |
 | with 50 steps a swing the input's breakpoints, at multiples of a twentieth of its swing, fell on half steps, and ngspice stopped a21oi_1 B1 to Y (A1=0 A2=1) at 0.2823 ns with "timestep too small" at the input's 10 % point | a sweep of the 588 kit grid points of clkinv_8 and a21oi_1 through the stage runner with no cache: 2 failed at 50 steps a swing, none at 47, 53 or 61; tests/test_runner.py::test_breakpoints_off_the_half_steps_settle | 53 steps a swing |
 | `reset` re-reads the whole deck, sky130's 2 MB models included, about 0.25 s a point | 20 clkinv_8 points: one batch 5.1 to 5.5 s, 20 processes 10.0 to 12.4 s | kept; points are batched per deck structure |
+| ngspice's trapezoidal integration leaves a spurious pin current of a few nA for tens of ns after an edge, which the pin deck's settle check read as charge still moving, so mux2_2 A0 had no capacitance | the pin deck of mux2_2 A0 (A1=0 S=0) with a 16 ns hold: 3.34 nA at its end with trapezoidal integration and 0.17 pA with gear, the charge -2.3950 and -2.3954 fC | the pin deck sets `.option method=gear` |
+| Yosys 0.69 keeps ABC's merged Liberty in a cache under the temp folder that every run shares, and a run warned "ABC: failed to rename ... falling back to liberty format" | a mapping run beside another | synth/map.tcl turns the cache off with `libcache -scl -disable` |
 | signoff copies the project with its .venv for a fault, and the editable install in it points at the original src/, so a fault build runs unpatched code | a scratch fault whose build listed the copy's folders (.venv among them), and the install's .pth file, which names the original tree's src/ by its absolute path | fault builds run with PYTHONPATH=src (tests/test_faults.py) |
