@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, and L1 to L5 from the building of the six-cell sky130 library. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, and L1 to L8 from the building of the six-cell sky130 library. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -436,3 +436,24 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - None. The mapping check asks for no unmapped cell and no warning, which holds, and the cells ABC leaves out are judged by signoff's arcs check.
      - ``brisk-victim map`` in the built checks
      - open
+   * - L6
+     - the coupled and quiet copies of a victim of two outputs are joined
+     - The coupled deck connected every port of each victim copy that was neither the measured output nor the output node by the port's own name, so the SUM outputs of the coupled and the quiet copy of fa_1 on a COUT track were one node, and the quiet copy felt the coupled one's disturbance. Cells of one output render as before.
+     - high
+     - Every output but the measured one is left open on a node of its own in both decks. The 3997 fa_1 runs of scratch build xf were made with the joined node and are not used.
+     - tests/test_crosstalk.py::test_coupled_copies_of_a_two_output_cell_share_only_inputs_and_supplies
+     - fixed
+   * - L7
+     - the crosstalk study of fa_1 does not fit any budget
+     - A coupled deck of fa_1 holds eight copies of the cell, and its runs took 3.9 CPU s each (scratch build xf, 3997 runs on four jobs in 65 minutes), against 0.89 CPU s for mux2_2 and 0.67 for a21oi_1. At about 17,900 runs the study would take about 19 CPU hours. The playback bench also refuses a victim with a second output, which it does not drive.
+     - medium
+     - None in this change. fa_1 is left off the crosstalk victims, and the row names its measured cost.
+     - the CI budget document (The four sky130 victims)
+     - open (release1:crosstalk:sky130_fd_sc_hd__fa_1)
+   * - L8
+     - delta-delay tables that pass their held-out gate miss at playback
+     - With the playback points chosen afresh from scratch build whole (the tables of clkinv_8, a21oi_1 and mux2_2 at the code of commit 05e9260), the bench found five delta-delay tables beyond the bound that their held-out gates had passed: mux2_2 S to X (A0=1 A1=0, input falling, opposite, long net) at 1.67 times the bound (116.4 ps against 107.4 ps at 19.9 fF), where its gate's worst was 0.99, and four a21oi_1 B1 to Y tables at 1.04 to 1.91 times, at their steepest or last coupling intervals. The points chosen from scratch build b12 had not landed there.
+     - high
+     - None in this change. Each table is left out by its key with a row that names the miss at playback, and the bench judges the written tables only. The held-out gate has no point on the steepest intervals that the playback points take.
+     - the spec rows of ``signoff run signoff/sky130hd.toml``, the rows of signoff/pending
+     - open (signoff/pending)

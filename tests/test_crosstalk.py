@@ -297,6 +297,19 @@ def test_coupled_deck_renders_both_victims(sky130, tmp_path):
     assert "v_quiet quiet 0 1.8" in same.text.splitlines()
 
 
+def test_coupled_copies_of_a_two_output_cell_share_only_inputs_and_supplies(sky130, tmp_path):
+    # the coupled and quiet copies of fa_1 on COUT each leave SUM open on a node of their own
+    adder = "sky130_fd_sc_hd__fa_1"
+    path = cut_cell(sky130, adder, tmp_path)
+    times = ramp_times(1.225e-10, 0.2, 0.8)
+    point = CoupledPoint(sky130.name, "tt", Arc(adder, "A", "COUT", "positive_unate", (("B", 0), ("CIN", 1))),
+                         "rise", times, Net("short", (1.5e-15, 2.5e-15), (40.0,)), ("A", "B", "CIN"), "A", 2e-15,
+                         1e-15, times, 0.0, "opposite", 20e3)
+    lines = decks.coupled_deck(sky130, "tt", point, path).text.splitlines()
+    assert f"xcoupled A B CIN VGND VNB VPB VPWR c0 c0_SUM {adder}" in lines
+    assert f"xquiet A B CIN VGND VNB VPB VPWR q0 q0_SUM {adder}" in lines
+
+
 def test_coupled_stop_time_follows_the_coupling(sky130, tmp_path):
     path = cut_cell(sky130, AOI, tmp_path)
     small = decks.coupled_deck(sky130, "tt", coupled_point(sky130, coupling=1e-15), path)
@@ -494,7 +507,7 @@ def test_sample_of_victims(sky130):
 
     assert cli.victims(sky130, Arguments()) == [INVERTER]
     Arguments.sample = False
-    assert cli.victims(sky130, Arguments()) == [INVERTER, AOI, "sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__fa_1"]
+    assert cli.victims(sky130, Arguments()) == [INVERTER, AOI, "sky130_fd_sc_hd__mux2_2"]
     Arguments.cell = [AOI]
     assert cli.victims(sky130, Arguments()) == [AOI]
 

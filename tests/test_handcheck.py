@@ -138,7 +138,7 @@ def cut_subcircuit(path, cell):
     raise HandError(f"{path}:{start + 1}: subcircuit {cell} has no .ends")
 
 
-def stage_deck(kit, cell, related, output, sides, transition, load):
+def stage_deck(kit, cell, related, output, sides, transition, load, sense="negative_unate"):
     corner = kit.corner("tt")
     body, ports = cut_subcircuit(kit.netlist, cell)
     vdd = corner.vdd
@@ -157,6 +157,8 @@ def stage_deck(kit, cell, related, output, sides, transition, load):
         fall_start=f"{fall_start:.7g}", fall_end=f"{fall_start + swing:.7g}",
         ports=" ".join(nodes[pin] for pin in ports), step=f"{STEP:g}", stop=f"{fall_start + EDGE_SPACING:.7g}",
         middle=f"{0.5 * vdd:g}", lower=f"{LOWER * vdd:g}", upper=f"{UPPER * vdd:g}",
+        after_rise="rise" if sense == "positive_unate" else "fall",
+        after_fall="fall" if sense == "positive_unate" else "rise",
     )
 
 
@@ -173,11 +175,11 @@ def read_measures(text, names):
     return values
 
 
-def simulate(kit, cell, folder):
-    related, _, output, sides, transition, load = ARCS[cell]
+def simulate(kit, cell, folder, arc=None):
+    related, sense, output, sides, transition, load = arc or ARCS[cell]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
-    (folder / "hand.sp").write_text(stage_deck(kit, cell, related, output, sides, transition, load))
+    (folder / "hand.sp").write_text(stage_deck(kit, cell, related, output, sides, transition, load, sense))
     completed = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
                                stdin=subprocess.DEVNULL)
     (folder / "hand.out").write_text(completed.stdout + completed.stderr)
@@ -506,3 +508,76 @@ def test_review_point_matches_written_table(kit, tmp_path):
                              case["transition"], case["load"])[case["table"]]
     assert within(figure, written), (f"{cell} {arc.label()} {case['table']}: simulated {figure * 1e12:.2f} ps, "
                                      f"written {written * 1e12:.2f} ps")
+
+
+# per-state values of the report against the separate deck
+
+ADDER = "sky130_fd_sc_hd__fa_1"
+
+
+def per_state_values(path, related, output, sense, side):
+    """Delay of each input edge at the middle point of the kit grid, from the per-state rows of a result file."""
+    import json
+
+    rows = [row for row in json.loads(Path(path).read_text())["per_state"]
+            if (row["related_pin"], row["output"], row["sense"]) == (related, output, sense)
+            and dict(row["side"]) == side]
+    if sorted(row["input_edge"] for row in rows) != ["fall", "rise"]:
+        raise HandError(f"{path}: {related}->{output} {sense} {side} has no per-state row of each input edge")
+    values = {}
+    for row in rows:
+        i, j = (len(row["index_1"]) - 1) // 2, (len(row["index_2"]) - 1) // 2
+        values[row["input_edge"]] = (row["index_1"][i], row["index_2"][j], row["delay"][i][j])
+    return values
+
+
+@pytest.mark.built
+@pytest.mark.ngspice
+def test_side_state_values_match_own_simulation(kit, tmp_path):
+    # CIN to SUM positive_unate holds two side states; each state's reported delay is checked against its own run,
+    # and the two states part by more than the bound, so values reported under the wrong state would fail
+    path = ROOT / "build" / "results" / "sky130hd" / "tt" / f"{ADDER}.json"
+    measured, reported = {}, {}
+    for side in ({"A": 0, "B": 0}, {"A": 1, "B": 1}):
+        name = "".join(f"{pin}{value}" for pin, value in side.items())
+        values = per_state_values(path, "CIN", "SUM", "positive_unate", side)
+        (transition, load), = {(t, c) for t, c, _ in values.values()}
+        run = simulate(kit, ADDER, tmp_path / name, ("CIN", "positive_unate", "SUM", side, transition, load))
+        measured[name] = {"rise": run["cell_rise"], "fall": run["cell_fall"]}
+        reported[name] = {edge: value[2] for edge, value in values.items()}
+        for edge in ("rise", "fall"):
+            assert within(measured[name][edge], reported[name][edge]), (
+                f"{ADDER} CIN->SUM {side} input {edge}: simulated {measured[name][edge] * 1e12:.2f} ps, "
+                f"reported {reported[name][edge] * 1e12:.2f} ps")
+    for edge in ("rise", "fall"):
+        assert not within(measured["A0B0"][edge], reported["A1B1"][edge])
+        assert not within(measured["A1B1"][edge], reported["A0B0"][edge])
+
+
+@pytest.mark.parametrize("rows, reason", [
+    ([], "no per-state row of each input edge"),
+    ([{"input_edge": "rise"}], "no per-state row of each input edge"),
+])
+def test_per_state_values_need_both_edges(tmp_path, rows, reason):
+    import json
+
+    base = {"related_pin": "CIN", "output": "SUM", "sense": "positive_unate", "side": [["A", 0], ["B", 0]],
+            "index_1": [1e-11, 2e-11, 3e-11], "index_2": [1e-15, 2e-15], "delay": [[1e-12] * 2] * 3}
+    path = tmp_path / "cell.json"
+    path.write_text(json.dumps({"per_state": [{**base, **row} for row in rows]}))
+    with pytest.raises(HandError, match=reason):
+        per_state_values(path, "CIN", "SUM", "positive_unate", {"A": 0, "B": 0})
+
+
+def test_per_state_values_take_the_middle_point(tmp_path):
+    import json
+
+    # the middle of a 3 by 2 grid is the second transition and the first load
+    base = {"related_pin": "CIN", "output": "SUM", "sense": "positive_unate", "side": [["A", 1], ["B", 1]],
+            "index_1": [1e-11, 2e-11, 3e-11], "index_2": [1e-15, 2e-15],
+            "delay": [[1e-12, 2e-12], [3e-12, 4e-12], [5e-12, 6e-12]]}
+    path = tmp_path / "cell.json"
+    path.write_text(json.dumps({"per_state": [{**base, "input_edge": "rise"},
+                                              {**base, "input_edge": "fall", "delay": [[7e-12] * 2] * 3}]}))
+    values = per_state_values(path, "CIN", "SUM", "positive_unate", {"A": 1, "B": 1})
+    assert values == {"rise": (2e-11, 1e-15, 3e-12), "fall": (2e-11, 1e-15, 7e-12)}

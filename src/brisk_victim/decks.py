@@ -313,8 +313,10 @@ def receiver_lines(prefix, net, cell, ports, cell_inputs, receiver_pin, supplies
     return lines
 
 
-def victim_nodes(ports, output, node):
-    return " ".join(node if port == output else port for port in ports)
+def victim_nodes(ports, output, node, shared):
+    """Ports of one victim copy: the measured output on node, inputs and supplies shared, every other output open
+    on a node of its own, because the coupled and quiet copies of a cell of two outputs must not be joined."""
+    return " ".join(node if port == output else port if port in shared else f"{node}_{port}" for port in ports)
 
 
 def ramp_span(times):
@@ -375,6 +377,7 @@ def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
     for prefix, node_aggressor in (("c", "aggressor"), ("q", "quiet")):
         lines[prefix] = "\n".join(net_lines(prefix, point.net, node_aggressor) + receiver_lines(
             prefix, point.net, arc.cell, ports, point.cell_inputs, point.receiver_pin, supplies))
+    shared = set(point.cell_inputs) | set(kit.supplies)
     output_edge = point.output_edge
     values = {f"v{round(level * 100):02d}": number(level_voltage(level, output_edge, vdd)) for level in (0.05, 0.5, 0.95)}
     text = template("coupled.sp").substitute(
@@ -382,8 +385,8 @@ def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
         models="\n".join(kit.model_lines(corner_name)), cell_file=Path(cell_file), params=params_text(params),
         temp=number(corner.temp), sources=sources, related=arc.related_pin, ramp=ramp_words,
         aggressor=aggressor_words, quiet_level=number(aggressor[0][1]),
-        coupled_ports=victim_nodes(ports, arc.output, "c0"), coupled_net=lines["c"],
-        quiet_ports=victim_nodes(ports, arc.output, "q0"), quiet_net=lines["q"],
+        coupled_ports=victim_nodes(ports, arc.output, "c0", shared), coupled_net=lines["c"],
+        quiet_ports=victim_nodes(ports, arc.output, "q0", shared), quiet_net=lines["q"],
         coupled_node=f"c{point.net.far}", quiet_node=f"q{point.net.far}", output_edge=output_edge,
         step=number(step), stop=number(stop), **values)
 
@@ -444,7 +447,8 @@ def glitch_deck(kit, corner_name, point, cell_file, stretch=0):
         cell=point.cell, output=point.output, state=state, aggressor_edge=edge,
         models="\n".join(kit.model_lines(corner_name)), cell_file=Path(cell_file), params=params_text(params),
         temp=number(corner.temp), sources=sources, aggressor=aggressor_words,
-        ports=victim_nodes(ports, point.output, "n0"), net=net, node=node, step=number(step), stop=number(stop))
+        ports=victim_nodes(ports, point.output, "n0", set(point.cell_inputs) | set(kit.supplies)), net=net,
+        node=node, step=number(step), stop=number(stop))
 
     # half of the peak depends on the peak, so the width is measured in the control block
     positive = edge == "rise"

@@ -172,7 +172,7 @@ def cell_report(kit, corner_name, build, commit, signoff=None):
     if signoff is not None:
         median = kit_median(signoff, corner_name)
         lines += ["", "## Kit median", "",
-                  f"`signoff run signoff/{median['name']}.toml` on this build ended in {median['verdict']}. Its "
+                  f"`signoff run signoff/{median['name']}.toml` on this build ended in SIGNOFF {median['verdict']}. Its "
                   f"reference check compares every delay and slew entry of the written library with the kit's own "
                   f"table at the same index and gives the median relative difference, {median['value']:.2f} % over "
                   f"{median['entries']} entries ({median['figure']}, bound 25 % on the plain netlist). Each cell's "

@@ -18,9 +18,9 @@ cout $output 0 $load
 
 .tran $step $stop 0 $step
 
-* inverting arc, so the rising input makes the falling output
-.measure tran cell_fall trig v($related) val=$middle rise=1 targ v($output) val=$middle fall=1
-.measure tran cell_rise trig v($related) val=$middle fall=1 targ v($output) val=$middle rise=1
+* output edges after the rising and the falling input, by the arc's sense
+.measure tran cell_$after_rise trig v($related) val=$middle rise=1 targ v($output) val=$middle $after_rise=1
+.measure tran cell_$after_fall trig v($related) val=$middle fall=1 targ v($output) val=$middle $after_fall=1
 .measure tran fall_transition trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1
 .measure tran rise_transition trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1
 .end

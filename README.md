@@ -10,7 +10,7 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 
 | command | what it does |
 |---|---|
-| `make build` | the main job: characterises every cell of kits/sky130hd.toml at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises every crosstalk victim of the kit (clkinv_8, a21oi_1, mux2_2 and fa_1) over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
+| `make build` | the main job: characterises every cell of kits/sky130hd.toml at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises every crosstalk victim of the kit (clkinv_8, a21oi_1 and mux2_2) over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
 | `make test` | CI's command: unit tests, the library and the crosstalk tables of the kit's fixed CI sample of victims (`sample` in kits/sky130hd.toml, now clkinv_8), the checks on them (the mapping of designs/adder4_mux.v among them), `signoff run signoff/sky130hd-sample.toml` (the playback bench of the sample and the planted faults) and the pending list |
 
 `make test-whole` does what `make test` does for every victim, with `signoff run signoff/sky130hd.toml`, outside CI, because the whole crosstalk study does not fit CI's two-core budget (doc/budget.md). Its checks include those marked `whole`, which read the tables of victims outside the sample.

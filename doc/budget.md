@@ -2,21 +2,21 @@
 
 CI must end within 60 minutes on a two-core machine, with at least 10 minutes in reserve. The whole crosstalk study does not fit that budget (design review, X18), so CI builds a fixed sample. `make test` builds the whole timing library of sky130_fd_sc_hd at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), the crosstalk tables of the kit's sample of victims (`sample` in kits/sky130hd.toml, clkinv_8 alone) and signs them off with signoff/sky130hd-sample.toml, whose two crosstalk faults are planted on clkinv_8. `make test-whole` builds every victim and signs off with signoff/sky130hd.toml, by command and outside CI.
 
-The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit efc04a6, with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while nothing else ran on those cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS.
+The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit 05e9260, with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while other ngspice jobs ran on the machine's other six cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS.
 
 | step | make target | wall s |
 |---|---|---|
-| virtual environment and install | setup | 38 |
-| unit tests (pytest -m "not built") | unit | 108 |
-| characterisation of both cells from an empty cache, model fits included | characterise | 113 |
-| Liberty writing with grid refinement and the held-out gate | liberty | 8 |
-| crosstalk study of clkinv_8 from an empty cache, tables and their gate | xtalk-sample | 410 |
-| hand checks on the built library and tables (pytest -m "built and not whole") | check | 45 |
-| `signoff run signoff/sky130hd-sample.toml`, with the playback bench and both fault rebuilds (faults 610 s) | signoff-sample | 637 |
-| pending list and its check | pending | 4 |
-| total | test | 1363 |
+| virtual environment and install | setup | 41 |
+| unit tests (pytest -m "not built") | unit | 128 |
+| characterisation of the six cells from an empty cache, model fits included | characterise | 934 |
+| Liberty writing with grid refinement and the held-out gate | liberty | 7 |
+| crosstalk study of clkinv_8 from an empty cache, tables and their gate | xtalk-sample | 413 |
+| hand checks and the mapping on the built library and tables (pytest -m "built and not whole") | check | 54 |
+| `signoff run signoff/sky130hd-sample.toml`, with the playback bench and the four fault rebuilds (faults 698 s) | signoff-sample | 736 |
+| pending list and its check | pending | 3 |
+| total | test | 2316 |
 
-That is 23 minutes, 27 minutes inside the budget and 17 inside its reserve. The run of commit 21107dc, the same split with the earlier crosstalk method, took 1049 s on the same two cores (xtalk-sample 304 s, faults 449 s).
+That is 39 minutes, 21 minutes inside the budget and 11 inside its reserve. The run of commit efc04a6, with clkinv_8 and a21oi_1 alone, took 1363 s (characterise 113 s, faults 610 s).
 
 ## The six-cell timing library
 
@@ -51,21 +51,25 @@ With S the serial part (fits, candidate deviations, tables) and P the runs, six 
 
 ## The whole build by command
 
-`make test-whole` on two cores takes, by the figures above, about 38 + 108 + 113 + 8 s for set-up, unit tests and the library, 477 + 1984 s for both crosstalk studies, about 60 s for every hand check and about 700 s for the sign-off of both victims with the same fault rebuilds, about 58 minutes in all. It was not timed on two cores. On six cores the crosstalk of both victims took 1165 s of wall time and `signoff run signoff/sky130hd.toml` on that build 275 s (faults 249 s).
+`make test-whole` on two cores takes, by the figures above, about 41 + 128 + 934 + 7 s for set-up, unit tests and the six-cell library, 477 + 1984 s for the crosstalk of clkinv_8 and a21oi_1, about 2340 s for that of mux2_2 (scratch build xm took 2337 s of wall time on two jobs), about 60 s for every hand check and about 800 s for the sign-off of the three victims with the four fault rebuilds, about 95 minutes in all. It was not timed on two cores.
 
 ## The four sky130 victims
 
-At a21oi_1's runs per track (81 training and held-out runs per delta-delay track plus 34 break-search runs and one window run, 39 per glitch track), mux2_2 (48 delta-delay and 16 glitch tracks) would take about 6200 runs and fa_1 (144 and 32) about 17,900. At 0.67 CPU s a run that is about 35 and 100 minutes on two cores, so both go into the whole build and not into CI's sample. With one delta-delay model per track and side, no model comes near the training cap of 5000 points.
+At a21oi_1's runs per track (81 training and held-out runs per delta-delay track plus 34 break-search runs and one window run, 39 per glitch track), mux2_2 (48 delta-delay and 16 glitch tracks) would take about 6200 runs and fa_1 (144 and 32) about 17,900. mux2_2 took 4945 runs and 4418 CPU s in scratch build xm (two jobs, with four more ngspice jobs on the same eight cores), 0.89 CPU s a run, so both go into the whole build and not into CI's sample.
+
+A coupled deck holds the coupled and the quiet victim, each with a receiver on every node past its own, so a deck of fa_1 holds eight copies of that cell of 28 devices. Its runs took 3.9 CPU s each in scratch build xf, which was stopped after 3997 runs in 65 minutes on four jobs when its decks were found to join the two copies' SUM outputs (design review, L6). At that rate fa_1's 17,900 runs come to about 19 CPU hours, about 10 hours on two cores, and fa_1 stays off the victims until that cost is cut (release1:crosstalk:sky130_fd_sc_hd__fa_1 in signoff/pending). With one delta-delay model per track and side, no model comes near the training cap of 5000 points.
 
 ## Faults
 
-signoff copies the project with its build for each fault and runs the fault's build there, and a cache key holds no build folder (design review, X11), so each rebuild runs only the decks that its patch changes. Both faults are planted on clkinv_8.
+signoff copies the project with its build for each fault and runs the fault's build there, and a cache key holds no build folder (design review, X11), so each rebuild runs only the decks that its patch changes. The two crosstalk faults are planted on clkinv_8's crosstalk, the length fault on clkinv_8's prepared netlist (one file per cell, design review DR6) and the edge swap on the Liberty assembly of mux2_2.
 
-| fault | runs in its build | of the clean study's | CPU s | where the time goes |
-|---|---|---|---|---|
-| coupling_x2 | 620 | 699 | 902 | every coupled run, all of which the patch changes, and every model fit of the cell again |
-| glitch_polarity | 234 | 699 | 184 | the 4 glitch tracks' runs, whose aggressor edge the patch flips |
+| fault | runs in its build | of the clean study's | CPU s | build wall s | where the time goes |
+|---|---|---|---|---|---|
+| coupling_x2 | 620 | 693 | 938 | 666 | every coupled run, all of which the patch changes, and every model fit of the cell again |
+| glitch_polarity | 234 | 693 | 176 | 242 | the 4 glitch tracks' runs, whose aggressor edge the patch flips |
+| clkinv_8_pulldown_length | 96 | 96 | 79 | 121 | every timing run of clkinv_8, whose prepared netlist the patch changes, its fits, and the library |
+| mux2_edge_swap | 0 | | | 25 | the library written again from the results |
 
-The run counts and CPU seconds are those the builds printed in the two-core CI run of commit efc04a6, where signoff ran both at once and its faults check took 610 s. At 1000 times the coupling, as the architecture's table of faults has it, each coupled run took the 5000-step cap at 7.1 CPU s and the rebuild more than 3700 s on two cores (commit 0e0b5cc), so the fault scales the coupling by 2 (design review, X10).
+The figures are those the builds printed, and the wall times those of their logs, in the two-core CI run of commit 05e9260, where signoff ran two fault builds at a time and its faults check took 698 s. The coupling fault's build sets the length of the check, and the other three ran beside it. At 1000 times the coupling, as the architecture's table of faults has it, each coupled run took the 5000-step cap at 7.1 CPU s and the rebuild more than 3700 s on two cores (commit 0e0b5cc), so the fault scales the coupling by 2 (design review, X10).
 
 Every fit runs on one BLAS thread. The slow and fast corners are not built.

@@ -164,7 +164,7 @@ The crosstalk study characterises a victim cell on a pi net with a coupled aggre
 | decks/coupled.sp | two identical victims driven by the same ramp in one transient, each on its own copy of the net with its receivers; one net's coupling capacitors go to the aggressor ramp, the other's to a source held at the aggressor's initial level | last 50 % crossing of both receiver pins in the output's direction, first 50 % crossing of the coupled one, the quiet one's 5 and 95 % points, and both pins at the stop time |
 | decks/glitch.sp | one victim with every input held, on its net, coupled to the aggressor ramp | the receiver pin before the aggressor starts and at the stop time; in the control block, its extreme and the two crossings of half the peak |
 
-The receivers are copies of the victim cell on one of its inputs (the receiver pin), with the other inputs at ground and the output open, so the playback bench needs only the one netlist that signoff supplies. Delta delay and glitch are measured at the receiver pin on the far node, and every row names that pin and node. The coupling capacitance is split evenly over the net's nodes. Delta delay is the coupled victim's last 50 % crossing less the quiet victim's. A point settles when both receiver pins end within 2 % of the final rail, or for a glitch when the pin is back within 2 % of its quiet level, which must lie within 10 % of the rail that the switch-level evaluation gives. The stop time is that of the stage deck with the net's resistance added to the driver's and the net's capacitance, the receivers' pin capacitance and the coupling capacitance added to the load, all taken from the values as rendered.
+The receivers are copies of the victim cell on one of its inputs (the receiver pin), with the other inputs at ground and the outputs open, so the playback bench needs only the one netlist that signoff supplies. The coupled and the quiet victim share their inputs and supplies, and any output but the measured one is left open on a node of each copy's own. Delta delay and glitch are measured at the receiver pin on the far node, and every row names that pin and node. The coupling capacitance is split evenly over the net's nodes. Delta delay is the coupled victim's last 50 % crossing less the quiet victim's. A point settles when both receiver pins end within 2 % of the final rail, or for a glitch when the pin is back within 2 % of its quiet level, which must lie within 10 % of the rail that the switch-level evaluation gives. The stop time is that of the stage deck with the net's resistance added to the driver's and the net's capacitance, the receivers' pin capacitance and the coupling capacitance added to the load, all taken from the values as rendered.
 
 The tables of kits/sky130hd.toml are these. The coupling range is a rule of the net, so every victim on a net has the same one.
 
