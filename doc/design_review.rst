@@ -431,7 +431,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - fixed
    * - L5
      - ABC picks few of the library's cells
-     - On the library of scratch build b3, ABC maps designs/adder4_mux.v onto nand2_1, clkinv_8 and a21oi_1 only, so the mapping does not reach mux2_2, fa_1 or buf_1. fa_1 is left out by ABC's default script as a cell of two outputs.
+     - On the library of scratch build b3 and on that of the CI run of commit 05e9260, ABC maps designs/adder4_mux.v onto nand2_1, clkinv_8 and a21oi_1 only, so the mapping does not reach mux2_2, fa_1 or buf_1. fa_1 is left out by ABC's default script as a cell of two outputs.
      - low
      - None. The mapping check asks for no unmapped cell and no warning, which holds, and the cells ABC leaves out are judged by signoff's arcs check.
      - ``brisk-victim map`` in the built checks

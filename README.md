@@ -44,34 +44,34 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 
 ## Results
 
-Timing comes from a clean clone at commit a521e76 on two cores with an empty cache (reports/sky130hd_tt.md) and from the benchmark at commit 7a5833c on eight cores with eight jobs (reports/benchmark_sky130hd_tt.md). Timing runs include the held-out runs. The sweep simulates the kit's grid for every side state and input edge and refines it from its own runs by the writer's rule, counting every run.
+Timing comes from the clean-clone CI run of commit 05e9260 on two cores with an empty cache (reports/sky130hd_tt.md) and from the benchmark at that code on four jobs pinned to four of the machine's eight cores, with one repeat, while other ngspice jobs ran on the other cores (reports/benchmark_sky130hd_tt.md). Timing runs include the held-out runs. The sweep simulates the kit's grid for every side state and input edge and refines it from its own runs by the writer's rule, counting every run.
 
-| figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
-|---|---|---|
-| timing runs of the study against the sweep | 96 of 1176 | 440 of 4006 |
-| CPU seconds of the study against the sweep (benchmark medians) | 59.0 of 391.6 | 75.6 of 495.6 |
-| arcs and edges stopped by the stop rule | 0 of 2 | 7 of 10 |
-| worst model error at a held-out point, share of its bound | 0.43 | 0.52 |
-| worst written table at a held-out point, share of its bound | 0.40 | 0.43 |
-| signoff arcs items passed | 9 of 9 | 27 of 27 |
+| cell | tracks | timing runs of the study against the sweep | CPU seconds of the study against the sweep | tracks stopped by the stop rule | worst held-out error of the models, share of the bound | worst written table at a held-out point | signoff arcs items passed |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 2 | 96 of 1176 | 76.9 of 552.0 | 0 of 2 | 0.42 | 0.39 | 9 of 9 |
+| sky130_fd_sc_hd__a21oi_1 | 10 | 452 of 4006 | 119.7 of 619.7 | 6 of 10 | 0.49 | 0.42 | 27 of 27 |
+| sky130_fd_sc_hd__mux2_2 | 12 | 562 of 2627 | 254.2 of 997.1 | 10 of 12 | 0.34 | 0.40 | 35 of 35 |
+| sky130_fd_sc_hd__fa_1 | 36 | 1587 of 7647 | 1179.8 of 4143.1 | 30 of 36 | 0.77 | 0.83 | 75 of 75 |
+| sky130_fd_sc_hd__nand2_1 | 4 | 192 of 1940 | 48.0 of 288.3 | 2 of 4 | 0.51 | 0.45 | 18 of 18 |
+| sky130_fd_sc_hd__buf_1 | 2 | 88 of 416 | 31.5 of 72.0 | 1 of 2 | 0.30 | 0.41 | 9 of 9 |
 
-Over both cells the study took 0.10 of the sweep's runs and 0.15 of its CPU seconds.
+Over the six cells the study took 0.17 of the sweep's runs and 0.26 of its CPU seconds. `signoff run signoff/sky130hd-sample.toml` in that CI run passed 173 of 173 arcs items and put the kit median at 12.78 % over 5353 entries (bound 25 %), fa_1 furthest at 17.9 %. Yosys mapped designs/adder4_mux.v onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 with the written library alone, and OpenSTA timed it with no warning (Method, Mapping).
 
-Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Study figures come from `brisk-victim xtalk` from an empty build folder on six jobs with the code of commit 9b55a6e (scratch build b12, reports/xtalk_sky130hd_tt.md) and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on two jobs at that commit. Playback figures come from `signoff run signoff/sky130hd.toml` on that build (Method, section Crosstalk).
+Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Study figures come from `brisk-victim xtalk` from an empty build folder on four jobs with the code of commit 6401c01 (scratch build whole2, reports/xtalk_sky130hd_tt.md) and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. Playback figures come from `signoff run signoff/sky130hd.toml` on that build with the committed points, which `brisk-victim playback-points` chose from it (Method, section Crosstalk).
 
-| figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 |
-|---|---|---|
-| crosstalk runs of the study against its sweep | 699 of 1985 | 5340, sweep not run |
-| CPU seconds of the study against its sweep | 835 of 2177 | 3574, sweep not run |
-| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 28 of 40, 16 of 16, 16 of 16 |
-| tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 2 of 4 | 6 of 40, 16 of 16 |
-| runs that crossed 50 % more than once, breaks found | 0, 0 | 202, 41 rows on 7 tracks |
-| worst held-out error of the written tables, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.28, 0.23, 0.51 | 0.38, 0.31, 0.51 |
-| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak) | 0.54, 15.9 mV (29 points) | 0.50, 9.3 mV (95 points) |
+| figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 | sky130_fd_sc_hd__mux2_2 |
+|---|---|---|---|
+| crosstalk runs of the study against its sweep | 693 of 1985 | 5364, sweep not run | 4945, sweep not run |
+| CPU seconds of the study against its sweep | 615 of 2177 | 3285, sweep not run | 4783, sweep not run |
+| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 24 of 40, 16 of 16, 16 of 16 | 42 of 48, 16 of 16, 16 of 16 |
+| tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 2 of 4 | 6 of 40, 16 of 16 | 26 of 48, 15 of 16 |
+| runs that crossed 50 % more than once, breaks found | 0, 0 | 202, 41 rows on 7 tracks | 0, 0 |
+| worst held-out error of the written tables, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.28, 0.23, 0.51 | 0.38, 0.29, 0.51 | 0.39, 0.30, 0.32 |
+| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak) | 0.48, 15.9 mV (29 points) | 0.96, 11.1 mV (138 points) | 0.65, 12.8 mV (188 points) |
 
-The 12 a21oi_1 delta-delay tables that are not written stand in signoff/pending by their keys with their measured errors. Seven are the tables of every track with a skew break (long net, opposite aggressor), each worst just below its lowest break row, where the study bisects the coupling at which the break vanishes only once (design review, X21). Four are short-net tables whose delta delay falls steeply against skew and reach the point limit (X20), and one misses by 1.40 times the bound at a delta delay near zero. The skew-break row stays in signoff/pending.
+The delta-delay tables that are not written stand in signoff/pending by their keys with their measured errors. On a21oi_1 they are the 7 tables of every track with a skew break (long net, opposite aggressor), each worst just below its lowest break row (design review, X21), 4 short-net tables whose delta delay falls steeply against skew (X20), one that misses by 1.40 times the bound at a delta delay near zero, and 4 that passed their held-out gate but missed at the playback points chosen from this build by 1.04 to 1.91 times (L8). On mux2_2 they are 5 long-net tables with the input rising and an opposite aggressor, which reach the point limit of refinement and miss at held-out points by 1.24 to 23.66 times, and S to X (A0=1 A1=0, input falling, opposite, long net), which missed at playback by 1.67 times. fa_1 is not a crosstalk victim yet (design review, L7).
 
-`signoff run signoff/sky130hd.toml` on that build ended in SIGNOFF PASS, with both faults caught by a value (glitch_polarity at 569.16 mV against 30 mV and coupling_x2 at 9.16 times the delta-delay bound, both on clkinv_8). CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml: the clean-clone CI run of commit efc04a6 on two cores took 1363 s and ended in SIGNOFF PASS, with the same playback figures for clkinv_8 and both faults caught at the same values (doc/budget.md).
+`signoff run signoff/sky130hd.toml` on that build, with the six-cell library of the CI run below, ended in SIGNOFF PASS with its six spec rows and the four faults. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with the four faults, each caught by a value (glitch_polarity at 569.16 mV against 30 mV, coupling_x2 at 9.16 times the delta-delay bound, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, in the clean-clone CI run of commit 05e9260, which took 2316 s on two cores, doc/budget.md).
 
 ## Open items
 

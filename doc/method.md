@@ -131,7 +131,7 @@ Every table starts from the kit's index grid for that cell and table kind. Bilin
 | `ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").` | the design has no latch, and the default script's scorr step looks for equivalent latches |
 | `ABC: Warning: Detected 1 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").` | the default script maps onto single-output cells, so the full adder is left out of the mapping |
 
-On the library of scratch build b3, ABC mapped the design onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 (53 cells, 415.398 um2), and OpenSTA put the worst path from b[0] to result[3] at 1.107 ns.
+On the library of the clean-clone CI run of commit 05e9260, ABC mapped the design onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 (53 cells, 415.398 um2), and OpenSTA put the worst path from b[0] to result[3] at 1.105 ns. ABC chose none of mux2_2, fa_1 and buf_1 (design review, L5).
 
 ## Benchmark
 
@@ -248,16 +248,19 @@ Both faults are planted on clkinv_8, the victim of CI's fixed sample, so that th
 
 ### Cost and results
 
-`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. Over the domain of this release the study (`brisk-victim --build B xtalk --kit sky130hd --corner tt --jobs 6`, scratch build b12) and the sweep of clkinv_8 (`... xtalk-sweep ... --jobs 2 --cell sky130_fd_sc_hd__clkinv_8`) were run on this machine (8 cores) with the code of commit 9b55a6e, the study before that commit, each from an empty build folder and pinned to cores of their own. CPU seconds include child processes.
+`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. The study of the three victims (`brisk-victim --build B xtalk --kit sky130hd --corner tt --jobs 4`, scratch build whole2) ran on four cores of this eight-core machine with the code of commit 6401c01, from an empty build folder, and the sweep of clkinv_8 (`... xtalk-sweep ... --jobs 2 --cell sky130_fd_sc_hd__clkinv_8`) with the code of commit 9b55a6e. CPU seconds include child processes.
 
-| cell | study runs | sweep runs | study CPU s | sweep CPU s | study wall s | sweep wall s |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 699 | 1985 | 835 | 2177 | 238 | 1155 |
-| sky130_fd_sc_hd__a21oi_1 | 5340 | not run | 3574 | not run | 923 | not run |
+| cell | study runs | sweep runs | study CPU s | sweep CPU s |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 693 | 1985 | 615 | 2177 |
+| sky130_fd_sc_hd__a21oi_1 | 5364 | not run | 3285 | not run |
+| sky130_fd_sc_hd__mux2_2 | 4945 | not run | 4783 | not run |
 
-On clkinv_8 the study took 0.35 of the sweep's runs and 0.38 of its CPU seconds, and the sweep's tables hold 580 points against the study's 614. The sweep of a21oi_1 was not run over this domain. Its written and left-out tables hold 77,138 grid points, and the sweep simulates every point of its own refined grids and every midpoint and cell centre it checks, so it would take more than 77,138 runs against the study's 5340, more than 14 hours of CPU at the study's 0.67 s a run.
+On clkinv_8 the study took 0.35 of the sweep's runs and 0.28 of its CPU seconds, and the sweep's tables hold 580 points against the study's 614. The sweeps of a21oi_1 and mux2_2 were not run over this domain. Their written and left-out tables hold 77,133 and 8254 grid points, and the sweep simulates every point of its own refined grids and every midpoint and cell centre it checks, so it would take more runs than that.
 
-In that build every clkinv_8 table passed its gate: the worst held-out errors of the written tables were 0.28 of the bound for delta delay, 0.23 for glitch peak and 0.51 for glitch width. Of a21oi_1's 72 tables, all 32 glitch tables passed (worst 0.31 and 0.51) and 28 of the 40 delta-delay tables (worst 0.38). The other 12 stand in signoff/pending by their keys: the 7 with a break, whose worst errors are 5.22 to 111.49 of the bound, each just below the lowest break row (design review, X21), the 4 short-net tables with input falling and an opposite aggressor that reach the point limit on a steep fall (X20), 3 of them at 8.73 to 9.92 of the bound, and one at 1.40 of the bound where the delta delay is near zero. 202 runs of a21oi_1 crossed 50 % more than once, none of clkinv_8. Of a21oi_1's delta-delay tracks 6 stopped by the stop rule and 34 at the run limit of 80, and every one of clkinv_8 by the stop rule.
+In that build every clkinv_8 table passed its gate: the worst held-out errors of the written tables were 0.28 of the bound for delta delay, 0.23 for glitch peak and 0.51 for glitch width. Of a21oi_1's 72 tables, all 32 glitch tables passed (worst 0.29 and 0.51) and 28 of the 40 delta-delay tables (worst 0.38). The other 12 stand in signoff/pending by their keys: the 7 with a break, whose worst errors are 5.22 to 111.49 of the bound, each just below the lowest break row (design review, X21), the 4 short-net tables with input falling and an opposite aggressor that reach the point limit on a steep fall (X20), 3 of them at 8.73 to 9.92 of the bound, and one at 1.40 of the bound where the delta delay is near zero. Of mux2_2's 80 tables, all 32 glitch tables passed (worst 0.30 and 0.32) and 43 of the 48 delta-delay tables. The 5 that miss are long-net tables with the input rising and an opposite aggressor, which reach the point limit of refinement and miss at held-out points by 1.24 to 23.66 times the bound (A0 to X with A1=1 S=0: table 62.8 ps against 15.4 ps at 3.37 fF). 202 runs of a21oi_1 crossed 50 % more than once, none of clkinv_8 or mux2_2. Of the delta-delay tracks, 6 of a21oi_1's 40 and 26 of mux2_2's 48 stopped by the stop rule and the others at the run limit of 80, and every one of clkinv_8 by the stop rule.
+
+The playback points chosen from that build found five more tables beyond the bound whose held-out gates had passed (design review, L8): four of a21oi_1 at 1.04 to 1.91 times the bound and mux2_2 S to X (A0=1 A1=0, input falling, opposite, long net) at 1.67 times. They are left out by rows that name the miss at playback. Over the written tables the playback bench then gives 0.48, 0.96 and 0.65 of the delta-delay bound and 15.9, 11.1 and 12.8 mV of glitch peak for clkinv_8, a21oi_1 and mux2_2 (29, 138 and 188 points).
 
 ## Kit and tool hazards
 

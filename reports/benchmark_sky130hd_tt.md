@@ -1,8 +1,8 @@
 # Benchmark sky130hd tt
 
-Written by the benchmark command, `brisk-victim benchmark --kit sky130hd --corner tt --jobs 8 --repeats 2 --per-process`, at commit 7a5833c, on a machine with 8 cores (8 available to the process) and with 8 jobs.
+Written by the benchmark command, `brisk-victim --build /tmp/s4/bench benchmark --kit sky130hd --corner tt --jobs 4 --repeats 1`, at commit 6401c01, on a machine with 8 cores (4 available to the process) and with 4 jobs.
 
-The study (`brisk-victim characterise`) is compared with a brute-force sweep (`brisk-victim sweep`) of the same cells. The sweep runs every point of the kit's grid for each side state and input edge through the batched runner, and it refines that grid from its own simulated midpoints and cell centres by the rule of the Liberty writer, counting every run. Each command ran as a child process in its own emptied build folder, so each started from an empty cache, and sweep and study alternated over 2 repeats. CPU seconds are user and system time with child processes included.
+The study (`brisk-victim characterise`) is compared with a brute-force sweep (`brisk-victim sweep`) of the same cells. The sweep runs every point of the kit's grid for each side state and input edge through the batched runner, and it refines that grid from its own simulated midpoints and cell centres by the rule of the Liberty writer, counting every run. Each command ran as a child process in its own emptied build folder, so each started from an empty cache, and sweep and study alternated over 1 repeats. CPU seconds are user and system time with child processes included.
 
 The study's count is its timing runs, training and held-out with reruns included. Its CPU seconds also hold the pin-capacitance runs and the assembly of the Liberty tables, neither of which the sweep has.
 
@@ -12,32 +12,27 @@ Run counts are those of the first repeat, and CPU and wall seconds are medians o
 
 | cell | sweep runs | study runs | runs ratio | sweep CPU s | study CPU s | CPU ratio | sweep wall s | study wall s | wall ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 1176 | 96 | 0.08 | 391.6 | 59.0 | 0.15 | 84.3 | 15.0 | 0.18 |
-| sky130_fd_sc_hd__a21oi_1 | 4006 | 440 | 0.11 | 495.6 | 75.6 | 0.15 | 120.4 | 25.6 | 0.21 |
-| total | 5182 | 536 | 0.10 | 887.2 | 134.6 | 0.15 | 204.7 | 40.6 | 0.20 |
+| sky130_fd_sc_hd__clkinv_8 | 1176 | 96 | 0.08 | 552.0 | 76.9 | 0.14 | 194.9 | 31.3 | 0.16 |
+| sky130_fd_sc_hd__a21oi_1 | 4006 | 452 | 0.11 | 619.7 | 119.7 | 0.19 | 247.5 | 59.8 | 0.24 |
+| sky130_fd_sc_hd__mux2_2 | 2627 | 562 | 0.21 | 997.1 | 254.2 | 0.25 | 314.5 | 99.8 | 0.32 |
+| sky130_fd_sc_hd__fa_1 | 7647 | 1587 | 0.21 | 4143.1 | 1179.8 | 0.28 | 1316.0 | 420.9 | 0.32 |
+| sky130_fd_sc_hd__nand2_1 | 1940 | 192 | 0.10 | 288.3 | 48.0 | 0.17 | 117.1 | 24.8 | 0.21 |
+| sky130_fd_sc_hd__buf_1 | 416 | 88 | 0.21 | 72.0 | 31.5 | 0.44 | 30.4 | 16.8 | 0.55 |
+| total | 17812 | 2977 | 0.17 | 6672.2 | 1710.1 | 0.26 | 2220.4 | 653.3 | 0.29 |
 
 | figure | study / sweep | bound | verdict |
 |---|---|---|---|
-| runs | 0.10 | 0.33 | met |
-| CPU seconds | 0.15 | 0.50 | met |
+| runs | 0.17 | 0.33 | met |
+| CPU seconds | 0.26 | 0.50 | met |
 
 ## Each repeat
 
 | repeat | cell | sweep CPU s | study CPU s | sweep wall s | study wall s |
 |---|---|---|---|---|---|
-| 1 | sky130_fd_sc_hd__clkinv_8 | 407.3 | 60.7 | 85.6 | 14.9 |
-| 1 | sky130_fd_sc_hd__a21oi_1 | 504.6 | 79.6 | 122.0 | 27.0 |
-| 1 | total | 911.9 | 140.4 | 207.6 | 41.9 |
-| 2 | sky130_fd_sc_hd__clkinv_8 | 375.8 | 57.3 | 83.0 | 15.1 |
-| 2 | sky130_fd_sc_hd__a21oi_1 | 486.6 | 71.5 | 118.9 | 24.2 |
-| 2 | total | 862.4 | 128.8 | 201.8 | 39.3 |
-
-## Sweep with one process a point
-
-The same sweep with every point in its own ngspice process and no cache, as a user's script runs it today, was run once and is given for information only.
-
-| cell | runs | CPU s | wall s | study / per-process CPU |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 1176 | 674.7 | 94.1 | 0.09 |
-| sky130_fd_sc_hd__a21oi_1 | 4006 | 1426.0 | 193.0 | 0.05 |
-| total | 5182 | 2100.7 | 287.1 | 0.06 |
+| 1 | sky130_fd_sc_hd__clkinv_8 | 552.0 | 76.9 | 194.9 | 31.3 |
+| 1 | sky130_fd_sc_hd__a21oi_1 | 619.7 | 119.7 | 247.5 | 59.8 |
+| 1 | sky130_fd_sc_hd__mux2_2 | 997.1 | 254.2 | 314.5 | 99.8 |
+| 1 | sky130_fd_sc_hd__fa_1 | 4143.1 | 1179.8 | 1316.0 | 420.9 |
+| 1 | sky130_fd_sc_hd__nand2_1 | 288.3 | 48.0 | 117.1 | 24.8 |
+| 1 | sky130_fd_sc_hd__buf_1 | 72.0 | 31.5 | 30.4 | 16.8 |
+| 1 | total | 6672.2 | 1710.1 | 2220.4 | 653.3 |

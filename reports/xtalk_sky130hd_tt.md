@@ -1,6 +1,6 @@
 # sky130hd tt crosstalk
 
-Made by `brisk-victim xtalk --kit sky130hd --corner tt` at commit 9b55a6e (scratch build b12, run before that commit with its code) and `brisk-victim xtalk-report --kit sky130hd --corner tt` at commit efc04a6, from an empty cache unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` (commit 9b55a6e) where its results are in the build folder.
+Made by `brisk-victim xtalk --kit sky130hd --corner tt` at commit 6401c01 and `brisk-victim xtalk-report --kit sky130hd --corner tt` at commit 6401c01, from an empty cache unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` (commit 9b55a6e) where its results are in the build folder.
 
 ## Run counts
 
@@ -8,8 +8,9 @@ The study's runs include its anchor runs (the quiet victim at a few couplings), 
 
 | cell | study runs | anchor, window, scan runs | written table points | sweep runs | study CPU s | sweep CPU s | cores | rounds |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 699 | 16, 8, 176 | 614 | 1985 | 835 | 2177 | 8 | 12 |
-| sky130_fd_sc_hd__a21oi_1 | 5340 | 80, 40, 1353 | 77138 | not run | 3574 | not run | 8 | 11 |
+| sky130_fd_sc_hd__clkinv_8 | 693 | 16, 8, 176 | 614 | 1985 | 615 | 2177 | 8 | 12 |
+| sky130_fd_sc_hd__a21oi_1 | 5364 | 80, 40, 1353 | 77133 | not run | 3285 | not run | 8 | 10 |
+| sky130_fd_sc_hd__mux2_2 | 4945 | 96, 48, 1056 | 8254 | not run | 4783 | not run | 8 | 12 |
 
 ## Stopping
 
@@ -21,6 +22,8 @@ A delta-delay track stops on its leave-one-out and last-round errors in delta de
 | sky130_fd_sc_hd__clkinv_8 | glitch | 4 | 2 | 2 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__a21oi_1 | delta | 40 | 6 | 34 | 0 | 202 | 41 |
 | sky130_fd_sc_hd__a21oi_1 | glitch | 16 | 16 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2_2 | delta | 48 | 26 | 22 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2_2 | glitch | 16 | 15 | 1 | 0 | 0 | 0 |
 
 ## Breaks
 
@@ -76,9 +79,12 @@ Every track has its held-out points from a Sobol sequence with a seed of its own
 
 | cell | figure | tables written | tables left out | points | model MAE | table MAE | worst model / bound | worst table / bound | worst written track |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | delta_delay | 8 | 0 | 48 | 0.014 ps | 0.052 ps | 0.13 | 0.28 | A->Y negative_unate [-] input fall same victim 1.225e-10 aggressor 1.225e-10 net long |
+| sky130_fd_sc_hd__clkinv_8 | delta_delay | 8 | 0 | 48 | 0.014 ps | 0.052 ps | 0.11 | 0.28 | A->Y negative_unate [-] input fall same victim 1.225e-10 aggressor 1.225e-10 net long |
 | sky130_fd_sc_hd__clkinv_8 | glitch_peak | 4 | 0 | 16 | 1.387 mV | 1.520 mV | 0.15 | 0.23 | glitch [A=0] net short |
 | sky130_fd_sc_hd__clkinv_8 | glitch_width | 4 | 0 | 16 | 0.117 ps | 0.512 ps | 0.33 | 0.51 | glitch [A=1] net long |
-| sky130_fd_sc_hd__a21oi_1 | delta_delay | 28 | 12 | 168 | 0.041 ps | 0.086 ps | 0.34 | 0.38 | B1->Y negative_unate [A1=0 A2=0] input rise same victim 1.225e-10 aggressor 1.225e-10 net long |
-| sky130_fd_sc_hd__a21oi_1 | glitch_peak | 16 | 0 | 64 | 0.416 mV | 1.579 mV | 0.19 | 0.31 | glitch [A1=0 A2=0 B1=0] net short |
-| sky130_fd_sc_hd__a21oi_1 | glitch_width | 16 | 0 | 64 | 0.269 ps | 0.733 ps | 0.27 | 0.51 | glitch [A1=0 A2=0 B1=0] net short |
+| sky130_fd_sc_hd__a21oi_1 | delta_delay | 24 | 16 | 144 | 0.040 ps | 0.086 ps | 0.34 | 0.38 | B1->Y negative_unate [A1=0 A2=0] input rise same victim 1.225e-10 aggressor 1.225e-10 net long |
+| sky130_fd_sc_hd__a21oi_1 | glitch_peak | 16 | 0 | 64 | 0.534 mV | 1.527 mV | 0.17 | 0.29 | glitch [A1=0 A2=0 B1=0] net short |
+| sky130_fd_sc_hd__a21oi_1 | glitch_width | 16 | 0 | 64 | 0.183 ps | 0.649 ps | 0.21 | 0.51 | glitch [A1=0 A2=0 B1=0] net short |
+| sky130_fd_sc_hd__mux2_2 | delta_delay | 42 | 6 | 252 | 0.035 ps | 0.073 ps | 0.30 | 0.39 | A0->X positive_unate [A1=1 S=0] input rise same victim 1.225e-10 aggressor 1.225e-10 net long |
+| sky130_fd_sc_hd__mux2_2 | glitch_peak | 16 | 0 | 64 | 0.664 mV | 1.262 mV | 0.22 | 0.30 | glitch [A0=1 A1=0 S=1] net short |
+| sky130_fd_sc_hd__mux2_2 | glitch_width | 16 | 0 | 64 | 0.088 ps | 0.244 ps | 0.12 | 0.32 | glitch [A0=1 A1=0 S=1] net short |
