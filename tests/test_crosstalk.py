@@ -111,6 +111,50 @@ def test_gate_fails_an_open_window_and_an_unconverged_grid():
     assert verdict([track("a", [(0.1, 0.1)], breaks=[found])]).passed
 
 
+# the node judge
+
+def noded(label, nodes, held_out=((0.1, 0.1),), failed=()):
+    judged = track(label, list(held_out), failed=failed)
+    key = judged["tables"]["delta_delay"]["key"]
+    judged["nodes"] = [{"kind": "delta_delay", "key": key, "place": "node", "coupling": coupling, "second": 0.0,
+                        "simulated": 1e-11, "model": 1e-11, "table": 1e-11, "model_ratio": 0.0, "table_ratio": ratio}
+                       for coupling, ratio in nodes]
+    return judged
+
+
+def test_node_just_past_the_bound_fails_and_just_inside_passes():
+    assert verdict([noded("a", [(1e-15, 0.99)])]).passed
+    failing = verdict([noded("a", [(1e-15, 1.01)])])
+    assert not failing.passed
+    assert failing.worst["place"] == "node" and failing.worst["ratio"] == 1.01
+    assert "judged node" in crosstalk.miss_text(failing)
+
+
+def test_nodes_of_unequal_error_give_one_verdict_in_either_order():
+    for nodes in ([(1e-15, 0.4), (2e-15, 1.3)], [(2e-15, 1.3), (1e-15, 0.4)]):
+        found = verdict([noded("a", nodes)])
+        assert not found.passed and found.worst["coupling"] == 2e-15 and found.worst["ratio"] == 1.3
+    for nodes in ([(1e-15, 0.4), (2e-15, 0.7)], [(2e-15, 0.7), (1e-15, 0.4)]):
+        found = verdict([noded("a", nodes)])
+        assert found.passed and found.worst["coupling"] == 2e-15
+
+
+def test_node_worse_than_every_held_out_point_sets_the_worst():
+    found = verdict([noded("a", [(3e-15, 0.9)], held_out=[(0.2, 0.3)])])
+    assert found.passed and found.worst["place"] == "node" and found.worst["ratio"] == 0.9
+    found = verdict([noded("a", [(3e-15, 0.1)], held_out=[(0.2, 0.3)])])
+    assert found.worst.get("place") != "node" and found.worst["ratio"] == 0.3
+
+
+def test_failed_node_run_fails_the_table():
+    found = verdict([noded("a", [(1e-15, 0.1)], failed=[{"kind": "node"}])])
+    assert not found.passed and "1 node runs failed" in found.problems[0]
+
+
+def test_node_with_an_error_that_is_not_finite_fails():
+    assert not verdict([noded("a", [(1e-15, float("nan"))])]).passed
+
+
 # setup and pending rows
 
 def test_setup_of_the_kit(sky130):
@@ -486,7 +530,7 @@ def test_xtalk_exits_3_on_written_tables_that_miss(tmp_path, monkeypatch, proble
     written = []
     monkeypatch.setattr(crosstalk, "CrosstalkStudy", WrittenStudy)
     monkeypatch.setattr(crosstalk, "results", lambda study, tables, started: {"runs": 0, "brute_force_runs": 0,
-                                                                              "tracks": []})
+                                                                              "node_runs": 0, "tracks": []})
     monkeypatch.setattr(crosstalk, "judge", lambda data: {})
     monkeypatch.setattr(crosstalk, "listing_problems", lambda verdicts, listed: list(problems))
     monkeypatch.setattr(crosstalk, "table_rows", lambda study, tables, left_out: [])
@@ -607,3 +651,96 @@ def test_delta_models_per_track_and_glitch_models_per_cell(anchored):
     assert ("glitch_peak", None) in keys and ("glitch_width", None) in keys
     assert {key for key in keys if key[0] == "delta_delay"} == {("delta_delay", stream) for stream in delta}
     assert {key for key in keys if key[0] == "delta_after"} == {("delta_after", stream) for stream in delta}
+
+
+class NodeStudy(crosstalk.CrosstalkStudy):
+    """A study over one delta-delay track on a 3 by 3 grid, whose model reads the simulated value everywhere but at
+    the nodes named wrong, until it trains on them."""
+
+    def __init__(self, wrong, limits=crosstalk.Limits()):
+        self.tracks = [crosstalk.Track("delta", Net("short", (1e-15,), ()), 0)]
+        self.limits = limits
+        self.playback = []
+        self.written = None
+        self.wrong = set(wrong)
+        self.fits = 0
+
+    # every value under the 2 ps floor of the bound, so the bound is alike at every node
+    def truth(self, coupling, second):
+        return 1e-13 * coupling / 1e-15 + 0.01 * second
+
+    def key(self, track, kind):
+        return "xtalk:test/delta_delay"
+
+    def predict(self, kind, track, couplings, seconds, crossings=None, deviation=True):
+        trained = {(c, s) for c, s, _ in track.training}
+        values = [self.truth(c, s) + (2.5e-12 if (c, s) in self.wrong and (c, s) not in trained else 0.0)
+                  for c, s in zip(np.atleast_1d(couplings), np.atleast_1d(seconds))]
+        # deviation grows with coupling, so the largest-deviation nodes lie on the top row
+        return np.array(values), np.atleast_1d(couplings) / 1e-15 * 1e-13
+
+    def simulate(self, requests):
+        for track, coupling, second, kind in requests:
+            value = {"delta": self.truth(coupling, second), "crossings": 1}
+            {"training": track.training, "node": track.nodes}.get(kind, track.unseen).append(
+                (coupling, second, value))
+
+    def fit(self):
+        self.fits += 1
+
+    def track_tables(self, track):
+        first, second = (1e-15, 2e-15, 4e-15), (-1e-11, 0.0, 1e-11)
+        x, y = np.meshgrid(first, second, indexing="ij")
+        values = self.predict("delta_delay", track, x.ravel(), y.ravel())[0].reshape(x.shape)
+        return {(track.stream, "delta_delay"): crosstalk.Written(first, second, values, True)}
+
+
+def test_node_miss_is_trained_on_and_judged_again_at_fresh_nodes():
+    study = NodeStudy({(4e-15, 0.0)}, crosstalk.Limits(node_deviation=1, node_drawn=1, node_rounds=3))
+    study.judge_nodes()
+    track = study.tracks[0]
+    rows = study.node_rows(track, study.tables())
+    judged = {(row["coupling"], row["second"]) for row in rows}
+    trained = {(c, s) for c, s, _ in track.training}
+    # the first round takes the top row's first node by deviation and its second as the largest-coupling row's node
+    assert trained == {(4e-15, 0.0)} and track.node_refined == 1 and study.fits == 1
+    assert not judged & trained and all(row["table_ratio"] <= 1.0 for row in rows)
+    assert len(judged) + len(trained) == len(track.nodes) + len(track.training)
+
+
+def test_node_miss_that_stays_after_the_last_round_stands():
+    wrong = {(c, s) for c in (1e-15, 2e-15, 4e-15) for s in (-1e-11, 0.0, 1e-11)}
+    study = NodeStudy(wrong, crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=2))
+    study.judge_nodes()
+    track = study.tracks[0]
+    # the top row's three nodes miss over the first two rounds and train the model; the third round takes two nodes
+    # of the middle row, whose misses stand against the table
+    assert track.node_refined == 3 and study.fits == 2 and len(track.nodes) == 2
+    rows = study.node_rows(track, study.tables())
+    assert len(rows) == 2 and all(row["table_ratio"] > 1.0 for row in rows)
+
+
+def test_nodes_skip_training_held_out_and_playback_points(monkeypatch):
+    study = NodeStudy(set(), crosstalk.Limits(node_deviation=9, node_drawn=0, node_rounds=0))
+    track = study.tracks[0]
+    track.training.append((4e-15, 1e-11, {"delta": 0.0, "crossings": 1}))
+    track.unseen.append((4e-15, 0.0, {"delta": 0.0, "crossings": 1}))
+    study.playback = [{"axes": (4e-15, -1e-11)}]
+    monkeypatch.setattr(crosstalk, "matches", lambda point, owner, candidate: True)
+    chosen = study.choose_nodes(track, study.tables(), 0)
+    assert len(chosen) == 6 and not {(4e-15, 1e-11), (4e-15, 0.0), (4e-15, -1e-11)} & set(chosen)
+    # the largest deviation first: what is left of the top row
+    assert chosen[0][0] == 2e-15
+
+
+def test_glitch_nodes_take_the_fastest_aggressor_column():
+    study = NodeStudy(set(), crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=0))
+    track = study.tracks[0]
+    track.kind = "glitch"
+    study.predict = lambda kind, track, c, s, crossings=None, deviation=True: (np.zeros(len(c)), np.asarray(c) * 1.0)
+    first, second = (1e-15, 2e-15, 4e-15), (1e-11, 3e-11, 1e-10)
+    table = crosstalk.Written(first, second, np.zeros((3, 3)), True)
+    chosen = study.choose_nodes(track, {(0, "glitch_peak"): table}, 0)
+    # the largest deviation (top row), then the top row's next best, then the fastest column's best
+    assert chosen[0][0] == 4e-15 and any(s == 1e-11 for _, s in chosen)
+    assert len(chosen) == 3

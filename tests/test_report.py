@@ -237,3 +237,22 @@ def test_kit_median_needs_its_files(tmp_path):
     (folder / "models" / "reference.tt.csv").unlink()
     with pytest.raises(ReportError, match="no reference table"):
         kit_median(folder, "tt")
+
+
+@pytest.mark.parametrize("ratios", [(0.4, 0.9), (0.9, 0.4)])
+def test_xtalk_report_node_errors(sky130, tmp_path, ratios):
+    folder = tmp_path / "xtalk" / "sky130hd" / "tt"
+    folder.mkdir(parents=True)
+    cell = sky130.crosstalk["victims"][0]
+    kit = SimpleNamespace(name=sky130.name, crosstalk={**sky130.crosstalk, "victims": [cell]})
+    data = xtalk_results(cell, 1e-12)
+    delta, left, _ = data["tracks"]
+    delta["nodes"] = [dict(delta["unseen"][0], place="node", table_ratio=ratio) for ratio in ratios]
+    delta["node_runs"], delta["node_refined"] = 3, 1
+    # a node of the left-out table is far beyond its bound and not among the written tables' figures
+    left["nodes"] = [dict(left["unseen"][0], place="node", table_ratio=5.0)]
+    left["node_runs"], left["node_refined"] = 2, 1
+    (folder / f"{cell}.json").write_text(json.dumps(data))
+    text = xtalk_report(kit, "tt", tmp_path, "abc1234")
+    assert f"| {cell} | delta_delay | 1 | 5 | 2 | 2 | 0.90 | delta track |" in text
+    assert f"| {cell} | glitch_peak | 1 | 0 | 0 | 0 | | not judged |" in text

@@ -196,13 +196,15 @@ def characterise_xtalk(arguments):
         crosstalk.write_csv(folder / f"{cell}.csv", crosstalk.table_rows(study, tables, left_out))
         crossed = sum(track["crossings"] + track["scan_crossings"] for track in data["tracks"])
         print(f"{cell}: {data['runs']} crosstalk runs against {data['brute_force_runs']} points in its written tables, "
-              f"{study.rounds} rounds, {study.cpu_seconds:.0f} s CPU, {crossed} runs crossed 50 % more than once -> "
+              f"{study.rounds} rounds, {data['node_runs']} node runs, {study.cpu_seconds:.0f} s CPU, {crossed} runs "
+              f"crossed 50 % more than once -> "
               f"{folder / (cell + '.csv')}")
         written = {key for key in verdicts if key not in left_out}
         for kind in crosstalk.KINDS:
             worst = crosstalk.worst_of(verdicts, kind, written)
             if worst is not None:
-                print(f"  {kind}: worst held-out over the written tables {crosstalk.describe(worst)}")
+                print(f"  {kind}: worst at held-out points and judged nodes over the written tables "
+                      f"{crosstalk.describe(worst)}")
     write_atomic(folder / "xtalk-schema.json", crosstalk.SCHEMA.read_text())
     if failures:
         for line in failures:

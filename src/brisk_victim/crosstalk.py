@@ -31,6 +31,7 @@ DELTA_SCALE = 40e-12
 XTALK_SEED = 53
 XTALK_UNSEEN_SEED = 59
 XTALK_CANDIDATE_SEED = 61
+XTALK_NODE_SEED = 67
 
 
 class CrosstalkError(Exception):
@@ -138,6 +139,12 @@ class Limits:
     row_points: int = 5
     halvings: int = 6
     break_rounds: int = 3
+    # node judge: per written table and round, the nodes of largest predictive deviation over the bound, one on the
+    # largest-coupling row, one on the fastest-aggressor column of a glitch table and a few drawn with a fixed seed,
+    # because deviation alone misses what the model has not sampled
+    node_deviation: int = 3
+    node_drawn: int = 2
+    node_rounds: int = 3
 
 
 @dataclass
@@ -169,6 +176,9 @@ class Track:
     held_out: tuple = ()
     training: list = field(default_factory=list)
     unseen: list = field(default_factory=list)
+    nodes: list = field(default_factory=list)
+    node_runs: int = 0
+    node_refined: int = 0
     failed: list = field(default_factory=list)
     runs: int = 0
     checks: list = field(default_factory=list)
@@ -231,6 +241,7 @@ class CrosstalkStudy:
         self.playback = playback or []
         self.receiver_capacitance = None
         self.models = {}
+        self.written = None
         self.optimised_at = {}
         self.owners = {}
         self.cpu_seconds = 0.0
@@ -319,11 +330,13 @@ class CrosstalkStudy:
             if kind in ("anchor", "sweep", "window", "scan"):
                 continue
             track.runs += runs
+            if kind == "node":
+                track.node_runs += runs
             if value is None:
                 track.failed.append((coupling, second, kind, log))
                 continue
             entry = (float(coupling), float(second), value)
-            (track.training if kind == "training" else track.unseen).append(entry)
+            {"training": track.training, "node": track.nodes}.get(kind, track.unseen).append(entry)
         return outcomes
 
     def measure_receiver(self):
@@ -724,7 +737,9 @@ class CrosstalkStudy:
                 self.edge_points(track)])))
             for coupling, second in track.held_out:
                 requests.append((track, coupling, second, "unseen"))
-        return sample_rounds(self, requests)
+        sample_rounds(self, requests)
+        self.judge_nodes()
+        return self
 
     def edge_points(self, track):
         """Held-out points of a delta-delay track at its largest coupling inside both ends of the window, and where it
@@ -824,25 +839,129 @@ class CrosstalkStudy:
 
     def tables(self):
         """Per track and kind, the written table on the start grid plus refinement; a table that reached the point
-        limit is kept for its report and fails its gate."""
+        limit is kept for its report and fails its gate. Once the node judge has run, its last tables stand."""
+        if self.written is not None:
+            return dict(self.written)
         result = {}
         for track in self.tracks:
-            kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
-            for kind in kinds:
-                if track.breaks:
-                    result[(track.stream, kind)] = self.break_table(track)
-                    continue
-
-                def evaluate(x, y, kind=kind, track=track):
-                    shape = np.shape(x)
-                    return self.predict(kind, track, np.ravel(x), np.ravel(y), deviation=False)[0].reshape(shape)
-
-                first, second = self.start_grid(track)
-                first, second, converged = liberty.refine(first, second, evaluate, bound=BOUNDS[kind],
-                                                          max_points=self.limits.max_points)
-                x, y = np.meshgrid(first, second, indexing="ij")
-                result[(track.stream, kind)] = Written(tuple(first), tuple(second), evaluate(x, y), converged)
+            result.update(self.track_tables(track))
         return result
+
+    def track_tables(self, track):
+        result = {}
+        kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
+        for kind in kinds:
+            if track.breaks:
+                result[(track.stream, kind)] = self.break_table(track)
+                continue
+
+            def evaluate(x, y, kind=kind, track=track):
+                shape = np.shape(x)
+                return self.predict(kind, track, np.ravel(x), np.ravel(y), deviation=False)[0].reshape(shape)
+
+            first, second = self.start_grid(track)
+            first, second, converged = liberty.refine(first, second, evaluate, bound=BOUNDS[kind],
+                                                      max_points=self.limits.max_points)
+            x, y = np.meshgrid(first, second, indexing="ij")
+            result[(track.stream, kind)] = Written(tuple(first), tuple(second), evaluate(x, y), converged)
+        return result
+
+    # node judge
+
+    def node_candidates(self, track, kind, table):
+        """Grid nodes of a written table that a node run may take: none that a training, held-out, judged or playback
+        run already holds, and none inside a break's bracket, where a reader returns both sides."""
+        x, y = (axis.ravel() for axis in np.meshgrid(table.first, table.second, indexing="ij"))
+        nodes = np.column_stack([x, y])
+        taken = [(c, s) for c, s, _ in self.points(track) + track.unseen + track.nodes]
+        taken += [(c, s) for c, s, _, _ in track.failed]
+        taken += [point["axes"] for point in self.playback if matches(point, self, track)]
+        drop = {i for i, _ in sampling.same_points(nodes, np.array(taken))} if taken else set()
+        if table.after is not None:
+            low, high = bracket_at(track.breaks, np.clip(x, track.breaks[0]["coupling"], track.breaks[-1]["coupling"]))
+            inside = ~np.isnan(low) & (x >= track.breaks[0]["coupling"] * (1 - 1e-9)) & (y > low) & (y < high)
+            drop |= set(np.flatnonzero(inside).tolist())
+        return nodes[[i for i in range(len(nodes)) if i not in drop]]
+
+    def choose_nodes(self, track, tables, round_):
+        """The nodes of one round for each table of a track: the largest predictive deviation over the bound, the
+        largest-coupling row, the fastest-aggressor column of a glitch table, and a few drawn with a fixed seed."""
+        chosen = []
+        for index, kind in enumerate(sorted(kind for stream, kind in tables if stream == track.stream)):
+            nodes = self.node_candidates(track, kind, tables[(track.stream, kind)])
+            nodes = nodes[[i for i in range(len(nodes)) if not chosen or not sampling.same_points(
+                nodes[i:i + 1], np.array(chosen))]] if len(nodes) else nodes
+            if not len(nodes):
+                continue
+            figure, deviation = self.predict(kind, track, nodes[:, 0], nodes[:, 1])
+            ratios = deviation / BOUNDS[kind](figure)
+            picked = sampling.pick(ratios, self.limits.node_deviation)
+            named = [nodes[:, 0] >= nodes[:, 0].max() * (1 - 1e-9)]
+            if track.kind == "glitch":
+                named.append(nodes[:, 1] <= nodes[:, 1].min() * (1 + 1e-9))
+            for mask in named:
+                within = np.flatnonzero(mask)
+                order = [int(within[i]) for i in sampling.pick(ratios[within], len(within))]
+                picked += [i for i in order if i not in picked][:1]
+            rest = [i for i in range(len(nodes)) if i not in picked]
+            generator = np.random.default_rng([XTALK_NODE_SEED, track.stream, round_, index])
+            count = min(self.limits.node_drawn, len(rest))
+            picked += [rest[i] for i in sorted(generator.choice(len(rest), size=count, replace=False))] if count else []
+            chosen += [tuple(map(float, nodes[i])) for i in picked]
+        return chosen
+
+    def node_rows(self, track, tables, nodes=None):
+        """Judged node runs of a track that it does not train on (all of them unless nodes are given), against the
+        written tables."""
+        rows = []
+        kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
+        for coupling, second, value in track.nodes if nodes is None else nodes:
+            for kind in kinds:
+                actual = float(self.figure(kind, self.targets(kind, [value]))[0])
+                crossings = [value.get("crossings", 1)] if kind == "delta_delay" else None
+                model = float(self.predict(kind, track, [coupling], [second], crossings, deviation=False)[0][0])
+                written = tables[(track.stream, kind)].read(coupling, second, crossings)
+                bound = float(BOUNDS[kind](np.array(actual)))
+                rows.append({"stream": track.stream, "key": self.key(track, kind), "kind": kind, "place": "node",
+                             "coupling": coupling, "second": second, "crossings": value.get("crossings", 1),
+                             "simulated": actual, "model": model, "table": written,
+                             "model_ratio": abs(model - actual) / bound, "table_ratio": abs(written - actual) / bound})
+        return rows
+
+    def judge_nodes(self):
+        """Judge every written table at its own grid nodes, each simulated like a held-out point. A track whose table
+        misses at a node trains on that run, its tables are written again and judged at fresh nodes, up to
+        node_rounds times; a miss in the last round stands in the table's verdict. Runs that pass stay judged
+        against the final tables."""
+        tables = self.tables()
+        active = [track for track in self.tracks]
+        for round_ in range(self.limits.node_rounds + 1):
+            requests = [(track, coupling, second, "node") for track in active
+                        for coupling, second in self.choose_nodes(track, tables, round_)]
+            judged = {id(track): len(track.nodes) for track in active}
+            self.simulate(requests)
+            missed = []
+            for track in active:
+                fresh = track.nodes[judged[id(track)]:]
+                rows = self.node_rows(track, tables, fresh)
+                misses = {(row["coupling"], row["second"]) for row in rows if row["table_ratio"] > 1.0}
+                if misses and round_ < self.limits.node_rounds:
+                    track.training += [entry for entry in fresh if (entry[0], entry[1]) in misses]
+                    track.nodes = [entry for entry in track.nodes if (entry[0], entry[1]) not in misses]
+                    track.node_refined += len(misses)
+                    missed.append(track)
+            if not missed:
+                break
+            self.fit()
+            changed = {track.stream for track in missed}
+            if any(track.kind == "glitch" for track in missed):
+                changed |= {track.stream for track in self.tracks if track.kind == "glitch"}
+            for track in self.tracks:
+                if track.stream in changed:
+                    tables.update(self.track_tables(track))
+            active = missed
+        self.written = tables
+        return tables
 
     def break_table(self, track):
         """A delta-delay table with a break: one grid per side, each refined on its own model, on the union of their
@@ -912,7 +1031,7 @@ class CrosstalkStudy:
                     model = float(self.predict(kind, track, [coupling], [second], crossings, deviation=False)[0][0])
                     written = tables[(track.stream, kind)].read(coupling, second, crossings)
                     bound = float(BOUNDS[kind](np.array(actual)))
-                    rows.append({"stream": track.stream, "key": self.key(track, kind), "kind": kind,
+                    rows.append({"stream": track.stream, "key": self.key(track, kind), "kind": kind, "place": "held-out",
                                  "coupling": coupling, "second": second, "crossings": value.get("crossings", 1),
                                  "simulated": actual, "model": model, "table": written,
                                  "model_ratio": abs(model - actual) / bound, "table_ratio": abs(written - actual) / bound})
@@ -1157,16 +1276,20 @@ class Verdict:
 
 
 def judge(data):
-    """Per table key: the worst held-out error over the bound, of the model and of the written table, and the
-    problems that fail a table whatever its errors (a failed held-out run, fewer settled held-out runs than the track
-    drew, a grid at its point limit, a window whose late end stayed open)."""
+    """Per table key: the worst error over the bound at the held-out points, of the model and of the written table,
+    and at the judged grid nodes, of the written table, and the problems that fail a table whatever its errors (a
+    failed held-out or node run, fewer settled held-out runs than the track drew, a grid at its point limit, a window
+    whose late end stayed open)."""
     verdicts = {}
     for track in data["tracks"]:
         failed = [item for item in track["failed"] if item["kind"] == "unseen"]
+        failed_nodes = [item for item in track["failed"] if item["kind"] == "node"]
         for kind, table in track["tables"].items():
             problems, worst = [], None
             if failed:
                 problems.append(f"{track['label']}: {len(failed)} held-out runs failed")
+            if failed_nodes:
+                problems.append(f"{track['label']}: {len(failed_nodes)} node runs failed")
             rows = [row for row in track["unseen"] if row["kind"] == kind]
             if len(rows) < track["held_out"]:
                 problems.append(f"{track['label']} {kind}: {len(rows)} settled held-out runs of {track['held_out']}")
@@ -1176,13 +1299,14 @@ def judge(data):
                 skew, delta = track["window_open"]
                 problems.append(f"{track['label']}: the window's late end stayed open, delta delay "
                                 f"{delta * 1e12:.1f} ps at skew {skew * 1e12:.1f} ps and the largest coupling")
-            for row in rows:
-                for source in ("model", "table"):
-                    ratio = row[f"{source}_ratio"]
-                    if not math.isfinite(ratio):
-                        problems.append(f"{track['label']} {kind}: {source} error is not finite")
-                    elif worst is None or ratio > worst["ratio"]:
-                        worst = dict(row, ratio=ratio, source=source, label=track["label"])
+            judged = [(row, source) for row in rows for source in ("model", "table")]
+            judged += [(row, "table") for row in track.get("nodes", []) if row["kind"] == kind]
+            for row, source in judged:
+                ratio = row[f"{source}_ratio"]
+                if not math.isfinite(ratio):
+                    problems.append(f"{track['label']} {kind}: {source} error is not finite")
+                elif worst is None or ratio > worst["ratio"]:
+                    worst = dict(row, ratio=ratio, source=source, label=track["label"])
             if worst is None and not problems:
                 problems.append(f"{track['label']} {kind}: no settled held-out run")
             verdicts[table["key"]] = Verdict(kind, worst, tuple(problems))
@@ -1190,7 +1314,8 @@ def judge(data):
 
 
 def worst_of(verdicts, kind, keys=None):
-    """The worst held-out error of one figure over the tables named in keys (every table when None)."""
+    """The worst error of one figure at held-out points and judged nodes over the tables named in keys (every table
+    when None)."""
     chosen = [verdict.worst for key, verdict in verdicts.items() if verdict.kind == kind
               and verdict.worst is not None and (keys is None or key in keys)]
     return max(chosen, key=lambda worst: worst["ratio"]) if chosen else None
@@ -1211,13 +1336,15 @@ def listing_problems(verdicts, listed):
 
 def miss_text(verdict):
     """One line with a failing table's measured error and its problems, for its row in the pending list."""
-    parts = [] if verdict.worst is None else [f"worst held-out {describe(verdict.worst)}"]
+    parts = [] if verdict.worst is None else [f"worst {describe(verdict.worst)}"]
     return "; ".join(parts + list(verdict.problems))
 
 
 def describe(worst):
     unit, scale = ("mV", 1e3) if worst["kind"] == "glitch_peak" else ("ps", 1e12)
-    return (f"{worst['label']} {worst['kind']} at {worst['coupling'] * 1e15:.3g} fF and {worst['second']:.4g}: "
+    place = "judged node" if worst.get("place") == "node" else "held-out point"
+    return (f"{worst['label']} {worst['kind']} at the {place} at {worst['coupling'] * 1e15:.3g} fF and "
+            f"{worst['second']:.4g}: "
             f"{worst['source']} {worst[worst['source']] * scale:.3f} {unit} against {worst['simulated'] * scale:.3f} "
             f"{unit}, {worst['ratio']:.2f} of the bound")
 
@@ -1244,6 +1371,8 @@ def results(study, tables, started):
                        for kind in kinds},
             "failed": [{"coupling": c, "second": s, "kind": kind, "log": log} for c, s, kind, log in track.failed],
             "unseen": [row for row in errors if row["stream"] == track.stream],
+            "nodes": study.node_rows(track, tables), "node_runs": track.node_runs,
+            "node_refined": track.node_refined,
         })
     grid = sum(len(table.first) * len(table.second) * (1 if table.after is None else 2)
                for (stream, kind), table in tables.items() if kind != "glitch_width")
@@ -1257,6 +1386,7 @@ def results(study, tables, started):
         "anchor_runs": study.anchor_runs, "pin_runs": study.pin_runs,
         "window_runs": sum(track.window_runs for track in study.tracks),
         "scan_runs": sum(track.scan_runs for track in study.tracks),
+        "node_runs": sum(track.node_runs for track in study.tracks),
         "brute_force_runs": grid, "receiver_capacitance": study.receiver_capacitance, "tracks": tracks,
     }
 

@@ -276,4 +276,28 @@ def xtalk_report(kit, corner_name, build, commit):
                          f"{model:.3f} {unit} | {table:.3f} {unit} | "
                          f"{max(row['model_ratio'] for row in rows):.2f} | "
                          f"{max(row['table_ratio'] for row in rows):.2f} | {label} |")
+    lines += ["", "## Errors at judged grid nodes", "",
+              "Every written table is judged at grid nodes of its own: those of largest predictive deviation over "
+              "the bound, one on the largest-coupling row, one on the fastest-aggressor column of a glitch table and "
+              "a few drawn with a fixed seed, each simulated. A table that misses at a node trains on that run and is "
+              "judged again at fresh nodes, a fixed count of rounds; the runs it trained on are counted as refined "
+              "and are no longer judged.", "",
+              "| cell | figure | tables written | node runs | refined on | judged nodes | worst table / bound | "
+              "worst written track |", "|---|---|---|---|---|---|---|---|"]
+    for data in loaded:
+        for kind in ("delta_delay", "glitch_peak", "glitch_width"):
+            family = "delta" if kind == "delta_delay" else "glitch"
+            tracks = [track for track in data["tracks"] if track["kind"] == family]
+            written = {key for key, verdict in data["verdicts"].items()
+                       if verdict["kind"] == kind and not verdict["listed"]}
+            rows = [(track, row) for track in tracks for row in track.get("nodes", [])
+                    if row["kind"] == kind and row["key"] in written]
+            runs = sum(track.get("node_runs", 0) for track in tracks)
+            refined = sum(track.get("node_refined", 0) for track in tracks)
+            if not rows:
+                lines.append(f"| {data['cell']} | {kind} | {len(written)} | {runs} | {refined} | 0 | | not judged |")
+                continue
+            track, worst = max(rows, key=lambda pair: pair[1]["table_ratio"])
+            lines.append(f"| {data['cell']} | {kind} | {len(written)} | {runs} | {refined} | {len(rows)} | "
+                         f"{worst['table_ratio']:.2f} | {track['label']} |")
     return "\n".join(lines) + "\n"

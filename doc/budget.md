@@ -49,6 +49,12 @@ The run limit went from 36 to 80 with six candidates a round (Method, Sampling a
 
 With S the serial part (fits, candidate deviations, tables) and P the runs, six jobs give S + P/6 = wall and S + P = CPU, so S is about 119 s and P about 716 s for clkinv_8, and 393 s and 3181 s for a21oi_1. On two cores that is about 477 s and 1984 s. a21oi_1's 33 minutes with the 23 of the sample would leave 4 minutes of the budget, inside its reserve, which is why it is built by command.
 
+## The node judge
+
+The node judge adds, per written table and round, 6 node runs on a delta-delay table and up to 12 on a glitch track's two tables (3 of largest deviation, the largest-coupling row, on a glitch table the fastest-aggressor column, and 2 drawn), and a table that misses trains on its run and is judged at fresh nodes up to 3 more times. Its first round is therefore at most 8 x 6 + 4 x 12 = 96 runs on clkinv_8, 40 x 6 + 16 x 12 = 432 on a21oi_1 and 48 x 6 + 16 x 12 = 480 on mux2_2, where the nodes of a glitch track's two tables coincide on their start grid and some runs are shared.
+
+It was counted on clkinv_8 with the code of this change, from the cache of a build of commit ecabd90 (scratch build m1, `brisk-victim --build /tmp/m1 xtalk --kit sky130hd --corner tt --cell sky130_fd_sc_hd__clkinv_8 --jobs 2` pinned to two cores): 121 node runs over four rounds, 4 of them trained on, 87 CPU s and 57 s of wall time, fits and tables included. CI's xtalk-sample step therefore grows by about 60 s, and each of the two crosstalk fault builds, which run the study of clkinv_8 again, by about the same, about 180 s in all on the 2316 s of the table above.
+
 ## The whole build by command
 
 `make test-whole` on two cores takes, by the figures above, about 41 + 128 + 934 + 7 s for set-up, unit tests and the six-cell library, 477 + 1984 s for the crosstalk of clkinv_8 and a21oi_1, about 2340 s for that of mux2_2 (scratch build xm took 2337 s of wall time on two jobs), about 60 s for every hand check and about 800 s for the sign-off of the three victims with the four fault rebuilds, about 95 minutes in all. It was not timed on two cores.

@@ -227,7 +227,13 @@ Every delta-delay track starts from the four corners of its domain (coupling in 
 
 Every track has four held-out points from a Sobol sequence of its own (seed 59). A delta-delay track has two more at its largest coupling, half a start-grid interval inside each end of the window, and where it has a break, one on each side of it half a start-grid interval from its bracket at the largest coupling, at the middle of its two highest break rows, where the bracket is read between rows, and at the middle of its lowest break row and the coupling below it where the break was not found, where the table has none. No held-out point is trained on, and the study refuses to fit when a held-out point or a committed playback point is in its training set. The model and the written table, each read on the side of the break that the held-out run shows, are judged against it, against max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak.
 
-`brisk-victim xtalk` judges every table on its own. A table fails when a held-out error is beyond its bound, when a held-out run of its track failed, when fewer of its track's held-out runs settled than were drawn, when its grid reached the point limit, or when its window stayed open. The build fails on a failing table unless signoff/pending leaves it out by its key (`xtalk:KIT/CORNER/CELL/KIND/...` with the table's key columns, as the crosstalk schema gives them) with its measured error, and it also fails when such a row stands on a table that passes or that the study does not have. The writer leaves out exactly the tables named there, and the command prints each failing table's key and measured error.
+`brisk-victim xtalk` judges every table on its own. A table fails when a held-out or node error is beyond its bound, when a held-out or node run of its track failed, when fewer of its track's held-out runs settled than were drawn, when its grid reached the point limit, or when its window stayed open. The build fails on a failing table unless signoff/pending leaves it out by its key (`xtalk:KIT/CORNER/CELL/KIND/...` with the table's key columns, as the crosstalk schema gives them) with its measured error, and it also fails when such a row stands on a table that passes or that the study does not have. The writer leaves out exactly the tables named there, and the command prints each failing table's key and measured error.
+
+### Node judge
+
+A written table's values are model readings, and predictive deviation alone does not point at what the model has not sampled, so after the last round every written table is also judged at grid nodes of its own, each simulated like a held-out point (`CrosstalkStudy.judge_nodes`). Per table and round the judge takes the 3 nodes of largest predictive deviation over the bound, the node of largest deviation on the largest-coupling row, on a glitch table also that on the fastest-aggressor column, and 2 nodes drawn with a fixed seed (67, with the track and round as streams) among the rest. A node that a training, held-out, judged or committed playback run already holds, or that lies inside a break's bracket, where a reader returns both sides, is not taken. A glitch track's two tables share their runs, and every run of a track is judged against each of its tables.
+
+A table that misses at a node, by more than its bound as a held-out point would, trains on that run. Its track's models are fitted again, its tables written again, and it is judged at fresh nodes, up to 3 times. A miss in the last round stands. At the end every node run that the track does not train on is judged against the final tables, so a node that passed before a later fit is judged again, and the table's verdict is the worst over its held-out points and those nodes. A node run that failed fails the table, as a failed held-out run does. The glitch models are one per cell, so a glitch track's miss writes every glitch table of the cell again.
 
 ### Tables
 
