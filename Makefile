@@ -59,8 +59,12 @@ signoff-sample:
 	signoff run signoff/$(KIT)-sample.toml | tee build/signoff-$(KIT)-sample.txt
 	tail -n 1 build/signoff-$(KIT)-sample.txt | grep -q "^SIGNOFF PASS "
 
+# the left-out crosstalk tables are judged on the build and sign-off that test or test-whole made
+PENDING_OPTIONS ?= --signoff build/signoff/$(KIT)-sample --sample
+test-whole: PENDING_OPTIONS = --signoff build/signoff/$(KIT)
+
 pending: setup
-	$(BIN)/brisk-victim pending
+	$(BIN)/brisk-victim pending $(PENDING_OPTIONS)
 
 # CI: the whole timing library and the kit's sample of crosstalk victims
 test: unit build-sample check signoff-sample pending

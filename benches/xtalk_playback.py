@@ -59,6 +59,7 @@ TOLERANCE = 1e-9
 SPLIT_TOLERANCE = 1e-6
 DELTA_SHARE = 0.05
 DELTA_FLOOR = 2e-12
+PEAK_BOUND_MV = 30.0
 QUIET_SHARE = 0.10
 SETTLE_SHARE = 0.02
 LEAD_SHARE = 0.1
@@ -72,6 +73,12 @@ LOG_LINES = 20
 
 # crash guard only: a run that reaches it fails the bench
 WALL_LIMIT = 900
+
+# a table left out by a pending row whose reason starts so is still played back, from the file of left-out tables
+# beside the written ones, and its worst goes to LEFT_OUT in the bench's folder and never into the spec figures
+PLAYBACK_MISS = "misses at playback"
+LEFT_OUT = "left-out.csv"
+LEFT_OUT_COLUMNS = ("key", "kind", "points", "worst_ratio")
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
@@ -126,6 +133,7 @@ class Job:
     table: float
     circuit: dict
     quiet_delay: float = 0.0
+    left_out: str = ""
 
 
 @dataclass
@@ -237,15 +245,16 @@ def read_subckts(path):
 
 
 def read_pending(path):
+    """Reasons by key."""
     path = Path(path)
     if not path.is_file():
         raise PlaybackError(f"{path}: pending list not found")
-    keys = set()
+    reasons = {}
     for line in path.read_text().splitlines():
-        words = line.split()
+        words = line.split(None, 1)
         if words and not words[0].startswith("#"):
-            keys.add(words[0])
-    return keys
+            reasons[words[0]] = words[1].strip() if len(words) > 1 else ""
+    return reasons
 
 
 def read_points(path, cell):
@@ -762,27 +771,53 @@ def glitch_error_mv(table, simulated):
     return abs(table - simulated) * 1e3
 
 
+def left_out_figures(outcomes):
+    """Per key of a table left out for a miss at playback: its kind, the points played back and their worst error
+    over the bound (max(5 %, 2 ps) for delta delay, 30 mV for glitch peak)."""
+    found = {}
+    for outcome in outcomes:
+        job = outcome.job
+        if not job.left_out:
+            continue
+        if job.point.kind == "delta_delay":
+            ratio = delta_ratio(job.table, outcome.simulated)
+        else:
+            ratio = glitch_error_mv(job.table, outcome.simulated) / PEAK_BOUND_MV
+        kind, points, worst = found.get(job.left_out, (job.point.kind, 0, ratio))
+        found[job.left_out] = (kind, points + 1, max(worst, ratio))
+    return found
+
+
 def figures(outcomes, skipped):
-    """Info lines and figure lines of judged outcomes; fails over an empty set."""
+    """Info lines and figure lines of judged outcomes, and a line for each table left out for a miss at playback,
+    whose points never enter the figures; fails over an empty set."""
     lines = []
     worst = {}
     for outcome in sorted(outcomes, key=lambda item: item.job.index):
         point, table, simulated = outcome.job.point, outcome.job.table, outcome.simulated
+        mark = "left-out " if outcome.job.left_out else ""
         if point.kind == "delta_delay":
             ratio = delta_ratio(table, simulated)
-            worst["delta_delay"] = max(worst.get("delta_delay", ratio), ratio)
-            lines.append(f"{point.place} delta_delay at line {point.line}: {point.label()}: table {table:.6g} s, "
+            if not mark:
+                worst["delta_delay"] = max(worst.get("delta_delay", ratio), ratio)
+            lines.append(f"{mark}{point.place} delta_delay at line {point.line}: {point.label()}: table {table:.6g} s, "
                          f"simulated {simulated:.6g} s, error {abs(table - simulated):.4g} s, ratio {ratio:.4f}")
         else:
             error = glitch_error_mv(table, simulated)
-            worst["glitch_peak"] = max(worst.get("glitch_peak", error), error)
-            lines.append(f"{point.place} glitch_peak at line {point.line}: {point.label()}: "
+            if not mark:
+                worst["glitch_peak"] = max(worst.get("glitch_peak", error), error)
+            lines.append(f"{mark}{point.place} glitch_peak at line {point.line}: {point.label()}: "
                          f"table {table * 1e3:.4f} mV, simulated {simulated * 1e3:.4f} mV, error {error:.4f} mV")
     for point, key in skipped:
         lines.append(f"skipped {point.kind} at line {point.line}: {point.label()}: its table is pending, row {key}")
+    for key, (kind, points, ratio) in sorted(left_out_figures(outcomes).items()):
+        lines.append(f"left-out table {key}: worst {ratio:.6g} of its bound over {points} "
+                     f"{'point' if points == 1 else 'points'}")
     for kind in KINDS:
-        judged = sum(1 for outcome in outcomes if outcome.job.point.kind == kind)
-        lines.append(f"{kind}: {judged} judged, {sum(1 for point, _ in skipped if point.kind == kind)} excused")
+        judged = sum(1 for outcome in outcomes if outcome.job.point.kind == kind and not outcome.job.left_out)
+        played = sum(1 for outcome in outcomes if outcome.job.point.kind == kind and outcome.job.left_out)
+        lines.append(f"{kind}: {judged} judged, {sum(1 for point, _ in skipped if point.kind == kind)} excused, "
+                     f"{played} played back from left-out tables")
     for kind in KINDS:
         if kind not in worst:
             raise PlaybackError(f"no judged {kind} point, so no worst {kind} figure is printed")
@@ -794,16 +829,24 @@ def figures(outcomes, skipped):
 def write_results(path, outcomes):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("line", "place", "kind", "table", "simulated", "error", "figure"))
+        writer.writerow(("line", "place", "kind", "table", "simulated", "error", "figure", "left_out"))
         for outcome in sorted(outcomes, key=lambda item: item.job.index):
             point, table = outcome.job.point, outcome.job.table
             if outcome.simulated is None:
-                writer.writerow((point.line, point.place, point.kind, spice(table), "", "", ""))
+                writer.writerow((point.line, point.place, point.kind, spice(table), "", "", "", outcome.job.left_out))
                 continue
             figure = (delta_ratio(table, outcome.simulated) if point.kind == "delta_delay"
                       else glitch_error_mv(table, outcome.simulated))
             writer.writerow((point.line, point.place, point.kind, spice(table), spice(outcome.simulated),
-                             spice(abs(table - outcome.simulated)), spice(figure)))
+                             spice(abs(table - outcome.simulated)), spice(figure), outcome.job.left_out))
+
+
+def write_left_out(path, outcomes):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(LEFT_OUT_COLUMNS)
+        for key, (kind, points, ratio) in sorted(left_out_figures(outcomes).items()):
+            writer.writerow((key, kind, points, spice(ratio)))
 
 
 # bench
@@ -849,20 +892,29 @@ def prepare(arguments):
 
 
 def plan(arguments, setting):
-    """Jobs for the judged points, and the skipped points with the pending keys of their tables."""
+    """Jobs for the judged points and for those of tables left out for a miss at playback, and the skipped points
+    with the pending keys of their tables."""
     cell = setting["cell"]
     points = read_points(arguments.points, cell)
     pending = read_pending(arguments.pending)
-    table_path = Path(arguments.tables) / setting["corner"] / f"{cell}.csv"
-    rows = read_table_rows(table_path, setting["kit"], setting["corner"], cell)
+    folder = Path(arguments.tables) / setting["corner"]
+    written_path, left_out_path = folder / f"{cell}.csv", folder / f"{cell}.left-out.csv"
+    tables = {written_path: read_table_rows(written_path, setting["kit"], setting["corner"], cell)}
     jobs, skipped = [], []
     for point in points:
         where = f"{arguments.points}:{point.line}"
         key = table_key(point.row, setting["kit"], setting["corner"])
-        if key in pending:
+        listed = pending.get(key, "").startswith(PLAYBACK_MISS)
+        if key in pending and not listed:
             skipped.append((point, key))
             continue
-        table = find_table(point, rows, table_path)
+        table_path = left_out_path if listed else written_path
+        if table_path not in tables:
+            tables[table_path] = read_table_rows(table_path, setting["kit"], setting["corner"], cell)
+        table = find_table(point, tables[table_path], table_path)
+        if table is None and listed:
+            raise PlaybackError(f"{where}: {point.kind} {point.label()} has no table in {table_path}, though "
+                                f"pending row {key} names a miss at playback")
         if table is None:
             raise PlaybackError(f"{where}: {point.kind} {point.label()} has no table in {table_path} "
                                 f"and no pending row {key}")
@@ -878,7 +930,7 @@ def plan(arguments, setting):
                         f"{table_path}:{circuit['line']}")
         try:
             value = table_value(table, point)
-            job = Job(len(jobs), point, value, circuit)
+            job = Job(len(jobs), point, value, circuit, left_out=key if listed else "")
             if point.kind == "delta_delay":
                 job.quiet_delay = quiet_delay_at(table, point)
             DECKS[point.kind](job, setting, 0)
@@ -886,7 +938,7 @@ def plan(arguments, setting):
             raise PlaybackError(f"{where}: {point.kind} {point.label()}: {error}") from None
         jobs.append(job)
     for kind in KINDS:
-        if not any(job.point.kind == kind for job in jobs):
+        if not any(job.point.kind == kind and not job.left_out for job in jobs):
             raise PlaybackError(f"{cell} has no judged {kind} point in {arguments.points} "
                                 f"({sum(1 for point, _ in skipped if point.kind == kind)} excused), "
                                 f"so no worst {kind} figure is printed")
@@ -938,6 +990,7 @@ def main(argv=None):
     except PlaybackError as error:
         print(f"playback failed: {error}", file=sys.stderr)
         return 1
+    write_left_out(setting["folder"] / LEFT_OUT, outcomes)
     print("\n".join(lines))
     return 0
 

@@ -489,14 +489,14 @@ def test_xtalk_exits_3_on_written_tables_that_miss(tmp_path, monkeypatch, proble
                                                                               "tracks": []})
     monkeypatch.setattr(crosstalk, "judge", lambda data: {})
     monkeypatch.setattr(crosstalk, "listing_problems", lambda verdicts, listed: list(problems))
-    monkeypatch.setattr(crosstalk, "table_rows", lambda study, tables, left_out: [])
+    monkeypatch.setattr(crosstalk, "table_rows", lambda study, tables, left_out, listed=False: [])
     monkeypatch.setattr(crosstalk, "write_csv", lambda path, rows: written.append(path))
     pending_file = tmp_path / "pending"
     pending_file.write_text("release1:kit:asap7  not built: no ASAP7 library is written\n")
     assert cli.main(["--build", str(tmp_path), "--pending", str(pending_file), "xtalk", "--kit", "sky130hd",
                      "--corner", "tt", "--cell", INVERTER]) == status
     # the tables are written either way, so a fault build can judge them
-    assert [path.name for path in written] == [f"{INVERTER}.csv"]
+    assert [path.name for path in written] == [f"{INVERTER}.csv", f"{INVERTER}.left-out.csv"]
 
 
 
@@ -607,3 +607,46 @@ def test_delta_models_per_track_and_glitch_models_per_cell(anchored):
     assert ("glitch_peak", None) in keys and ("glitch_width", None) in keys
     assert {key for key in keys if key[0] == "delta_delay"} == {("delta_delay", stream) for stream in delta}
     assert {key for key in keys if key[0] == "delta_after"} == {("delta_after", stream) for stream in delta}
+
+
+# the file of left-out tables
+
+def held_out_worst(kind, ratio):
+    return {"label": "a track", "kind": kind, "coupling": 1e-15, "second": 1e-11, "source": "model", "model": 3e-12,
+            "table": 3e-12, "simulated": 1e-12, "ratio": ratio}
+
+
+def test_left_out_tables_are_written_to_their_own_file(anchored, tmp_path, monkeypatch):
+    study, track = anchored
+    glitches = [item for item in study.tracks if item.kind == "glitch"][:2]
+    study.tracks = [track] + glitches
+    first, second = study.start_grid(track)
+    tables = {(track.stream, "delta_delay"): crosstalk.Written(tuple(first), tuple(second),
+                                                               np.zeros((len(first), len(second))), True)}
+    for item in glitches:
+        for kind in ("glitch_peak", "glitch_width"):
+            tables[(item.stream, kind)] = crosstalk.Written((1e-15, 2e-15), (1e-11, 5e-11), np.zeros((2, 2)), True)
+    every = {study.key(item, kind) for item in study.tracks
+             for kind in (("delta_delay",) if item.kind == "delta" else ("glitch_peak", "glitch_width"))}
+    listed = {study.key(track, "delta_delay"), study.key(glitches[0], "glitch_peak")}
+    assert len(every) == 5
+
+    # listed tables miss at a held-out point and the others pass, so the build's own gate passes
+    study.run, study.tables = (lambda: study), (lambda: tables)
+    monkeypatch.setattr(crosstalk, "CrosstalkStudy", lambda *arguments, **keywords: study)
+    monkeypatch.setattr(crosstalk, "results", lambda study, tables, started: {"runs": 0, "brute_force_runs": 0,
+                                                                              "tracks": []})
+    monkeypatch.setattr(crosstalk, "judge", lambda data: {
+        key: crosstalk.Verdict(key.split("/")[3], held_out_worst(key.split("/")[3], 2.0 if key in listed else 0.5),
+                               ()) for key in every})
+    pending_file = tmp_path / "pending"
+    pending_file.write_text("".join(f"{key}  misses: 2.0 times its bound (model 3.0 ps against 1.0 ps simulated)\n"
+                                    for key in sorted(listed)))
+    assert cli.main(["--build", str(tmp_path), "--pending", str(pending_file), "xtalk", "--kit", "sky130hd",
+                     "--corner", "tt", "--cell", AOI]) == 0
+
+    folder = cli.xtalk_path(tmp_path, "sky130hd", "tt")
+    written = crosstalk.read_tables(folder / f"{AOI}.csv")
+    left_out = crosstalk.read_tables(cli.left_out_path(folder, AOI))
+    assert {crosstalk.table_key(row) for row, *_ in written.values()} == every - listed
+    assert {crosstalk.table_key(row) for row, *_ in left_out.values()} == listed

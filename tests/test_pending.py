@@ -1,8 +1,9 @@
+import json
 from pathlib import Path
 
 import pytest
 
-from brisk_victim import pending
+from brisk_victim import cli, pending
 from brisk_victim.pending import PendingError, accuracy_rows, group_key, left_out, problems, read
 
 CASES = Path(__file__).parent / "cases"
@@ -145,8 +146,6 @@ def test_garbled_omit_row_names_its_line():
 
 
 def test_release_refuses_while_a_row_stands(tmp_path, capsys):
-    from brisk_victim import cli
-
     listed = tmp_path / "pending"
     listed.write_text("release1:cell:one  not built: one cell is missing\n")
     assert cli.main(["--pending", str(listed), "release"]) == 1
@@ -156,9 +155,153 @@ def test_release_refuses_while_a_row_stands(tmp_path, capsys):
 
 
 def test_pending_command_fails_on_an_accuracy_row(tmp_path, capsys):
-    from brisk_victim import cli
-
     listed = tmp_path / "pending"
     listed.write_text("sky130hd:reference:tt/plain  median error is 31 % against the kit\n")
-    assert cli.main(["--pending", str(listed), "pending"]) == 1
+    assert cli.main(["--pending", str(listed), "pending", "--signoff", str(tmp_path)]) == 1
     assert "is an accuracy gate" in capsys.readouterr().err
+
+
+# left-out crosstalk tables against the build
+
+XTALK_LIST = CASES / "pending_xtalk.txt"
+PLAYED_KEY, HELD_KEY = (row.key for row in read(XTALK_LIST))
+
+
+def xtalk_case(tmp_path, ratio="1.91", held=None, played=True, listed=XTALK_LIST):
+    """A build of a21oi_1's tables and its sign-off folder, from the case files; held = (passed, ratio, problems)
+    replaces the held-out verdict of HELD_KEY."""
+    build, signoff = tmp_path / "build", tmp_path / "signoff"
+    results = build / "xtalk" / "sky130hd" / "tt" / f"{AOI}.json"
+    results.parent.mkdir(parents=True)
+    data = json.loads((CASES / "pending_xtalk_results.json").read_text())
+    if held is not None:
+        verdict = data["verdicts"][HELD_KEY]
+        verdict.update(passed=held[0], problems=held[2], worst=dict(verdict["worst"], ratio=held[1]))
+    results.write_text(json.dumps(data))
+    figures = signoff / "spec" / "xtalk_a21oi_1" / "tt" / pending.PLAYED_BACK
+    figures.parent.mkdir(parents=True)
+    if played:
+        figures.write_text((CASES / "pending_played_back.csv").read_text().replace(",1.91\n", f",{ratio}\n"))
+    return ["--build", str(build), "--pending", str(listed), "pending", "--signoff", str(signoff)]
+
+
+def test_listed_tables_that_still_miss_pass(tmp_path, capsys):
+    assert cli.main(xtalk_case(tmp_path)) == 0
+    out = capsys.readouterr().out
+    assert f"misses at playback by 1.91 times its bound: {PLAYED_KEY}" in out
+    assert f"misses its held-out gate by 18.8 times its bound: {HELD_KEY}" in out
+
+
+@pytest.mark.parametrize("ratio, status", [("0.10", 1), ("1.0", 1), ("1.01", 0), ("1.2", 0)])
+def test_playback_row_fails_within_its_bound(tmp_path, capsys, ratio, status):
+    assert cli.main(xtalk_case(tmp_path, ratio=ratio)) == status
+    printed = capsys.readouterr()
+    if status:
+        assert f"error: {PLAYED_KEY}: played back at {float(ratio):.3g} of its bound" in printed.err
+    else:
+        assert f"misses at playback by {float(ratio):.3g} times its bound: {PLAYED_KEY}" in printed.out
+        assert "error:" not in printed.err
+
+
+@pytest.mark.parametrize("ratio, status", [(0.10, 1), (1.0, 1), (1.01, 0), (1.2, 0)])
+def test_held_out_row_fails_once_its_verdict_passed(tmp_path, capsys, ratio, status):
+    assert cli.main(xtalk_case(tmp_path, held=(ratio <= 1.0, ratio, []))) == status
+    printed = capsys.readouterr()
+    if status:
+        assert f"error: {HELD_KEY}: every held-out point is within its bound, worst {ratio:.3g}" in printed.err
+    else:
+        assert f"misses its held-out gate by {ratio:.3g} times its bound: {HELD_KEY}" in printed.out
+
+
+def test_held_out_row_that_passes_on_its_errors_but_hit_a_limit_still_misses(tmp_path):
+    assert cli.main(xtalk_case(tmp_path, held=(False, 0.10, ["grid refinement hit its point limit"]))) == 0
+
+
+@pytest.mark.parametrize("ratio", ["1.9l", "nan", "-0.5", ""])
+def test_garbled_playback_figure_fails(tmp_path, capsys, ratio):
+    assert cli.main(xtalk_case(tmp_path, ratio=ratio)) == 1
+    assert f"error: {PLAYED_KEY}: " in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("held", [("no", 18.83, []), (False, "1.2x", []), (True, 1.2, []), (True, 0.5, "none")],
+                         ids=["passed not a truth value", "garbled ratio", "passed beyond the bound",
+                              "problems not a list"])
+def test_garbled_held_out_verdict_fails(tmp_path, capsys, held):
+    assert cli.main(xtalk_case(tmp_path, held=held)) == 1
+    assert f"error: {HELD_KEY}: " in (err := capsys.readouterr().err) and f"garbled verdict of {HELD_KEY}" in err
+
+
+def test_garbled_results_file_fails(tmp_path, capsys):
+    arguments = xtalk_case(tmp_path)
+    results = tmp_path / "build" / "xtalk" / "sky130hd" / "tt" / f"{AOI}.json"
+    results.write_text(results.read_text()[:-20])
+    assert cli.main(arguments) == 1
+    assert f"error: {HELD_KEY}: {results}: garbled crosstalk results" in capsys.readouterr().err
+
+
+def test_missing_figure_and_verdict_fail(tmp_path, capsys):
+    arguments = xtalk_case(tmp_path, played=False)
+    (tmp_path / "build" / "xtalk" / "sky130hd" / "tt" / f"{AOI}.json").unlink()
+    assert cli.main(arguments) == 1
+    err = capsys.readouterr().err
+    assert f"error: {PLAYED_KEY}: no played-back figure in" in err
+    assert f"error: {HELD_KEY}: " in err and "no crosstalk results" in err
+
+
+def test_verdict_missing_from_the_results_fails(tmp_path, capsys):
+    arguments = xtalk_case(tmp_path)
+    results = tmp_path / "build" / "xtalk" / "sky130hd" / "tt" / f"{AOI}.json"
+    data = json.loads(results.read_text())
+    del data["verdicts"][HELD_KEY]
+    results.write_text(json.dumps(data))
+    assert cli.main(arguments) == 1
+    assert f"no verdict of {HELD_KEY}" in capsys.readouterr().err
+
+
+def test_missing_signoff_folder_fails(tmp_path, capsys):
+    arguments = xtalk_case(tmp_path)
+    arguments[-1] = str(tmp_path / "absent")
+    assert cli.main(arguments) == 1
+    assert f"error: {PLAYED_KEY}: {tmp_path / 'absent'}: no sign-off folder" in capsys.readouterr().err
+
+
+def test_table_played_back_by_two_benches_fails(tmp_path, capsys):
+    arguments = xtalk_case(tmp_path)
+    other = tmp_path / "signoff" / "spec" / "xtalk_mux2_2" / "tt" / pending.PLAYED_BACK
+    other.parent.mkdir(parents=True)
+    other.write_text((CASES / "pending_played_back.csv").read_text())
+    assert cli.main(arguments) == 1
+    assert "was played back twice" in capsys.readouterr().err
+
+
+def test_sample_prints_the_rows_it_did_not_check_and_passes(tmp_path, capsys):
+    # the sample's build holds no a21oi_1 results and its sign-off played back no a21oi_1 table
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    assert cli.main(["--build", str(tmp_path / "build"), "--pending", str(XTALK_LIST), "pending", "--signoff",
+                     str(signoff), "--sample"]) == 0
+    out = capsys.readouterr().out
+    assert f"not checked by this sample: {PLAYED_KEY}" in out
+    assert f"not checked by this sample: {HELD_KEY}" in out
+
+
+def test_sample_checks_its_own_victims(tmp_path, capsys):
+    key = f"xtalk:sky130hd/tt/{INVERTER}/glitch_peak/Y/A=1/short"
+    listed = tmp_path / "pending"
+    listed.write_text(XTALK_LIST.read_text() + f"{key}  misses: 31.2 mV against 30 mV at a held-out point\n")
+    arguments = xtalk_case(tmp_path, listed=listed) + ["--sample"]
+    results = tmp_path / "build" / "xtalk" / "sky130hd" / "tt" / f"{INVERTER}.json"
+    results.write_text(json.dumps({"verdicts": {key: {"kind": "glitch_peak", "passed": True, "problems": [],
+                                                      "worst": {"ratio": 0.4}, "listed": True}}}))
+    assert cli.main(arguments) == 1
+    printed = capsys.readouterr()
+    assert f"error: {key}: every held-out point is within its bound, worst 0.4" in printed.err
+    assert f"not checked by this sample: {HELD_KEY}" in printed.out
+
+
+def test_row_of_a_cell_that_is_no_victim_fails(tmp_path, capsys):
+    key = "xtalk:sky130hd/tt/sky130_fd_sc_hd__nand2_1/glitch_peak/Y/A=1,B=1/short"
+    listed = tmp_path / "pending"
+    listed.write_text(f"{key}  misses: 31.2 mV against 30 mV at a held-out point\n")
+    assert cli.main(["--pending", str(listed), "pending", "--signoff", str(tmp_path), "--sample"]) == 1
+    assert "sky130_fd_sc_hd__nand2_1 is not a crosstalk victim of sky130hd" in capsys.readouterr().err

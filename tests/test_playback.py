@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from brisk_victim import pending as pending_list
 from brisk_victim.kit import load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,19 +60,23 @@ def environment(models, folder):
             "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "25"}
 
 
-def write_case(folder, points, table, pending):
+def write_case(folder, points, table, pending, left_out=None):
+    """pending holds keys, listed as not built, or (key, reason) pairs."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tables" / "tt").mkdir(parents=True, exist_ok=True)
     if table is not None:
         (folder / "tables" / "tt" / f"{INVERTER}.csv").write_text(table)
+    if left_out is not None:
+        (folder / "tables" / "tt" / f"{INVERTER}.left-out.csv").write_text(left_out)
     (folder / "points.csv").write_text(points)
-    (folder / "pending").write_text("# crosstalk rows\n" + "".join(f"{key}  not built\n" for key in pending))
+    rows = [(entry, "not built") if isinstance(entry, str) else entry for entry in pending]
+    (folder / "pending").write_text("# crosstalk rows\n" + "".join(f"{key}  {reason}\n" for key, reason in rows))
     return Namespace(kit="sky130hd", points=str(folder / "points.csv"), tables=str(folder / "tables"),
                      pending=str(folder / "pending"), cell=None)
 
 
-def run_bench(folder, models, points, table, pending=()):
-    write_case(folder, points, table, pending)
+def run_bench(folder, models, points, table, pending=(), left_out=None):
+    write_case(folder, points, table, pending, left_out)
     completed = subprocess.run(
         [sys.executable, str(BENCH), "--kit", "sky130hd", "--points", "points.csv", "--tables", "tables",
          "--pending", "pending"], cwd=folder, env=dict(os.environ, **environment(models, folder)),
@@ -83,8 +88,8 @@ def figures(text):
     return {match.group(1): float(match.group(2)) for line in text.splitlines() if (match := FIGURE.match(line))}
 
 
-def plan(folder, models, monkeypatch, points, table, pending=()):
-    arguments = write_case(folder, points, table, pending)
+def plan(folder, models, monkeypatch, points, table, pending=(), left_out=None):
+    arguments = write_case(folder, points, table, pending, left_out)
     for name, value in environment(models, folder).items():
         monkeypatch.setenv(name, value)
     setting = playback.prepare(arguments)
@@ -230,6 +235,80 @@ def test_point_outside_an_axis_is_refused(tmp_path, models, change, words):
 def test_glitch_point_outside_the_transition_axis_is_refused(tmp_path, models):
     points = points_text([DELTA_POINT, dict(GLITCH_POINT, aggressor_transition="8e-11")])
     failed(run_bench(tmp_path, models, points, TABLE.read_text()), "aggressor_transition 8e-11 is outside")
+
+
+# tables left out for a miss at playback
+
+PLAYBACK_ROW = ("misses at playback: 1.67 times its bound at its steepest committed point (table 116.4 ps against "
+                "107.4 ps simulated)")
+LOOSE_FIGURE = re.compile(r"^\s*(?:\w+\.)?[A-Za-z_]\w*\s*=")
+
+
+def same_rows():
+    return [dict(row, direction="same") for row in BASE_ROWS[:4]]
+
+
+def left_out(outcome, key):
+    outcome.job.left_out = key
+    return outcome
+
+
+def test_table_left_out_for_a_miss_at_playback_is_planned_from_its_own_file(tmp_path, models, monkeypatch):
+    points = points_text([DELTA_POINT, GLITCH_POINT, EXCUSED, GLITCH_HIGH])
+    _, jobs, skipped = plan(tmp_path, models, monkeypatch, points, TABLE.read_text(),
+                            pending=[(SAME_KEY, PLAYBACK_ROW), HIGH_KEY], left_out=table_text(same_rows()))
+    assert [(job.point.line, job.left_out) for job in jobs] == [(2, ""), (3, ""), (4, SAME_KEY)]
+    assert jobs[2].circuit["text"]["direction"] == "same"
+    assert [(point.line, key) for point, key in skipped] == [(5, HIGH_KEY)]
+
+
+def test_left_out_file_missing_or_without_the_listed_table_fails(tmp_path, models):
+    points = points_text([DELTA_POINT, GLITCH_POINT, EXCUSED])
+    listed = [(SAME_KEY, PLAYBACK_ROW)]
+    failed(run_bench(tmp_path / "absent", models, points, TABLE.read_text(), listed),
+           f"{INVERTER}.left-out.csv: crosstalk table not found")
+    completed = run_bench(tmp_path / "other", models, points, TABLE.read_text(), listed,
+                          left_out=table_text(BASE_ROWS[:4]))
+    failed(completed, f"though pending row {SAME_KEY} names a miss at playback")
+
+
+def test_points_of_left_out_tables_alone_print_no_figure(tmp_path, models):
+    points = points_text([EXCUSED, GLITCH_POINT])
+    completed = run_bench(tmp_path, models, points, TABLE.read_text(), [(SAME_KEY, PLAYBACK_ROW)],
+                          left_out=table_text(same_rows()))
+    failed(completed, "no judged delta_delay point")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_left_out_tables_have_their_own_worst_and_stay_out_of_the_figures(order):
+    # written: 0.3 of a 2 ps bound and 4 mV; left out: 0.3 and 1.2 of a 2 ps bound on one table and 36 mV, 1.2 of
+    # 30 mV, on another
+    written = [judged("delta_delay", 10.6e-12, 10e-12, 0), judged("glitch_peak", 0.104, 0.1, 1)]
+    same = [left_out(judged("delta_delay", 10.6e-12, 10e-12, 2), SAME_KEY),
+            left_out(judged("delta_delay", 12.4e-12, 10e-12, 3), SAME_KEY)]
+    high = left_out(judged("glitch_peak", 0.136, 0.1, 4), HIGH_KEY)
+    lines = playback.figures(written + [same[order[0]], high, same[order[1]]], [])
+    assert figures("\n".join(lines)) == pytest.approx({"delta_delay_worst_ratio": 0.3, "glitch_peak_worst_mv": 4.0},
+                                                       rel=1e-5)
+    assert f"left-out table {SAME_KEY}: worst 1.2 of its bound over 2 points" in lines
+    assert f"left-out table {HIGH_KEY}: worst 1.2 of its bound over 1 point" in lines
+    assert "delta_delay: 1 judged, 0 excused, 2 played back from left-out tables" in lines
+    assert not [line for line in lines if line.startswith("left-out") and LOOSE_FIGURE.match(line)]
+
+
+def test_left_out_figures_are_read_back_by_the_pending_check(tmp_path):
+    assert (playback.LEFT_OUT, playback.LEFT_OUT_COLUMNS, playback.PLAYBACK_MISS) == (
+        pending_list.PLAYED_BACK, tuple(pending_list.PLAYED_COLUMNS), pending_list.PLAYBACK_MISS)
+    folder = tmp_path / "spec" / "xtalk_clkinv_8" / "tt"
+    folder.mkdir(parents=True)
+    playback.write_left_out(folder / playback.LEFT_OUT, [judged("delta_delay", 10.6e-12, 10e-12, 0)])
+    assert pending_list.played_back(tmp_path) == {}
+    outcomes = [judged("delta_delay", 10.6e-12, 10e-12, 0),
+                left_out(judged("delta_delay", 12.4e-12, 10e-12, 1), SAME_KEY),
+                left_out(judged("glitch_peak", 0.103, 0.1, 2), HIGH_KEY)]
+    playback.write_left_out(folder / playback.LEFT_OUT, outcomes)
+    found = {key: ratio for key, (ratio, _) in pending_list.played_back(tmp_path).items()}
+    assert found == pytest.approx({SAME_KEY: 1.2, HIGH_KEY: 0.1}, rel=1e-6)
 
 
 # interpolation worked by hand
@@ -505,6 +584,29 @@ def test_listed_table_is_skipped_and_the_rest_judged(tmp_path, models, simulated
     assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0},
                                                       abs=0.01)
     assert "last glitch_peak" not in results(tmp_path)
+
+
+@pytest.mark.ngspice
+def test_table_left_out_for_a_miss_at_playback_is_played_back_apart(tmp_path, models, simulated):
+    opposite, same, low, high = simulated
+
+    # the left-out table reads 40 mV off, 1.33 of the bound, so judging it would move the worst glitch figure
+    rows = played_rows((opposite + 0.5 * bound(opposite), same - 0.8 * bound(same), low + 0.007, high - 0.04))
+    written = [row for row in rows if row["side"] != "A=0"]
+    listed = [row for row in rows if row["side"] == "A=0"]
+    completed = run_bench(tmp_path, models, points_text(PLAYED[:4]), table_text(written), [(HIGH_KEY, PLAYBACK_ROW)],
+                          left_out=table_text(listed))
+    assert completed.returncode == 0, completed.stderr
+    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0},
+                                                      abs=0.01)
+    assert "glitch_peak: 1 judged, 0 excused, 1 played back from left-out tables" in completed.stdout
+    own = [line for line in completed.stdout.splitlines() if line.startswith("left-out table")]
+    assert len(own) == 1 and own[0].startswith(f"left-out table {HIGH_KEY}: worst "), completed.stdout
+    assert float(own[0].split(": worst ")[1].split()[0]) == pytest.approx(40.0 / 30.0, abs=0.001)
+    with open(tmp_path / "run" / playback.LEFT_OUT) as handle:
+        found = list(csv.DictReader(handle))
+    assert [(row["key"], row["kind"], row["points"]) for row in found] == [(HIGH_KEY, "glitch_peak", "1")]
+    assert float(found[0]["worst_ratio"]) == pytest.approx(40.0 / 30.0, abs=0.001)
 
 
 @pytest.mark.ngspice

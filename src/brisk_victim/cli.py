@@ -148,6 +148,11 @@ def xtalk_path(build, kit_name, corner_name):
     return Path(build) / "xtalk" / kit_name / corner_name
 
 
+def left_out_path(folder, cell):
+    """The tables that signoff/pending leaves out, written apart for the playback bench."""
+    return Path(folder) / f"{cell}.left-out.csv"
+
+
 def playback_path(kit_name):
     return ROOT / "benches" / f"xtalk_points_{kit_name}.csv"
 
@@ -194,6 +199,7 @@ def characterise_xtalk(arguments):
         failures += crosstalk.listing_problems(verdicts, {row.key: row.reason for row in rows
                                                          if row.key in left_out})
         crosstalk.write_csv(folder / f"{cell}.csv", crosstalk.table_rows(study, tables, left_out))
+        crosstalk.write_csv(left_out_path(folder, cell), crosstalk.table_rows(study, tables, left_out, listed=True))
         crossed = sum(track["crossings"] + track["scan_crossings"] for track in data["tracks"])
         print(f"{cell}: {data['runs']} crosstalk runs against {data['brute_force_runs']} points in its written tables, "
               f"{study.rounds} rounds, {study.cpu_seconds:.0f} s CPU, {crossed} runs crossed 50 % more than once -> "
@@ -259,6 +265,24 @@ def show_pending(arguments):
     for row in rows:
         print(f"  {row.key}  {row.reason}")
     messages = pending.problems(rows, arguments.pending)
+
+    # left-out crosstalk tables, against the tables and sign-off of this build
+    scope = {}
+    for _, parts in pending.xtalk_rows(rows):
+        if parts[0] not in scope:
+            kit = load_kit(parts[0])
+            scope[parts[0]] = (victims(kit, argparse.Namespace(cell=None, sample=False)),
+                               victims(kit, argparse.Namespace(cell=None, sample=arguments.sample)))
+
+    def results(kit_name, corner_name, cell):
+        return xtalk_path(arguments.build, kit_name, corner_name) / f"{cell}.json"
+
+    lines, failures = pending.stale_xtalk(rows, scope, results, arguments.signoff)
+    if lines:
+        print(f"left-out crosstalk tables, against {arguments.build} and {arguments.signoff}:")
+    for line in lines:
+        print(f"  {line}")
+    messages += failures
     for message in messages:
         print(f"error: {message}", file=sys.stderr)
     return 1 if messages else 0
@@ -359,7 +383,12 @@ def main(argv=None):
     step.add_argument("--repeats", type=int, default=2)
     step.add_argument("--per-process", action="store_true", help="also run the per-process sweep once")
 
-    step = commands.add_parser("pending", help="print signoff/pending and check that no accuracy gate stands on it")
+    step = commands.add_parser("pending", help="print signoff/pending, check that no accuracy gate stands on it and "
+                                               "that every left-out crosstalk table still misses")
+    step.add_argument("--signoff", type=Path, required=True,
+                      help="signoff's output folder of this build, for the played-back left-out tables")
+    step.add_argument("--sample", action="store_true",
+                      help="the build took only the kit's sample of crosstalk victims; the others are not checked")
     step.set_defaults(run=show_pending)
 
     step = commands.add_parser("release", help="refuses while signoff/pending holds any row")

@@ -1081,9 +1081,9 @@ def read_playback(path):
     return points
 
 
-def table_rows(study, tables, left_out=frozenset()):
+def table_rows(study, tables, left_out=frozenset(), listed=False):
     """CSV rows of every table, one per grid point, in the schema's column order; tables whose key is in left_out
-    are not written."""
+    are not written, or with listed those alone are, for the file of left-out tables."""
     rows = []
     for track in study.tracks:
         kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
@@ -1096,7 +1096,7 @@ def table_rows(study, tables, left_out=frozenset()):
                   "receiver_node": str(net.far), "slew_lower": number(study.lower_threshold),
                   "slew_upper": number(study.upper_threshold)}
         for kind in kinds:
-            if study.key(track, kind) in left_out:
+            if (study.key(track, kind) in left_out) != listed:
                 continue
             table = tables[(track.stream, kind)]
             if track.kind == "delta":

@@ -37,6 +37,7 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 | build/lib/KIT/CORNER/KIT_CORNER.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition, fall_transition per timing group, pin capacitances, max_capacitance and max_transition |
 | build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, held-out points with their errors, run counts |
 | build/xtalk/KIT/CORNER/CELL.csv, xtalk-schema.json | delta delay, glitch peak and glitch width tables of one victim, one row per grid point, a delta-delay table with a skew break as one grid per side of it with the break's bracket on every row, in the format of doc/xtalk-schema.md |
+| build/xtalk/KIT/CORNER/CELL.left-out.csv | the tables of one victim that signoff/pending leaves out, in the same format, read only by the playback bench |
 | build/mapping/KIT/CORNER/ | the mapped netlist of designs/adder4_mux.v, the Yosys and OpenSTA logs and a summary of the mapping check |
 | build/xtalk/KIT/CORNER/CELL.json | one victim's crosstalk study: run counts, stop reasons, skew windows and breaks, held-out errors of the models and the written tables, and the verdict of every table by its key |
 | liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
@@ -75,4 +76,4 @@ The delta-delay tables that are not written stand in signoff/pending by their ke
 
 ## Open items
 
-signoff/pending lists every part of the release plan that is not built yet. `brisk-victim pending` prints it and fails when a row would excuse an accuracy gate (the kit median, unseen points or timed paths). `brisk-victim release` refuses to run while the list holds any row.
+signoff/pending lists every part of the release plan that is not built yet. `brisk-victim pending --signoff FOLDER` prints it and fails when a row would excuse an accuracy gate (the kit median, unseen points or timed paths) or stands on a crosstalk table that is within its bound on the build in build/ and its sign-off in FOLDER (Method, section Playback and faults). `make test-whole` checks every crosstalk row against build/signoff/sky130hd. `make test` adds `--sample` and checks against build/signoff/sky130hd-sample, and the rows of victims outside the kit's sample are printed as not checked by this sample. `brisk-victim release` refuses to run while the list holds any row.

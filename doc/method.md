@@ -235,7 +235,9 @@ Each table starts from 4 couplings spaced evenly in logarithm over its net's ran
 
 ### Playback and faults
 
-`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a break, for each side as a table of its own: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, the held-out location with the largest model error, and beside the break on its largest break row, half-way from the bracket to the skew grid value before it on that side. A point on a grid node, in a cell whose corners differ by no more than the bound, or of one side lying on the other side of the break checks nothing and is dropped. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a break, for each side as a table of its own: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, the held-out location with the largest model error, and beside the break on its largest break row, half-way from the bracket to the skew grid value before it on that side. A point on a grid node, in a cell whose corners differ by no more than the bound, or of one side lying on the other side of the break checks nothing and is dropped. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
+
+A table that signoff/pending leaves out is still written, to CELL.left-out.csv beside the victim's tables and in the same format, which only the playback bench reads. The bench plays back the committed points of a table whose row starts with "misses at playback" from that file and keeps them out of its spec figures. For each such table it prints a line of the form `left-out table KEY: worst R of its bound over N points`, with R the worst error over max(5 %, 2 ps) for delta delay or over 30 mV for glitch peak, and writes the same figures (key, kind, points, worst_ratio) to left-out.csv in its sign-off folder (build/signoff/NAME/spec/BENCH/CORNER/). `brisk-victim pending --signoff build/signoff/NAME` fails when such a table is at or below 1.0 of its bound, when a table left out for a held-out miss passed its gate in the victim's results (build/xtalk/KIT/CORNER/CELL.json), and when a figure or verdict that it must read is missing or garbled, so that no row stands on a table that has come within its bound. It checks the build that made those tables. `make test-whole` checks every row, and `make test`, whose build and sign-off take only the kit's sample of victims, prints the rows of the other victims as not checked by this sample.
 
 Each fault build runs the whole crosstalk study of its cell in signoff's copy of the project. The study exits 3 when it has written every table but its own gate fails, which a fault build takes as built, because the fault is judged by the bench on those tables; an error that stops the study fails the build.
 
