@@ -1200,9 +1200,9 @@ def read_playback(path):
     return points
 
 
-def table_rows(study, tables, left_out=frozenset()):
+def table_rows(study, tables, left_out=frozenset(), listed=False):
     """CSV rows of every table, one per grid point, in the schema's column order; tables whose key is in left_out
-    are not written."""
+    are not written, or with listed those alone are, for the file of left-out tables."""
     rows = []
     for track in study.tracks:
         kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
@@ -1215,7 +1215,7 @@ def table_rows(study, tables, left_out=frozenset()):
                   "receiver_node": str(net.far), "slew_lower": number(study.lower_threshold),
                   "slew_upper": number(study.upper_threshold)}
         for kind in kinds:
-            if study.key(track, kind) in left_out:
+            if (study.key(track, kind) in left_out) != listed:
                 continue
             table = tables[(track.stream, kind)]
             if track.kind == "delta":
@@ -1327,8 +1327,8 @@ def listing_problems(verdicts, listed):
     problems = []
     for key, verdict in verdicts.items():
         if verdict.passed and key in listed and not listed[key].startswith(pending.PLAYBACK_MISS):
-            problems.append(f"{key}: left out by the pending list but every held-out point is within its bound and "
-                            f"its row names no miss at playback; remove its row")
+            problems.append(f"{key}: left out by the pending list but every held-out point and judged node is within "
+                            f"its bound and its row names no miss at playback; remove its row")
         elif not verdict.passed and key not in listed:
             problems.append(f"{key}: misses and the pending list does not leave it out: {miss_text(verdict)}")
     return problems
