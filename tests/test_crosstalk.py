@@ -249,6 +249,45 @@ def test_playback_points_read_and_garbled(tmp_path):
         crosstalk.read_playback(point_file(tmp_path, [delta_point(skew="fast")]))
 
 
+def test_review_points_are_carried_over(tmp_path):
+    rows = [delta_point(place="steepest"), delta_point(place="review node", skew="3e-11"),
+            delta_point(place="review midpoint", skew="4e-11")]
+    kept = crosstalk.review_points(point_file(tmp_path, rows))
+    assert [row["skew"] for row in kept] == ["3e-11", "4e-11"]
+    assert crosstalk.review_points(tmp_path / "absent.csv") == []
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("cell,kind\nx,delta_delay\n")
+    with pytest.raises(CrosstalkError):
+        crosstalk.review_points(garbled)
+
+
+def test_playback_points_take_tables_left_out_for_a_playback_miss(tmp_path, monkeypatch):
+    folder = tmp_path / "xtalk" / "sky130hd" / "tt"
+    folder.mkdir(parents=True)
+    victims = ["sky130_fd_sc_hd__clkinv_8", AOI, "sky130_fd_sc_hd__mux2_2"]
+    for cell in victims:
+        (folder / f"{cell}.json").write_text('{"commit": "abc1234", "tracks": []}')
+    keys = {name: f"xtalk:sky130hd/tt/{AOI}/delta_delay/{name}" for name in ("written", "replayed", "missed")}
+    tables = {"written": {("w",): ({"key": keys["written"]},)},
+              "left-out": {("r",): ({"key": keys["replayed"]},), ("m",): ({"key": keys["missed"]},)}}
+    monkeypatch.setattr(crosstalk, "read_tables", lambda path: tables["left-out" if "left-out" in path.name else
+                                                                      "written"] if AOI in path.name else {})
+    monkeypatch.setattr(crosstalk, "table_key", lambda row: row["key"])
+    chosen = []
+    monkeypatch.setattr(cli.playback, "choose", lambda found, held_out: chosen.append(sorted(found)) or [])
+    target = point_file(tmp_path, [delta_point(place="review node")])
+    monkeypatch.setattr(cli, "playback_path", lambda kit_name: target)
+    listed = tmp_path / "pending"
+    listed.write_text(f"{keys['replayed']}  misses at playback: 1.2 times its bound at a point\n"
+                      f"{keys['missed']}  misses: 3.1 times its bound at a held-out point\n")
+    monkeypatch.setattr(pending, "xtalk_left_out", lambda rows, kit, corner: {keys["replayed"], keys["missed"]})
+    assert cli.main(["--build", str(tmp_path), "--pending", str(listed), "playback-points", "--kit", "sky130hd",
+                     "--corner", "tt"]) == 0
+    assert chosen[1] == [("r",), ("w",)]
+    assert [row["place"] for row in crosstalk.review_points(target)] == ["review node"]
+    assert "built at abc1234" in target.read_text().splitlines()[0]
+
+
 class FakeStudy:
     cell = INVERTER
     points = crosstalk.CrosstalkStudy.points

@@ -1468,6 +1468,18 @@ def point_row(row, coupling, second, place):
             "place": place}
 
 
+def review_points(path):
+    """The rows of a committed point list placed at the review's nodes and beside them, as they stand."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if rows and set(rows[0]) != set(POINT_COLUMNS):
+        raise CrosstalkError(f"{path}: columns differ from the point list's")
+    return [row for row in rows if row["place"].startswith("review")]
+
+
 def write_points(path, points, note):
     buffer = io.StringIO()
     buffer.write(f"# {note}\n")
