@@ -826,3 +826,12 @@ def test_left_out_tables_are_written_to_their_own_file(anchored, tmp_path, monke
     left_out = crosstalk.read_tables(cli.left_out_path(folder, AOI))
     assert {crosstalk.table_key(row) for row, *_ in written.values()} == every - listed
     assert {crosstalk.table_key(row) for row, *_ in left_out.values()} == listed
+
+
+@pytest.mark.parametrize("peak", [-0.9, -0.066, 0.0015, 0.35])
+def test_glitch_peak_target_round_trip(peak):
+    study = object.__new__(crosstalk.CrosstalkStudy)
+    target = study.targets("glitch_peak", [{"peak": peak}])
+    # asinh(peak / 30 mV): the sign kept, about linear under 30 mV and logarithmic above
+    assert target[0] == pytest.approx(math.asinh(peak / 0.030))
+    assert study.figure("glitch_peak", target)[0] == pytest.approx(peak)

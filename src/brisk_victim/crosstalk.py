@@ -28,6 +28,10 @@ FORM = 2
 # delta delay is fitted as asinh(delta / 40 ps): linear within 40 ps, where the 2 ps floor of its bound rules, and
 # logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere
 DELTA_SCALE = 40e-12
+# glitch peak is fitted as asinh(peak / 30 mV) for the same reason: a peak grows about in proportion to the coupling,
+# which a kernel in log coupling followed poorly in volts over two decades (clkinv_8 on the long net at a 10 ps
+# aggressor read 105 mV against 66.5 mV simulated at 3.5 fF)
+PEAK_SCALE = 0.030
 XTALK_SEED = 53
 XTALK_UNSEEN_SEED = 59
 XTALK_CANDIDATE_SEED = 61
@@ -583,14 +587,16 @@ class CrosstalkStudy:
         if kind == "delta_delay":
             return np.arcsinh(np.array([value["delta"] for value in values]) / DELTA_SCALE)
         if kind == "glitch_peak":
-            return np.array([value["peak"] for value in values])
+            return np.arcsinh(np.array([value["peak"] for value in values]) / PEAK_SCALE)
         return np.log(np.array([value["width"] for value in values]) / 1e-12)
 
     def figure(self, kind, target):
         kind = FIGURES.get(kind, kind)
         if kind == "delta_delay":
             return DELTA_SCALE * np.sinh(target)
-        return np.exp(target) * 1e-12 if kind == "glitch_width" else target
+        if kind == "glitch_peak":
+            return PEAK_SCALE * np.sinh(target)
+        return np.exp(target) * 1e-12
 
     def points(self, track):
         """Every settled run a track trains on: its start and sampled points and its break-search runs."""
@@ -701,9 +707,8 @@ class CrosstalkStudy:
         if kind == "glitch_width":
             figure = self.figure(kind, mean)
             return figure, figure * deviation
-        if kind == "delta_delay":
-            return self.figure(kind, mean), DELTA_SCALE * np.cosh(mean) * deviation
-        return mean, deviation
+        scale = {"delta_delay": DELTA_SCALE, "glitch_peak": PEAK_SCALE}[kind]
+        return self.figure(kind, mean), scale * np.cosh(mean) * deviation
 
     def predict(self, kind, track, couplings, seconds, crossings=None, deviation=True):
         """Figure and deviation of each point from the model of its side of the break."""
@@ -715,8 +720,12 @@ class CrosstalkStudy:
         figure, spread = np.zeros(len(couplings)), np.zeros(len(couplings))
         for model in set(models):
             chosen = models == model
-            figure[chosen], spread[chosen] = self.predict_model(model, track, couplings[chosen], seconds[chosen],
-                                                                deviation)
+            # a point after the break lies on or above the lowest break row within the bracket's tolerance; it is
+            # read on that row, as the table's grid is, because an after model of one break row holds its coupling
+            # as a constant that a query a rounding away refuses
+            at = np.maximum(couplings[chosen], track.breaks[0]["coupling"]) if model == "delta_after" \
+                else couplings[chosen]
+            figure[chosen], spread[chosen] = self.predict_model(model, track, at, seconds[chosen], deviation)
         return figure, spread
 
     # the adaptive loop
