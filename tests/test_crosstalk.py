@@ -835,3 +835,11 @@ def test_glitch_peak_target_round_trip(peak):
     # asinh(peak / 30 mV): the sign kept, about linear under 30 mV and logarithmic above
     assert target[0] == pytest.approx(math.asinh(peak / 0.030))
     assert study.figure("glitch_peak", target)[0] == pytest.approx(peak)
+
+
+def test_axis_rows_closer_than_the_csv_can_tell_are_merged():
+    axis = crosstalk.distinct([1e-15, 2.09999999e-14, 2.099999999e-14, 2.1e-14])
+    assert list(axis) == [1e-15, 2.1e-14]
+    assert list(crosstalk.distinct([1e-15, 2e-15, 2.1e-14])) == [1e-15, 2e-15, 2.1e-14]
+    # a millionth apart is still two rows
+    assert len(crosstalk.distinct([1.0, 1.0 + 2e-6])) == 2

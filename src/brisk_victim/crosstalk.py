@@ -1004,8 +1004,8 @@ class CrosstalkStudy:
         start = max(0, int(np.searchsorted(first, rows[0] * (1 - 1e-9))) - 1)
         after = liberty.refine(first[start:], second, evaluator("delta_after"), bound=delta_bound,
                                max_points=self.limits.max_points)
-        first = np.unique(np.concatenate([before[0], after[0]]))
-        second = np.unique(np.concatenate([before[1], after[1]]))
+        first = distinct(np.unique(np.concatenate([before[0], after[0]])))
+        second = distinct(np.unique(np.concatenate([before[1], after[1]])))
 
         lows, highs = bracket_at(track.breaks, first)
 
@@ -1093,6 +1093,16 @@ def read_branches(table, x, y, crossings=None):
     if crossings is not None:
         return float(before if np.ravel(crossings)[0] > 1 else after)
     return float(max(before, after))
+
+
+def distinct(axis, tolerance=1e-6):
+    """An ascending axis without the values that lie within a relative tolerance of the next one. Refinement that
+    chases the step at a break row halves its interval down to rows that a CSV's nine digits cannot tell apart
+    (a21oi_1 A1 to Y on the long net: seven rows between 20.99999 and 21 fF), so the row nearer the step is kept."""
+    axis = np.asarray(axis, dtype=float)
+    keep = np.ones(len(axis), dtype=bool)
+    keep[:-1] = np.abs(np.diff(axis)) > tolerance * np.maximum(np.abs(axis[:-1]), np.abs(axis[1:]))
+    return axis[keep]
 
 
 def bracket_at(rows, couplings):
