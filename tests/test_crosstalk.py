@@ -696,18 +696,13 @@ class NodeStudy(crosstalk.CrosstalkStudy):
     """A study over one delta-delay track on a 3 by 3 grid, whose model reads the simulated value everywhere but at
     the nodes named wrong, until it trains on them."""
 
-    def __init__(self, wrong, limits=crosstalk.Limits(), misfit=()):
-        self.tracks = [crosstalk.Track("delta", Net("short", (1e-15,), ()), 0, lower=(1e-15, -1e-11),
-                                       upper=(4e-15, 1e-11))]
+    def __init__(self, wrong, limits=crosstalk.Limits()):
+        self.tracks = [crosstalk.Track("delta", Net("short", (1e-15,), ()), 0)]
         self.limits = limits
         self.playback = []
         self.written = None
         self.wrong = set(wrong)
-        self.misfit = list(misfit)
         self.fits = 0
-
-    def misfits(self, track, kind):
-        return self.misfit
 
     # every value under the 2 ps floor of the bound, so the bound is alike at every node
     def truth(self, coupling, second):
@@ -781,7 +776,6 @@ def test_glitch_nodes_take_the_fastest_aggressor_column():
     study = NodeStudy(set(), crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=0))
     track = study.tracks[0]
     track.kind = "glitch"
-    track.lower, track.upper = (1e-15, 1e-11), (4e-15, 1e-10)
     study.predict = lambda kind, track, c, s, crossings=None, deviation=True: (np.zeros(len(c)), np.asarray(c) * 1.0)
     first, second = (1e-15, 2e-15, 4e-15), (1e-11, 3e-11, 1e-10)
     table = crosstalk.Written(first, second, np.zeros((3, 3)), True)
@@ -849,13 +843,3 @@ def test_axis_rows_closer_than_the_csv_can_tell_are_merged():
     assert list(crosstalk.distinct([1e-15, 2e-15, 2.1e-14])) == [1e-15, 2e-15, 2.1e-14]
     # a millionth apart is still two rows
     assert len(crosstalk.distinct([1.0, 1.0 + 2e-6])) == 2
-
-
-def test_node_nearest_the_worst_leave_one_out_miss_is_taken():
-    limits = crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=0)
-    study = NodeStudy(set(), limits, misfit=[(1.9e-15, 0.1e-11, 2.6), (1.1e-15, -0.9e-11, 1.5)])
-    chosen = study.choose_nodes(study.tracks[0], study.tables(), 0)
-    # the top row's first node by deviation, the node nearest the worst miss, then the top row's next node
-    assert chosen == [(4e-15, -1e-11), (2e-15, 0.0), (4e-15, 0.0)]
-    plain = NodeStudy(set(), limits)
-    assert plain.choose_nodes(plain.tracks[0], plain.tables(), 0) == [(4e-15, -1e-11), (4e-15, 0.0)]

@@ -143,11 +143,10 @@ class Limits:
     row_points: int = 5
     halvings: int = 6
     break_rounds: int = 3
-    # node judge: per written table and round, the nodes of largest predictive deviation over the bound, the node
-    # nearest the worst leave-one-out miss, one on the largest-coupling row, one on the fastest-aggressor column of a
-    # glitch table and a few drawn with a fixed seed, because deviation alone misses what the model has not sampled
+    # node judge: per written table and round, the nodes of largest predictive deviation over the bound, one on the
+    # largest-coupling row, one on the fastest-aggressor column of a glitch table and a few drawn with a fixed seed,
+    # because deviation alone misses what the model has not sampled
     node_deviation: int = 3
-    node_misfit: int = 1
     node_drawn: int = 2
     node_rounds: int = 3
 
@@ -893,26 +892,8 @@ class CrosstalkStudy:
             drop |= set(np.flatnonzero(inside).tolist())
         return nodes[[i for i in range(len(nodes)) if i not in drop]]
 
-    def misfits(self, track, kind):
-        """A track's training runs whose leave-one-out error of one figure is beyond its bound, as (coupling, second,
-        error over the bound), worst first."""
-        points = self.points(track)
-        found = []
-        for key in [key for key in self.models if FIGURES.get(key[0], key[0]) == kind and key in self.owners
-                    and key[1] in (None, track.stream)]:
-            predicted = self.models[key].leave_one_out()[:, 0]
-            for (stream, index), guess in zip(self.owners[key], predicted):
-                if stream != track.stream:
-                    continue
-                actual = self.figure(kind, self.targets(kind, [points[index][2]]))[0]
-                ratio = abs(self.figure(kind, guess) - actual) / BOUNDS[kind](actual)
-                if ratio > 1.0:
-                    found.append((points[index][0], points[index][1], float(ratio)))
-        return sorted(found, key=lambda item: -item[2])
-
     def choose_nodes(self, track, tables, round_):
         """The nodes of one round for each table of a track: the largest predictive deviation over the bound, the
-        node nearest the training run of largest leave-one-out error where that is beyond the bound, the
         largest-coupling row, the fastest-aggressor column of a glitch table, and a few drawn with a fixed seed."""
         chosen = []
         for index, kind in enumerate(sorted(kind for stream, kind in tables if stream == track.stream)):
@@ -924,21 +905,6 @@ class CrosstalkStudy:
             figure, deviation = self.predict(kind, track, nodes[:, 0], nodes[:, 1])
             ratios = deviation / BOUNDS[kind](figure)
             picked = sampling.pick(ratios, self.limits.node_deviation)
-
-            # a track whose own runs its model misses where each is left out is weak there, wherever its deviation
-            # points; distance is taken on the study's unit square
-            scale = track.unit(np.array([[0.0, 0.0], [1.0, 1.0]]))
-            unit = np.column_stack([np.log(nodes[:, 0] / scale[0, 0]) / np.log(scale[1, 0] / scale[0, 0]),
-                                    np.log(nodes[:, 1] / scale[0, 1]) / np.log(scale[1, 1] / scale[0, 1])
-                                    if track.kind == "glitch" else
-                                    (nodes[:, 1] - scale[0, 1]) / (scale[1, 1] - scale[0, 1])])
-            for coupling, second, _ in self.misfits(track, kind)[:self.limits.node_misfit]:
-                spot = np.column_stack([np.log(coupling / scale[0, 0]) / np.log(scale[1, 0] / scale[0, 0]),
-                                        np.log(second / scale[0, 1]) / np.log(scale[1, 1] / scale[0, 1])
-                                        if track.kind == "glitch" else
-                                        (second - scale[0, 1]) / (scale[1, 1] - scale[0, 1])])
-                order = np.argsort(np.hypot(*(unit - spot).T), kind="stable")
-                picked += [int(i) for i in order if int(i) not in picked][:1]
             named = [nodes[:, 0] >= nodes[:, 0].max() * (1 - 1e-9)]
             if track.kind == "glitch":
                 named.append(nodes[:, 1] <= nodes[:, 1].min() * (1 + 1e-9))
