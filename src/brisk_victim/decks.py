@@ -366,7 +366,14 @@ def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
     capacitance = sum(point.net.loaded(point.receiver_capacitance)) + coupling + CELL_OUTPUT_CAPACITANCE
     constant = (point.resistance + sum(point.net.resistances)) * capacitance
     stop = (max(ramp[-1][0], aggressor[-1][0]) + SETTLE_CONSTANTS * constant) * 2 ** stretch
-    step = max(min(input_swing, aggressor_swing, constant) / STEPS_PER_EDGE, stop / MAX_STEPS)
+    fine = min(input_swing, aggressor_swing, constant) / STEPS_PER_EDGE
+
+    # a circuit whose settling would take more than MAX_STEPS steps of its ramps' size (ramps under about a sixteenth
+    # of its constant) is stepped on its constant, because its output moves on that constant and ngspice still lands on
+    # every breakpoint of the ramps. A coupling 1000 times too large ran every point at the step cap otherwise
+    if SETTLE_CONSTANTS * constant > MAX_STEPS * fine:
+        fine = constant / STEPS_PER_EDGE
+    step = max(fine, stop / MAX_STEPS)
     settle_time = stop - step
 
     ramp_words, params = ramp_text(ramp)
