@@ -1,5 +1,6 @@
 import csv
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -315,6 +316,87 @@ def test_coupled_stop_time_follows_the_coupling(sky130, tmp_path):
     small = decks.coupled_deck(sky130, "tt", coupled_point(sky130, coupling=1e-15), path)
     large = decks.coupled_deck(sky130, "tt", coupled_point(sky130, coupling=1e-12), path)
     assert large.stop > 20 * small.stop
+
+
+def circuit_constant(point):
+    capacitance = sum(point.net.loaded(point.receiver_capacitance)) + point.coupling + decks.CELL_OUTPUT_CAPACITANCE
+    return (point.resistance + sum(point.net.resistances)) * capacitance
+
+
+def ramp_swing(times):
+    first, last = decks.ramp_span(times)
+    return last - first
+
+
+def ramp_step(point, stop):
+    """The step of a coupled deck stepped on its ramps, the only step its decks had before the constant's."""
+    fine = min(ramp_swing(point.input_times), ramp_swing(point.aggressor_times), circuit_constant(point))
+    return max(fine / decks.STEPS_PER_EDGE, stop / decks.MAX_STEPS)
+
+
+def cap_coupling(point, swing):
+    """The coupling at which settling takes exactly MAX_STEPS steps of swing / STEPS_PER_EDGE."""
+    constant = decks.MAX_STEPS * swing / (decks.STEPS_PER_EDGE * decks.SETTLE_CONSTANTS)
+    resistance = point.resistance + sum(point.net.resistances)
+    return (constant - circuit_constant(replace(point, coupling=0.0))) / resistance
+
+
+def test_coupled_step_on_the_constant_just_past_the_step_cap(sky130, tmp_path):
+    path = cut_cell(sky130, AOI, tmp_path)
+    point = coupled_point(sky130)
+    edge = cap_coupling(point, ramp_swing(point.input_times))
+    under = replace(point, coupling=edge * (1 - 1e-3))
+    deck = decks.coupled_deck(sky130, "tt", under, path)
+    assert deck.step == pytest.approx(ramp_step(under, deck.stop), rel=1e-8)
+    assert deck.stop / deck.step == pytest.approx(decks.MAX_STEPS, rel=1e-6)
+
+    over = replace(point, coupling=edge * (1 + 1e-3))
+    deck = decks.coupled_deck(sky130, "tt", over, path)
+    assert deck.step == pytest.approx(circuit_constant(over) / decks.STEPS_PER_EDGE, rel=1e-8)
+    assert deck.stop / deck.step < decks.MAX_STEPS / 10
+    stretched = decks.coupled_deck(sky130, "tt", over, path, stretch=decks.MAX_DOUBLINGS)
+    assert stretched.step == deck.step and stretched.stop == pytest.approx(deck.stop * 2 ** decks.MAX_DOUBLINGS)
+
+    # 10 fF read as 10 pF
+    wrong = decks.coupled_deck(sky130, "tt", replace(point, coupling=10e-12), path)
+    assert wrong.stop / wrong.step < decks.MAX_STEPS / 10
+
+
+@pytest.mark.parametrize("fast_input", [True, False])
+def test_coupled_step_takes_the_shorter_ramp_in_either_order(sky130, tmp_path, fast_input):
+    path = cut_cell(sky130, AOI, tmp_path)
+    fast, slow = ramp_times(1.225e-10, 0.2, 0.8), ramp_times(4.9e-10, 0.2, 0.8)
+    point = replace(coupled_point(sky130), input_times=fast if fast_input else slow,
+                    aggressor_times=slow if fast_input else fast)
+    short, long = cap_coupling(point, ramp_swing(fast)), cap_coupling(point, ramp_swing(slow))
+    assert short < long
+    between = replace(point, coupling=(short + long) / 2)
+    deck = decks.coupled_deck(sky130, "tt", between, path)
+    assert deck.step == pytest.approx(circuit_constant(between) / decks.STEPS_PER_EDGE, rel=1e-8)
+    before = replace(point, coupling=short * (1 - 1e-3))
+    deck = decks.coupled_deck(sky130, "tt", before, path)
+    assert deck.step == pytest.approx(ramp_step(before, deck.stop), rel=1e-8)
+
+
+@pytest.mark.ngspice
+def test_clean_coupled_decks_are_stepped_on_their_ramps(sky130, tmp_path):
+    # every victim's drivers on both nets over the kit's coupling range, early and late skews and every stretch,
+    # with the receivers' pin capacitance measured, so the cache of a clean study stays valid
+    for cell in sky130.crosstalk["victims"]:
+        study = crosstalk.CrosstalkStudy(sky130, "tt", cell, build_root=tmp_path / cell)
+        study.measure_receiver()
+        drivers = {}
+        for track in study.tracks:
+            if track.kind == "delta":
+                drivers.setdefault((track.net.name, study.point(track, 1e-15, 0.0, "anchor").resistance), track)
+        assert {net for net, _ in drivers} == {"short", "long"}
+        for track in drivers.values():
+            for coupling in np.geomspace(*study.setup.coupling(track.net), 7):
+                for skew in (-5e-10, 0.0, 3e-9):
+                    point = study.point(track, coupling, skew, "anchor")
+                    for stretch in range(decks.MAX_DOUBLINGS + 1):
+                        deck = decks.coupled_deck(sky130, "tt", point, study.prepared, stretch)
+                        assert deck.step == pytest.approx(ramp_step(point, deck.stop), rel=1e-8), (cell, point)
 
 
 def test_skew_places_the_aggressor(sky130, tmp_path):

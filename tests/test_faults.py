@@ -15,8 +15,8 @@ def fault_entries(name):
     return tomllib.loads((ROOT / "signoff" / name).read_text()).get("fault", [])
 
 
-def crosstalk_entries():
-    return [entry for entry in fault_entries("sky130hd-sample.toml") if entry["fails"].startswith("spec:")]
+def crosstalk_entries(name="sky130hd-sample.toml"):
+    return [entry for entry in fault_entries(name) if entry["fails"].startswith("spec:")]
 
 
 def timing_entries():
@@ -29,9 +29,12 @@ def added_text(patch):
 
 
 def test_whole_configuration_takes_the_sample_and_its_faults():
-    # the whole sign-off adds benches to CI's sample, so both judge the same faults
+    # the whole sign-off adds benches and the faults whose rebuild CI's budget cannot hold to CI's sample, so it
+    # judges every fault and each patch once
     whole = tomllib.loads((ROOT / "signoff" / "sky130hd.toml").read_text())
-    assert whole["include"] == "signoff/sky130hd-sample.toml" and "fault" not in whole
+    assert whole["include"] == "signoff/sky130hd-sample.toml"
+    patches = [entry["patch"] for name in ("sky130hd-sample.toml", "sky130hd.toml") for entry in fault_entries(name)]
+    assert len(patches) == len(set(patches))
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.name)
@@ -47,7 +50,8 @@ def test_patch_says_it_is_deliberate_and_applies(patch, tmp_path):
 
 
 def test_every_patch_has_a_fault_entry_with_a_limited_build():
-    entries = {Path(entry["patch"]).name: entry for entry in fault_entries("sky130hd-sample.toml") if "patch" in entry}
+    entries = {Path(entry["patch"]).name: entry for name in ("sky130hd-sample.toml", "sky130hd.toml")
+               for entry in fault_entries(name) if "patch" in entry}
     for patch in FAULTS:
         entry = entries[patch.name]
         assert entry["fails"].startswith(("spec:", "arcs:"))
@@ -67,6 +71,15 @@ def test_sample_faults_rebuild_only_victims_that_ci_built():
     for entry in crosstalk_entries():
         words = entry["build"].split()
         assert words[words.index("--cell") + 1] in sample
+
+
+def test_crosstalk_faults_of_both_configurations_rebuild_a_victim():
+    victims = tomllib.loads((ROOT / "kits" / "sky130hd.toml").read_text())["crosstalk"]["victims"]
+    entries = crosstalk_entries() + crosstalk_entries("sky130hd.toml")
+    assert entries
+    for entry in entries:
+        words = entry["build"].split()
+        assert words[words.index("--cell") + 1] in victims
 
 
 def test_timing_faults_rebuild_at_most_their_cell_and_fail_its_arcs():

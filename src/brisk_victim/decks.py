@@ -369,8 +369,8 @@ def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
     fine = min(input_swing, aggressor_swing, constant) / STEPS_PER_EDGE
 
     # a circuit whose settling would take more than MAX_STEPS steps of its ramps' size (ramps under about a sixteenth
-    # of its constant) is stepped on its constant, because its output moves on that constant and ngspice still lands on
-    # every breakpoint of the ramps. A coupling 1000 times too large ran every point at the step cap otherwise
+    # of its constant) is stepped on that constant, because its output moves on it and ngspice still lands on every
+    # breakpoint of the ramps. At the ramps' step, a coupling 1000 times too large took every run to the step cap
     if SETTLE_CONSTANTS * constant > MAX_STEPS * fine:
         fine = constant / STEPS_PER_EDGE
     step = max(fine, stop / MAX_STEPS)

@@ -61,7 +61,7 @@ A coupled deck holds the coupled and the quiet victim, each with a receiver on e
 
 ## Faults
 
-signoff copies the project with its build for each fault and runs the fault's build there, and a cache key holds no build folder (design review, X11), so each rebuild runs only the decks that its patch changes. The two crosstalk faults are planted on clkinv_8's crosstalk, the length fault on clkinv_8's prepared netlist (one file per cell, design review DR6) and the edge swap on the Liberty assembly of mux2_2.
+signoff copies the project with its build for each fault and runs the fault's build there, and a cache key holds no build folder (design review, X11), so each rebuild runs only the decks that its patch changes. The crosstalk faults are planted on clkinv_8's crosstalk, the length fault on clkinv_8's prepared netlist (one file per cell, design review DR6) and the edge swap on the Liberty assembly of mux2_2.
 
 | fault | runs in its build | of the clean study's | CPU s | build wall s | where the time goes |
 |---|---|---|---|---|---|
@@ -70,6 +70,8 @@ signoff copies the project with its build for each fault and runs the fault's bu
 | clkinv_8_pulldown_length | 96 | 96 | 79 | 121 | every timing run of clkinv_8, whose prepared netlist the patch changes, its fits, and the library |
 | mux2_edge_swap | 0 | | | 25 | the library written again from the results |
 
-The figures are those the builds printed, and the wall times those of their logs, in the two-core CI run of commit 05e9260, where signoff ran two fault builds at a time and its faults check took 698 s. The coupling fault's build sets the length of the check, and the other three ran beside it. At 1000 times the coupling, as the architecture's table of faults has it, each coupled run took the 5000-step cap at 7.1 CPU s and the rebuild more than 3700 s on two cores (commit 0e0b5cc), so the fault scales the coupling by 2 (design review, X10).
+The figures are those the builds printed, and the wall times those of their logs, in the two-core CI run of commit 05e9260, where signoff ran two fault builds at a time and its faults check took 698 s. The coupling fault's build sets the length of the check, and the other three ran beside it. The coupling fault as the architecture's table of faults names it, coupling_x1000, scales the coupling by 1000 and stands beside coupling_x2 in signoff/sky130hd.toml. Its build was run as signoff runs it, in a copy of the project at commit 020d938 with the patch applied and the build folder (cache and fitted models) of a clean build of commit ecabd90, pinned to two cores with `taskset -c 6,7` and `--jobs 2` (the default on a two-core machine), while a whole build of six ngspice jobs, not pinned, ran on the same machine. It made 992 runs, all of them coupled, in 2085 CPU s (the study's own figure, 2095 s by `/usr/bin/time`) and 1123 s of wall time, and exited 3. Every delta-delay track ran to its run limit, and the break search took 264 runs against 176 in the clean study. A replay of that study from its cache rendered 1016 coupled decks. 529 of them were stepped on the circuit's constant, at a median of 373 steps, and 216 still took the 5000-step cap, 208 of those because the fault's skew windows place the aggressor 5 to 138 ns from the victim's input. Before the coupled deck stepped such circuits on their constant, each coupled run of the fault took the cap at 7.1 CPU s and the rebuild more than 3700 s on two cores (commit 0e0b5cc, design review X10).
+
+With the five rebuilds two at a time (666, 1123, 242, 121 and 25 s), the faults check would take at least the 1123 s of coupling_x1000 against 698 s now, and CI would come to at least about 2740 s against the 2400 s that the reserve allows, so coupling_x1000 is built and judged by command only.
 
 Every fit runs on one BLAS thread. The slow and fast corners are not built.

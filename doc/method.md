@@ -241,10 +241,11 @@ Each fault build runs the whole crosstalk study of its cell in signoff's copy of
 
 | fault | patch | build | caught by |
 |---|---|---|---|
+| coupling capacitor scaled by 1000 | tests/faults/coupling_x1000.patch, in the coupled deck's rendering, where the stop time and step follow the rendered value | the whole crosstalk study of clkinv_8, in signoff/sky130hd.toml only | spec delta_delay_clkinv_8 |
 | coupling capacitor scaled by 2 | tests/faults/coupling_x2.patch, in the coupled deck's rendering, where the stop time follows the rendered value | the whole crosstalk study of clkinv_8 | spec delta_delay_clkinv_8 |
 | glitch polarity inverted | tests/faults/glitch_polarity.patch, in the switch-level quiet level | the whole crosstalk study of clkinv_8 | spec glitch_peak_clkinv_8 |
 
-Both faults are planted on clkinv_8, the victim of CI's fixed sample, so that their builds in CI find that victim's runs in the cache and simulate only the decks the patch changes. The architecture's table of faults scales the coupling by 1000, as a femtofarad value read as picofarads. At that scale every coupled run of clkinv_8 took the 5000-step cap at 7.1 CPU s (design review, X10), and the fault's rebuild alone would have taken most of CI's two-core hour. A factor of 2, as a Miller factor applied to a capacitor whose aggressor the transient already switches, keeps the rebuild's runs at the cost of the clean study's and is harder to catch, because the tables then miss by about the delta delay itself and not by a thousand times it.
+The crosstalk faults are planted on clkinv_8, the victim of CI's fixed sample, so that their builds find that victim's runs in the cache and simulate only the decks the patch changes. coupling_x1000 is the fault of the architecture's table, a femtofarad value read as picofarads, and coupling_x2 stands beside it as a variant that is harder to catch, because its tables miss by about the delta delay itself and not by a thousand times it. A coupling 1000 times too large gives a coupled deck of clkinv_8 a time constant of up to about 220 times its ramps, and at a step of the ramps' size every such run took the 5000-step cap at 7.1 CPU s (design review, X10). The coupled deck therefore takes its step from the constant (a 53rd of it) where settling at the ramps' step would take more than 5000 steps, which is where the ramps are shorter than about a sixteenth of the constant, and ngspice still lands on every breakpoint of the ramps. No clean deck of the three victims comes near that, the largest constant being a21oi_1's at about 7.4 ramps on its long net. On four faulted clkinv_8 decks the constant's step moved the delta delay by 0.12 to 0.76 % against the same decks at a 5 ps step (scratch runs cx1000), at most 0.15 of the bound. The glitch deck keeps the ramps' step, because its peak falls within the aggressor's ramp and its clean decks at the fastest aggressors already reach the cap (80 of a21oi_1's 648 and 8 of mux2_2's 618 in a build of commit ecabd90). The rebuild of coupling_x1000 took 1123 s on two cores (CI budget document, Faults), more than CI's budget holds, so it is judged only in the sign-off of every victim. The playback bench, run by `signoff sim` on the faulted tables of clkinv_8, printed a worst delta-delay ratio of 11811.4, against 0.48 on the clean tables.
 
 ### Cost and results
 
