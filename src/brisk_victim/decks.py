@@ -366,7 +366,14 @@ def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
     capacitance = sum(point.net.loaded(point.receiver_capacitance)) + coupling + CELL_OUTPUT_CAPACITANCE
     constant = (point.resistance + sum(point.net.resistances)) * capacitance
     stop = (max(ramp[-1][0], aggressor[-1][0]) + SETTLE_CONSTANTS * constant) * 2 ** stretch
-    step = max(min(input_swing, aggressor_swing, constant) / STEPS_PER_EDGE, stop / MAX_STEPS)
+    fine = min(input_swing, aggressor_swing, constant) / STEPS_PER_EDGE
+
+    # a circuit whose settling would take more than MAX_STEPS steps of its ramps' size (ramps under about a sixteenth
+    # of its constant) is stepped on that constant, because its output moves on it and ngspice still lands on every
+    # breakpoint of the ramps. At the ramps' step, a coupling 1000 times too large took every run to the step cap
+    if SETTLE_CONSTANTS * constant > MAX_STEPS * fine:
+        fine = constant / STEPS_PER_EDGE
+    step = max(fine, stop / MAX_STEPS)
     settle_time = stop - step
 
     ramp_words, params = ramp_text(ramp)
