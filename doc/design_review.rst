@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, and L1 to L8 from the building of the six-cell sky130 library. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, L1 to L8 from the building of the six-cell sky130 library, N1, N5 to N8 and K5 from the review of the crosstalk repair and the six-cell library, and W1 from the building of the node judge. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -464,3 +464,45 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - tests/faults/coupling_x1000.patch renders every coupling capacitor of the coupled deck at 1000 times its value, with coupling_x2 kept beside it as a variant. The coupled deck takes its step from the circuit's constant (a 53rd of it) where settling at its ramps' step would take more than 5000 steps, so a coupling 1000 times too large gives a valid run that ends with wrong numbers. The rebuild does not fit CI's budget, so the fault is built and judged in signoff/sky130hd.toml. The glitch deck keeps its ramps' step, because its peak falls within the aggressor's ramp and its clean decks at the fastest aggressors already reach the cap.
      - tests/test_crosstalk.py::test_coupled_step_on_the_constant_just_past_the_step_cap, tests/test_crosstalk.py::test_coupled_step_takes_the_shorter_ramp_in_either_order, tests/test_crosstalk.py::test_clean_coupled_decks_are_stepped_on_their_ramps (every victim's drivers on both nets over the kit's coupling range against the ramps' step), tests/test_faults.py; a replay of the clean studies of clkinv_8, a21oi_1 and mux2_2 of a build at commit ecabd90 from their cache, which rendered each of its 9787 coupled and 1500 glitch decks as the code before did (first runs only, because a replay from the cache runs nothing again with a longer stop), ran no ngspice and wrote the same tables; the fault's rebuild at commit 020d938 with that build's cache on two cores (992 runs, 2085 CPU s, 1123 s, CI budget document); the playback bench by ``signoff sim`` on the faulted tables, delta_delay_clkinv_8 at 11811.4 times the bound against 0.48 on the clean tables. signoff's faults check on signoff/sky130hd.toml was not run.
      - built
+   * - N5
+     - a table left out for a miss at playback can never be shown to pass
+     - A row whose reason starts with "misses at playback" was accepted on its prefix, the writer dropped the table, the bench skipped its points and ``brisk-victim pending`` ignored crosstalk rows, so a table at 0.10 of its bound kept its row.
+     - high
+     - A left-out table is written to CELL.left-out.csv beside the victim's tables. The bench plays back the points of a table left out for a miss at playback from that file, prints its worst on a line that no spec row reads and writes it to left-out.csv in its sign-off folder. ``brisk-victim pending --signoff`` fails once such a table is within its bound, once a table left out for a gate miss passes its gate, and on a figure or verdict that is missing or garbled. ``brisk-victim playback-points`` also chooses points on the tables left out for a miss at playback. On scratch build w1 three rows came off this way: the clkinv_8 glitch-peak table of N8 at 0.17 of its bound and two a21oi_1 B1 to Y tables at 0.03 and 0.69.
+     - tests/test_pending.py (a row at 0.10 and at 1.0 fails and at 1.01 and 1.2 passes, for a playback row and a gate row; garbled and missing figures and verdicts fail), tests/test_playback.py (a left-out table played back from its own file and kept out of the spec figures), tests/test_crosstalk.py::test_left_out_tables_are_written_to_their_own_file, tests/test_crosstalk.py::test_playback_points_take_tables_left_out_for_a_playback_miss, the pending step of ``make test-whole``
+     - fixed
+   * - N6
+     - a record misstates a cause
+     - The README and the Method document said that all five mux2_2 long-net tables that miss reach the point limit, and the row of S to X (A0=0 A1=1) named only a held-out miss of 2.72 times the bound.
+     - low
+     - Every crosstalk row of signoff/pending was written again from the verdicts of scratch build w1, each with its own worst figure, where it lies (held-out point or judged node) and whether its grid reached the point limit, and the README and the Method document give each table's own cause.
+     - reading of signoff/pending against the verdicts of scratch build w1
+     - fixed
+   * - N7
+     - a written delta-delay table misses at its own grid nodes
+     - a21oi_1 A2 to Y (A1=1 B1=0, input falling, same direction, long net): -76.47 ps written against -85.85 ps simulated at 2.798 fF and -191.47 ps of skew (2.19 times the bound), and 10 more of the 14 nodes and midpoints played back there at 1.24 to 2.16 times, by the project's bench on scratch build w0 of commit ecabd90, where the table's held-out gate had passed.
+     - high
+     - The table is left out by a row with the bench's figures. The node judge (Method, Node judge) judges every written table at nodes of its own, but it takes no node where a committed playback point lies, and none of the nodes it took on this table lies in that region. The track ended at its run limit with leave-one-out errors up to 2.61 times the bound. A node nearest the track's worst leave-one-out run was tried and dropped, because it passed at 0.594 fF and the table did not change (scratch build w1).
+     - committed playback points at the review's nodes and midpoints (place review node and review midpoint), the row of signoff/pending
+     - open (signoff/pending)
+   * - N8
+     - a glitch-peak table misses at the fastest aggressor
+     - clkinv_8 Y quiet 0 (A=1), long net: 105.37 mV written against 66.53 mV simulated at 3.533 fF and 10 ps, by the project's bench on scratch build w0 of commit ecabd90, where its held-out gate had passed at 0.15 of the bound.
+     - high
+     - Glitch peak is fitted through asinh(peak / 30 mV) in place of volts, because a glitch grows about in proportion to the coupling, which a kernel in log coupling followed poorly in volts. The table then reads 70.61 mV there, and its worst over the 9 committed points is 5.0 mV (0.17 of the bound), so its row came off. The node judge, run before the transform on a list without the review's points, took that node itself and trained on it.
+     - committed playback points at the review's nodes and midpoints, tests/test_crosstalk.py::test_glitch_peak_target_round_trip, spec glitch_peak_clkinv_8 in CI
+     - fixed
+   * - K5
+     - a stale-row check with nothing to read
+     - The writer left listed tables out of the only file the bench reads, CI plays back clkinv_8 alone, and every listed table was of a21oi_1 or mux2_2.
+     - medium
+     - The file of left-out tables (N5) is written by every crosstalk build. The check runs where the tables are built, in ``make test-whole`` against build/signoff/sky130hd, and ``make test`` prints the rows of the victims outside its sample as not checked by this sample.
+     - tests/test_pending.py::test_sample_prints_the_rows_it_did_not_check_and_passes, tests/test_pending.py::test_sample_checks_its_own_victims, the pending step of ``make test`` and ``make test-whole``
+     - fixed
+   * - W1
+     - refinement at a break row packs axis rows below the CSV's digits
+     - Refinement of a21oi_1 A1 to Y (A2=1 B1=0, input rising, opposite, long net), which chases the step at its highest break row, left seven coupling rows between 20.99999 and 21 fF. Written with nine digits they read back as one row twice, so the file of left-out tables could not be read (scratch build w1).
+     - medium
+     - A break table drops an axis row within a millionth of the next. Such a table still reaches its point limit and stays listed.
+     - tests/test_crosstalk.py::test_axis_rows_closer_than_the_csv_can_tell_are_merged
+     - fixed

@@ -922,20 +922,7 @@ class CrosstalkStudy:
     def node_rows(self, track, tables, nodes=None):
         """Judged node runs of a track that it does not train on (all of them unless nodes are given), against the
         written tables."""
-        rows = []
-        kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
-        for coupling, second, value in track.nodes if nodes is None else nodes:
-            for kind in kinds:
-                actual = float(self.figure(kind, self.targets(kind, [value]))[0])
-                crossings = [value.get("crossings", 1)] if kind == "delta_delay" else None
-                model = float(self.predict(kind, track, [coupling], [second], crossings, deviation=False)[0][0])
-                written = tables[(track.stream, kind)].read(coupling, second, crossings)
-                bound = float(BOUNDS[kind](np.array(actual)))
-                rows.append({"stream": track.stream, "key": self.key(track, kind), "kind": kind, "place": "node",
-                             "coupling": coupling, "second": second, "crossings": value.get("crossings", 1),
-                             "simulated": actual, "model": model, "table": written,
-                             "model_ratio": abs(model - actual) / bound, "table_ratio": abs(written - actual) / bound})
-        return rows
+        return self.judged(track, tables, track.nodes if nodes is None else nodes, "node")
 
     def judge_nodes(self):
         """Judge every written table at its own grid nodes, each simulated like a held-out point. A track whose table
@@ -1030,20 +1017,24 @@ class CrosstalkStudy:
 
     def held_out_errors(self, tables):
         """Model and written table against every held-out run, as errors over the bound."""
+        return [row for track in self.tracks for row in self.judged(track, tables, track.unseen, "held-out")]
+
+    def judged(self, track, tables, runs, place):
+        """Rows of the model and the written tables of a track against runs (coupling, second, value), as errors over
+        the bound."""
         rows = []
-        for track in self.tracks:
-            kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
-            for coupling, second, value in track.unseen:
-                for kind in kinds:
-                    actual = float(self.figure(kind, self.targets(kind, [value]))[0])
-                    crossings = [value.get("crossings", 1)] if kind == "delta_delay" else None
-                    model = float(self.predict(kind, track, [coupling], [second], crossings, deviation=False)[0][0])
-                    written = tables[(track.stream, kind)].read(coupling, second, crossings)
-                    bound = float(BOUNDS[kind](np.array(actual)))
-                    rows.append({"stream": track.stream, "key": self.key(track, kind), "kind": kind, "place": "held-out",
-                                 "coupling": coupling, "second": second, "crossings": value.get("crossings", 1),
-                                 "simulated": actual, "model": model, "table": written,
-                                 "model_ratio": abs(model - actual) / bound, "table_ratio": abs(written - actual) / bound})
+        kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
+        for coupling, second, value in runs:
+            for kind in kinds:
+                actual = float(self.figure(kind, self.targets(kind, [value]))[0])
+                crossings = [value.get("crossings", 1)] if kind == "delta_delay" else None
+                model = float(self.predict(kind, track, [coupling], [second], crossings, deviation=False)[0][0])
+                written = tables[(track.stream, kind)].read(coupling, second, crossings)
+                bound = float(BOUNDS[kind](np.array(actual)))
+                rows.append({"stream": track.stream, "key": self.key(track, kind), "kind": kind, "place": place,
+                             "coupling": coupling, "second": second, "crossings": value.get("crossings", 1),
+                             "simulated": actual, "model": model, "table": written,
+                             "model_ratio": abs(model - actual) / bound, "table_ratio": abs(written - actual) / bound})
         return rows
 
 

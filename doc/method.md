@@ -200,7 +200,7 @@ A row has a break where the step across its last interval is beyond the bound an
 
 ### Features and models
 
-Glitch peak (in volts) and glitch width (in the logarithm of picoseconds) have one model per kit, corner and cell, each one Gaussian process with one kernel that is optimised once on the start points and then held. Delta delay, as asinh(delta / 40 ps), has one model per track and side of its break, fitted on that track's own runs, with the track's constant features dropped, and its kernel is optimised again whenever its points have grown by half since the last optimisation. One delta-delay model per cell took its length scales from the steepest tracks (the breaks of the long net) and read the flat tracks wrongly between their own runs: with the skew from the quiet victim, 38 of the 40 a21oi_1 tracks missed at a held-out point, where B1 to Y (A1=1 A2=0, input rising, same direction, long net) read -345 ps at 21 fF between its own runs of -77 and -67 ps against -73.6 ps simulated. Refitted per track on the same runs, 18 of 40 missed (scratch build b9, replayed from its cache). The delta delay's transform is linear within 40 ps, where the 2 ps floor of the bound rules, and logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere. Over the wider domain the delta delays of a21oi_1 reach -590 and +945 ps. Fitted in seconds, the worst held-out error of the same-direction tables, which have no break, was 1.2 to 8.9 times the bound where the delta delay was small (B1 to Y, A1=0 A2=1, input falling, long net: -20.7 ps against -2.8 ps at 17.5 fF). Fitted through the transform on the same runs it was 0.38 to 6.3 times the bound, and 7 of those 10 tables fell within it (scratch builds of this change from one cache, the second differing only in the transform).
+Glitch peak (as asinh(peak / 30 mV)) and glitch width (in the logarithm of picoseconds) have one model per kit, corner and cell, each one Gaussian process with one kernel that is optimised once on the start points and then held. Delta delay, as asinh(delta / 40 ps), has one model per track and side of its break, fitted on that track's own runs, with the track's constant features dropped, and its kernel is optimised again whenever its points have grown by half since the last optimisation. One delta-delay model per cell took its length scales from the steepest tracks (the breaks of the long net) and read the flat tracks wrongly between their own runs: with the skew from the quiet victim, 38 of the 40 a21oi_1 tracks missed at a held-out point, where B1 to Y (A1=1 A2=0, input rising, same direction, long net) read -345 ps at 21 fF between its own runs of -77 and -67 ps against -73.6 ps simulated. Refitted per track on the same runs, 18 of 40 missed (scratch build b9, replayed from its cache). The delta delay's transform is linear within 40 ps, where the 2 ps floor of the bound rules, and logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere. Over the wider domain the delta delays of a21oi_1 reach -590 and +945 ps. Fitted in seconds, the worst held-out error of the same-direction tables, which have no break, was 1.2 to 8.9 times the bound where the delta delay was small (B1 to Y, A1=0 A2=1, input falling, long net: -20.7 ps against -2.8 ps at 17.5 fF). Fitted through the transform on the same runs it was 0.38 to 6.3 times the bound, and 7 of those 10 tables fell within it (scratch builds of this change from one cache, the second differing only in the transform). Glitch peak was fitted in volts until the node judge and the review's nodes showed the model 39 mV high on the clkinv_8 long net with a 10 ps aggressor (105.37 mV against 66.53 mV at 3.533 fF, quiet level 0). A glitch grows about in proportion to the coupling, a curve that a kernel in log coupling follows poorly in volts over two decades. Fitted through asinh(peak / 30 mV), linear within the 30 mV bound and logarithmic beyond, the same study from the same cache read 70.61 mV there and 4.1 mV off its simulation at worst over the table's 9 committed points (scratch builds m3 and m4 of this change, the second without any other change to the study).
 
 | model | features |
 |---|---|
@@ -235,13 +235,15 @@ A written table's values are model readings, and predictive deviation alone does
 
 A table that misses at a node, by more than its bound as a held-out point would, trains on that run. Its track's models are fitted again, its tables written again, and it is judged at fresh nodes, up to 3 times. A miss in the last round stands. At the end every node run that the track does not train on is judged against the final tables, so a node that passed before a later fit is judged again, and the table's verdict is the worst over its held-out points and those nodes. A node run that failed fails the table, as a failed held-out run does. The glitch models are one per cell, so a glitch track's miss writes every glitch table of the cell again.
 
+The judge takes a node only where no committed playback point lies, so the review's nodes of N7 and N8 are left to the bench. The N8 table came within its bound through the glitch-peak transform (Features and models). The N7 table did not. Its track ended at its run limit of 80 with leave-one-out errors up to 2.61 times the bound, its gate passed at 0.84 of the bound, and none of its judged nodes lies between 2 and 5 fF at skews of -300 to -100 ps, where the bench finds it 1.24 to 2.19 times the bound at 11 of its 14 review points, unchanged from the build of ecabd90 (scratch build w1). A node nearest the track's training run of largest leave-one-out error was tried as a further candidate. It took a node at 0.594 fF and -234 ps, which passed, and the table at the review's nodes did not change, so that candidate was dropped. The table stays left out by its row.
+
 ### Tables
 
 Each table starts from 4 couplings spaced evenly in logarithm over its net's range and, for delta delay, 13 skews spaced evenly over the window plus the skews -A/2 and A/2, at which the aggressor's edge starts and ends at the quiet victim's 50 % point, with the anchors' couplings among its rows, or for a glitch 4 aggressor transitions spaced evenly in logarithm. The grid gains interval midpoints by the writer's rule (half of the figure's bound at every interval midpoint and cell centre) up to 81 points per axis. At 41 and at 81 points the a21oi_1 long-net delta-delay grids in skew from the victim input did not converge, because the victim's edge, and with it the kinks of delta delay against skew, moves by about 1 ns over the coupling range, and such a grid must follow that move row by row. Every row of a delta-delay table therefore carries its quiet delay (q50 at its coupling), and its skew is taken from that point.
 
 ### Playback and faults
 
-`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a break, for each side as a table of its own: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, the held-out location with the largest model error, and beside the break on its largest break row, half-way from the bracket to the skew grid value before it on that side. A point on a grid node, in a cell whose corners differ by no more than the bound, or of one side lying on the other side of the break checks nothing and is dropped. The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a break, for each side as a table of its own: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, the held-out location with the largest model error, and beside the break on its largest break row, half-way from the bracket to the skew grid value before it on that side. A point on a grid node, in a cell whose corners differ by no more than the bound, or of one side lying on the other side of the break checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
 
 A table that signoff/pending leaves out is still written, to CELL.left-out.csv beside the victim's tables and in the same format, which only the playback bench reads. The bench plays back the committed points of a table whose row starts with "misses at playback" from that file and keeps them out of its spec figures. For each such table it prints a line of the form `left-out table KEY: worst R of its bound over N points`, with R the worst error over max(5 %, 2 ps) for delta delay or over 30 mV for glitch peak, and writes the same figures (key, kind, points, worst_ratio) to left-out.csv in its sign-off folder (build/signoff/NAME/spec/BENCH/CORNER/). `brisk-victim pending --signoff build/signoff/NAME` fails when such a table is at or below 1.0 of its bound, when a table left out for a held-out miss passed its gate in the victim's results (build/xtalk/KIT/CORNER/CELL.json), and when a figure or verdict that it must read is missing or garbled, so that no row stands on a table that has come within its bound. It checks the build that made those tables. `make test-whole` checks every row, and `make test`, whose build and sign-off take only the kit's sample of victims, prints the rows of the other victims as not checked by this sample.
 
