@@ -462,7 +462,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - tests/faults/coupling_x2.patch scaled the coupling by 2 in place of 1000, because at 1000 every coupled run of clkinv_8 took the 5000-step cap at 7.1 CPU s and the rebuild more than 3700 s on two cores, and signoff/pending had no row for the fault as named.
      - medium
      - tests/faults/coupling_x1000.patch renders every coupling capacitor of the coupled deck at 1000 times its value, with coupling_x2 kept beside it as a variant. The coupled deck takes its step from the circuit's constant (a 53rd of it) where settling at its ramps' step would take more than 5000 steps, so a coupling 1000 times too large gives a valid run that ends with wrong numbers. The rebuild does not fit CI's budget, so the fault is built and judged in signoff/sky130hd.toml. The glitch deck keeps its ramps' step, because its peak falls within the aggressor's ramp and its clean decks at the fastest aggressors already reach the cap.
-     - tests/test_crosstalk.py::test_coupled_step_on_the_constant_just_past_the_step_cap, tests/test_crosstalk.py::test_coupled_step_takes_the_shorter_ramp_in_either_order, tests/test_crosstalk.py::test_clean_coupled_decks_are_stepped_on_their_ramps (every victim's drivers on both nets over the kit's coupling range against the ramps' step), tests/test_faults.py; a replay of the clean studies of clkinv_8, a21oi_1 and mux2_2 of a build at commit ecabd90 from their cache, which rendered each of its 9787 coupled and 1500 glitch decks as the code before did (first runs only, because a replay from the cache runs nothing again with a longer stop), ran no ngspice and wrote the same tables; the fault's rebuild at commit 020d938 with that build's cache on two cores (992 runs, 2085 CPU s, 1123 s, CI budget document); the playback bench by ``signoff sim`` on the faulted tables, delta_delay_clkinv_8 at 11811.4 times the bound against 0.48 on the clean tables. signoff's faults check on signoff/sky130hd.toml was not run.
+     - tests/test_crosstalk.py::test_coupled_step_on_the_constant_just_past_the_step_cap, tests/test_crosstalk.py::test_coupled_step_takes_the_shorter_ramp_in_either_order, tests/test_crosstalk.py::test_clean_coupled_decks_are_stepped_on_their_ramps (every victim's drivers on both nets over the kit's coupling range against the ramps' step), tests/test_faults.py; a replay of the clean studies of clkinv_8, a21oi_1 and mux2_2 of a build at commit ecabd90 from their cache, which rendered each of its 9787 coupled and 1500 glitch decks as the code before did (first runs only, because a replay from the cache runs nothing again with a longer stop), ran no ngspice and wrote the same tables; the fault's rebuild at commit 020d938 with that build's cache on two cores (992 runs, 2085 CPU s, 1123 s, CI budget document); the playback bench by ``signoff sim`` on the faulted tables, delta_delay_clkinv_8 at 11811.4 times the bound against 0.48 on the clean tables; signoff's faults check in the ``make test-whole`` of commit 92a83ca (scratch build tw), which caught it by spec delta_delay_clkinv_8 at 7665.47 times the bound.
      - built
    * - N5
      - a table left out for a miss at playback can never be shown to pass

@@ -2,21 +2,21 @@
 
 CI must end within 60 minutes on a two-core machine, with at least 10 minutes in reserve. The whole crosstalk study does not fit that budget (design review, X18), so CI builds a fixed sample. `make test` builds the whole timing library of sky130_fd_sc_hd at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), the crosstalk tables of the kit's sample of victims (`sample` in kits/sky130hd.toml, clkinv_8 alone) and signs them off with signoff/sky130hd-sample.toml, whose two crosstalk faults are planted on clkinv_8. `make test-whole` builds every victim and signs off with signoff/sky130hd.toml, by command and outside CI.
 
-The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit 05e9260, with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while other ngspice jobs ran on the machine's other six cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS.
+The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit 92a83ca (the node judge, the glitch-peak transform and the left-out tables), with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while `make test-whole` ran on the machine's other six cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS. The column before it is the same run of commit 05e9260.
 
-| step | make target | wall s |
-|---|---|---|
-| virtual environment and install | setup | 41 |
-| unit tests (pytest -m "not built") | unit | 128 |
-| characterisation of the six cells from an empty cache, model fits included | characterise | 934 |
-| Liberty writing with grid refinement and the held-out gate | liberty | 7 |
-| crosstalk study of clkinv_8 from an empty cache, tables and their gate | xtalk-sample | 413 |
-| hand checks and the mapping on the built library and tables (pytest -m "built and not whole") | check | 54 |
-| `signoff run signoff/sky130hd-sample.toml`, with the playback bench and the four fault rebuilds (faults 698 s) | signoff-sample | 736 |
-| pending list and its check | pending | 3 |
-| total | test | 2316 |
+| step | make target | wall s at 05e9260 | wall s at 92a83ca |
+|---|---|---|---|
+| virtual environment and install | setup | 41 | 26 |
+| unit tests (pytest -m "not built") | unit | 128 | 74 |
+| characterisation of the six cells from an empty cache, model fits included | characterise | 934 | 602 |
+| Liberty writing with grid refinement and the held-out gate | liberty | 7 | 6 |
+| crosstalk study of clkinv_8 from an empty cache, its node judge, tables and their gate | xtalk-sample | 413 | 343 |
+| hand checks and the mapping on the built library and tables (pytest -m "built and not whole") | check | 54 | 39 |
+| `signoff run signoff/sky130hd-sample.toml`, with the playback bench and the four fault rebuilds (faults 698 s and 437 s) | signoff-sample | 736 | 464 |
+| pending list and its check | pending | 3 | 3 |
+| total | test | 2316 | 1557 |
 
-That is 39 minutes, 21 minutes inside the budget and 11 inside its reserve. The run of commit efc04a6, with clkinv_8 and a21oi_1 alone, took 1363 s (characterise 113 s, faults 610 s).
+The run of 92a83ca took 26 minutes, 34 minutes inside the budget. Its steps ran faster than those of 05e9260 throughout, the unchanged timing study too (602 s against 934 s), with six other ngspice jobs beside it in both runs, so the two totals do not measure the change against each other. The cause of that difference was not looked into. The crosstalk study of clkinv_8 made 850 runs in 626 CPU s, of them 109 node runs, against 693 runs and 615 CPU s in scratch build whole2. The run of commit efc04a6, with clkinv_8 and a21oi_1 alone, took 1363 s (characterise 113 s, faults 610 s).
 
 ## The six-cell timing library
 
@@ -57,7 +57,7 @@ It was counted on clkinv_8 with the code of this change, from the cache of a bui
 
 ## The whole build by command
 
-`make test-whole` on two cores takes, by the figures above, about 41 + 128 + 934 + 7 s for set-up, unit tests and the six-cell library, 477 + 1984 s for the crosstalk of clkinv_8 and a21oi_1, about 2340 s for that of mux2_2 (scratch build xm took 2337 s of wall time on two jobs), about 60 s for every hand check and about 800 s for the sign-off of the three victims with the four fault rebuilds, about 95 minutes in all. It was not timed on two cores.
+`make test-whole` on two cores takes, by the figures above, about 41 + 128 + 934 + 7 s for set-up, unit tests and the six-cell library, 477 + 1984 s for the crosstalk of clkinv_8 and a21oi_1, about 2340 s for that of mux2_2 (scratch build xm took 2337 s of wall time on two jobs), about 60 s for every hand check and about 800 s for the sign-off of the three victims with the four fault rebuilds, about 95 minutes in all. It was not timed on two cores. With the node judge, `make test-whole` of commit 92a83ca from an empty build folder took 2787 s on six pinned cores (`taskset -c 2-7 make test-whole JOBS=6`, scratch build tw), beside a CI run on the other two: about 385 s for set-up, unit tests and the library, about 1510 s for the crosstalk of clkinv_8, a21oi_1 and mux2_2, and about 890 s for the built checks and `signoff run signoff/sky130hd.toml` with its five fault rebuilds (faults 810 s).
 
 ## The four sky130 victims
 
@@ -78,6 +78,6 @@ signoff copies the project with its build for each fault and runs the fault's bu
 
 The figures are those the builds printed, and the wall times those of their logs, in the two-core CI run of commit 05e9260, where signoff ran two fault builds at a time and its faults check took 698 s. The coupling fault's build sets the length of the check, and the other three ran beside it. The coupling fault as the architecture's table of faults names it, coupling_x1000, scales the coupling by 1000 and stands beside coupling_x2 in signoff/sky130hd.toml. Its build was run as signoff runs it, in a copy of the project at commit 020d938 with the patch applied and the build folder (cache and fitted models) of a clean build of commit ecabd90, pinned to two cores with `taskset -c 6,7` and `--jobs 2` (the default on a two-core machine), while a whole build of six ngspice jobs, not pinned, ran on the same machine. It made 992 runs, all of them coupled, in 2085 CPU s (the study's own figure, 2095 s by `/usr/bin/time`) and 1123 s of wall time, and exited 3. Every delta-delay track ran to its run limit, and the break search took 264 runs against 176 in the clean study. A replay of that study from its cache rendered 1016 coupled decks. 529 of them were stepped on the circuit's constant, at a median of 373 steps, and 216 still took the 5000-step cap, 208 of those because the fault's skew windows place the aggressor 5 to 138 ns from the victim's input. Before the coupled deck stepped such circuits on their constant, each coupled run of the fault took the cap at 7.1 CPU s and the rebuild more than 3700 s on two cores (commit 0e0b5cc, design review X10).
 
-With the five rebuilds two at a time (666, 1123, 242, 121 and 25 s), the faults check would take at least the 1123 s of coupling_x1000 against 698 s now, and CI would come to at least about 2740 s against the 2400 s that the reserve allows, so coupling_x1000 is built and judged by command only.
+In the `make test-whole` of commit 92a83ca, with the node judge, on six pinned cores beside a CI run on the other two (scratch build tw), signoff ran the five fault builds at once, and coupling_x1000's took 1184 runs, of them 192 node runs, 2455 CPU s and 760 s of wall time, and its faults check 810 s. With the five rebuilds two at a time (666, 1123, 242, 121 and 25 s), the faults check would take at least the 1123 s of coupling_x1000 against 698 s now, and CI would come to at least about 2740 s against the 2400 s that the reserve allows, so coupling_x1000 is built and judged by command only.
 
 Every fit runs on one BLAS thread. The slow and fast corners are not built.

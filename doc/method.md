@@ -259,19 +259,19 @@ The crosstalk faults are planted on clkinv_8, the victim of CI's fixed sample, s
 
 ### Cost and results
 
-`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. The study of the three victims (`brisk-victim --build B xtalk --kit sky130hd --corner tt --jobs 4`, scratch build whole2) ran on four cores of this eight-core machine with the code of commit 6401c01, from an empty build folder, and the sweep of clkinv_8 (`... xtalk-sweep ... --jobs 2 --cell sky130_fd_sc_hd__clkinv_8`) with the code of commit 9b55a6e. CPU seconds include child processes.
+`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. The study of the three victims ran in `make test-whole` from an empty build folder on six jobs, pinned to six cores of this eight-core machine, with the code of commit 92a83ca (scratch build tw), and the sweep of clkinv_8 (`brisk-victim --build B xtalk-sweep --kit sky130hd --corner tt --jobs 2 --cell sky130_fd_sc_hd__clkinv_8`) with the code of commit 9b55a6e. The sweep does not depend on the model, so the node judge and the glitch-peak transform leave it as it was. CPU seconds include child processes. The columns before are those of scratch build whole2 (commit 6401c01, four jobs), which a build of commit ecabd90 repeated run for run (scratch build w0).
 
-| cell | study runs | sweep runs | study CPU s | sweep CPU s |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 693 | 1985 | 615 | 2177 |
-| sky130_fd_sc_hd__a21oi_1 | 5364 | not run | 3285 | not run |
-| sky130_fd_sc_hd__mux2_2 | 4945 | not run | 4783 | not run |
+| cell | study runs | of them node runs | sweep runs | study CPU s | sweep CPU s | study runs and CPU s before the node judge |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 850 | 109 | 1985 | 645 | 2177 | 693, 615 |
+| sky130_fd_sc_hd__a21oi_1 | 5930 | 758 | not run | 2632 | not run | 5364, 3285 |
+| sky130_fd_sc_hd__mux2_2 | 5299 | 630 | not run | 2854 | not run | 4945, 4783 |
 
-On clkinv_8 the study took 0.35 of the sweep's runs and 0.28 of its CPU seconds, and the sweep's tables hold 580 points against the study's 614. The sweeps of a21oi_1 and mux2_2 were not run over this domain. Their written and left-out tables hold 77,133 and 8254 grid points, and the sweep simulates every point of its own refined grids and every midpoint and cell centre it checks, so it would take more runs than that.
+On clkinv_8 the study took 0.43 of the sweep's runs and 0.30 of its CPU seconds, and the sweep's tables hold 580 points against the study's 608. Besides its 109 node runs, the clkinv_8 study took 48 more runs than before in its glitch tracks, which with the transform stopped by the stop rule on one track of four against two. The sweeps of a21oi_1 and mux2_2 were not run over this domain. Their written and left-out tables hold 52,826 and 8863 grid points, and the sweep simulates every point of its own refined grids and every midpoint and cell centre it checks, so it would take more runs than that. The CPU seconds of the two builds were taken at different job counts beside different loads and are not compared.
 
-In that build every clkinv_8 table passed its gate: the worst held-out errors of the written tables were 0.28 of the bound for delta delay, 0.23 for glitch peak and 0.51 for glitch width. Of a21oi_1's 72 tables, all 32 glitch tables passed (worst 0.29 and 0.51) and 28 of the 40 delta-delay tables (worst 0.38). The other 12 stand in signoff/pending by their keys: the 7 with a break, whose worst errors are 5.22 to 111.49 of the bound, each just below the lowest break row (design review, X21), the 4 short-net tables with input falling and an opposite aggressor that reach the point limit on a steep fall (X20), 3 of them at 8.73 to 9.92 of the bound, and one at 1.40 of the bound where the delta delay is near zero. Of mux2_2's 80 tables, all 32 glitch tables passed (worst 0.30 and 0.32) and 43 of the 48 delta-delay tables. The 5 that miss are long-net tables with the input rising and an opposite aggressor, which reach the point limit of refinement and miss at held-out points by 1.24 to 23.66 times the bound (A0 to X with A1=1 S=0: table 62.8 ps against 15.4 ps at 3.37 fF). 202 runs of a21oi_1 crossed 50 % more than once, none of clkinv_8 or mux2_2. Of the delta-delay tracks, 6 of a21oi_1's 40 and 26 of mux2_2's 48 stopped by the stop rule and the others at the run limit of 80, and every one of clkinv_8 by the stop rule.
+In that build every clkinv_8 table passed its gate: the worst errors of the written tables were 0.28, 0.34 and 0.46 of the bound at held-out points and 0.62, 0.22 and 0.48 at judged nodes for delta delay, glitch peak and glitch width. Of a21oi_1's 72 tables, all 32 glitch tables passed (0.25 and 0.50 held-out, 0.57 and 0.79 at nodes) and 24 of the 40 delta-delay tables (0.38 and 0.94). Of mux2_2's 80 tables, all 32 glitch tables passed (0.20 and 0.37, 0.41 and 0.87) and 42 of the 48 delta-delay tables (0.39 and 0.99). The tables left out stand in signoff/pending, each with its own cause: on a21oi_1 the 7 with a break (3.28 to 42.01 times the bound at held-out points, at the point limit, design review X21), 4 short-net tables with an opposite aggressor at the point limit (3.87 to 66.30 times), three that miss at a judged node without reaching the point limit (1.13, 1.40 and 4.61 times), and two whose gate passes but which miss at playback (N7 at 2.19 times, and B1 to Y with A1=1 A2=0, input rising, same direction, long net, at 1.04 times). On mux2_2 they are the 5 long-net tables with the input rising and an opposite aggressor, at the point limit and 15.63 to 207.86 times the bound, and S to X (A0=1 A1=0, input falling, opposite, long net) at 1.34 times at a judged node, which earlier missed at playback. The node judge trained on 2, 157 and 93 of its runs on the three victims, and a table it refined can move a long way where it is already left out: mux2_2 A1 to X (A0=1 S=1, input rising, opposite, long net) read 416.4 ps against 0.6 ps at a held-out point, 207.86 times the bound, where it had read 3.67 times before. 203 runs of a21oi_1 crossed 50 % more than once, none of clkinv_8 or mux2_2. Of the delta-delay tracks, 6 of a21oi_1's 40 and 26 of mux2_2's 48 stopped by the stop rule and the others at the run limit of 80, and every one of clkinv_8 by the stop rule.
 
-The playback points chosen from that build found five more tables beyond the bound whose held-out gates had passed (design review, L8): four of a21oi_1 at 1.04 to 1.91 times the bound and mux2_2 S to X (A0=1 A1=0, input falling, opposite, long net) at 1.67 times. They are left out by rows that name the miss at playback. Over the written tables the playback bench then gives 0.48, 0.96 and 0.65 of the delta-delay bound and 15.9, 11.1 and 12.8 mV of glitch peak for clkinv_8, a21oi_1 and mux2_2 (29, 138 and 188 points).
+Over the written tables the playback bench gives 0.42, 0.96 and 0.65 of the delta-delay bound and 10.1, 10.7 and 12.1 mV of glitch peak for clkinv_8, a21oi_1 and mux2_2 (37, 134 and 181 points, chosen from these tables with the review's 20 points among them). Played back from the file of left-out tables, N7 stays at 2.19 times its bound and B1 to Y (A1=1 A2=0, input rising, same, long net) at 1.04, and the three tables whose rows came off read 0.17 (the clkinv_8 glitch-peak table of N8), 0.03 and 0.69 of their bounds (scratch build w1, the same tables).
 
 ## Kit and tool hazards
 

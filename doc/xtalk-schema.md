@@ -1,6 +1,6 @@
 # Crosstalk tables
 
-A crosstalk table gives one figure of a victim net against two axes, read by linear interpolation. Delta-delay tables run over coupling capacitance and aggressor skew, and glitch tables over coupling capacitance and aggressor transition, because a quiet victim has no input edge to take a skew from. Each victim cell has one CSV file, build/xtalk/KIT/CORNER/CELL.csv, with one header row and one row per table point, and xtalk-schema.json beside it describes every column. All values are in SI units (s, F, ohm, V).
+A crosstalk table gives one figure of a victim net against two axes, read by linear interpolation. Delta-delay tables run over coupling capacitance and aggressor skew, and glitch tables over coupling capacitance and aggressor transition, because a quiet victim has no input edge to take a skew from. Each victim cell has one CSV file, build/xtalk/KIT/CORNER/CELL.csv, with one header row and one row per table point, and xtalk-schema.json beside it describes every column. All values are in SI units (s, F, ohm, V). The tables that signoff/pending leaves out are written to CELL.left-out.csv beside it, in the same format, for the playback bench alone.
 
 ## Circuit
 

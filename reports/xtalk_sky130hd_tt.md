@@ -1,6 +1,6 @@
 # sky130hd tt crosstalk
 
-Made by `brisk-victim xtalk --kit sky130hd --corner tt` at commit 6401c01 and `brisk-victim xtalk-report --kit sky130hd --corner tt` at commit 6401c01, from an empty cache unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` (commit 9b55a6e) where its results are in the build folder.
+Made by `brisk-victim xtalk --kit sky130hd --corner tt` at commit 92a83ca and `brisk-victim xtalk-report --kit sky130hd --corner tt` at commit 5cfec27, from an empty cache unless the run counts say otherwise. The sweep columns come from `brisk-victim xtalk-sweep` (commit none) where its results are in the build folder.
 
 ## Run counts
 
@@ -8,9 +8,9 @@ The study's runs include its anchor runs (the quiet victim at a few couplings), 
 
 | cell | study runs | anchor, window, scan runs | written table points | sweep runs | study CPU s | sweep CPU s | cores | rounds |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 693 | 16, 8, 176 | 614 | 1985 | 615 | 2177 | 8 | 12 |
-| sky130_fd_sc_hd__a21oi_1 | 5364 | 80, 40, 1353 | 77133 | not run | 3285 | not run | 8 | 10 |
-| sky130_fd_sc_hd__mux2_2 | 4945 | 96, 48, 1056 | 8254 | not run | 4783 | not run | 8 | 12 |
+| sky130_fd_sc_hd__clkinv_8 | 850 | 16, 8, 176 | 608 | not run | 645 | not run | 8 | 12 |
+| sky130_fd_sc_hd__a21oi_1 | 5930 | 80, 40, 1353 | 52826 | not run | 2632 | not run | 8 | 10 |
+| sky130_fd_sc_hd__mux2_2 | 5299 | 96, 48, 1056 | 8863 | not run | 2854 | not run | 8 | 10 |
 
 ## Stopping
 
@@ -19,11 +19,11 @@ A delta-delay track stops on its leave-one-out and last-round errors in delta de
 | cell | kind | tracks | stopped by the rule | run limit | round limit | runs that crossed 50 % more than once | breaks |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__clkinv_8 | delta | 8 | 8 | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__clkinv_8 | glitch | 4 | 2 | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__a21oi_1 | delta | 40 | 6 | 34 | 0 | 202 | 41 |
+| sky130_fd_sc_hd__clkinv_8 | glitch | 4 | 1 | 3 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__a21oi_1 | delta | 40 | 6 | 34 | 0 | 203 | 41 |
 | sky130_fd_sc_hd__a21oi_1 | glitch | 16 | 16 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__mux2_2 | delta | 48 | 26 | 22 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__mux2_2 | glitch | 16 | 15 | 1 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2_2 | glitch | 16 | 16 | 0 | 0 | 0 | 0 |
 
 ## Breaks
 
@@ -79,12 +79,28 @@ Every track has its held-out points from a Sobol sequence with a seed of its own
 
 | cell | figure | tables written | tables left out | points | model MAE | table MAE | worst model / bound | worst table / bound | worst written track |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | delta_delay | 8 | 0 | 48 | 0.014 ps | 0.052 ps | 0.11 | 0.28 | A->Y negative_unate [-] input fall same victim 1.225e-10 aggressor 1.225e-10 net long |
-| sky130_fd_sc_hd__clkinv_8 | glitch_peak | 4 | 0 | 16 | 1.387 mV | 1.520 mV | 0.15 | 0.23 | glitch [A=0] net short |
-| sky130_fd_sc_hd__clkinv_8 | glitch_width | 4 | 0 | 16 | 0.117 ps | 0.512 ps | 0.33 | 0.51 | glitch [A=1] net long |
-| sky130_fd_sc_hd__a21oi_1 | delta_delay | 24 | 16 | 144 | 0.040 ps | 0.086 ps | 0.34 | 0.38 | B1->Y negative_unate [A1=0 A2=0] input rise same victim 1.225e-10 aggressor 1.225e-10 net long |
-| sky130_fd_sc_hd__a21oi_1 | glitch_peak | 16 | 0 | 64 | 0.534 mV | 1.527 mV | 0.17 | 0.29 | glitch [A1=0 A2=0 B1=0] net short |
-| sky130_fd_sc_hd__a21oi_1 | glitch_width | 16 | 0 | 64 | 0.183 ps | 0.649 ps | 0.21 | 0.51 | glitch [A1=0 A2=0 B1=0] net short |
+| sky130_fd_sc_hd__clkinv_8 | delta_delay | 8 | 0 | 48 | 0.010 ps | 0.051 ps | 0.03 | 0.28 | A->Y negative_unate [-] input fall same victim 1.225e-10 aggressor 1.225e-10 net long |
+| sky130_fd_sc_hd__clkinv_8 | glitch_peak | 4 | 0 | 16 | 0.871 mV | 1.521 mV | 0.18 | 0.34 | glitch [A=0] net short |
+| sky130_fd_sc_hd__clkinv_8 | glitch_width | 4 | 0 | 16 | 0.136 ps | 0.413 ps | 0.46 | 0.41 | glitch [A=0] net long |
+| sky130_fd_sc_hd__a21oi_1 | delta_delay | 24 | 16 | 144 | 0.041 ps | 0.090 ps | 0.36 | 0.38 | B1->Y negative_unate [A1=0 A2=0] input rise same victim 1.225e-10 aggressor 1.225e-10 net long |
+| sky130_fd_sc_hd__a21oi_1 | glitch_peak | 16 | 0 | 64 | 0.408 mV | 1.459 mV | 0.11 | 0.25 | glitch [A1=0 A2=0 B1=1] net long |
+| sky130_fd_sc_hd__a21oi_1 | glitch_width | 16 | 0 | 64 | 0.422 ps | 0.645 ps | 0.33 | 0.50 | glitch [A1=0 A2=0 B1=0] net short |
 | sky130_fd_sc_hd__mux2_2 | delta_delay | 42 | 6 | 252 | 0.035 ps | 0.073 ps | 0.30 | 0.39 | A0->X positive_unate [A1=1 S=0] input rise same victim 1.225e-10 aggressor 1.225e-10 net long |
-| sky130_fd_sc_hd__mux2_2 | glitch_peak | 16 | 0 | 64 | 0.664 mV | 1.262 mV | 0.22 | 0.30 | glitch [A0=1 A1=0 S=1] net short |
-| sky130_fd_sc_hd__mux2_2 | glitch_width | 16 | 0 | 64 | 0.088 ps | 0.244 ps | 0.12 | 0.32 | glitch [A0=1 A1=0 S=1] net short |
+| sky130_fd_sc_hd__mux2_2 | glitch_peak | 16 | 0 | 64 | 0.312 mV | 1.157 mV | 0.20 | 0.19 | glitch [A0=1 A1=1 S=0] net short |
+| sky130_fd_sc_hd__mux2_2 | glitch_width | 16 | 0 | 64 | 0.177 ps | 0.401 ps | 0.24 | 0.37 | glitch [A0=1 A1=1 S=0] net short |
+
+## Errors at judged grid nodes
+
+Every written table is judged at grid nodes of its own: those of largest predictive deviation over the bound, one on the largest-coupling row, one on the fastest-aggressor column of a glitch table and a few drawn with a fixed seed, each simulated. A table that misses at a node trains on that run and is judged again at fresh nodes, a fixed count of rounds; the runs it trained on are counted as refined and are no longer judged.
+
+| cell | figure | tables written | node runs | refined on | judged nodes | worst table / bound | worst written track |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | delta_delay | 8 | 54 | 2 | 52 | 0.62 | A->Y negative_unate [-] input fall same victim 1.225e-10 aggressor 1.225e-10 net long |
+| sky130_fd_sc_hd__clkinv_8 | glitch_peak | 4 | 55 | 0 | 55 | 0.22 | glitch [A=0] net long |
+| sky130_fd_sc_hd__clkinv_8 | glitch_width | 4 | 55 | 0 | 55 | 0.48 | glitch [A=0] net long |
+| sky130_fd_sc_hd__a21oi_1 | delta_delay | 24 | 534 | 157 | 182 | 0.94 | B1->Y negative_unate [A1=0 A2=0] input rise opposite victim 1.225e-10 aggressor 1.225e-10 net long |
+| sky130_fd_sc_hd__a21oi_1 | glitch_peak | 16 | 224 | 0 | 224 | 0.57 | glitch [A1=0 A2=1 B1=0] net long |
+| sky130_fd_sc_hd__a21oi_1 | glitch_width | 16 | 224 | 0 | 224 | 0.79 | glitch [A1=0 A2=0 B1=0] net short |
+| sky130_fd_sc_hd__mux2_2 | delta_delay | 42 | 414 | 93 | 267 | 0.99 | A1->X positive_unate [A0=0 S=1] input fall same victim 1.225e-10 aggressor 1.225e-10 net long |
+| sky130_fd_sc_hd__mux2_2 | glitch_peak | 16 | 216 | 0 | 216 | 0.41 | glitch [A0=1 A1=1 S=1] net short |
+| sky130_fd_sc_hd__mux2_2 | glitch_width | 16 | 216 | 0 | 216 | 0.87 | glitch [A0=1 A1=1 S=1] net short |
