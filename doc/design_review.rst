@@ -63,7 +63,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - With 10 fF rendered as 10 pF on an a21oi_1 victim, the 50 % point moves to about 140 ns, past a stop time taken from the nominal delay of the sample. Every measure fails and the arc drops out instead of showing a value out of tolerance.
      - high
      - The stop time comes from the circuit as rendered and is doubled up to a fixed count before a point fails. Failed points are not replaced silently, the writer drops only listed parts, and the bench fails on a committed point that has no row.
-     - tests/test_runner.py::test_an_unsettled_point_runs_again_with_a_longer_stop, tests/test_runner.py::test_a_point_that_never_settles_fails, tests/test_crosstalk.py::test_coupled_stop_time_follows_the_coupling, signoff faults check coupling_x2, the fault at twice the coupling since X10 (caught by spec delta_delay_clkinv_8 at 9.16 times the bound in the two-core CI run of commit efc04a6)
+     - tests/test_runner.py::test_an_unsettled_point_runs_again_with_a_longer_stop, tests/test_runner.py::test_a_point_that_never_settles_fails, tests/test_crosstalk.py::test_coupled_stop_time_follows_the_coupling, signoff faults check coupling_x2, the fault at twice the coupling since X10 (caught by spec delta_delay_clkinv_8 at 9.16 times the bound in the two-core CI run of commit efc04a6), and coupling_x1000, the fault as named here, in the sign-off of every victim since N1 (caught at 7665.47 times the bound in ``make test-whole`` of commit 92a83ca)
      - built
    * - DR8
      - the mux2 rise and fall swap hides where the delays cross
@@ -293,7 +293,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - the coupling fault dominates CI
      - Its rebuild took 813 s of the 842 s signoff step on two cores.
      - medium
-     - Measured where the time goes: every coupled run of clkinv_8 changes under the patch, and at 1000 times the coupling each run took the 5000-step cap, 7.1 CPU s against 1.5 s in the clean study (CI budget document). The fault now scales the coupling by 2, as a Miller factor applied to a capacitor whose aggressor the transient already switches, which differs from the architecture's table of faults: a smaller error is harder to catch and costs no more per run than the clean study. Both crosstalk faults are planted on clkinv_8, the victim that CI builds, so each rebuild finds the cell's other runs in the cache (X11).
+     - Measured where the time goes: every coupled run of clkinv_8 changes under the patch, and at 1000 times the coupling each run took the 5000-step cap, 7.1 CPU s against 1.5 s in the clean study (CI budget document). The fault now scales the coupling by 2, as a Miller factor applied to a capacitor whose aggressor the transient already switches, which differs from the architecture's table of faults: a smaller error is harder to catch and costs no more per run than the clean study. Both crosstalk faults are planted on clkinv_8, the victim that CI builds, so each rebuild finds the cell's other runs in the cache (X11). The fault as named stands beside it since N1, in the sign-off of every victim.
      - signoff faults check in the two-core clean-clone CI run of commit efc04a6: coupling_x2 caught by spec delta_delay_clkinv_8 at 9.16 times the bound, glitch_polarity by spec glitch_peak_clkinv_8 at 569.16 mV, both rebuilds in 610 s (at commit 21107dc, before the change of method, 4.95 times and 751.5 mV in 449 s)
      - fixed
    * - XD1
