@@ -200,7 +200,7 @@ def characterise_xtalk(arguments):
                                                          if row.key in left_out})
         crosstalk.write_csv(folder / f"{cell}.csv", crosstalk.table_rows(study, tables, left_out))
         crosstalk.write_csv(left_out_path(folder, cell), crosstalk.table_rows(study, tables, left_out, listed=True))
-        crossed = sum(track["crossings"] + track["scan_crossings"] for track in data["tracks"])
+        crossed = sum(track["crossings"] for track in data["tracks"])
         print(f"{cell}: {data['runs']} crosstalk runs against {data['brute_force_runs']} points in its written tables, "
               f"{study.rounds} rounds, {data['node_runs']} node runs, {study.cpu_seconds:.0f} s CPU, {crossed} runs "
               f"crossed 50 % more than once -> "

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, netlist, pending, runner, sampling, switch, waveform
+from . import cliff, liberty, netlist, pending, runner, sampling, switch, waveform
 from .cache import Cache
+from .cliff import AFTER, BEFORE, BOTH
 from .decks import coupled_deck, glitch_deck, number, read_coupled, read_glitch
 from .kit import ROOT
 from .model import StageModel, data_hash
@@ -51,9 +52,10 @@ def peak_bound(value):
 
 
 BOUNDS = {"delta_delay": delta_bound, "glitch_peak": peak_bound, "glitch_width": delta_bound}
-# one model per side of a break: delta_after beyond it, delta_delay before it and wherever a track has none
+# one model per side of a cliff: delta_after beyond it, delta_delay before it and wherever a track has none
 MODELS = ("delta_delay", "delta_after", "glitch_peak", "glitch_width")
-# delta delay has a model per track and side of its break, fitted on that track's own points, because one model over
+SIDE_MODELS = {BEFORE: "delta_delay", AFTER: "delta_after"}
+# delta delay has a model per track and side of its cliff, fitted on that track's own points, because one model over
 # a cell's tracks took its length scales from its steepest tracks and read the others wrongly between their own runs;
 # such a model's kernel is optimised again once its points have grown by this factor since the last optimisation
 PER_TRACK = ("delta_delay", "delta_after")
@@ -63,11 +65,8 @@ FIGURES = {"delta_after": "delta_delay"}
 STOP_KINDS = {"delta": ("delta_delay",), "glitch": ("glitch_peak", "glitch_width")}
 # the window's late end is closed where the delta delay at the largest coupling is below this
 WINDOW_CLOSED = 2e-12
-# a row is searched between two break rows while the break there lies this far from the line between them
-BREAK_BEND = 5e-12
-# a jump keeps its size when its interval is halved and a smooth slope's step halves with it; a step that keeps
-# more than this share of the one before the last halving is a break
-BREAK_KEPT = 0.75
+# a settled victim whose own glitch reaches this share of the supply crosses 50 % by itself
+FUNCTIONAL_SHARE = 0.5
 
 
 @dataclass(frozen=True)
@@ -139,10 +138,14 @@ class Limits:
     max_points: int = 81
     anchor_points: int = 4
     window_extensions: int = 4
+    # cliff search: a scan of the window at the largest coupling, halvings of the side label to a fixed width on
+    # every row, a count of widenings of a row's first bracket, rounds of rows between rows, and halvings in coupling
+    # toward the nose
     scan_points: int = 17
-    row_points: int = 5
     halvings: int = 6
-    break_rounds: int = 3
+    cliff_widenings: int = 4
+    cliff_rounds: int = 3
+    nose_halvings: int = 4
     # node judge: per written table and round, the nodes of largest predictive deviation over the bound, one on the
     # largest-coupling row, one on the fastest-aggressor column of a glitch table and a few drawn with a fixed seed,
     # because deviation alone misses what the model has not sampled
@@ -173,9 +176,11 @@ class Track:
     window_runs: int = 0
     window_open: object = None
     scan_runs: int = 0
-    scan_crossings: int = 0
-    breaks: list = field(default_factory=list)
-    break_floor: object = None
+    cliffs: list = field(default_factory=list)
+    nose: object = None
+    functional: object = None
+    cliff_problems: list = field(default_factory=list)
+    cliff_note: str = ""
     scanned: list = field(default_factory=list)
     held_out: tuple = ()
     training: list = field(default_factory=list)
@@ -252,6 +257,7 @@ class CrosstalkStudy:
         self.rounds = 0
         self.anchor_runs = 0
         self.pin_runs = 0
+        self.functional_runs = 0
         self.tracks = []
         for arc in switch.arcs(kit, cell):
             for input_edge in EDGES:
@@ -331,7 +337,7 @@ class CrosstalkStudy:
         self.cpu_seconds += (time.process_time() - started) + (after.children_user - children.children_user) \
             + (after.children_system - children.children_system)
         for (track, coupling, second, kind), (value, log, runs) in zip(requests, outcomes):
-            if kind in ("anchor", "sweep", "window", "scan"):
+            if kind in ("anchor", "sweep", "window", "scan", "functional"):
                 continue
             track.runs += runs
             if kind == "node":
@@ -409,121 +415,332 @@ class CrosstalkStudy:
                     still.append(track)
             open_tracks = still
 
-    def search_rows(self, jobs):
-        """Breaks on coupling rows, jobs of (track, coupling, first skew, last skew, scan points): each row is scanned
-        evenly, then its widest step (the neighbours whose delta delays differ most) is halved a fixed number of
-        times. Every run is counted and kept as training data of its side of the row's bracket. A jump still beyond
-        its bound after every halving is a break, because a smooth slope halves with its interval."""
-        requests = [(track, coupling, float(skew), "scan") for track, coupling, first, last, points in jobs
-                    for skew in np.linspace(first, last, points)]
-        outcomes = iter(self.simulate(requests))
-        steps = []
-        for track, coupling, first, last, points in jobs:
-            runs = [(skew, self.scanned(track, coupling, skew, next(outcomes)))
-                    for skew in np.linspace(first, last, points)]
-            steps.append(widest_step(runs))
-        previous = [step_size(step) for step in steps]
-        for _ in range(self.limits.halvings):
-            previous = [step_size(step) for step in steps]
-            requests = [(track, job[1], (low[0] + high[0]) / 2, "scan")
-                        for job, (low, high), track in zip(jobs, steps, (job[0] for job in jobs))]
-            for index, (request, outcome) in enumerate(zip(requests, self.simulate(requests))):
-                low, high = steps[index]
-                middle = (request[2], self.scanned(request[0], request[1], request[2], outcome))
-                steps[index] = widest_step([low, middle, high])
-        rows = []
-        for (track, coupling, *_), ((low, before), (high, after)), earlier in zip(jobs, steps, previous):
-            rows.append({"coupling": float(coupling), "low": float(low), "high": float(high),
-                         "before": before["delta"], "after": after["delta"],
-                         "crossings": (before["crossings"], after["crossings"]), "previous_step": float(earlier),
-                         "jump": is_break(before["delta"], after["delta"], earlier)})
-        return rows
+    # functional glitch
+
+    def final_state(self, track):
+        """Every input's level once a delta-delay track's victim input has switched."""
+        levels = dict(track.arc.side, **{track.arc.related_pin: 1 if track.input_edge == "rise" else 0})
+        return tuple((pin, levels[pin]) for pin in self.table.inputs)
+
+    def functional_glitch(self):
+        """Where an opposite aggressor's dip on the settled victim crosses 50 % by itself, a delta delay has no
+        meaning: per final state, net and aggressor transition of the opposite-aggressor tracks, a glitch run at the
+        largest coupling, and where its peak reaches half the supply, halvings in log coupling to the coupling from
+        which it does, confirmed by the run there. Those tracks' couplings end at the last coupling below, so that
+        their window's late end is taken there; a track whose glitch crosses at the lowest coupling has no table."""
+        groups = {}
+        for track in self.tracks:
+            if track.kind == "delta" and track.direction == "opposite":
+                groups.setdefault((self.final_state(track), track.net.name, track.aggressor_transition), []).append(
+                    track)
+        glitch = {(track.state, track.net.name, track.quiet.output): track for track in self.tracks
+                  if track.kind == "glitch"}
+        half = FUNCTIONAL_SHARE * self.corner.vdd
+        searches = []
+        for (state, net, transition), tracks in groups.items():
+            holder = glitch.get((state, net, tracks[0].arc.output))
+            if holder is None:
+                raise CrosstalkError(f"{self.cell}: no glitch state {side_text(state)} on net {net} for the "
+                                     f"functional-glitch check of {tracks[0].label()}")
+            searches.append((holder, transition, tracks))
+        bounds = {id(tracks): [tracks[0].lower[0], tracks[0].upper[0], None, None] for _, _, tracks in searches}
+        active = [(holder, transition, tracks, "top") for holder, transition, tracks in searches]
+        for step in range(self.limits.halvings + 2):
+            if not active:
+                break
+            requests = []
+            for holder, transition, tracks, place in active:
+                low, high, _, _ = bounds[id(tracks)]
+                coupling = {"top": high, "bottom": low}.get(place, float(np.sqrt(low * high)))
+                requests.append((holder, coupling, transition, "functional"))
+            following = []
+            for (holder, transition, tracks, place), request, (value, log, runs) in zip(
+                    active, requests, self.simulate(requests)):
+                self.functional_runs += runs
+                coupling = request[1]
+                if value is None:
+                    for track in tracks:
+                        track.cliff_problems.append(f"the functional-glitch run at {coupling * 1e15:.4g} fF failed")
+                    continue
+                crosses = abs(value["peak"]) >= half
+                entry = bounds[id(tracks)]
+                if place == "top":
+                    if crosses:
+                        entry[3] = value["peak"]
+                        following.append((holder, transition, tracks, "bottom"))
+                    continue
+                if place == "bottom":
+                    if crosses:
+                        for track in tracks:
+                            track.functional = {"coupling": coupling, "peak": value["peak"], "below": None,
+                                                "all": True}
+                        continue
+                    entry[2] = value["peak"]
+                    following.append((holder, transition, tracks, "middle"))
+                    continue
+                if crosses:
+                    entry[1], entry[3] = coupling, value["peak"]
+                else:
+                    entry[0], entry[2] = coupling, value["peak"]
+                if step < self.limits.halvings + 1:
+                    following.append((holder, transition, tracks, "middle"))
+            active = following
+        for _, _, tracks in searches:
+            low, high, below, peak = bounds[id(tracks)]
+            if peak is None or tracks[0].functional is not None:
+                continue
+            for track in tracks:
+                track.functional = {"coupling": high, "peak": peak, "below": low, "peak_below": below, "all": False}
+                track.upper = (low, track.upper[1])
+
+    # cliff search
+
+    def run_side(self, track, coupling, second, value):
+        """The side of the cliff a coupled run shows: its victim's last 50 % crossing against the aggressor's 50 %
+        point, both from the victim input's 50 % point."""
+        middle = self.ramp(track.victim_transition)[MIDDLE]
+        last = value["delta"] + value["quiet"][1] - middle
+        return cliff.run_side(last, float(self.plain(track, [coupling], [second])[0]))
 
     def scanned(self, track, coupling, skew, outcome):
         value, log, runs = outcome
         track.scan_runs += runs
         if value is None:
-            raise CrosstalkError(f"{self.cell} {track.label()}: the break search run at {coupling * 1e15:.3g} fF and "
+            raise CrosstalkError(f"{self.cell} {track.label()}: the cliff search run at {coupling * 1e15:.4g} fF and "
                                  f"skew {skew * 1e12:.1f} ps failed\n{log}")
-        track.scan_crossings += value["crossings"] > 1
         track.scanned.append((float(coupling), float(skew), value))
         return value
 
-    def trace_breaks(self):
-        """The break of every delta-delay track on its coupling rows. A scan of the whole window at the largest
-        coupling finds it; below that it is followed down the start grid's couplings, which move it to earlier skews,
-        until a row has none; the coupling at which it vanishes is halved once more, and a row is searched between
-        every two neighbouring break rows, so that the bracket read between rows stays close to the break."""
-        tracks = [track for track in self.tracks if track.kind == "delta"]
-        found = self.search_rows([(track, track.upper[0], track.lower[1], track.upper[1], self.limits.scan_points)
-                                  for track in tracks])
-        broken = []
-        for track, row in zip(tracks, found):
-            if row["jump"]:
-                track.breaks = [row]
-                broken.append(track)
-        floors = {}
-        for step in range(self.limits.coupling_points - 1):
-            if not broken:
-                break
-            jobs = [(track, float(np.geomspace(track.lower[0], track.upper[0], self.limits.coupling_points)[-2 - step]),
-                     track.lower[1], track.breaks[0]["high"], self.limits.row_points) for track in broken]
-            still = []
-            for track, row in zip(broken, self.search_rows(jobs)):
-                if row["jump"]:
-                    track.breaks.insert(0, row)
-                    still.append(track)
-                else:
-                    floors[track.stream] = row["coupling"]
-            broken = still
-        vanishing = [track for track in tracks if track.stream in floors]
-        if vanishing:
-            jobs = [(track, float(np.sqrt(floors[track.stream] * track.breaks[0]["coupling"])), track.lower[1],
-                     track.breaks[0]["high"], self.limits.row_points) for track in vanishing]
-            for track, row in zip(vanishing, self.search_rows(jobs)):
-                if row["jump"]:
-                    track.breaks.insert(0, row)
-                else:
-                    floors[track.stream] = row["coupling"]
-        for track in tracks:
-            track.break_floor = floors.get(track.stream)
-
-        # rows between break rows, for a fixed count of rounds, where the break bends away from the line between
-        # them by more than BREAK_BEND
-        open_intervals = [(track, below, above) for track in tracks for below, above in zip(track.breaks,
-                                                                                             track.breaks[1:])]
-        for _ in range(self.limits.break_rounds):
-            if not open_intervals:
-                break
-            jobs = [(track, float(np.sqrt(below["coupling"] * above["coupling"])), min(below["low"], above["low"]),
-                     max(below["high"], above["high"]), self.limits.row_points)
-                    for track, below, above in open_intervals]
+    def drive(self, searches):
+        """Runs the searches of many tracks side by side. Each is a generator that yields the points (coupling, skew)
+        it needs next and is sent their values; every run is counted and kept as training data of its side."""
+        waiting = []
+        for track, search in searches:
+            try:
+                waiting.append((track, search, next(search)))
+            except StopIteration:
+                pass
+        while waiting:
+            requests = [(track, coupling, skew, "scan") for track, _, points in waiting for coupling, skew in points]
+            outcomes = iter(self.simulate(requests))
             following = []
-            for (track, below, above), row in zip(open_intervals, self.search_rows(jobs)):
-                # a row without a break between two with one found a smooth step, so the line between them stands
-                if not row["jump"]:
-                    continue
-                low, high = bracket_at([below, above], [row["coupling"]])
-                track.breaks = sorted(track.breaks + [row], key=lambda item: item["coupling"])
-                if abs((row["low"] + row["high"]) / 2 - (low[0] + high[0]) / 2) > BREAK_BEND:
-                    following += [(track, below, row), (track, row, above)]
-            open_intervals = following
+            for track, search, points in waiting:
+                values = [self.scanned(track, coupling, skew, next(outcomes)) for coupling, skew in points]
+                try:
+                    following.append((track, search, search.send(values)))
+                except StopIteration:
+                    pass
+            waiting = following
 
-    def side(self, track, couplings, skews, crossings=None):
-        """Side of the break of each point: "" where the track or the coupling has no break, else "before" or
-        "after" of the bracket read linearly in coupling between break rows; a point inside the bracket takes the
-        side its own run shows by its crossing count when given, else the nearer end."""
+    def scan_step(self, track):
+        return (track.upper[1] - track.lower[1]) / (self.limits.scan_points - 1)
+
+    def cliff_width(self, track):
+        """The width of the last halving on every row: the scan's step halved the fixed count of times."""
+        return self.scan_step(track) / 2 ** self.limits.halvings
+
+    def halve(self, track, coupling, low, high):
+        """Halvings of the side label between a run before the cliff and one after it, (skew, value) each, until the
+        interval is no wider than the last halving's width or the step in delta delay across it is within its
+        bound. Returns the row."""
+        count = 0
+        while high[0] - low[0] > self.cliff_width(track) * (1 + 1e-9) and not within(low[1], high[1]):
+            middle = (low[0] + high[0]) / 2
+            value, = yield [(coupling, middle)]
+            if self.run_side(track, coupling, middle, value) == BEFORE:
+                low = (middle, value)
+            else:
+                high = (middle, value)
+            count += 1
+        return cliff_row(coupling, low, high, count)
+
+    def row_search(self, track, coupling, guess, width):
+        """The cliff on one coupling row: the label bracketed from two runs a width either side of a guess, each end
+        moved outward by doubling steps while it shows the wrong side, up to a count, then halved. An end that
+        reaches the window's end on the wrong side puts the row's cliff there (the cliff leaves the window). Returns
+        the row, or None with the track's problem where the count runs out."""
+        early, late = track.lower[1], track.upper[1]
+        guess = min(max(guess, early), late)
+        low, high = max(guess - width, early), min(guess + width, late)
+        values = yield [(coupling, low), (coupling, high)]
+        low, high = (low, values[0]), (high, values[1])
+        for end, wrong in ((0, AFTER), (1, BEFORE)):
+            step, widenings = width, 0
+            while self.run_side(track, coupling, *(low if end == 0 else high)) == wrong:
+                edge = early if end == 0 else late
+                current = low if end == 0 else high
+                if abs(current[0] - edge) <= 1e-9 * max(abs(early), abs(late)):
+                    return clamped_row(coupling, current, "early" if end == 0 else "late")
+                if widenings == self.limits.cliff_widenings:
+                    track.cliff_problems.append(
+                        f"the cliff search at {coupling * 1e15:.4g} fF found no change of side within "
+                        f"{widenings} widenings of its bracket")
+                    return None
+                widenings += 1
+                step *= 2
+                skew = max(current[0] - step, early) if end == 0 else min(current[0] + step, late)
+                value, = yield [(coupling, skew)]
+                if end == 0:
+                    high, low = low, (skew, value)
+                else:
+                    low, high = high, (skew, value)
+        return (yield from self.halve(track, coupling, low, high))
+
+    def early_edge(self, track, row):
+        """The early edge of the three-crossing region on a row whose run before the cliff crossed more than once:
+        the change of the crossing count bracketed before the cliff and halved to the last halving's width."""
+        coupling, early = row["coupling"], track.lower[1]
+        late_end = (row["low"], {"crossings": row["crossings"][0]})
+        step = self.scan_step(track)
+        start = None
+        for _ in range(self.limits.cliff_widenings + 1):
+            skew = max(late_end[0] - step, early)
+            value, = yield [(coupling, skew)]
+            if value["crossings"] <= 1:
+                start = (skew, value)
+                break
+            late_end = (skew, value)
+            if skew <= early:
+                row["early"] = (early, early)
+                return
+            step *= 2
+        if start is None:
+            track.cliff_problems.append(f"the three-crossing region at {coupling * 1e15:.4g} fF reaches past "
+                                        f"{self.limits.cliff_widenings} widenings before its cliff")
+            return
+        while late_end[0] - start[0] > self.cliff_width(track) * (1 + 1e-9):
+            middle = (start[0] + late_end[0]) / 2
+            value, = yield [(coupling, middle)]
+            if value["crossings"] > 1:
+                late_end = (middle, value)
+            else:
+                start = (middle, value)
+        row["early"] = (start[0], late_end[0])
+
+    def cliff_search(self, track):
+        """The cliff of one opposite-aggressor track on every row: a scan of the window at the largest coupling, then
+        down the table's start couplings a row search near the cliff extrapolated from the rows above, the nose
+        where the three-crossing region ends between two rows, and rows between rows where the cliff read linearly
+        between them misses the searched one by more than the last halving."""
+        early, late = track.lower[1], track.upper[1]
+        top = track.upper[0]
+        skews = [float(skew) for skew in np.linspace(early, late, self.limits.scan_points)]
+        values = yield [(top, skew) for skew in skews]
+        labels = [self.run_side(track, top, skew, value) for skew, value in zip(skews, values)]
+        pairs = [k for k in range(len(skews) - 1) if labels[k] == BEFORE and labels[k + 1] == AFTER]
+        if not pairs:
+            track.cliff_note = (f"no change from before to after the cliff in the scan at the largest coupling "
+                                f"({labels.count(BEFORE)} runs before, {labels.count(AFTER)} after)")
+            return
+        k = max(pairs, key=lambda k: abs(values[k + 1]["delta"] - values[k]["delta"]))
+        row = yield from self.halve(track, top, (skews[k], values[k]), (skews[k + 1], values[k + 1]))
+        rows = [row]
+        if row["region"]:
+            yield from self.early_edge(track, row)
+
+        # the start rows below, the cliff moving with the coupling
+        for coupling in sorted((c for c in self.table_couplings(track) if c < top * (1 - 1e-9)), reverse=True):
+            row = yield from self.row_search(track, coupling, extrapolated(rows, coupling), self.scan_step(track))
+            if row is None:
+                return
+            rows.append(row)
+            if row["region"]:
+                yield from self.early_edge(track, row)
+        rows.sort(key=lambda item: item["coupling"])
+
+        # the nose: the region's lowest row and the free row below it, halved in coupling
+        regions = [row["region"] for row in rows]
+        if any(regions):
+            lowest = regions.index(True)
+            if lowest == 0:
+                track.nose = {"state": "below", "coupling": rows[0]["coupling"]}
+            else:
+                free, region = rows[lowest - 1], rows[lowest]
+                for _ in range(self.limits.nose_halvings):
+                    coupling = float(np.sqrt(free["coupling"] * region["coupling"]))
+                    width = max(abs(centre(region) - centre(free)), 4 * self.cliff_width(track))
+                    row = yield from self.row_search(track, coupling, linear(free, region, coupling), width)
+                    if row is None:
+                        return
+                    rows.append(row)
+                    if row["region"]:
+                        yield from self.early_edge(track, row)
+                        region = row
+                    else:
+                        free = row
+                track.nose = {"state": "inside", "coupling": region["coupling"], "skew": region["low"],
+                              "free": free["coupling"], "early": region.get("early")}
+            rows.sort(key=lambda item: item["coupling"])
+
+        # rows between rows, where the cliff bends away from the line between them
+        intervals = list(zip(rows, rows[1:]))
+        for round_ in range(self.limits.cliff_rounds + 1):
+            following = []
+            for below, above in intervals:
+                coupling = float(np.sqrt(below["coupling"] * above["coupling"]))
+                guess = linear(below, above, coupling)
+                width = max(4 * self.cliff_width(track), abs(centre(above) - centre(below)) / 4)
+                row = yield from self.row_search(track, coupling, guess, width)
+                if row is None:
+                    return
+                miss = abs(centre(row) - guess)
+                if miss <= row["high"] - row["low"]:
+                    continue
+                if row["region"]:
+                    yield from self.early_edge(track, row)
+                rows.append(row)
+                if round_ == self.limits.cliff_rounds:
+                    track.cliff_problems.append(
+                        f"the cliff at {coupling * 1e15:.4g} fF lies {miss * 1e12:.2f} ps from the line between the "
+                        f"rows at {below['coupling'] * 1e15:.4g} and {above['coupling'] * 1e15:.4g} fF after "
+                        f"{self.limits.cliff_rounds} rounds of rows between rows")
+                else:
+                    following += [(below, row), (row, above)]
+            intervals = following
+            if not intervals:
+                break
+        track.cliffs = sorted(rows, key=lambda item: item["coupling"])
+
+    def trace_cliffs(self):
+        """The cliff of every opposite-aggressor delta-delay track (Method, The cliff)."""
+        self.drive([(track, self.cliff_search(track)) for track in self.tracks
+                    if track.kind == "delta" and track.direction == "opposite" and not self.dead(track)])
+
+    def dead(self, track):
+        """A track whose settled victim's own glitch crosses 50 % at its lowest coupling has no delta delay."""
+        return bool(track.functional and track.functional.get("all"))
+
+    def table_couplings(self, track):
+        """The start grid's couplings of a delta-delay track: evenly in logarithm and the anchors' couplings, up to
+        the track's largest."""
+        coupling = np.geomspace(track.lower[0], track.upper[0], self.limits.coupling_points)
+        anchors = [anchor[0] for anchor in track.anchors if anchor[0] <= track.upper[0] * (1 + 1e-9)]
+        return np.unique(np.concatenate([coupling, anchors]))
+
+    def cliff_bracket(self, track, couplings):
+        """The cliff's bracket at arrays of coupling, read linearly in coupling between its rows."""
+        couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
+        rows = track.cliffs
+        first = [row["coupling"] for row in rows]
+        return (np.interp(couplings, first, [row["low"] for row in rows]),
+                np.interp(couplings, first, [row["high"] for row in rows]))
+
+    def side(self, track, couplings, skews):
+        """Side of the cliff at each point by the track's rows, as a reader of its table decides it: "" on a track
+        without a cliff, "before" at or before the bracket's low end, "after" at or after its high end, else
+        "both"."""
         couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
         skews = np.atleast_1d(np.asarray(skews, dtype=float))
-        if track.kind != "delta" or not track.breaks:
+        if track.kind != "delta" or not track.cliffs:
             return np.full(couplings.shape, "", dtype=object)
-        low, high = bracket_at(track.breaks, couplings)
-        sides = np.where(skews <= (low + high) / 2, "before", "after").astype(object)
-        if crossings is not None:
-            inside = (skews > low) & (skews < high)
-            sides = np.where(inside, np.where(np.asarray(crossings) > 1, "before", "after"), sides).astype(object)
-        sides[np.isnan(low)] = ""
-        return sides
+        low, high = self.cliff_bracket(track, couplings)
+        return np.where(skews <= low, BEFORE, np.where(skews >= high, AFTER, BOTH)).astype(object)
+
+    def run_sides(self, track, points):
+        """Each run's own side, (coupling, skew, value) each; "" on a track without a cliff."""
+        if track.kind != "delta" or not track.cliffs:
+            return ["" for _ in points]
+        return [self.run_side(track, coupling, skew, value) for coupling, skew, value in points]
 
     # features
 
@@ -539,9 +756,10 @@ class CrosstalkStudy:
         measured node at each coupling, which the study and its tables use."""
         return np.atleast_1d(np.asarray(seconds, dtype=float)) + self.quiet_at(track, couplings)[1]
 
-    def vector(self, track, coupling, second, quiet=None):
+    def vector(self, track, coupling, second, quiet=None, model="delta_delay"):
         """Feature rows at arrays of coupling and skew (or aggressor transition); quiet holds the quiet victim's 5,
-        50 and 95 % points per row, from each run's own quiet copy when training and from the anchors when not."""
+        50 and 95 % points per row, from each run's own quiet copy when training and from the anchors when not. On a
+        track with a cliff, each side's model also takes the skew from its own end of the cliff's bracket."""
         coupling = np.atleast_1d(np.asarray(coupling, dtype=float))
         second = np.atleast_1d(np.asarray(second, dtype=float))
         net = track.net.features(self.receiver_capacitance)
@@ -570,12 +788,20 @@ class CrosstalkStudy:
         # early aggressor's disturbance decays at the victim's own pace, so that time is also taken over the
         # quiet victim's 5 to 95 % span
         spread = late - early
+        plain_skew = second
         position = (second - middle) / swing
         done = np.clip(0.5 - position, 0.0, 1.0)
         ended = np.maximum(middle - second - swing / 2, 0.0)
         rows = [columns + [np.log(c / 1e-15), p, d, np.arcsinh(e / swing), np.log(w / 1e-12), np.arcsinh(e / w)]
                 for c, p, d, e, w in zip(coupling, position, done, ended, spread)]
-        return np.array(rows, dtype=float)
+        rows = np.array(rows, dtype=float)
+        if track.cliffs:
+            # the delta delay before a cliff follows the cliff, which moves with the coupling faster than the victim's
+            # edge does
+            low, high = self.cliff_bracket(track, coupling)
+            end = high if model == "delta_after" else low
+            rows = np.column_stack([rows, (plain_skew - self.plain(track, coupling, end)) / swing])
+        return rows
 
     def quiet_of(self, track, values):
         """The quiet victim's 5, 50 and 95 % points of runs, after the victim input's 50 % point."""
@@ -602,10 +828,9 @@ class CrosstalkStudy:
         """Every settled run a track trains on: its start and sampled points and its break-search runs."""
         return track.training + track.scanned
 
-    def model_of(self, track, couplings, skews, crossings=None):
-        """The model of each point's side: delta_after beyond a break, delta_delay elsewhere."""
-        sides = self.side(track, couplings, skews, crossings)
-        return np.where(sides == "after", "delta_after", "delta_delay")
+    def model_of(self, track, sides):
+        """The model of each side: delta_after after a cliff, delta_delay before it and on a track without one."""
+        return np.array([SIDE_MODELS.get(side, "delta_delay") for side in sides], dtype=object)
 
     def model_keys(self):
         """(model, stream) of every model: a stream for a track's own delta-delay models, None for a cell's."""
@@ -634,13 +859,13 @@ class CrosstalkStudy:
             chosen = np.array(sorted(first.values()), dtype=int)
             quiet = None
             if family == "delta":
-                crossings = [value["crossings"] for value in values]
-                chosen = chosen[self.model_of(track, couplings[chosen], seconds[chosen],
-                                              [crossings[index] for index in chosen]) == model]
+                # each side of a cliff is fitted on the runs that show that side by their own waveform
+                sides = self.run_sides(track, [points[index] for index in chosen])
+                chosen = chosen[self.model_of(track, sides) == model]
                 quiet = self.quiet_of(track, values)[chosen] if len(chosen) else None
             if not len(chosen):
                 continue
-            rows.append(self.vector(track, couplings[chosen], seconds[chosen], quiet))
+            rows.append(self.vector(track, couplings[chosen], seconds[chosen], quiet, model))
             targets.append(self.targets(model, [values[index] for index in chosen]))
             owners += [(track.stream, int(index)) for index in chosen]
         if not rows:
@@ -699,8 +924,9 @@ class CrosstalkStudy:
         seconds = np.atleast_1d(np.asarray(seconds, dtype=float))
         key = self.model_key(model, track)
         if key not in self.models:
-            raise CrosstalkError(f"{self.cell} {track.label()}: no {model} model, so no side of a break was sampled")
-        mean, spread = self.models[key].predict(self.vector(track, couplings, seconds), deviation=deviation)
+            raise CrosstalkError(f"{self.cell} {track.label()}: no {model} model, so no side of its cliff was sampled")
+        mean, spread = self.models[key].predict(self.vector(track, couplings, seconds, model=model),
+                                                deviation=deviation)
         mean = mean[:, 0]
         deviation = spread[:, 0] if deviation else np.zeros(len(mean))
         kind = FIGURES.get(model, model)
@@ -710,22 +936,25 @@ class CrosstalkStudy:
         scale = {"delta_delay": DELTA_SCALE, "glitch_peak": PEAK_SCALE}[kind]
         return self.figure(kind, mean), scale * np.cosh(mean) * deviation
 
-    def predict(self, kind, track, couplings, seconds, crossings=None, deviation=True):
-        """Figure and deviation of each point from the model of its side of the break."""
+    def predict(self, kind, track, couplings, seconds, sides=None, deviation=True):
+        """Figure and deviation of each point from the model of its side of the cliff, as the track's rows decide it;
+        inside the cliff's last halving the larger of the two sides, unless sides names each point's own (a run's
+        side)."""
         couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
         seconds = np.atleast_1d(np.asarray(seconds, dtype=float))
-        if kind != "delta_delay":
+        if kind != "delta_delay" or not track.cliffs:
             return self.predict_model(kind, track, couplings, seconds, deviation)
-        models = self.model_of(track, couplings, seconds, crossings)
-        figure, spread = np.zeros(len(couplings)), np.zeros(len(couplings))
-        for model in set(models):
-            chosen = models == model
-            # a point after the break lies on or above the lowest break row within the bracket's tolerance; it is
-            # read on that row, as the table's grid is, because an after model of one break row holds its coupling
-            # as a constant that a query a rounding away refuses
-            at = np.maximum(couplings[chosen], track.breaks[0]["coupling"]) if model == "delta_after" \
-                else couplings[chosen]
-            figure[chosen], spread[chosen] = self.predict_model(model, track, at, seconds[chosen], deviation)
+        read = self.side(track, couplings, seconds)
+        if sides is not None:
+            read = np.where(read == BOTH, np.asarray(sides, dtype=object), read)
+        figure, spread = np.full(len(couplings), -np.inf), np.zeros(len(couplings))
+        for side, model in SIDE_MODELS.items():
+            chosen = np.flatnonzero((read == side) | (read == BOTH))
+            if not len(chosen):
+                continue
+            value, deviation_ = self.predict_model(model, track, couplings[chosen], seconds[chosen], deviation)
+            take = (read[chosen] == side) | (value > figure[chosen])
+            figure[chosen[take]], spread[chosen[take]] = value[take], deviation_[take]
         return figure, spread
 
     # the adaptive loop
@@ -733,10 +962,14 @@ class CrosstalkStudy:
     def run(self):
         self.pin_runs = self.measure_receiver()
         self.anchor()
+        self.functional_glitch()
         self.close_windows()
-        self.trace_breaks()
+        self.trace_cliffs()
         requests = []
         for track in self.tracks:
+            if self.dead(track):
+                track.stop = "functional glitch"
+                continue
             count = self.limits.start if track.kind == "delta" else self.limits.glitch_start
             unit = sampling.sobol(count, XTALK_SEED, track.stream)
             for coupling, second in np.vstack([track.corners(), track.unit(unit)]):
@@ -752,30 +985,34 @@ class CrosstalkStudy:
 
     def edge_points(self, track):
         """Held-out points of a delta-delay track at its largest coupling inside both ends of the window, and where it
-        has a break, half a start-grid interval beyond each side of it at the largest coupling, between its two
-        highest break rows, where the bracket is read between rows, and between its lowest break row and the
-        coupling below it that has none."""
-        if track.kind != "delta":
+        has a cliff, on both sides of it: just past its last halving and half a start-grid interval away at the
+        largest coupling, half a start-grid interval away between its two highest rows, where the cliff is read
+        between rows, and just above and just below its nose."""
+        if track.kind != "delta" or self.dead(track):
             return np.zeros((0, 2))
-        step = (track.upper[1] - track.lower[1]) / (self.limits.skew_points - 1) / 2
-        points = [(track.upper[0], track.lower[1] + step), (track.upper[0], track.upper[1] - step)]
-        places = [track.upper[0]]
-        if len(track.breaks) > 1:
-            places.append(float(np.sqrt(track.breaks[-1]["coupling"] * track.breaks[-2]["coupling"])))
-        for coupling in places if track.breaks else []:
-            low, high = bracket_at(track.breaks, [coupling])
-            points += [(coupling, max(low[0] - step, track.lower[1] + step / 2)),
-                       (coupling, min(high[0] + step, track.upper[1] - step / 2))]
-
-        # where the break vanishes the table has none, which a pair beside the lowest bracket checks
-        if track.breaks and track.break_floor is not None:
-            coupling = float(np.sqrt(track.break_floor * track.breaks[0]["coupling"]))
-            points += [(coupling, max(track.breaks[0]["low"] - step, track.lower[1] + step / 2)),
-                       (coupling, min(track.breaks[0]["high"] + step, track.upper[1] - step / 2))]
+        early, late = track.lower[1], track.upper[1]
+        step = (late - early) / (self.limits.skew_points - 1) / 2
+        points = [(track.upper[0], early + step), (track.upper[0], late - step)]
+        if not track.cliffs:
+            return np.array(points)
+        width = self.cliff_width(track)
+        places = [(track.upper[0], 2.5 * width), (track.upper[0], step)]
+        rows = [row["coupling"] for row in track.cliffs]
+        if len(rows) > 1:
+            places.append((float(np.sqrt(rows[-1] * rows[-2])), step))
+        nose = track.nose or {}
+        if nose.get("state") == "inside":
+            ratio = math.sqrt(nose["coupling"] / nose["free"])
+            places += [(nose["coupling"] * ratio, step), (nose["free"] / ratio, step)]
+        for coupling, distance in places:
+            low, high = (float(end[0]) for end in self.cliff_bracket(track, [coupling]))
+            for skew in (low - distance, high + distance):
+                if early < skew < late:
+                    points.append((coupling, skew))
         return np.array(points)
 
     def check_fittable(self):
-        short = [track.label() for track in self.tracks if len(track.training) < 4]
+        short = [track.label() for track in self.tracks if len(track.training) < 4 and not self.dead(track)]
         if short:
             raise CrosstalkError(f"{self.cell}: too few settled runs to fit: {'; '.join(short)}")
 
@@ -859,9 +1096,11 @@ class CrosstalkStudy:
     def track_tables(self, track):
         result = {}
         kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
+        if self.dead(track):
+            return result
         for kind in kinds:
-            if track.breaks:
-                result[(track.stream, kind)] = self.break_table(track)
+            if track.cliffs:
+                result[(track.stream, kind)] = self.cliff_table(track)
                 continue
 
             def evaluate(x, y, kind=kind, track=track):
@@ -872,24 +1111,38 @@ class CrosstalkStudy:
             first, second, converged = liberty.refine(first, second, evaluate, bound=BOUNDS[kind],
                                                       max_points=self.limits.max_points)
             x, y = np.meshgrid(first, second, indexing="ij")
-            result[(track.stream, kind)] = Written(tuple(first), tuple(second), evaluate(x, y), converged)
+            window = (track.lower[1], track.upper[1]) if track.kind == "delta" else None
+            functional = track.functional["coupling"] if track.functional else None
+            result[(track.stream, kind)] = Written(tuple(first), tuple(second), evaluate(x, y), converged,
+                                                   window=window, functional=functional)
         return result
 
     # node judge
 
+    def table_nodes(self, track, table):
+        """Grid nodes of a written table as (coupling, second) rows; on a table with a cliff, the nodes of both sides'
+        grids that lie inside the window, their skews taken from the quiet victim's 50 % point."""
+        x, y = (axis.ravel() for axis in np.meshgrid(table.first, table.second, indexing="ij"))
+        if table.after is None:
+            return np.column_stack([x, y])
+        early, late = table.window
+        low, high = self.cliff_bracket(track, x)
+        before = np.column_stack([x, y + low])
+        x, y = (axis.ravel() for axis in np.meshgrid(table.first, table.after_second, indexing="ij"))
+        low, high = self.cliff_bracket(track, x)
+        after = np.column_stack([x, y + high])
+        nodes = np.vstack([before, after])
+        slack = 1e-9 * max(abs(early), abs(late))
+        return nodes[(nodes[:, 1] >= early - slack) & (nodes[:, 1] <= late + slack)]
+
     def node_candidates(self, track, kind, table):
         """Grid nodes of a written table that a node run may take: none that a training, held-out, judged or playback
-        run already holds, and none inside a break's bracket, where a reader returns both sides."""
-        x, y = (axis.ravel() for axis in np.meshgrid(table.first, table.second, indexing="ij"))
-        nodes = np.column_stack([x, y])
+        run already holds."""
+        nodes = self.table_nodes(track, table)
         taken = [(c, s) for c, s, _ in self.points(track) + track.unseen + track.nodes]
         taken += [(c, s) for c, s, _, _ in track.failed]
         taken += [point["axes"] for point in self.playback if matches(point, self, track)]
         drop = {i for i, _ in sampling.same_points(nodes, np.array(taken))} if taken else set()
-        if table.after is not None:
-            low, high = bracket_at(track.breaks, np.clip(x, track.breaks[0]["coupling"], track.breaks[-1]["coupling"]))
-            inside = ~np.isnan(low) & (x >= track.breaks[0]["coupling"] * (1 - 1e-9)) & (y > low) & (y < high)
-            drop |= set(np.flatnonzero(inside).tolist())
         return nodes[[i for i in range(len(nodes)) if i not in drop]]
 
     def choose_nodes(self, track, tables, round_):
@@ -959,48 +1212,41 @@ class CrosstalkStudy:
         self.written = tables
         return tables
 
-    def break_table(self, track):
-        """A delta-delay table with a break: one grid per side, each refined on its own model, on the union of their
-        axes, which hold every break row. Every coupling row from the lowest break row up carries its bracket, read
-        linearly between break rows as a reader does between table rows; the rows below it have no break, and there
-        the after grid repeats the before grid, which no reading takes."""
-        rows = [row["coupling"] for row in track.breaks]
+    def cliff_table(self, track):
+        """A delta-delay table with a cliff: a grid per side, each refined on its own model, on the union of their
+        coupling rows, which hold every searched row of the cliff. Each side's skew axis is taken from its own end of
+        the cliff's bracket, read linearly between rows, so that the cliff lies at 0 on every row and a grid does not
+        chase it; a node beyond the window's end holds the value at that end, which no reading inside the window
+        takes except between rows."""
+        early, late = track.lower[1], track.upper[1]
+        rows = [row["coupling"] for row in track.cliffs]
 
-        # each side's grid holds, beyond its break, its own value at the bracket, which no reading takes there; a
-        # model carried past its own points would bend freely and draw refinement where nothing is read
         def evaluator(model):
             def evaluate(x, y):
                 shape = np.shape(x)
                 x, y = np.ravel(x), np.ravel(y)
-                low, high = bracket_at(track.breaks, np.clip(x, rows[0], rows[-1]))
-                if model == "delta_delay":
-                    y = np.where(x >= rows[0] * (1 - 1e-9), np.minimum(y, low), y)
-                else:
-                    # below the lowest break row the after grid repeats the before grid, and the after model,
-                    # trained from that row up, is not read there
-                    y = np.maximum(y, high)
-                    x = np.maximum(x, rows[0])
-                return self.predict_model(model, track, x, y, deviation=False)[0].reshape(shape)
+                low, high = self.cliff_bracket(track, x)
+                skew = np.clip(y + low, early, low) if model == "delta_delay" else np.clip(y + high, high, late)
+                return self.predict_model(model, track, x, skew, deviation=False)[0].reshape(shape)
             return evaluate
 
-        first, second = self.start_grid(track)
-        first = np.unique(np.concatenate([first, rows]))
-        before = liberty.refine(first, second, evaluator("delta_delay"), bound=delta_bound,
-                                max_points=self.limits.max_points)
-        # the after grid from the row below the lowest break row, so that it has two rows where the break has one
-        start = max(0, int(np.searchsorted(first, rows[0] * (1 - 1e-9))) - 1)
-        after = liberty.refine(first[start:], second, evaluator("delta_after"), bound=delta_bound,
-                               max_points=self.limits.max_points)
-        first = distinct(np.unique(np.concatenate([before[0], after[0]])))
-        second = distinct(np.unique(np.concatenate([before[1], after[1]])))
-
-        lows, highs = bracket_at(track.breaks, first)
-
-        x, y = np.meshgrid(first, second, indexing="ij")
-        values = evaluator("delta_delay")(x, y)
-        beyond = evaluator("delta_after")(x, y)
-        beyond[np.isnan(lows)] = values[np.isnan(lows)]
-        return Written(tuple(first), tuple(second), values, before[2] and after[2], beyond, tuple(lows), tuple(highs))
+        first = np.unique(np.concatenate([self.table_couplings(track), rows]))
+        low, high = self.cliff_bracket(track, first)
+        spans = (max(float(np.max(low - early)), self.cliff_width(track)),
+                 max(float(np.max(late - high)), self.cliff_width(track)))
+        before = liberty.refine(first, np.linspace(-spans[0], 0.0, self.limits.skew_points), evaluator("delta_delay"),
+                                bound=delta_bound, max_points=self.limits.max_points)
+        after = liberty.refine(first, np.linspace(0.0, spans[1], self.limits.skew_points), evaluator("delta_after"),
+                               bound=delta_bound, max_points=self.limits.max_points)
+        first = distinct(np.unique(np.concatenate([before[0], after[0], rows])))
+        low, high = self.cliff_bracket(track, first)
+        values = evaluator("delta_delay")(*np.meshgrid(first, before[1], indexing="ij"))
+        beyond = evaluator("delta_after")(*np.meshgrid(first, after[1], indexing="ij"))
+        nose = track.nose if track.nose and track.nose.get("state") == "inside" else None
+        return Written(tuple(first), tuple(before[1]), values, before[2] and after[2], beyond, tuple(after[1]),
+                       tuple(low), tuple(high), (early, late), None if nose is None else (nose["coupling"],
+                                                                                          nose["skew"]),
+                       track.functional["coupling"] if track.functional else None)
 
     def key(self, track, kind):
         return table_key(self.key_row(track, kind))
@@ -1021,18 +1267,27 @@ class CrosstalkStudy:
 
     def judged(self, track, tables, runs, place):
         """Rows of the model and the written tables of a track against runs (coupling, second, value), as errors over
-        the bound."""
+        the bound. A table is read by the one rule of readers (cliff.reading); inside the cliff's last halving, where
+        it returns both sides, a run is judged at the side its own waveform shows, and outside it a run that shows the
+        other side is a side miss."""
         rows = []
         kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
-        for coupling, second, value in runs:
+        if (track.stream, kinds[0]) not in tables:
+            return rows
+        for (coupling, second, value), own in zip(runs, self.run_sides(track, runs)):
             for kind in kinds:
                 actual = float(self.figure(kind, self.targets(kind, [value]))[0])
-                crossings = [value.get("crossings", 1)] if kind == "delta_delay" else None
-                model = float(self.predict(kind, track, [coupling], [second], crossings, deviation=False)[0][0])
-                written = tables[(track.stream, kind)].read(coupling, second, crossings)
+                sides = [own] if kind == "delta_delay" and own else None
+                model = float(self.predict(kind, track, [coupling], [second], sides, deviation=False)[0][0])
+                read = tables[(track.stream, kind)].read(coupling, second)
+                written = read.value
+                if read.side == BOTH:
+                    written = read.before if own == BEFORE else read.after
                 bound = float(BOUNDS[kind](np.array(actual)))
                 rows.append({"stream": track.stream, "key": self.key(track, kind), "kind": kind, "place": place,
                              "coupling": coupling, "second": second, "crossings": value.get("crossings", 1),
+                             "side": read.side, "run_side": own,
+                             "side_miss": read.side in (BEFORE, AFTER) and own != read.side,
                              "simulated": actual, "model": model, "table": written,
                              "model_ratio": abs(model - actual) / bound, "table_ratio": abs(written - actual) / bound})
         return rows
@@ -1040,50 +1295,68 @@ class CrosstalkStudy:
 
 @dataclass(frozen=True)
 class Written:
-    """A written table: its axes, its values, and where it has a break, the values beyond the break and the bracket
-    of every coupling row (NaN on rows without one)."""
+    """A written table: its axes and values, and where it has a cliff, the values after it on their own skew axis,
+    the cliff's bracket on every coupling row, the skew window, the nose and the coupling from which a functional
+    glitch stands; on a cliff table second holds the skews before the cliff, from its low end."""
     first: tuple
     second: tuple
     values: object
     converged: bool
     after: object = None
+    after_second: tuple = ()
     lows: tuple = ()
     highs: tuple = ()
+    window: tuple = None
+    nose: tuple = None
+    functional: float = None
 
-    def read(self, coupling, second, crossings=None):
-        return read_branches(self, coupling, second, crossings)
+    def read(self, coupling, second):
+        try:
+            return cliff.reading(self, coupling, second)
+        except cliff.CliffError as error:
+            raise CrosstalkError(str(error)) from None
 
 
-def read_branches(table, x, y, crossings=None):
-    """A table read bilinearly on the side of its break that the query lies on. The bracket is read linearly between
-    the two coupling rows around the query; where only one of them has one, the break vanishes between them and
-    that row's bracket stands over the interval, and where neither has one the table has no break there. Inside the
-    bracket both sides' values stand and the larger is returned, unless a run's crossing count names its side (more
-    than one crossing: before the break)."""
-    before = read_table(table.first, table.second, table.values, x, y)
-    if table.after is None:
-        return float(before)
-    first = np.asarray(table.first)
-    index = int(np.clip(np.searchsorted(first, x, side="right") - 1, 0, len(first) - 2))
-    lows, highs = np.asarray(table.lows, dtype=float), np.asarray(table.highs, dtype=float)
-    missing = np.isnan(lows[index:index + 2])
-    if missing.all():
-        return float(before)
-    if missing.any():
-        row = index + 1 if missing[0] else index
-        low, high = lows[row], highs[row]
-    else:
-        share = (x - first[index]) / (first[index + 1] - first[index])
-        low = lows[index] + share * (lows[index + 1] - lows[index])
-        high = highs[index] + share * (highs[index + 1] - highs[index])
-    after = read_table(table.first, table.second, table.after, x, y)
-    if y <= low:
-        return float(before)
-    if y >= high:
-        return float(after)
-    if crossings is not None:
-        return float(before if np.ravel(crossings)[0] > 1 else after)
-    return float(max(before, after))
+def within(before, after):
+    """Whether the step in delta delay between two runs is within its bound."""
+    step = abs(after["delta"] - before["delta"])
+    return bool(step <= delta_bound(max(abs(before["delta"]), abs(after["delta"]))))
+
+
+def cliff_row(coupling, low, high, halvings):
+    """A row of the cliff from its last two runs, (skew, value) each, before and after it."""
+    return {"coupling": float(coupling), "low": float(low[0]), "high": float(high[0]), "before": low[1]["delta"],
+            "after": high[1]["delta"], "crossings": (low[1]["crossings"], high[1]["crossings"]),
+            "region": low[1]["crossings"] > 1, "halvings": halvings, "clamped": ""}
+
+
+def clamped_row(coupling, run, place):
+    """A row whose cliff leaves the window at its early or late end: the whole row lies after (early) or before
+    (late) the cliff, and the bracket closes on that end."""
+    skew, value = run
+    return {"coupling": float(coupling), "low": float(skew), "high": float(skew), "before": value["delta"],
+            "after": value["delta"], "crossings": (value["crossings"],) * 2, "region": False, "halvings": 0,
+            "clamped": place}
+
+
+def centre(row):
+    return (row["low"] + row["high"]) / 2
+
+
+def linear(below, above, coupling):
+    """The cliff's centre at a coupling on the line in coupling between two rows, as a reader reads it."""
+    share = (coupling - below["coupling"]) / (above["coupling"] - below["coupling"])
+    return centre(below) + share * (centre(above) - centre(below))
+
+
+def extrapolated(rows, coupling):
+    """A first guess of the cliff on a lower row: the row above's where one row is searched, else the line in log
+    coupling through the two lowest searched rows."""
+    if len(rows) == 1:
+        return centre(rows[0])
+    below, above = rows[-1], rows[-2]
+    share = math.log(coupling / below["coupling"]) / math.log(above["coupling"] / below["coupling"])
+    return centre(below) + share * (centre(above) - centre(below))
 
 
 def distinct(axis, tolerance=1e-6):
@@ -1096,43 +1369,6 @@ def distinct(axis, tolerance=1e-6):
     return axis[keep]
 
 
-def bracket_at(rows, couplings):
-    """The break bracket at each coupling, read linearly in coupling between break rows; NaN below the lowest row
-    and above the highest, where the table has no break."""
-    couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
-    first = np.array([row["coupling"] for row in rows])
-    tolerance = 1e-9 * first[-1]
-    outside = (couplings < first[0] - tolerance) | (couplings > first[-1] + tolerance)
-    low = np.interp(couplings, first, [row["low"] for row in rows])
-    high = np.interp(couplings, first, [row["high"] for row in rows])
-    low[outside], high[outside] = np.nan, np.nan
-    return low, high
-
-
-def step_size(step):
-    (_, low), (_, high) = step
-    return abs(high["delta"] - low["delta"])
-
-
-def is_break(before, after, previous):
-    """A step in delta delay across a bracket is a break when it is beyond its bound and kept more than BREAK_KEPT of
-    the step before the last halving."""
-    step = abs(after - before)
-    return bool(step > delta_bound(max(abs(before), abs(after))) and step > BREAK_KEPT * previous)
-
-
-def widest_step(runs):
-    """The pair of neighbouring runs (skew, value), in skew order, whose delta delays differ most, among the pairs
-    across which the count of 50 % crossings changes where there are any, because that change is what makes the
-    last crossing jump."""
-    runs = sorted(runs, key=lambda run: run[0])
-    if len(runs) < 2:
-        raise CrosstalkError("a break search needs two runs")
-    pairs = list(zip(runs, runs[1:]))
-    changed = [pair for pair in pairs if pair[0][1]["crossings"] != pair[1][1]["crossings"]]
-    return max(changed or pairs, key=step_size)
-
-
 def start_grid(study, track):
     """A table's first grid: couplings evenly in logarithm and, for delta delay, skews evenly over the window plus
     the skews at which the aggressor's edge starts and ends at the quiet victim's 50 % point; for a glitch,
@@ -1141,7 +1377,7 @@ def start_grid(study, track):
     if track.kind == "glitch":
         return coupling, np.geomspace(track.lower[1], track.upper[1], study.limits.transition_points)
     # the anchors' couplings are rows, so that the quiet delay of every row lies on the anchors' line
-    coupling = np.unique(np.concatenate([coupling, [anchor[0] for anchor in track.anchors]]))
+    coupling = study.table_couplings(track)
     half = study.swing(track.aggressor_transition) / 2
     uniform = np.linspace(track.lower[1], track.upper[1], study.limits.skew_points)
     bends = [value for value in (-half, half) if track.lower[1] < value < track.upper[1]]
@@ -1227,7 +1463,9 @@ def table_rows(study, tables, left_out=frozenset(), listed=False):
         for kind in kinds:
             if (study.key(track, kind) in left_out) != listed:
                 continue
-            table = tables[(track.stream, kind)]
+            table = tables.get((track.stream, kind))
+            if table is None:
+                continue
             if track.kind == "delta":
                 key = {"related_pin": track.arc.related_pin, "output": track.arc.output, "sense": track.arc.sense,
                        "side": side_text(track.arc.side), "input_edge": track.input_edge,
@@ -1238,16 +1476,23 @@ def table_rows(study, tables, left_out=frozenset(), listed=False):
                 key = {"related_pin": "", "output": track.quiet.output, "sense": "", "side": side_text(track.state),
                        "input_edge": "", "output_edge": "", "quiet_level": str(track.driver["level"]),
                        "direction": "", "victim_transition": ""}
-            branches = [("", table.values)] if table.after is None else [("before", table.values),
-                                                                          ("after", table.after)]
-            for branch, values in branches:
+            extra = {name: "" for name in TABLE_NUMBERS}
+            if table.window is not None:
+                extra.update(window_early=number(table.window[0]), window_late=number(table.window[1]))
+            if table.nose is not None:
+                extra.update(nose_coupling=number(table.nose[0]), nose_skew=number(table.nose[1]))
+            if table.functional is not None:
+                extra["functional_glitch"] = number(table.functional)
+            branches = [("", table.second, table.values)] if table.after is None else [
+                ("before", table.second, table.values), ("after", table.after_second, table.after)]
+            for branch, axis, values in branches:
                 for i, coupling in enumerate(table.first):
-                    bracket = {"break_low": "", "break_high": ""}
-                    if branch and not math.isnan(table.lows[i]):
-                        bracket = {"break_low": number(table.lows[i]), "break_high": number(table.highs[i])}
+                    bracket = {"cliff_low": "", "cliff_high": ""}
+                    if branch:
+                        bracket = {"cliff_low": number(table.lows[i]), "cliff_high": number(table.highs[i])}
                     delay = number(float(study.quiet_at(track, [coupling])[1][0])) if track.kind == "delta" else ""
-                    for j, other in enumerate(table.second):
-                        row = dict(common, **key, **bracket, kind=kind, branch=branch,
+                    for j, other in enumerate(axis):
+                        row = dict(common, **key, **bracket, **extra, kind=kind, branch=branch,
                                    coupling_capacitance=number(coupling), value=number(values[i][j]))
                         if track.kind == "delta":
                             row["skew"] = number(other)
@@ -1289,7 +1534,8 @@ def judge(data):
     """Per table key: the worst error over the bound at the held-out points, of the model and of the written table,
     and at the judged grid nodes, of the written table, and the problems that fail a table whatever its errors (a
     failed held-out or node run, fewer settled held-out runs than the track drew, a grid at its point limit, a window
-    whose late end stayed open)."""
+    whose late end stayed open, a cliff search whose count ran out, a functional glitch at every coupling, a judged
+    point whose run shows the other side of the cliff than the table reads)."""
     verdicts = {}
     for track in data["tracks"]:
         failed = [item for item in track["failed"] if item["kind"] == "unseen"]
@@ -1309,8 +1555,20 @@ def judge(data):
                 skew, delta = track["window_open"]
                 problems.append(f"{track['label']}: the window's late end stayed open, delta delay "
                                 f"{delta * 1e12:.1f} ps at skew {skew * 1e12:.1f} ps and the largest coupling")
+            for problem in track.get("cliff_problems", []):
+                problems.append(f"{track['label']}: {problem}")
+            functional = track.get("functional") or {}
+            if functional.get("all"):
+                problems.append(f"{track['label']}: the settled victim's own glitch crosses 50 % from the lowest "
+                                f"coupling, {functional['coupling'] * 1e15:.4g} fF ({functional['peak'] * 1e3:.1f} mV),"
+                                f" so the table holds no delta delay")
             judged = [(row, source) for row in rows for source in ("model", "table")]
             judged += [(row, "table") for row in track.get("nodes", []) if row["kind"] == kind]
+            for row in [row for row, source in judged if source == "table" and row.get("side_miss")]:
+                problems.append(f"{track['label']} {kind}: the table reads the {row['side']} side of the cliff at "
+                                f"{row['coupling'] * 1e15:.4g} fF and {row['second'] * 1e12:.1f} ps, where its "
+                                f"{'judged node' if row['place'] == 'node' else 'held-out'} run shows the "
+                                f"{row['run_side']} side")
             for row, source in judged:
                 ratio = row[f"{source}_ratio"]
                 if not math.isfinite(ratio):
@@ -1359,6 +1617,26 @@ def describe(worst):
             f"{unit}, {worst['ratio']:.2f} of the bound")
 
 
+def crossing_check(study, track):
+    """Runs of a track with a cliff by their own side and their count of 50 % crossings, the recorded check of the
+    side label: a run after the cliff that crossed more than once is counted apart."""
+    runs = track.scanned + track.training + track.unseen + track.nodes
+    counts = {}
+    for side, (_, _, value) in zip(study.run_sides(track, runs), runs):
+        if side:
+            key = f"{side} {'once' if value['crossings'] <= 1 else 'more than once'}"
+            counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
+def table_entry(study, track, kind, tables):
+    table = tables.get((track.stream, kind))
+    if table is None:
+        return {"key": study.key(track, kind), "converged": False, "points": 0}
+    points = len(table.first) * (len(table.second) + len(table.after_second))
+    return {"key": study.key(track, kind), "converged": table.converged, "points": points}
+
+
 def results(study, tables, started):
     errors = study.held_out_errors(tables)
     tracks = []
@@ -1371,20 +1649,19 @@ def results(study, tables, started):
                 "figure": track.judgement.figure, "source": track.judgement.source, "ratio": track.judgement.ratio},
             "crossings": sum(1 for _, _, value in track.training + track.unseen
                              if track.kind == "delta" and value["crossings"] > 1),
-            "scan_crossings": track.scan_crossings,
             "window": [track.lower[1], track.upper[1]] if track.kind == "delta" else None,
             "window_open": track.window_open, "window_runs": track.window_runs, "scan_runs": track.scan_runs,
-            "breaks": track.breaks, "held_out": len(track.held_out),
-            "tables": {kind: {"key": study.key(track, kind), "converged": tables[(track.stream, kind)].converged,
-                              "points": len(tables[(track.stream, kind)].first) * len(tables[(track.stream, kind)].second)
-                              * (1 if tables[(track.stream, kind)].after is None else 2)}
-                       for kind in kinds},
+            "cliffs": track.cliffs, "nose": track.nose, "functional": track.functional,
+            "cliff_problems": list(track.cliff_problems), "cliff_note": track.cliff_note,
+            "crossing_check": crossing_check(study, track) if track.kind == "delta" else {},
+            "held_out": len(track.held_out),
+            "tables": {kind: table_entry(study, track, kind, tables) for kind in kinds},
             "failed": [{"coupling": c, "second": s, "kind": kind, "log": log} for c, s, kind, log in track.failed],
             "unseen": [row for row in errors if row["stream"] == track.stream],
             "nodes": study.node_rows(track, tables), "node_runs": track.node_runs,
             "node_refined": track.node_refined,
         })
-    grid = sum(len(table.first) * len(table.second) * (1 if table.after is None else 2)
+    grid = sum(len(table.first) * (len(table.second) + len(table.after_second))
                for (stream, kind), table in tables.items() if kind != "glitch_width")
     return {
         "kit": study.kit.name, "corner": study.corner_name, "cell": study.cell,
@@ -1392,8 +1669,8 @@ def results(study, tables, started):
         "rounds": study.rounds, "cpu_seconds": study.cpu_seconds, "wall_seconds": time.time() - started,
         "cores": os.cpu_count(), "jobs": study.jobs,
         "runs": sum(track.runs + track.window_runs + track.scan_runs for track in study.tracks) + study.anchor_runs
-        + study.pin_runs,
-        "anchor_runs": study.anchor_runs, "pin_runs": study.pin_runs,
+        + study.pin_runs + study.functional_runs,
+        "anchor_runs": study.anchor_runs, "pin_runs": study.pin_runs, "functional_runs": study.functional_runs,
         "window_runs": sum(track.window_runs for track in study.tracks),
         "scan_runs": sum(track.scan_runs for track in study.tracks),
         "node_runs": sum(track.node_runs for track in study.tracks),
@@ -1407,13 +1684,16 @@ POINT_COLUMNS = ("cell", "kind", "related_pin", "output", "sense", "side", "inpu
                  "victim_transition", "aggressor_transition", "net", "coupling_capacitance", "skew", "place")
 TABLE_KEYS = ("cell", "kind", "related_pin", "output", "sense", "side", "input_edge", "direction",
               "victim_transition", "quiet_level", "net")
+# columns that hold one value per table
+TABLE_NUMBERS = ("window_early", "window_late", "nose_coupling", "nose_skew", "functional_glitch")
 
 
 def read_tables(path):
-    """Tables of one CSV file: key -> (key row, axis 1, axis 2, values), each a full grid, a break's two sides as two
-    tables whose key ends in their branch; the key row of a side also holds the bracket of every coupling row
-    ("lows" and "highs", NaN where the row has no break), and that of a delta-delay table the quiet delay of every
-    coupling row ("quiet_delays")."""
+    """Tables of one CSV file: key -> (key row, axis 1, axis 2, values), each a full grid, a cliff's two sides as two
+    tables whose key ends in their branch, each on its own skew axis; the key row of a side also holds the cliff's
+    bracket of every coupling row ("lows" and "highs"), the window ("window"), the nose ("nose", None where the table
+    has none) and the functional-glitch coupling ("functional", None where it has none), and that of a delta-delay
+    table the quiet delay of every coupling row ("quiet_delays")."""
     path = Path(path)
     if not path.is_file():
         raise CrosstalkError(f"{path}: no crosstalk tables")
@@ -1428,16 +1708,21 @@ def read_tables(path):
             (row["aggressor_transition"],) if row["kind"] == "delta_delay" else ()) + (row["branch"],)
         try:
             entry = (float(row["coupling_capacitance"]), float(row[axis]), float(row["value"]),
-                     float(row["break_low"] or "nan"), float(row["break_high"] or "nan"),
+                     float(row["cliff_low"] or "nan"), float(row["cliff_high"] or "nan"),
                      float(row["quiet_delay"] or "nan"))
+            extra = tuple(float(row[name]) if row[name] else None for name in TABLE_NUMBERS)
         except ValueError:
             raise CrosstalkError(f"{path}:{number_}: garbled number") from None
-        if row["branch"] and not (math.isnan(entry[3]) == math.isnan(entry[4])
-                                  and (math.isnan(entry[3]) or entry[3] <= entry[4])):
-            raise CrosstalkError(f"{path}:{number_}: garbled break bracket")
-        groups.setdefault(key, (row, []))[1].append(entry)
+        if row["branch"] and not (entry[3] <= entry[4]):
+            raise CrosstalkError(f"{path}:{number_}: garbled cliff bracket")
+        if row["branch"] and None in extra[:2]:
+            raise CrosstalkError(f"{path}:{number_}: a side of a cliff without its window")
+        group = groups.setdefault(key, (row, extra, []))
+        if group[1] != extra:
+            raise CrosstalkError(f"{path}:{number_}: window, nose or functional glitch differ within one table")
+        group[2].append(entry)
     tables = {}
-    for key, (row, entries) in groups.items():
+    for key, (row, extra, entries) in groups.items():
         first = sorted({entry[0] for entry in entries})
         second = sorted({entry[1] for entry in entries})
         if len(entries) != len(first) * len(second):
@@ -1448,24 +1733,32 @@ def read_tables(path):
             values[first.index(coupling), second.index(other)] = value
             index = first.index(coupling)
             lows[index], highs[index], delays[index] = low, high, delay
-        tables[key] = (dict(row, lows=lows, highs=highs, quiet_delays=delays), np.array(first), np.array(second),
-                       values)
+        early, late, nose_coupling, nose_skew, functional = extra
+        tables[key] = (dict(row, lows=lows, highs=highs, quiet_delays=delays,
+                            window=None if early is None else (early, late),
+                            nose=None if nose_coupling is None else (nose_coupling, nose_skew),
+                            functional=functional), np.array(first), np.array(second), values)
     for key in tables:
         if key[-1] and key[:-1] + ({"before": "after", "after": "before"}[key[-1]],) not in tables:
-            raise CrosstalkError(f"{path}: the {key[-1]} side of a break has no other side")
+            raise CrosstalkError(f"{path}: the {key[-1]} side of a cliff has no other side")
     return tables
 
 
 def written(tables, key):
     """A Written table from read_tables, by the key without its branch."""
     if key + ("",) in tables:
-        _, first, second, values = tables[key + ("",)]
-        return Written(tuple(first), tuple(second), values, True)
+        row, first, second, values = tables[key + ("",)]
+        return Written(tuple(first), tuple(second), values, True, window=row["window"],
+                       functional=row["functional"])
     row, first, second, values = tables[key + ("before",)]
-    _, other_first, other_second, after = tables[key + ("after",)]
-    if not (np.array_equal(first, other_first) and np.array_equal(second, other_second)):
-        raise CrosstalkError("the two sides of a break differ in their axes")
-    return Written(tuple(first), tuple(second), values, True, after, tuple(row["lows"]), tuple(row["highs"]))
+    other, other_first, other_second, after = tables[key + ("after",)]
+    if not np.array_equal(first, other_first):
+        raise CrosstalkError("the two sides of a cliff differ in their coupling rows")
+    if not (np.allclose(row["lows"], other["lows"], rtol=0, atol=1e-18)
+            and np.allclose(row["highs"], other["highs"], rtol=0, atol=1e-18)):
+        raise CrosstalkError("the two sides of a cliff differ in its bracket")
+    return Written(tuple(first), tuple(second), values, True, after, tuple(other_second), tuple(row["lows"]),
+                   tuple(row["highs"]), row["window"], row["nose"], row["functional"])
 
 
 def point_row(row, coupling, second, place):

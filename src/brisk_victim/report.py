@@ -201,7 +201,7 @@ def xtalk_report(kit, corner_name, build, commit):
              f"(commit {swept}) where its results are in the build folder.", ""]
     lines += ["## Run counts", "",
               "The study's runs include its anchor runs (the quiet victim at a few couplings), the runs that close "
-              "each skew window at the largest coupling, the break scans and their halvings, its held-out runs and "
+              "each skew window at the largest coupling, the cliff search and the functional-glitch runs, its held-out runs and "
               "the receiver's pin capacitance. The written tables' points count one run per point of every "
               "delta-delay and glitch-peak grid, left-out tables included. The sweep simulates the same tables point "
               "by point from the study's start grid and refines them from its own runs by the writer's rule, "
@@ -221,36 +221,51 @@ def xtalk_report(kit, corner_name, build, commit):
               "or round limit. A run crossed 50 % more than once where the coupled victim was pushed back across "
               "half the swing.", "",
               "| cell | kind | tracks | stopped by the rule | run limit | round limit | runs that crossed 50 % more "
-              "than once | breaks |", "|---|---|---|---|---|---|---|---|"]
+              "than once | tracks with a cliff |", "|---|---|---|---|---|---|---|---|"]
     for data in loaded:
         for family in ("delta", "glitch"):
             tracks = [track for track in data["tracks"] if track["kind"] == family]
             count = {reason: sum(track["stop"] == reason for track in tracks)
                      for reason in ("stop rule", "run limit", "round limit")}
-            crossed = sum(track["crossings"] + track["scan_crossings"] for track in tracks)
-            breaks = sum(len(track["breaks"]) for track in tracks)
+            crossed = sum(track["crossings"] for track in tracks)
+            cliffs = sum(1 for track in tracks if track.get("cliffs"))
             lines.append(f"| {data['cell']} | {family} | {len(tracks)} | {count['stop rule']} | {count['run limit']} | "
-                         f"{count['round limit']} | {crossed} | {breaks} |")
-    found = [(data["cell"], track, item) for data in loaded for track in data["tracks"] for item in track["breaks"]]
-    lines += ["", "## Breaks", "",
-              "A break is a step of the delta delay against skew, found by halving the scan's widest step (one "
-              "across which the count of 50 % crossings changes, where there is one), that is beyond its bound after "
-              "the last halving and kept more than three quarters of its size through it, where a smooth slope's "
-              "step halves. The bracket is the last interval of the halving, in skew from the quiet victim's 50 % "
-              "point at the measured node.", ""]
+                         f"{count['round limit']} | {crossed} | {cliffs} |")
+    found = [(data["cell"], track) for data in loaded for track in data["tracks"]
+             if track.get("cliffs") or track.get("functional") or track.get("cliff_note")]
+    lines += ["", "## Cliffs", "",
+              "Each opposite-aggressor track's cliff is searched on every coupling row: each run lies before the cliff "
+              "where the coupled victim's last 50 % crossing comes after the aggressor's 50 % point, and after it "
+              "otherwise. The bracket is the last interval of the halving of that label, in skew from the quiet "
+              "victim's 50 % point; its width is the last halving's, or wider where the step across it came within "
+              "the bound first. The three-crossing region reaches the cliff on a row whose last run before it "
+              "crossed more than once, and its nose is the lowest such coupling. The crossing check counts the runs "
+              "after the cliff that crossed more than once.", ""]
     if found:
-        lines += ["| cell | track | coupling fF | bracket ps | width ps | delta before and after ps | crossings |",
-                  "|---|---|---|---|---|---|---|"]
-        for cell, track, item in found:
-            lines.append(f"| {cell} | {track['label']} | {item['coupling'] * 1e15:.3g} | {item['low'] * 1e12:.1f} to "
-                         f"{item['high'] * 1e12:.1f} | {(item['high'] - item['low']) * 1e12:.2f} | "
-                         f"{item['before'] * 1e12:.1f}, {item['after'] * 1e12:.1f} | "
-                         f"{item['crossings'][0]}, {item['crossings'][1]} |")
+        lines += ["| cell | track | rows | cliff at the largest coupling ps | step there ps | widest bracket ps | "
+                  "nose | functional glitch from fF | after the cliff, crossed more than once |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for cell, track in found:
+            rows = track.get("cliffs") or []
+            top = rows[-1] if rows else None
+            nose = track.get("nose") or {}
+            nose_text = {"inside": f"{nose.get('coupling', 0) * 1e15:.4g} fF, {nose.get('skew', 0) * 1e12:.1f} ps",
+                         "below": "below the lowest coupling"}.get(nose.get("state"), "none")
+            functional = track.get("functional")
+            check = track.get("crossing_check", {}).get("after more than once", 0)
+            lines.append(f"| {cell} | {track['label']} | {len(rows)} | "
+                         + (f"{top['low'] * 1e12:.1f} to {top['high'] * 1e12:.1f} | "
+                            f"{abs(top['after'] - top['before']) * 1e12:.1f} | "
+                            f"{max(row['high'] - row['low'] for row in rows) * 1e12:.2f} | " if top
+                            else f"{track.get('cliff_note') or 'none'} | | | ")
+                         + f"{nose_text} | "
+                         + (f"{functional['coupling'] * 1e15:.4g} | " if functional else "none | ")
+                         + f"{check} |")
     else:
-        lines.append("No track has a break.")
+        lines.append("No track has a cliff.")
     lines += ["", "## Errors at held-out points", "",
               "Every track has its held-out points from a Sobol sequence with a seed of its own, plus points inside "
-              "both ends of the skew window and beside each break at the largest coupling, never trained on. The "
+              "both ends of the skew window and on both sides of each cliff, never trained on. The "
               "model and the written table, read bilinearly, are judged against each run. The bound is "
               "max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak. Tables left out stand in "
               "signoff/pending with their measured error.", "",
