@@ -104,18 +104,22 @@ def xtalk_results(cell, model_error):
     glitch = [dict(row, kind=kind, key=keys[kind], stream=1, simulated=0.1, model=0.1, table=0.1, model_ratio=0.0)
               for kind in ("glitch_peak", "glitch_width")]
     left = dict(row, key=keys["delta_delay"] + "/left", stream=2, model_ratio=3.0)
-    found = {"coupling": 6e-15, "low": 1.0e-10, "high": 1.02e-10, "before": 1.9e-10, "after": 0.0,
-             "crossings": [3, 1]}
+    found = [{"coupling": 1e-15, "low": 0.5e-10, "high": 0.51e-10, "before": 0.9e-10, "after": 0.0,
+              "crossings": [1, 1]},
+             {"coupling": 6e-15, "low": 1.0e-10, "high": 1.02e-10, "before": 1.9e-10, "after": 0.0,
+              "crossings": [3, 1]}]
     verdicts = {key: {"kind": kind, "listed": False} for kind, key in keys.items()}
     verdicts[left["key"]] = {"kind": "delta_delay", "listed": True}
     return {"cell": cell, "runs": 100, "anchor_runs": 8, "window_runs": 2, "scan_runs": 20, "brute_force_runs": 400,
             "cpu_seconds": 50.0, "rounds": 3, "cores": 8, "verdicts": verdicts,
-            "tracks": [{"label": "delta track", "kind": "delta", "stream": 0, "stop": "stop rule", "crossings": 1,
-                        "scan_crossings": 2, "breaks": [], "unseen": [row]},
+            "tracks": [{"label": "delta track", "kind": "delta", "stream": 0, "stop": "stop rule", "crossings": 3,
+                        "cliffs": [], "unseen": [row]},
                        {"label": "left track", "kind": "delta", "stream": 2, "stop": "run limit", "crossings": 0,
-                        "scan_crossings": 0, "breaks": [found], "unseen": [left]},
+                        "cliffs": found, "nose": {"state": "inside", "coupling": 6e-15, "skew": 1e-10, "free": 4e-15},
+                        "functional": {"coupling": 7e-15}, "crossing_check": {"after more than once": 2},
+                        "unseen": [left]},
                        {"label": "glitch track", "kind": "glitch", "stream": 1, "stop": "run limit", "crossings": 0,
-                        "scan_crossings": 0, "breaks": [], "unseen": glitch}]}
+                        "cliffs": [], "unseen": glitch}]}
 
 
 def test_xtalk_report_counts_and_errors(sky130, tmp_path):
@@ -132,7 +136,8 @@ def test_xtalk_report_counts_and_errors(sky130, tmp_path):
     assert f"| {victims[0]} | 100 | 8, 2, 20 | 400 | 900 | 50 | 120 | 8 | 3 |" in text
     assert f"| {victims[1]} | 100 | 8, 2, 20 | 400 | not run | 50 | not run | 8 | 3 |" in text
     assert f"| {victims[0]} | delta | 2 | 1 | 1 | 0 | 3 | 1 |" in text
-    assert f"| {victims[0]} | left track | 6 | 100.0 to 102.0 | 2.00 | 190.0, 0.0 | 3, 1 |" in text
+    assert (f"| {victims[0]} | left track | 2 | 100.0 to 102.0 | 190.0 | 2.00 | 6 fF, 100.0 ps | 7 | 2 |"
+            in text)
     # one held-out point 1 ps off in the written table: MAE 1 ps and half the 2 ps bound; the left-out table's
     # error of 3 times its bound is not among them
     assert (f"| {victims[0]} | delta_delay | 1 | 1 | 1 | 1.000 ps | 0.000 ps | 0.50 | 0.00 | delta track |"

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from brisk_victim import cliff
 from brisk_victim.crosstalk import read_table, read_tables, written
 from brisk_victim.kit import load_kit
 
@@ -149,12 +150,21 @@ DELTA_CASES = [pytest.param(INVERTER, "A", "long", id="clkinv_8"),
 @pytest.mark.parametrize("cell, pin, net_name", DELTA_CASES)
 def test_delta_delay_against_a_second_simulation(tmp_path, cell, pin, net_name):
     # the input rises and the output falls beside a rising aggressor, at the largest coupling and the skew of the
-    # largest delta there
-    row, couplings, skews, values = table(cell, "delta_delay", related_pin=pin, input_edge="rise",
-                                          direction="opposite", net=net_name)
+    # largest delta there at least 20 ps before any cliff, where a small shift of the cliff moves nothing
+    tables = read_tables(TABLES / f"{cell}.csv")
+    key = next(key for key, (row, *_) in tables.items()
+               if row["kind"] == "delta_delay" and row["branch"] in ("", "before") and row["related_pin"] == pin
+               and row["input_edge"] == "rise" and row["direction"] == "opposite" and row["net"] == net_name)
+    row, couplings, skews, values = tables[key]
+    table = written(tables, key[:-1])
     i = len(couplings) - 1
-    j = int(np.argmax(values[i]))
-    written, skew = values[i, j], skews[j]
+    away = np.flatnonzero(skews <= -20e-12) if row["branch"] else np.arange(len(skews))
+    if row["branch"]:
+        away = away[skews[away] + row["lows"][i] >= row["window"][0]]
+    j = int(away[np.argmax(values[i][away])])
+    skew = skews[j] + (row["lows"][i] if row["branch"] else 0.0)
+    read = table.read(couplings[i], skew)
+    written_value = read.value
     transition = float(row["victim_transition"])
     aggressor = float(row["aggressor_transition"])
     # the table's skew is taken from the quiet victim's 50 % point at the measured node
@@ -170,10 +180,13 @@ def test_delta_delay_against_a_second_simulation(tmp_path, cell, pin, net_name):
                       net("q", "still", couplings[i], row)])
     far = row["receiver_node"]
     time, (coupled, quiet) = simulate(tmp_path, body, [f"c{far}", f"q{far}"], {cell, row["receiver_cell"]})
-    delta = last_crossing(time, coupled, VDD / 2, False) - last_crossing(time, quiet, VDD / 2, False)
+    last = last_crossing(time, coupled, VDD / 2, False)
+    delta = last - last_crossing(time, quiet, VDD / 2, False)
 
-    assert written > 5e-12, "the hand check needs a delta that a factor of 2 moves past the bound"
-    assert abs(written - delta) <= max(0.05 * abs(delta), 2e-12)
+    assert written_value > 5e-12, "the hand check needs a delta that a factor of 2 moves past the bound"
+    assert abs(written_value - delta) <= max(0.05 * abs(delta), 2e-12)
+    if read.side:
+        assert cliff.run_side(last, middle + skew) == read.side
 
 
 def side_nodes(side):
@@ -181,9 +194,10 @@ def side_nodes(side):
 
 
 @pytest.mark.whole
-def test_break_against_a_second_simulation(tmp_path):
-    # A2 falls and Y rises on the long net, beside a falling aggressor; its largest break row, read 1 ps outside
-    # each end of the bracket, where the victim's edge ends near 2 ns after the input's
+def test_cliff_against_a_second_simulation(tmp_path):
+    # A2 falls and Y rises on the long net, beside a falling aggressor; its cliff on the largest coupling row, read
+    # 1 ps outside each end of the bracket by the readers' rule, where the victim's edge ends near 2 ns after the
+    # input's. Each run's own side comes from its last crossing against the aggressor's 50 % point
     listed = (f"xtalk:sky130hd/tt/{AOI}/delta_delay/A2/Y/negative_unate/A1=1,B1=0/fall/opposite/1.225e-10/1.225e-10/"
               f"long")
     if listed in (ROOT / "signoff" / "pending").read_text():
@@ -194,7 +208,7 @@ def test_break_against_a_second_simulation(tmp_path):
                and row["input_edge"] == "fall" and row["direction"] == "opposite" and row["net"] == "long")
     row, couplings, _, _ = tables[key]
     table = written(tables, key[:-1])
-    index = int(np.flatnonzero(~np.isnan(row["highs"]))[-1])
+    index = len(couplings) - 1
     coupling = couplings[index]
     transition = float(row["victim_transition"])
     aggressor = float(row["aggressor_transition"])
@@ -210,13 +224,19 @@ def test_break_against_a_second_simulation(tmp_path):
                           instance("xq", AOI, {"A1": "A1", "A2": "A2", "B1": "B1"}, "q0"), net("q", "still", coupling, row)])
         far = row["receiver_node"]
         time, (coupled, quiet) = simulate(tmp_path / side, body, [f"c{far}", f"q{far}"], {AOI}, stop=6e-9)
-        delta = last_crossing(time, coupled, VDD / 2, True) - last_crossing(time, quiet, VDD / 2, True)
-        found[side] = (delta, table.read(coupling, skew))
+        last = last_crossing(time, coupled, VDD / 2, True)
+        delta = last - last_crossing(time, quiet, VDD / 2, True)
+        read = table.read(coupling, skew)
+        found[side] = (delta, read.value, read.side, cliff.run_side(last, middle + skew))
 
-    # the simulated delta delay jumps down across the bracket, and each side of the table follows its own side
-    (before, read_before), (after, read_after) = found["before"], found["after"]
+    # the simulated delta delay falls across the bracket, each side of the table follows its own side, and each run
+    # shows the side the table reads
+    (before, read_before, side_before, run_before), (after, read_after, side_after, run_after) = (
+        found["before"], found["after"])
+    assert (side_before, run_before, side_after, run_after) == ("before", "before", "after", "after"), found
     assert before - after > max(0.05 * abs(before), 2e-12), found
     assert read_before - read_after > max(0.05 * abs(read_before), 2e-12), found
     for simulated, read in ((before, read_before), (after, read_after)):
         assert abs(read - simulated) <= max(0.2 * abs(simulated), 5e-12), found
+
 

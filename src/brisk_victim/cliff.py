@@ -57,13 +57,26 @@ def bilinear(first, second, values, x, y, names=("coupling", "second axis")):
                  + u * v * values[i2][j2])
 
 
-def cliff_at(table, coupling):
+def bracket(first, lows, highs, coupling):
     """The cliff's bracket (low, high) at a coupling, read linearly in coupling between the two rows around it."""
-    i, u = locate(table.first, coupling, "coupling")
-    i2 = min(i + 1, len(table.first) - 1)
-    low = table.lows[i] + u * (table.lows[i2] - table.lows[i])
-    high = table.highs[i] + u * (table.highs[i2] - table.highs[i])
-    return low, high
+    i, u = locate(first, coupling, "coupling")
+    i2 = min(i + 1, len(first) - 1)
+    return lows[i] + u * (lows[i2] - lows[i]), highs[i] + u * (highs[i2] - highs[i])
+
+
+def side(first, lows, highs, coupling, second):
+    """The side of the cliff at a point by its rows: before at or before the bracket's low end, after at or after
+    its high end, both inside it."""
+    low, high = bracket(first, lows, highs, coupling)
+    if second <= low:
+        return BEFORE
+    if second >= high:
+        return AFTER
+    return BOTH
+
+
+def cliff_at(table, coupling):
+    return bracket(table.first, table.lows, table.highs, coupling)
 
 
 def check_coupling(table, coupling):
@@ -97,11 +110,9 @@ def reading(table, coupling, second):
                       ("coupling", "skew before the cliff"))
     after = bilinear(table.first, table.after_second, table.after, coupling, max(second - high, 0.0),
                      ("coupling", "skew after the cliff"))
-    if second <= low:
-        return Reading(BEFORE, before, before, after)
-    if second >= high:
-        return Reading(AFTER, after, before, after)
-    return Reading(BOTH, max(before, after), before, after)
+    found = side(table.first, table.lows, table.highs, coupling, second)
+    value = {BEFORE: before, AFTER: after, BOTH: max(before, after)}[found]
+    return Reading(found, value, before, after)
 
 
 def side_at(table, coupling, second):

@@ -733,8 +733,12 @@ class CrosstalkStudy:
         skews = np.atleast_1d(np.asarray(skews, dtype=float))
         if track.kind != "delta" or not track.cliffs:
             return np.full(couplings.shape, "", dtype=object)
-        low, high = self.cliff_bracket(track, couplings)
-        return np.where(skews <= low, BEFORE, np.where(skews >= high, AFTER, BOTH)).astype(object)
+        rows = track.cliffs
+        first, lows, highs = ([row[name] for row in rows] for name in ("coupling", "low", "high"))
+        # the rows span the track's couplings, and a coupling a rounding beyond them takes the end row
+        couplings = np.clip(couplings, first[0], first[-1])
+        return np.array([cliff.side(first, lows, highs, float(c), float(s)) for c, s in zip(couplings, skews)],
+                        dtype=object)
 
     def run_sides(self, track, points):
         """Each run's own side, (coupling, skew, value) each; "" on a track without a cliff."""
@@ -835,7 +839,8 @@ class CrosstalkStudy:
     def model_keys(self):
         """(model, stream) of every model: a stream for a track's own delta-delay models, None for a cell's."""
         keys = [(model, None) for model in MODELS if model not in PER_TRACK]
-        return keys + [(model, track.stream) for track in self.tracks if track.kind == "delta" for model in PER_TRACK]
+        return keys + [(model, track.stream) for track in self.tracks if track.kind == "delta" and not self.dead(track)
+                       for model in PER_TRACK]
 
     def model_key(self, model, track):
         return (model, track.stream if model in PER_TRACK else None)

@@ -185,18 +185,29 @@ Before sampling, every arc, edge, victim transition and net has four anchor runs
 
 When training, the skew features take the quiet timing of each run's own quiet copy. When the model is read (candidates, held-out points, tables), they take it from the anchors, read linearly in coupling between them, because the quiet copy's delay grows about linearly with the capacitance it carries.
 
-### Breaks
+### The cliff
 
-Where a strong opposite aggressor pushes the victim back across half the swing after it crossed, its last crossing jumps as the skew passes the point at which the push-back stops. On a21oi_1 with input falling at 21 fF on the long net the delta delay falls from about 940 ps to 0 within 4 ps of skew. Each coupled run counts every crossing of half the swing at the coupled receiver pin in the control block (three or more where the victim was pushed back), and the study finds and brackets the break with counted runs.
+Where an opposite aggressor's dip meets the victim's edge near its 50 % point, the delta delay falls from its peak to nearly nothing over a few picoseconds of skew, at a cliff whose skew moves with the coupling. Where the dip is steeper than the victim's own edge the victim is pushed back across half the swing after it crossed, and the cliff is a jump (on a21oi_1 with the input falling at 21 fF on the long net, from about 940 ps to 0 within 4 ps of skew); elsewhere it is a smooth fall too steep for a grid at its point limit. Each coupled run is labelled by its side of the cliff from its own waveform: before the cliff the coupled victim's last 50 % crossing comes after the aggressor's 50 % point, because the victim waits for the dip, and after the cliff it comes first (`cliff.run_side`). Both forms of the cliff change this label, where a count of crossings changes only at a jump. The count of crossings (three or more where the victim was pushed back) is kept as a check: the report counts the runs after the cliff that crossed more than once.
+
+Every delta-delay track with an opposite aggressor searches its cliff with counted runs before it samples (`CrosstalkStudy.cliff_search`). Tracks with a same-direction aggressor have no cliff and no search.
 
 | step | runs per track |
 |---|---|
-| scan of the whole window at the largest coupling | 17 skews, then 6 halvings of the widest step (the neighbours whose delta delays differ most, among those across which the count of crossings changes where there are any) |
-| break on a row | a jump still beyond its bound after every halving, because a smooth slope halves with its interval |
-| rows below | each lower coupling of the start grid, scanned at 5 skews from the window's start to the bracket of the row above and halved 6 times, until a row has no break; the coupling at which it vanishes is halved once more |
-| rows between | the middle coupling of two neighbouring break rows, searched the same way, for up to three rounds, where the break lies more than 5 ps from the line between them |
+| scan at the largest coupling | 17 skews over the window, then halvings of the label across the pair before and after the cliff (the one with the largest step where there are several) down to a 64th of the scan's step |
+| each lower row of the start grid | 2 runs a scan's step either side of the cliff read on the line in log coupling through the two rows above, each end moved outward by doubling steps while it shows the wrong side (up to 4 times), then halvings to the same width |
+| three-crossing region | on a row whose last run before the cliff crossed more than once, the region's early edge (the change of the crossing count) bracketed before the cliff and halved to the same width |
+| nose | where the region ends between two rows, 4 halvings of the coupling between the lowest row with the region and the row below it, each a row search |
+| rows between rows | one row search at the geometric middle of every two neighbouring rows; where its cliff lies further from the line between them than the width of its own bracket, it becomes a row and both halves are searched again, up to 3 rounds |
 
-A row has a break where the step across its last interval is beyond the bound and kept more than 0.75 of the step before the last halving, because a jump keeps its size when its interval is halved and a smooth slope's step halves with it. A slope steeper than the bound over the last interval passed the test before that second condition, and on a21oi_1 such rows carried brackets where the victim was never pushed back (design review, X15). A row between two break rows that finds no break is dropped, and the bracket there is read on the line between its neighbours. Every one of these runs is a training point of its side. A point lies before the break where its skew is below the bracket read linearly in coupling between break rows, after it where above, and a point inside a bracket takes the side its run shows (more than one crossing: before). Below the lowest break row a track has no break. Each side of a track has its own model (delta_delay and delta_after), fitted on that track's points on that side, and a track without a break trains the first. A table with a break is written as two grids, one per side, each refined on its own model and both on the union of their axes, which holds every break row. Beyond its break each side's grid holds its own value at the bracket, because a model carried past its own points bends freely where nothing is read. Table rows between break rows carry the bracket read linearly between them, and rows between a break row and one without a break carry none, which is the reading of the schema. A break found on the largest coupling alone stands down to the row below it.
+A row's halving stops early where the step in delta delay across its interval is already within the bound, so a mild cliff at low coupling costs few runs and keeps a wide bracket. An end that reaches the window's end still on the wrong side puts the row's cliff there (the cliff leaves the window, and the whole row lies on one side). A row search whose widenings run out, and rows between rows still missing the line after the last round, are problems of the track and fail its tables. The three-crossing region reaches the cliff on exactly those rows whose last run before the cliff crossed more than once, so its late edge is the cliff and a row is never declared free of it by a scan that stepped over it; the nose is the lowest coupling with the region, found to within 4 halvings of the coupling ratio of its two start rows. A region on the lowest row has its nose below the couplings. Every search run trains the model of the side it shows.
+
+A point lies before the cliff where its skew is at or below the bracket's low end, read linearly in coupling between the rows, after it where at or above its high end, and inside the bracket (the last halving) on both. This rule is `cliff.reading`, the one function by which the study, the held-out gate, the node judge, the playback-point chooser, the playback bench and the hand checks read a table; inside the bracket it returns both sides' values, each at its end of the bracket, and the larger as the sign-off value. Each side of a track has its own model (delta_delay and delta_after), fitted only on the runs that show that side, with one more feature, the skew from its own end of the bracket over the aggressor's swing, because the delta delay before a cliff follows the cliff and not the victim's edge. A table with a cliff is two grids, one per side, on the union of their coupling rows, which hold every searched row and the nose's two rows. Each side's skew axis is measured from its own end of the bracket on every row, so the cliff lies at 0 on every row and a grid does not chase it across rows to its point limit. A node beyond the window's end holds the model's value at that end, which is read only between rows.
+
+A held-out or judged run is read by the same rule. A run that shows the other side than the table reads is a side miss, which fails the table whatever its error. A run inside the bracket is judged at the value of the side it shows.
+
+### Functional glitch
+
+Where an opposite aggressor's dip on a victim that has already settled crosses 50 % by itself, the victim crosses three times at any late skew, a delta delay has no meaning, and the window's late end never closes. Per final state, net and aggressor transition of the opposite-aggressor tracks, the study simulates the glitch deck of that state at the largest coupling, and where its peak reaches half the supply it halves the coupling in logarithm 6 times between the lowest coupling and there (`CrosstalkStudy.functional_glitch`). The coupling of the first run that reaches half the supply is the start of the functional-glitch region, written with the table, and the track's couplings end at the last run below it, where its window's late end is then checked. A reader refuses a coupling in the region with that reason. Where the lowest coupling already reaches half the supply, the track has no delta-delay table and fails with its measured peak. A failed glitch run there fails the tables it decides.
 
 ### Features and models
 

@@ -50,18 +50,24 @@ Skew is the aggressor's 50 % point less the quiet victim's 50 % point at the mea
 | coupling_capacitance | axis 1 | axis 1 |
 | skew | axis 2 | empty |
 | quiet_delay | the quiet victim's 50 % point at the measured node after the victim input's 50 % point, at the row's coupling; the same on every row of one coupling | empty |
-| branch | empty, or `before` and `after` for the two sides of a break | empty |
-| break_low, break_high | empty, or on a side of a break the bracket of the row's coupling (s of skew), empty on a row without a break | empty |
+| skew on a side of a cliff | axis 2, the skew from the row's `cliff_low` on the `before` side and from its `cliff_high` on the `after` side | empty |
+| branch | empty, or `before` and `after` for the two sides of a cliff | empty |
+| cliff_low, cliff_high | on a side of a cliff the bracket of the cliff on the row's coupling (s of skew from the quiet victim's 50 % point), else empty | empty |
+| window_early, window_late | the skew window of the table (s), the same on every row | empty |
+| nose_coupling, nose_skew | on a side of a cliff whose three-crossing region ends inside the couplings, the lowest coupling with the region and the cliff's low end there, else empty | empty |
+| functional_glitch | the coupling from which the settled victim's own glitch crosses 50 %, where the table ends below it, else empty | empty |
 | value | the figure | the figure |
 
-The rows of one table share every key column and branch and hold each combination of their two axes exactly once, so the table is a full grid. The pending-list key of a table (`xtalk:KIT/CORNER/CELL/KIND/...`) names its key columns in the order of this table, the side with commas for spaces; both sides of a break share one key. Axes need not be evenly spaced, because each grid starts from the study's own points and gains interval midpoints wherever linear interpolation would miss the figure's bound by more than half (delta delay and glitch width max(5 %, 2 ps), glitch peak 30 mV).
+The rows of one table share every key column and branch and hold each combination of their two axes exactly once, so the table is a full grid. The pending-list key of a table (`xtalk:KIT/CORNER/CELL/KIND/...`) names its key columns in the order of this table, the side with commas for spaces; both sides of a cliff share one key. Axes need not be evenly spaced, because each grid starts from the study's own points and gains interval midpoints wherever linear interpolation would miss the figure's bound by more than half (delta delay and glitch width max(5 %, 2 ps), glitch peak 30 mV).
 
 ## Reading
 
 A value between grid points is read by bilinear interpolation, linear in both axes. The quiet delay between two coupling rows is read linearly in coupling, as the study reads it between its anchor runs, whose couplings are rows of every table. A query outside either axis is refused, not extrapolated. The delta-delay skew axis covers the window in which the aggressor's edge overlaps the victim's edge at the measured node, from the quiet victim's own timing at every anchor coupling, and its late end is extended until the delta delay there at the largest coupling is below 2 ps.
 
-## Breaks
+## Cliffs
 
-Where a strong aggressor pushes the victim back across half the swing after it crossed, its last crossing, and with it the delta delay, jumps as the skew moves past the point at which the push-back stops. No interpolation can read across that jump. Such a table is written as two full grids over the same axes, one per side of the break (`branch` `before` for the earlier skews, `after` for the later), and every row of both carries the bracket of the break on its coupling row (`break_low`, `break_high`). A row without a bracket has no break.
+Where an opposite aggressor's dip meets the victim's edge near its 50 % point, the delta delay falls from its peak to nearly nothing over a few picoseconds of skew, at a cliff whose skew moves with coupling; where the dip pushes the victim back across half the swing the cliff is a jump. No interpolation can read across it, so a table of an opposite aggressor is written as two full grids, one per side of the cliff (`branch` `before` for the earlier skews, `after` for the later). The two grids share their coupling rows, and every row of both carries the cliff's bracket on its coupling (`cliff_low`, `cliff_high`), the last interval of the study's halving of the side. Each grid has its own skew axis, measured from its own end of the bracket: a `before` row at skew axis value d stands for the skew `cliff_low` + d (d at most 0), and an `after` row for `cliff_high` + d (d at least 0). The cliff therefore lies at 0 on every row of both grids. A node whose skew lies beyond the window holds the value at the window's end.
 
-A query at coupling c and skew s is read as follows. The two coupling rows around c are the ones bilinear interpolation uses. Where neither of them has a bracket, the table has no break at c and the `before` grid is read. Where both have one, the bracket at c is `break_low` and `break_high`, each read linearly in coupling between the two rows. Where only one has one, the break vanishes between them, and that row's bracket stands over the interval. A skew at or below the low end reads the `before` grid and one at or above the high end reads the `after` grid. Inside the bracket both sides' values stand, and the larger is the sign-off value. A reader that knows from its own run whether the victim crossed half the swing more than once takes the `before` side when it did and the `after` side when it did not. Beyond its break each side's grid holds its own value at the bracket, which no reading takes. The `after` grid repeats the `before` grid on rows without a bracket, so a reading beside such a row goes smoothly over to the table without a break.
+A query at coupling c and skew s, with s inside the window and c inside the coupling rows, is read as follows. The bracket at c is `cliff_low` and `cliff_high`, each read linearly in coupling between the two rows around c. A skew at or below the low end reads the `before` grid bilinearly at c and s less the low end, and a skew at or above the high end the `after` grid at c and s less the high end. Inside the bracket both sides are read at their own ends of it (at 0 on their axes), and both values stand, the larger as the sign-off value. A reader that has run the point itself can tell its side from its own waveform: before the cliff the coupled victim's last 50 % crossing comes after the aggressor's 50 % point, after the cliff it comes first. Where that side differs from the one the table reads outside the bracket, the reading misses. The rows of the nose (`nose_coupling`) and of the row below it are both table rows, so the cliff narrows to the nose between them like anywhere else. A coupling above the last row of a table with `functional_glitch` lies in the functional-glitch region, or between the last row and it, and is refused with that reason: there the aggressor's dip on the settled victim crosses 50 % by itself and a delta delay has no meaning.
+
+The rule is the function `reading` of src/brisk_victim/cliff.py, which the study, its gate, the playback-point chooser, the playback bench and the hand checks all use.
