@@ -279,8 +279,8 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - playback points that cannot disagree with the table
      - The last-skew-interval point lay where delta delay is 0.000 ps on all four clkinv_8 long-net tracks at 20 fF, and the grid point sat on a grid node, so two of four points per table tested interpolation.
      - medium
-     - Points are chosen per table: the steepest interval, the last interval of each axis that changes by more than the bound, both sides of a break and the held-out location with the largest model error; a point on a grid node or in a flat cell is dropped.
-     - tests/test_playback_points.py::test_grid_nodes_and_flat_cells_are_not_chosen, tests/test_playback_points.py::test_last_interval_past_the_bound_along_each_axis, tests/test_playback_points.py::test_points_of_a_break_lie_on_their_own_side
+     - Points are chosen per table: the steepest interval, the last interval of each axis that changes by more than the bound, both sides of a cliff and the held-out location with the largest model error; a point on a grid node or in a flat cell is dropped.
+     - tests/test_playback_points.py::test_grid_nodes_and_flat_cells_are_not_chosen, tests/test_playback_points.py::test_last_interval_past_the_bound_along_each_axis, tests/test_playback_points.py::test_points_of_a_cliff_read_their_own_side_outside_the_bracket, tests/test_playback_points.py::test_moving_cliff_searched_on_two_rows_puts_its_points_on_the_side_they_read
      - fixed
    * - X9
      - a track short of held-out runs passes

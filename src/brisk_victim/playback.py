@@ -2,7 +2,8 @@ import math
 
 import numpy as np
 
-from . import crosstalk
+from . import cliff, crosstalk
+from .decks import number
 
 PLAYED = ("delta_delay", "glitch_peak")
 NUMBERS = ("coupling", "second", "model_ratio")
@@ -37,40 +38,6 @@ def checkable(table, coupling, second):
     if corners.size == 1:
         return False
     return float(np.ptp(corners)) > float(crosstalk.BOUNDS[row["kind"]](np.max(np.abs(corners))))
-
-
-def on_side(table, coupling, second):
-    """Whether a point of one side of a break lies on that side, by the bracket read linearly between the two
-    coupling rows around it; where either row has no bracket the table has no break and reads its before side."""
-    row, first, _, _ = table
-    branch = row.get("branch", "")
-    if not branch:
-        return True
-    index = min(max(int(np.searchsorted(first, coupling, side="right")) - 1, 0), len(first) - 2)
-    lows, highs = row["lows"][index:index + 2], row["highs"][index:index + 2]
-    if np.isnan(lows).any():
-        return branch == "before"
-    share = (coupling - first[index]) / (first[index + 1] - first[index])
-    low = lows[0] + share * (lows[1] - lows[0])
-    high = highs[0] + share * (highs[1] - highs[0])
-    return second < low if branch == "before" else second > high
-
-
-def beside_break(table):
-    """The point beside the break on the largest coupling row that has one, half-way between the bracket's end on
-    this side and the skew grid value before it."""
-    row, first, other, _ = table
-    rows = np.flatnonzero(~np.isnan(row["lows"])) if row.get("branch") else []
-    if not len(rows):
-        return None
-    index = int(rows[-1])
-    if row["branch"] == "before":
-        edge = row["lows"][index]
-        grid = other[other < edge]
-        return (first[index], (grid[-1] + edge) / 2) if grid.size else None
-    edge = row["highs"][index]
-    grid = other[other > edge]
-    return (first[index], (grid[0] + edge) / 2) if grid.size else None
 
 
 def along(values, axis):
@@ -118,38 +85,114 @@ def worst_held_out(held_out):
     return worst
 
 
+def cliff_side(tables, key):
+    """The written table that a side of a cliff is read from, with both its sides; a side without the other, with a
+    garbled bracket or window, or whose skew axis does not meet the cliff at 0 is refused."""
+    row, _, other, _ = tables[key]
+    branch, name = row["branch"], crosstalk.table_key(row)
+    if branch not in (cliff.BEFORE, cliff.AFTER) or not isinstance(key, tuple) or key[-1] != branch:
+        raise PlaybackPointError(f"{name}: key {key!r} does not end in its branch {branch!r}")
+    try:
+        table = crosstalk.written(tables, key[:-1])
+    except KeyError:
+        raise PlaybackPointError(f"{name}: the {branch} side of a cliff has no other side") from None
+    except crosstalk.CrosstalkError as error:
+        raise PlaybackPointError(f"{name}: {error}") from None
+    lows, highs = np.array(table.lows, dtype=float), np.array(table.highs, dtype=float)
+    if lows.shape != (len(table.first),) or not (np.isfinite(lows).all() and np.isfinite(highs).all()
+                                                 and (lows <= highs).all()):
+        raise PlaybackPointError(f"{name}: garbled cliff bracket")
+    if table.window is None or not all(map(math.isfinite, table.window)) or table.window[0] >= table.window[1]:
+        raise PlaybackPointError(f"{name}: a side of a cliff without a window")
+    end = other[-1] if branch == cliff.BEFORE else other[0]
+    if abs(end) > cliff.TOLERANCE * max(abs(other[0]), abs(other[-1])):
+        raise PlaybackPointError(f"{name}: the {branch} side's skew axis ends at {end:.6g} s, not at the cliff")
+    return table
+
+
+def cliff_end(table, branch, coupling):
+    try:
+        low, high = cliff.cliff_at(table, coupling)
+    except cliff.CliffError as error:
+        raise PlaybackPointError(str(error)) from None
+    return low if branch == cliff.BEFORE else high
+
+
+def nose_row(first, nose):
+    if nose is None:
+        return None
+    above = np.flatnonzero(first >= nose[0] * (1 - cliff.TOLERANCE))
+    return int(above[0]) if above.size else None
+
+
+def side_read(table, coupling, skew, key=None):
+    """The side a point reads at the nine digits that the point list keeps, as the bench reads it."""
+    try:
+        return cliff.reading(table, float(number(coupling)), float(number(skew))).side
+    except cliff.CliffError as error:
+        raise PlaybackPointError(f"held-out row of {key}: {error}" if key else str(error)) from None
+
+
+def side_candidates(table, written, grid, entry):
+    """Candidates of a side of a cliff as (place, coupling, offset on the side's grid, skew from the quiet victim),
+    the side's grid candidates first; a grid point outside the window, or reading the other side or both, is
+    dropped."""
+    row, first, other, _ = table
+    branch = row["branch"]
+    beside = other[-2] / 2 if branch == cliff.BEFORE else other[1] / 2
+    grid = list(grid) + [("cliff", first[-1], beside)]
+    nose = nose_row(first, written.nose)
+    if nose is not None:
+        grid.append(("nose", first[nose], beside))
+    early, late = written.window
+    slack = cliff.TOLERANCE * max(abs(early), abs(late))
+    candidates = []
+    for place, coupling, offset in grid:
+        skew = offset + cliff_end(written, branch, coupling)
+        if early - slack <= skew <= late + slack and side_read(written, coupling, skew) == branch:
+            candidates.append((f"{branch} {place}", coupling, offset, skew))
+
+    # worst held-out run of the key
+    if entry is not None:
+        coupling, skew = entry["coupling"], entry["second"]
+        if side_read(written, coupling, skew, entry["key"]) == branch:
+            candidates.append((f"{branch} held-out", coupling, skew - cliff_end(written, branch, coupling), skew))
+    return candidates
+
+
 def choose(tables, held_out):
-    """Playback points of every delta-delay and glitch-peak table, each where the table's reading can miss; each side
-    of a break is a table of its own, whose points lie on its side."""
+    """Playback points of every delta-delay and glitch-peak table, each where the table's reading can miss. Each side
+    of a cliff is chosen on its own grid, and its points are written at their skew from the quiet victim."""
     worst = worst_held_out(held_out)
     points = []
-    for table in tables.values():
+    for key, table in tables.items():
         row, first, other, values = table
         if row["kind"] not in PLAYED or len(first) < 2 or len(other) < 2:
             continue
         bound = crosstalk.BOUNDS[row["kind"]]
         geometric = row["kind"] != "delta_delay"
+        entry = worst.get(crosstalk.table_key(row))
+        if entry is not None and entry["kind"] != row["kind"]:
+            raise PlaybackPointError(f"held-out row of {entry['key']} names kind {entry['kind']}")
 
         # candidates in order of preference
         cells = (("steepest", steepest(values)), ("last coupling", last_changing(values, 0, bound)),
                  ("last second axis", last_changing(values, 1, bound)))
-        candidates = [(place, middle(first, found[0], True), middle(other, found[1], geometric))
-                      for place, found in cells if found is not None]
-        beside = beside_break(table)
-        if beside is not None:
-            candidates.append((f"{row['branch']} break", *beside))
-        entry = worst.get(crosstalk.table_key(row))
-        if entry is not None:
-            if entry["kind"] != row["kind"]:
-                raise PlaybackPointError(f"held-out row of {entry['key']} names kind {entry['kind']}")
-            candidates.append(("held-out", entry["coupling"], entry["second"]))
+        grid = [(place, middle(first, found[0], True), middle(other, found[1], geometric))
+                for place, found in cells if found is not None]
+        if row.get("branch"):
+            candidates = side_candidates(table, cliff_side(tables, key), grid, entry)
+        else:
+            candidates = [(place, coupling, second, second) for place, coupling, second in grid]
+            if entry is not None:
+                candidates.append(("held-out", entry["coupling"], entry["second"], entry["second"]))
 
         # checkable ones, once each
         seen = set()
-        for place, coupling, second in candidates:
-            point = crosstalk.point_row(row, coupling, second, place)
+        for place, coupling, second, skew in candidates:
+            point = crosstalk.point_row(row, coupling, skew, place)
             spot = (point["coupling_capacitance"], point["skew"], point["aggressor_transition"])
-            if spot not in seen and on_side(table, coupling, second) and checkable(table, coupling, second):
+            if spot not in seen and checkable(table, coupling, second):
                 seen.add(spot)
                 points.append(point)
     return points
