@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import functools
+import importlib.util
 import math
 import os
 import re
@@ -12,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
+CLIFF = BENCHES.parent / "src" / "brisk_victim" / "cliff.py"
 
 POINT_COLUMNS = ("cell", "kind", "related_pin", "output", "sense", "side", "input_edge", "direction",
                  "victim_transition", "aggressor_transition", "net", "coupling_capacitance", "skew", "place")
@@ -19,7 +22,8 @@ TABLE_COLUMNS = ("kit", "corner", "cell", "kind", "related_pin", "output", "sens
                  "output_edge", "quiet_level", "direction", "victim_transition", "aggressor_transition", "net",
                  "net_capacitance", "net_resistance", "coupling_split", "receiver_cell", "receiver_pin",
                  "receiver_node", "slew_lower", "slew_upper", "coupling_capacitance", "skew", "quiet_delay", "branch",
-                 "break_low", "break_high", "value")
+                 "cliff_low", "cliff_high", "window_early", "window_late", "nose_coupling", "nose_skew",
+                 "functional_glitch", "value")
 KINDS = ("delta_delay", "glitch_peak")
 TABLE_KINDS = KINDS + ("glitch_width",)
 AXES = {
@@ -36,15 +40,21 @@ POINT_KEYS = {
 }
 EMPTY_IN_GLITCH = ("related_pin", "sense", "input_edge", "direction", "victim_transition", "skew")
 NUMBER_COLUMNS = ("victim_transition", "aggressor_transition", "slew_lower", "slew_upper", "coupling_capacitance",
-                  "skew", "quiet_delay", "break_low", "break_high", "value")
+                  "skew", "quiet_delay", "cliff_low", "cliff_high", "window_early", "window_late", "nose_coupling",
+                  "nose_skew", "functional_glitch", "value")
 LIST_COLUMNS = ("net_capacitance", "net_resistance", "coupling_split")
-BRANCHES = ("before", "after")
-BREAK_COLUMNS = ("branch", "break_low", "break_high")
+BEFORE, AFTER, BOTH = "before", "after", "both"
+BRANCHES = (BEFORE, AFTER)
+CLIFF_COLUMNS = ("cliff_low", "cliff_high")
 # columns that hold one value per coupling row of a table
-ROW_COLUMNS = BREAK_COLUMNS + ("quiet_delay",)
+ROW_COLUMNS = ("branch",) + CLIFF_COLUMNS + ("quiet_delay",)
+# columns that hold one value per table
+WINDOW_COLUMNS = ("window_early", "window_late")
+NOSE_COLUMNS = ("nose_coupling", "nose_skew")
+TABLE_ONLY = WINDOW_COLUMNS + NOSE_COLUMNS + ("functional_glitch",)
 TABLE_NEEDS = {
     "delta_delay": ("related_pin", "output", "sense", "side", "input_edge", "output_edge", "direction",
-                    "victim_transition", "skew", "quiet_delay"),
+                    "victim_transition", "skew", "quiet_delay") + WINDOW_COLUMNS,
     "glitch_peak": ("output", "side", "quiet_level"),
     "glitch_width": ("output", "side", "quiet_level"),
 }
@@ -115,14 +125,20 @@ class Point:
                 f"aggressor {row['aggressor_transition']} s")
 
 
+# on a table with a cliff, second holds the skews before it from each row's low end and after_second those after it
+# from each row's high end, as cliff.reading takes them
 @dataclass
 class Table:
     rows: list
-    first_axis: list
-    second_axis: list
-    grid: dict
-    after: dict = None
-    brackets: list = None
+    first: list
+    second: list
+    values: list
+    after: list = None
+    after_second: list = None
+    lows: list = None
+    highs: list = None
+    window: tuple = None
+    functional: float = None
     quiet_delays: list = None
 
 
@@ -134,6 +150,7 @@ class Job:
     circuit: dict
     quiet_delay: float = 0.0
     left_out: str = ""
+    reading: object = None
 
 
 @dataclass
@@ -141,6 +158,27 @@ class Outcome:
     job: Job
     simulated: float = None
     error: str = ""
+    run_side: str = ""
+
+    def table_side(self):
+        reading = self.job.reading
+        side = reading.side if reading is not None else ""
+        if side and self.run_side not in BRANCHES:
+            raise PlaybackError(f"{self.job.point.kind} at line {self.job.point.line} reads a table with a cliff but "
+                                f"its run shows no side")
+        return side
+
+    @property
+    def table(self):
+        """The table value the point is judged against: inside the cliff's last halving, the side its run shows."""
+        if self.table_side() == BOTH:
+            return self.job.reading.before if self.run_side == BEFORE else self.job.reading.after
+        return self.job.table
+
+    @property
+    def side_miss(self):
+        side = self.table_side()
+        return side in BRANCHES and self.run_side != side
 
 
 def same(first, second):
@@ -311,7 +349,7 @@ def read_table_rows(path, kit, corner, cell):
                 parsed[name] = parse_number(row[name], f"{where}: {name}")
         for name in LIST_COLUMNS:
             parsed[name] = parse_list(row[name], f"{where}: {name}")
-        check_break(row, parsed, where)
+        check_cliff(row, parsed, where)
         if not row["receiver_node"].isdigit() or int(row["receiver_node"]) < 1:
             raise PlaybackError(f"{where}: receiver_node {row['receiver_node']!r} is not a node from 1")
         parsed["receiver_node"] = int(row["receiver_node"])
@@ -324,19 +362,41 @@ def read_table_rows(path, kit, corner, cell):
     return rows
 
 
-def check_break(row, parsed, where):
-    branch, low, high = (row[name] for name in BREAK_COLUMNS)
+def check_cliff(row, parsed, where):
+    branch = row["branch"]
     if branch not in ("",) + BRANCHES:
         raise PlaybackError(f"{where}: branch {branch!r} is not empty, before or after")
-    if row["kind"] != "delta_delay" and (branch or low or high):
-        raise PlaybackError(f"{where}: {row['kind']} row fills branch, break_low or break_high, "
-                            f"which only a delta_delay table with a break has")
+    if row["kind"] != "delta_delay":
+        filled = [name for name in ROW_COLUMNS[:-1] + TABLE_ONLY if row[name]]
+        if filled:
+            raise PlaybackError(f"{where}: {row['kind']} row fills {', '.join(filled)}, which only a delta_delay "
+                                f"table has")
+        return
+
+    # bracket and the side's own skew
+    low, high = (row[name] for name in CLIFF_COLUMNS)
     if not branch and (low or high):
-        raise PlaybackError(f"{where}: break bracket {low or '-'} to {high or '-'} on a row without a branch")
-    if bool(low) != bool(high):
-        raise PlaybackError(f"{where}: break bracket {low or '-'} to {high or '-'} has one end empty")
-    if low and parsed["break_low"] > parsed["break_high"]:
-        raise PlaybackError(f"{where}: break_low {low} is above break_high {high}")
+        raise PlaybackError(f"{where}: cliff bracket {low or '-'} to {high or '-'} on a row without a branch")
+    if branch and not (low and high):
+        raise PlaybackError(f"{where}: cliff bracket {low or '-'} to {high or '-'} of a {branch} row has an end empty")
+    if branch and parsed["cliff_low"] > parsed["cliff_high"]:
+        raise PlaybackError(f"{where}: cliff_low {low} is above cliff_high {high}")
+    if branch == BEFORE and parsed["skew"] > 0.0:
+        raise PlaybackError(f"{where}: skew {row['skew']} of a before row lies after the cliff's low end, from "
+                            f"which it is taken")
+    if branch == AFTER and parsed["skew"] < 0.0:
+        raise PlaybackError(f"{where}: skew {row['skew']} of an after row lies before the cliff's high end, from "
+                            f"which it is taken")
+
+    # window and nose
+    if parsed["window_early"] > parsed["window_late"]:
+        raise PlaybackError(f"{where}: window_early {row['window_early']} is after window_late {row['window_late']}")
+    nose = [row[name] for name in NOSE_COLUMNS]
+    if any(nose) and not all(nose):
+        raise PlaybackError(f"{where}: nose at coupling {nose[0] or '-'} and skew {nose[1] or '-'} has one of the "
+                            f"two empty")
+    if any(nose) and not branch:
+        raise PlaybackError(f"{where}: nose on a row without a branch, though only a table with a cliff has one")
 
 
 # tables
@@ -373,31 +433,38 @@ def find_table(point, rows, where):
             if not agree:
                 raise PlaybackError(f"{where}: rows {found[0]['line']} and {row['line']} of one table differ in {name}")
 
-    # sides of a break
+    # sides of a cliff, which share their coupling rows and brackets but not their skew axes
     sides = {}
     for row in found:
         sides.setdefault(row["text"]["branch"], []).append(row)
     head = found[0]["line"]
-    if list(sides) == [""]:
-        first_axis, second_axis, grid = full_grid(found, names, where)
-        return Table(found, first_axis, second_axis, grid, quiet_delays=quiet_delays(found, first_axis, names, where))
-    if "" in sides:
+    if "" in sides and len(sides) > 1:
         raise PlaybackError(f"{where}: table at line {head} mixes rows with a branch and rows without one")
-    if len(sides) == 1:
+    if "" not in sides and len(sides) == 1:
         present = next(iter(sides))
         missing = next(branch for branch in BRANCHES if branch != present)
-        raise PlaybackError(f"{where}: table at line {head} has the {present} side of a break and no {missing} side")
-    first_axis, second_axis, grid = full_grid(sides["before"], names, where)
-    after_first, after_second, after = full_grid(sides["after"], names, where)
-    if not (same_axis(first_axis, after_first) and same_axis(second_axis, after_second)):
-        raise PlaybackError(f"{where}: the before and after sides of the table at line {head} differ in their axes")
-    return Table(found, first_axis, second_axis, grid, after, brackets(found, first_axis, names[0], where),
-                 quiet_delays(found, first_axis, names, where))
+        raise PlaybackError(f"{where}: table at line {head} has the {present} side of a cliff and no {missing} side")
+    first, second, values = full_grid(sides.get("", sides.get(BEFORE)), names, where)
+    table = Table(found, first, second, values, quiet_delays=quiet_delays(found, first, names, where))
+    if point.kind == "delta_delay":
+        table.window = (found[0]["window_early"], found[0]["window_late"])
+        table.functional = found[0].get("functional_glitch")
+    if table.functional is not None and first[-1] >= table.functional:
+        raise PlaybackError(f"{where}: table at line {head} has a coupling row at {first[-1]:.6g} F, though its "
+                            f"functional glitch stands from {table.functional:.6g} F")
+    if "" in sides:
+        return table
+    after_first, table.after_second, table.after = full_grid(sides[AFTER], names, where)
+    if not same_axis(first, after_first):
+        raise PlaybackError(f"{where}: the before and after sides of the table at line {head} differ in their "
+                            f"coupling rows")
+    table.lows, table.highs = brackets(found, first, names[0], where)
+    return table
 
 
 def quiet_delays(rows, first_axis, names, where):
     """The quiet victim's delay of each coupling row of a delta-delay table, from which its skew is taken; every row
-    at one coupling, on either side of a break, carries the same one."""
+    at one coupling, on either side of a cliff, carries the same one."""
     if names != AXES["delta_delay"]:
         return None
     found = {}
@@ -412,7 +479,12 @@ def quiet_delays(rows, first_axis, names, where):
 
 def quiet_delay_at(table, point):
     """The quiet delay at a point's coupling, linear between the table's coupling rows as the study's anchors are."""
-    low, high, share = locate(table.first_axis, point.coupling, "coupling_capacitance")
+    rule = cliff_rule()
+    try:
+        low, share = rule.locate(table.first, point.coupling, "coupling_capacitance")
+    except rule.CliffError as error:
+        raise PlaybackError(str(error)) from None
+    high = min(low + 1, len(table.first) - 1)
     return table.quiet_delays[low] + share * (table.quiet_delays[high] - table.quiet_delays[low])
 
 
@@ -430,7 +502,8 @@ def full_grid(rows, names, where):
     if len(grid) != len(first_axis) * len(second_axis):
         raise PlaybackError(f"{where}: table at line {rows[0]['line']} is not a full grid: {len(grid)} rows for "
                             f"{len(first_axis)} by {len(second_axis)} axis values")
-    return first_axis, second_axis, grid
+    values = [[grid[i, j] for j in range(len(second_axis))] for i in range(len(first_axis))]
+    return first_axis, second_axis, values
 
 
 def same_axis(first, second):
@@ -438,20 +511,18 @@ def same_axis(first, second):
 
 
 def brackets(rows, first_axis, name, where):
-    """The break bracket of each coupling row, None where the row has no break; every row at one coupling, on
+    """The cliff's bracket of each coupling row as its low ends and its high ends; every row at one coupling, on
     either side, carries the same one."""
     found = {}
     for row in rows:
         index = axis_index(first_axis, row[name])
-        bracket = (row["break_low"], row["break_high"]) if row["text"]["break_low"] else None
-        if index not in found:
-            found[index] = (bracket, row["line"])
-            continue
-        known, line = found[index]
-        if (known is None) != (bracket is None) or (bracket and not all(map(same, known, bracket))):
+        bracket = (row["cliff_low"], row["cliff_high"])
+        known, line = found.setdefault(index, (bracket, row["line"]))
+        if not all(map(same, known, bracket)):
             raise PlaybackError(f"{where}: rows {line} and {row['line']} at {name} {row['text'][name]} differ in "
-                                f"their break bracket")
-    return [found[index][0] for index in range(len(first_axis))]
+                                f"the cliff's bracket")
+    return ([found[index][0][0] for index in range(len(first_axis))],
+            [found[index][0][1] for index in range(len(first_axis))])
 
 
 def axis_values(values):
@@ -466,46 +537,34 @@ def axis_index(axis, value):
     return next(index for index, entry in enumerate(axis) if same(entry, value))
 
 
-def locate(axis, value, name):
-    if (value < axis[0] and not same(value, axis[0])) or (value > axis[-1] and not same(value, axis[-1])):
-        raise PlaybackError(f"{name} {value:.6g} is outside the table's axis {axis[0]:.6g} to {axis[-1]:.6g}")
-    if len(axis) == 1:
-        return 0, 0, 0.0
-    value = min(max(value, axis[0]), axis[-1])
-    index = 0
-    while index < len(axis) - 2 and value >= axis[index + 1]:
-        index += 1
-    return index, index + 1, (value - axis[index]) / (axis[index + 1] - axis[index])
-
-
-def interpolate(first_axis, second_axis, grid, first, second, names=("first axis", "second axis")):
-    low, high, u = locate(first_axis, first, names[0])
-    left, right, v = locate(second_axis, second, names[1])
-    return ((1 - u) * (1 - v) * grid[low, left] + u * (1 - v) * grid[high, left]
-            + (1 - u) * v * grid[low, right] + u * v * grid[high, right])
+@functools.cache
+def cliff_rule():
+    """The one rule by which every reader takes a table, loaded from the tree the bench stands in by its path, so
+    that the bench needs no installed package."""
+    if not CLIFF.is_file():
+        raise PlaybackError(f"{CLIFF}: the reading rule of crosstalk tables is not found")
+    spec = importlib.util.spec_from_file_location("xtalk_cliff", CLIFF)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except (OSError, SyntaxError, ImportError) as error:
+        raise PlaybackError(f"{CLIFF}: the reading rule does not load ({error})") from None
+    return module
 
 
 def table_value(table, point):
-    """The table read at a point, on the side of the break its skew lies on."""
+    """The reading of a table at a point, by the rule of every reader. The point's own columns name an axis it lies
+    outside, so those are located first; a coupling in a functional-glitch region keeps that reason."""
+    rule = cliff_rule()
     names = AXES[point.kind]
-    before = interpolate(table.first_axis, table.second_axis, table.grid, point.coupling, point.second, names)
-    if table.after is None:
-        return before
-    low_index, high_index, share = locate(table.first_axis, point.coupling, names[0])
-    ends = [end for end in (table.brackets[low_index], table.brackets[high_index]) if end is not None]
-    if not ends:
-        return before
-    # where one row has no bracket the break vanishes between the rows, and the other row's bracket stands
-    if len(ends) == 1:
-        low, high = ends[0]
-    else:
-        low, high = (ends[0][k] + share * (ends[1][k] - ends[0][k]) for k in (0, 1))
-    if point.second <= low or same(point.second, low):
-        return before
-    if point.second >= high or same(point.second, high):
-        return interpolate(table.first_axis, table.second_axis, table.after, point.coupling, point.second, names)
-    raise PlaybackError(f"skew {point.second:.6g} s lies inside the break bracket {low:.6g} to {high:.6g} s at "
-                        f"coupling {point.coupling:.6g} F, where the table holds both sides")
+    try:
+        rule.check_coupling(table, point.coupling)
+        rule.locate(table.first, point.coupling, names[0])
+        if table.after is None:
+            rule.locate(table.second, point.second, names[1])
+        return rule.reading(table, point.coupling, point.second)
+    except rule.CliffError as error:
+        raise PlaybackError(str(error)) from None
 
 
 # circuit
@@ -597,6 +656,19 @@ def timing(lengths, end, constant, stretch):
     return step, stop
 
 
+def placement(job):
+    """Ramp lengths, the victim input's 50 % point and the aggressor's skew after it, the earlier ramp starting at
+    the lead. The table's skew is taken from the quiet victim's 50 % point at the measured node, which lies the row's
+    quiet delay after the victim input's."""
+    point, row = job.point, job.circuit
+    skew = point.second + job.quiet_delay
+    victim_length = ramp_length(point.transitions["victim_transition"], row)
+    aggressor_length = ramp_length(point.transitions["aggressor_transition"], row)
+    lead = LEAD_SHARE * max(victim_length, aggressor_length)
+    middle = lead + max(victim_length / 2, aggressor_length / 2 - skew)
+    return victim_length, aggressor_length, middle, skew
+
+
 def delta_deck(job, setting, stretch):
     point, row = job.point, job.circuit
     cell, ports, supplies, vdd = setting["cell"], setting["ports"], setting["supplies"], setting["vdd"]
@@ -610,13 +682,7 @@ def delta_deck(job, setting, stretch):
     input_edge, output_edge = point.row["input_edge"], row["text"]["output_edge"]
     aggressor_edge = output_edge if point.row["direction"] == "same" else flip(output_edge)
 
-    # ramps, the earlier one starting at the lead; the table's skew is taken from the quiet victim's 50 % point at
-    # the measured node, which lies the row's quiet delay after the victim input's
-    skew = point.second + job.quiet_delay
-    victim_length = ramp_length(point.transitions["victim_transition"], row)
-    aggressor_length = ramp_length(point.transitions["aggressor_transition"], row)
-    lead = LEAD_SHARE * max(victim_length, aggressor_length)
-    middle = lead + max(victim_length / 2, aggressor_length / 2 - skew)
+    victim_length, aggressor_length, middle, skew = placement(job)
     victim_start = middle - victim_length / 2
     aggressor_start = middle + skew - aggressor_length / 2
     end = max(victim_start + victim_length, aggressor_start + aggressor_length)
@@ -733,7 +799,13 @@ def simulate_delta(job, setting, folder, stretch):
     rail = setting["vdd"] if job.circuit["text"]["output_edge"] == "rise" else 0.0
     settled(folder / f"{name}.sp", values["coupled_end"], rail, setting["vdd"], "coupled receiver pin")
     settled(folder / f"{name}.sp", values["quiet_end"], rail, setting["vdd"], "quiet receiver pin")
-    return values["coupled"] - values["quiet"]
+    _, _, middle, skew = placement(job)
+    rule = cliff_rule()
+    try:
+        side = rule.run_side(values["coupled"], middle + skew)
+    except rule.CliffError as error:
+        raise PlaybackError(f"{folder / name}.sp: {error}") from None
+    return values["coupled"] - values["quiet"], side
 
 
 def simulate_glitch(job, setting, folder, stretch):
@@ -746,7 +818,7 @@ def simulate_glitch(job, setting, folder, stretch):
         raise PlaybackError(f"{folder / name}.sp: measured node sits at {values['level']:.4g} V before the aggressor, "
                             f"but the table's quiet_level {job.circuit['text']['quiet_level']} means {quiet:.4g} V")
     settled(folder / f"{name}.sp", values["ending"], quiet, vdd, "receiver pin")
-    return values["peak"]
+    return values["peak"], ""
 
 
 def simulate(job, setting):
@@ -754,9 +826,10 @@ def simulate(job, setting):
     run = simulate_delta if job.point.kind == "delta_delay" else simulate_glitch
     try:
         try:
-            return Outcome(job, run(job, setting, folder, 0))
+            simulated, side = run(job, setting, folder, 0)
         except Unsettled:
-            return Outcome(job, run(job, setting, folder, 1))
+            simulated, side = run(job, setting, folder, 1)
+        return Outcome(job, simulated, run_side=side)
     except PlaybackError as error:
         return Outcome(job, error=str(error))
 
@@ -780,12 +853,26 @@ def left_out_figures(outcomes):
         if not job.left_out:
             continue
         if job.point.kind == "delta_delay":
-            ratio = delta_ratio(job.table, outcome.simulated)
+            ratio = delta_ratio(outcome.table, outcome.simulated)
         else:
-            ratio = glitch_error_mv(job.table, outcome.simulated) / PEAK_BOUND_MV
+            ratio = glitch_error_mv(outcome.table, outcome.simulated) / PEAK_BOUND_MV
         kind, points, worst = found.get(job.left_out, (job.point.kind, 0, ratio))
         found[job.left_out] = (kind, points + 1, max(worst, ratio))
     return found
+
+
+def side_text(outcome):
+    """Where a point of a table with a cliff was judged, and a side miss named."""
+    side = outcome.table_side()
+    if not side:
+        return ""
+    reading = outcome.job.reading
+    if side == BOTH:
+        return (f"; inside the cliff's last halving, judged on the {outcome.run_side} side that its run shows "
+                f"(before {reading.before:.6g} s, after {reading.after:.6g} s)")
+    if outcome.side_miss:
+        return f"; side miss: the table reads the {side} side of the cliff, its run shows the {outcome.run_side} side"
+    return f"; {side} side of the cliff, as its run shows"
 
 
 def figures(outcomes, skipped):
@@ -793,15 +880,18 @@ def figures(outcomes, skipped):
     whose points never enter the figures; fails over an empty set."""
     lines = []
     worst = {}
+    misses = 0
     for outcome in sorted(outcomes, key=lambda item: item.job.index):
-        point, table, simulated = outcome.job.point, outcome.job.table, outcome.simulated
+        point, table, simulated = outcome.job.point, outcome.table, outcome.simulated
         mark = "left-out " if outcome.job.left_out else ""
         if point.kind == "delta_delay":
             ratio = delta_ratio(table, simulated)
             if not mark:
                 worst["delta_delay"] = max(worst.get("delta_delay", ratio), ratio)
+                misses += outcome.side_miss
             lines.append(f"{mark}{point.place} delta_delay at line {point.line}: {point.label()}: table {table:.6g} s, "
-                         f"simulated {simulated:.6g} s, error {abs(table - simulated):.4g} s, ratio {ratio:.4f}")
+                         f"simulated {simulated:.6g} s, error {abs(table - simulated):.4g} s, ratio {ratio:.4f}"
+                         f"{side_text(outcome)}")
         else:
             error = glitch_error_mv(table, simulated)
             if not mark:
@@ -823,22 +913,28 @@ def figures(outcomes, skipped):
             raise PlaybackError(f"no judged {kind} point, so no worst {kind} figure is printed")
     lines.append(f"delta_delay_worst_ratio = {worst['delta_delay']:.6g}")
     lines.append(f"glitch_peak_worst_mv = {worst['glitch_peak']:.6g}")
+    lines.append(f"delta_delay_side_misses = {misses}")
     return lines
 
 
 def write_results(path, outcomes):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("line", "place", "kind", "table", "simulated", "error", "figure", "left_out"))
+        writer.writerow(("line", "place", "kind", "table", "simulated", "error", "figure", "left_out", "side",
+                         "run_side"))
         for outcome in sorted(outcomes, key=lambda item: item.job.index):
-            point, table = outcome.job.point, outcome.job.table
+            point = outcome.job.point
+            side = outcome.job.reading.side if outcome.job.reading is not None else ""
             if outcome.simulated is None:
-                writer.writerow((point.line, point.place, point.kind, spice(table), "", "", "", outcome.job.left_out))
+                writer.writerow((point.line, point.place, point.kind, spice(outcome.job.table), "", "", "",
+                                 outcome.job.left_out, side, ""))
                 continue
+            table = outcome.table
             figure = (delta_ratio(table, outcome.simulated) if point.kind == "delta_delay"
                       else glitch_error_mv(table, outcome.simulated))
             writer.writerow((point.line, point.place, point.kind, spice(table), spice(outcome.simulated),
-                             spice(abs(table - outcome.simulated)), spice(figure), outcome.job.left_out))
+                             spice(abs(table - outcome.simulated)), spice(figure), outcome.job.left_out, side,
+                             outcome.run_side))
 
 
 def write_left_out(path, outcomes):
@@ -929,8 +1025,8 @@ def plan(arguments, setting):
             check_sense(point.row["sense"], point.row["input_edge"], circuit["text"]["output_edge"],
                         f"{table_path}:{circuit['line']}")
         try:
-            value = table_value(table, point)
-            job = Job(len(jobs), point, value, circuit, left_out=key if listed else "")
+            reading = table_value(table, point)
+            job = Job(len(jobs), point, reading.value, circuit, left_out=key if listed else "", reading=reading)
             if point.kind == "delta_delay":
                 job.quiet_delay = quiet_delay_at(table, point)
             DECKS[point.kind](job, setting, 0)
@@ -966,6 +1062,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
 
     try:
+        cliff_rule()
         setting = prepare(arguments)
         jobs, skipped = plan(arguments, setting)
     except PlaybackError as error:

@@ -1,6 +1,7 @@
 import csv
 import importlib.util
 import io
+import json
 import os
 import re
 import subprocess
@@ -79,7 +80,7 @@ def run_bench(folder, models, points, table, pending=(), left_out=None):
     write_case(folder, points, table, pending, left_out)
     completed = subprocess.run(
         [sys.executable, str(BENCH), "--kit", "sky130hd", "--points", "points.csv", "--tables", "tables",
-         "--pending", "pending"], cwd=folder, env=dict(os.environ, **environment(models, folder)),
+         "--pending", "pending", "--jobs", "2"], cwd=folder, env=dict(os.environ, **environment(models, folder)),
         capture_output=True, text=True, timeout=300)
     return completed
 
@@ -288,7 +289,8 @@ def test_left_out_tables_have_their_own_worst_and_stay_out_of_the_figures(order)
             left_out(judged("delta_delay", 12.4e-12, 10e-12, 3), SAME_KEY)]
     high = left_out(judged("glitch_peak", 0.136, 0.1, 4), HIGH_KEY)
     lines = playback.figures(written + [same[order[0]], high, same[order[1]]], [])
-    assert figures("\n".join(lines)) == pytest.approx({"delta_delay_worst_ratio": 0.3, "glitch_peak_worst_mv": 4.0},
+    assert figures("\n".join(lines)) == pytest.approx({"delta_delay_worst_ratio": 0.3, "glitch_peak_worst_mv": 4.0,
+                                                       "delta_delay_side_misses": 0},
                                                        rel=1e-5)
     assert f"left-out table {SAME_KEY}: worst 1.2 of its bound over 2 points" in lines
     assert f"left-out table {HIGH_KEY}: worst 1.2 of its bound over 1 point" in lines
@@ -332,41 +334,6 @@ def test_bilinear_interpolation_by_hand(tmp_path, models, monkeypatch, coupling,
             for (c, s), v in reversed(HAND_GRID.items())]
     point = dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew=repr(skew))
     table = table_text(rows + BASE_ROWS[4:])
-    _, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([point, GLITCH_POINT]), table)
-    assert jobs[0].table == pytest.approx(hand * 1e-12, rel=1e-12)
-
-
-# a delta delay table with a break, read by hand
-
-AFTER_GRID = {(1e-14, 1e-11): 9, (1e-14, 2e-11): 14, (1e-14, 5e-11): 10,
-              (2e-14, 1e-11): 11, (2e-14, 2e-11): 13, (2e-14, 5e-11): 17,
-              (4e-14, 1e-11): 15, (4e-14, 2e-11): 20, (4e-14, 5e-11): 16}
-BRACKETS = {1e-14: ("", ""), 2e-14: ("1.1e-11", "1.3e-11"), 4e-14: ("1.3e-11", "1.7e-11")}
-
-
-def break_rows():
-    return [dict(DELTA_ROW, coupling_capacitance=repr(c), skew=repr(s), value=repr(v * 1e-12), branch=branch,
-                 break_low=BRACKETS[c][0], break_high=BRACKETS[c][1])
-            for branch, values in (("before", HAND_GRID), ("after", AFTER_GRID)) for (c, s), v in values.items()]
-
-
-@pytest.mark.parametrize("coupling, skew, hand", [
-    # bracket 1.15 to 1.4e-11 at u = 0.25, before grid at v = 0.1: 1.35 + 1.35 + 0.525 + 0.2
-    (2.5e-14, 1.1e-11, 3.425),
-    # bracket 1.2 to 1.5e-11 at u = 0.5, after grid at v = 0.8: 1.1 + 1.5 + 5.2 + 8.0
-    (3e-14, 1.8e-11, 15.8),
-    # last intervals, bracket 1.25 to 1.6e-11 at u = 0.75, after grid at v = 0.8: 0.65 + 3.0 + 3.4 + 9.6
-    (3.5e-14, 4.4e-11, 16.65),
-    # the 1e-14 row has no break, so the 2e-14 row's bracket stands and the after grid is read at u = 0.5, v = 0.8:
-    # 1.4 + 1.3 + 4.0 + 6.8
-    (1.5e-14, 4.4e-11, 13.5),
-    # and below that bracket the before grid, at u = 0.5, v = 0.05: 0.475 + 0.95 + 0.075 + 0.175
-    (1.5e-14, 1.05e-11, 1.675),
-], ids=["before", "after", "last intervals", "after beside a row without a bracket",
-        "before beside a row without a bracket"])
-def test_break_is_read_on_the_point_side(tmp_path, models, monkeypatch, coupling, skew, hand):
-    point = dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew=repr(skew))
-    table = table_text(break_rows() + BASE_ROWS[4:])
     _, jobs, _ = plan(tmp_path, models, monkeypatch, points_text([point, GLITCH_POINT]), table)
     assert jobs[0].table == pytest.approx(hand * 1e-12, rel=1e-12)
 
@@ -423,34 +390,280 @@ def test_delta_row_without_a_quiet_delay_fails(tmp_path, models):
            "leaves quiet_delay empty")
 
 
-def test_point_inside_the_bracket_is_refused(tmp_path, models):
-    point = dict(DELTA_POINT, coupling_capacitance="3e-14", skew="1.35e-11")
-    table = table_text(break_rows() + BASE_ROWS[4:])
+# a delta-delay table with a cliff, read by hand
+
+# each side on its own skew axis, from the row's low end before the cliff and from its high end after it
+BEFORE_SKEWS = (-4e-11, -1e-11, 0.0)
+AFTER_SKEWS = (0.0, 1e-11, 4e-11)
+BEFORE_GRID = {1e-14: (2, 5, 7), 2e-14: (3, 8, 12), 4e-14: (6, 10, 90)}
+AFTER_GRID = {1e-14: (30, 22, 9), 2e-14: (40, 25, 11), 4e-14: (52, 33, 14)}
+CLIFF = {1e-14: ("1e-11", "1.2e-11"), 2e-14: ("1.2e-11", "1.5e-11"), 4e-14: ("1.6e-11", "2e-11")}
+WINDOW = {"window_early": "-2e-11", "window_late": "5e-11"}
+
+
+def cliff_rows(**changes):
+    rows = []
+    for branch, skews, grid in (("before", BEFORE_SKEWS, BEFORE_GRID), ("after", AFTER_SKEWS, AFTER_GRID)):
+        for coupling, values in grid.items():
+            low, high = CLIFF[coupling]
+            rows += [dict(DELTA_ROW, coupling_capacitance=repr(coupling), skew=repr(skew), value=repr(value * 1e-12),
+                          branch=branch, cliff_low=low, cliff_high=high, **WINDOW, **changes)
+                     for skew, value in zip(skews, values)]
+    return rows
+
+
+def cliff_jobs(folder, models, monkeypatch, places, rows=None):
+    points = [dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew=repr(skew)) for coupling, skew in places]
+    table = table_text((cliff_rows() if rows is None else rows) + BASE_ROWS[4:])
+    setting, jobs, _ = plan(folder, models, monkeypatch, points_text(points + [GLITCH_POINT]), table)
+    return setting, jobs[:-1]
+
+
+def run_of(job, simulated, run_side):
+    return playback.Outcome(job, simulated, run_side=run_side)
+
+
+def test_table_columns_are_the_schema_columns():
+    assert playback.TABLE_COLUMNS == tuple(json.loads((ROOT / "doc" / "xtalk-schema.json").read_text())["columns"])
+
+
+@pytest.mark.parametrize("coupling, skew, side, hand", [
+    # bracket 1.1 to 1.35e-11 at u = 0.5; before grid at -1.4 - 1.1 = -2.5e-11, v = 0.5: 0.5 + 0.75 + 1.25 + 2.0
+    (1.5e-14, -1.4e-11, "before", 4.5),
+    # bracket 1.4 to 1.75e-11 at u = 0.5; after grid at 2.25 - 1.75 = 0.5e-11, v = 0.5: 10 + 13 + 6.25 + 8.25
+    (3e-14, 2.25e-11, "after", 37.5),
+    # last intervals, bracket 1.5 to 1.875e-11 at u = 0.75; after grid at 4 - 1.875 = 2.125e-11, v = 0.375:
+    # 3.90625 + 15.46875 + 1.03125 + 3.9375
+    (3.5e-14, 4e-11, "after", 24.34375),
+    # last intervals before the cliff, at 1 - 1.5 = -0.5e-11, v = 0.5: 1.0 + 3.75 + 1.5 + 33.75
+    (3.5e-14, 1e-11, "before", 40.0),
+    # the cliff moves between the rows: 1.25e-11 lies inside the 2e-14 row's bracket but before the bracket 1.3 to
+    # 1.625e-11 at u = 0.25; at -0.05e-11, v = 0.95: 0.3 + 0.125 + 8.55 + 21.375
+    (2.5e-14, 1.25e-11, "before", 30.35),
+    # and 1.7e-11 lies inside the 4e-14 row's bracket but after the one at u = 0.25; at 0.075e-11, v = 0.075:
+    # 27.75 + 12.025 + 1.40625 + 0.61875
+    (2.5e-14, 1.7e-11, "after", 41.8),
+], ids=["before", "after", "last intervals after", "last intervals before", "before where the cliff moves",
+        "after where the cliff moves"])
+def test_cliff_is_read_on_the_point_side(tmp_path, models, monkeypatch, coupling, skew, side, hand):
+    _, jobs = cliff_jobs(tmp_path, models, monkeypatch, [(coupling, skew)])
+    assert jobs[0].reading.side == side
+    assert jobs[0].table == pytest.approx(hand * 1e-12, rel=1e-12)
+
+
+def test_cliff_reading_against_one_worked_by_hand(tmp_path, models, monkeypatch):
+    # bilinear on the after grid at the skew less the cliff's high end, read linearly between the rows
+    coupling, skew = 2.6e-14, 3.1e-11
+    u = (coupling - 2e-14) / 2e-14
+    high = 1.5e-11 + u * (2e-11 - 1.5e-11)
+    v = (skew - high - 1e-11) / 3e-11
+    lower = AFTER_GRID[2e-14][1] + v * (AFTER_GRID[2e-14][2] - AFTER_GRID[2e-14][1])
+    upper = AFTER_GRID[4e-14][1] + v * (AFTER_GRID[4e-14][2] - AFTER_GRID[4e-14][1])
+    _, jobs = cliff_jobs(tmp_path, models, monkeypatch, [(coupling, skew)])
+    assert jobs[0].table == pytest.approx((lower + u * (upper - lower)) * 1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("coupling, skew, before, after, run_side", [
+    # bracket 1.1 to 1.35e-11; both sides at their own end: before (7 + 12) / 2, after (30 + 40) / 2
+    (1.5e-14, 1.2e-11, 9.5, 35.0, "before"),
+    (1.5e-14, 1.2e-11, 9.5, 35.0, "after"),
+    # bracket 1.4 to 1.75e-11, where the before side is the larger: (12 + 90) / 2 and (40 + 52) / 2
+    (3e-14, 1.6e-11, 51.0, 46.0, "before"),
+    (3e-14, 1.6e-11, 51.0, 46.0, "after"),
+], ids=["after larger, before run", "after larger, after run", "before larger, before run",
+        "before larger, after run"])
+def test_point_inside_the_last_halving_is_judged_at_its_run_side(tmp_path, models, monkeypatch, coupling, skew,
+                                                                 before, after, run_side):
+    _, jobs = cliff_jobs(tmp_path, models, monkeypatch, [(coupling, skew)])
+    reading = jobs[0].reading
+    assert reading.side == "both"
+    assert (reading.before, reading.after) == pytest.approx((before * 1e-12, after * 1e-12), rel=1e-12)
+    assert jobs[0].table == pytest.approx(max(before, after) * 1e-12)
+    own = (before if run_side == "before" else after) * 1e-12
+    simulated = own + 1e-12
+    lines = playback.figures([run_of(jobs[0], simulated, run_side), judged("glitch_peak", 0.1, 0.1, 1)], [])
+    assert figures("\n".join(lines)) == pytest.approx(
+        {"delta_delay_worst_ratio": 1e-12 / bound(simulated), "glitch_peak_worst_mv": 0.0,
+         "delta_delay_side_misses": 0}, rel=1e-5)
+    assert f"inside the cliff's last halving, judged on the {run_side} side that its run shows" in lines[0]
+
+
+def test_clamped_row_and_a_functional_glitch_just_above_the_last_row_are_read(tmp_path, models, monkeypatch):
+    # the 1e-14 row's cliff left the window at its early end, so its bracket closes on it
+    rows = [dict(row, cliff_low="-2e-11", cliff_high="-2e-11", functional_glitch="4.0000001e-14")
+            if row["coupling_capacitance"] == repr(1e-14) else dict(row, functional_glitch="4.0000001e-14")
+            for row in cliff_rows()]
+    _, jobs = cliff_jobs(tmp_path, models, monkeypatch, [(1e-14, 0.0)], rows)
+    # after grid at 0 + 2e-11 = 2e-11, v = 1 / 3: 22 + (9 - 22) / 3
+    assert jobs[0].reading.side == "after"
+    assert jobs[0].table == pytest.approx((22 - 13 / 3) * 1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("coupling, skew, functional, words", [
+    (2e-14, 5.1e-11, "", "skew 5.1e-11 s is outside the table's window -2e-11 to 5e-11 s"),
+    (2e-14, -2.1e-11, "", "skew -2.1e-11 s is outside the table's window"),
+    (5e-14, 2e-11, "", "coupling_capacitance 5e-14 is outside"),
+    (5e-14, 2e-11, "5e-14", "lies in the functional-glitch region from 5e-14 F"),
+    (4.5e-14, 2e-11, "5e-14", "lies between the last row 4e-14 F and the functional-glitch region"),
+], ids=["after the window", "before the window", "above the rows", "functional glitch", "below a functional glitch"])
+def test_point_the_cliff_rule_refuses_fails(tmp_path, models, coupling, skew, functional, words):
+    point = dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew=repr(skew))
+    table = table_text(cliff_rows(functional_glitch=functional) + BASE_ROWS[4:])
     completed = run_bench(tmp_path, models, points_text([point, GLITCH_POINT]), table)
-    failed(completed, "skew 1.35e-11 s lies inside the break bracket 1.2e-11 to 1.5e-11 s")
-    assert "coupling 3e-14 F skew 1.35e-11 s" in completed.stderr
+    failed(completed, words)
+    assert f"coupling {coupling!r} F skew {skew!r} s" in completed.stderr
 
 
-@pytest.mark.parametrize("damage, words", [
-    ("one branch", "has the before side of a break and no after side"),
-    ("one-ended bracket", "has one end empty"),
-    ("low above high", "break_low 1.3e-11 is above break_high 1.1e-11"),
-    ("branch on a glitch row", "glitch_peak row fills branch"),
-    ("sides differ in a bracket", "differ in their break bracket"),
-])
-def test_damaged_break_fails(tmp_path, models, damage, words):
-    rows, glitches = break_rows(), BASE_ROWS[4:]
+def test_bench_without_the_cliff_rule_fails(tmp_path, models):
+    # a tree that holds the bench but no src/brisk_victim/cliff.py
+    (tmp_path / "tree" / "benches").mkdir(parents=True)
+    copy = tmp_path / "tree" / "benches" / BENCH.name
+    copy.write_text(BENCH.read_text())
+    write_case(tmp_path, POINTS.read_text(), TABLE.read_text(), ())
+    completed = subprocess.run(
+        [sys.executable, str(copy), "--kit", "sky130hd", "--points", "points.csv", "--tables", "tables",
+         "--pending", "pending"], cwd=tmp_path, env=dict(os.environ, **environment(models, tmp_path)),
+        capture_output=True, text=True, timeout=300)
+    failed(completed, "cliff.py: the reading rule of crosstalk tables is not found")
+
+
+def damage_cliff(rows, glitches, damage):
+    """A cliff table and glitch rows with one column damaged."""
+    after = [index for index, row in enumerate(rows) if row["branch"] == "after"]
     if damage == "one branch":
         rows = [row for row in rows if row["branch"] == "before"]
     elif damage == "one-ended bracket":
-        rows[4]["break_high"] = ""
-    elif damage == "low above high":
-        rows[4].update(break_low="1.3e-11", break_high="1.1e-11")
+        rows[4]["cliff_high"] = ""
+    elif damage == "low just above high":
+        rows[4].update(cliff_low="1.2000001e-11", cliff_high="1.2e-11")
+    elif damage == "garbled bracket":
+        rows[4]["cliff_low"] = "1.2e-1x"
+    elif damage == "bracket without a branch":
+        rows = [dict(row, branch="") for row in rows if row["branch"] == "before"]
+    elif damage == "sides differ in a bracket":
+        rows[after[4]]["cliff_high"] = "1.4e-11"
+    elif damage == "sides differ in coupling rows":
+        rows = [row for index, row in enumerate(rows) if index not in after[6:]]
+    elif damage == "before skew after its low end":
+        rows[0]["skew"] = "1e-15"
+    elif damage == "after skew before its high end":
+        rows[after[0]]["skew"] = "-1e-15"
     elif damage == "branch on a glitch row":
         glitches = [dict(row, branch="before") for row in glitches]
-    elif damage == "sides differ in a bracket":
-        rows[13]["break_high"] = "1.4e-11"
-    failed(run_bench(tmp_path, models, points_text([DELTA_POINT, GLITCH_POINT]), table_text(rows + glitches)), words)
+    elif damage == "window on a glitch row":
+        glitches = [dict(row, **WINDOW) for row in glitches]
+    elif damage == "functional glitch on a glitch row":
+        glitches = [dict(row, functional_glitch="5e-14") for row in glitches]
+    elif damage == "nose on a glitch row":
+        glitches = [dict(row, nose_coupling="3e-14", nose_skew="1.4e-11") for row in glitches]
+    elif damage == "missing window":
+        rows[3]["window_late"] = ""
+    elif damage == "garbled window":
+        rows[3]["window_early"] = "-2e-1l"
+    elif damage == "window early just after late":
+        rows = [dict(row, window_early="5.0000001e-11") for row in rows]
+    elif damage == "window differs within a table":
+        rows[after[2]]["window_late"] = "4.9e-11"
+    elif damage == "one-ended nose":
+        rows = [dict(row, nose_coupling="3e-14") for row in rows]
+    elif damage == "garbled nose":
+        rows = [dict(row, nose_coupling="3e-14", nose_skew="1.4e-1x") for row in rows]
+    elif damage == "nose differs within a table":
+        rows = [dict(row, nose_coupling="3e-14", nose_skew="1.4e-11") for row in rows[:-1]] + [
+            dict(rows[-1], nose_coupling="3e-14", nose_skew="1.5e-11")]
+    elif damage == "nose on a table without a cliff":
+        rows = [dict(row, nose_coupling="3e-14", nose_skew="1.4e-11") for row in BASE_ROWS[:4]]
+    elif damage == "functional glitch at the last row":
+        rows = [dict(row, functional_glitch="4e-14") for row in rows]
+    elif damage == "garbled functional glitch":
+        rows = [dict(row, functional_glitch="5e-1x") for row in rows]
+    elif damage == "functional glitch differs within a table":
+        rows = [dict(row, functional_glitch="5e-14") for row in rows[1:]] + rows[:1]
+    return rows, glitches
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("one branch", "has the before side of a cliff and no after side"),
+    ("one-ended bracket", "of a before row has an end empty"),
+    ("low just above high", "cliff_low 1.2000001e-11 is above cliff_high 1.2e-11"),
+    ("garbled bracket", "cliff_low: '1.2e-1x' is not a number"),
+    ("bracket without a branch", "on a row without a branch"),
+    ("sides differ in a bracket", "differ in the cliff's bracket"),
+    ("sides differ in coupling rows", "differ in their coupling rows"),
+    ("before skew after its low end", "skew 1e-15 of a before row lies after the cliff's low end"),
+    ("after skew before its high end", "skew -1e-15 of an after row lies before the cliff's high end"),
+    ("branch on a glitch row", "glitch_peak row fills branch"),
+    ("window on a glitch row", "glitch_peak row fills window_early, window_late"),
+    ("functional glitch on a glitch row", "glitch_peak row fills functional_glitch"),
+    ("nose on a glitch row", "glitch_peak row fills nose_coupling, nose_skew"),
+    ("missing window", "delta_delay row leaves window_late empty"),
+    ("garbled window", "window_early: '-2e-1l' is not a number"),
+    ("window early just after late", "window_early 5.0000001e-11 is after window_late 5e-11"),
+    ("window differs within a table", "differ in window_late"),
+    ("one-ended nose", "has one of the two empty"),
+    ("garbled nose", "nose_skew: '1.4e-1x' is not a number"),
+    ("nose differs within a table", "differ in nose_skew"),
+    ("nose on a table without a cliff", "nose on a row without a branch"),
+    ("functional glitch at the last row", "has a coupling row at 4e-14 F, though its functional glitch stands from"),
+    ("garbled functional glitch", "functional_glitch: '5e-1x' is not a number"),
+    ("functional glitch differs within a table", "differ in functional_glitch"),
+])
+def test_damaged_cliff_fails(tmp_path, models, damage, words):
+    rows, glitches = damage_cliff(cliff_rows(), BASE_ROWS[4:], damage)
+    completed = run_bench(tmp_path, models, points_text([DELTA_POINT, GLITCH_POINT]), table_text(rows + glitches))
+    failed(completed, words)
+    assert re.search(r"\.csv(:\d+)?: ", completed.stderr), completed.stderr
+
+
+# the side a run shows
+
+@pytest.mark.parametrize("shift, side", [(1e-15, "before"), (-1e-15, "after")])
+def test_run_side_from_the_aggressor_middle_by_hand(tmp_path, models, monkeypatch, shift, side):
+    # 50 ps ramps over 60 % of the swing last 83.33 ps, and the lead is a tenth of one, so the victim input's 50 %
+    # point lies at 8.33 + 41.67 = 50 ps and the aggressor's at 50 ps plus the 10 ps skew and no quiet delay
+    setting, jobs = cliff_jobs(tmp_path, models, monkeypatch, [(1.5e-14, 1e-11)], BASE_ROWS[:4])
+    measured = {"coupled": 60e-12 + shift, "quiet": 55e-12, "coupled_end": 0.0, "quiet_end": 0.0}
+    monkeypatch.setattr(playback, "run_ngspice", lambda *arguments: measured)
+    delta, own = playback.simulate_delta(jobs[0], setting, tmp_path / "run", 0)
+    assert (delta, own) == (pytest.approx(5e-12 + shift, rel=1e-9), side)
+
+
+@pytest.mark.parametrize("place, run_side, miss", [
+    ((1.5e-14, -1.4e-11), "after", "the table reads the before side of the cliff, its run shows the after side"),
+    ((3e-14, 2.25e-11), "before", "the table reads the after side of the cliff, its run shows the before side"),
+], ids=["before read, after run", "after read, before run"])
+def test_side_miss_is_counted_and_named(tmp_path, models, monkeypatch, place, run_side, miss):
+    _, jobs = cliff_jobs(tmp_path, models, monkeypatch, [place, place])
+    table = jobs[0].table
+    outcomes = [run_of(jobs[0], table, run_side), run_of(jobs[1], table, jobs[1].reading.side),
+                judged("glitch_peak", 0.1, 0.1, 2)]
+    lines = playback.figures(outcomes, [])
+    assert lines[-3:] == ["delta_delay_worst_ratio = 0", "glitch_peak_worst_mv = 0", "delta_delay_side_misses = 1"]
+    assert lines[0].endswith(f"ratio 0.0000; side miss: {miss}")
+    assert lines[1].endswith(f"; {jobs[1].reading.side} side of the cliff, as its run shows")
+
+
+def test_side_misses_in_both_orders_add_up_and_left_out_ones_stay_out(tmp_path, models, monkeypatch):
+    places = [(1.5e-14, -1.4e-11), (3e-14, 2.25e-11), (1.5e-14, -1.4e-11)]
+    _, jobs = cliff_jobs(tmp_path, models, monkeypatch, places)
+    jobs[2].left_out = DELTA_KEY
+    outcomes = [run_of(jobs[0], jobs[0].table, "after"), run_of(jobs[1], jobs[1].table, "before"),
+                run_of(jobs[2], jobs[2].table, "after"), judged("glitch_peak", 0.1, 0.1, 3)]
+    lines = playback.figures(outcomes, [])
+    assert figures("\n".join(lines))["delta_delay_side_misses"] == 2
+    assert lines[2].startswith("left-out grid delta_delay") and "side miss" in lines[2]
+
+
+def test_no_side_miss_on_a_table_without_a_cliff():
+    lines = playback.figures([judged("delta_delay", 10.6e-12, 10e-12, 0), judged("glitch_peak", 0.1, 0.1, 1)], [])
+    assert lines[-1] == "delta_delay_side_misses = 0"
+    assert lines[0].endswith("ratio 0.3000")
+
+
+def test_point_of_a_cliff_table_without_its_run_side_fails(tmp_path, models, monkeypatch):
+    _, jobs = cliff_jobs(tmp_path, models, monkeypatch, [(1.5e-14, -1.4e-11)])
+    with pytest.raises(playback.PlaybackError, match="its run shows no side"):
+        playback.figures([run_of(jobs[0], jobs[0].table, ""), judged("glitch_peak", 0.1, 0.1, 1)], [])
 
 
 # judging
@@ -462,7 +675,8 @@ def test_worst_is_the_largest_in_either_order(order):
     glitches = [judged("glitch_peak", 0.104, 0.1, 2), judged("glitch_peak", 0.109, 0.1, 3)]
     outcomes = [deltas[order[0]], glitches[order[0]], deltas[order[1]], glitches[order[1]]]
     printed = figures("\n".join(playback.figures(outcomes, [])))
-    assert printed == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 9.0}, rel=1e-5)
+    assert printed == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 9.0,
+                                    "delta_delay_side_misses": 0}, rel=1e-5)
 
 
 @pytest.mark.parametrize("simulated, table, ratio", [
@@ -557,7 +771,8 @@ def test_played_figures_are_known(tmp_path, models, simulated):
     targets = (opposite + 0.5 * bound(opposite), same - 0.8 * bound(same), low + 0.007, high - 0.003)
     completed = run_bench(tmp_path, models, points_text(PLAYED), played_tables(targets), [SAME_KEY])
     assert completed.returncode == 0, completed.stderr
-    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0},
+    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0,
+                                                       "delta_delay_side_misses": 0},
                                                       abs=0.01)
     found = results(tmp_path)
     assert float(found["grid delta_delay"]["figure"]) == pytest.approx(0.5, abs=1e-3)
@@ -581,7 +796,8 @@ def test_listed_table_is_skipped_and_the_rest_judged(tmp_path, models, simulated
     assert skips[0].endswith(f"its table is pending, row {HIGH_KEY}")
     assert "delta_delay: 2 judged, 0 excused" in completed.stdout
     assert "glitch_peak: 1 judged, 1 excused" in completed.stdout
-    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0},
+    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0,
+                                                       "delta_delay_side_misses": 0},
                                                       abs=0.01)
     assert "last glitch_peak" not in results(tmp_path)
 
@@ -597,7 +813,8 @@ def test_table_left_out_for_a_miss_at_playback_is_played_back_apart(tmp_path, mo
     completed = run_bench(tmp_path, models, points_text(PLAYED[:4]), table_text(written), [(HIGH_KEY, PLAYBACK_ROW)],
                           left_out=table_text(listed))
     assert completed.returncode == 0, completed.stderr
-    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0},
+    assert figures(completed.stdout) == pytest.approx({"delta_delay_worst_ratio": 0.8, "glitch_peak_worst_mv": 7.0,
+                                                       "delta_delay_side_misses": 0},
                                                       abs=0.01)
     assert "glitch_peak: 1 judged, 0 excused, 1 played back from left-out tables" in completed.stdout
     own = [line for line in completed.stdout.splitlines() if line.startswith("left-out table")]
@@ -630,3 +847,32 @@ def test_quiet_level_disagreeing_with_the_state_fails(tmp_path, models):
     rows = BASE_ROWS[:4] + [dict(row, quiet_level="1") for row in BASE_ROWS[4:]]
     completed = run_bench(tmp_path, models, POINTS.read_text(), table_text(rows))
     failed(completed, "quiet_level 1")
+
+
+@pytest.mark.ngspice
+def test_side_misses_of_simulated_runs_are_counted(tmp_path, models):
+    # an aggressor 100 ps before the victim's 50 % point leaves its last crossing after the aggressor's (before the
+    # cliff), and one 100 ps after it leaves it before (after the cliff); the 1e-14 row's cliff lies late and the
+    # 2e-14 row's early, so that the table reads the other side at two points
+    brackets = {1e-14: ("1.2e-10", "1.3e-10"), 2e-14: ("-1.5e-10", "-1.2e-10")}
+    rows = [dict(DELTA_ROW, coupling_capacitance=repr(coupling), skew=repr(skew), value=value, branch=branch,
+                 cliff_low=brackets[coupling][0], cliff_high=brackets[coupling][1], window_early="-2e-10",
+                 window_late="2e-10")
+            for branch, skews, value in (("before", (-4e-10, 0.0), "1e-11"), ("after", (0.0, 4e-10), "5e-12"))
+            for coupling in COUPLING for skew in skews]
+    places = {"late": (1e-14, 1e-10), "early": (2e-14, -1e-10), "agreeing": (1e-14, -1e-10),
+              "halving": (1e-14, 1.25e-10)}
+    points = [dict(DELTA_POINT, coupling_capacitance=repr(coupling), skew=repr(skew), place=place)
+              for place, (coupling, skew) in places.items()]
+    completed = run_bench(tmp_path, models, points_text(points + [GLITCH_POINT]),
+                          table_text(rows + BASE_ROWS[4:]))
+    assert completed.returncode == 0, completed.stderr
+    assert figures(completed.stdout)["delta_delay_side_misses"] == 2
+    found = results(tmp_path)
+    sides = {place: (found[f"{place} delta_delay"]["side"], found[f"{place} delta_delay"]["run_side"])
+             for place in places}
+    assert sides == {"late": ("before", "after"), "early": ("after", "before"), "agreeing": ("before", "before"),
+                     "halving": ("both", "after")}
+    assert float(found["halving delta_delay"]["table"]) == pytest.approx(5e-12)
+    misses = [line for line in completed.stdout.splitlines() if "side miss" in line]
+    assert [line.split()[0] for line in misses] == ["late", "early"], completed.stdout
