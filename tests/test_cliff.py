@@ -262,11 +262,29 @@ class Gentle(Searching):
                 "side": side}
 
 
-def test_a_step_within_its_bound_ends_the_halving():
+def test_a_step_within_its_bound_on_every_row_is_no_cliff():
     study = Gentle()
     track = traced(study)
-    top = track.cliffs[-1]
-    assert top["halvings"] == 0 and top["high"] - top["low"] == pytest.approx(50e-12)
+    assert track.cliffs == [] and "within its bound" in track.cliff_note
+    # the scan at the largest coupling and two or three runs on each lower start row, no halving, no row between
+    # rows
+    assert 17 + 3 * 2 <= track.scan_runs <= 17 + 3 * 3
+
+
+class Fading(Searching):
+    """The made-up jump above 3 fF, and below it a fall within its bound."""
+
+    def value(self, coupling, skew):
+        if coupling > 3e-15:
+            return Searching.value(self, coupling, skew)
+        return Gentle.value(self, coupling, skew)
+
+
+def test_a_step_within_its_bound_ends_a_row_halving():
+    track = traced(Fading())
+    mild = [row for row in track.cliffs if row["coupling"] < 3e-15]
+    assert mild and all(row["halvings"] == 0 and row["high"] - row["low"] > 10 * 50e-12 / 64 for row in mild)
+    assert track.cliffs[-1]["halvings"] == 6
 
 
 class Leaving(Searching):

@@ -648,6 +648,13 @@ class CrosstalkStudy:
                 yield from self.early_edge(track, row)
         rows.sort(key=lambda item: item["coupling"])
 
+        # a label that changes where the delta delay steps by no more than its bound on every row is no cliff, and
+        # the track is read as one table; its search runs train its one model
+        if not any(steep(row) for row in rows):
+            track.cliff_note = (f"the step across the change of side is within its bound on all {len(rows)} start "
+                                f"rows")
+            return
+
         # the nose: the region's lowest row and the free row below it, halved in coupling
         regions = [row["region"] for row in rows]
         if any(regions):
@@ -1326,6 +1333,12 @@ def within(before, after):
     """Whether the step in delta delay between two runs is within its bound."""
     step = abs(after["delta"] - before["delta"])
     return bool(step <= delta_bound(max(abs(before["delta"]), abs(after["delta"]))))
+
+
+def steep(row):
+    """Whether the delta delay steps across a row's bracket by more than its bound."""
+    before, after = row["before"], row["after"]
+    return bool(abs(after - before) > delta_bound(max(abs(before), abs(after))))
 
 
 def cliff_row(coupling, low, high, halvings):
