@@ -36,10 +36,10 @@ The project needs `signoff` and runs it whole in CI. Only a last line of `SIGNOF
 |---|---|
 | build/lib/KIT/CORNER/KIT_CORNER.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition, fall_transition per timing group, pin capacitances, max_capacitance and max_transition |
 | build/results/KIT/CORNER/CELL.json | one cell's study: tables, pin capacitances, held-out points with their errors, run counts |
-| build/xtalk/KIT/CORNER/CELL.csv, xtalk-schema.json | delta delay, glitch peak and glitch width tables of one victim, one row per grid point, a delta-delay table with a skew break as one grid per side of it with the break's bracket on every row, in the format of doc/xtalk-schema.md |
+| build/xtalk/KIT/CORNER/CELL.csv, xtalk-schema.json | delta delay, glitch peak and glitch width tables of one victim, one row per grid point, a delta-delay table with a cliff as one grid per side of it, each with its skew from the cliff and the cliff's bracket on every row, in the format of doc/xtalk-schema.md |
 | build/xtalk/KIT/CORNER/CELL.left-out.csv | the tables of one victim that signoff/pending leaves out, in the same format, read only by the playback bench |
 | build/mapping/KIT/CORNER/ | the mapped netlist of designs/adder4_mux.v, the Yosys and OpenSTA logs and a summary of the mapping check |
-| build/xtalk/KIT/CORNER/CELL.json | one victim's crosstalk study: run counts, stop reasons, skew windows and breaks, held-out errors of the models and the written tables, and the verdict of every table by its key |
+| build/xtalk/KIT/CORNER/CELL.json | one victim's crosstalk study: run counts, stop reasons, skew windows, cliffs, noses and functional-glitch regions, held-out errors of the models and the written tables, and the verdict of every table by its key |
 | liberty/ | the committed sample of each written library, compared with the rebuilt one by signoff |
 | reports/ | short reports with run counts, stop reasons, MAE and MARE at held-out points and the written tables' errors there, and the benchmark against the brute-force sweep |
 
