@@ -280,11 +280,12 @@ class Fading(Searching):
         return Gentle.value(self, coupling, skew)
 
 
-def test_a_step_within_its_bound_ends_a_row_halving():
+def test_rows_of_a_track_with_a_cliff_are_halved_to_the_last_halving():
+    # the start rows below 3 fF stop their halving on a step within the bound, and once the top row shows a cliff
+    # they are halved on, so that no bracket hides what lies inside it
     track = traced(Fading())
-    mild = [row for row in track.cliffs if row["coupling"] < 3e-15]
-    assert mild and all(row["halvings"] == 0 and row["high"] - row["low"] > 10 * 50e-12 / 64 for row in mild)
-    assert track.cliffs[-1]["halvings"] == 6
+    assert all(row["high"] - row["low"] <= 50e-12 / 64 * (1 + 1e-9) for row in track.cliffs)
+    assert any(row["coupling"] < 3e-15 for row in track.cliffs)
 
 
 class Leaving(Searching):

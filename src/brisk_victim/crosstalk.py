@@ -539,12 +539,13 @@ class CrosstalkStudy:
         """The width of the last halving on every row: the scan's step halved the fixed count of times."""
         return self.scan_step(track) / 2 ** self.limits.halvings
 
-    def halve(self, track, coupling, low, high):
+    def halve(self, track, coupling, low, high, stop_within=True):
         """Halvings of the side label between a run before the cliff and one after it, (skew, value) each, until the
-        interval is no wider than the last halving's width or the step in delta delay across it is within its
-        bound. Returns the row."""
+        interval is no wider than the last halving's width or, with stop_within, the step in delta delay across it
+        is within its bound. Returns the row."""
         count = 0
-        while high[0] - low[0] > self.cliff_width(track) * (1 + 1e-9) and not within(low[1], high[1]):
+        while high[0] - low[0] > self.cliff_width(track) * (1 + 1e-9) and not (stop_within
+                                                                               and within(low[1], high[1])):
             middle = (low[0] + high[0]) / 2
             value, = yield [(coupling, middle)]
             if self.run_side(track, coupling, middle, value) == BEFORE:
@@ -554,7 +555,7 @@ class CrosstalkStudy:
             count += 1
         return cliff_row(coupling, low, high, count)
 
-    def row_search(self, track, coupling, guess, width):
+    def row_search(self, track, coupling, guess, width, stop_within=False):
         """The cliff on one coupling row: the label bracketed from two runs a width either side of a guess, each end
         moved outward by doubling steps while it shows the wrong side, up to a count, then halved. An end that
         reaches the window's end on the wrong side puts the row's cliff there (the cliff leaves the window). Returns
@@ -584,7 +585,7 @@ class CrosstalkStudy:
                     high, low = low, (skew, value)
                 else:
                     low, high = high, (skew, value)
-        return (yield from self.halve(track, coupling, low, high))
+        return (yield from self.halve(track, coupling, low, high, stop_within))
 
     def early_edge(self, track, row):
         """The early edge of the three-crossing region on a row whose run before the cliff crossed more than once:
@@ -635,17 +636,14 @@ class CrosstalkStudy:
         k = max(pairs, key=lambda k: abs(values[k + 1]["delta"] - values[k]["delta"]))
         row = yield from self.halve(track, top, (skews[k], values[k]), (skews[k + 1], values[k + 1]))
         rows = [row]
-        if row["region"]:
-            yield from self.early_edge(track, row)
 
         # the start rows below, the cliff moving with the coupling
         for coupling in sorted((c for c in self.table_couplings(track) if c < top * (1 - 1e-9)), reverse=True):
-            row = yield from self.row_search(track, coupling, extrapolated(rows, coupling), self.scan_step(track))
+            row = yield from self.row_search(track, coupling, extrapolated(rows, coupling), self.scan_step(track),
+                                             stop_within=True)
             if row is None:
                 return
             rows.append(row)
-            if row["region"]:
-                yield from self.early_edge(track, row)
         rows.sort(key=lambda item: item["coupling"])
 
         # a label that changes where the delta delay steps by no more than its bound on every row is no cliff, and
@@ -654,6 +652,19 @@ class CrosstalkStudy:
             track.cliff_note = (f"the step across the change of side is within its bound on all {len(rows)} start "
                                 f"rows")
             return
+
+        # a row whose halving stopped on a small step is halved on to the last halving's width, because inside its
+        # bracket a reader takes both sides' values at its ends and sees nothing between them
+        for index, row in enumerate(rows):
+            if row["high"] - row["low"] > self.cliff_width(track) * (1 + 1e-9) and not row["clamped"]:
+                ends = [{"delta": row[name], "crossings": crossings}
+                        for name, crossings in zip(("before", "after"), row["crossings"])]
+                halved = yield from self.halve(track, row["coupling"], (row["low"], ends[0]), (row["high"], ends[1]),
+                                               stop_within=False)
+                rows[index] = dict(halved, halvings=row["halvings"] + halved["halvings"])
+        for row in rows:
+            if row["region"]:
+                yield from self.early_edge(track, row)
 
         # the nose: the region's lowest row and the free row below it, halved in coupling
         regions = [row["region"] for row in rows]
@@ -950,8 +961,8 @@ class CrosstalkStudy:
 
     def predict(self, kind, track, couplings, seconds, sides=None, deviation=True):
         """Figure and deviation of each point from the model of its side of the cliff, as the track's rows decide it;
-        inside the cliff's last halving the larger of the two sides, unless sides names each point's own (a run's
-        side)."""
+        inside the cliff's last halving the larger of the two sides at their ends of it, unless sides names each
+        point's own (a run's side)."""
         couplings = np.atleast_1d(np.asarray(couplings, dtype=float))
         seconds = np.atleast_1d(np.asarray(seconds, dtype=float))
         if kind != "delta_delay" or not track.cliffs:
@@ -960,11 +971,15 @@ class CrosstalkStudy:
         if sides is not None:
             read = np.where(read == BOTH, np.asarray(sides, dtype=object), read)
         figure, spread = np.full(len(couplings), -np.inf), np.zeros(len(couplings))
+        low, high = self.cliff_bracket(track, couplings)
+        # inside the bracket each side is read at its own end, as a reader of the table reads it, and a side's model
+        # is never asked beyond its own runs
+        ends = {BEFORE: np.minimum(seconds, low), AFTER: np.maximum(seconds, high)}
         for side, model in SIDE_MODELS.items():
             chosen = np.flatnonzero((read == side) | (read == BOTH))
             if not len(chosen):
                 continue
-            value, deviation_ = self.predict_model(model, track, couplings[chosen], seconds[chosen], deviation)
+            value, deviation_ = self.predict_model(model, track, couplings[chosen], ends[side][chosen], deviation)
             take = (read[chosen] == side) | (value > figure[chosen])
             figure[chosen[take]], spread[chosen[take]] = value[take], deviation_[take]
         return figure, spread
