@@ -211,7 +211,7 @@ Where an opposite aggressor's dip on a victim that has already settled crosses 5
 
 ### Features and models
 
-Glitch peak (as asinh(peak / 30 mV)) and glitch width (in the logarithm of picoseconds) have one model per kit, corner and cell, each one Gaussian process with one kernel that is optimised once on the start points and then held. Delta delay, as asinh(delta / 40 ps), has one model per track and side of its break, fitted on that track's own runs, with the track's constant features dropped, and its kernel is optimised again whenever its points have grown by half since the last optimisation. One delta-delay model per cell took its length scales from the steepest tracks (the breaks of the long net) and read the flat tracks wrongly between their own runs: with the skew from the quiet victim, 38 of the 40 a21oi_1 tracks missed at a held-out point, where B1 to Y (A1=1 A2=0, input rising, same direction, long net) read -345 ps at 21 fF between its own runs of -77 and -67 ps against -73.6 ps simulated. Refitted per track on the same runs, 18 of 40 missed (scratch build b9, replayed from its cache). The delta delay's transform is linear within 40 ps, where the 2 ps floor of the bound rules, and logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere. Over the wider domain the delta delays of a21oi_1 reach -590 and +945 ps. Fitted in seconds, the worst held-out error of the same-direction tables, which have no break, was 1.2 to 8.9 times the bound where the delta delay was small (B1 to Y, A1=0 A2=1, input falling, long net: -20.7 ps against -2.8 ps at 17.5 fF). Fitted through the transform on the same runs it was 0.38 to 6.3 times the bound, and 7 of those 10 tables fell within it (scratch builds of this change from one cache, the second differing only in the transform). Glitch peak was fitted in volts until the node judge and the review's nodes showed the model 39 mV high on the clkinv_8 long net with a 10 ps aggressor (105.37 mV against 66.53 mV at 3.533 fF, quiet level 0). A glitch grows about in proportion to the coupling, a curve that a kernel in log coupling follows poorly in volts over two decades. Fitted through asinh(peak / 30 mV), linear within the 30 mV bound and logarithmic beyond, the same study from the same cache read 70.61 mV there and 4.1 mV off its simulation at worst over the table's 9 committed points (scratch builds m3 and m4 of this change, the second without any other change to the study).
+Glitch peak (as asinh(peak / 30 mV)) and glitch width (in the logarithm of picoseconds) have one model per kit, corner and cell, each one Gaussian process with one kernel that is optimised once on the start points and then held. Delta delay, as asinh(delta / 40 ps), has one model per track and side of its cliff, fitted on that track's own runs, with the track's constant features dropped, and its kernel is optimised again whenever its points have grown by half since the last optimisation. One delta-delay model per cell took its length scales from the steepest tracks (the jumps of the long net) and read the flat tracks wrongly between their own runs: with the skew from the quiet victim, 38 of the 40 a21oi_1 tracks missed at a held-out point, where B1 to Y (A1=1 A2=0, input rising, same direction, long net) read -345 ps at 21 fF between its own runs of -77 and -67 ps against -73.6 ps simulated. Refitted per track on the same runs, 18 of 40 missed (scratch build b9, replayed from its cache). The delta delay's transform is linear within 40 ps, where the 2 ps floor of the bound rules, and logarithmic beyond, where 5 % rules, so one error of the fit costs the same share of the bound everywhere. Over the wider domain the delta delays of a21oi_1 reach -590 and +945 ps. Fitted in seconds, the worst held-out error of the same-direction tables, which have no cliff, was 1.2 to 8.9 times the bound where the delta delay was small (B1 to Y, A1=0 A2=1, input falling, long net: -20.7 ps against -2.8 ps at 17.5 fF). Fitted through the transform on the same runs it was 0.38 to 6.3 times the bound, and 7 of those 10 tables fell within it (scratch builds of this change from one cache, the second differing only in the transform). Glitch peak was fitted in volts until the node judge and the review's nodes showed the model 39 mV high on the clkinv_8 long net with a 10 ps aggressor (105.37 mV against 66.53 mV at 3.533 fF, quiet level 0). A glitch grows about in proportion to the coupling, a curve that a kernel in log coupling follows poorly in volts over two decades. Fitted through asinh(peak / 30 mV), linear within the 30 mV bound and logarithmic beyond, the same study from the same cache read 70.61 mV there and 4.1 mV off its simulation at worst over the table's 9 committed points (scratch builds m3 and m4 of this change, the second without any other change to the study).
 
 | model | features |
 |---|---|
@@ -234,15 +234,15 @@ The errors are worst errors over max(5 %, 2 ps). Those runs took the quiet timin
 
 ### Sampling and the gate
 
-Every delta-delay track starts from the four corners of its domain (coupling in logarithms, skew linearly in the window), 16 Sobol points and its break-search runs (a corner that the scan at the largest coupling also took trains once), and every glitch track from its four corners and 4 Sobol points (seed 53). Each round adds the six candidates of a track (256 Sobol points, seed 61) with the largest predicted deviation over the bound in any of its figures. A delta-delay track stops by the stop rule on delta delay and a glitch track on glitch peak and glitch width together, at the fraction 0.5, or at 80 training runs or 12 rounds. At 36 runs and three candidates a round no a21oi_1 delta-delay track met the stop rule. Each model holds at most 5000 training points. A kernel is optimised on at most 500 points, and a held-kernel fit with its leave-one-out residuals took 0.85 GB and 15.7 s on one thread at 5000 points of 26 features (2500 points: 0.30 GB and 2.6 s), so the cap of 2500 that the optimisation's gradients set does not apply. The a21oi_1 delta-delay model before the break passed 2500 points once the break-search runs joined its training data.
+Every delta-delay track starts from the four corners of its domain (coupling in logarithms, skew linearly in the window), 16 Sobol points and its cliff-search runs (a corner that the scan at the largest coupling also took trains once), and every glitch track from its four corners and 4 Sobol points (seed 53). Each round adds the six candidates of a track (256 Sobol points, seed 61) with the largest predicted deviation over the bound in any of its figures. A delta-delay track stops by the stop rule on delta delay and a glitch track on glitch peak and glitch width together, at the fraction 0.5, or at 80 training runs or 12 rounds. At 36 runs and three candidates a round no a21oi_1 delta-delay track met the stop rule. Each model holds at most 5000 training points. A kernel is optimised on at most 500 points, and a held-kernel fit with its leave-one-out residuals took 0.85 GB and 15.7 s on one thread at 5000 points of 26 features (2500 points: 0.30 GB and 2.6 s), so the cap of 2500 that the optimisation's gradients set does not apply. A delta-delay model holds one track's side of its cliff, far below the cap.
 
-Every track has four held-out points from a Sobol sequence of its own (seed 59). A delta-delay track has two more at its largest coupling, half a start-grid interval inside each end of the window, and where it has a break, one on each side of it half a start-grid interval from its bracket at the largest coupling, at the middle of its two highest break rows, where the bracket is read between rows, and at the middle of its lowest break row and the coupling below it where the break was not found, where the table has none. No held-out point is trained on, and the study refuses to fit when a held-out point or a committed playback point is in its training set. The model and the written table, each read on the side of the break that the held-out run shows, are judged against it, against max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak.
+Every track has four held-out points from a Sobol sequence of its own (seed 59). A delta-delay track has two more at its largest coupling, half a start-grid interval inside each end of the window, and where it has a cliff, points on both sides of it: two and a half last halvings and half a start-grid interval from its bracket at the largest coupling, half a start-grid interval from it at the middle of its two highest rows, where the bracket is read between rows, and where its nose lies inside the couplings, half a start-grid interval from it just above the nose and just below the row below it. No held-out point is trained on, and the study refuses to fit when a held-out point or a committed playback point is in its training set. The model and the written table, each read by the readers' rule (inside the bracket at the side the held-out run shows), are judged against it, against max(5 %, 2 ps) for delta delay and glitch width and 30 mV for glitch peak, and a run that shows the other side than the table reads outside the bracket fails the table.
 
 `brisk-victim xtalk` judges every table on its own. A table fails when a held-out or node error is beyond its bound, when a held-out or node run of its track failed, when fewer of its track's held-out runs settled than were drawn, when its grid reached the point limit, or when its window stayed open. The build fails on a failing table unless signoff/pending leaves it out by its key (`xtalk:KIT/CORNER/CELL/KIND/...` with the table's key columns, as the crosstalk schema gives them) with its measured error, and it also fails when such a row stands on a table that passes or that the study does not have. The writer leaves out exactly the tables named there, and the command prints each failing table's key and measured error.
 
 ### Node judge
 
-A written table's values are model readings, and predictive deviation alone does not point at what the model has not sampled, so after the last round every written table is also judged at grid nodes of its own, each simulated like a held-out point (`CrosstalkStudy.judge_nodes`). Per table and round the judge takes the 3 nodes of largest predictive deviation over the bound, the node of largest deviation on the largest-coupling row, on a glitch table also that on the fastest-aggressor column, and 2 nodes drawn with a fixed seed (67, with the track and round as streams) among the rest. A node that a training, held-out, judged or committed playback run already holds, or that lies inside a break's bracket, where a reader returns both sides, is not taken. A glitch track's two tables share their runs, and every run of a track is judged against each of its tables.
+A written table's values are model readings, and predictive deviation alone does not point at what the model has not sampled, so after the last round every written table is also judged at grid nodes of its own, each simulated like a held-out point (`CrosstalkStudy.judge_nodes`). Per table and round the judge takes the 3 nodes of largest predictive deviation over the bound, the node of largest deviation on the largest-coupling row, on a glitch table also that on the fastest-aggressor column, and 2 nodes drawn with a fixed seed (67, with the track and round as streams) among the rest. A node that a training, held-out, judged or committed playback run already holds is not taken, and on a table with a cliff the nodes of both sides' grids whose skew lies inside the window are the candidates. A glitch track's two tables share their runs, and every run of a track is judged against each of its tables.
 
 A table that misses at a node, by more than its bound as a held-out point would, trains on that run. Its track's models are fitted again, its tables written again, and it is judged at fresh nodes, up to 3 times. A miss in the last round stands. At the end every node run that the track does not train on is judged against the final tables, so a node that passed before a later fit is judged again, and the table's verdict is the worst over its held-out points and those nodes. A node run that failed fails the table, as a failed held-out run does. The glitch models are one per cell, so a glitch track's miss writes every glitch table of the cell again.
 
@@ -254,7 +254,7 @@ Each table starts from 4 couplings spaced evenly in logarithm over its net's ran
 
 ### Playback and faults
 
-`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a cliff, for each side on that side's own grid: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, beside the cliff on the largest coupling row and on the nose's row or the first row above it, half-way from the cliff to the next skew value of that side, and the held-out location of the table with the largest model error. A point of a side is written at its skew from the quiet victim, the skew on the side's own axis plus that side's end of the bracket read linearly between rows, and is kept only inside the window where `cliff.reading` reads it on that side, so no point lies inside a bracket and a held-out location counts for the side it reads. A point on a grid node or in a cell whose corners differ by no more than the bound checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, no code shared with the study) simulates each point with the netlist and models that signoff supplies, reads the table on the side of its break that the point lies on, refuses a point inside a bracket, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps) and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a cliff, for each side on that side's own grid: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, beside the cliff on the largest coupling row and on the nose's row or the first row above it, half-way from the cliff to the next skew value of that side, and the held-out location of the table with the largest model error. A point of a side is written at its skew from the quiet victim, the skew on the side's own axis plus that side's end of the bracket read linearly between rows, and is kept only inside the window where `cliff.reading` reads it on that side, so no point lies inside a bracket and a held-out location counts for the side it reads. A point on a grid node or in a cell whose corners differ by no more than the bound checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, sharing with the study only the readers' rule, src/brisk_victim/cliff.py, which it loads by its path) simulates each point with the netlist and models that signoff supplies, reads the table by that rule, takes the side of the cliff that its own run shows from the run's last crossing against the aggressor's 50 % point, judges a point inside a bracket at the value of that side, counts a point whose run shows the other side than the table reads outside the bracket as a side miss, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps), the count of side misses and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
 
 A table that signoff/pending leaves out is still written, to CELL.left-out.csv beside the victim's tables and in the same format, which only the playback bench reads. The bench plays back the committed points of a table whose row starts with "misses at playback" from that file and keeps them out of its spec figures. For each such table it prints a line of the form `left-out table KEY: worst R of its bound over N points`, with R the worst error over max(5 %, 2 ps) for delta delay or over 30 mV for glitch peak, and writes the same figures (key, kind, points, worst_ratio) to left-out.csv in its sign-off folder (build/signoff/NAME/spec/BENCH/CORNER/). `brisk-victim pending --signoff build/signoff/NAME` fails when such a table is at or below 1.0 of its bound, when a table left out for a held-out miss passed its gate in the victim's results (build/xtalk/KIT/CORNER/CELL.json), and when a figure or verdict that it must read is missing or garbled, so that no row stands on a table that has come within its bound. It checks the build that made those tables. `make test-whole` checks every row, and `make test`, whose build and sign-off take only the kit's sample of victims, prints the rows of the other victims as not checked by this sample.
 
