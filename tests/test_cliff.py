@@ -145,6 +145,7 @@ class Searching:
     early_edge = CrosstalkStudy.early_edge
     cliff_search = CrosstalkStudy.cliff_search
     trace_cliffs = CrosstalkStudy.trace_cliffs
+    largest_row = CrosstalkStudy.largest_row
     dead = CrosstalkStudy.dead
     table_couplings = CrosstalkStudy.table_couplings
     scan_step = CrosstalkStudy.scan_step
@@ -533,3 +534,12 @@ def test_a_side_of_a_cliff_without_its_other_side_is_refused(sky130, tmp_path):
     crosstalk.write_csv(path, rows)
     with pytest.raises(CrosstalkError, match="garbled"):
         crosstalk.read_tables(path)
+
+
+def test_a_same_direction_track_is_scanned_at_its_largest_coupling_alone():
+    study = Searching()
+    track = cliff_track()
+    track.direction = "same"
+    traced(study, track)
+    assert track.cliffs == [] and track.scan_runs == 17
+    assert {coupling for coupling, _, _ in track.scanned} == {6e-15}

@@ -719,10 +719,17 @@ class CrosstalkStudy:
                 break
         track.cliffs = sorted(rows, key=lambda item: item["coupling"])
 
+    def largest_row(self, track):
+        """The scan of the window at the largest coupling alone, for a track with a same-direction aggressor, which
+        has no cliff; its runs train the track's model where its delta delay is largest."""
+        yield [(track.upper[0], float(skew)) for skew in np.linspace(track.lower[1], track.upper[1],
+                                                                      self.limits.scan_points)]
+
     def trace_cliffs(self):
-        """The cliff of every opposite-aggressor delta-delay track (Method, The cliff)."""
-        self.drive([(track, self.cliff_search(track)) for track in self.tracks
-                    if track.kind == "delta" and track.direction == "opposite" and not self.dead(track)])
+        """The cliff of every opposite-aggressor delta-delay track (Method, The cliff), and the scan at the largest
+        coupling of every other."""
+        self.drive([(track, self.cliff_search(track) if track.direction == "opposite" else self.largest_row(track))
+                    for track in self.tracks if track.kind == "delta" and not self.dead(track)])
 
     def dead(self, track):
         """A track whose settled victim's own glitch crosses 50 % at its lowest coupling has no delta delay."""

@@ -51,7 +51,7 @@ With S the serial part (fits, candidate deviations, tables) and P the runs, six 
 
 ## The cliff search
 
-The cliff search (Method, The cliff) replaces the break search. Its runs per opposite-aggressor track are counted from its own counts, before it was built: a scan of the window at the largest coupling (17 runs) and 6 halvings of the side label, then on each of the 3 lower start rows 2 runs that bracket the label near the row above's cliff and at most 7 halvings, then one row between every two searched rows (3 at first), each a row search of at most 9 runs, and up to 3 rounds more where the cliff read linearly between rows misses the searched one by more than the last halving. On a row where the three-crossing region reaches the cliff its early edge takes 1 + 6 runs, and where the region ends inside the coupling range the nose takes 4 halvings in coupling, each a row search and its early edge (at most 16 runs). The functional-glitch check takes one glitch run per final state, net and aggressor transition of the opposite-aggressor tracks at the largest coupling, and 6 halvings in coupling where the peak reaches half the supply there. Same-aggressor tracks are not searched (their scan of 23 runs goes).
+The cliff search (Method, The cliff) replaces the break search. Its runs per opposite-aggressor track are counted from its own counts, before it was built: a scan of the window at the largest coupling (17 runs) and 6 halvings of the side label, then on each of the 3 lower start rows 2 runs that bracket the label near the row above's cliff and at most 7 halvings, then one row between every two searched rows (3 at first), each a row search of at most 9 runs, and up to 3 rounds more where the cliff read linearly between rows misses the searched one by more than the last halving. On a row where the three-crossing region reaches the cliff its early edge takes 1 + 6 runs, and where the region ends inside the coupling range the nose takes 4 halvings in coupling, each a row search and its early edge (at most 16 runs). The functional-glitch check takes one glitch run per final state, net and aggressor transition of the opposite-aggressor tracks at the largest coupling, and 6 halvings in coupling where the peak reaches half the supply there. Same-aggressor tracks keep the scan at the largest coupling (17 runs) and lose its 6 halvings.
 
 | track | runs |
 |---|---|
@@ -59,7 +59,7 @@ The cliff search (Method, The cliff) replaces the break search. Its runs per opp
 | the same, at the row limit (3 + 6 + 12 middle rows) | 23 + 3 x 9 + 21 x 9 = 239 |
 | opposite aggressor with the region on 7 rows and a nose | 77 + 7 x 7 + 4 x 16 = 190 |
 
-clkinv_8 has 4 opposite-aggressor tracks (4 x 77 = 308 runs against the break search's 176 over 8 tracks in the table above), a21oi_1 20 (1540, plus about 800 where its long-net tracks have the region, against 1353) and mux2_2 24 (about 1850). At the CPU seconds per run of the table above (1.19 for clkinv_8, 0.67 for a21oi_1), clkinv_8's study grows by about 160 CPU s, 80 s on two cores, and CI runs it twice (the sample build and the coupling_x2 rebuild); a21oi_1 grows by about 1000 runs and 700 CPU s. The search's runs train the models of their own side, so the sampled training runs may fall; the measured counts are in the table of Cost and results of the Method document once built.
+clkinv_8 has 4 opposite-aggressor tracks (4 x 77 + 4 x 17 = 376 runs against the break search's 176 over 8 tracks in the table above), a21oi_1 20 (1540, plus about 800 where its long-net tracks have the region, against 1353) and mux2_2 24 (about 1850). At the CPU seconds per run of the table above (1.19 for clkinv_8, 0.67 for a21oi_1), clkinv_8's study grows by about 160 CPU s, 80 s on two cores, and CI runs it twice (the sample build and the coupling_x2 rebuild); a21oi_1 grows by about 1000 runs and 700 CPU s. The search's runs train the models of their own side, so the sampled training runs may fall; the measured counts are in the table of Cost and results of the Method document once built.
 
 ## The node judge
 

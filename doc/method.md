@@ -189,7 +189,7 @@ When training, the skew features take the quiet timing of each run's own quiet c
 
 Where an opposite aggressor's dip meets the victim's edge near its 50 % point, the delta delay falls from its peak to nearly nothing over a few picoseconds of skew, at a cliff whose skew moves with the coupling. Where the dip is steeper than the victim's own edge the victim is pushed back across half the swing after it crossed, and the cliff is a jump (on a21oi_1 with the input falling at 21 fF on the long net, from about 940 ps to 0 within 4 ps of skew); elsewhere it is a smooth fall too steep for a grid at its point limit. Each coupled run is labelled by its side of the cliff from its own waveform: before the cliff the coupled victim's last 50 % crossing comes after the aggressor's 50 % point, because the victim waits for the dip, and after the cliff it comes first (`cliff.run_side`). Both forms of the cliff change this label, where a count of crossings changes only at a jump. The count of crossings (three or more where the victim was pushed back) is kept as a check: the report counts the runs after the cliff that crossed more than once.
 
-Every delta-delay track with an opposite aggressor searches its cliff with counted runs before it samples (`CrosstalkStudy.cliff_search`). Tracks with a same-direction aggressor have no cliff and no search.
+Every delta-delay track with an opposite aggressor searches its cliff with counted runs before it samples (`CrosstalkStudy.cliff_search`). Tracks with a same-direction aggressor have no cliff, and their window is scanned at the largest coupling alone (17 runs), which trains their model where their delta delay is largest. Without that scan the model of a21oi_1 A1 to Y (A2=1 B1=0, input falling, same direction, long net) missed at a judged node by 1.90 times the bound, and two mux2_2 same-direction tables by 1.01 and 1.05 times, where the break search's scan had trained them before (scratch builds n1 and n2 of commit b35c2fb).
 
 | step | runs per track |
 |---|---|
