@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, L1 to L8 from the building of the six-cell sky130 library, N1, N5 to N8 and K5 from the review of the crosstalk repair and the six-cell library, and W1 from the building of the node judge. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, L1 to L8 from the building of the six-cell sky130 library, N1 to N8 and K1 to K5 from the review of the crosstalk repair and the six-cell library, and W1 from the building of the node judge. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +118,9 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - delta delay jumps with skew near the break
      - Where an opposing aggressor stops pushing the victim back across 50 %, the last 50 % crossing and with it the delta delay jump with skew, so a skew table read linearly cannot meet its bound near the jump.
      - high
-     - Every run counts its crossings of half the swing, the break is searched with counted runs, bracketed on every break row and fitted per side, and a reader takes the side its query lies on (Method, section Crosstalk, Breaks; XD4).
-     - tests/test_breaks.py, tests/test_playback.py::test_break_is_read_on_the_point_side, tests/test_xtalk_handcheck.py::test_break_against_a_second_simulation, the crossing counts and breaks of the crosstalk report
-     - built, with a weakness (X15); every a21oi_1 table with a break misses its bound and stands in signoff/pending by its key (release1:crosstalk:skew-break)
+     - Every run is labelled by its side of the cliff, the cliff is searched with counted runs on every row and fitted per side, and every reader takes a query's side and value by one rule (Method, section Crosstalk, The cliff; K1, K4).
+     - tests/test_cliff.py, tests/test_playback.py::test_cliff_is_read_on_the_point_side, tests/test_xtalk_handcheck.py::test_cliff_against_a_second_simulation, the cliffs of the crosstalk report
+     - built; the tables with a cliff that miss their bound stand in signoff/pending by their keys (release1:crosstalk:skew-break)
    * - C2
      - crosstalk rows do not name the measured node
      - A row that does not name its node lets the characterisation deck and the playback bench measure delta delay and glitch at different nodes of the victim net, so the bench compares unlike figures.
@@ -314,9 +314,9 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - the skew break is rarely found and placed coarsely
      - Deviation sampling never flagged an unsampled jump of 97 ps, and between the true and the located boundary a reading was off by the jump.
      - high
-     - Every run counts its crossings, a scan at the largest coupling finds the break, rows are bisected for a fixed count of halvings, each side has its own model and grid, and readers never interpolate across the bracket.
-     - tests/test_breaks.py (search, tracing, sides and reading off the grid in both axes, in the last interval and inside the bracket), tests/test_playback.py::test_break_is_read_on_the_point_side, held-out points on both sides of every break
-     - built; the search is open by X15 (release1:crosstalk:skew-break)
+     - A scan at the largest coupling finds the cliff, every row is bisected on the side label to a fixed width, each side has its own model and grid, and readers never interpolate across the bracket (K1, K4).
+     - tests/test_cliff.py (search, rows between rows, nose, sides and reading off the grid in both axes, in the last interval and inside the bracket), tests/test_playback.py::test_cliff_is_read_on_the_point_side, held-out points on both sides of every cliff
+     - built; tables with a cliff that miss stand in signoff/pending (release1:crosstalk:skew-break)
    * - XD5
      - the budget breaks once all victims exist, and partial fault builds catch for the wrong reason
      - About 3000 s of crosstalk on two cores for seven victims; a fault build limited to some tracks writes a CSV without the others and the bench fails on the absent rows.
@@ -347,9 +347,9 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - fixed for tables without a break; X14 and X20 stay open
    * - X14
      - the side grids of a break reach the point limit
-     - Every a21oi_1 table with a break reached 81 points on an axis. With each side's model carried past its own points the two grids held 5,330 to 14,924 points (scratch build b6). With each side's grid holding its own value at the bracket beyond its break, which no reading takes, they held 8,976 to 21,008 (scratch build b7), because refinement then follows the bracket's line, which crosses the plain skew axis as the break moves with coupling.
+     - Every a21oi_1 table with a break reached 81 points on an axis (scratch builds b6, b7 and b12), because refinement followed the bracket's line, which crossed the plain skew axis as the break moved with coupling.
      - medium
-     - The held value beyond the break is kept, because it keeps a side's grid from bending where it is not read, and each table that reaches the limit fails its gate and stands in signoff/pending. With the skew of X13 the break still moves with coupling, from 183 to 843 ps of skew between 8.61 and 21 fF on a21oi_1 A2 to Y (input falling, opposite, long net), and all 7 tables with a break reached the limit with 6,318 to 11,016 points (scratch build b12).
+     - Each side's skew axis is measured from its own end of the cliff's bracket, so the cliff lies at 0 on every row. The tables still reach the limit: all 11 a21oi_1 tables with a cliff and all 5 mux2_2 ones did so in scratch builds n1 and n2 of commit b35c2fb, with side models that read spikes between their own runs (a21oi_1 A2 to Y, A1=1 B1=0, input falling, opposite, short net: the after side at 0.21 fF reads 3 to 12 ps in place of about 3 ps, and the kernel of that model holds every feature but one at its largest length scale).
      - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
      - open (release1:crosstalk:skew-break)
    * - X15
@@ -357,8 +357,8 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - A jump is called a break when the step left after the last halving exceeds the bound, and a smooth slope steeper than the bound over the final interval passes that test: on a21oi_1 A1 to Y (input rising, opposite, long net) the rows at 8.61 to 16.8 fF carry brackets across which the delta delay moves by 0.1 to 5.5 ps (at 12 fF 20.2 ps on both sides of a bracket 0.00 ps wide), while the victim is pushed back across 50 % only at 18.8 and 21 fF. Such rows split the track's points between the two side models where the delta delay is smooth.
      - high
      - A break must also keep more than 0.75 of its step through the last halving, where a slope's step halves; the search bisects a step across which the count of crossings changes before a wider one that keeps it, and a row between two break rows that finds no break is dropped. On the runs of the CI build of commit dd8453f the ratio at the last halving was 1.00 on all 33 rows with a change of crossings and 0.50 to 0.56 on the 49 without, and 22 of those 49 had been kept by the rows between break rows without any test.
-     - tests/test_breaks.py::test_break_just_past_its_limits, tests/test_breaks.py::test_a_steep_smooth_slope_is_no_break, tests/test_breaks.py::test_a_middle_row_without_a_break_is_not_kept, tests/test_breaks.py::test_widest_step_takes_a_change_of_crossings_before_a_wider_smooth_step; scratch build b12, where all 41 break rows on 7 tracks cross 50 % three times before the bracket and once after it, and no short-net track has a break
-     - fixed
+     - the tests of this rule were removed with it when the side label replaced the count of crossings (K1); scratch build b12, where all 41 break rows on 7 tracks cross 50 % three times before the bracket and once after it, and no short-net track has a break
+     - superseded by K1
    * - X16
      - one delta-delay model per cell misreads tracks between their own runs
      - With the skew of X13, one model over a21oi_1's 40 delta-delay tracks took its length scales from the steepest (the breaks of the long net), and 38 tracks missed at a held-out point: B1 to Y (A1=1 A2=0, input rising, same direction, long net) read -345 ps at 21 fF between its own runs of -77 and -67 ps, against -73.6 ps simulated (scratch build b9, replayed from its cache). Noise floors of 1e-6 and 1e-4 and training a repeated run once left 32 to 38 tracks missing.
@@ -371,8 +371,8 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - The reading took the before grid wherever either coupling row around a query had no bracket, so a break found at the largest coupling alone was never read: a21oi_1 B1 to Y (A1=0 A2=0, input falling, opposite, short net) read 18.8 ps at 6 fF past its break against 0.0 ps simulated (CI build of commit dd8453f, found by replaying the study from the cache of that build).
      - high
      - Where only one of the two rows has a bracket, the break vanishes between them and that row's bracket stands over the interval; the after grid repeats the before grid on the row without one, so the reading goes over smoothly. The study, the schema and the playback bench read the same way.
-     - tests/test_breaks.py::test_break_on_the_last_row_alone, tests/test_breaks.py::test_break_fades_where_one_row_has_none, tests/test_playback.py::test_break_is_read_on_the_point_side
-     - fixed
+     - removed with the rule, because every row of a table with a cliff now carries its bracket (N4); tests/test_cliff.py::test_a_cliff_table_read_by_hand
+     - superseded by N4
    * - X18
      - the whole crosstalk study does not fit CI on two cores
      - At commit 0e0b5cc ``make test`` took 2275 s on two cores before sign-off and the coupling fault's rebuild more than 3700 s more; a21oi_1 alone took 1820 s of crosstalk by the arithmetic of its runs.
@@ -389,18 +389,18 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - fixed
    * - X20
      - steep falls on the short net reach the point limit
-     - With input falling and an opposite aggressor on the short net, a21oi_1's delta delay falls steeply against skew with no push-back across 50 % (from 194 to 17 ps within 11 ps of skew at 6 fF in the CI build of commit dd8453f). Four of the five such tables reach the limit of 81 skews, and three of those miss their held-out points by 8.73 to 9.92 times the bound (scratch build b12).
+     - With input falling and an opposite aggressor on the short net, a21oi_1's delta delay falls steeply against skew with no push-back across 50 % (from 194 to 17 ps within 11 ps of skew at 6 fF in the CI build of commit dd8453f), and four such tables reached the limit of 81 skews (scratch build b12).
      - medium
-     - None in this change. The tables are left out by their keys with their measured errors.
+     - Such a fall is a cliff by the side label (K1) and is searched on every row (N3). Of the four tables one is written (B1 to Y, A1=0 A2=0, where the step stays within the bound and the track has no cliff) and three still miss at 8.44 to 94.44 times the bound (scratch build n1 of commit b35c2fb).
      - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
      - open (signoff/pending)
    * - X21
      - the vanishing of a break is bisected only once
-     - Below its lowest break row a track has no break, and the coupling at which the break vanishes is halved once, so the interval between the lowest break row and the coupling below it where none was found spans a factor of 2.4 in coupling on the long net. Every one of the 7 a21oi_1 tables with a break has its worst held-out point there, 5.22 to 111.49 times the bound (B1 to Y, A1=0 A2=1, input falling, opposite: 223.0 ps against 0.0 ps at 8.611 fF, below the lowest break row at 8.614 fF; scratch build b12).
+     - Below its lowest break row a track had no break, and the coupling at which the break vanished was halved once, so every one of the 7 a21oi_1 tables with a break had its worst held-out point between its lowest break row and the coupling below it (B1 to Y, A1=0 A2=1, input falling, opposite: 223.0 ps against 0.0 ps at 8.611 fF, below the lowest break row at 8.614 fF; scratch build b12).
      - high
-     - None in this change; a fixed count of halvings of the vanishing coupling would narrow the interval. The tables are left out by their keys with their measured errors.
-     - the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
-     - open (release1:crosstalk:skew-break)
+     - No row lacks a cliff any more: the cliff is found on every row, the jump ends at the nose, which is halved 4 times in coupling, and below it the cliff is a smooth fall read the same way (N2). The tables with a cliff still miss, but at points away from the nose (X14).
+     - tests/test_cliff.py::test_a_region_on_the_top_row_alone_has_its_nose_below_it, held-out points just above and below the nose; scratch build n1 of commit b35c2fb, where the nose lies at 6.89 fF (free at 6.17 fF) on the four long-net tracks with the input falling and A1 or A2 switching or B1 with A1=0 A2=1 or A1=1 A2=0, at 8.61 fF on B1 with A1=0 A2=0 and at 18.8 fF on the two with the input rising
+     - fixed
    * - L1
      - the arcs of a cell of several stages share one feature vector
      - The output stage of mux2_2 is the same inverter for every arc, so A0 to X and A1 to X, each with both side states, gave one vector with the output-stage features alone. Every mux2_2 track reached its run limit with leave-one-out errors of 3.0 to 11.8 times the bound, and grid refinement of A0 to X cell_rise hit its point limit, which stopped the build.
@@ -464,6 +464,27 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - tests/faults/coupling_x1000.patch renders every coupling capacitor of the coupled deck at 1000 times its value, with coupling_x2 kept beside it as a variant. The coupled deck takes its step from the circuit's constant (a 53rd of it) where settling at its ramps' step would take more than 5000 steps, so a coupling 1000 times too large gives a valid run that ends with wrong numbers. The rebuild does not fit CI's budget, so the fault is built and judged in signoff/sky130hd.toml. The glitch deck keeps its ramps' step, because its peak falls within the aggressor's ramp and its clean decks at the fastest aggressors already reach the cap.
      - tests/test_crosstalk.py::test_coupled_step_on_the_constant_just_past_the_step_cap, tests/test_crosstalk.py::test_coupled_step_takes_the_shorter_ramp_in_either_order, tests/test_crosstalk.py::test_clean_coupled_decks_are_stepped_on_their_ramps (every victim's drivers on both nets over the kit's coupling range against the ramps' step), tests/test_faults.py; a replay of the clean studies of clkinv_8, a21oi_1 and mux2_2 of a build at commit ecabd90 from their cache, which rendered each of its 9787 coupled and 1500 glitch decks as the code before did (first runs only, because a replay from the cache runs nothing again with a longer stop), ran no ngspice and wrote the same tables; the fault's rebuild at commit 020d938 with that build's cache on two cores (992 runs, 2085 CPU s, 1123 s, CI budget document); the playback bench by ``signoff sim`` on the faulted tables, delta_delay_clkinv_8 at 11811.4 times the bound against 0.48 on the clean tables; signoff's faults check in the ``make test-whole`` of commit 92a83ca (scratch build tw), which caught it by spec delta_delay_clkinv_8 at 7665.47 times the bound.
      - built
+   * - N2
+     - a row is declared free of the three-crossing region because its scan stepped over it
+     - a21oi_1 B1 to Y (A1=0 A2=1, input falling, opposite, long net): a held-out point at 8.611 fF and 405.7 ps, just below the lowest break row at 8.614 fF, simulated 0.0 ps where the model before the break read 223.0 ps; the search of a lower row scanned 5 skews.
+     - high
+     - The region's late edge is the cliff, which is bisected on every row, so a row has the region exactly where its last run before the cliff crossed more than once, and no scan decides it. Where the region ends between two rows the nose is halved 4 times in coupling, each step a row search and the region's early edge; a region on the lowest row has its nose below the couplings, and a row search whose widenings run out fails the table. In scratch build n1 of commit b35c2fb that track's cliff at 8.614 fF lies at 184.5 to 187.6 ps, so the point at 405.7 ps is read after it; its table still misses, at a judged node at 2.61 fF before the cliff (15.87 times the bound, X14).
+     - tests/test_cliff.py::test_a_region_on_the_top_row_alone_has_its_nose_below_it, tests/test_cliff.py::test_a_region_reaching_the_lowest_row_has_its_nose_below_the_couplings, tests/test_cliff.py::test_the_early_edge_of_the_region_is_halved, tests/test_cliff.py::test_a_spent_count_of_widenings_lists_the_table; held-out points just above and just below the nose
+     - built; the table stays listed (release1:crosstalk:skew-break)
+   * - N3
+     - a cliff without a second crossing drives the grid to its point limit
+     - mux2_2 A0 to X (A1=1 S=0, input rising, opposite, long net): 62.8 ps read against 15.4 ps simulated at 3.37 fF and -7.6 ps, and no run crossed twice; 4 a21oi_1 short-net tables reached the point limit on a steep fall.
+     - high
+     - The cliff is found on every row by the side label whether or not the victim crosses again, and each side's skew is measured from it. In scratch builds n1 and n2 of commit b35c2fb the mux2_2 track has its cliff on 5 rows and none of mux2_2's runs crossed more than once, but its table still reaches the point limit and misses at a judged node by 8.83 times the bound, and the side models read spikes between their runs (X14). Of the five mux2_2 long-net tables, A1 to X (A0=0 S=1) is written and four stay listed; of the four a21oi_1 short-net tables one is written.
+     - tests/test_cliff.py::test_a_smooth_fall_has_its_cliff_on_every_row_and_no_nose; the per-table gate of ``brisk-victim xtalk``, the rows of signoff/pending
+     - open (release1:crosstalk:skew-break)
+   * - N4
+     - the playback-point chooser and the reader disagree on the side of a break
+     - The chooser's on_side treated a row pair with one bracket as no break: a point at 1.414 fF and 150 ps chosen on the before grid (72.07 ps) was read by the bench on the after grid (56.39 ps), and a point at -39 ps was chosen although the bench refused it inside the bracket.
+     - high
+     - Every row of a table with a cliff carries its bracket, and one function (``cliff.reading``) decides a point's side and value for the study, its held-out gate and node judge, the chooser, the bench and the hand checks. The chooser writes a point at its skew from the quiet victim and keeps it only where that function reads it on its own side.
+     - tests/test_playback_points.py::test_moving_cliff_searched_on_two_rows_puts_its_points_on_the_side_they_read, tests/test_playback_points.py::test_points_of_a_cliff_read_their_own_side_outside_the_bracket, tests/test_cliff.py::test_a_cliff_table_reads_the_same_from_its_file
+     - fixed
    * - N5
      - a table left out for a miss at playback can never be shown to pass
      - A row whose reason starts with "misses at playback" was accepted on its prefix, the writer dropped the table, the bench skipped its points and ``brisk-victim pending`` ignored crosstalk rows, so a table at 0.10 of its bound kept its row.
@@ -492,6 +513,34 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - Glitch peak is fitted through asinh(peak / 30 mV) in place of volts, because a glitch grows about in proportion to the coupling, which a kernel in log coupling followed poorly in volts. The table then reads 70.61 mV there, and its worst over the 9 committed points is 5.0 mV (0.17 of the bound), so its row came off. The node judge, run before the transform on a list without the review's points, took that node itself and trained on it.
      - committed playback points at the review's nodes and midpoints, tests/test_crosstalk.py::test_glitch_peak_target_round_trip, spec glitch_peak_clkinv_8 in CI
      - fixed
+   * - K1
+     - counting crossings does not split the runs at a smooth cliff
+     - None of mux2_2's 24 opposite-aggressor tracks nor a21oi_1's 10 short-net opposite tracks had a run with more than one crossing, yet 10 of the 22 left-out tables fall on such a cliff, and a split by count finds nothing to bisect.
+     - high
+     - Each run is labelled by whether the coupled victim's last 50 % crossing comes after the aggressor's 50 % point (``cliff.run_side``), each side of a track is fitted only on its own runs, and the label is bisected on every row to a 64th of the scan's step. A track whose label changes with no step beyond the bound on any start row has no cliff (all four of clkinv_8's). The count of crossings is kept as a check: in scratch builds n1 and n2 of commit b35c2fb no run after the cliff crossed more than once.
+     - tests/test_cliff.py::test_a_jump_and_a_smooth_fall_share_the_label, tests/test_cliff.py::test_a_smooth_fall_has_its_cliff_on_every_row_and_no_nose, tests/test_cliff.py::test_a_step_within_its_bound_on_every_row_is_no_cliff; the crossing check of the crosstalk report
+     - built; the ten tables are written or listed with their measured errors (release1:crosstalk:skew-break)
+   * - K2
+     - near the nose a scan either steps over the region or never ends
+     - The region narrows toward the nose, so a step no wider than the row above still steps over it, and a safe step costs 1.4 ns over the step per probe (117 runs at 12 ps).
+     - medium
+     - The late edge of the region is the cliff, followed by its own row searches, and the early edge is bracketed before it and halved to the same width on every row with the region; the nose is where the region ends, halved 4 times in coupling. A row search or an early edge whose widenings run out fails the table.
+     - tests/test_cliff.py::test_the_early_edge_of_the_region_is_halved, tests/test_cliff.py::test_a_spent_count_of_widenings_lists_the_table, held-out points just above and just below the nose
+     - fixed
+   * - K3
+     - where a settled victim's own glitch crosses 50 % there is no cliff and the window never closes
+     - The a21oi_1 long-net glitch table at 21 fF reads -0.939 V at 10 ps and about -0.916 V at 0.023 ns against 0.9 V (read, not simulated), and the coupling fault at 1000 times drives clkinv_8 there too.
+     - medium
+     - Per final state, net and aggressor transition of the opposite-aggressor tracks, a glitch run at the largest coupling, and where its peak reaches half the supply, 6 halvings of the coupling; the delta-delay table ends at the last run below and writes the coupling of the first run that crosses as the start of the functional-glitch region, which readers refuse. In the builds of this change no delta-delay track reached half the supply at its aggressor transition of 0.1225 ns. The fault at 1000 times scales the coupled deck's capacitors alone, so its glitch runs stay clean and its windows stay open, which fails its tables as before.
+     - tests/test_cliff.py::test_the_functional_glitch_starts_where_a_run_crosses_half_the_supply, tests/test_cliff.py::test_a_glitch_just_short_of_half_the_supply_is_no_functional_glitch, tests/test_cliff.py::test_a_glitch_that_crosses_at_the_lowest_coupling_leaves_no_delta_delay, tests/test_cliff.py::test_a_failed_functional_glitch_run_fails_the_table, tests/test_cliff.py::test_a_query_outside_the_table_is_refused; the CI budget document for the rebuild of the fault
+     - built
+   * - K4
+     - the judge and the reader decide a point's side by different rules
+     - a21oi_1 B1 to Y (A1=1 A2=0, input falling, long net): the cliff read linearly between rows erred by 1.2 to 15 ps, 1.5 to 12.5 times the last halving, and a query at 19.9 fF read about 860 ps where the run gives 0 ps, while a point judged by its own run passed.
+     - high
+     - Every point is judged at the value ``cliff.reading`` returns, and a held-out or judged run that shows the other side than the table reads outside the bracket fails the table, as it is a side miss at the bench. A row is added where the cliff read linearly between two rows misses the searched one by more than its bracket, for 3 rounds, after which the table fails: in scratch build n1 of commit b35c2fb four long-net tracks still missed the line by 3.93 to 6.57 ps at 19.86 fF.
+     - tests/test_cliff.py::test_a_row_is_added_where_the_linear_cliff_misses_the_searched_one, tests/test_cliff.py::test_a_spent_count_of_rounds_lists_the_table, tests/test_cliff.py::test_a_run_on_the_other_side_than_the_table_reads_fails_its_table, tests/test_cliff.py::test_judged_rows_name_a_side_miss, tests/test_playback.py::test_side_miss_is_counted_and_named, the spec rows delta_delay_side_misses of the sign-off configurations
+     - fixed
    * - K5
      - a stale-row check with nothing to read
      - The writer left listed tables out of the only file the bench reads, CI plays back clkinv_8 alone, and every listed table was of a21oi_1 or mux2_2.
@@ -503,6 +552,6 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - refinement at a break row packs axis rows below the CSV's digits
      - Refinement of a21oi_1 A1 to Y (A2=1 B1=0, input rising, opposite, long net), which chases the step at its highest break row, left seven coupling rows between 20.99999 and 21 fF. Written with nine digits they read back as one row twice, so the file of left-out tables could not be read (scratch build w1).
      - medium
-     - A break table drops an axis row within a millionth of the next. Such a table still reaches its point limit and stays listed.
+     - A table with a cliff drops an axis row within a millionth of the next. Such a table still reaches its point limit and stays listed.
      - tests/test_crosstalk.py::test_axis_rows_closer_than_the_csv_can_tell_are_merged
      - fixed
