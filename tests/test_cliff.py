@@ -499,12 +499,19 @@ def test_judged_rows_name_a_side_miss(skew, own, miss):
 
 # the written file
 
-def test_a_cliff_table_reads_the_same_from_its_file(sky130, tmp_path):
+@pytest.fixture
+def writing(sky130, tmp_path):
+    """A study with one opposite-aggressor track of a21oi_1, for writing its table."""
     study = CrosstalkStudy(sky130, "tt", AOI, build_root=tmp_path)
     study.receiver_capacitance = 2e-15
     track = next(track for track in study.tracks if track.kind == "delta" and track.direction == "opposite")
     track.anchors = ((1e-15, 50e-12, 100e-12, 180e-12), (6e-15, 200e-12, 400e-12, 600e-12))
     study.tracks = [track]
+    return study, track
+
+
+def test_a_cliff_table_reads_the_same_from_its_file(writing, tmp_path):
+    study, track = writing
     table = cliff_table()
     path = tmp_path / "tables.csv"
     crosstalk.write_csv(path, crosstalk.table_rows(study, {(track.stream, "delta_delay"): table}))
@@ -518,12 +525,8 @@ def test_a_cliff_table_reads_the_same_from_its_file(sky130, tmp_path):
         assert cliff.reading(back, coupling, skew).side == table.read(coupling, skew).side
 
 
-def test_a_side_of_a_cliff_without_its_other_side_is_refused(sky130, tmp_path):
-    study = CrosstalkStudy(sky130, "tt", AOI, build_root=tmp_path)
-    study.receiver_capacitance = 2e-15
-    track = next(track for track in study.tracks if track.kind == "delta" and track.direction == "opposite")
-    track.anchors = ((1e-15, 50e-12, 100e-12, 180e-12), (6e-15, 200e-12, 400e-12, 600e-12))
-    study.tracks = [track]
+def test_a_side_of_a_cliff_without_its_other_side_is_refused(writing, tmp_path):
+    study, track = writing
     rows = [row for row in crosstalk.table_rows(study, {(track.stream, "delta_delay"): cliff_table()})
             if row["branch"] == "before"]
     path = tmp_path / "tables.csv"
