@@ -58,22 +58,21 @@ Timing comes from the clean-clone CI run of commit 05e9260 on two cores with an 
 
 Over the six cells the study took 0.17 of the sweep's runs and 0.26 of its CPU seconds. `signoff run signoff/sky130hd-sample.toml` in that CI run passed 173 of 173 arcs items and put the kit median at 12.78 % over 5353 entries (bound 25 %), fa_1 furthest at 17.9 %. Yosys mapped designs/adder4_mux.v onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 with the written library alone, and OpenSTA timed it with no warning (Method, Mapping).
 
-Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Study figures come from `make test-whole` from an empty build folder on six jobs with the code of commit 92a83ca (scratch build tw, reports/xtalk_sky130hd_tt.md), and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. Playback figures come from the `signoff run signoff/sky130hd.toml` of that run with the committed points, which `brisk-victim playback-points` chose from the same tables (Method, section Crosstalk). Every written table is judged at held-out points and at grid nodes of its own (Method, Node judge).
+Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Where an opposite aggressor's dip makes the delta delay fall from its peak to nearly nothing within a few picoseconds of skew, the study finds that cliff on every coupling row and writes the table as one grid per side of it (Method, The cliff). Study figures come from `make test-whole` from an empty build folder on six jobs with the code of commit a302891 (scratch build tw2, reports/xtalk_sky130hd_tt.md), and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. Playback figures come from the `signoff run signoff/sky130hd.toml` of that run with the committed points, which `brisk-victim playback-points` chose from the same tables (Method, section Crosstalk). Every written table is judged at held-out points and at grid nodes of its own (Method, Node judge).
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 | sky130_fd_sc_hd__mux2_2 |
 |---|---|---|---|
-| crosstalk runs of the study against its sweep, of them node runs | 850 of 1985, 109 | 5930, sweep not run, 758 | 5299, sweep not run, 630 |
-| CPU seconds of the study against its sweep | 645 of 2177 | 2632, sweep not run | 2854, sweep not run |
-| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 24 of 40, 16 of 16, 16 of 16 | 42 of 48, 16 of 16, 16 of 16 |
+| crosstalk runs of the study against its sweep, of them cliff search and scans, of them node runs | 834 of 1985, 156, 103 | 7095, sweep not run, 2490, 764 | 5563, sweep not run, 1268, 612 |
+| CPU seconds of the study against its sweep | 788 of 2177 | 5553, sweep not run | 5678, sweep not run |
+| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 26 of 40, 16 of 16, 16 of 16 | 42 of 48, 16 of 16, 16 of 16 |
+| delta-delay tracks with a cliff, of them written | 0 | 11, 0 | 6, 1 |
 | tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 1 of 4 | 6 of 40, 16 of 16 | 26 of 48, 16 of 16 |
-| runs that crossed 50 % more than once, breaks found | 0, 0 | 203, 41 rows on 7 tracks | 0, 0 |
-| worst held-out error of the written tables, model or table, share of its bound (delta delay, glitch peak, glitch width) | 0.28, 0.34, 0.46 | 0.38, 0.25, 0.50 | 0.39, 0.20, 0.37 |
-| worst error of the written tables at judged grid nodes, share of its bound (delta delay, glitch peak, glitch width) | 0.62, 0.22, 0.48 | 0.94, 0.57, 0.79 | 0.99, 0.41, 0.87 |
-| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak) | 0.42, 10.1 mV (37 points) | 0.96, 10.7 mV (134 points) | 0.65, 12.1 mV (181 points) |
+| worst error of the written tables at held-out points and judged grid nodes, share of its bound (delta delay, glitch peak, glitch width) | 0.59, 0.34, 0.48 | 0.95, 0.57, 0.79 | 0.95, 0.41, 0.87 |
+| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak), side misses | 0.27, 10.1 mV, 0 (36 points) | 0.95, 10.7 mV, 0 (153 points) | 0.97, 12.1 mV, 0 (187 points) |
 
-The delta-delay tables that are not written stand in signoff/pending by their keys, each with its own measured error. On a21oi_1 they are the 7 tables of every track with a skew break (long net, opposite aggressor), which reach the point limit and miss at held-out points by 3.28 to 42.01 times the bound (design review, X21), 4 short-net tables with an opposite aggressor that reach the point limit and miss by 3.87 to 66.30 times the bound, B1 to Y (A1=0 A2=0, input falling, opposite, short net) at 1.13 times at a judged node, B1 to Y (A1=0 A2=1, input falling, same, long net) at 4.61 times at a judged node, B1 to Y (A1=0 A2=1, input rising, opposite, long net) at 1.40 times at a judged node, and two tables whose gate passes but which miss at playback: A2 to Y (A1=1 B1=0, input falling, same, long net) at 2.19 times at the review's nodes (design review, N7) and B1 to Y (A1=1 A2=0, input rising, same, long net) at 1.04 times. On mux2_2 they are the 5 long-net tables with the input rising and an opposite aggressor, which reach the point limit and miss by 15.63 to 207.86 times, and S to X (A0=1 A1=0, input falling, opposite, long net), which does not reach the point limit and misses by 1.34 times at a judged node. fa_1 is not a crosstalk victim yet (design review, L7).
+The delta-delay tables that are not written stand in signoff/pending by their keys, each with its own measured error. On a21oi_1 they are the 11 tables with a cliff (long net and short net, opposite aggressor), which miss by 1.06 to 94.44 times the bound, 10 of them at the point limit, where the side models read spikes between their own runs (design review, X14), B1 to Y (A1=0 A2=1, input falling, same, long net) at 1.77 times at a judged node and B1 to Y (A1=0 A2=1, input rising, opposite, long net) at 1.42 times, a track without a cliff, and A2 to Y (A1=1 B1=0, input falling, same, long net), whose gate passes but which misses at the review's points by 1.44 times (design review, N7). On mux2_2 they are 5 of its 6 tables with a cliff (1.29 to 32.57 times) and S to X (A0=1 A1=0, input rising, same, long net) at 1.19 times at a judged node. fa_1 is not a crosstalk victim yet (design review, L7).
 
-The `signoff run signoff/sky130hd.toml` of that run, with the six-cell library built beside it, ended in SIGNOFF PASS with its six spec rows and the five faults (design review, N1), the coupling scaled by 1000 caught by spec delta_delay_clkinv_8 at 7665.47 times the bound. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 9.69 times the delta-delay bound, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, in the clean-clone CI run of commit 92a83ca, which took 1557 s on two cores, doc/budget.md).
+The `signoff run signoff/sky130hd.toml` of that run, with the six-cell library built beside it, ended in SIGNOFF PASS with its nine spec rows and the five faults (design review, N1). CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.25 times the delta-delay bound, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, in the clean-clone CI run of commit a302891, which took 2632 s on two cores, doc/budget.md).
 
 ## Open items
 

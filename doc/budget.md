@@ -2,21 +2,21 @@
 
 CI must end within 60 minutes on a two-core machine, with at least 10 minutes in reserve. The whole crosstalk study does not fit that budget (design review, X18), so CI builds a fixed sample. `make test` builds the whole timing library of sky130_fd_sc_hd at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), the crosstalk tables of the kit's sample of victims (`sample` in kits/sky130hd.toml, clkinv_8 alone) and signs them off with signoff/sky130hd-sample.toml, whose two crosstalk faults are planted on clkinv_8. `make test-whole` builds every victim and signs off with signoff/sky130hd.toml, by command and outside CI.
 
-The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit 92a83ca (the node judge, the glitch-peak transform and the left-out tables), with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while `make test-whole` ran on the machine's other six cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS. The column before it is the same run of commit 05e9260.
+The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit a302891 (the cliff search), with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while `make test-whole` ran on the machine's other six cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS. The columns before it are the same run of commits 05e9260 and 92a83ca.
 
-| step | make target | wall s at 05e9260 | wall s at 92a83ca |
-|---|---|---|---|
-| virtual environment and install | setup | 41 | 26 |
-| unit tests (pytest -m "not built") | unit | 128 | 74 |
-| characterisation of the six cells from an empty cache, model fits included | characterise | 934 | 602 |
-| Liberty writing with grid refinement and the held-out gate | liberty | 7 | 6 |
-| crosstalk study of clkinv_8 from an empty cache, its node judge, tables and their gate | xtalk-sample | 413 | 343 |
-| hand checks and the mapping on the built library and tables (pytest -m "built and not whole") | check | 54 | 39 |
-| `signoff run signoff/sky130hd-sample.toml`, with the playback bench and the four fault rebuilds (faults 698 s and 437 s) | signoff-sample | 736 | 464 |
-| pending list and its check | pending | 3 | 3 |
-| total | test | 2316 | 1557 |
+| step | make target | wall s at 05e9260 | wall s at 92a83ca | wall s at a302891 |
+|---|---|---|---|---|
+| virtual environment and install | setup | 41 | 26 | 45 |
+| unit tests (pytest -m "not built") | unit | 128 | 74 | 158 |
+| characterisation of the six cells from an empty cache, model fits included | characterise | 934 | 602 | 950 |
+| Liberty writing with grid refinement and the held-out gate | liberty | 7 | 6 | 8 |
+| crosstalk study of clkinv_8 from an empty cache, its node judge, tables and their gate | xtalk-sample | 413 | 343 | 469 |
+| hand checks and the mapping on the built library and tables (pytest -m "built and not whole") | check | 54 | 39 | 70 |
+| `signoff run signoff/sky130hd-sample.toml`, with the playback bench and the four fault rebuilds (faults 698 s, 437 s and 879 s) | signoff-sample | 736 | 464 | 928 |
+| pending list and its check | pending | 3 | 3 | 4 |
+| total | test | 2316 | 1557 | 2632 |
 
-The run of 92a83ca took 26 minutes, 34 minutes inside the budget. Its steps ran faster than those of 05e9260 throughout, the unchanged timing study too (602 s against 934 s), with six other ngspice jobs beside it in both runs, so the two totals do not measure the change against each other. The cause of that difference was not looked into. The crosstalk study of clkinv_8 made 850 runs in 626 CPU s, of them 109 node runs, against 693 runs and 615 CPU s in scratch build whole2. The run of commit efc04a6, with clkinv_8 and a21oi_1 alone, took 1363 s (characterise 113 s, faults 610 s).
+The run of a302891 took 44 minutes, 16 minutes inside the budget and 6 minutes beyond its reserve of 10. The timing study, whose code did not change, took 950 s against 602 s at 92a83ca, so the load of the whole build beside it weighed more on this run, and the totals do not measure the change against each other. The crosstalk study of clkinv_8 made 834 runs in 848 CPU s, of them 156 in the scans at the largest coupling (its four opposite-aggressor tracks have no cliff, because their step stays within the bound on every start row) and 103 node runs, against 850 runs and 626 CPU s at 92a83ca. The coupling_x2 rebuild made 647 runs in 1119 CPU s and 833 s of wall time, against 620 runs, 938 CPU s and 666 s at 05e9260, and it sets the length of the faults check. The run of commit efc04a6, with clkinv_8 and a21oi_1 alone, took 1363 s (characterise 113 s, faults 610 s).
 
 ## The six-cell timing library
 

@@ -270,19 +270,19 @@ The crosstalk faults are planted on clkinv_8, the victim of CI's fixed sample, s
 
 ### Cost and results
 
-`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. The study of the three victims ran in `make test-whole` from an empty build folder on six jobs, pinned to six cores of this eight-core machine, with the code of commit 92a83ca (scratch build tw), and the sweep of clkinv_8 (`brisk-victim --build B xtalk-sweep --kit sky130hd --corner tt --jobs 2 --cell sky130_fd_sc_hd__clkinv_8`) with the code of commit 9b55a6e. The sweep does not depend on the model, so the node judge and the glitch-peak transform leave it as it was. CPU seconds include child processes. The columns before are those of scratch build whole2 (commit 6401c01, four jobs), which a build of commit ecabd90 repeated run for run (scratch build w0).
+`brisk-victim xtalk-sweep` is the brute-force sweep of the crosstalk tables. It takes the skew window from its own anchor and window runs, starts from the study's start grid, refines every table from its own simulated midpoints by the writer's rule, runs every point afresh without the cache and counts every run. The study of the three victims ran in `make test-whole` from an empty build folder on six jobs, pinned to six cores of this eight-core machine, with the code of commit a302891 (scratch build tw2), beside a CI run on the other two cores. The sweep of clkinv_8 (`brisk-victim --build B xtalk-sweep --kit sky130hd --corner tt --jobs 2 --cell sky130_fd_sc_hd__clkinv_8`) ran with the code of commit 9b55a6e; it does not depend on the cliff search, whose runs are the study's own.
 
-| cell | study runs | of them node runs | sweep runs | study CPU s | sweep CPU s | study runs and CPU s before the node judge |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 850 | 109 | 1985 | 645 | 2177 | 693, 615 |
-| sky130_fd_sc_hd__a21oi_1 | 5930 | 758 | not run | 2632 | not run | 5364, 3285 |
-| sky130_fd_sc_hd__mux2_2 | 5299 | 630 | not run | 2854 | not run | 4945, 4783 |
+| cell | study runs | of them cliff search and scans | of them node runs | sweep runs | study CPU s | sweep CPU s | study runs and CPU s before the cliff search (commit 92a83ca) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 834 | 156 | 103 | 1985 | 788 | 2177 | 850, 645 |
+| sky130_fd_sc_hd__a21oi_1 | 7095 | 2490 | 764 | not run | 5553 | not run | 5930, 2632 |
+| sky130_fd_sc_hd__mux2_2 | 5563 | 1268 | 612 | not run | 5678 | not run | 5299, 2854 |
 
-On clkinv_8 the study took 0.43 of the sweep's runs and 0.30 of its CPU seconds, and the sweep's tables hold 580 points against the study's 608. Besides its 109 node runs, the clkinv_8 study took 48 more runs than before in its glitch tracks, which with the transform stopped by the stop rule on one track of four against two. The sweeps of a21oi_1 and mux2_2 were not run over this domain. Their written and left-out tables hold 52,826 and 8863 grid points, and the sweep simulates every point of its own refined grids and every midpoint and cell centre it checks, so it would take more runs than that. The CPU seconds of the two builds were taken at different job counts beside different loads and are not compared.
+The cliff search took 66 to 270 runs on each of a21oi_1's 11 tracks with a cliff, against the 77 to 239 runs of its arithmetic in the CI budget document, and 67 to 80 on mux2_2's 6. The a21oi_1 tracks with a nose took the most (149 to 270). A track whose step stays within its bound on every start row (all four of clkinv_8's, and most short-net tracks) keeps only its scan and two or three runs a row. The CPU seconds of a21oi_1 and mux2_2 about doubled, most of it in the grids of the tables with a cliff, which reach the point limit on both sides (72,905 and 29,632 grid points in the written and left-out tables), and in the fits of their side models; the two builds ran beside different loads, so the CPU seconds compare only roughly. On clkinv_8 the study took 0.42 of the sweep's runs and 0.36 of its CPU seconds. The sweeps of a21oi_1 and mux2_2 were not run over this domain.
 
-In that build every clkinv_8 table passed its gate: the worst errors of the written tables were 0.28, 0.34 and 0.46 of the bound at held-out points and 0.62, 0.22 and 0.48 at judged nodes for delta delay, glitch peak and glitch width. Of a21oi_1's 72 tables, all 32 glitch tables passed (0.25 and 0.50 held-out, 0.57 and 0.79 at nodes) and 24 of the 40 delta-delay tables (0.38 and 0.94). Of mux2_2's 80 tables, all 32 glitch tables passed (0.20 and 0.37, 0.41 and 0.87) and 42 of the 48 delta-delay tables (0.39 and 0.99). The tables left out stand in signoff/pending, each with its own cause: on a21oi_1 the 7 with a break (3.28 to 42.01 times the bound at held-out points, at the point limit, design review X21), 4 short-net tables with an opposite aggressor at the point limit (3.87 to 66.30 times), three that miss at a judged node without reaching the point limit (1.13, 1.40 and 4.61 times), and two whose gate passes but which miss at playback (N7 at 2.19 times, and B1 to Y with A1=1 A2=0, input rising, same direction, long net, at 1.04 times). On mux2_2 they are the 5 long-net tables with the input rising and an opposite aggressor, at the point limit and 15.63 to 207.86 times the bound, and S to X (A0=1 A1=0, input falling, opposite, long net) at 1.34 times at a judged node, which earlier missed at playback. The node judge trained on 2, 157 and 93 of its runs on the three victims, and a table it refined can move a long way where it is already left out: mux2_2 A1 to X (A0=1 S=1, input rising, opposite, long net) read 416.4 ps against 0.6 ps at a held-out point, 207.86 times the bound, where it had read 3.67 times before. 203 runs of a21oi_1 crossed 50 % more than once, none of clkinv_8 or mux2_2. Of the delta-delay tracks, 6 of a21oi_1's 40 and 26 of mux2_2's 48 stopped by the stop rule and the others at the run limit of 80, and every one of clkinv_8 by the stop rule.
+In that build every clkinv_8 table passed its gate, at 0.59 of the bound at worst for delta delay (a judged node). Of a21oi_1's 72 tables, all 32 glitch tables and 27 of the 40 delta-delay tables passed their gate, against 24 before, and 26 are written, N7 staying out for its miss at playback; of mux2_2's 80, all 32 glitch tables and 42 of the 48 delta-delay tables, as before. The tables left out stand in signoff/pending with their own causes. All 11 a21oi_1 tables with a cliff miss by 1.06 to 94.44 times the bound and 10 of them reach the point limit; their worst points lie on both sides of the cliff (6 before it, 5 after it), at low and middle couplings on 10 of them, where the cliff's step is small, and none at the nose. The side models read spikes between their own runs there, and the kernel of such a model holds all its features but one or two at their largest length scale (design review, X14). Five of mux2_2's 6 tables with a cliff miss by 1.29 to 32.57 times, S to X (A0=0 A1=1, input rising, long net) with 3 judged runs on the other side of the cliff than its table reads, and its sixth (A1 to X, A0=0 S=1, input rising, long net) is written. The cliff search itself held: no run after the cliff crossed 50 % more than once, the nose of the three-crossing region lies at 6.89 fF (the row below it at 6.17 fF) on the four a21oi_1 long-net tracks with the input falling and A1, A2 or B1 (A1=0 A2=1 or A1=1 A2=0) switching, at 8.61 fF on B1 with A1=0 A2=0 and at 18.8 fF on the two with the input rising, and four long-net tracks missed the line between their rows at 19.86 fF by 3.93 to 6.57 ps after three rounds of rows between rows (design review, K4). No opposite-aggressor track's settled victim reached half the supply at its aggressor transition, so no table has a functional-glitch region. Of the tables that missed before, a21oi_1 B1 to Y (A1=0 A2=0, input falling, opposite, short net) and mux2_2 A1 to X (A0=0 S=1) now pass, and a21oi_1 B1 to Y (A1=1 A2=0, input rising, same, long net) plays back within its bound; mux2_2 S to X (A0=1 A1=0, input rising, same, long net) now misses at a judged node by 1.19 times.
 
-Over the written tables the playback bench gives 0.42, 0.96 and 0.65 of the delta-delay bound and 10.1, 10.7 and 12.1 mV of glitch peak for clkinv_8, a21oi_1 and mux2_2 (37, 134 and 181 points, chosen from these tables with the review's 20 points among them). Played back from the file of left-out tables, N7 stays at 2.19 times its bound and B1 to Y (A1=1 A2=0, input rising, same, long net) at 1.04, and the three tables whose rows came off read 0.17 (the clkinv_8 glitch-peak table of N8), 0.03 and 0.69 of their bounds (scratch build w1, the same tables).
+Over the written tables the playback bench gives 0.27, 0.95 and 0.97 of the delta-delay bound and 10.1, 10.7 and 12.1 mV of glitch peak for clkinv_8, a21oi_1 and mux2_2, with no side miss, at 36, 153 and 187 points (16 of a21oi_1's from the file of left-out tables), in the `signoff run signoff/sky130hd.toml` of that build. The points were chosen from the tables of scratch build n3 of commit 864d7b6, which that build repeats table for table, with the review's 20 points among them. Played back from the file of left-out tables, N7 reads 1.44 times its bound at a review midpoint.
 
 ## Kit and tool hazards
 
