@@ -531,7 +531,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - where a settled victim's own glitch crosses 50 % there is no cliff and the window never closes
      - The a21oi_1 long-net glitch table at 21 fF reads -0.939 V at 10 ps and about -0.916 V at 0.023 ns against 0.9 V (read, not simulated), and the coupling fault at 1000 times drives clkinv_8 there too.
      - medium
-     - Per final state, net and aggressor transition of the opposite-aggressor tracks, a glitch run at the largest coupling, and where its peak reaches half the supply, 6 halvings of the coupling; the delta-delay table ends at the last run below and writes the coupling of the first run that crosses as the start of the functional-glitch region, which readers refuse. In the builds of this change no delta-delay track reached half the supply at its aggressor transition of 0.1225 ns. The fault at 1000 times scales the coupled deck's capacitors alone, so its glitch runs stay clean and its windows stay open, which fails its tables as before.
+     - Per final state, net and aggressor transition of the opposite-aggressor tracks, a glitch run at the largest coupling, and where its peak reaches half the supply, 6 halvings of the coupling; the delta-delay table ends at the last run below and writes the coupling of the first run that crosses as the start of the functional-glitch region, which readers refuse. In the builds of this change no delta-delay track reached half the supply at its aggressor transition of 0.1225 ns. The fault at 1000 times scales the coupled deck's capacitors alone, so its glitch runs stay clean: in the sign-off of ``make test-whole`` of commit a302891 its rebuild left the windows of its four opposite-aggressor tracks open and all eight delta-delay tables at the point limit, took 1032 runs, 4100 CPU s and 1347 s, and was caught by spec delta_delay_clkinv_8 at 3.31e9 times the bound.
      - tests/test_cliff.py::test_the_functional_glitch_starts_where_a_run_crosses_half_the_supply, tests/test_cliff.py::test_a_glitch_just_short_of_half_the_supply_is_no_functional_glitch, tests/test_cliff.py::test_a_glitch_that_crosses_at_the_lowest_coupling_leaves_no_delta_delay, tests/test_cliff.py::test_a_failed_functional_glitch_run_fails_the_table, tests/test_cliff.py::test_a_query_outside_the_table_is_refused; the CI budget document for the rebuild of the fault
      - built
    * - K4

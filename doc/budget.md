@@ -61,6 +61,8 @@ The cliff search (Method, The cliff) replaces the break search. Its runs per opp
 
 clkinv_8 has 4 opposite-aggressor tracks (4 x 77 + 4 x 17 = 376 runs against the break search's 176 over 8 tracks in the table above), a21oi_1 20 (1540, plus about 800 where its long-net tracks have the region, against 1353) and mux2_2 24 (about 1850). At the CPU seconds per run of the table above (1.19 for clkinv_8, 0.67 for a21oi_1), clkinv_8's study grows by about 160 CPU s, 80 s on two cores, and CI runs it twice (the sample build and the coupling_x2 rebuild); a21oi_1 grows by about 1000 runs and 700 CPU s. The search's runs train the models of their own side, so the sampled training runs may fall; the measured counts are in the table of Cost and results of the Method document once built.
 
+In `make test-whole` of commit a302891 from an empty build folder (scratch build tw2, Method, Cost and results) the search and scans took 156 runs on clkinv_8 (its four opposite-aggressor tracks have no cliff, so 17 scan runs and two or three a row each, plus the scans of its same-direction tracks), 2490 on a21oi_1 (66 to 270 on each of its 11 tracks with a cliff, the most on those with a nose) and 1268 on mux2_2 (67 to 80 on each of its 6), and the functional-glitch check 4, 14 and 16 runs. The studies took 834, 7095 and 5563 runs against 850, 5930 and 5299 at commit 92a83ca, and 788, 5553 and 5678 CPU s against 645, 2632 and 2854; most of the growth in CPU seconds lies in the tables with a cliff, whose two grids reach the point limit, and in their side models.
+
 ## The node judge
 
 The node judge adds, per written table and round, 6 node runs on a delta-delay table and up to 12 on a glitch track's two tables (3 of largest deviation, the largest-coupling row, on a glitch table the fastest-aggressor column, and 2 drawn), and a table that misses trains on its run and is judged at fresh nodes up to 3 more times. Its first round is therefore at most 8 x 6 + 4 x 12 = 96 runs on clkinv_8, 40 x 6 + 16 x 12 = 432 on a21oi_1 and 48 x 6 + 16 x 12 = 480 on mux2_2, where the nodes of a glitch track's two tables coincide on their start grid and some runs are shared.
@@ -69,7 +71,7 @@ It was counted on clkinv_8 with the code of this change, from the cache of a bui
 
 ## The whole build by command
 
-`make test-whole` on two cores takes, by the figures above, about 41 + 128 + 934 + 7 s for set-up, unit tests and the six-cell library, 477 + 1984 s for the crosstalk of clkinv_8 and a21oi_1, about 2340 s for that of mux2_2 (scratch build xm took 2337 s of wall time on two jobs), about 60 s for every hand check and about 800 s for the sign-off of the three victims with the four fault rebuilds, about 95 minutes in all. It was not timed on two cores. With the node judge, `make test-whole` of commit 92a83ca from an empty build folder took 2787 s on six pinned cores (`taskset -c 2-7 make test-whole JOBS=6`, scratch build tw), beside a CI run on the other two: about 385 s for set-up, unit tests and the library, about 1510 s for the crosstalk of clkinv_8, a21oi_1 and mux2_2, and about 890 s for the built checks and `signoff run signoff/sky130hd.toml` with its five fault rebuilds (faults 810 s).
+`make test-whole` on two cores takes, by the figures above, about 41 + 128 + 934 + 7 s for set-up, unit tests and the six-cell library, 477 + 1984 s for the crosstalk of clkinv_8 and a21oi_1, about 2340 s for that of mux2_2 (scratch build xm took 2337 s of wall time on two jobs), about 60 s for every hand check and about 800 s for the sign-off of the three victims with the four fault rebuilds, about 95 minutes in all. It was not timed on two cores. With the node judge, `make test-whole` of commit 92a83ca from an empty build folder took 2787 s on six pinned cores (`taskset -c 2-7 make test-whole JOBS=6`, scratch build tw), beside a CI run on the other two: about 385 s for set-up, unit tests and the library, about 1510 s for the crosstalk of clkinv_8, a21oi_1 and mux2_2, and about 890 s for the built checks and `signoff run signoff/sky130hd.toml` with its five fault rebuilds (faults 810 s). With the cliff search, `make test-whole` of commit a302891 from an empty build folder took 5179 s on the same six pinned cores (scratch build tw2), beside the CI run of that commit on the other two: about 730 s for set-up, unit tests and the library, about 2860 s for the crosstalk of the three victims, and about 1590 s for the built checks and the sign-off with its five fault rebuilds (faults 1429 s, the fault builds running beside each other).
 
 ## The four sky130 victims
 
@@ -88,7 +90,7 @@ signoff copies the project with its build for each fault and runs the fault's bu
 | clkinv_8_pulldown_length | 96 | 96 | 79 | 121 | every timing run of clkinv_8, whose prepared netlist the patch changes, its fits, and the library |
 | mux2_edge_swap | 0 | | | 25 | the library written again from the results |
 
-The figures are those the builds printed, and the wall times those of their logs, in the two-core CI run of commit 05e9260, where signoff ran two fault builds at a time and its faults check took 698 s. The coupling fault's build sets the length of the check, and the other three ran beside it. The coupling fault as the architecture's table of faults names it, coupling_x1000, scales the coupling by 1000 and stands beside coupling_x2 in signoff/sky130hd.toml. Its build was run as signoff runs it, in a copy of the project at commit 020d938 with the patch applied and the build folder (cache and fitted models) of a clean build of commit ecabd90, pinned to two cores with `taskset -c 6,7` and `--jobs 2` (the default on a two-core machine), while a whole build of six ngspice jobs, not pinned, ran on the same machine. It made 992 runs, all of them coupled, in 2085 CPU s (the study's own figure, 2095 s by `/usr/bin/time`) and 1123 s of wall time, and exited 3. Every delta-delay track ran to its run limit, and the break search took 264 runs against 176 in the clean study. A replay of that study from its cache rendered 1016 coupled decks. 529 of them were stepped on the circuit's constant, at a median of 373 steps, and 216 still took the 5000-step cap, 208 of those because the fault's skew windows place the aggressor 5 to 138 ns from the victim's input. Before the coupled deck stepped such circuits on their constant, each coupled run of the fault took the cap at 7.1 CPU s and the rebuild more than 3700 s on two cores (commit 0e0b5cc, design review X10).
+The figures are those the builds printed, and the wall times those of their logs, in the two-core CI run of commit 05e9260, where signoff ran two fault builds at a time and its faults check took 698 s. The coupling fault's build sets the length of the check, and the other three ran beside it. The coupling fault as the architecture's table of faults names it, coupling_x1000, scales the coupling by 1000 and stands beside coupling_x2 in signoff/sky130hd.toml. Its build was run as signoff runs it, in a copy of the project at commit 020d938 with the patch applied and the build folder (cache and fitted models) of a clean build of commit ecabd90, pinned to two cores with `taskset -c 6,7` and `--jobs 2` (the default on a two-core machine), while a whole build of six ngspice jobs, not pinned, ran on the same machine. It made 992 runs, all of them coupled, in 2085 CPU s (the study's own figure, 2095 s by `/usr/bin/time`) and 1123 s of wall time, and exited 3. Every delta-delay track ran to its run limit, and the break search took 264 runs against 176 in the clean study. A replay of that study from its cache rendered 1016 coupled decks. 529 of them were stepped on the circuit's constant, at a median of 373 steps, and 216 still took the 5000-step cap, 208 of those because the fault's skew windows place the aggressor 5 to 138 ns from the victim's input. Before the coupled deck stepped such circuits on their constant, each coupled run of the fault took the cap at 7.1 CPU s and the rebuild more than 3700 s on two cores (commit 0e0b5cc, design review X10). With the cliff search, in the sign-off of `make test-whole` of commit a302891 (scratch build tw2), its rebuild made 1032 runs in 4100 CPU s and 1347 s of wall time at eight jobs on the six pinned cores, beside the other four fault builds, and exited 3: the windows of its four opposite-aggressor tracks stayed open (its glitch runs are not scaled, so no functional-glitch region stops them) and all eight delta-delay tables reached the point limit. signoff caught it by spec delta_delay_clkinv_8 at 3.31e9 times the bound.
 
 In the `make test-whole` of commit 92a83ca, with the node judge, on six pinned cores beside a CI run on the other two (scratch build tw), signoff ran the five fault builds at once, and coupling_x1000's took 1184 runs, of them 192 node runs, 2455 CPU s and 760 s of wall time, and its faults check 810 s. With the five rebuilds two at a time (666, 1123, 242, 121 and 25 s), the faults check would take at least the 1123 s of coupling_x1000 against 698 s now, and CI would come to at least about 2740 s against the 2400 s that the reserve allows, so coupling_x1000 is built and judged by command only.
 
