@@ -72,7 +72,7 @@ Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 
 
 The delta-delay tables that are not written stand in signoff/pending by their keys, each with its own measured error. On a21oi_1 they are the 11 tables with a cliff (long net and short net, opposite aggressor), which miss by 1.06 to 94.44 times the bound, 10 of them at the point limit, where the side models read spikes between their own runs (design review, X14), B1 to Y (A1=0 A2=1, input falling, same, long net) at 1.77 times at a judged node and B1 to Y (A1=0 A2=1, input rising, opposite, long net) at 1.42 times, a track without a cliff, and A2 to Y (A1=1 B1=0, input falling, same, long net), whose gate passes but which misses at the review's points by 1.44 times (design review, N7). On mux2_2 they are 5 of its 6 tables with a cliff (1.29 to 32.57 times) and S to X (A0=1 A1=0, input rising, same, long net) at 1.19 times at a judged node. fa_1 is not a crosstalk victim yet (design review, L7).
 
-The `signoff run signoff/sky130hd.toml` of that run, with the six-cell library built beside it, ended in SIGNOFF PASS with its nine spec rows and the five faults (design review, N1). CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.25 times the delta-delay bound, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, in the clean-clone CI run of commit a302891, which took 2632 s on two cores, doc/budget.md).
+The `signoff run signoff/sky130hd.toml` of that run, with the six-cell library built beside it, ended in SIGNOFF PASS with its nine spec rows and the five faults (design review, N1), the coupling scaled by 1000 caught by spec delta_delay_clkinv_8 at 3.31e9 times the bound. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.25 times the delta-delay bound, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, in the clean-clone CI run of commit a302891, which took 2632 s on two cores, doc/budget.md).
 
 ## Open items
 
