@@ -1425,12 +1425,12 @@ def start_grid(study, track):
 
 
 def read_table(first, second, values, x, y):
-    """Bilinear reading of a crosstalk table, linear in both axes; a query outside either axis is refused."""
-    for axis, value, name in ((first, x, "coupling"), (second, y, "second axis")):
-        tolerance = 1e-9 * max(abs(axis[0]), abs(axis[-1]))
-        if not axis[0] - tolerance <= value <= axis[-1] + tolerance:
-            raise CrosstalkError(f"{name} {value:.6g} is outside the table's {axis[0]:.6g} to {axis[-1]:.6g}")
-    return liberty.interpolate(first, second, values, x, y)
+    """Bilinear reading of a crosstalk table without a cliff by the readers' rule; a query outside either axis is
+    refused."""
+    try:
+        return cliff.bilinear(first, second, values, x, y)
+    except cliff.CliffError as error:
+        raise CrosstalkError(str(error)) from None
 
 
 def matches(point, study, track):
