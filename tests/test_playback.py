@@ -709,6 +709,56 @@ def test_glitch_direction_follows_the_quiet_level(tmp_path, models, monkeypatch,
     assert f"\nxvictim {tie} 0 0 vdd vdd victim0 {INVERTER}\n" in text
 
 
+# decks of cells by their ports
+
+ONE_OUTPUT = {
+    INVERTER: ({}, {}),
+    "sky130_fd_sc_hd__a21oi_1": ({"related_pin": "A1", "side": "A2=1 B1=0", "receiver_pin": "A1"},
+                                 {"side": "A1=1 A2=1 B1=0", "receiver_pin": "A1"}),
+    "sky130_fd_sc_hd__mux2_2": ({"related_pin": "A0", "output": "X", "sense": "positive_unate", "side": "A1=0 S=0",
+                                 "output_edge": "rise", "receiver_pin": "A0"},
+                                {"output": "X", "side": "A0=0 A1=0 S=1", "receiver_pin": "A0"}),
+}
+ONE_OUTPUT_DECKS = CASES / "playback_one_output_decks.txt"
+
+
+def cell_case(cell, delta, glitch):
+    """A delta and a glitch point of a cell and its tables, from the clkinv_8 ones with the cell's own pins."""
+    rows = [dict(row, cell=cell, receiver_cell=cell, **(delta if row["kind"] == "delta_delay" else glitch))
+            for row in BASE_ROWS]
+    points = [{name: value for name, value in dict(point, cell=cell, **changes).items()
+               if name in playback.POINT_COLUMNS} for point, changes in ((DELTA_POINT, delta), (GLITCH_POINT, glitch))]
+    return points, rows
+
+
+def rendered(folder, monkeypatch, netlist, cell, points, rows):
+    """The decks of a cell's points, planned against the cell's .subckt in netlist, with the header and netlist
+    named without their folder so that the text does not depend on where the test runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tables" / "tt").mkdir(parents=True, exist_ok=True)
+    (folder / "tables" / "tt" / f"{cell}.csv").write_text(table_text(rows))
+    (folder / "points.csv").write_text(points_text(points))
+    (folder / "pending").write_text("# crosstalk rows\n")
+    (folder / "header.sp").write_text("* models\n")
+    environment = {"SIGNOFF_HEADER": folder / "header.sp", "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder / "run",
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": VDD, "SIGNOFF_TEMP": 25}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, str(value))
+    arguments = Namespace(kit="sky130hd", points=str(folder / "points.csv"), tables=str(folder / "tables"),
+                          pending=str(folder / "pending"), cell=cell)
+    setting = playback.prepare(arguments)
+    jobs, _ = playback.plan(arguments, setting)
+    setting.update(header=Path("header.sp"), netlist=Path(Path(netlist).name))
+    return [playback.DECKS[job.point.kind](job, setting, 0) for job in jobs]
+
+
+def test_decks_of_one_output_cells_are_unchanged(tmp_path, monkeypatch, sky130):
+    decks = []
+    for cell, (delta, glitch) in ONE_OUTPUT.items():
+        decks += rendered(tmp_path / cell, monkeypatch, sky130.netlist, cell, *cell_case(cell, delta, glitch))
+    assert "".join(decks) == ONE_OUTPUT_DECKS.read_text()
+
+
 # ngspice on clkinv_8
 
 DELTA_SAME = dict(DELTA_POINT, input_edge="fall", direction="same", place="steepest")
