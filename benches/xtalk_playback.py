@@ -619,7 +619,10 @@ def net_text(prefix, row, coupling, coupled_to, cell, receiver_nodes):
     return "\n".join(lines)
 
 
-def victim_nodes(ports, supplies, output, output_node, driven, side, where):
+# the inputs of a cell are the pins its row names, so any other signal port is an output
+def victim_nodes(ports, supplies, output, output_node, driven, side):
+    """Ports of one victim copy: the measured output on output_node and every other output open on a node of the
+    copy's own, so that the coupled and the quiet copy share only inputs and supplies."""
     nodes = []
     for port in ports:
         if port in supplies:
@@ -631,7 +634,7 @@ def victim_nodes(ports, supplies, output, output_node, driven, side, where):
         elif port in side:
             nodes.append("vdd" if side[port] else "0")
         else:
-            raise PlaybackError(f"{where}: input {port} is neither driven nor held by the side state")
+            nodes.append(f"{output_node}_{port}")
     return " ".join(nodes)
 
 
@@ -643,10 +646,29 @@ def check_pins(ports, supplies, output, pins, where):
             raise PlaybackError(f"{where}: pin {pin} is not an input port of the cell")
 
 
-def receivers(ports, supplies, output, pin):
+def check_receiver(pin, inputs, where):
+    if pin not in inputs:
+        raise PlaybackError(f"{where}: receiver pin {pin} is not one of the inputs the row names "
+                            f"({', '.join(sorted(inputs))})")
+
+
+def receivers(ports, supplies, inputs, output, pin):
+    """Ports of a receiver copy: pin on the net node, the other inputs at ground, the measured output on the open
+    node and every other output open beside it."""
     def nodes(node, open_node):
-        return " ".join(supplies[port] if port in supplies else node if port == pin else
-                        open_node if port == output else "0" for port in ports)
+        words = []
+        for port in ports:
+            if port in supplies:
+                words.append(supplies[port])
+            elif port == pin:
+                words.append(node)
+            elif port in inputs:
+                words.append("0")
+            elif port == output:
+                words.append(open_node)
+            else:
+                words.append(f"{open_node}_{port}")
+        return " ".join(words)
     return nodes
 
 
@@ -677,7 +699,9 @@ def delta_deck(job, setting, stretch):
     check_pins(ports, supplies, output, [related, *point.side], where)
     if related in point.side:
         raise PlaybackError(f"{where}: related pin {related} is also held by the side state")
+    inputs = {related, *point.side}
     check_pins(ports, supplies, output, [row["text"]["receiver_pin"]], where)
+    check_receiver(row["text"]["receiver_pin"], inputs, where)
     net_shape(row, f"table row at line {row['line']}")
     input_edge, output_edge = point.row["input_edge"], row["text"]["output_edge"]
     aggressor_edge = output_edge if point.row["direction"] == "same" else flip(output_edge)
@@ -689,15 +713,15 @@ def delta_deck(job, setting, stretch):
     lengths = (victim_length, aggressor_length)
     step, stop = timing(lengths, end, net_constant(row, point.coupling), stretch)
 
-    receiver = receivers(ports, supplies, output, row["text"]["receiver_pin"])
+    receiver = receivers(ports, supplies, inputs, output, row["text"]["receiver_pin"])
     node = row["receiver_node"]
     text = template("xtalk_coupled.sp").substitute(
         cell=cell, label=point.label(), header=setting["header"], netlist=setting["netlist"],
         temp=spice(setting["temp"]), vdd=spice(vdd),
         victim_ramp=ramp(victim_start, victim_length, input_edge, vdd),
-        coupled_ports=victim_nodes(ports, supplies, output, "coupled0", {related: "input"}, point.side, where),
+        coupled_ports=victim_nodes(ports, supplies, output, "coupled0", {related: "input"}, point.side),
         coupled_net=net_text("coupled", row, point.coupling, "aggressor", cell, receiver),
-        quiet_ports=victim_nodes(ports, supplies, output, "quiet0", {related: "input"}, point.side, where),
+        quiet_ports=victim_nodes(ports, supplies, output, "quiet0", {related: "input"}, point.side),
         quiet_net=net_text("quiet", row, point.coupling, "held", cell, receiver),
         aggressor_ramp=ramp(aggressor_start, aggressor_length, aggressor_edge, vdd),
         held=spice(0.0 if aggressor_edge == "rise" else vdd), step=spice(step), stop=spice(stop),
@@ -712,7 +736,9 @@ def glitch_deck(job, setting, stretch):
     where = cell
     output = point.row["output"]
     check_pins(ports, supplies, output, list(point.side), where)
+    inputs = set(point.side)
     check_pins(ports, supplies, output, [row["text"]["receiver_pin"]], where)
+    check_receiver(row["text"]["receiver_pin"], inputs, where)
     net_shape(row, f"table row at line {row['line']}")
     rising = row["text"]["quiet_level"] == "0"
 
@@ -720,11 +746,11 @@ def glitch_deck(job, setting, stretch):
     lead = LEAD_SHARE * aggressor_length
     step, stop = timing((aggressor_length,), lead + aggressor_length, net_constant(row, point.coupling), stretch)
 
-    receiver = receivers(ports, supplies, output, row["text"]["receiver_pin"])
+    receiver = receivers(ports, supplies, inputs, output, row["text"]["receiver_pin"])
     text = template("xtalk_glitch.sp").substitute(
         cell=cell, label=point.label(), header=setting["header"], netlist=setting["netlist"],
         temp=spice(setting["temp"]), vdd=spice(vdd),
-        victim_ports=victim_nodes(ports, supplies, output, "victim0", {}, point.side, where),
+        victim_ports=victim_nodes(ports, supplies, output, "victim0", {}, point.side),
         victim_net=net_text("victim", row, point.coupling, "aggressor", cell, receiver),
         aggressor_ramp=ramp(lead, aggressor_length, "rise" if rising else "fall", vdd),
         step=spice(step), stop=spice(stop), victim_node=f"victim{row['receiver_node']}",

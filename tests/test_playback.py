@@ -759,6 +759,118 @@ def test_decks_of_one_output_cells_are_unchanged(tmp_path, monkeypatch, sky130):
     assert "".join(decks) == ONE_OUTPUT_DECKS.read_text()
 
 
+TWO_OUTPUTS = CASES / "netlist_two_outputs.sp"
+TWO_CELL = "nand_and_inverter"
+TWO_INPUTS = ("A", "B", "CIN")
+TWO_PORTS = ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")
+SUPPLY_NODES = {"0", "vdd"}
+THREE_NODES = {"net_capacitance": "2e-15 3e-15 1e-15", "net_resistance": "300 200", "coupling_split": "0.4 0.3 0.3",
+               "receiver_node": "2"}
+# COUT = !(A B) and SUM = !CIN
+TWO_OUTPUT_ROWS = {
+    "COUT": ({"related_pin": "A", "output": "COUT", "side": "B=1 CIN=0", "receiver_pin": "A", **THREE_NODES},
+             {"output": "COUT", "side": "A=1 B=1 CIN=0", "receiver_pin": "A", **THREE_NODES}),
+    "SUM": ({"related_pin": "CIN", "output": "SUM", "side": "A=0 B=1", "receiver_pin": "B", **THREE_NODES},
+            {"output": "SUM", "side": "A=0 B=1 CIN=1", "receiver_pin": "B", **THREE_NODES}),
+}
+
+
+def instances(deck):
+    """Instance nodes by instance name and port, from the x lines of a deck."""
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            assert words[-1] == TWO_CELL and len(words) == len(TWO_PORTS) + 2, line
+            found[words[0]] = dict(zip(TWO_PORTS, words[1:-1]))
+    return found
+
+
+def two_output_decks(folder, monkeypatch, output):
+    return rendered(folder, monkeypatch, TWO_OUTPUTS, TWO_CELL, *cell_case(TWO_CELL, *TWO_OUTPUT_ROWS[output]))
+
+
+def check_receivers(copies, prefix, output, receiver_pin):
+    other = next(port for port in TWO_OUTPUT_ROWS if port != output)
+    receivers = {name: nodes for name, nodes in copies.items() if name.startswith(f"x{prefix}_receiver")}
+    assert sorted(receivers) == [f"x{prefix}_receiver1", f"x{prefix}_receiver2"]
+    for name, nodes in receivers.items():
+        k = name.removeprefix(f"x{prefix}_receiver")
+        assert nodes[receiver_pin] == f"{prefix}{k}"
+        assert [nodes[pin] for pin in TWO_INPUTS if pin != receiver_pin] == ["0", "0"]
+        assert (nodes[output], nodes[other]) == (f"{prefix}_open{k}", f"{prefix}_open{k}_{other}")
+
+
+@pytest.mark.parametrize("output", TWO_OUTPUT_ROWS)
+def test_other_output_of_a_two_output_cell_is_open_in_the_delta_deck(tmp_path, monkeypatch, output):
+    other = next(port for port in TWO_OUTPUT_ROWS if port != output)
+    delta, _ = two_output_decks(tmp_path, monkeypatch, output)
+    copies = instances(delta)
+    assert (copies["xcoupled"][output], copies["xcoupled"][other]) == ("coupled0", f"coupled0_{other}")
+    assert (copies["xquiet"][output], copies["xquiet"][other]) == ("quiet0", f"quiet0_{other}")
+    check_receivers(copies, "coupled", output, TWO_OUTPUT_ROWS[output][0]["receiver_pin"])
+    check_receivers(copies, "quiet", output, TWO_OUTPUT_ROWS[output][0]["receiver_pin"])
+
+    # the two copies meet only on inputs and supplies
+    coupled = {node for name, nodes in copies.items() if name.startswith("xcoupled") for node in nodes.values()}
+    quiet = {node for name, nodes in copies.items() if name.startswith("xquiet") for node in nodes.values()}
+    assert coupled & quiet <= SUPPLY_NODES | {"input"}
+
+    # every output on a node of its own, and the open ones nowhere else in the deck
+    words = delta.split()
+    outputs = [nodes[port] for nodes in copies.values() for port in TWO_OUTPUT_ROWS]
+    assert len(set(outputs)) == len(outputs) and not set(outputs) & SUPPLY_NODES
+    assert [node for node in outputs if words.count(node) != 1] == ["coupled0", "quiet0"]
+
+
+@pytest.mark.parametrize("output", TWO_OUTPUT_ROWS)
+def test_other_output_of_a_two_output_cell_is_open_in_the_glitch_deck(tmp_path, monkeypatch, output):
+    other = next(port for port in TWO_OUTPUT_ROWS if port != output)
+    _, glitch = two_output_decks(tmp_path, monkeypatch, output)
+    copies = instances(glitch)
+    side = dict(word.split("=") for word in TWO_OUTPUT_ROWS[output][1]["side"].split())
+    assert [copies["xvictim"][pin] for pin in TWO_INPUTS] == ["vdd" if side[pin] == "1" else "0" for pin in TWO_INPUTS]
+    assert (copies["xvictim"][output], copies["xvictim"][other]) == ("victim0", f"victim0_{other}")
+    check_receivers(copies, "victim", output, TWO_OUTPUT_ROWS[output][1]["receiver_pin"])
+    words = glitch.split()
+    outputs = [nodes[port] for nodes in copies.values() for port in TWO_OUTPUT_ROWS]
+    assert len(set(outputs)) == len(outputs) and not set(outputs) & SUPPLY_NODES
+    assert [node for node in outputs if words.count(node) != 1] == ["victim0"]
+
+
+def two_output_row_fails(folder, monkeypatch, kind, change, words):
+    delta, glitch = TWO_OUTPUT_ROWS["COUT"]
+    if kind == "delta_delay":
+        delta = dict(delta, **change)
+    else:
+        glitch = dict(glitch, **change)
+    with pytest.raises(playback.PlaybackError, match=re.escape(words)):
+        rendered(folder, monkeypatch, TWO_OUTPUTS, TWO_CELL, *cell_case(TWO_CELL, delta, glitch))
+
+
+@pytest.mark.parametrize("kind, change, words", [
+    ("delta_delay", {"related_pin": "D"}, "pin D is not an input port of the cell"),
+    ("delta_delay", {"side": "B=1 D=0"}, "pin D is not an input port of the cell"),
+    ("delta_delay", {"output": "Q"}, "output Q is not a signal port of the cell"),
+    ("delta_delay", {"receiver_pin": "D"}, "pin D is not an input port of the cell"),
+    ("glitch_peak", {"side": "A=1 B=1 D=0"}, "pin D is not an input port of the cell"),
+    ("glitch_peak", {"output": "Q"}, "output Q is not a signal port of the cell"),
+    ("glitch_peak", {"receiver_pin": "D"}, "pin D is not an input port of the cell"),
+], ids=["related pin", "side pin", "output", "receiver pin", "glitch side pin", "glitch output", "glitch receiver pin"])
+def test_two_output_row_naming_a_pin_the_cell_lacks_fails(tmp_path, monkeypatch, kind, change, words):
+    two_output_row_fails(tmp_path, monkeypatch, kind, change, words)
+
+
+@pytest.mark.parametrize("kind, change, words", [
+    ("delta_delay", {"receiver_pin": "SUM"}, "receiver pin SUM is not one of the inputs the row names (A, B, CIN)"),
+    ("delta_delay", {"receiver_pin": "COUT"}, "pin COUT is not an input port of the cell"),
+    ("glitch_peak", {"side": "A=1 B=1", "receiver_pin": "CIN"},
+     "receiver pin CIN is not one of the inputs the row names (A, B)"),
+], ids=["other output", "measured output", "input the row leaves out"])
+def test_receiver_pin_outside_the_row_inputs_fails(tmp_path, monkeypatch, kind, change, words):
+    two_output_row_fails(tmp_path, monkeypatch, kind, change, words)
+
+
 # ngspice on clkinv_8
 
 DELTA_SAME = dict(DELTA_POINT, input_edge="fall", direction="same", place="steepest")

@@ -8,10 +8,10 @@ Every row describes the circuit it was simulated in, so a reader can build it ag
 
 | part | description |
 |---|---|
-| victim | the cell, with its related pin driven by a ramp of `victim_transition` between the rails and its other inputs held at `side`; a glitch victim holds every input at `side` |
+| victim | the cell, with its related pin driven by a ramp of `victim_transition` between the rails and its other inputs held at `side`; a glitch victim holds every input at `side`; any output but `output` is left open |
 | ramp | a Liberty transition between the slew thresholds `slew_lower` and `slew_upper` (fractions of the swing), so the full swing lasts transition / (slew_upper - slew_lower) |
 | net | N nodes from the driver's output (node 0) to the far end (node N-1); node k has `net_capacitance[k]` to ground, and `net_resistance[k-1]` joins nodes k-1 and k |
-| receivers | one `receiver_cell` on each of nodes 1 to N-1, on `receiver_pin`, its other inputs tied to ground and its output open |
+| receivers | one `receiver_cell` on each of nodes 1 to N-1, on `receiver_pin`, its other inputs tied to ground and every output open |
 | coupling | a capacitor of `coupling_split[k]` times `coupling_capacitance` from node k to the aggressor; the shares add up to 1 |
 | aggressor | an ideal ramp between the rails with transition `aggressor_transition` |
 | measured node | the receiver pin on node `receiver_node` |
