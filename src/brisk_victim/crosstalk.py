@@ -304,12 +304,16 @@ class CrosstalkStudy:
         input's."""
         if track.kind == "delta":
             polarity = "p" if track.output_edge == "rise" else "n"
-            skew = float(second) if kind == "anchor" else float(self.plain(track, coupling, second)[0])
+            if kind == "anchor":
+                skew, edge = float(second), None
+            else:
+                early, middle, late = (float(value[0]) for value in self.quiet_at(track, coupling))
+                skew, edge = float(second) + middle, (early, late)
             return CoupledPoint(
                 self.kit.name, self.corner_name, track.arc, track.input_edge, self.ramp(track.victim_transition),
                 track.net, self.table.inputs, self.setup.receiver_pin, self.receiver_capacitance, float(coupling),
                 self.ramp(track.aggressor_transition), skew, track.direction,
-                self.resistance(polarity, track.driver["conductance_ratio"]))
+                self.resistance(polarity, track.driver["conductance_ratio"]), edge)
         polarity = "p" if track.driver["level"] == 1 else "n"
         return GlitchPoint(
             self.kit.name, self.corner_name, self.cell, track.quiet.output, track.state, track.quiet, track.net,
@@ -1438,8 +1442,8 @@ def matches(point, study, track):
     if point["cell"] != study.cell:
         return False
     if track.kind == "glitch":
-        return point["kind"] == "glitch_peak" and point["side"] == side_text(track.state) \
-            and point["net"] == track.net.name
+        return point["kind"] == "glitch_peak" and point["output"] == track.quiet.output \
+            and point["side"] == side_text(track.state) and point["net"] == track.net.name
     return (point["kind"] == "delta_delay" and point["related_pin"] == track.arc.related_pin
             and point["output"] == track.arc.output and point["sense"] == track.arc.sense
             and point["side"] == side_text(track.arc.side) and point["input_edge"] == track.input_edge

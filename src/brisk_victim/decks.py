@@ -374,6 +374,17 @@ def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
     if SETTLE_CONSTANTS * constant > MAX_STEPS * fine:
         fine = constant / STEPS_PER_EDGE
     step = max(fine, stop / MAX_STEPS)
+
+    # the square resistance is a coarse upper guess, so where the anchors have measured the quiet victim's edge the
+    # stop is taken from it: a first-order edge spans ln(19) time constants from 5 to 95 %. On fa_1, whose decks
+    # hold eight copies of the cell, two thirds of the steps fell after both victims had settled
+    if point.quiet_edge is not None:
+        early, late = point.quiet_edge
+        if not (math.isfinite(early) and math.isfinite(late) and 0.0 <= early < late):
+            raise DeckError(f"{arc.label()}: quiet edge from {early} to {late} s is not an edge")
+        measured = (late - early) / math.log(19.0)
+        latest = max(ramp[-1][0], aggressor[-1][0], start + late)
+        stop = min(stop, (latest + SETTLE_CONSTANTS * measured) * 2 ** stretch)
     settle_time = stop - step
 
     ramp_words, params = ramp_text(ramp)

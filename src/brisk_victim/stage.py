@@ -70,7 +70,8 @@ class CoupledPoint:
 
     input_times and aggressor_times are the 11 level times of each ramp from its own 5 % point. skew is the
     aggressor's 50 % point less the victim input's 50 % point. cell_inputs lists the cell's input pins, which the
-    receivers (copies of the victim cell) tie to ground except for receiver_pin.
+    receivers (copies of the victim cell) tie to ground except for receiver_pin. quiet_edge, where given, holds the
+    quiet victim's 5 and 95 % points from the input's 5 % point, read from the track's anchor runs.
     """
     kit: str
     corner: str
@@ -86,6 +87,7 @@ class CoupledPoint:
     skew: float
     direction: str
     resistance: float
+    quiet_edge: tuple[float, float] | None = None
 
     def __post_init__(self):
         if self.direction not in DIRECTIONS:
