@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from brisk_victim import cli, crosstalk, decks, pending, switch
+from brisk_victim import cli, crosstalk, decks, pending, runner, switch
 from brisk_victim.crosstalk import CrosstalkError, Setup, judge, read_table
 from brisk_victim.kit import load_kit
 from brisk_victim.net import Net
@@ -316,6 +316,22 @@ def test_training_on_a_playback_point_is_refused(tmp_path):
     crosstalk.CrosstalkStudy.refuse_playback(study)
 
 
+
+@pytest.mark.parametrize("measured, other", [("COUT", "SUM"), ("SUM", "COUT")])
+def test_glitch_point_matches_only_its_own_output(measured, other):
+    # a cell of two outputs has a glitch track per output under the same side state and net
+    adder = "sky130_fd_sc_hd__fa_1"
+    study = FakeStudy()
+    study.cell = adder
+    state = (("A", 0), ("B", 0), ("CIN", 0))
+    point = {"cell": adder, "kind": "glitch_peak", "output": measured, "side": crosstalk.side_text(state),
+             "net": "short"}
+    net = Net("short", (1.5e-15, 2.5e-15), (40.0,))
+    tracks = {output: crosstalk.Track("glitch", net, 0, state=state, quiet=switch.Quiet(output, 0, "rise", "positive"))
+              for output in (measured, other)}
+    assert crosstalk.matches(point, study, tracks[measured])
+    assert not crosstalk.matches(point, study, tracks[other])
+
 def table_file(tmp_path, values, first=(1e-15, 2e-15), second=(0.0, 1e-10, 2e-10), drop=0):
     rows = []
     for i, coupling in enumerate(first):
@@ -480,6 +496,84 @@ def test_clean_coupled_decks_are_stepped_on_their_ramps(sky130, tmp_path):
                     for stretch in range(decks.MAX_DOUBLINGS + 1):
                         deck = decks.coupled_deck(sky130, "tt", point, study.prepared, stretch)
                         assert deck.step == pytest.approx(ramp_step(point, deck.stop), rel=1e-8), (cell, point)
+
+
+def measured_stop(deck, early, late):
+    """Six time constants of the quiet victim's measured edge after the latest of both ramps and its 95 % point."""
+    params = dict(deck.params)
+    ends = [float(params[max((name for name in params if name.startswith(prefix)),
+                             key=lambda name: int(name[len(prefix):]))]) for prefix in ("tin", "tag")]
+    latest = max(*ends, deck.origin + late)
+    return latest + decks.SETTLE_CONSTANTS * (late - early) / math.log(19.0)
+
+
+@pytest.mark.parametrize("skew, latest", [(4e-10, "aggressor"), (-3e-10, "victim")])
+def test_coupled_stop_from_the_measured_quiet_edge(sky130, tmp_path, skew, latest):
+    # an aggressor that ends after the quiet victim's 95 % point sets the stop, and one that ends before it does not
+    path = cut_cell(sky130, AOI, tmp_path)
+    point = coupled_point(sky130, coupling=4e-15, skew=skew)
+    coarse = decks.coupled_deck(sky130, "tt", point, path)
+    early, late = 60e-12, 260e-12
+    deck = decks.coupled_deck(sky130, "tt", replace(point, quiet_edge=(early, late)), path)
+    params = dict(deck.params)
+    aggressor_end = float(params["tag12"])
+    assert (aggressor_end > deck.origin + late) == (latest == "aggressor")
+    assert deck.stop == pytest.approx(measured_stop(deck, early, late), rel=1e-8)
+    assert deck.stop < coarse.stop / 2
+    assert deck.step == coarse.step
+    assert float(params["settle_time"]) == pytest.approx(deck.stop - deck.step, rel=1e-8)
+    stretched = decks.coupled_deck(sky130, "tt", replace(point, quiet_edge=(early, late)), path, stretch=2)
+    assert stretched.stop == pytest.approx(4 * deck.stop, rel=1e-8) and stretched.step == deck.step
+
+
+def test_coupled_stop_never_passes_the_coarse_stop(sky130, tmp_path):
+    path = cut_cell(sky130, AOI, tmp_path)
+    point = coupled_point(sky130, coupling=4e-15)
+    coarse = decks.coupled_deck(sky130, "tt", point, path)
+    # an edge just long enough to reach the coarse stop, and one just longer
+    early = 60e-12
+    span = (coarse.stop - coarse.origin - early) / (1 + decks.SETTLE_CONSTANTS / math.log(19.0))
+    under = decks.coupled_deck(sky130, "tt", replace(point, quiet_edge=(early, early + span * 0.999)), path)
+    over = decks.coupled_deck(sky130, "tt", replace(point, quiet_edge=(early, early + span * 1.001)), path)
+    assert under.stop < coarse.stop and over.stop == coarse.stop
+
+
+@pytest.mark.parametrize("edge", [(2.6e-10, 6e-11), (6e-11, 6e-11), (-1e-12, 2.6e-10), (float("nan"), 2.6e-10),
+                                  (6e-11, float("inf"))])
+def test_garbled_quiet_edge_is_refused(sky130, tmp_path, edge):
+    path = cut_cell(sky130, AOI, tmp_path)
+    with pytest.raises(decks.DeckError, match="quiet edge"):
+        decks.coupled_deck(sky130, "tt", replace(coupled_point(sky130), quiet_edge=edge), path)
+
+
+def test_points_carry_the_quiet_edge_of_their_coupling(anchored):
+    study, track = anchored
+    # a third of the way from 1.5 to 6 fF between the anchors
+    point = study.point(track, 3e-15, 30e-12)
+    assert point.quiet_edge == pytest.approx((90e-12 + 110e-12 / 3, 260e-12 + 340e-12 / 3), rel=1e-12)
+    assert study.point(track, 3e-15, 0.0, "anchor").quiet_edge is None
+
+
+@pytest.mark.ngspice
+def test_measured_stop_gives_the_coarse_stop_crossings(sky130, tmp_path):
+    # second simulation: the same point at the coarse stop and at the stop of its own quiet edge
+    study = crosstalk.CrosstalkStudy(sky130, "tt", AOI, build_root=tmp_path / "study")
+    study.receiver_capacitance = 2e-15
+    track = next(track for track in study.tracks if track.kind == "delta" and track.net.name == "long"
+                 and track.direction == "opposite")
+    anchor = study.point(track, 10e-15, 0.0, "anchor")
+    (first, _, _), = runner.simulate_points(sky130, "tt", [anchor], [study.prepared], decks.coupled_deck,
+                                            decks.read_coupled, cache=None, run_root=tmp_path / "anchor", jobs=1)
+    early, middle, late = first["quiet"]
+    point = replace(anchor, skew=middle + 50e-12)
+    shortened = replace(point, quiet_edge=(early, late))
+    assert decks.coupled_deck(sky130, "tt", shortened, study.prepared).stop < \
+        decks.coupled_deck(sky130, "tt", point, study.prepared).stop / 2
+    results = runner.simulate_points(sky130, "tt", [point, shortened], [study.prepared] * 2, decks.coupled_deck,
+                                     decks.read_coupled, cache=None, run_root=tmp_path / "runs", jobs=2)
+    (coarse, _, _), (measured, _, _) = results
+    assert measured["delta"] == pytest.approx(coarse["delta"], abs=0.1e-12)
+    assert measured["quiet"] == pytest.approx(coarse["quiet"], abs=0.1e-12)
 
 
 def test_skew_places_the_aggressor(sky130, tmp_path):
