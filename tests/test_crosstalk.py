@@ -289,6 +289,32 @@ def test_playback_points_take_tables_left_out_for_a_playback_miss(tmp_path, monk
     assert "built at abc1234" in target.read_text().splitlines()[0]
 
 
+
+def test_playback_points_of_one_victim_keep_the_others(tmp_path, monkeypatch):
+    folder = tmp_path / "xtalk" / "sky130hd" / "tt"
+    folder.mkdir(parents=True)
+    (folder / f"{AOI}.json").write_text('{"commit": "def5678", "tracks": []}')
+    monkeypatch.setattr(crosstalk, "read_tables", lambda path: {})
+    monkeypatch.setattr(cli.playback, "choose", lambda found, held_out: [delta_point(cell=AOI, place="steepest")])
+    target = point_file(tmp_path, [delta_point(place="steepest"), delta_point(cell=AOI, place="held-out"),
+                                   delta_point(place="review node", skew="3e-11")])
+    monkeypatch.setattr(cli, "playback_path", lambda kit_name: target)
+    listed = tmp_path / "pending"
+    listed.write_text("")
+    arguments = ["--build", str(tmp_path), "--pending", str(listed), "playback-points", "--kit", "sky130hd",
+                 "--corner", "tt"]
+    assert cli.main(arguments + ["--cell", AOI]) == 0
+    rows = crosstalk.committed_points(target)
+    assert [(row["cell"], row["place"]) for row in rows] == [(INVERTER, "steepest"), (AOI, "steepest"),
+                                                             (INVERTER, "review node")]
+    note = target.read_text().splitlines()[0]
+    assert f"--cell {AOI}" in note and "built at def5678" in note and f"the points of {INVERTER} are carried" in note
+
+    # a cell that is not a victim is refused and leaves the list as it was
+    before = target.read_text()
+    assert cli.main(arguments + ["--cell", "sky130_fd_sc_hd__buf_1"]) == 1
+    assert target.read_text() == before
+
 class FakeStudy:
     cell = INVERTER
     points = crosstalk.CrosstalkStudy.points

@@ -1815,8 +1815,8 @@ def point_row(row, coupling, second, place):
             "place": place}
 
 
-def review_points(path):
-    """The rows of a committed point list placed at the review's nodes and beside them, as they stand."""
+def committed_points(path):
+    """The rows of a committed point list as they stand; a missing list holds none."""
     path = Path(path)
     if not path.is_file():
         return []
@@ -1824,7 +1824,12 @@ def review_points(path):
     rows = list(csv.DictReader(lines))
     if rows and set(rows[0]) != set(POINT_COLUMNS):
         raise CrosstalkError(f"{path}: columns differ from the point list's")
-    return [row for row in rows if row["place"].startswith("review")]
+    return rows
+
+
+def review_points(path):
+    """The rows of a committed point list placed at the review's nodes and beside them, as they stand."""
+    return [row for row in committed_points(path) if row["place"].startswith("review")]
 
 
 def write_points(path, points, note):
