@@ -164,7 +164,7 @@ The crosstalk study characterises a victim cell on a pi net with a coupled aggre
 | decks/coupled.sp | two identical victims driven by the same ramp in one transient, each on its own copy of the net with its receivers; one net's coupling capacitors go to the aggressor ramp, the other's to a source held at the aggressor's initial level | last 50 % crossing of both receiver pins in the output's direction, first 50 % crossing of the coupled one, the quiet one's 5 and 95 % points, and both pins at the stop time |
 | decks/glitch.sp | one victim with every input held, on its net, coupled to the aggressor ramp | the receiver pin before the aggressor starts and at the stop time; in the control block, its extreme and the two crossings of half the peak |
 
-The receivers are copies of the victim cell on one of its inputs (the receiver pin), with the other inputs at ground and the outputs open, so the playback bench needs only the one netlist that signoff supplies. The coupled and the quiet victim share their inputs and supplies, and any output but the measured one is left open on a node of each copy's own. Delta delay and glitch are measured at the receiver pin on the far node, and every row names that pin and node. The coupling capacitance is split evenly over the net's nodes. Delta delay is the coupled victim's last 50 % crossing less the quiet victim's. A point settles when both receiver pins end within 2 % of the final rail, or for a glitch when the pin is back within 2 % of its quiet level, which must lie within 10 % of the rail that the switch-level evaluation gives. The stop time is that of the stage deck with the net's resistance added to the driver's and the net's capacitance, the receivers' pin capacitance and the coupling capacitance added to the load, all taken from the values as rendered.
+The receivers are copies of the victim cell on one of its inputs (the receiver pin), with the other inputs at ground and the outputs open, so the playback bench needs only the one netlist that signoff supplies. The coupled and the quiet victim share their inputs and supplies, and any output but the measured one is left open on a node of each copy's own. Delta delay and glitch are measured at the receiver pin on the far node, and every row names that pin and node. The coupling capacitance is split evenly over the net's nodes. Delta delay is the coupled victim's last 50 % crossing less the quiet victim's. A point settles when both receiver pins end within 2 % of the final rail, or for a glitch when the pin is back within 2 % of its quiet level, which must lie within 10 % of the rail that the switch-level evaluation gives. The coarse stop time is that of the stage deck with the net's resistance added to the driver's and the net's capacitance, the receivers' pin capacitance and the coupling capacitance added to the load, all taken from the values as rendered, and the step is set from it. Every coupled run but an anchor run stops earlier where the track's anchors give a shorter time: six time constants after the latest of the two ramps' ends and the quiet victim's 95 % point, where the time constant is the quiet victim's 5 to 95 % span at that coupling (read between the anchors) divided by ln 19, as for a first-order edge. The square resistance is a deliberately high guess, so on fa_1 the coarse stop lay 3 to 5 times beyond the quiet victim's 95 % point at the largest coupling. Probe runs on this machine (not committed) simulated points at the largest and a quarter of the largest coupling and 5 skews at both stops, 36 on fa_1's long net, 111 on its short net, 205 on a21oi_1 and 79 on clkinv_8, before they were stopped. Every run settled at the shorter stop with the same last 50 % crossing to the six digits ngspice prints. The summed stop times came to 0.50, 0.63, 0.42 and 0.95 of the coarse ones and the CPU seconds to 0.62, 0.83, 0.74 and 0.96, with other jobs on the machine. A test runs one a21oi_1 point at both stops.
 
 The tables of kits/sky130hd.toml are these. The coupling range is a rule of the net, so every victim on a net has the same one.
 
@@ -254,7 +254,7 @@ Each table starts from 4 couplings spaced evenly in logarithm over its net's ran
 
 ### Playback and faults
 
-`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a cliff, for each side on that side's own grid: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, beside the cliff on the largest coupling row and on the nose's row or the first row above it, half-way from the cliff to the next skew value of that side, and the held-out location of the table with the largest model error. A point of a side is written at its skew from the quiet victim, the skew on the side's own axis plus that side's end of the bracket read linearly between rows, and is kept only inside the window where `cliff.reading` reads it on that side, so no point lies inside a bracket and a held-out location counts for the side it reads. A point on a grid node or in a cell whose corners differ by no more than the bound checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, sharing with the study only the readers' rule, src/brisk_victim/cliff.py, which it loads by its path) simulates each point with the netlist and models that signoff supplies, reads the table by that rule, takes the side of the cliff that its own run shows from the run's last crossing against the aggressor's 50 % point, judges a point inside a bracket at the value of that side, counts a point whose run shows the other side than the table reads outside the bracket as a side miss, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps), the count of side misses and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a cliff, for each side on that side's own grid: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, beside the cliff on the largest coupling row and on the nose's row or the first row above it, half-way from the cliff to the next skew value of that side, and the held-out location of the table with the largest model error. A point of a side is written at its skew from the quiet victim, the skew on the side's own axis plus that side's end of the bracket read linearly between rows, and is kept only inside the window where `cliff.reading` reads it on that side, so no point lies inside a bracket and a held-out location counts for the side it reads. A point on a grid node or in a cell whose corners differ by no more than the bound checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. With `--cell CELL` it chooses the points of the named victims only and carries the committed points of the others over as they stand, and the list's first line names both. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, sharing with the study only the readers' rule, src/brisk_victim/cliff.py, which it loads by its path) simulates each point with the netlist and models that signoff supplies, leaving every output of a victim copy or a receiver open on a node of its own but the measured one (the inputs of a cell are the pins that the table row names), reads the table by that rule, takes the side of the cliff that its own run shows from the run's last crossing against the aggressor's 50 % point, judges a point inside a bracket at the value of that side, counts a point whose run shows the other side than the table reads outside the bracket as a side miss, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps), the count of side misses and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
 
 A table that signoff/pending leaves out is still written, to CELL.left-out.csv beside the victim's tables and in the same format, which only the playback bench reads. The bench plays back the committed points of a table whose row starts with "misses at playback" from that file and keeps them out of its spec figures. For each such table it prints a line of the form `left-out table KEY: worst R of its bound over N points`, with R the worst error over max(5 %, 2 ps) for delta delay or over 30 mV for glitch peak, and writes the same figures (key, kind, points, worst_ratio) to left-out.csv in its sign-off folder (build/signoff/NAME/spec/BENCH/CORNER/). `brisk-victim pending --signoff build/signoff/NAME` fails when such a table is at or below 1.0 of its bound, when a table left out for a held-out miss passed its gate in the victim's results (build/xtalk/KIT/CORNER/CELL.json), and when a figure or verdict that it must read is missing or garbled, so that no row stands on a table that has come within its bound. It checks the build that made those tables. `make test-whole` checks every row, and `make test`, whose build and sign-off take only the kit's sample of victims, prints the rows of the other victims as not checked by this sample.
 
