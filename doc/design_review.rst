@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, L1 to L8 from the building of the six-cell sky130 library, N1 to N8 and K1 to K5 from the review of the crosstalk repair and the six-cell library, and W1 from the building of the node judge. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, L1 to L8 from the building of the six-cell sky130 library, L9 to L11 from the crosstalk study of fa_1, N1 to N8 and K1 to K5 from the review of the crosstalk repair and the six-cell library, and W1 from the building of the node judge. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -457,6 +457,27 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - None in this change. Each table is left out by its key with a row that names the miss at playback, and the bench judges the written tables only. The held-out gate has no point on the steepest intervals that the playback points take.
      - the spec rows of ``signoff run signoff/sky130hd.toml``, the rows of signoff/pending
      - open (signoff/pending)
+   * - L9
+     - coupled runs spend most of their steps after both victims have settled
+     - The stop time of a coupled deck rests on the kit's square resistance, a deliberately high guess. On fa_1 it lay 3 to 5 times beyond the quiet victim's 95 % point at the largest coupling (5.12 ns against 1.12 ns on A to COUT rising, long net), and with eight copies of the cell in each deck those steps are what the study's CPU seconds are made of.
+     - low
+     - Every coupled run but an anchor run stops at most six time constants of the quiet victim's own edge after the latest of the two ramps' ends and its 95 % point, the time constant taken from the anchors' 5 to 95 % span at the run's coupling over ln 19. The step is still set from the coarse time scale, so a run that settles gives the crossings it gave before. Probe runs of 431 points on fa_1, a21oi_1 and clkinv_8 at both stops settled at the shorter stop with the same last crossing to six digits, and the clkinv_8 study of scratch build f1 made the same 834 runs with the same worst errors (0.59, 0.34, 0.48) as scratch build tw2 of commit a302891.
+     - tests/test_crosstalk.py::test_coupled_stop_from_the_measured_quiet_edge, ::test_coupled_stop_never_passes_the_coarse_stop, ::test_garbled_quiet_edge_is_refused, ::test_points_carry_the_quiet_edge_of_their_coupling, ::test_measured_stop_gives_the_coarse_stop_crossings (a second simulation at the coarse stop)
+     - fixed
+   * - L10
+     - the playback bench cannot play back a victim of two outputs
+     - The bench's victim copies raised "neither driven nor held" on fa_1's second output, and its receivers tied every port but the receiver pin and the measured output to ground, which would have shorted a receiver's other output.
+     - medium
+     - The inputs of a cell are the pins that the table row names. Every other signal port of a victim copy or a receiver is an output and is left open on a node of that copy's own, and a receiver pin that is not one of those inputs is refused. Decks of one-output cells render exactly as before, compared with their committed text.
+     - tests/test_playback.py::test_decks_of_one_output_cells_are_unchanged, ::test_other_output_of_a_two_output_cell_is_open_in_the_delta_deck, ::test_other_output_of_a_two_output_cell_is_open_in_the_glitch_deck, ::test_two_output_row_naming_a_pin_the_cell_lacks_fails, ::test_receiver_pin_outside_the_row_inputs_fails
+     - fixed
+   * - L11
+     - a glitch playback point matches the glitch track of the other output
+     - The study matched a committed glitch point to a track by kind, side state and net, not by output, so on fa_1 a SUM point would also have matched the COUT track of the same state and net. The study would then refuse a training run there as a playback point's, or drop that node from the other output's judged nodes.
+     - medium
+     - A glitch point matches only the track of its own output.
+     - tests/test_crosstalk.py::test_glitch_point_matches_only_its_own_output (both orders)
+     - fixed
    * - N1
      - the coupling fault of the architecture's table is not built and not listed
      - tests/faults/coupling_x2.patch scaled the coupling by 2 in place of 1000, because at 1000 every coupled run of clkinv_8 took the 5000-step cap at 7.1 CPU s and the rebuild more than 3700 s on two cores, and signoff/pending had no row for the fault as named.
