@@ -15,7 +15,7 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 
 `make test-whole` does what `make test` does for every victim, with `signoff run signoff/sky130hd.toml`, outside CI, because the whole crosstalk study does not fit CI's two-core budget (doc/budget.md). Its checks include those marked `whole`, which read the tables of victims outside the sample.
 
-`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|map|xtalk|report|xtalk-report|pending|release`. `brisk-victim report --signoff build/signoff/sky130hd-sample` also writes the kit median that signoff measured on the same build, with a median per cell. `brisk-victim map` (`make map`) maps designs/adder4_mux.v with Yosys onto the written library through Yosys's default ABC script and times it with OpenSTA, and fails on an unmapped cell or on any warning or error but the two notes of ABC that the Method document lists with their reasons. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, and the study refuses to train on any of them. `brisk-victim xtalk` exits 3 when it has written every table but a table misses its gate without a pending row, or a row leaves out a table that passes, and 1 on an error that stopped it.
+`KIT`, `CORNER` and `JOBS` select the kit, the corner and the number of parallel ngspice runs (default: all cores). Single steps run as `.venv/bin/brisk-victim characterise|liberty|map|xtalk|report|xtalk-report|pending|release`. `brisk-victim report --signoff build/signoff/sky130hd-sample` also writes the kit median that signoff measured on the same build, with a median per cell. `brisk-victim map` (`make map`) maps designs/adder4_mux.v with Yosys onto the written library through Yosys's default ABC script and times it with OpenSTA, and fails on an unmapped cell or on any warning or error but the two notes of ABC that the Method document lists with their reasons. `brisk-victim playback-points` chooses the committed playback points (benches/xtalk_points_sky130hd.csv) from a build, with `--cell CELL` those of one victim while the others' committed points stand, and the study refuses to train on any of them. `brisk-victim xtalk` exits 3 when it has written every table but a table misses its gate without a pending row, or a row leaves out a table that passes, and 1 on an error that stopped it.
 
 The cost of a study is measured outside CI by `.venv/bin/brisk-victim benchmark --kit sky130hd --corner tt --jobs 8 --repeats 2 --per-process`. It runs a brute-force sweep of the same cells (`brisk-victim sweep`, the kit grid refined from its own runs) and `characterise`, alternating, each from an empty cache, and writes runs, CPU seconds and their ratios to reports/benchmark_sky130hd_tt.md. The crosstalk tables have their own sweep, `brisk-victim xtalk-sweep`, whose runs and CPU seconds `brisk-victim xtalk-report` sets beside the study's in reports/xtalk_sky130hd_tt.md.
 
