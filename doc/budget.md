@@ -2,19 +2,19 @@
 
 CI must end within 60 minutes on a two-core machine, with at least 10 minutes in reserve. The whole crosstalk study does not fit that budget (design review, X18), so CI builds a fixed sample. `make test` builds the whole timing library of sky130_fd_sc_hd at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), the crosstalk tables of the kit's sample of victims (`sample` in kits/sky130hd.toml, clkinv_8 alone) and signs them off with signoff/sky130hd-sample.toml, whose two crosstalk faults are planted on clkinv_8. `make test-whole` builds every victim and signs off with signoff/sky130hd.toml, by command and outside CI.
 
-The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit a302891 (the cliff search), with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while `make test-whole` ran on the machine's other six cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS. The columns before it are the same run of commits 05e9260 and 92a83ca.
+The table gives the wall time of every step of `make test` in one clean-clone `.ci/run` of commit a302891 (the cliff search), with an empty cache, an empty HOME and CI set, pinned to two cores with `taskset -c 0,1` while `make test-whole` ran on the machine's other six cores. Each step is timed by the files it wrote and by signoff's own figures. The run ended in SIGNOFF PASS. The columns before it are the same run of commits 05e9260 and 92a83ca, and the last is that of commit 56e7965 (the coupled deck's stop from the anchors), pinned to cores 0 and 1 while the crosstalk study of fa_1 ran at six jobs on the other six (scratch build f1), with steps timed from the files they wrote. It took 47 minutes, 13 minutes inside the budget, so its reserve of 10 minutes held. Its timing study, whose code did not change, took 1165 s against 950 s, so the six ngspice jobs beside it weighed more than the whole build beside the run of a302891, and its crosstalk study of clkinv_8 made the same 834 runs in 922 CPU s.
 
-| step | make target | wall s at 05e9260 | wall s at 92a83ca | wall s at a302891 |
-|---|---|---|---|---|
-| virtual environment and install | setup | 41 | 26 | 45 |
-| unit tests (pytest -m "not built") | unit | 128 | 74 | 158 |
-| characterisation of the six cells from an empty cache, model fits included | characterise | 934 | 602 | 950 |
-| Liberty writing with grid refinement and the held-out gate | liberty | 7 | 6 | 8 |
-| crosstalk study of clkinv_8 from an empty cache, its node judge, tables and their gate | xtalk-sample | 413 | 343 | 469 |
-| hand checks and the mapping on the built library and tables (pytest -m "built and not whole") | check | 54 | 39 | 70 |
-| `signoff run signoff/sky130hd-sample.toml`, with the playback bench and the four fault rebuilds (faults 698 s, 437 s and 879 s) | signoff-sample | 736 | 464 | 928 |
-| pending list and its check | pending | 3 | 3 | 4 |
-| total | test | 2316 | 1557 | 2632 |
+| step | make target | wall s at 05e9260 | wall s at 92a83ca | wall s at a302891 | wall s at 56e7965 |
+|---|---|---|---|---|---|
+| virtual environment and install | setup | 41 | 26 | 45 | 61 |
+| unit tests (pytest -m "not built") | unit | 128 | 74 | 158 | 186 |
+| characterisation of the six cells from an empty cache, model fits included | characterise | 934 | 602 | 950 | 1165 |
+| Liberty writing with grid refinement and the held-out gate | liberty | 7 | 6 | 8 | 7 |
+| crosstalk study of clkinv_8 from an empty cache, its node judge, tables and their gate | xtalk-sample | 413 | 343 | 469 | 521 |
+| hand checks and the mapping on the built library and tables (pytest -m "built and not whole") | check | 54 | 39 | 70 | 100 |
+| `signoff run signoff/sky130hd-sample.toml`, with the playback bench and the four fault rebuilds (faults 698 s, 437 s, 879 s and 724 s) | signoff-sample | 736 | 464 | 928 | 776 |
+| pending list and its check | pending | 3 | 3 | 4 | 3 |
+| total | test | 2316 | 1557 | 2632 | 2819 |
 
 The run of a302891 took 44 minutes, 16 minutes inside the budget and 6 minutes beyond its reserve of 10. The timing study, whose code did not change, took 950 s against 602 s at 92a83ca, so the load of the whole build beside it weighed more on this run, and the totals do not measure the change against each other. The crosstalk study of clkinv_8 made 834 runs in 848 CPU s, of them 156 in the scans at the largest coupling (its four opposite-aggressor tracks have no cliff, because their step stays within the bound on every start row) and 103 node runs, against 850 runs and 626 CPU s at 92a83ca. The coupling_x2 rebuild made 647 runs in 1119 CPU s and 833 s of wall time, against 620 runs, 938 CPU s and 666 s at 05e9260, and it sets the length of the faults check. The run of commit efc04a6, with clkinv_8 and a21oi_1 alone, took 1363 s (characterise 113 s, faults 610 s).
 
@@ -25,7 +25,7 @@ The library grows from clkinv_8 and a21oi_1 to six cells with mux2_2, fa_1, nand
 The counted build, scratch build b6, characterised the six cells from an empty folder on two jobs at the code of this change, while four other ngspice jobs ran on the same eight cores.
 
 | cell | tracks | timing runs | held-out runs | stopped by the rule | CPU s | wall s at 2 jobs |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__clkinv_8 | 2 | 96 | 24 | 0 of 2 | 61 | 42 |
 | sky130_fd_sc_hd__a21oi_1 | 10 | 452 | 120 | 6 of 10 | 111 | 73 |
 | sky130_fd_sc_hd__mux2_2 | 12 | 562 | 144 | 10 of 12 | 240 | 144 |
@@ -41,7 +41,7 @@ The characterise step of CI therefore grows from 113 s to about 910 s, and its f
 The study was built at six jobs on six cores of its own from an empty build folder with the code of commit 9b55a6e (scratch build b12). Runs are counted by kind. Training and held-out runs include the runs that failed to settle and were run again with a longer stop, and break-search runs include the scans at the largest coupling and every row below and between.
 
 | cell | delta-delay tracks | glitch tracks | anchor | window | break search | training and held-out, delta delay | glitch | pin | runs | CPU s | wall s at 6 jobs |
-|---|---|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__clkinv_8 | 8 | 4 | 16 | 8 | 176 | 264 | 234 | 1 | 699 | 835 | 238 |
 | sky130_fd_sc_hd__a21oi_1 | 40 | 16 | 80 | 40 | 1353 | 3242 | 624 | 1 | 5340 | 3574 | 923 |
 
@@ -84,7 +84,7 @@ A coupled deck holds the coupled and the quiet victim, each with a receiver on e
 signoff copies the project with its build for each fault and runs the fault's build there, and a cache key holds no build folder (design review, X11), so each rebuild runs only the decks that its patch changes. The crosstalk faults are planted on clkinv_8's crosstalk, the length fault on clkinv_8's prepared netlist (one file per cell, design review DR6) and the edge swap on the Liberty assembly of mux2_2.
 
 | fault | runs in its build | of the clean study's | CPU s | build wall s | where the time goes |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | coupling_x2 | 620 | 693 | 938 | 666 | every coupled run, all of which the patch changes, and every model fit of the cell again |
 | glitch_polarity | 234 | 693 | 176 | 242 | the 4 glitch tracks' runs, whose aggressor edge the patch flips |
 | clkinv_8_pulldown_length | 96 | 96 | 79 | 121 | every timing run of clkinv_8, whose prepared netlist the patch changes, its fits, and the library |
