@@ -447,7 +447,7 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - the crosstalk study of fa_1 does not fit any budget
      - A coupled deck of fa_1 holds eight copies of the cell, and its runs took 3.9 CPU s each (scratch build xf, 3997 runs on four jobs in 65 minutes), against 0.89 CPU s for mux2_2 and 0.67 for a21oi_1. At about 17,900 runs the study would take about 19 CPU hours. The playback bench also refuses a victim with a second output, which it does not drive.
      - medium
-     - None in this change. fa_1 is left off the crosstalk victims, and the row names its measured cost.
+     - The playback bench plays back a victim of two outputs (L10), and a coupled run stops six measured time constants after the last edge (L9), which took fa_1's runs to 2.08 CPU s each in scratch build f1. In its first 3 hours on six jobs its study made about 16,800 runs without yet writing its tables, so fa_1 is still left off the crosstalk victims and its row names the measured cost.
      - the CI budget document (The four sky130 victims)
      - open (release1:crosstalk:sky130_fd_sc_hd__fa_1)
    * - L8

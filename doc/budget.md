@@ -79,6 +79,8 @@ At a21oi_1's runs per track (81 training and held-out runs per delta-delay track
 
 A coupled deck holds the coupled and the quiet victim, each with a receiver on every node past its own, so a deck of fa_1 holds eight copies of that cell of 28 devices. Its runs took 3.9 CPU s each in scratch build xf, which was stopped after 3997 runs in 65 minutes on four jobs when its decks were found to join the two copies' SUM outputs (design review, L6). At that rate fa_1's 17,900 runs come to about 19 CPU hours, about 10 hours on two cores, and fa_1 stays off the victims until that cost is cut (release1:crosstalk:sky130_fd_sc_hd__fa_1 in signoff/pending). With one delta-delay model per track and side, no model comes near the training cap of 5000 points.
 
+With the coupled deck's stop taken from the anchors (commit 3d5b652, Method, section Crosstalk), a study of fa_1 as a victim with CIN as its receiver pin ran in scratch build f1 on six jobs pinned to six cores, at the lowest priority while the other three victims were built again beside it and at normal priority after. Its coupled and glitch runs took 2.08 CPU s each over 8664 runs whose batches were timed to their end, against 3.9 before. In its first 3 hours it made about 16,800 runs without yet writing its tables, counted as the entries of the build's cache less the runs that the other three victims' studies count (a21oi_1's from scratch build tw2, because its study in f1 was started twice). That is past the 15,300 runs of mux2_2's runs per track in tw2 (87) over fa_1's 176 tracks, and a21oi_1's (127) give 22,300, about 13 CPU hours at that rate and more than 2 hours on six jobs before the serial fits and tables, which grow with the tracks. The study of fa_1 therefore needs a build of its own that starts with the working session, and it stays listed (release1:crosstalk:sky130_fd_sc_hd__fa_1).
+
 ## Faults
 
 signoff copies the project with its build for each fault and runs the fault's build there, and a cache key holds no build folder (design review, X11), so each rebuild runs only the decks that its patch changes. The crosstalk faults are planted on clkinv_8's crosstalk, the length fault on clkinv_8's prepared netlist (one file per cell, design review DR6) and the edge swap on the Liberty assembly of mux2_2.
