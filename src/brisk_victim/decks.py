@@ -377,7 +377,7 @@ def coupled_deck(kit, corner_name, point, cell_file, stretch=0):
 
     # the square resistance is a coarse upper guess, so where the anchors have measured the quiet victim's edge the
     # stop is taken from it: a first-order edge spans ln(19) time constants from 5 to 95 %. On fa_1, whose decks
-    # hold eight copies of the cell, two thirds of the steps fell after both victims had settled
+    # hold eight copies of the cell, most of the steps fell after both victims had settled
     if point.quiet_edge is not None:
         early, late = point.quiet_edge
         if not (math.isfinite(early) and math.isfinite(late) and 0.0 <= early < late):
