@@ -646,6 +646,24 @@ def check_pins(ports, supplies, output, pins, where):
             raise PlaybackError(f"{where}: pin {pin} is not an input port of the cell")
 
 
+def cell_inputs(rows, where):
+    """The cell's inputs: every pin that its table rows name as a related pin or in a side state."""
+    inputs = set()
+    for row in rows:
+        text = row["text"]
+        if text.get("related_pin"):
+            inputs.add(text["related_pin"])
+        inputs.update(parse_side(text["side"], f"{where}:{row['line']}"))
+    return inputs
+
+
+def check_inputs(inputs, setting, where):
+    # a row that leaves out an input would leave it open as if it were an output
+    if inputs != setting["inputs"]:
+        raise PlaybackError(f"{where}: the row names inputs {', '.join(sorted(inputs))}, where the cell's tables name "
+                            f"{', '.join(sorted(setting['inputs']))}")
+
+
 def check_receiver(pin, inputs, where):
     if pin not in inputs:
         raise PlaybackError(f"{where}: receiver pin {pin} is not one of the inputs the row names "
@@ -702,6 +720,7 @@ def delta_deck(job, setting, stretch):
     inputs = {related, *point.side}
     check_pins(ports, supplies, output, [row["text"]["receiver_pin"]], where)
     check_receiver(row["text"]["receiver_pin"], inputs, where)
+    check_inputs(inputs, setting, where)
     net_shape(row, f"table row at line {row['line']}")
     input_edge, output_edge = point.row["input_edge"], row["text"]["output_edge"]
     aggressor_edge = output_edge if point.row["direction"] == "same" else flip(output_edge)
@@ -739,6 +758,7 @@ def glitch_deck(job, setting, stretch):
     inputs = set(point.side)
     check_pins(ports, supplies, output, [row["text"]["receiver_pin"]], where)
     check_receiver(row["text"]["receiver_pin"], inputs, where)
+    check_inputs(inputs, setting, where)
     net_shape(row, f"table row at line {row['line']}")
     rising = row["text"]["quiet_level"] == "0"
 
@@ -1022,6 +1042,9 @@ def plan(arguments, setting):
     folder = Path(arguments.tables) / setting["corner"]
     written_path, left_out_path = folder / f"{cell}.csv", folder / f"{cell}.left-out.csv"
     tables = {written_path: read_table_rows(written_path, setting["kit"], setting["corner"], cell)}
+    # a pin that the netlist lacks is reported on its own row
+    ports = set(setting["ports"]) - set(setting["supplies"])
+    setting["inputs"] = cell_inputs(tables[written_path], written_path) & ports
     jobs, skipped = [], []
     for point in points:
         where = f"{arguments.points}:{point.line}"
