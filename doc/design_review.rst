@@ -468,8 +468,8 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - the playback bench cannot play back a victim of two outputs
      - The bench's victim copies raised "neither driven nor held" on fa_1's second output, and its receivers tied every port but the receiver pin and the measured output to ground, which would have shorted a receiver's other output.
      - medium
-     - The inputs of a cell are the pins that the table row names. Every other signal port of a victim copy or a receiver is an output and is left open on a node of that copy's own, and a receiver pin that is not one of those inputs is refused. Decks of one-output cells render exactly as before, compared with their committed text.
-     - tests/test_playback.py::test_decks_of_one_output_cells_are_unchanged, ::test_other_output_of_a_two_output_cell_is_open_in_the_delta_deck, ::test_other_output_of_a_two_output_cell_is_open_in_the_glitch_deck, ::test_two_output_row_naming_a_pin_the_cell_lacks_fails, ::test_receiver_pin_outside_the_row_inputs_fails
+     - The inputs of a cell are the pins that the table row names. Every other signal port of a victim copy or a receiver is an output and is left open on a node of that copy's own. A receiver pin that is not one of those inputs is refused, and so is a row that leaves out one of the inputs that the cell's tables name, which would otherwise be left open as if it were an output. Decks of one-output cells render exactly as before, compared with their committed text.
+     - tests/test_playback.py::test_decks_of_one_output_cells_are_unchanged, ::test_other_output_of_a_two_output_cell_is_open_in_the_delta_deck, ::test_other_output_of_a_two_output_cell_is_open_in_the_glitch_deck, ::test_two_output_row_naming_a_pin_the_cell_lacks_fails, ::test_receiver_pin_outside_the_row_inputs_fails, ::test_row_that_leaves_out_an_input_fails
      - fixed
    * - L11
      - a glitch playback point matches the glitch track of the other output

@@ -254,7 +254,7 @@ Each table starts from 4 couplings spaced evenly in logarithm over its net's ran
 
 ### Playback and faults
 
-`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a cliff, for each side on that side's own grid: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, beside the cliff on the largest coupling row and on the nose's row or the first row above it, half-way from the cliff to the next skew value of that side, and the held-out location of the table with the largest model error. A point of a side is written at its skew from the quiet victim, the skew on the side's own axis plus that side's end of the bracket read linearly between rows, and is kept only inside the window where `cliff.reading` reads it on that side, so no point lies inside a bracket and a held-out location counts for the side it reads. A point on a grid node or in a cell whose corners differ by no more than the bound checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. With `--cell CELL` it chooses the points of the named victims only and carries the committed points of the others over as they stand, and the list's first line names both. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, sharing with the study only the readers' rule, src/brisk_victim/cliff.py, which it loads by its path) simulates each point with the netlist and models that signoff supplies, leaving every output of a victim copy or a receiver open on a node of its own but the measured one (the inputs of a cell are the pins that the table row names), reads the table by that rule, takes the side of the cliff that its own run shows from the run's last crossing against the aggressor's 50 % point, judges a point inside a bracket at the value of that side, counts a point whose run shows the other side than the table reads outside the bracket as a side miss, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps), the count of side misses and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a cliff, for each side on that side's own grid: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, beside the cliff on the largest coupling row and on the nose's row or the first row above it, half-way from the cliff to the next skew value of that side, and the held-out location of the table with the largest model error. A point of a side is written at its skew from the quiet victim, the skew on the side's own axis plus that side's end of the bracket read linearly between rows, and is kept only inside the window where `cliff.reading` reads it on that side, so no point lies inside a bracket and a held-out location counts for the side it reads. A point on a grid node or in a cell whose corners differ by no more than the bound checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. With `--cell CELL` it chooses the points of the named victims only and carries the committed points of the others over as they stand, and the list's first line names both. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, sharing with the study only the readers' rule, src/brisk_victim/cliff.py, which it loads by its path) simulates each point with the netlist and models that signoff supplies, leaving every output of a victim copy or a receiver open on a node of its own but the measured one (the inputs of a cell are the pins that its table rows name, and a row that leaves one out is refused), reads the table by that rule, takes the side of the cliff that its own run shows from the run's last crossing against the aggressor's 50 % point, judges a point inside a bracket at the value of that side, counts a point whose run shows the other side than the table reads outside the bracket as a side miss, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps), the count of side misses and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
 
 A table that signoff/pending leaves out is still written, to CELL.left-out.csv beside the victim's tables and in the same format, which only the playback bench reads. The bench plays back the committed points of a table whose row starts with "misses at playback" from that file and keeps them out of its spec figures. For each such table it prints a line of the form `left-out table KEY: worst R of its bound over N points`, with R the worst error over max(5 %, 2 ps) for delta delay or over 30 mV for glitch peak, and writes the same figures (key, kind, points, worst_ratio) to left-out.csv in its sign-off folder (build/signoff/NAME/spec/BENCH/CORNER/). `brisk-victim pending --signoff build/signoff/NAME` fails when such a table is at or below 1.0 of its bound, when a table left out for a held-out miss passed its gate in the victim's results (build/xtalk/KIT/CORNER/CELL.json), and when a figure or verdict that it must read is missing or garbled, so that no row stands on a table that has come within its bound. It checks the build that made those tables. `make test-whole` checks every row, and `make test`, whose build and sign-off take only the kit's sample of victims, prints the rows of the other victims as not checked by this sample.
 
