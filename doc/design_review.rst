@@ -447,9 +447,9 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - the crosstalk study of fa_1 does not fit any budget
      - A coupled deck of fa_1 holds eight copies of the cell, and its runs took 3.9 CPU s each (scratch build xf, 3997 runs on four jobs in 65 minutes), against 0.89 CPU s for mux2_2 and 0.67 for a21oi_1. At about 17,900 runs the study would take about 19 CPU hours. The playback bench also refuses a victim with a second output, which it does not drive.
      - medium
-     - The playback bench plays back a victim of two outputs (L10), and a coupled run stops six measured time constants after the last edge (L9), which took fa_1's runs to 2.08 CPU s each in scratch build f1. In its first 3 hours on six jobs its study made about 16,800 runs without yet writing its tables, so fa_1 is still left off the crosstalk victims and its row names the measured cost.
-     - the CI budget document (The four sky130 victims)
-     - open (release1:crosstalk:sky130_fd_sc_hd__fa_1)
+     - The playback bench plays back a victim of two outputs (L10), and a coupled run stops six measured time constants after the last edge (L9), which took fa_1's runs to 2.08 CPU s each. The study of fa_1 then made 20,286 runs in 55,493 CPU s and 3 hours 31 minutes on six jobs (scratch build f1 of commit 3d5b652), so fa_1 is a victim of the whole build, built by command, and its 28 tables that miss stand in signoff/pending.
+     - the CI budget document (The four sky130 victims), the spec rows of fa_1 in signoff/sky130hd.toml
+     - fixed
    * - L8
      - delta-delay tables that pass their held-out gate miss at playback
      - With the playback points chosen afresh from scratch build whole (the tables of clkinv_8, a21oi_1 and mux2_2 at the code of commit 05e9260), the bench found five delta-delay tables beyond the bound that their held-out gates had passed: mux2_2 S to X (A0=1 A1=0, input falling, opposite, long net) at 1.67 times the bound (116.4 ps against 107.4 ps at 19.9 fF), where its gate's worst was 0.99, and four a21oi_1 B1 to Y tables at 1.04 to 1.91 times, at their steepest or last coupling intervals. The points chosen from scratch build b12 had not landed there.

@@ -265,8 +265,7 @@ def test_review_points_are_carried_over(tmp_path):
 def test_playback_points_take_tables_left_out_for_a_playback_miss(tmp_path, monkeypatch):
     folder = tmp_path / "xtalk" / "sky130hd" / "tt"
     folder.mkdir(parents=True)
-    victims = ["sky130_fd_sc_hd__clkinv_8", AOI, "sky130_fd_sc_hd__mux2_2"]
-    for cell in victims:
+    for cell in load_kit("sky130hd").crosstalk["victims"]:
         (folder / f"{cell}.json").write_text('{"commit": "abc1234", "tracks": []}')
     keys = {name: f"xtalk:sky130hd/tt/{AOI}/delta_delay/{name}" for name in ("written", "replayed", "missed")}
     tables = {"written": {("w",): ({"key": keys["written"]},)},
@@ -792,7 +791,8 @@ def test_sample_of_victims(sky130):
 
     assert cli.victims(sky130, Arguments()) == [INVERTER]
     Arguments.sample = False
-    assert cli.victims(sky130, Arguments()) == [INVERTER, AOI, "sky130_fd_sc_hd__mux2_2"]
+    assert cli.victims(sky130, Arguments()) == [INVERTER, AOI, "sky130_fd_sc_hd__mux2_2",
+                                                "sky130_fd_sc_hd__fa_1"]
     Arguments.cell = [AOI]
     assert cli.victims(sky130, Arguments()) == [AOI]
 

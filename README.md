@@ -10,7 +10,7 @@ Both commands do all set-up on a fresh machine of the project's kind (a virtual 
 
 | command | what it does |
 |---|---|
-| `make build` | the main job: characterises every cell of kits/sky130hd.toml at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises every crosstalk victim of the kit (clkinv_8, a21oi_1 and mux2_2) over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
+| `make build` | the main job: characterises every cell of kits/sky130hd.toml at tt (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1), writes build/lib/sky130hd/tt/sky130hd_tt.lib, and characterises every crosstalk victim of the kit (clkinv_8, a21oi_1, mux2_2 and fa_1) over the domain of its description (coupling from 0.1 fF to 1.5 times each net's ground capacitance, glitch aggressors from 0.01 to 0.2823 ns) and writes their tables to build/xtalk/sky130hd/tt/ |
 | `make test` | CI's command: unit tests, the library and the crosstalk tables of the kit's fixed CI sample of victims (`sample` in kits/sky130hd.toml, now clkinv_8), the checks on them (the mapping of designs/adder4_mux.v among them), `signoff run signoff/sky130hd-sample.toml` (the playback bench of the sample and the planted faults) and the pending list |
 
 `make test-whole` does what `make test` does for every victim, with `signoff run signoff/sky130hd.toml`, outside CI, because the whole crosstalk study does not fit CI's two-core budget (doc/budget.md). Its checks include those marked `whole`, which read the tables of victims outside the sample.
@@ -58,21 +58,21 @@ Timing comes from the clean-clone CI run of commit 05e9260 on two cores with an 
 
 Over the six cells the study took 0.17 of the sweep's runs and 0.26 of its CPU seconds. `signoff run signoff/sky130hd-sample.toml` in that CI run passed 173 of 173 arcs items and put the kit median at 12.78 % over 5353 entries (bound 25 %), fa_1 furthest at 17.9 %. Yosys mapped designs/adder4_mux.v onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 with the written library alone, and OpenSTA timed it with no warning (Method, Mapping).
 
-Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Where an opposite aggressor's dip makes the delta delay fall from its peak to nearly nothing within a few picoseconds of skew, the study finds that cliff on every coupling row and writes the table as one grid per side of it (Method, The cliff). Study figures come from `make test-whole` from an empty build folder on six jobs with the code of commit a302891 (scratch build tw2, reports/xtalk_sky130hd_tt.md), and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. Playback figures come from the `signoff run signoff/sky130hd.toml` of that run with the committed points, which `brisk-victim playback-points` chose from the same tables (Method, section Crosstalk). Every written table is judged at held-out points and at grid nodes of its own (Method, Node judge).
+Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Where an opposite aggressor's dip makes the delta delay fall from its peak to nearly nothing within a few picoseconds of skew, the study finds that cliff on every coupling row and writes the table as one grid per side of it (Method, The cliff). Study figures come from `make test-whole` from an empty build folder on six jobs with the code of commit a302891 (scratch build tw2, reports/xtalk_sky130hd_tt.md), and the clkinv_8 sweep from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. Playback figures come from the `signoff run signoff/sky130hd.toml` of that run with the committed points, which `brisk-victim playback-points` chose from the same tables (Method, section Crosstalk). fa_1's figures come from its study in scratch build f1 of commit 3d5b652 on six jobs, with CIN as its receiver pin, and its playback from `signoff run signoff/sky130hd.toml --only spec` on that build, with the points that `brisk-victim playback-points --cell sky130_fd_sc_hd__fa_1` chose from its tables. Every written table is judged at held-out points and at grid nodes of its own (Method, Node judge).
 
-| figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 | sky130_fd_sc_hd__mux2_2 |
-|---|---|---|---|
-| crosstalk runs of the study against its sweep, of them cliff search and scans, of them node runs | 834 of 1985, 156, 103 | 7095, sweep not run, 2490, 764 | 5563, sweep not run, 1268, 612 |
-| CPU seconds of the study against its sweep | 788 of 2177 | 5553, sweep not run | 5678, sweep not run |
-| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 26 of 40, 16 of 16, 16 of 16 | 42 of 48, 16 of 16, 16 of 16 |
-| delta-delay tracks with a cliff, of them written | 0 | 11, 0 | 6, 1 |
-| tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 1 of 4 | 6 of 40, 16 of 16 | 26 of 48, 16 of 16 |
-| worst error of the written tables at held-out points and judged grid nodes, share of its bound (delta delay, glitch peak, glitch width) | 0.59, 0.34, 0.48 | 0.95, 0.57, 0.79 | 0.95, 0.41, 0.87 |
-| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak), side misses | 0.27, 10.1 mV, 0 (36 points) | 0.95, 10.7 mV, 0 (153 points) | 0.97, 12.1 mV, 0 (187 points) |
+| figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 | sky130_fd_sc_hd__mux2_2 | sky130_fd_sc_hd__fa_1 |
+|---|---|---|---|---|
+| crosstalk runs of the study against its sweep, of them cliff search and scans, of them node runs | 834 of 1985, 156, 103 | 7095, sweep not run, 2490, 764 | 5563, sweep not run, 1268, 612 | 20,286, sweep not run, 5475, 1972 |
+| CPU seconds of the study against its sweep | 788 of 2177 | 5553, sweep not run | 5678, sweep not run | 55,493, sweep not run |
+| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 26 of 40, 16 of 16, 16 of 16 | 42 of 48, 16 of 16, 16 of 16 | 114 of 144, 32 of 32, 32 of 32 |
+| delta-delay tracks with a cliff, of them written | 0 | 11, 0 | 6, 1 | 18, 0 |
+| tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 1 of 4 | 6 of 40, 16 of 16 | 26 of 48, 16 of 16 | 22 of 144, 32 of 32 |
+| worst error of the written tables at held-out points and judged grid nodes, share of its bound (delta delay, glitch peak, glitch width) | 0.59, 0.34, 0.48 | 0.95, 0.57, 0.79 | 0.95, 0.41, 0.87 | 1.00, 0.23, 0.71 |
+| worst playback error at the committed points (delta delay over max(5 %, 2 ps), glitch peak), side misses | 0.27, 10.1 mV, 0 (36 points) | 0.95, 10.7 mV, 0 (153 points) | 0.97, 12.1 mV, 0 (187 points) | 0.99, 8.0 mV, 0 (501 points) |
 
-The delta-delay tables that are not written stand in signoff/pending by their keys, each with its own measured error. On a21oi_1 they are the 11 tables with a cliff (long net and short net, opposite aggressor), which miss by 1.06 to 94.44 times the bound, 10 of them at the point limit, where the side models read spikes between their own runs (design review, X14), B1 to Y (A1=0 A2=1, input falling, same, long net) at 1.77 times at a judged node and B1 to Y (A1=0 A2=1, input rising, opposite, long net) at 1.42 times, a track without a cliff, and A2 to Y (A1=1 B1=0, input falling, same, long net), whose gate passes but which misses at the review's points by 1.44 times (design review, N7). On mux2_2 they are 5 of its 6 tables with a cliff (1.29 to 32.57 times) and S to X (A0=1 A1=0, input rising, same, long net) at 1.19 times at a judged node. fa_1 is not a crosstalk victim yet (design review, L7).
+The delta-delay tables that are not written stand in signoff/pending by their keys, each with its own measured error. On a21oi_1 they are the 11 tables with a cliff (long net and short net, opposite aggressor), which miss by 1.06 to 94.44 times the bound, 10 of them at the point limit, where the side models read spikes between their own runs (design review, X14), B1 to Y (A1=0 A2=1, input falling, same, long net) at 1.77 times at a judged node and B1 to Y (A1=0 A2=1, input rising, opposite, long net) at 1.42 times, a track without a cliff, and A2 to Y (A1=1 B1=0, input falling, same, long net), whose gate passes but which misses at the review's points by 1.44 times (design review, N7). On mux2_2 they are 5 of its 6 tables with a cliff (1.29 to 32.57 times) and S to X (A0=1 A1=0, input rising, same, long net) at 1.19 times at a judged node. On fa_1 they are 28 long-net tables at 1.27 to 32.82 times the bound, all 18 of its tables with a cliff and 10 without (9 with an opposite aggressor and 1 with a same-direction one), and two tables whose gate passed but which miss at their committed points: A to SUM (B=1 CIN=1, input falling, opposite, long net) at 1.80 times and B to COUT (A=1 CIN=0, input rising, same, short net) at 1.33 times (design review, L8).
 
-The `signoff run signoff/sky130hd.toml` of that run, with the six-cell library built beside it, ended in SIGNOFF PASS with its nine spec rows and the five faults (design review, N1), the coupling scaled by 1000 caught by spec delta_delay_clkinv_8 at 3.31e9 times the bound. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.25 times the delta-delay bound, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, in the clean-clone CI run of commit a302891, which took 2632 s on two cores, doc/budget.md).
+The `signoff run signoff/sky130hd.toml` of that run, with the six-cell library built beside it, ended in SIGNOFF PASS with its nine spec rows and the five faults (design review, N1), the coupling scaled by 1000 caught by spec delta_delay_clkinv_8 at 3.31e9 times the bound. With fa_1 added, `signoff run signoff/sky130hd.toml --only spec` on scratch build f1 passed all twelve spec rows, fa_1's at 0.99 of the delta-delay bound and 8.0 mV; it ends in SIGNOFF PARTIAL because it leaves the other checks out, and the whole run of that build before fa_1 was added (the same library and fault builds) ended in SIGNOFF PASS with nine spec rows and five faults, coupling_x1000 caught at 7.42e9 times the bound. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.25 times the delta-delay bound, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, in the clean-clone CI run of commit a302891, which took 2632 s on two cores, doc/budget.md).
 
 ## Open items
 

@@ -77,9 +77,9 @@ It was counted on clkinv_8 with the code of this change, from the cache of a bui
 
 At a21oi_1's runs per track (81 training and held-out runs per delta-delay track plus 34 break-search runs and one window run, 39 per glitch track), mux2_2 (48 delta-delay and 16 glitch tracks) would take about 6200 runs and fa_1 (144 and 32) about 17,900. mux2_2 took 4945 runs and 4418 CPU s in scratch build xm (two jobs, with four more ngspice jobs on the same eight cores), 0.89 CPU s a run, so both go into the whole build and not into CI's sample.
 
-A coupled deck holds the coupled and the quiet victim, each with a receiver on every node past its own, so a deck of fa_1 holds eight copies of that cell of 28 devices. Its runs took 3.9 CPU s each in scratch build xf, which was stopped after 3997 runs in 65 minutes on four jobs when its decks were found to join the two copies' SUM outputs (design review, L6). At that rate fa_1's 17,900 runs come to about 19 CPU hours, about 10 hours on two cores, and fa_1 stays off the victims until that cost is cut (release1:crosstalk:sky130_fd_sc_hd__fa_1 in signoff/pending). With one delta-delay model per track and side, no model comes near the training cap of 5000 points.
+A coupled deck holds the coupled and the quiet victim, each with a receiver on every node past its own, so a deck of fa_1 holds eight copies of that cell of 28 devices. Its runs took 3.9 CPU s each in scratch build xf, which was stopped after 3997 runs in 65 minutes on four jobs when its decks were found to join the two copies' SUM outputs (design review, L6). At that rate fa_1's 17,900 runs come to about 19 CPU hours, about 10 hours on two cores, and fa_1 stayed off the victims until that cost was cut. With one delta-delay model per track and side, no model comes near the training cap of 5000 points.
 
-With the coupled deck's stop taken from the anchors (commit 3d5b652, Method, section Crosstalk), a study of fa_1 as a victim with CIN as its receiver pin ran in scratch build f1 on six jobs pinned to six cores, at the lowest priority while the other three victims were built again beside it and at normal priority after. Its coupled and glitch runs took 2.08 CPU s each over 8664 runs whose batches were timed to their end, against 3.9 before. In its first 3 hours it made about 16,800 runs without yet writing its tables, counted as the entries of the build's cache less the runs that the other three victims' studies count (a21oi_1's from scratch build tw2, because its study in f1 was started twice). That is past the 15,300 runs of mux2_2's runs per track in tw2 (87) over fa_1's 176 tracks, and a21oi_1's (127) give 22,300, about 13 CPU hours at that rate and more than 2 hours on six jobs before the serial fits and tables, which grow with the tracks. The study of fa_1 therefore needs a build of its own that starts with the working session, and it stays listed (release1:crosstalk:sky130_fd_sc_hd__fa_1).
+With the coupled deck's stop taken from the anchors (commit 3d5b652, Method, section Crosstalk), the study of fa_1 as a victim with CIN as its receiver pin ran in scratch build f1 on six jobs pinned to six cores, for 67 of its 211 minutes at the lowest priority while the other three victims were built again beside it. Its coupled and glitch runs took 2.08 CPU s each over 8664 runs whose batches were timed to their end, against 3.9 before. It made 20,286 runs in 55,493 CPU s and 12,667 s of wall time (3 hours 31 minutes), against the 22,300 runs of a21oi_1's runs per track in tw2 over its 176 tracks. On two cores that is more than 7 hours, and in `make test-whole` on six jobs it adds about 3.5 hours to the other victims' 48 minutes, so fa_1 is built by command and never in CI.
 
 ## Faults
 

@@ -277,12 +277,15 @@ The crosstalk faults are planted on clkinv_8, the victim of CI's fixed sample, s
 | sky130_fd_sc_hd__clkinv_8 | 834 | 156 | 103 | 1985 | 788 | 2177 | 850, 645 |
 | sky130_fd_sc_hd__a21oi_1 | 7095 | 2490 | 764 | not run | 5553 | not run | 5930, 2632 |
 | sky130_fd_sc_hd__mux2_2 | 5563 | 1268 | 612 | not run | 5678 | not run | 5299, 2854 |
+| sky130_fd_sc_hd__fa_1 | 20,286 | 5475 | 1972 | not run | 55,493 | not run | |
 
 The cliff search took 66 to 270 runs on each of a21oi_1's 11 tracks with a cliff, against the 77 to 239 runs of its arithmetic in the CI budget document, and 67 to 80 on mux2_2's 6. The a21oi_1 tracks with a nose took the most (149 to 270). A track whose step stays within its bound on every start row (all four of clkinv_8's, and most short-net tracks) keeps only its scan and two or three runs a row. The CPU seconds of a21oi_1 and mux2_2 about doubled, most of it in the grids of the tables with a cliff, which reach the point limit on both sides (72,905 and 29,632 grid points in the written and left-out tables), and in the fits of their side models; the two builds ran beside different loads, so the CPU seconds compare only roughly. On clkinv_8 the study took 0.42 of the sweep's runs and 0.36 of its CPU seconds. The sweeps of a21oi_1 and mux2_2 were not run over this domain.
 
 In that build every clkinv_8 table passed its gate, at 0.59 of the bound at worst for delta delay (a judged node). Of a21oi_1's 72 tables, all 32 glitch tables and 27 of the 40 delta-delay tables passed their gate, against 24 before, and 26 are written, N7 staying out for its miss at playback; of mux2_2's 80, all 32 glitch tables and 42 of the 48 delta-delay tables, as before. The tables left out stand in signoff/pending with their own causes. All 11 a21oi_1 tables with a cliff miss by 1.06 to 94.44 times the bound and 10 of them reach the point limit; their worst points lie on both sides of the cliff (6 before it, 5 after it), at low and middle couplings on 10 of them, where the cliff's step is small, and none at the nose. The side models read spikes between their own runs there, and the kernel of such a model holds all its features but one or two at their largest length scale (design review, X14). Five of mux2_2's 6 tables with a cliff miss by 1.29 to 32.57 times, S to X (A0=0 A1=1, input rising, long net) with 3 judged runs on the other side of the cliff than its table reads, and its sixth (A1 to X, A0=0 S=1, input rising, long net) is written. The cliff search itself held: no run after the cliff crossed 50 % more than once, the nose of the three-crossing region lies at 6.89 fF (the row below it at 6.17 fF) on the four a21oi_1 long-net tracks with the input falling and A1, A2 or B1 (A1=0 A2=1 or A1=1 A2=0) switching, at 8.61 fF on B1 with A1=0 A2=0 and at 18.8 fF on the two with the input rising, and four long-net tracks missed the line between their rows at 19.86 fF by 3.93 to 6.57 ps after three rounds of rows between rows (design review, K4). No opposite-aggressor track's settled victim reached half the supply at its aggressor transition, so no table has a functional-glitch region. Of the tables that missed before, a21oi_1 B1 to Y (A1=0 A2=0, input falling, opposite, short net) and mux2_2 A1 to X (A0=0 S=1) now pass, and a21oi_1 B1 to Y (A1=1 A2=0, input rising, same, long net) plays back within its bound; mux2_2 S to X (A0=1 A1=0, input rising, same, long net) now misses at a judged node by 1.19 times.
 
 With the coupled deck's stop taken from the anchors (section Crosstalk), the three victims were built again from an empty build folder with the code of commit 3d5b652 (scratch build f1): clkinv_8 on two jobs, a21oi_1 and mux2_2 on eight, beside a crosstalk study of fa_1 held at the lowest priority. clkinv_8 made the same 834 runs and mux2_2 the same 5563. Every table of the three came out with the verdict of scratch build tw2, with the same node runs and the same worst errors over the written tables (0.59, 0.95 and 0.95 of the delta-delay bound), so signoff/pending stands as it was. Of the 19 tables left out for a gate miss, 13 gave the worst figure of their row again and 6 with a cliff moved, mux2_2 A0 to X (A1=1 S=0, input rising, opposite, long net) from 8.83 to 6.19 times the bound and the other five by at most 0.72 times, which their rows, taken from scratch build n3, do not show. The `signoff run signoff/sky130hd.toml` of that build ended in SIGNOFF PASS with the playback figures of tw2 (0.27, 0.95 and 0.97 of the delta-delay bound, 10.1, 10.7 and 12.1 mV, no side miss) and its five faults, coupling_x1000 caught at 7.42e9 times the bound. The a21oi_1 study was stopped once and started again from its cache, so its count of 4660 runs leaves out the runs of the first start. Their CPU seconds (928, 2333 for the second start and 5466) were taken beside other loads than tw2's and do not measure the change.
+
+fa_1 is a victim with CIN as its receiver pin, as an adder's carry feeds the next stage's, so a deck of the long net holds eight copies of the cell. Its study ran in scratch build f1 of commit 3d5b652 on six jobs pinned to six cores, for 67 of its 211 minutes at the lowest priority beside the other victims' builds, and the row above gives its figures. Its 144 delta-delay tracks (18 arcs and side states, two input edges, two directions, two nets) and 32 glitch tracks (8 states, two outputs, two nets) made 20,286 runs, of them 5475 in the cliff search and scans and 1972 node runs, 2.08 CPU s a run over the 8664 runs whose batches were timed to their end. All 64 glitch tables and 116 of the 144 delta-delay tables passed their gate, at 1.00, 0.23 and 0.71 of the bound at worst over the written tables (delta delay, glitch peak, glitch width). The 28 tables that missed all lie on the long net: the 18 with a cliff, each of them with a nose, and 10 without, 9 of them with an opposite aggressor, at 1.27 to 32.82 times the bound. They stand in signoff/pending by their keys. Two tables whose gate passed miss at their committed points, A to SUM (B=1 CIN=1, input falling, opposite, long net) at 1.80 times the bound at its steepest interval and B to COUT (A=1 CIN=0, input rising, same, short net) at 1.33 times at its last coupling interval, and they are left out by rows that name the miss at playback, so 114 delta-delay tables are written. The playback points of fa_1 were chosen from these tables by `brisk-victim playback-points --cell sky130_fd_sc_hd__fa_1`, and the committed points of the other three victims stand as they were. Played back at those points by `signoff run signoff/sky130hd.toml --only spec` on that build, fa_1's written tables give 0.99 of the delta-delay bound and 8.0 mV of glitch peak with no side miss over 494 judged points, and the two tables left out for their miss at playback read 1.80 and 1.33 times over their 3 and 4 points.
 
 Over the written tables the playback bench gives 0.27, 0.95 and 0.97 of the delta-delay bound and 10.1, 10.7 and 12.1 mV of glitch peak for clkinv_8, a21oi_1 and mux2_2, with no side miss, at 36, 153 and 187 points (16 of a21oi_1's from the file of left-out tables), in the `signoff run signoff/sky130hd.toml` of that build. The points were chosen from the tables of scratch build n3 of commit 864d7b6, which that build repeats table for table, with the review's 20 points among them. Played back from the file of left-out tables, N7 reads 1.44 times its bound at a review midpoint.
 
