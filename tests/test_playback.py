@@ -871,7 +871,6 @@ def test_receiver_pin_outside_the_row_inputs_fails(tmp_path, monkeypatch, kind, 
     two_output_row_fails(tmp_path, monkeypatch, kind, change, words)
 
 
-
 @pytest.mark.parametrize("kind, change, words", [
     ("delta_delay", {"side": "B=1"}, "the row names inputs A, B, where the cell's tables name A, B, CIN"),
     ("glitch_peak", {"side": "A=1 B=1"}, "the row names inputs A, B, where the cell's tables name A, B, CIN"),
@@ -879,6 +878,7 @@ def test_receiver_pin_outside_the_row_inputs_fails(tmp_path, monkeypatch, kind, 
 def test_row_that_leaves_out_an_input_fails(tmp_path, monkeypatch, kind, change, words):
     # the other kind's rows name every input, so the cell's inputs are known from its tables
     two_output_row_fails(tmp_path, monkeypatch, kind, change, words)
+
 
 # ngspice on clkinv_8
 
