@@ -431,7 +431,8 @@ def side_row(side, own, ratio=0.1, place="unseen"):
 
 
 def side_verdict(rows, nodes=()):
-    track = {"label": "a", "kind": "delta", "failed": [], "held_out": len(rows),
+    track = {"label": "a", "kind": "delta", "failed": [], "held_out": len(rows), "stop": "stop rule",
+             "stop_worst": {"figure": "delta_delay", "source": "leave-one-out", "ratio": 0.4},
              "tables": {"delta_delay": {"key": "xtalk:a/delta_delay", "converged": True}}, "unseen": list(rows),
              "nodes": list(nodes)}
     return crosstalk.judge({"tracks": [track]})["xtalk:a/delta_delay"]

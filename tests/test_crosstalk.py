@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from brisk_victim import cli, crosstalk, decks, pending, runner, switch
+from brisk_victim import cli, crosstalk, decks, pending, runner, sampling, switch
 from brisk_victim.crosstalk import CrosstalkError, Setup, judge, read_table
 from brisk_victim.kit import load_kit
 from brisk_victim.net import Net
@@ -62,6 +62,7 @@ def track(label, ratios, kind="delta_delay", failed=(), held_out=None, **extra):
     family = "delta" if kind == "delta_delay" else "glitch"
     key = f"xtalk:{label}/{kind}"
     return {"label": label, "kind": family, "failed": list(failed), "tables": {kind: {"key": key, "converged": True}},
+            "stop": "stop rule", "stop_worst": {"figure": kind, "source": "leave-one-out", "ratio": 0.4},
             "held_out": len(ratios) if held_out is None else held_out,
             "unseen": [{"kind": kind, "key": key, "coupling": 1e-15, "second": 0.0, "simulated": 1e-11,
                         "model": 1e-11, "table": 1e-11, "model_ratio": model, "table_ratio": table}
@@ -70,6 +71,18 @@ def track(label, ratios, kind="delta_delay", failed=(), held_out=None, **extra):
 
 def verdict(tracks, label="a", kind="delta_delay"):
     return judge({"tracks": tracks})[f"xtalk:{label}/{kind}"]
+
+
+@pytest.mark.parametrize("kind", ["delta_delay", "glitch_peak"])
+@pytest.mark.parametrize("stop, ratio, passed", [("stop rule", 0.4, True), ("run limit", 1.0, True),
+                                                 ("run limit", 1.01, False), ("round limit", 4.13, False),
+                                                 ("run limit", math.nan, False), ("run limit", None, False)])
+def test_sampling_that_ended_at_a_limit_with_its_stop_rule_past_the_bound_is_not_known(kind, stop, ratio, passed):
+    judged = track("a", [(0.1, 0.1)], kind=kind, stop=stop,
+                   stop_worst=None if ratio is None else {"figure": kind, "source": "leave-one-out", "ratio": ratio})
+    result = verdict([judged], kind=kind)
+    assert result.passed == passed
+    assert any("not known to hold" in problem for problem in result.problems) != passed
 
 
 def test_gate_just_past_and_just_under_the_bound():
@@ -899,7 +912,7 @@ class NodeStudy(crosstalk.CrosstalkStudy):
     the nodes named wrong, until it trains on them."""
 
     def __init__(self, wrong, limits=crosstalk.Limits()):
-        self.tracks = [crosstalk.Track("delta", Net("short", (1e-15,), ()), 0)]
+        self.tracks = [crosstalk.Track("delta", Net("short", (1e-15,), ()), 0, stop="stop rule")]
         self.limits = limits
         self.playback = []
         self.written = None
@@ -954,11 +967,11 @@ def test_node_miss_that_stays_after_the_last_round_stands():
     study = NodeStudy(wrong, crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=2))
     study.judge_nodes()
     track = study.tracks[0]
-    # the top row's three nodes miss over the first two rounds and train the model; the third round takes two nodes
-    # of the middle row, whose misses stand against the table
-    assert track.node_refined == 3 and study.fits == 2 and len(track.nodes) == 2
+    # the first round takes five nodes (the largest deviation, the top row's next and every row's peak) and the
+    # second three, all of which miss and train the model; the third takes the last node, whose miss stands
+    assert track.node_refined == 8 and study.fits == 2 and len(track.nodes) == 1
     rows = study.node_rows(track, study.tables())
-    assert len(rows) == 2 and all(row["table_ratio"] > 1.0 for row in rows)
+    assert len(rows) == 1 and all(row["table_ratio"] > 1.0 for row in rows)
 
 
 def test_nodes_skip_training_held_out_and_playback_points(monkeypatch):
@@ -972,6 +985,54 @@ def test_nodes_skip_training_held_out_and_playback_points(monkeypatch):
     assert len(chosen) == 6 and not {(4e-15, 1e-11), (4e-15, 0.0), (4e-15, -1e-11)} & set(chosen)
     # the largest deviation first: what is left of the top row
     assert chosen[0][0] == 2e-15
+
+
+def row_peaks(study, table):
+    study.predict = lambda kind, track, c, s, crossings=None, deviation=True: (np.zeros(len(c)), np.ones(len(c)))
+    return study.choose_nodes(study.tracks[0], {(0, "delta_delay"): table}, 0)
+
+
+def test_nodes_take_the_largest_delta_delay_in_magnitude_on_every_row():
+    study = NodeStudy(set(), crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=0))
+    first, second = (1e-15, 2e-15, 4e-15), (-1e-11, 0.0, 1e-11)
+    # the peak comes first on one row, last on another and negative on the third
+    values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
+    chosen = row_peaks(study, crosstalk.Written(first, second, values, True))
+    # the top row's first node as its own pick, then each row's peak
+    assert chosen == [(4e-15, -1e-11), (1e-15, -1e-11), (2e-15, 1e-11), (4e-15, 0.0)]
+
+
+def test_a_grid_at_its_point_limit_takes_no_row_peaks():
+    study = NodeStudy(set(), crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=0))
+    values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
+    chosen = row_peaks(study, crosstalk.Written((1e-15, 2e-15, 4e-15), (-1e-11, 0.0, 1e-11), values, False))
+    assert chosen == [(4e-15, -1e-11)]
+
+
+@pytest.mark.parametrize("ratio, peaks", [(1.0, True), (1.01, False), (None, False)])
+def test_row_peaks_only_where_sampling_left_the_model_known(ratio, peaks):
+    study = NodeStudy(set(), crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=0))
+    track = study.tracks[0]
+    track.stop = "run limit"
+    track.judgement = None if ratio is None else sampling.Judgement(False, "delta_delay", "leave-one-out", 0, ratio)
+    values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
+    chosen = row_peaks(study, crosstalk.Written((1e-15, 2e-15, 4e-15), (-1e-11, 0.0, 1e-11), values, True))
+    assert len(chosen) == (4 if peaks else 1)
+
+
+def test_row_peaks_are_taken_on_both_sides_of_a_cliff():
+    study = NodeStudy(set(), crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=0))
+    track = study.tracks[0]
+    track.cliffs = [{"coupling": 1e-15, "low": -5e-12, "high": 5e-12}, {"coupling": 4e-15, "low": -5e-12, "high": 5e-12}]
+    first = (1e-15, 4e-15)
+    before = np.array([[3e-11, 5e-11, 4e-11], [6e-11, 2e-11, 1e-11]])
+    after = np.array([[1e-12, 2e-12, 0.0], [0.0, -1e-12, -4e-12]])
+    table = crosstalk.Written(first, (-2e-11, -1e-11, 0.0), before, True, after, (0.0, 1e-11, 2e-11),
+                              (-5e-12, -5e-12), (5e-12, 5e-12), (-3e-11, 3e-11))
+    chosen = row_peaks(study, table)
+    # before the cliff each skew lies its side's axis value past the bracket's low end, after it past the high end
+    expected = [(1e-15, -1.5e-11), (1e-15, 1.5e-11), (4e-15, -2.5e-11), (4e-15, 2.5e-11)]
+    assert sorted(chosen) == [pytest.approx(node, rel=1e-9) for node in expected]
 
 
 def test_glitch_nodes_take_the_fastest_aggressor_column():

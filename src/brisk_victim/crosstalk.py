@@ -63,6 +63,7 @@ REOPTIMISE = 1.5
 FIGURES = {"delta_after": "delta_delay"}
 # every figure with a bound takes part in stopping its track
 STOP_KINDS = {"delta": ("delta_delay",), "glitch": ("glitch_peak", "glitch_width")}
+STOP_RULE = "stop rule"
 # the window's late end is closed where the delta delay at the largest coupling is below this
 WINDOW_CLOSED = 2e-12
 # a settled victim whose own glitch reaches this share of the supply crosses 50 % by itself
@@ -147,8 +148,8 @@ class Limits:
     cliff_rounds: int = 3
     nose_halvings: int = 4
     # node judge: per written table and round, the nodes of largest predictive deviation over the bound, one on the
-    # largest-coupling row, one on the fastest-aggressor column of a glitch table and a few drawn with a fixed seed,
-    # because deviation alone misses what the model has not sampled
+    # largest-coupling row, one on the fastest-aggressor column of a glitch table, the largest delta delay of every
+    # row and a few drawn with a fixed seed, because deviation alone misses what the model has not sampled
     node_deviation: int = 3
     node_drawn: int = 2
     node_rounds: int = 3
@@ -1088,7 +1089,7 @@ class CrosstalkStudy:
             track.judgement = self.rules[track.kind].judge({kind: residuals[kind][track.stream] for kind in kinds},
                                                            {kind: self.last_round(track, kind) for kind in kinds})
             if track.judgement.met:
-                track.stop = "stop rule"
+                track.stop = STOP_RULE
                 track.stop_round = self.rounds
 
     def next_requests(self):
@@ -1158,11 +1159,13 @@ class CrosstalkStudy:
     # node judge
 
     def table_nodes(self, track, table):
-        """Grid nodes of a written table as (coupling, second) rows; on a table with a cliff, the nodes of both sides'
-        grids that lie inside the window, their skews taken from the quiet victim's 50 % point."""
+        """Grid nodes of a written table as (coupling, second) rows, with their written values and the grid each lies
+        on (0, or 1 for the grid after a cliff); on a table with a cliff, the nodes of both sides' grids that lie
+        inside the window, their skews taken from the quiet victim's 50 % point."""
         x, y = (axis.ravel() for axis in np.meshgrid(table.first, table.second, indexing="ij"))
+        values = np.asarray(table.values, dtype=float).ravel()
         if table.after is None:
-            return np.column_stack([x, y])
+            return np.column_stack([x, y]), values, np.zeros(len(x), dtype=int)
         early, late = table.window
         low, high = self.cliff_bracket(track, x)
         before = np.column_stack([x, y + low])
@@ -1170,27 +1173,34 @@ class CrosstalkStudy:
         low, high = self.cliff_bracket(track, x)
         after = np.column_stack([x, y + high])
         nodes = np.vstack([before, after])
+        values = np.concatenate([values, np.asarray(table.after, dtype=float).ravel()])
+        grids = np.concatenate([np.zeros(len(before), dtype=int), np.ones(len(after), dtype=int)])
         slack = 1e-9 * max(abs(early), abs(late))
-        return nodes[(nodes[:, 1] >= early - slack) & (nodes[:, 1] <= late + slack)]
+        inside = (nodes[:, 1] >= early - slack) & (nodes[:, 1] <= late + slack)
+        return nodes[inside], values[inside], grids[inside]
 
     def node_candidates(self, track, kind, table):
-        """Grid nodes of a written table that a node run may take: none that a training, held-out, judged or playback
-        run already holds."""
-        nodes = self.table_nodes(track, table)
+        """Grid nodes of a written table that a node run may take, with their values and grids as table_nodes gives
+        them: none that a training, held-out, judged or playback run already holds."""
+        nodes, values, grids = self.table_nodes(track, table)
         taken = [(c, s) for c, s, _ in self.points(track) + track.unseen + track.nodes]
         taken += [(c, s) for c, s, _, _ in track.failed]
         taken += [point["axes"] for point in self.playback if matches(point, self, track)]
         drop = {i for i, _ in sampling.same_points(nodes, np.array(taken))} if taken else set()
-        return nodes[[i for i in range(len(nodes)) if i not in drop]]
+        keep = [i for i in range(len(nodes)) if i not in drop]
+        return nodes[keep], values[keep], grids[keep]
 
     def choose_nodes(self, track, tables, round_):
         """The nodes of one round for each table of a track: the largest predictive deviation over the bound, the
-        largest-coupling row, the fastest-aggressor column of a glitch table, and a few drawn with a fixed seed."""
+        largest-coupling row, the fastest-aggressor column of a glitch table, the largest delta delay in magnitude
+        on every row of each grid of a converged delta-delay table, and a few drawn with a fixed seed."""
         chosen = []
         for index, kind in enumerate(sorted(kind for stream, kind in tables if stream == track.stream)):
-            nodes = self.node_candidates(track, kind, tables[(track.stream, kind)])
-            nodes = nodes[[i for i in range(len(nodes)) if not chosen or not sampling.same_points(
-                nodes[i:i + 1], np.array(chosen))]] if len(nodes) else nodes
+            table = tables[(track.stream, kind)]
+            nodes, values, grids = self.node_candidates(track, kind, table)
+            fresh = [i for i in range(len(nodes)) if not chosen or not sampling.same_points(nodes[i:i + 1],
+                                                                                         np.array(chosen))]
+            nodes, values, grids = nodes[fresh], values[fresh], grids[fresh]
             if not len(nodes):
                 continue
             figure, deviation = self.predict(kind, track, nodes[:, 0], nodes[:, 1])
@@ -1203,6 +1213,17 @@ class CrosstalkStudy:
                 within = np.flatnonzero(mask)
                 order = [int(within[i]) for i in sampling.pick(ratios[within], len(within))]
                 picked += [i for i in order if i not in picked][:1]
+
+            # a review reads a row at its peak first, and deviation does not point at what the model has not sampled;
+            # a grid at its point limit or a model not known to hold fails its table whatever its nodes show
+            stopped = track.judgement and track.judgement.ratio
+            if kind == "delta_delay" and table.converged and known(track.stop, stopped):
+                for grid in np.unique(grids):
+                    for coupling in np.unique(nodes[grids == grid, 0]):
+                        within = np.flatnonzero((grids == grid) & (nodes[:, 0] == coupling))
+                        peak = int(within[np.argmax(np.abs(values[within]))])
+                        if peak not in picked:
+                            picked.append(peak)
             rest = [i for i in range(len(nodes)) if i not in picked]
             generator = np.random.default_rng([XTALK_NODE_SEED, track.stream, round_, index])
             count = min(self.limits.node_drawn, len(rest))
@@ -1601,6 +1622,12 @@ def judge(data):
                                 f"{delta * 1e12:.1f} ps at skew {skew * 1e12:.1f} ps and the largest coupling")
             for problem in track.get("cliff_problems", []):
                 problems.append(f"{track['label']}: {problem}")
+            stop = track.get("stop_worst") or {}
+            if not known(track.get("stop"), stop.get("ratio")):
+                problems.append(f"{track['label']} {kind}: sampling ended at its {track.get('stop') or 'unknown stop'} "
+                                f"with its stop rule at {stop.get('ratio', math.nan):.2f} of the bound "
+                                f"({stop.get('source', 'not judged')}), so the model is not known to hold between its "
+                                f"runs")
             functional = track.get("functional") or {}
             if functional.get("all"):
                 problems.append(f"{track['label']}: the settled victim's own glitch crosses 50 % from the lowest "
@@ -1623,6 +1650,12 @@ def judge(data):
                 problems.append(f"{track['label']} {kind}: no settled held-out run")
             verdicts[table["key"]] = Verdict(kind, worst, tuple(problems))
     return verdicts
+
+
+def known(stop, ratio):
+    """Whether sampling left a track's model known to hold between its own runs: it met its stop rule, or it ended at
+    a count limit with its stop rule's worst error (ratio, over the bound) within the bound."""
+    return stop == STOP_RULE or (ratio is not None and math.isfinite(ratio) and ratio <= 1.0)
 
 
 def worst_of(verdicts, kind, keys=None):
