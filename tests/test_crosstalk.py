@@ -967,11 +967,12 @@ def test_node_miss_that_stays_after_the_last_round_stands():
     study = NodeStudy(wrong, crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=2))
     study.judge_nodes()
     track = study.tracks[0]
-    # the first round takes five nodes (the largest deviation, the top row's next and every row's peak) and the
-    # second three, all of which miss and train the model; the third takes the last node, whose miss stands
-    assert track.node_refined == 8 and study.fits == 2 and len(track.nodes) == 1
+    # the first round takes five nodes (the largest deviation, the top row's next and every row's peak) and two
+    # points between rows, the second four, all of which miss and train the model; the third takes the last node,
+    # whose miss stands, and two points between rows, whose trained rows read within the bound
+    assert track.node_refined == 11 and study.fits == 2 and len(track.nodes) == 3
     rows = study.node_rows(track, study.tables())
-    assert len(rows) == 1 and all(row["table_ratio"] > 1.0 for row in rows)
+    assert [(row["coupling"], row["second"]) for row in rows if row["table_ratio"] > 1.0] == [(1e-15, -1e-11)]
 
 
 def test_nodes_skip_training_held_out_and_playback_points(monkeypatch):
@@ -982,7 +983,9 @@ def test_nodes_skip_training_held_out_and_playback_points(monkeypatch):
     study.playback = [{"axes": (4e-15, -1e-11)}]
     monkeypatch.setattr(crosstalk, "matches", lambda point, owner, candidate: True)
     chosen = study.choose_nodes(track, study.tables(), 0)
-    assert len(chosen) == 6 and not {(4e-15, 1e-11), (4e-15, 0.0), (4e-15, -1e-11)} & set(chosen)
+    taken = {(4e-15, 1e-11), (4e-15, 0.0), (4e-15, -1e-11)}
+    # six nodes, then points between the rows at their peaks, none of them where a run already lies
+    assert len(chosen) == 8 and all(node[0] in (1e-15, 2e-15) for node in chosen[:6]) and not taken & set(chosen)
     # the largest deviation first: what is left of the top row
     assert chosen[0][0] == 2e-15
 
@@ -998,8 +1001,11 @@ def test_nodes_take_the_largest_delta_delay_in_magnitude_on_every_row():
     # the peak comes first on one row, last on another and negative on the third
     values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
     chosen = row_peaks(study, crosstalk.Written(first, second, values, True))
-    # the top row's first node as its own pick, then each row's peak
-    assert chosen == [(4e-15, -1e-11), (1e-15, -1e-11), (2e-15, 1e-11), (4e-15, 0.0)]
+    # the top row's first node as its own pick, then each row's peak, then the middle of each two neighbouring rows
+    # at either row's peak
+    expected = [(4e-15, -1e-11), (1e-15, -1e-11), (2e-15, 1e-11), (4e-15, 0.0),
+                (1.5e-15, -1e-11), (1.5e-15, 1e-11), (3e-15, 0.0), (3e-15, 1e-11)]
+    assert chosen == [pytest.approx(node, rel=1e-9) for node in expected]
 
 
 def test_a_grid_at_its_point_limit_takes_no_row_peaks():
@@ -1017,22 +1023,26 @@ def test_row_peaks_only_where_sampling_left_the_model_known(ratio, peaks):
     track.judgement = None if ratio is None else sampling.Judgement(False, "delta_delay", "leave-one-out", 0, ratio)
     values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
     chosen = row_peaks(study, crosstalk.Written((1e-15, 2e-15, 4e-15), (-1e-11, 0.0, 1e-11), values, True))
-    assert len(chosen) == (4 if peaks else 1)
+    assert len(chosen) == (8 if peaks else 1)
 
 
-def test_row_peaks_are_taken_on_both_sides_of_a_cliff():
+@pytest.mark.parametrize("late, between", [(4e-11, 4), (2.1e-11, 3)])
+def test_row_peaks_and_points_between_rows_on_both_sides_of_a_cliff(late, between):
     study = NodeStudy(set(), crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=0))
     track = study.tracks[0]
-    track.cliffs = [{"coupling": 1e-15, "low": -5e-12, "high": 5e-12}, {"coupling": 4e-15, "low": -5e-12, "high": 5e-12}]
-    first = (1e-15, 4e-15)
+    # the bracket moves between the rows: -5 to 5 ps at 1 fF, -11 to -1 ps at 4 fF, -8 to 2 ps at 2.5 fF
+    track.cliffs = [{"coupling": 1e-15, "low": -5e-12, "high": 5e-12},
+                    {"coupling": 4e-15, "low": -11e-12, "high": -1e-12}]
     before = np.array([[3e-11, 5e-11, 4e-11], [6e-11, 2e-11, 1e-11]])
     after = np.array([[1e-12, 2e-12, 0.0], [0.0, -1e-12, -4e-12]])
-    table = crosstalk.Written(first, (-2e-11, -1e-11, 0.0), before, True, after, (0.0, 1e-11, 2e-11),
-                              (-5e-12, -5e-12), (5e-12, 5e-12), (-3e-11, 3e-11))
+    table = crosstalk.Written((1e-15, 4e-15), (-2e-11, -1e-11, 0.0), before, True, after, (0.0, 1e-11, 2e-11),
+                              (-5e-12, -11e-12), (5e-12, -1e-12), (-4e-11, late))
     chosen = row_peaks(study, table)
-    # before the cliff each skew lies its side's axis value past the bracket's low end, after it past the high end
-    expected = [(1e-15, -1.5e-11), (1e-15, 1.5e-11), (4e-15, -2.5e-11), (4e-15, 2.5e-11)]
-    assert sorted(chosen) == [pytest.approx(node, rel=1e-9) for node in expected]
+    # each side's skew is its axis value past its own end of the bracket, on the rows and at their middle; a point
+    # between rows beyond the window's late end is dropped
+    nodes = [(1e-15, -1.5e-11), (1e-15, 1.5e-11), (4e-15, -3.1e-11), (4e-15, 1.9e-11)]
+    middle = [(2.5e-15, -2.8e-11), (2.5e-15, -1.8e-11), (2.5e-15, 1.2e-11), (2.5e-15, 2.2e-11)][:between]
+    assert sorted(chosen) == [pytest.approx(node, rel=1e-9) for node in sorted(nodes + middle)]
 
 
 def test_glitch_nodes_take_the_fastest_aggressor_column():

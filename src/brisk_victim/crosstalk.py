@@ -1179,21 +1179,51 @@ class CrosstalkStudy:
         inside = (nodes[:, 1] >= early - slack) & (nodes[:, 1] <= late + slack)
         return nodes[inside], values[inside], grids[inside]
 
+    def taken(self, track):
+        """Every point of a track that a training, held-out, judged or playback run already holds."""
+        taken = [(c, s) for c, s, _ in self.points(track) + track.unseen + track.nodes]
+        taken += [(c, s) for c, s, _, _ in track.failed]
+        taken += [point["axes"] for point in self.playback if matches(point, self, track)]
+        return np.array(taken).reshape(-1, 2)
+
     def node_candidates(self, track, kind, table):
         """Grid nodes of a written table that a node run may take, with their values and grids as table_nodes gives
         them: none that a training, held-out, judged or playback run already holds."""
         nodes, values, grids = self.table_nodes(track, table)
-        taken = [(c, s) for c, s, _ in self.points(track) + track.unseen + track.nodes]
-        taken += [(c, s) for c, s, _, _ in track.failed]
-        taken += [point["axes"] for point in self.playback if matches(point, self, track)]
-        drop = {i for i, _ in sampling.same_points(nodes, np.array(taken))} if taken else set()
+        drop = {i for i, _ in sampling.same_points(nodes, self.taken(track))}
         keep = [i for i in range(len(nodes)) if i not in drop]
         return nodes[keep], values[keep], grids[keep]
 
+    def between_rows(self, track, table):
+        """Points between each two neighbouring coupling rows of each grid of a delta-delay table, at their middle
+        coupling and at the skew of either row's largest delta delay in magnitude, taken on the grid's own skew
+        axis where the table has a cliff; points outside the window are dropped."""
+        nodes, values, grids = self.table_nodes(track, table)
+        points = []
+        for grid in np.unique(grids):
+            on = grids == grid
+            rows = np.unique(nodes[on, 0])
+            for low, high in zip(rows[:-1], rows[1:]):
+                middle = (low + high) / 2
+                for coupling in (low, high):
+                    within = np.flatnonzero(on & (nodes[:, 0] == coupling))
+                    peak = within[np.argmax(np.abs(values[within]))]
+                    shift = 0.0
+                    if table.after is not None:
+                        ends = self.cliff_bracket(track, [middle, coupling])[grid]
+                        shift = float(ends[0] - ends[1])
+                    points.append((float(middle), float(nodes[peak, 1] + shift)))
+        points = np.unique(np.array(points).reshape(-1, 2), axis=0)
+        if table.after is None:
+            return points
+        early, late = table.window
+        return points[(points[:, 1] >= early) & (points[:, 1] <= late)]
+
     def choose_nodes(self, track, tables, round_):
         """The nodes of one round for each table of a track: the largest predictive deviation over the bound, the
-        largest-coupling row, the fastest-aggressor column of a glitch table, the largest delta delay in magnitude
-        on every row of each grid of a converged delta-delay table, and a few drawn with a fixed seed."""
+        largest-coupling row, the fastest-aggressor column of a glitch table, a few drawn with a fixed seed, and on a
+        converged delta-delay table of a known track the largest delta delay in magnitude on every row of each grid
+        and the points between neighbouring rows at either row's largest."""
         chosen = []
         for index, kind in enumerate(sorted(kind for stream, kind in tables if stream == track.stream)):
             table = tables[(track.stream, kind)]
@@ -1217,7 +1247,8 @@ class CrosstalkStudy:
             # a review reads a row at its peak first, and deviation does not point at what the model has not sampled;
             # a grid at its point limit or a model not known to hold fails its table whatever its nodes show
             stopped = track.judgement and track.judgement.ratio
-            if kind == "delta_delay" and table.converged and known(track.stop, stopped):
+            peaks = kind == "delta_delay" and table.converged and known(track.stop, stopped)
+            if peaks:
                 for grid in np.unique(grids):
                     for coupling in np.unique(nodes[grids == grid, 0]):
                         within = np.flatnonzero((grids == grid) & (nodes[:, 0] == coupling))
@@ -1229,6 +1260,13 @@ class CrosstalkStudy:
             count = min(self.limits.node_drawn, len(rest))
             picked += [rest[i] for i in sorted(generator.choice(len(rest), size=count, replace=False))] if count else []
             chosen += [tuple(map(float, nodes[i])) for i in picked]
+
+            # a table is read linearly between rows, where a model within its bound at both rows can still miss
+            if peaks:
+                between = self.between_rows(track, table)
+                drop = {i for i, _ in sampling.same_points(between, np.vstack([self.taken(track),
+                                                                               np.array(chosen).reshape(-1, 2)]))}
+                chosen += [tuple(map(float, point)) for i, point in enumerate(between) if i not in drop]
         return chosen
 
     def node_rows(self, track, tables, nodes=None):
