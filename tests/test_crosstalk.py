@@ -967,10 +967,11 @@ def test_node_miss_that_stays_after_the_last_round_stands():
     study = NodeStudy(wrong, crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=2))
     study.judge_nodes()
     track = study.tracks[0]
-    # the first round takes five nodes (the largest deviation, the top row's next and every row's peak) and two
-    # points between rows, the second four, all of which miss and train the model; the third takes the last node,
-    # whose miss stands, and two points between rows, whose trained rows read within the bound
-    assert track.node_refined == 11 and study.fits == 2 and len(track.nodes) == 3
+    # the first round takes five nodes (the largest deviation, the top row's next and every row's peak), two points
+    # between rows and five crest points, all of which miss and train the model; the second takes three nodes, two
+    # points between rows and four crest points, of which the two read between trained nodes pass; the third takes
+    # the last node, whose miss stands, and a point between rows read between a trained node and the wrong one
+    assert track.node_refined == 19 and study.fits == 2 and len(track.nodes) == 4
     rows = study.node_rows(track, study.tables())
     assert [(row["coupling"], row["second"]) for row in rows if row["table_ratio"] > 1.0] == [(1e-15, -1e-11)]
 
@@ -984,8 +985,9 @@ def test_nodes_skip_training_held_out_and_playback_points(monkeypatch):
     monkeypatch.setattr(crosstalk, "matches", lambda point, owner, candidate: True)
     chosen = study.choose_nodes(track, study.tables(), 0)
     taken = {(4e-15, 1e-11), (4e-15, 0.0), (4e-15, -1e-11)}
-    # six nodes, then points between the rows at their peaks, none of them where a run already lies
-    assert len(chosen) == 8 and all(node[0] in (1e-15, 2e-15) for node in chosen[:6]) and not taken & set(chosen)
+    # six nodes, then points between the rows at their peaks and five crest points, none of them where a run
+    # already lies
+    assert len(chosen) == 13 and all(node[0] in (1e-15, 2e-15) for node in chosen[:6]) and not taken & set(chosen)
     # the largest deviation first: what is left of the top row
     assert chosen[0][0] == 2e-15
 
@@ -1002,10 +1004,45 @@ def test_nodes_take_the_largest_delta_delay_in_magnitude_on_every_row():
     values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
     chosen = row_peaks(study, crosstalk.Written(first, second, values, True))
     # the top row's first node as its own pick, then each row's peak, then the middle of each two neighbouring rows
-    # at either row's peak
+    # at either row's peak, then the skew midpoints beside each row's peak on the row and between rows
     expected = [(4e-15, -1e-11), (1e-15, -1e-11), (2e-15, 1e-11), (4e-15, 0.0),
-                (1.5e-15, -1e-11), (1.5e-15, 1e-11), (3e-15, 0.0), (3e-15, 1e-11)]
+                (1.5e-15, -1e-11), (1.5e-15, 1e-11), (3e-15, 0.0), (3e-15, 1e-11),
+                (1e-15, -5e-12), (1.5e-15, -5e-12), (1.5e-15, 5e-12), (2e-15, 5e-12),
+                (3e-15, -5e-12), (3e-15, 5e-12), (4e-15, -5e-12), (4e-15, 5e-12)]
     assert chosen == [pytest.approx(node, rel=1e-9) for node in expected]
+
+
+def test_crest_points_lie_beside_each_row_peak_on_the_row_and_between_rows():
+    study = NodeStudy(set())
+    first, second = (1e-15, 2e-15, 4e-15), (-2e-11, -1e-11, 0.0, 3e-11)
+    # the peak lies inside the row on the first row, first on the second and last on the third
+    values = np.array([[1e-12, 9e-12, 2e-12, 0.0], [-8e-12, 1e-12, 2e-12, 3e-12], [0.0, 1e-12, 2e-12, 7e-12]])
+    points = study.crest_points(study.tracks[0], crosstalk.Written(first, second, values, True))
+    expected = [(1e-15, -1.5e-11), (1e-15, -5e-12), (1.5e-15, -1.5e-11), (1.5e-15, -5e-12), (2e-15, -1.5e-11),
+                (3e-15, -1.5e-11), (3e-15, 1.5e-11), (4e-15, 1.5e-11)]
+    assert [tuple(point) for point in points] == [pytest.approx(point, rel=1e-9) for point in expected]
+
+
+@pytest.mark.parametrize("late, dropped", [(4e-11, 0), (1.9e-11, 1)])
+def test_crest_points_on_both_sides_of_a_cliff(late, dropped):
+    study = NodeStudy(set())
+    track = study.tracks[0]
+    track.cliffs = [{"coupling": 1e-15, "low": -5e-12, "high": 5e-12},
+                    {"coupling": 4e-15, "low": -11e-12, "high": -1e-12}]
+    before = np.array([[3e-11, 5e-11, 4e-11], [6e-11, 2e-11, 1e-11]])
+    after = np.array([[1e-12, 2e-12, 0.0], [0.0, -1e-12, -4e-12]])
+    table = crosstalk.Written((1e-15, 4e-15), (-2e-11, -1e-11, 0.0), before, True, after, (0.0, 1e-11, 2e-11),
+                              (-5e-12, -11e-12), (5e-12, -1e-12), (-4e-11, late))
+    points = [tuple(point) for point in study.crest_points(track, table)]
+    # before the cliff the first row peaks at -15 ps and the last at -31 ps; after it the first row peaks at 15 ps,
+    # whose interval to the node at 25 ps beyond a window ending at 21 ps still has its midpoint at 20 ps, and the
+    # last at 19 ps; between the rows the bracket moves by 3 ps either way
+    before = [(1e-15, -2e-11), (1e-15, -1e-11), (2.5e-15, -2.3e-11), (2.5e-15, -1.3e-11), (4e-15, -2.6e-11)]
+    after = [(1e-15, 1e-11), (1e-15, 2e-11), (2.5e-15, 7e-12), (2.5e-15, 1.7e-11), (4e-15, 1.4e-11)]
+    expected = sorted(before + after)
+    if dropped:
+        expected.remove((1e-15, 2e-11))
+    assert sorted(points) == [pytest.approx(point, rel=1e-9) for point in expected]
 
 
 def test_a_grid_at_its_point_limit_takes_no_row_peaks():
@@ -1023,7 +1060,7 @@ def test_row_peaks_only_where_sampling_left_the_model_known(ratio, peaks):
     track.judgement = None if ratio is None else sampling.Judgement(False, "delta_delay", "leave-one-out", 0, ratio)
     values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
     chosen = row_peaks(study, crosstalk.Written((1e-15, 2e-15, 4e-15), (-1e-11, 0.0, 1e-11), values, True))
-    assert len(chosen) == (8 if peaks else 1)
+    assert len(chosen) == (16 if peaks else 1)
 
 
 @pytest.mark.parametrize("late, between", [(4e-11, 4), (2.1e-11, 3)])
@@ -1042,7 +1079,10 @@ def test_row_peaks_and_points_between_rows_on_both_sides_of_a_cliff(late, betwee
     # between rows beyond the window's late end is dropped
     nodes = [(1e-15, -1.5e-11), (1e-15, 1.5e-11), (4e-15, -3.1e-11), (4e-15, 1.9e-11)]
     middle = [(2.5e-15, -2.8e-11), (2.5e-15, -1.8e-11), (2.5e-15, 1.2e-11), (2.5e-15, 2.2e-11)][:between]
-    assert sorted(chosen) == [pytest.approx(node, rel=1e-9) for node in sorted(nodes + middle)]
+    peaks = chosen[:len(nodes) + between]
+    assert sorted(peaks) == [pytest.approx(node, rel=1e-9) for node in sorted(nodes + middle)]
+    crest = [tuple(point) for point in study.crest_points(track, table)]
+    assert sorted(chosen[len(peaks):]) == [pytest.approx(point, rel=1e-9) for point in sorted(crest)]
 
 
 def test_glitch_nodes_take_the_fastest_aggressor_column():

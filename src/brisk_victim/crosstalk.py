@@ -149,7 +149,8 @@ class Limits:
     nose_halvings: int = 4
     # node judge: per written table and round, the nodes of largest predictive deviation over the bound, one on the
     # largest-coupling row, one on the fastest-aggressor column of a glitch table, the largest delta delay of every
-    # row and a few drawn with a fixed seed, because deviation alone misses what the model has not sampled
+    # row with the skew midpoints beside it and a few drawn with a fixed seed, because deviation alone misses what
+    # the model has not sampled
     node_deviation: int = 3
     node_drawn: int = 2
     node_rounds: int = 3
@@ -1158,10 +1159,10 @@ class CrosstalkStudy:
 
     # node judge
 
-    def table_nodes(self, track, table):
+    def table_nodes(self, track, table, inside_only=True):
         """Grid nodes of a written table as (coupling, second) rows, with their written values and the grid each lies
-        on (0, or 1 for the grid after a cliff); on a table with a cliff, the nodes of both sides' grids that lie
-        inside the window, their skews taken from the quiet victim's 50 % point."""
+        on (0, or 1 for the grid after a cliff); on a table with a cliff, the nodes of both sides' grids, their skews
+        taken from the quiet victim's 50 % point, only those inside the window unless inside_only is false."""
         x, y = (axis.ravel() for axis in np.meshgrid(table.first, table.second, indexing="ij"))
         values = np.asarray(table.values, dtype=float).ravel()
         if table.after is None:
@@ -1175,6 +1176,8 @@ class CrosstalkStudy:
         nodes = np.vstack([before, after])
         values = np.concatenate([values, np.asarray(table.after, dtype=float).ravel()])
         grids = np.concatenate([np.zeros(len(before), dtype=int), np.ones(len(after), dtype=int)])
+        if not inside_only:
+            return nodes, values, grids
         slack = 1e-9 * max(abs(early), abs(late))
         inside = (nodes[:, 1] >= early - slack) & (nodes[:, 1] <= late + slack)
         return nodes[inside], values[inside], grids[inside]
@@ -1219,11 +1222,43 @@ class CrosstalkStudy:
         early, late = table.window
         return points[(points[:, 1] >= early) & (points[:, 1] <= late)]
 
+    def crest_points(self, track, table):
+        """Points beside each row's crest of a delta-delay table, where a reader interpolates: the midpoints of the
+        skew intervals on either side of each row's largest delta delay in magnitude, on the row and at the middle
+        coupling of the row and each neighbouring row, taken on the grid's own skew axis where the table has a cliff;
+        points outside the window are dropped, but an interval that ends beyond the window still has its midpoint."""
+        nodes, values, grids = self.table_nodes(track, table, inside_only=False)
+        points = []
+        for grid in np.unique(grids):
+            on = grids == grid
+            rows = np.unique(nodes[on, 0])
+            for index, coupling in enumerate(rows):
+                within = np.flatnonzero(on & (nodes[:, 0] == coupling))
+                within = within[np.argsort(nodes[within, 1])]
+                peak = int(np.argmax(np.abs(values[within])))
+                beside = [(nodes[within[peak], 1] + nodes[within[other], 1]) / 2 for other in (peak - 1, peak + 1)
+                          if 0 <= other < len(within)]
+                targets = [coupling] + [(coupling + other) / 2 for other in rows[max(index - 1, 0):index + 2]
+                                        if other != coupling]
+                for target in targets:
+                    shift = 0.0
+                    if table.after is not None:
+                        ends = self.cliff_bracket(track, [target, coupling])[grid]
+                        shift = float(ends[0] - ends[1])
+                    points += [(float(target), float(skew + shift)) for skew in beside]
+        points = np.unique(np.array(points).reshape(-1, 2), axis=0)
+        points = points[[i for i in range(len(points)) if not sampling.same_points(points[i:i + 1], points[:i])]]
+        if table.after is None:
+            return points
+        early, late = table.window
+        return points[(points[:, 1] >= early) & (points[:, 1] <= late)]
+
     def choose_nodes(self, track, tables, round_):
         """The nodes of one round for each table of a track: the largest predictive deviation over the bound, the
         largest-coupling row, the fastest-aggressor column of a glitch table, a few drawn with a fixed seed, and on a
-        converged delta-delay table of a known track the largest delta delay in magnitude on every row of each grid
-        and the points between neighbouring rows at either row's largest."""
+        converged delta-delay table of a known track the largest delta delay in magnitude on every row of each grid,
+        the points between neighbouring rows at either row's largest and the crest points beside each row's
+        largest."""
         chosen = []
         for index, kind in enumerate(sorted(kind for stream, kind in tables if stream == track.stream)):
             table = tables[(track.stream, kind)]
@@ -1261,12 +1296,13 @@ class CrosstalkStudy:
             picked += [rest[i] for i in sorted(generator.choice(len(rest), size=count, replace=False))] if count else []
             chosen += [tuple(map(float, nodes[i])) for i in picked]
 
-            # a table is read linearly between rows, where a model within its bound at both rows can still miss
+            # a table is read linearly between rows and between skews, where a model within its bound at every node
+            # can still miss, most where a row's crest lies between two skews or moves in skew from row to row
             if peaks:
-                between = self.between_rows(track, table)
-                drop = {i for i, _ in sampling.same_points(between, np.vstack([self.taken(track),
-                                                                               np.array(chosen).reshape(-1, 2)]))}
-                chosen += [tuple(map(float, point)) for i, point in enumerate(between) if i not in drop]
+                taken = self.taken(track)
+                for point in np.vstack([self.between_rows(track, table), self.crest_points(track, table)]):
+                    if not sampling.same_points(point[None, :], np.vstack([taken, np.array(chosen).reshape(-1, 2)])):
+                        chosen.append(tuple(map(float, point)))
         return chosen
 
     def node_rows(self, track, tables, nodes=None):
