@@ -3,7 +3,7 @@ Design review
 
 The table holds each finding of the design reviews with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the state names its row in signoff/pending.
 
-Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, L1 to L8 from the building of the six-cell sky130 library, L9 to L11 from the crosstalk study of fa_1, N1 to N8 and K1 to K5 from the review of the crosstalk repair and the six-cell library, W1 from the building of the node judge and W2 and W3 from its repairs. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
+Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 to C4 from the second review of the plan, R1 to R5 from the review of the first landing, S1 to S6 from the review of the sampling change, P1 from the runs that chose the start of the study, X1 to X4 from the building of the crosstalk study, X5 to X10 and XD1 to XD5 from the review of the crosstalk landing and of the crosstalk domain, X11 to X15 from the building of that change, X16 to X21 from its repair, L1 to L8 from the building of the six-cell sky130 library, L9 to L11 from the crosstalk study of fa_1, N1 to N8 and K1 to K5 from the review of the crosstalk repair and the six-cell library, W1 from the building of the node judge, W2 and W3 from its repairs and D1 from the review of the documents. Severity is high where a wrong number can reach a written library or sign-off can pass something it should not, medium where a build fails, CI runs over budget or a check is missing, and low for cost, clarity or a part of a later release.
 
 .. list-table::
    :header-rows: 1
@@ -590,3 +590,10 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - skew midpoints beside row peaks judged, trained on; off-centre crests still miss
      - review points; tests/test_crosstalk.py
      - open (signoff/pending)
+   * - D1
+     - whole-path bound missed but listed only as not built
+     - mapped adder timed by OpenSTA is pessimistic from a rising b[0] against transistor runs
+     - high
+     - path rows and the Method say so; no path bench yet
+     - signoff/pending
+     - open (release1:paths)

@@ -1,6 +1,6 @@
 # Method
 
-brisk-victim characterises one cell at one corner of one kit as a study. The study samples stage points (an arc of the cell, an input edge, an input transition and a load), simulates them in ngspice on the kit's transistor netlist, fits one Gaussian-process model of the output waveform for the cell, and writes NLDM tables from the model on the kit's own index grid. The first release covers sky130_fd_sc_hd at tt with sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_1. Everything that is not built yet is listed in signoff/pending.
+brisk-victim characterises one cell at one corner of one kit as a study. The study samples stage points (an arc of the cell, an input edge, an input transition and a load), simulates them in ngspice on the kit's transistor netlist, fits one Gaussian-process model of the output waveform for the cell, and writes NLDM tables from the model on the kit's own index grid. The first release covers sky130_fd_sc_hd at tt with the cells of kits/sky130hd.toml (clkinv_8, a21oi_1, mux2_2, fa_1, nand2_1 and buf_1). Everything that is not built yet is listed in signoff/pending.
 
 ## Steps
 
@@ -131,7 +131,7 @@ Every table starts from the kit's index grid for that cell and table kind. Bilin
 | `ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").` | the design has no latch, and the default script's scorr step looks for equivalent latches |
 | `ABC: Warning: Detected 1 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").` | the default script maps onto single-output cells, so the full adder is left out of the mapping |
 
-On the library of the clean-clone CI run of commit 05e9260, ABC mapped the design onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 (53 cells, 415.398 um2), and OpenSTA put the worst path from b[0] to result[3] at 1.105 ns. ABC chose none of mux2_2, fa_1 and buf_1 (design review, L5).
+On the library of the clean-clone CI run of commit 05e9260, ABC mapped the design onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 (53 cells, 415.398 um2), and OpenSTA put the worst path from b[0] to result[3] at 1.105 ns. That timing is not within the 10 % path bound of transistor runs on every path (pessimistic from a rising b[0]), see signoff/pending. ABC chose none of mux2_2, fa_1 and buf_1 (design review, L5).
 
 ## Benchmark
 
