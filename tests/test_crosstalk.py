@@ -1023,16 +1023,22 @@ def test_crest_points_lie_beside_each_row_peak_on_the_row_and_between_rows():
     assert [tuple(point) for point in points] == [pytest.approx(point, rel=1e-9) for point in expected]
 
 
-@pytest.mark.parametrize("late, dropped", [(4e-11, 0), (1.9e-11, 1)])
-def test_crest_points_on_both_sides_of_a_cliff(late, dropped):
-    study = NodeStudy(set())
-    track = study.tracks[0]
+def cliff_table(track, late):
+    """A delta-delay table of two rows with a cliff whose bracket moves between the rows: -5 to 5 ps at 1 fF, -11 to
+    -1 ps at 4 fF, so -8 to 2 ps at 2.5 fF; the window runs from -40 ps to late."""
     track.cliffs = [{"coupling": 1e-15, "low": -5e-12, "high": 5e-12},
                     {"coupling": 4e-15, "low": -11e-12, "high": -1e-12}]
     before = np.array([[3e-11, 5e-11, 4e-11], [6e-11, 2e-11, 1e-11]])
     after = np.array([[1e-12, 2e-12, 0.0], [0.0, -1e-12, -4e-12]])
-    table = crosstalk.Written((1e-15, 4e-15), (-2e-11, -1e-11, 0.0), before, True, after, (0.0, 1e-11, 2e-11),
-                              (-5e-12, -11e-12), (5e-12, -1e-12), (-4e-11, late))
+    return crosstalk.Written((1e-15, 4e-15), (-2e-11, -1e-11, 0.0), before, True, after, (0.0, 1e-11, 2e-11),
+                             (-5e-12, -11e-12), (5e-12, -1e-12), (-4e-11, late))
+
+
+@pytest.mark.parametrize("late, dropped", [(4e-11, 0), (1.9e-11, 1)])
+def test_crest_points_on_both_sides_of_a_cliff(late, dropped):
+    study = NodeStudy(set())
+    track = study.tracks[0]
+    table = cliff_table(track, late)
     points = [tuple(point) for point in study.crest_points(track, table)]
     # before the cliff the first row peaks at -15 ps and the last at -31 ps; after it the first row peaks at 15 ps,
     # whose interval to the node at 25 ps beyond a window ending at 21 ps still has its midpoint at 20 ps, and the
@@ -1067,13 +1073,7 @@ def test_row_peaks_only_where_sampling_left_the_model_known(ratio, peaks):
 def test_row_peaks_and_points_between_rows_on_both_sides_of_a_cliff(late, between):
     study = NodeStudy(set(), crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=0))
     track = study.tracks[0]
-    # the bracket moves between the rows: -5 to 5 ps at 1 fF, -11 to -1 ps at 4 fF, -8 to 2 ps at 2.5 fF
-    track.cliffs = [{"coupling": 1e-15, "low": -5e-12, "high": 5e-12},
-                    {"coupling": 4e-15, "low": -11e-12, "high": -1e-12}]
-    before = np.array([[3e-11, 5e-11, 4e-11], [6e-11, 2e-11, 1e-11]])
-    after = np.array([[1e-12, 2e-12, 0.0], [0.0, -1e-12, -4e-12]])
-    table = crosstalk.Written((1e-15, 4e-15), (-2e-11, -1e-11, 0.0), before, True, after, (0.0, 1e-11, 2e-11),
-                              (-5e-12, -11e-12), (5e-12, -1e-12), (-4e-11, late))
+    table = cliff_table(track, late)
     chosen = row_peaks(study, table)
     # each side's skew is its axis value past its own end of the bracket, on the rows and at their middle; a point
     # between rows beyond the window's late end is dropped
