@@ -58,7 +58,7 @@ Timing comes from the clean-clone CI run of commit 05e9260 on two cores with an 
 
 Over the six cells the study took 0.17 of the sweep's runs and 0.26 of its CPU seconds. `signoff run signoff/sky130hd-sample.toml` in that CI run passed 173 of 173 arcs items and put the kit median at 12.78 % over 5353 entries (bound 25 %), fa_1 furthest at 17.9 %. Yosys mapped designs/adder4_mux.v onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 with the written library alone, and OpenSTA timed it with no warning (Method, Mapping).
 
-Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Where an opposite aggressor's dip makes the delta delay fall from its peak to nearly nothing within a few picoseconds of skew, the study finds that cliff on every coupling row and writes the table as one grid per side of it (Method, The cliff). Every written table is judged at held-out points and at grid nodes of its own, a delta-delay table also at every row's largest delta delay, between its rows and at the skew midpoints beside each row's largest, and a table whose sampling ended at its limit with its stop rule beyond the bound is not written, because its model is not known to hold between its runs (Method, Node judge). Study figures come from `brisk-victim xtalk` of every victim from an empty build folder with the code of commit 23d7aed (scratch build c1), the four studies side by side on the machine's eight cores at 1, 2, 2 and 8 jobs and at the lowest priority beside another build, so their CPU seconds compare only roughly with other builds; the clkinv_8 sweep comes from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. The files of written and left-out tables were split again from c1's tables by the pending rows of this commit, as the writer's filter splits them, and playback figures come from `signoff run signoff/sky130hd.toml --only spec` on them with the committed points, which `brisk-victim playback-points` chose from the tables of scratch build r2 of commit c02c52f, and the review points (Method, section Crosstalk).
+Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Where an opposite aggressor's dip makes the delta delay fall from its peak to nearly nothing within a few picoseconds of skew, the study finds that cliff on every coupling row and writes the table as one grid per side of it (Method, The cliff). Every written table is judged at held-out points and at grid nodes of its own, a delta-delay table also at every row's largest delta delay, between its rows and at the skew midpoints beside each row's largest, and a table whose sampling ended at its limit with its stop rule beyond the bound is not written, because its model is not known to hold between its runs (Method, Node judge). Study figures come from `brisk-victim xtalk` of every victim from an empty build folder with the code of commit 23d7aed (scratch build c1), the four studies side by side on the machine's eight cores at 1, 2, 2 and 8 jobs and at the lowest priority beside another build, so their CPU seconds compare only roughly with other builds; the clkinv_8 sweep comes from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. The files of written and left-out tables were split again from c1's tables by the pending rows of commit b790146, as the writer's filter splits them, and playback figures come from `signoff run signoff/sky130hd.toml --only spec` on them with the committed points, which `brisk-victim playback-points` chose from the tables of scratch build r2 of commit c02c52f, and the review points (Method, section Crosstalk).
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 | sky130_fd_sc_hd__mux2_2 | sky130_fd_sc_hd__fa_1 |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 
 
 The delta-delay tables that are not written stand in signoff/pending by their keys, each with its own measured error. On a21oi_1 they are the 11 tables with a cliff, which miss by 1.06 to 94.21 times the bound, 17 tables whose stop rule ended 1.02 to 57.18 times the bound (two of them also miss at a judged node, 1.42 and 1.77 times, and seven at their committed points, 1.21 to 4.31 times), and A2 to Y (A1=1 B1=0, input rising, same, long net) at 1.09 times at a judged node. On mux2_2 they are its 6 tables with a cliff (5 miss by 1.29 to 32.58 times, the sixth at its committed points by 1.09 times) and 13 tables whose stop rule ended 1.07 to 2.30 times the bound (S to X, A0=1 A1=0, input rising, same, long net, also misses at a judged node by 1.19 times, and S to X, A0=0 A1=1, input rising, same, long net, at its committed points by 1.16 times), and A0 to X (A1=1 S=0, input falling, opposite, long net), whose gate passed at 0.98 of the bound at a crest point and which misses at two review points beside that crest point by 1.13 and 1.26 times. On fa_1 they are its 18 tables with a cliff (2.44 to 32.82 times), 60 tables whose stop rule ended 1.01 to 7.10 times the bound (10 of them also miss at a judged node, 1.27 to 3.07 times, and 8 at their committed points), 7 tables whose stop rule ended within the bound that miss at a judged node of their last round (1.01 to 1.55 times), and B to COUT (A=1 CIN=0, input rising, same, short net), which misses only at its committed points, at 1.33 times. Played back from the file of left-out tables, each of the 18 tables left out for a miss at playback still reads 1.01 to 4.31 times its bound.
 
-The `signoff run signoff/sky130hd.toml` of build r2, with the six-cell library characterised beside it and before the last three pending rows changed, ended in SIGNOFF PASS with 173 of 173 arcs items, the kit median at 12.78 % over 5353 entries (bound 25 %), 12 of 12 spec rows and 5 of 5 faults (design review, N1), the coupling scaled by 1000 caught by spec delta_delay_clkinv_8 at 7.42e9 times the bound and coupling_x2 at 5.25 times; the run of `--only spec` on c1 above, with the rows of this change, passed its 12 spec rows. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.25 times the delta-delay bound, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, doc/budget.md).
+The `signoff run signoff/sky130hd.toml` of build c1, with the six-cell library characterised beside it and its tables split by the pending rows of commit b790146, ended in SIGNOFF PASS with 173 of 173 arcs items, the kit median at 12.78 % (bound 25 %), 12 of 12 spec rows and 5 of 5 faults (design review, N1), the coupling scaled by 1000 caught by spec delta_delay_clkinv_8 at 3.31e9 times the bound and coupling_x2 at 5.20 times. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.20 times the delta-delay bound in the clean-clone CI run of commit e59e451, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, doc/budget.md).
 
 ## Open items
 

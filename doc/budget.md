@@ -71,7 +71,7 @@ It was counted on clkinv_8 with the code of this change, from the cache of a bui
 
 With every row's largest delta delay and the points between neighbouring rows at those peaks (Method, Node judge), a delta-delay table whose grid converged and whose model is known takes one node more per coupling row and grid and up to two points per pair of neighbouring rows in each round, less those that other picks or runs already hold, and a later round takes them again only on the tables that missed. On the tables of scratch build r0 (commit 46cf256) the row peaks of the first round come to at most 32 runs on clkinv_8 (its 8 tables of 4 rows), 82 on a21oi_1 (13 tables), 144 on mux2_2 (29) and 439 on fa_1 (66), and on the written tables of scratch build r1 the points between rows to 32, 106, 177 and 484 runs. The tables of 27, 19 and 78 tracks of the last three, whose sampling ended at its limit with the stop rule beyond the bound, fail their gate and take neither. At r0's CPU seconds per run (0.40, 0.28, 0.42 and 0.91) the first round adds about 26, 53, 135 and 840 CPU s. In CI the sample build of clkinv_8 and its coupling_x2 rebuild, which runs every coupled deck again, each take up to 64 runs more, about 40 s each on two cores at the 0.62 s of wall time per run of the sample build at 56e7965 (834 runs in 521 s), about 80 s in all on the 2819 s of that run. Counted in scratch build r2 of commit c02c52f, from an empty build folder, the studies made 886, 7316, 5878 and 21,551 runs with 155, 985, 927 and 3237 node runs, against 834, 7095, 5563 and 20,286 runs with 103, 764, 612 and 1972 in scratch build r0, so clkinv_8's study grew by 52 runs.
 
-The crest points (Method, Node judge) add, per coupling row of each grid of such a table and round, the skew midpoints on either side of the row's largest delta delay, at most 2 on the row and 4 at the middle coupling of the row and its neighbours, shared between two rows, less those outside the window or already held by other picks or runs. On the written tables of scratch build c0 (commit 929995b) the first round comes to at most 160 runs on clkinv_8 (its 8 tables of 4 rows), 378 on a21oi_1 (12 tables), 748 on mux2_2 (29) and 2080 on fa_1 (59). At c0's CPU seconds per run (0.69, 0.41, 0.63 and 1.43, the four studies side by side) that is at most about 110, 155, 470 and 2975 CPU s. In CI the sample build of clkinv_8 and its coupling_x2 rebuild each take up to 160 runs more, about 100 s each on two cores at the 0.62 s of wall time per run of the sample build at 56e7965, about 200 s on the 2819 s of that run. Counted in scratch build c1 of commit 23d7aed from an empty build folder, beside c0 at the lowest priority, the studies made 1005, 7557, 6477 and 23,730 runs with 274, 1226, 1526 and 5416 node runs, against 886, 7267, 5878 and 21,551 runs with 155, 936, 927 and 3237 in c0, so clkinv_8's study grew by 119 runs.
+The crest points (Method, Node judge) add, per coupling row of each grid of such a table and round, the skew midpoints on either side of the row's largest delta delay, at most 2 on the row and 4 at the middle coupling of the row and its neighbours, shared between two rows, less those outside the window or already held by other picks or runs. On the written tables of scratch build c0 (commit 929995b) the first round comes to at most 160 runs on clkinv_8 (its 8 tables of 4 rows), 378 on a21oi_1 (12 tables), 748 on mux2_2 (29) and 2080 on fa_1 (59). At c0's CPU seconds per run (0.69, 0.41, 0.63 and 1.43, the four studies side by side) that is at most about 110, 155, 470 and 2975 CPU s. In CI the sample build of clkinv_8 and its coupling_x2 rebuild each take up to 160 runs more, about 100 s each on two cores at the 0.62 s of wall time per run of the sample build at 56e7965, about 200 s on the 2819 s of that run. Counted in scratch build c1 of commit 23d7aed from an empty build folder, beside c0 at the lowest priority, the studies made 1005, 7557, 6477 and 23,730 runs with 274, 1226, 1526 and 5416 node runs, against 886, 7267, 5878 and 21,551 runs with 155, 936, 927 and 3237 in c0, so clkinv_8's study grew by 119 runs. The clean-clone `.ci/run` of commit e59e451, pinned to four cores (`taskset -c 0-3`) while the whole sign-off of c1 ran on the other four, ended in SIGNOFF PASS in 26 min 22 s, its clkinv_8 study making the same 1005 runs in 888 CPU s; it was not timed on two cores.
 
 ## The whole build by command
 

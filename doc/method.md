@@ -289,7 +289,7 @@ With the coupled deck's stop taken from the anchors (section Crosstalk), the thr
 
 fa_1 is a victim with CIN as its receiver pin, as an adder's carry feeds the next stage's, so a deck of the long net holds eight copies of the cell. Its study ran in scratch build f1 of commit 3d5b652 on six jobs pinned to six cores, for 67 of its 211 minutes at the lowest priority beside the other victims' builds, and the row above gives its figures. Its 144 delta-delay tracks (18 arcs and side states, two input edges, two directions, two nets) and 32 glitch tracks (8 states, two outputs, two nets) made 20,286 runs, of them 5475 in the cliff search and scans and 1972 node runs, 2.08 CPU s a run over the 8664 runs whose batches were timed to their end. All 64 glitch tables and 116 of the 144 delta-delay tables passed their gate, at 1.00, 0.23 and 0.71 of the bound at worst over the written tables (delta delay, glitch peak, glitch width). The 28 tables that missed all lie on the long net: the 18 with a cliff, each of them with a nose, and 10 without, 9 of them with an opposite aggressor, at 1.27 to 32.82 times the bound. They stand in signoff/pending by their keys. Two tables whose gate passed miss at their committed points, A to SUM (B=1 CIN=1, input falling, opposite, long net) at 1.80 times the bound at its steepest interval and B to COUT (A=1 CIN=0, input rising, same, short net) at 1.33 times at its last coupling interval, and they are left out by rows that name the miss at playback, so 114 delta-delay tables are written. The playback points of fa_1 were chosen from these tables by `brisk-victim playback-points --cell sky130_fd_sc_hd__fa_1`, and the committed points of the other three victims stand as they were. Played back at those points by `signoff run signoff/sky130hd.toml --only spec` on that build, fa_1's written tables give 0.99 of the delta-delay bound and 8.0 mV of glitch peak with no side miss over 494 judged points, and the two tables left out for their miss at playback read 1.80 and 1.33 times over their 3 and 4 points.
 
-With the judge's row peaks, points between rows and crest points and the gate on models not known (Node judge), every victim was built again from an empty build folder with the code of commit 23d7aed (scratch build c1), the four studies side by side on eight cores at the lowest priority beside a build of commit 929995b (scratch build c0), whose judge takes no crest point. They made 1005, 7557, 6477 and 23,730 runs, of them 274, 1226, 1526 and 5416 node runs, against the 886, 7267, 5878 and 21,551 runs (155, 936, 927 and 3237 node runs) of c0. The tables written are 8 of clkinv_8's 8 delta-delay tables, 11 of a21oi_1's 40, 28 of mux2_2's 48 and 58 of fa_1's 144, and every glitch table. The delta-delay tracks whose sampling ended at their limit with the stop rule beyond the bound are 0, 28, 19 and 78, and no table with a cliff is written. Over the written tables the worst errors at held-out points and judged nodes are 0.65, 0.94, 0.93 and 1.00 of the delta-delay bound, 0.34, 0.57, 0.41 and 0.23 of the glitch-peak bound and 0.48, 0.79, 0.87 and 0.71 of the glitch-width bound. The playback bench gives 0.27, 0.41, 0.50 and 0.88 of the delta-delay bound and 10.1, 10.7, 12.1 and 8.0 mV of glitch peak, with no side miss, at 36, 88, 137 and 305 points, and each of the 18 tables left out for a miss at playback reads 1.01 to 4.31 times its bound from the file of left-out tables (`signoff run signoff/sky130hd.toml --only spec` on c1 with the pending rows of this change). On c0 the same bench put each of the ten tables of the review points of W3 beyond its bound, at 1.03 to 1.57 times. On c1, with the crest points judged, three fa_1 tables of W3 and mux2_2 A0 to X (A1=0 S=0) play back within their bound, and so does fa_1 A to COUT (B=0 CIN=1, input falling, same, short net) of W2, while the other four fa_1 tables of W3 miss at a judged node of their last round (1.01 to 1.55 times) and are left out by their gate. mux2_2 A0 to X (A1=1 S=0, input falling, opposite, long net) passed its gate at 0.98 of the bound at the crest point at 21 fF and -32.6 ps, the midpoint of the interval from -47.8 to -17.4 ps, and still misses by 1.13 times at -30.01 ps inside the same interval, because the error of a reading across a crest peaks off the interval's midpoint. The a21oi_1 table of W3 is not known in either build: the committed points of its track changed its sampling, which does not train on them, and its stop rule ended at 1.02 of the bound. README, Results, names the tables left out.
+With the judge's row peaks, points between rows and crest points and the gate on models not known (Node judge), every victim was built again from an empty build folder with the code of commit 23d7aed (scratch build c1), the four studies side by side on eight cores at the lowest priority beside a build of commit 929995b (scratch build c0), whose judge takes no crest point. They made 1005, 7557, 6477 and 23,730 runs, of them 274, 1226, 1526 and 5416 node runs, against the 886, 7267, 5878 and 21,551 runs (155, 936, 927 and 3237 node runs) of c0. The tables written are 8 of clkinv_8's 8 delta-delay tables, 11 of a21oi_1's 40, 28 of mux2_2's 48 and 58 of fa_1's 144, and every glitch table. The delta-delay tracks whose sampling ended at their limit with the stop rule beyond the bound are 0, 28, 19 and 78, and no table with a cliff is written. Over the written tables the worst errors at held-out points and judged nodes are 0.65, 0.94, 0.93 and 1.00 of the delta-delay bound, 0.34, 0.57, 0.41 and 0.23 of the glitch-peak bound and 0.48, 0.79, 0.87 and 0.71 of the glitch-width bound. The playback bench gives 0.27, 0.41, 0.50 and 0.88 of the delta-delay bound and 10.1, 10.7, 12.1 and 8.0 mV of glitch peak, with no side miss, at 36, 88, 137 and 305 points, and each of the 18 tables left out for a miss at playback reads 1.01 to 4.31 times its bound from the file of left-out tables (`signoff run signoff/sky130hd.toml --only spec` on c1 with the pending rows of commit b790146). On c0 the same bench put each of the ten tables of the review points of W3 beyond its bound, at 1.03 to 1.57 times. On c1, with the crest points judged, three fa_1 tables of W3 and mux2_2 A0 to X (A1=0 S=0) play back within their bound, and so does fa_1 A to COUT (B=0 CIN=1, input falling, same, short net) of W2, while the other four fa_1 tables of W3 miss at a judged node of their last round (1.01 to 1.55 times) and are left out by their gate. mux2_2 A0 to X (A1=1 S=0, input falling, opposite, long net) passed its gate at 0.98 of the bound at the crest point at 21 fF and -32.6 ps, the midpoint of the interval from -47.8 to -17.4 ps, and still misses by 1.13 times at -30.01 ps inside the same interval, because the error of a reading across a crest peaks off the interval's midpoint. The a21oi_1 table of W3 is not known in either build: the committed points of its track changed its sampling, which does not train on them, and its stop rule ended at 1.02 of the bound. README, Results, names the tables left out.
 
 ## Kit and tool hazards
 
