@@ -1197,6 +1197,14 @@ class CrosstalkStudy:
         keep = [i for i in range(len(nodes)) if i not in drop]
         return nodes[keep], values[keep], grids[keep]
 
+    def bracket_move(self, track, table, grid, row, coupling):
+        """How far a grid's own end of the cliff's bracket, read linearly between rows, lies at a coupling from where
+        it lies at a row, so that a point off the row keeps its skew on that grid's axis; 0 without a cliff."""
+        if table.after is None:
+            return 0.0
+        ends = self.cliff_bracket(track, [coupling, row])[grid]
+        return float(ends[0] - ends[1])
+
     def between_rows(self, track, table):
         """Points between each two neighbouring coupling rows of each grid of a delta-delay table, at their middle
         coupling and at the skew of either row's largest delta delay in magnitude, taken on the grid's own skew
@@ -1211,16 +1219,9 @@ class CrosstalkStudy:
                 for coupling in (low, high):
                     within = np.flatnonzero(on & (nodes[:, 0] == coupling))
                     peak = within[np.argmax(np.abs(values[within]))]
-                    shift = 0.0
-                    if table.after is not None:
-                        ends = self.cliff_bracket(track, [middle, coupling])[grid]
-                        shift = float(ends[0] - ends[1])
+                    shift = self.bracket_move(track, table, grid, coupling, middle)
                     points.append((float(middle), float(nodes[peak, 1] + shift)))
-        points = np.unique(np.array(points).reshape(-1, 2), axis=0)
-        if table.after is None:
-            return points
-        early, late = table.window
-        return points[(points[:, 1] >= early) & (points[:, 1] <= late)]
+        return in_window(table, points)
 
     def crest_points(self, track, table):
         """Points beside each row's crest of a delta-delay table, where a reader interpolates: the midpoints of the
@@ -1241,17 +1242,10 @@ class CrosstalkStudy:
                 targets = [coupling] + [(coupling + other) / 2 for other in rows[max(index - 1, 0):index + 2]
                                         if other != coupling]
                 for target in targets:
-                    shift = 0.0
-                    if table.after is not None:
-                        ends = self.cliff_bracket(track, [target, coupling])[grid]
-                        shift = float(ends[0] - ends[1])
+                    shift = self.bracket_move(track, table, grid, coupling, target)
                     points += [(float(target), float(skew + shift)) for skew in beside]
-        points = np.unique(np.array(points).reshape(-1, 2), axis=0)
-        points = points[[i for i in range(len(points)) if not sampling.same_points(points[i:i + 1], points[:i])]]
-        if table.after is None:
-            return points
-        early, late = table.window
-        return points[(points[:, 1] >= early) & (points[:, 1] <= late)]
+        points = in_window(table, points)
+        return points[[i for i in range(len(points)) if not sampling.same_points(points[i:i + 1], points[:i])]]
 
     def choose_nodes(self, track, tables, round_):
         """The nodes of one round for each table of a track: the largest predictive deviation over the bound, the
@@ -1448,6 +1442,15 @@ class Written:
             return cliff.reading(self, coupling, second)
         except cliff.CliffError as error:
             raise CrosstalkError(str(error)) from None
+
+
+def in_window(table, points):
+    """Distinct (coupling, second) points, on a table with a cliff only those whose skew lies inside its window."""
+    points = np.unique(np.array(points).reshape(-1, 2), axis=0)
+    if table.after is None:
+        return points
+    early, late = table.window
+    return points[(points[:, 1] >= early) & (points[:, 1] <= late)]
 
 
 def within(before, after):
