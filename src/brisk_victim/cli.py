@@ -280,10 +280,10 @@ def write_playback(arguments):
             f"the {len(review)} rows placed 'review node', 'review midpoint' and 'review point' are carried over from "
             f"the list before: the first two at the grid nodes of a build of commit ecabd90 where a deck sharing no "
             f"code with the project found written tables beyond their bound and at the interval midpoints beside them "
-            f"(design review, N7 and N8), the last at the grid nodes and points of a build of commit 46cf256 and between "
-            f"the grid nodes beside a row's crest of a build of commit 5bad60e where the playback bench found written "
-            f"delta-delay tables beyond their bound (design review, W2 and W3); the crosstalk study refuses to train on "
-            f"any of these points")
+            f"(design review, N7 and N8), the last at the grid nodes and points of a build of commit 46cf256 and "
+            f"between the grid nodes beside a row's crest of builds of commits 5bad60e and 5a330c6 where the playback "
+            f"bench found written delta-delay tables beyond their bound (design review, W2 and W3); the crosstalk study "
+            f"refuses to train on any of these points")
     crosstalk.write_points(target, kept + points + review, note)
     print(f"wrote {len(points)} chosen, {len(kept)} carried over and {len(review)} review playback points to {target}")
     return 0
