@@ -911,12 +911,13 @@ class NodeStudy(crosstalk.CrosstalkStudy):
     """A study over one delta-delay track on a 3 by 3 grid, whose model reads the simulated value everywhere but at
     the nodes named wrong, until it trains on them."""
 
-    def __init__(self, wrong, limits=crosstalk.Limits()):
+    def __init__(self, wrong, limits=crosstalk.Limits(), offset=2.5e-12):
         self.tracks = [crosstalk.Track("delta", Net("short", (1e-15,), ()), 0, stop="stop rule")]
         self.limits = limits
         self.playback = []
         self.written = None
         self.wrong = set(wrong)
+        self.offset = offset
         self.fits = 0
 
     # every value under the 2 ps floor of the bound, so the bound is alike at every node
@@ -928,7 +929,7 @@ class NodeStudy(crosstalk.CrosstalkStudy):
 
     def predict(self, kind, track, couplings, seconds, crossings=None, deviation=True):
         trained = {(c, s) for c, s, _ in track.training}
-        values = [self.truth(c, s) + (2.5e-12 if (c, s) in self.wrong and (c, s) not in trained else 0.0)
+        values = [self.truth(c, s) + (self.offset if (c, s) in self.wrong and (c, s) not in trained else 0.0)
                   for c, s in zip(np.atleast_1d(couplings), np.atleast_1d(seconds))]
         # deviation grows with coupling, so the largest-deviation nodes lie on the top row
         return np.array(values), np.atleast_1d(couplings) / 1e-15 * 1e-13
@@ -956,24 +957,29 @@ def test_node_miss_is_trained_on_and_judged_again_at_fresh_nodes():
     rows = study.node_rows(track, study.tables())
     judged = {(row["coupling"], row["second"]) for row in rows}
     trained = {(c, s) for c, s, _ in track.training}
-    # the first round takes the top row's first node by deviation and its second as the largest-coupling row's node
-    assert trained == {(4e-15, 0.0)} and track.node_refined == 1 and study.fits == 1
+    # the first round takes the top row's first node by deviation and its second as the largest-coupling row's node,
+    # which misses; the crest picks read between it and a right node are 0.625 and 0.70 of the bound out and train too
+    expected = [(3e-15, 0.0), (3.5e-15, 2.5e-12), (4e-15, -5e-12), (4e-15, 0.0), (4e-15, 5e-12)]
+    assert sorted(trained) == [pytest.approx(point, rel=1e-9) for point in expected]
+    assert track.node_refined == 5 and study.fits == 1
     assert not judged & trained and all(row["table_ratio"] <= 1.0 for row in rows)
     assert len(judged) + len(trained) == len(track.nodes) + len(track.training)
 
 
 def test_node_miss_that_stays_after_the_last_round_stands():
     wrong = {(c, s) for c in (1e-15, 2e-15, 4e-15) for s in (-1e-11, 0.0, 1e-11)}
-    study = NodeStudy(wrong, crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=2))
+    study = NodeStudy(wrong, crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=1))
     study.judge_nodes()
     track = study.tracks[0]
-    # the first round takes five nodes (the largest deviation, the top row's next and every row's peak), two points
-    # between rows and five crest points, all of which miss and train the model; the second takes three nodes, two
-    # points between rows and four crest points, of which the two read between trained nodes pass; the third takes
-    # the last node, whose miss stands, and a point between rows read between a trained node and the wrong one
-    assert track.node_refined == 19 and study.fits == 2 and len(track.nodes) == 4
+    # the first round takes 18 points, each a wrong node or read within a cell of one, which miss or, on the crest,
+    # lie past the writer's margin and train the model; the last round takes the 13 left, on the rows' early half
+    assert track.node_refined == 18 and study.fits == 1 and len(track.nodes) == 13
     rows = study.node_rows(track, study.tables())
-    assert [(row["coupling"], row["second"]) for row in rows if row["table_ratio"] > 1.0] == [(1e-15, -1e-11)]
+    expected = [(1e-15, -1e-11), (1.25e-15, -1e-11), (1.5e-15, -1e-11), (1.75e-15, -1e-11), (2e-15, -1e-11)]
+    missed = sorted((row["coupling"], row["second"]) for row in rows if row["table_ratio"] > 1.0)
+    assert missed == [pytest.approx(point, rel=1e-9) for point in expected]
+    # past the margin in the last round, a crest pick only passes
+    assert any(0.5 < row["table_ratio"] <= 1.0 for row in rows)
 
 
 def test_nodes_skip_training_held_out_and_playback_points(monkeypatch):
@@ -985,9 +991,9 @@ def test_nodes_skip_training_held_out_and_playback_points(monkeypatch):
     monkeypatch.setattr(crosstalk, "matches", lambda point, owner, candidate: True)
     chosen = study.choose_nodes(track, study.tables(), 0)
     taken = {(4e-15, 1e-11), (4e-15, 0.0), (4e-15, -1e-11)}
-    # six nodes, then points between the rows at their peaks and five crest points, none of them where a run
-    # already lies
-    assert len(chosen) == 13 and all(node[0] in (1e-15, 2e-15) for node in chosen[:6]) and not taken & set(chosen)
+    # six nodes, then two points between the rows at their peaks, five crest points and four on the line joining
+    # the peaks, none of them where a run already lies
+    assert len(chosen) == 17 and all(node[0] in (1e-15, 2e-15) for node in chosen[:6]) and not taken & set(chosen)
     # the largest deviation first: what is left of the top row
     assert chosen[0][0] == 2e-15
 
@@ -1004,12 +1010,15 @@ def test_nodes_take_the_largest_delta_delay_in_magnitude_on_every_row():
     values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
     chosen = row_peaks(study, crosstalk.Written(first, second, values, True))
     # the top row's first node as its own pick, then each row's peak, then the middle of each two neighbouring rows
-    # at either row's peak, then the skew midpoints beside each row's peak on the row and between rows
+    # at either row's peak, then the skew midpoints and nodes beside each row's peak on the row and the midpoints
+    # between rows, then the line joining neighbouring peaks
     expected = [(4e-15, -1e-11), (1e-15, -1e-11), (2e-15, 1e-11), (4e-15, 0.0),
                 (1.5e-15, -1e-11), (1.5e-15, 1e-11), (3e-15, 0.0), (3e-15, 1e-11),
-                (1e-15, -5e-12), (1.5e-15, -5e-12), (1.5e-15, 5e-12), (2e-15, 5e-12),
-                (3e-15, -5e-12), (3e-15, 5e-12), (4e-15, -5e-12), (4e-15, 5e-12)]
+                (1e-15, -5e-12), (1e-15, 0.0), (1.5e-15, -5e-12), (1.5e-15, 5e-12), (2e-15, 0.0), (2e-15, 5e-12),
+                (3e-15, -5e-12), (3e-15, 5e-12), (4e-15, -5e-12), (4e-15, 5e-12), (4e-15, 1e-11),
+                (1.25e-15, -5e-12), (1.5e-15, 0.0), (1.75e-15, 5e-12), (2.5e-15, 7.5e-12), (3.5e-15, 2.5e-12)]
     assert chosen == [pytest.approx(node, rel=1e-9) for node in expected]
+    assert study.tracks[0].crest == set(chosen[1:])
 
 
 def test_crest_points_lie_beside_each_row_peak_on_the_row_and_between_rows():
@@ -1018,8 +1027,9 @@ def test_crest_points_lie_beside_each_row_peak_on_the_row_and_between_rows():
     # the peak lies inside the row on the first row, first on the second and last on the third
     values = np.array([[1e-12, 9e-12, 2e-12, 0.0], [-8e-12, 1e-12, 2e-12, 3e-12], [0.0, 1e-12, 2e-12, 7e-12]])
     points = study.crest_points(study.tracks[0], crosstalk.Written(first, second, values, True))
-    expected = [(1e-15, -1.5e-11), (1e-15, -5e-12), (1.5e-15, -1.5e-11), (1.5e-15, -5e-12), (2e-15, -1.5e-11),
-                (3e-15, -1.5e-11), (3e-15, 1.5e-11), (4e-15, 1.5e-11)]
+    expected = [(1e-15, -2e-11), (1e-15, -1.5e-11), (1e-15, -5e-12), (1e-15, 0.0), (1.5e-15, -1.5e-11),
+                (1.5e-15, -5e-12), (2e-15, -1.5e-11), (2e-15, -1e-11), (3e-15, -1.5e-11), (3e-15, 1.5e-11),
+                (4e-15, 0.0), (4e-15, 1.5e-11)]
     assert [tuple(point) for point in points] == [pytest.approx(point, rel=1e-9) for point in expected]
 
 
@@ -1034,21 +1044,56 @@ def cliff_table(track, late):
                              (-5e-12, -11e-12), (5e-12, -1e-12), (-4e-11, late))
 
 
-@pytest.mark.parametrize("late, dropped", [(4e-11, 0), (1.9e-11, 1)])
-def test_crest_points_on_both_sides_of_a_cliff(late, dropped):
+@pytest.mark.parametrize("late", [4e-11, 1.9e-11])
+def test_crest_points_on_both_sides_of_a_cliff(late):
     study = NodeStudy(set())
     track = study.tracks[0]
     table = cliff_table(track, late)
     points = [tuple(point) for point in study.crest_points(track, table)]
-    # before the cliff the first row peaks at -15 ps and the last at -31 ps; after it the first row peaks at 15 ps,
-    # whose interval to the node at 25 ps beyond a window ending at 21 ps still has its midpoint at 20 ps, and the
-    # last at 19 ps; between the rows the bracket moves by 3 ps either way
-    before = [(1e-15, -2e-11), (1e-15, -1e-11), (2.5e-15, -2.3e-11), (2.5e-15, -1.3e-11), (4e-15, -2.6e-11)]
-    after = [(1e-15, 1e-11), (1e-15, 2e-11), (2.5e-15, 7e-12), (2.5e-15, 1.7e-11), (4e-15, 1.4e-11)]
-    expected = sorted(before + after)
-    if dropped:
-        expected.remove((1e-15, 2e-11))
+    # before the cliff the first row peaks at -15 ps between nodes at -25 and -5 ps, and the last at -31 ps beside
+    # -21 ps; after it the first row peaks at 15 ps between nodes at 5 and 25 ps, and the last at 19 ps beside 9 ps;
+    # between the rows the bracket moves by 3 ps either way; a window ending at 19 ps drops the node at 25 ps and
+    # the midpoint at 20 ps
+    before = [(1e-15, -2.5e-11), (1e-15, -2e-11), (1e-15, -1e-11), (1e-15, -5e-12), (2.5e-15, -2.3e-11),
+              (2.5e-15, -1.3e-11), (4e-15, -2.6e-11), (4e-15, -2.1e-11)]
+    after = [(1e-15, 5e-12), (1e-15, 1e-11), (1e-15, 2e-11), (1e-15, 2.5e-11), (2.5e-15, 7e-12), (2.5e-15, 1.7e-11),
+             (4e-15, 9e-12), (4e-15, 1.4e-11)]
+    expected = sorted(point for point in before + after if point[1] <= late)
     assert sorted(points) == [pytest.approx(point, rel=1e-9) for point in expected]
+
+
+def test_crest_line_joins_neighbouring_row_peaks():
+    study = NodeStudy(set())
+    track = study.tracks[0]
+    # the first row peaks at -20 ps, the second at 10 ps in magnitude
+    values = np.array([[9e-12, 1e-12, 2e-12, 0.0], [0.0, 1e-12, 2e-12, -8e-12]])
+    table = crosstalk.Written((1e-15, 3e-15), (-2e-11, -1e-11, 0.0, 1e-11), values, True)
+    expected = [(1.5e-15, -1.25e-11), (2e-15, -5e-12), (2.5e-15, 2.5e-12)]
+    assert [tuple(point) for point in study.crest_line(track, table)] == [pytest.approx(point) for point in expected]
+
+    # on the cliff table each grid's peaks sit 10 and 20 ps (before) or 10 and 20 ps (after) past their own end of a
+    # bracket that moves by 6 ps between the rows
+    before = [(1.75e-15, -1.9e-11), (2.5e-15, -2.3e-11), (3.25e-15, -2.7e-11)]
+    after = [(1.75e-15, 1.6e-11), (2.5e-15, 1.7e-11), (3.25e-15, 1.8e-11)]
+    points = [tuple(point) for point in study.crest_line(track, cliff_table(track, 4e-11))]
+    assert sorted(points) == [pytest.approx(point, rel=1e-9) for point in sorted(before + after)]
+
+
+@pytest.mark.parametrize("wrong, offset, known, trained", [
+    ((4e-15, 0.0), 1.02e-12, True, True), ((4e-15, 0.0), 0.98e-12, True, False),
+    ((4e-15, -1e-11), 1.9e-12, False, False)])
+def test_a_crest_pick_past_the_writers_margin_trains(wrong, offset, known, trained):
+    study = NodeStudy({wrong}, crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=1), offset)
+    track = study.tracks[0]
+    if not known:
+        track.stop = "run limit"
+        track.judgement = sampling.Judgement(False, "delta_delay", "leave-one-out", 0, 1.5)
+    study.judge_nodes()
+    # the node at 0 ps beside the top row's peak at 10 ps is a crest pick; on a track not known to hold there are
+    # none, and the node at -10 ps is only the top row's own pick; each reads its offset over a bound of 2 ps
+    assert wrong in {(c, s) for c, s, _ in track.nodes + track.training}
+    assert ({(c, s) for c, s, _ in track.training} == {wrong}) == trained and study.fits == int(trained)
+    assert track.node_refined == int(trained)
 
 
 def test_a_grid_at_its_point_limit_takes_no_row_peaks():
@@ -1066,7 +1111,7 @@ def test_row_peaks_only_where_sampling_left_the_model_known(ratio, peaks):
     track.judgement = None if ratio is None else sampling.Judgement(False, "delta_delay", "leave-one-out", 0, ratio)
     values = np.array([[9e-12, 1e-12, -2e-12], [1e-12, -3e-12, 8e-12], [2e-12, -7e-12, 6e-12]])
     chosen = row_peaks(study, crosstalk.Written((1e-15, 2e-15, 4e-15), (-1e-11, 0.0, 1e-11), values, True))
-    assert len(chosen) == (16 if peaks else 1)
+    assert len(chosen) == (24 if peaks else 1)
 
 
 @pytest.mark.parametrize("late, between", [(4e-11, 4), (2.1e-11, 3)])
@@ -1082,7 +1127,8 @@ def test_row_peaks_and_points_between_rows_on_both_sides_of_a_cliff(late, betwee
     peaks = chosen[:len(nodes) + between]
     assert sorted(peaks) == [pytest.approx(node, rel=1e-9) for node in sorted(nodes + middle)]
     crest = [tuple(point) for point in study.crest_points(track, table)]
-    assert sorted(chosen[len(peaks):]) == [pytest.approx(point, rel=1e-9) for point in sorted(crest)]
+    line = [(1.75e-15, -1.9e-11), (3.25e-15, -2.7e-11), (1.75e-15, 1.6e-11), (3.25e-15, 1.8e-11)]
+    assert sorted(chosen[len(peaks):]) == [pytest.approx(point, rel=1e-9) for point in sorted(crest + line)]
 
 
 def test_glitch_nodes_take_the_fastest_aggressor_column():

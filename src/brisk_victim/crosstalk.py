@@ -149,8 +149,8 @@ class Limits:
     nose_halvings: int = 4
     # node judge: per written table and round, the nodes of largest predictive deviation over the bound, one on the
     # largest-coupling row, one on the fastest-aggressor column of a glitch table, the largest delta delay of every
-    # row with the skew midpoints beside it and a few drawn with a fixed seed, because deviation alone misses what
-    # the model has not sampled
+    # row with the nodes and skew midpoints beside it and a few drawn with a fixed seed, because deviation alone
+    # misses what the model has not sampled
     node_deviation: int = 3
     node_drawn: int = 2
     node_rounds: int = 3
@@ -188,6 +188,7 @@ class Track:
     training: list = field(default_factory=list)
     unseen: list = field(default_factory=list)
     nodes: list = field(default_factory=list)
+    crest: set = field(default_factory=set)
     node_runs: int = 0
     node_refined: int = 0
     failed: list = field(default_factory=list)
@@ -1226,8 +1227,9 @@ class CrosstalkStudy:
     def crest_points(self, track, table):
         """Points beside each row's crest of a delta-delay table, where a reader interpolates: the midpoints of the
         skew intervals on either side of each row's largest delta delay in magnitude, on the row and at the middle
-        coupling of the row and each neighbouring row, taken on the grid's own skew axis where the table has a cliff;
-        points outside the window are dropped, but an interval that ends beyond the window still has its midpoint."""
+        coupling of the row and each neighbouring row, and on the row the grid nodes at the far end of those
+        intervals, taken on the grid's own skew axis where the table has a cliff; points outside the window are
+        dropped, but an interval that ends beyond the window still has its midpoint."""
         nodes, values, grids = self.table_nodes(track, table, inside_only=False)
         points = []
         for grid in np.unique(grids):
@@ -1237,8 +1239,9 @@ class CrosstalkStudy:
                 within = np.flatnonzero(on & (nodes[:, 0] == coupling))
                 within = within[np.argsort(nodes[within, 1])]
                 peak = int(np.argmax(np.abs(values[within])))
-                beside = [(nodes[within[peak], 1] + nodes[within[other], 1]) / 2 for other in (peak - 1, peak + 1)
-                          if 0 <= other < len(within)]
+                neighbours = [nodes[within[other], 1] for other in (peak - 1, peak + 1) if 0 <= other < len(within)]
+                beside = [(nodes[within[peak], 1] + skew) / 2 for skew in neighbours]
+                points += [(float(coupling), float(skew)) for skew in neighbours]
                 targets = [coupling] + [(coupling + other) / 2 for other in rows[max(index - 1, 0):index + 2]
                                         if other != coupling]
                 for target in targets:
@@ -1247,12 +1250,34 @@ class CrosstalkStudy:
         points = in_window(table, points)
         return points[[i for i in range(len(points)) if not sampling.same_points(points[i:i + 1], points[:i])]]
 
+    def crest_line(self, track, table):
+        """Points between each two neighbouring coupling rows of each grid of a delta-delay table on the line that
+        joins the two rows' largest delta delays in magnitude, at a quarter, half and three quarters of the coupling
+        interval, taken on the grid's own skew axis where the table has a cliff."""
+        nodes, values, grids = self.table_nodes(track, table)
+        points = []
+        for grid in np.unique(grids):
+            on = grids == grid
+            rows = np.unique(nodes[on, 0])
+            for low, high in zip(rows[:-1], rows[1:]):
+                crests = []
+                for coupling in (low, high):
+                    within = np.flatnonzero(on & (nodes[:, 0] == coupling))
+                    crests.append(float(nodes[within[np.argmax(np.abs(values[within]))], 1]))
+                for share in (0.25, 0.5, 0.75):
+                    target = low + share * (high - low)
+                    skew = (1 - share) * (crests[0] + self.bracket_move(track, table, grid, low, target)) \
+                        + share * (crests[1] + self.bracket_move(track, table, grid, high, target))
+                    points.append((float(target), float(skew)))
+        return np.unique(np.array(points).reshape(-1, 2), axis=0)
+
     def choose_nodes(self, track, tables, round_):
         """The nodes of one round for each table of a track: the largest predictive deviation over the bound, the
         largest-coupling row, the fastest-aggressor column of a glitch table, a few drawn with a fixed seed, and on a
         converged delta-delay table of a known track the largest delta delay in magnitude on every row of each grid,
-        the points between neighbouring rows at either row's largest and the crest points beside each row's
-        largest."""
+        the points between neighbouring rows at either row's largest, the crest points beside each row's largest and
+        the points on the line joining neighbouring rows' largest. The crest's own picks are kept on the track, where
+        the judge trains on those past the writer's margin."""
         chosen = []
         for index, kind in enumerate(sorted(kind for stream, kind in tables if stream == track.stream)):
             table = tables[(track.stream, kind)]
@@ -1284,6 +1309,7 @@ class CrosstalkStudy:
                         peak = int(within[np.argmax(np.abs(values[within]))])
                         if peak not in picked:
                             picked.append(peak)
+                        track.crest.add(tuple(map(float, nodes[peak])))
             rest = [i for i in range(len(nodes)) if i not in picked]
             generator = np.random.default_rng([XTALK_NODE_SEED, track.stream, round_, index])
             count = min(self.limits.node_drawn, len(rest))
@@ -1294,9 +1320,11 @@ class CrosstalkStudy:
             # can still miss, most where a row's crest lies between two skews or moves in skew from row to row
             if peaks:
                 taken = self.taken(track)
-                for point in np.vstack([self.between_rows(track, table), self.crest_points(track, table)]):
+                for point in np.vstack([self.between_rows(track, table), self.crest_points(track, table),
+                                        self.crest_line(track, table)]):
                     if not sampling.same_points(point[None, :], np.vstack([taken, np.array(chosen).reshape(-1, 2)])):
                         chosen.append(tuple(map(float, point)))
+                        track.crest.add(chosen[-1])
         return chosen
 
     def node_rows(self, track, tables, nodes=None):
@@ -1306,9 +1334,9 @@ class CrosstalkStudy:
 
     def judge_nodes(self):
         """Judge every written table at its own grid nodes, each simulated like a held-out point. A track whose table
-        misses at a node trains on that run, its tables are written again and judged at fresh nodes, up to
-        node_rounds times; a miss in the last round stands in the table's verdict. Runs that pass stay judged
-        against the final tables."""
+        misses at a node, or at a crest pick by more than the writer's margin, trains on that run, its tables are
+        written again and judged at fresh nodes, up to node_rounds times; a miss in the last round stands in the
+        table's verdict. Runs that pass stay judged against the final tables."""
         tables = self.tables()
         active = [track for track in self.tracks]
         for round_ in range(self.limits.node_rounds + 1):
@@ -1321,6 +1349,12 @@ class CrosstalkStudy:
                 fresh = track.nodes[judged[id(track)]:]
                 rows = self.node_rows(track, tables, fresh)
                 misses = {(row["coupling"], row["second"]) for row in rows if row["table_ratio"] > 1.0}
+
+                # a model too flat across a crest agrees with a run there within the bound and still misses beside it,
+                # and the writer splits no interval until the model follows the run
+                misses |= {(row["coupling"], row["second"]) for row in rows
+                           if row["table_ratio"] > liberty.REFINE_MARGIN
+                           and (row["coupling"], row["second"]) in track.crest}
                 if misses and round_ < self.limits.node_rounds:
                     track.training += [entry for entry in fresh if (entry[0], entry[1]) in misses]
                     track.nodes = [entry for entry in track.nodes if (entry[0], entry[1]) not in misses]

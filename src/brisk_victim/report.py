@@ -295,10 +295,11 @@ def xtalk_report(kit, corner_name, build, commit):
               "Every written table is judged at grid nodes of its own: those of largest predictive deviation over "
               "the bound, one on the largest-coupling row, one on the fastest-aggressor column of a glitch table and "
               "a few drawn with a fixed seed, and on a delta-delay table whose model is known the largest delta delay "
-              "of every row, the points between neighbouring rows at those peaks and the skew midpoints beside each "
-              "peak on its row and between rows, each simulated. A table that "
-              "misses at a node trains on that run and is judged again at fresh nodes, a fixed count of rounds; the "
-              "runs it trained on are counted as refined and are no longer judged.", "",
+              "of every row, the points between neighbouring rows at those peaks, the skew midpoints beside each "
+              "peak on its row and between rows, the grid nodes beside each peak and the points on the line joining "
+              "neighbouring peaks, each simulated. A table that misses at a node, or at one of those crest picks by "
+              "more than half its bound, trains on that run and is judged again at fresh nodes, a fixed count of "
+              "rounds; the runs it trained on are counted as refined and are no longer judged.", "",
               "| cell | figure | tables written | node runs | refined on | judged nodes | worst table / bound | "
               "worst written track |", "|---|---|---|---|---|---|---|---|"]
     for data in loaded:

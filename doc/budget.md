@@ -73,6 +73,8 @@ With every row's largest delta delay and the points between neighbouring rows at
 
 The crest points (Method, Node judge) add, per coupling row of each grid of such a table and round, the skew midpoints on either side of the row's largest delta delay, at most 2 on the row and 4 at the middle coupling of the row and its neighbours, shared between two rows, less those outside the window or already held by other picks or runs. On the written tables of scratch build c0 (commit 929995b) the first round comes to at most 160 runs on clkinv_8 (its 8 tables of 4 rows), 378 on a21oi_1 (12 tables), 748 on mux2_2 (29) and 2080 on fa_1 (59). At c0's CPU seconds per run (0.69, 0.41, 0.63 and 1.43, the four studies side by side) that is at most about 110, 155, 470 and 2975 CPU s. In CI the sample build of clkinv_8 and its coupling_x2 rebuild each take up to 160 runs more, about 100 s each on two cores at the 0.62 s of wall time per run of the sample build at 56e7965, about 200 s on the 2819 s of that run. Counted in scratch build c1 of commit 23d7aed from an empty build folder, beside c0 at the lowest priority, the studies made 1005, 7557, 6477 and 23,730 runs with 274, 1226, 1526 and 5416 node runs, against 886, 7267, 5878 and 21,551 runs with 155, 936, 927 and 3237 in c0, so clkinv_8's study grew by 119 runs. The clean-clone `.ci/run` of commit e59e451, pinned to four cores (`taskset -c 0-3`) while the whole sign-off of c1 ran on the other four, ended in SIGNOFF PASS in 26 min 22 s, its clkinv_8 study making the same 1005 runs in 888 CPU s; it was not timed on two cores.
 
+The nodes beside each row's largest and the points on the line joining the largest of neighbouring rows (Method, Node judge) add, per coupling row of each grid of such a table and round, at most 2 nodes and, per pair of neighbouring rows, at most 3 points, less those already held. A crest pick past the writer's margin trains the model and sends its track to another round, up to the judge's 3, which takes the crest picks of its rewritten tables again where no run holds them, so each later round takes at most as many again on the tracks that trained. On the 8 written delta-delay tables of clkinv_8 in scratch build c0 of commit ed9a8c5 (32 rows, 24 pairs), counted by the study's own pick functions, the crest picks of the first round grow from at most 188 to at most 304, 116 more, and the three later rounds take at most 912 more. At the 0.62 s of wall time per run on two cores of the sample build at 56e7965 that is about 72 s more in the first round of each of the two builds of clkinv_8's study in CI, about 145 s in all, and at most about 565 s more for each build in the worst case of every track training in every round. c0's clkinv_8 study made 1005 runs, of them 274 node runs.
+
 ## The whole build by command
 
 `make test-whole` on two cores takes, by the figures above, about 41 + 128 + 934 + 7 s for set-up, unit tests and the six-cell library, 477 + 1984 s for the crosstalk of clkinv_8 and a21oi_1, about 2340 s for that of mux2_2 (scratch build xm took 2337 s of wall time on two jobs), about 60 s for every hand check and about 800 s for the sign-off of the three victims with the four fault rebuilds, about 95 minutes in all. It was not timed on two cores. With the node judge, `make test-whole` of commit 92a83ca from an empty build folder took 2787 s on six pinned cores (`taskset -c 2-7 make test-whole JOBS=6`, scratch build tw), beside a CI run on the other two: about 385 s for set-up, unit tests and the library, about 1510 s for the crosstalk of clkinv_8, a21oi_1 and mux2_2, and about 890 s for the built checks and `signoff run signoff/sky130hd.toml` with its five fault rebuilds (faults 810 s). With the cliff search, `make test-whole` of commit a302891 from an empty build folder took 5179 s on the same six pinned cores (scratch build tw2), beside the CI run of that commit on the other two: about 730 s for set-up, unit tests and the library, about 2860 s for the crosstalk of the three victims, and about 1590 s for the built checks and the sign-off with its five fault rebuilds (faults 1429 s, the fault builds running beside each other).

@@ -242,9 +242,9 @@ Every track has four held-out points from a Sobol sequence of its own (seed 59).
 
 ### Node judge
 
-A written table's values are model readings, and predictive deviation alone does not point at what the model has not sampled, so after the last round every written table is also judged at grid nodes of its own, each simulated like a held-out point (`CrosstalkStudy.judge_nodes`). Per table and round the judge takes the 3 nodes of largest predictive deviation over the bound, the node of largest deviation on the largest-coupling row, on a glitch table also that on the fastest-aggressor column, 2 nodes drawn with a fixed seed (67, with the track and round as streams) among the rest, and on a delta-delay table whose grid converged and whose model is known (below) the node of largest delta delay in magnitude on every coupling row of each of its grids, on both sides of a cliff, and the points at the middle coupling of every two neighbouring rows at the skew of either row's largest, on that side's own skew axis. On such a table it also takes the crest points: the midpoints of the skew intervals on either side of each row's largest, on the row and at the middle coupling of the row and each neighbouring row. A table is read linearly between rows and between skews. Where delta delay peaks over skew, a model that is too flat across the crest between two of its runs agrees with transistor runs at the nodes beside the crest and misses between them, and where the crest moves in skew from row to row the reading between rows misses as well. An interval of a cliff table that ends beyond the window keeps its midpoint where that lies inside. A node or point that a training, held-out, judged or committed playback run already holds is not taken, and on a table with a cliff the nodes of both sides' grids whose skew lies inside the window are the candidates. A glitch track's two tables share their runs, and every run of a track is judged against each of its tables.
+A written table's values are model readings, and predictive deviation alone does not point at what the model has not sampled, so after the last round every written table is also judged at grid nodes of its own, each simulated like a held-out point (`CrosstalkStudy.judge_nodes`). Per table and round the judge takes the 3 nodes of largest predictive deviation over the bound, the node of largest deviation on the largest-coupling row, on a glitch table also that on the fastest-aggressor column, 2 nodes drawn with a fixed seed (67, with the track and round as streams) among the rest, and on a delta-delay table whose grid converged and whose model is known (below) the node of largest delta delay in magnitude on every coupling row of each of its grids, on both sides of a cliff, and the points at the middle coupling of every two neighbouring rows at the skew of either row's largest, on that side's own skew axis. On such a table it also takes the crest points: the midpoints of the skew intervals on either side of each row's largest, on the row and at the middle coupling of the row and each neighbouring row, the grid nodes at the far end of those two intervals, and the points on the line that joins the largest of two neighbouring rows at a quarter, half and three quarters of their coupling interval. A table is read linearly between rows and between skews. Where delta delay peaks over skew, a model that is too flat across the crest between two of its runs agrees with transistor runs at the nodes beside the crest and misses between them, and where the crest moves in skew from row to row the reading between rows misses most along the line joining the crests. An interval of a cliff table that ends beyond the window keeps its midpoint where that lies inside. A node or point that a training, held-out, judged or committed playback run already holds is not taken, and on a table with a cliff the nodes of both sides' grids whose skew lies inside the window are the candidates. A glitch track's two tables share their runs, and every run of a track is judged against each of its tables.
 
-A table that misses at a node, by more than its bound as a held-out point would, trains on that run. Its track's models are fitted again and its tables written again, so the writer's rule splits an interval where its reading departs from the trained model, and it is judged at fresh nodes, up to 3 times. A miss in the last round stands. At the end every node run that the track does not train on is judged against the final tables, so a node that passed before a later fit is judged again, and the table's verdict is the worst over its held-out points and those nodes. A node run that failed fails the table, as a failed held-out run does. The glitch models are one per cell, so a glitch track's miss writes every glitch table of the cell again.
+A table that misses at a node, by more than its bound as a held-out point would, trains on that run. A row's largest, a point between rows or a crest point at which the table is out by more than the writer's margin (half the bound) trains the model as well, because a model too flat across a crest agrees with a run there within the bound and still misses beside it, off the judged points, and the writer splits no interval until the model follows the run. The track's models are then fitted again and its tables written again, so the writer's rule splits an interval where its reading departs from the trained model, and it is judged at fresh nodes, up to 3 times. A miss in the last round stands, and a crest point past the margin there only passes. At the end every node run that the track does not train on is judged against the final tables, so a node that passed before a later fit is judged again, and the table's verdict is the worst over its held-out points and those nodes. A node run that failed fails the table, as a failed held-out run does. The glitch models are one per cell, so a glitch track's miss writes every glitch table of the cell again.
 
 A track whose sampling ended at a count limit (its run limit, its round limit or no candidate left) with its stop rule's worst error beyond the bound has a model that misses by more than the bound between its own runs, and a few judged nodes do not show where. Its model is not known to hold, its tables fail their gate whatever their held-out points and judged nodes show, and the judge takes no row's peak, no point between rows and no crest point on them. A track that met its stop rule, or ended at a limit with its stop rule within the bound, is known. Both the judge and the gate decide this by `crosstalk.known`. The study's own coupled deck was run at every grid node of 23 a21oi_1 delta-delay tables that passed their gate in a build of commit 46cf256 whose judge took every row's peak (scratch build m1 and its scratch runs). It put 6 of the 11 tables whose stop rule had ended beyond the bound over it (1.05 to 3.18 times, at 1 to 117 nodes each) and none of the 12 whose stop rule had ended within it. With the run and round limits doubled to 160 and 24 (scratch build m2), 17 of the 20 a21oi_1 tracks without a cliff still ended at their limit with their stop rule 1.02 to 8.41 times the bound, so more runs do not make these models known.
 
