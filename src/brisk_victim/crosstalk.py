@@ -1206,22 +1206,30 @@ class CrosstalkStudy:
         ends = self.cliff_bracket(track, [coupling, row])[grid]
         return float(ends[0] - ends[1])
 
+    def neighbour_rows(self, track, table):
+        """Each two neighbouring coupling rows of each grid of a delta-delay table, as (grid, low, high, crests), with
+        the skews of the two rows' largest delta delay in magnitude among the nodes inside the window."""
+        nodes, values, grids = self.table_nodes(track, table)
+        pairs = []
+        for grid in np.unique(grids):
+            on = grids == grid
+            rows = np.unique(nodes[on, 0])
+            crests = []
+            for coupling in rows:
+                within = np.flatnonzero(on & (nodes[:, 0] == coupling))
+                crests.append(float(nodes[within[np.argmax(np.abs(values[within]))], 1]))
+            pairs += [(grid, low, high, pair) for low, high, pair in zip(rows[:-1], rows[1:], zip(crests, crests[1:]))]
+        return pairs
+
     def between_rows(self, track, table):
         """Points between each two neighbouring coupling rows of each grid of a delta-delay table, at their middle
         coupling and at the skew of either row's largest delta delay in magnitude, taken on the grid's own skew
         axis where the table has a cliff; points outside the window are dropped."""
-        nodes, values, grids = self.table_nodes(track, table)
         points = []
-        for grid in np.unique(grids):
-            on = grids == grid
-            rows = np.unique(nodes[on, 0])
-            for low, high in zip(rows[:-1], rows[1:]):
-                middle = (low + high) / 2
-                for coupling in (low, high):
-                    within = np.flatnonzero(on & (nodes[:, 0] == coupling))
-                    peak = within[np.argmax(np.abs(values[within]))]
-                    shift = self.bracket_move(track, table, grid, coupling, middle)
-                    points.append((float(middle), float(nodes[peak, 1] + shift)))
+        for grid, low, high, crests in self.neighbour_rows(track, table):
+            middle = (low + high) / 2
+            for coupling, crest in zip((low, high), crests):
+                points.append((float(middle), crest + self.bracket_move(track, table, grid, coupling, middle)))
         return in_window(table, points)
 
     def crest_points(self, track, table):
@@ -1254,21 +1262,13 @@ class CrosstalkStudy:
         """Points between each two neighbouring coupling rows of each grid of a delta-delay table on the line that
         joins the two rows' largest delta delays in magnitude, at a quarter, half and three quarters of the coupling
         interval, taken on the grid's own skew axis where the table has a cliff."""
-        nodes, values, grids = self.table_nodes(track, table)
         points = []
-        for grid in np.unique(grids):
-            on = grids == grid
-            rows = np.unique(nodes[on, 0])
-            for low, high in zip(rows[:-1], rows[1:]):
-                crests = []
-                for coupling in (low, high):
-                    within = np.flatnonzero(on & (nodes[:, 0] == coupling))
-                    crests.append(float(nodes[within[np.argmax(np.abs(values[within]))], 1]))
-                for share in (0.25, 0.5, 0.75):
-                    target = low + share * (high - low)
-                    skew = (1 - share) * (crests[0] + self.bracket_move(track, table, grid, low, target)) \
-                        + share * (crests[1] + self.bracket_move(track, table, grid, high, target))
-                    points.append((float(target), float(skew)))
+        for grid, low, high, crests in self.neighbour_rows(track, table):
+            for share in (0.25, 0.5, 0.75):
+                target = low + share * (high - low)
+                skew = sum(weight * (crest + self.bracket_move(track, table, grid, coupling, target))
+                           for weight, coupling, crest in zip((1 - share, share), (low, high), crests))
+                points.append((float(target), float(skew)))
         return np.unique(np.array(points).reshape(-1, 2), axis=0)
 
     def choose_nodes(self, track, tables, round_):
