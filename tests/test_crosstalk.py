@@ -1,6 +1,5 @@
 import csv
 import math
-import types
 from dataclasses import replace
 from pathlib import Path
 
@@ -908,42 +907,6 @@ def test_delta_models_per_track_and_glitch_models_per_cell(anchored):
     assert {key for key in keys if key[0] == "delta_after"} == {("delta_after", stream) for stream in delta}
 
 
-class KernelStudy(crosstalk.CrosstalkStudy):
-    """One per-track delta-delay model over a count of training rows, counting its kernel optimisations."""
-
-    def __init__(self):
-        self.models, self.optimised_at, self.owners = {}, {}, {}
-        self.limits = crosstalk.Limits()
-        self.rows = 10
-        self.optimisations = 0
-
-    def refuse_playback(self):
-        pass
-
-    def model_keys(self):
-        return [("delta_delay", 0)]
-
-    def data(self, model, stream=None):
-        return np.zeros((self.rows, 2)), np.zeros(self.rows), list(range(self.rows))
-
-    def optimised(self, kind, rows, targets):
-        self.optimisations += 1
-        return types.SimpleNamespace(fit=lambda rows, targets: None)
-
-
-@pytest.mark.parametrize("rows, hold, optimisations", [(15, False, 2), (14, False, 1), (15, True, 1)])
-def test_a_kernel_is_optimised_again_at_its_growth_unless_held(rows, hold, optimisations):
-    study = KernelStudy()
-    study.fit()
-    study.rows = rows
-    study.fit(hold=hold)
-    assert study.optimisations == optimisations
-    # a held fit does not move the count the growth is taken from: 22 rows are 1.5 times 10 but not 15
-    study.rows = 22
-    study.fit()
-    assert study.optimisations == 2
-
-
 class NodeStudy(crosstalk.CrosstalkStudy):
     """A study over one delta-delay track on a 3 by 3 grid, whose model reads the simulated value everywhere but at
     the nodes named wrong, until it trains on them."""
@@ -977,8 +940,7 @@ class NodeStudy(crosstalk.CrosstalkStudy):
             {"training": track.training, "node": track.nodes}.get(kind, track.unseen).append(
                 (coupling, second, value))
 
-    def fit(self, hold=False):
-        assert hold
+    def fit(self):
         self.fits += 1
 
     def track_tables(self, track):

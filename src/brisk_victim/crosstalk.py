@@ -922,9 +922,7 @@ class CrosstalkStudy:
             if len(trained) and len(unseen) and sampling.same_points(unseen, trained):
                 raise CrosstalkError(f"{self.cell} {track.label()}: a held-out point is in the training set")
 
-    def fit(self, hold=False):
-        """Fit every model on its training points; a per-track model's kernel is optimised again once its points
-        have grown by REOPTIMISE, unless hold is set."""
+    def fit(self):
         self.refuse_playback()
         self.owners = {}
         for key in self.model_keys():
@@ -937,8 +935,7 @@ class CrosstalkStudy:
             if len(rows) > self.limits.training:
                 raise CrosstalkError(f"{self.cell} {model}: {len(rows)} training points exceed the cap of "
                                      f"{self.limits.training}")
-            if key not in self.models or (model in PER_TRACK and not hold
-                                          and len(rows) >= REOPTIMISE * self.optimised_at[key]):
+            if key not in self.models or (model in PER_TRACK and len(rows) >= REOPTIMISE * self.optimised_at[key]):
                 self.models[key] = self.optimised(model, rows, targets)
                 self.optimised_at[key] = len(rows)
             self.models[key].fit(rows, targets)
@@ -1365,10 +1362,7 @@ class CrosstalkStudy:
                     missed.append(track)
             if not missed:
                 break
-
-            # the judge's runs train with each kernel held: a track that ended at its run limit had its kernel
-            # optimised again by the first of them, which moved the model off transistor runs elsewhere on the track
-            self.fit(hold=True)
+            self.fit()
             changed = {track.stream for track in missed}
             if any(track.kind == "glitch" for track in missed):
                 changed |= {track.stream for track in self.tracks if track.kind == "glitch"}
