@@ -966,6 +966,50 @@ def test_node_miss_is_trained_on_and_judged_again_at_fresh_nodes():
     assert len(judged) + len(trained) == len(track.nodes) + len(track.training)
 
 
+class LargeNodeStudy(NodeStudy):
+    """A node study whose delta delays run from 80 to 420 ps, so that a bound of 5 % lets a node be wrong without
+    being its row's largest; training on a run named in poison makes the nodes it names wrong by 6 ps."""
+
+    def __init__(self, wrong, poison, offset):
+        super().__init__(wrong, crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=1), offset)
+        self.poison = poison
+
+    def truth(self, coupling, second):
+        return 1e-10 * coupling / 1e-15 + 2 * second
+
+    def predict(self, kind, track, couplings, seconds, crossings=None, deviation=True):
+        values, deviations = super().predict(kind, track, couplings, seconds, crossings, deviation)
+        trained = {(c, s) for c, s, _ in track.training}
+        poisoned = set().union(*[nodes for run, nodes in self.poison.items() if run in trained])
+        shift = [6e-12 if (c, s) in poisoned else 0.0 for c, s in zip(np.atleast_1d(couplings), np.atleast_1d(seconds))]
+        return values + np.array(shift), deviations
+
+
+@pytest.mark.parametrize("wrong, poison, returned", [
+    ({(4e-15, 0.0)}, {(4e-15, 0.0): {(1e-15, -1e-11)}}, True),
+    ({(4e-15, 0.0), (1e-15, -1e-11)}, {}, False)])
+def test_a_track_goes_back_to_the_tables_before_its_crest_training_where_they_hold(wrong, poison, returned):
+    # the node at 0 ps beside the top row's peak reads 11 ps out of 20.5 ps and trains; the node at 1 fF and -10 ps,
+    # judged in the last round, is 6 ps out of 4 ps, because that training moved it or because it was always wrong
+    study = LargeNodeStudy(wrong, poison, 11e-12)
+    study.judge_nodes()
+    track = study.tracks[0]
+    trained = [(c, s) for c, s, _ in track.training]
+    assert trained == ([] if returned else [(4e-15, 0.0)])
+    assert (track.node_returned, track.node_refined, study.fits) == ((1, 0, 2) if returned else (0, 1, 3))
+    assert study.holds(track, study.tables()) == returned
+    assert ((4e-15, 0.0) in {(c, s) for c, s, _ in track.nodes}) == returned
+
+
+def test_a_table_at_its_point_limit_does_not_hold():
+    study = NodeStudy(set())
+    track = study.tracks[0]
+    table = study.tables()[(0, "delta_delay")]
+    assert study.holds(track, study.tables())
+    assert not study.holds(track, {(0, "delta_delay"): crosstalk.Written(table.first, table.second, table.values,
+                                                                          False)})
+
+
 def test_node_miss_that_stays_after_the_last_round_stands():
     wrong = {(c, s) for c in (1e-15, 2e-15, 4e-15) for s in (-1e-11, 0.0, 1e-11)}
     study = NodeStudy(wrong, crosstalk.Limits(node_deviation=1, node_drawn=0, node_rounds=1))

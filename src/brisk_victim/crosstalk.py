@@ -191,6 +191,7 @@ class Track:
     crest: set = field(default_factory=set)
     node_runs: int = 0
     node_refined: int = 0
+    node_returned: int = 0
     failed: list = field(default_factory=list)
     runs: int = 0
     checks: list = field(default_factory=list)
@@ -1336,9 +1337,13 @@ class CrosstalkStudy:
         """Judge every written table at its own grid nodes, each simulated like a held-out point. A track whose table
         misses at a node, or at a crest pick by more than the writer's margin, trains on that run, its tables are
         written again and judged at fresh nodes, up to node_rounds times; a miss in the last round stands in the
-        table's verdict. Runs that pass stay judged against the final tables."""
+        table's verdict. Runs that pass stay judged against the final tables. A track whose final tables miss, but
+        whose tables held at every run judged against them when it last trained on crest picks within the bound
+        alone, is fitted again on the runs it had trained on then, and keeps those tables where they hold at every
+        run judged since."""
         tables = self.tables()
         active = [track for track in self.tracks]
+        held = {}
         for round_ in range(self.limits.node_rounds + 1):
             requests = [(track, coupling, second, "node") for track in active
                         for coupling, second in self.choose_nodes(track, tables, round_)]
@@ -1352,9 +1357,12 @@ class CrosstalkStudy:
 
                 # a model too flat across a crest agrees with a run there within the bound and still misses beside it,
                 # and the writer splits no interval until the model follows the run
-                misses |= {(row["coupling"], row["second"]) for row in rows
-                           if row["table_ratio"] > liberty.REFINE_MARGIN
-                           and (row["coupling"], row["second"]) in track.crest}
+                margin = {(row["coupling"], row["second"]) for row in rows
+                          if row["table_ratio"] > liberty.REFINE_MARGIN
+                          and (row["coupling"], row["second"]) in track.crest}
+                if margin and not misses and self.holds(track, tables):
+                    held[id(track)] = list(track.training)
+                misses |= margin
                 if misses and round_ < self.limits.node_rounds:
                     track.training += [entry for entry in fresh if (entry[0], entry[1]) in misses]
                     track.nodes = [entry for entry in track.nodes if (entry[0], entry[1]) not in misses]
@@ -1362,16 +1370,47 @@ class CrosstalkStudy:
                     missed.append(track)
             if not missed:
                 break
-            self.fit()
-            changed = {track.stream for track in missed}
-            if any(track.kind == "glitch" for track in missed):
-                changed |= {track.stream for track in self.tracks if track.kind == "glitch"}
-            for track in self.tracks:
-                if track.stream in changed:
-                    tables.update(self.track_tables(track))
+            self.refit(missed, tables)
             active = missed
+
+        # training on runs within the bound can move a model off transistor runs elsewhere on its track
+        tried = [track for track in self.tracks if id(track) in held and not self.holds(track, tables)]
+        final = {id(track): (track.training, track.nodes, track.node_refined) for track in tried}
+        for track in tried:
+            before = {(c, s) for c, s, _ in held[id(track)]}
+            returned = [entry for entry in track.training if (entry[0], entry[1]) not in before]
+            track.training, track.nodes = held[id(track)], track.nodes + returned
+            track.node_refined -= len(returned)
+        if tried:
+            self.refit(tried, tables)
+        restored = [track for track in tried if not self.holds(track, tables)]
+        for track in restored:
+            track.training, track.nodes, track.node_refined = final[id(track)]
+        if restored:
+            self.refit(restored, tables)
+        for track in tried:
+            track.node_returned = len(final[id(track)][0]) - len(track.training)
         self.written = tables
         return tables
+
+    def holds(self, track, tables):
+        """Whether a track's tables converged and hold their bound, on the side the run shows, at every held-out and
+        judged node run."""
+        rows = self.judged(track, tables, track.unseen + track.nodes, "node")
+        kinds = ("delta_delay",) if track.kind == "delta" else ("glitch_peak", "glitch_width")
+        return (all((track.stream, kind) in tables and tables[(track.stream, kind)].converged for kind in kinds)
+                and all(row["table_ratio"] <= 1.0 and not row["side_miss"] for row in rows))
+
+    def refit(self, tracks, tables):
+        """Fit the models again and write the tables of the given tracks again, and on a glitch track's change
+        every glitch table of the cell, whose glitch models are shared."""
+        self.fit()
+        changed = {track.stream for track in tracks}
+        if any(track.kind == "glitch" for track in tracks):
+            changed |= {track.stream for track in self.tracks if track.kind == "glitch"}
+        for track in self.tracks:
+            if track.stream in changed:
+                tables.update(self.track_tables(track))
 
     def cliff_table(self, track):
         """A delta-delay table with a cliff: a grid per side, each refined on its own model, on the union of their
@@ -1847,7 +1886,7 @@ def results(study, tables, started):
             "failed": [{"coupling": c, "second": s, "kind": kind, "log": log} for c, s, kind, log in track.failed],
             "unseen": [row for row in errors if row["stream"] == track.stream],
             "nodes": study.node_rows(track, tables), "node_runs": track.node_runs,
-            "node_refined": track.node_refined,
+            "node_refined": track.node_refined, "node_returned": track.node_returned,
         })
     grid = sum(len(table.first) * (len(table.second) + len(table.after_second))
                for (stream, kind), table in tables.items() if kind != "glitch_width")

@@ -299,7 +299,9 @@ def xtalk_report(kit, corner_name, build, commit):
               "peak on its row and between rows, the grid nodes beside each peak and the points on the line joining "
               "neighbouring peaks, each simulated. A table that misses at a node, or at one of those crest picks by "
               "more than half its bound, trains on that run and is judged again at fresh nodes, a fixed count of "
-              "rounds; the runs it trained on are counted as refined and are no longer judged.", "",
+              "rounds; the runs it trained on are counted as refined and are no longer judged. A track whose tables "
+              "miss after training on crest picks within the bound goes back to its training before them where its "
+              "tables then hold at every judged run.", "",
               "| cell | figure | tables written | node runs | refined on | judged nodes | worst table / bound | "
               "worst written track |", "|---|---|---|---|---|---|---|---|"]
     for data in loaded:
