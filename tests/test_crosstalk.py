@@ -968,10 +968,11 @@ def test_node_miss_is_trained_on_and_judged_again_at_fresh_nodes():
 
 class LargeNodeStudy(NodeStudy):
     """A node study whose delta delays run from 80 to 420 ps, so that a bound of 5 % lets a node be wrong without
-    being its row's largest; training on a run named in poison makes the nodes it names wrong by 6 ps."""
+    being its row's largest; training on a run named in poison makes the nodes it names wrong by 6 ps until they are
+    trained on themselves."""
 
-    def __init__(self, wrong, poison, offset):
-        super().__init__(wrong, crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=1), offset)
+    def __init__(self, wrong, poison, offset, rounds=1):
+        super().__init__(wrong, crosstalk.Limits(node_deviation=0, node_drawn=0, node_rounds=rounds), offset)
         self.poison = poison
 
     def truth(self, coupling, second):
@@ -981,7 +982,8 @@ class LargeNodeStudy(NodeStudy):
         values, deviations = super().predict(kind, track, couplings, seconds, crossings, deviation)
         trained = {(c, s) for c, s, _ in track.training}
         poisoned = set().union(*[nodes for run, nodes in self.poison.items() if run in trained])
-        shift = [6e-12 if (c, s) in poisoned else 0.0 for c, s in zip(np.atleast_1d(couplings), np.atleast_1d(seconds))]
+        shift = [6e-12 if (c, s) in poisoned - trained else 0.0
+                 for c, s in zip(np.atleast_1d(couplings), np.atleast_1d(seconds))]
         return values + np.array(shift), deviations
 
 
@@ -999,6 +1001,17 @@ def test_a_track_goes_back_to_the_tables_before_its_crest_training_where_they_ho
     assert (track.node_returned, track.node_refined, study.fits) == ((1, 0, 2) if returned else (0, 1, 3))
     assert study.holds(track, study.tables()) == returned
     assert ((4e-15, 0.0) in {(c, s) for c, s, _ in track.nodes}) == returned
+
+
+def test_a_node_that_a_later_fit_moves_out_of_its_bound_trains():
+    # training on the crest pick at 4 fF and 0 ps moves the node at 1 fF and 0 ps, judged in the first round at
+    # 100 ps, 6 ps out of a bound of 5 ps; the second round judges it again and trains on it
+    study = LargeNodeStudy({(4e-15, 0.0)}, {(4e-15, 0.0): {(1e-15, 0.0)}}, 11e-12, rounds=2)
+    study.judge_nodes()
+    track = study.tracks[0]
+    assert [(c, s) for c, s, _ in track.training] == [(4e-15, 0.0), (1e-15, 0.0)]
+    assert (track.node_refined, track.node_returned, study.fits) == (2, 0, 2)
+    assert study.holds(track, study.tables())
 
 
 def test_a_table_at_its_point_limit_does_not_hold():

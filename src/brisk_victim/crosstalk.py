@@ -1335,9 +1335,9 @@ class CrosstalkStudy:
 
     def judge_nodes(self):
         """Judge every written table at its own grid nodes, each simulated like a held-out point. A track whose table
-        misses at a node, or at a crest pick by more than the writer's margin, trains on that run, its tables are
-        written again and judged at fresh nodes, up to node_rounds times; a miss in the last round stands in the
-        table's verdict. Runs that pass stay judged against the final tables. A track whose final tables miss, but
+        misses at a node, or at a fresh crest pick by more than the writer's margin, trains on that run, its tables are
+        written again and judged at fresh nodes and at the nodes judged before, up to node_rounds times; a miss in
+        the last round stands in the table's verdict. Runs that pass stay judged against the final tables. A track whose final tables miss, but
         whose tables held at every run judged against them when it last trained on crest picks within the bound
         alone, is fitted again on the runs it had trained on then, and keeps those tables where they hold at every
         run judged since."""
@@ -1352,19 +1352,21 @@ class CrosstalkStudy:
             missed = []
             for track in active:
                 fresh = track.nodes[judged[id(track)]:]
-                rows = self.node_rows(track, tables, fresh)
+
+                # a node that passed before the last fit is judged again, because training moves a model elsewhere
+                rows = self.node_rows(track, tables)
                 misses = {(row["coupling"], row["second"]) for row in rows if row["table_ratio"] > 1.0}
 
                 # a model too flat across a crest agrees with a run there within the bound and still misses beside it,
                 # and the writer splits no interval until the model follows the run
-                margin = {(row["coupling"], row["second"]) for row in rows
+                margin = {(row["coupling"], row["second"]) for row in self.node_rows(track, tables, fresh)
                           if row["table_ratio"] > liberty.REFINE_MARGIN
                           and (row["coupling"], row["second"]) in track.crest}
                 if margin and not misses and self.holds(track, tables):
                     held[id(track)] = list(track.training)
                 misses |= margin
                 if misses and round_ < self.limits.node_rounds:
-                    track.training += [entry for entry in fresh if (entry[0], entry[1]) in misses]
+                    track.training += [entry for entry in track.nodes if (entry[0], entry[1]) in misses]
                     track.nodes = [entry for entry in track.nodes if (entry[0], entry[1]) not in misses]
                     track.node_refined += len(misses)
                     missed.append(track)
