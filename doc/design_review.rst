@@ -585,11 +585,11 @@ Rows DR1 to DR10 and M1 to M4 come from the design review of the first plan, C1 
      - fixed
    * - W3
      - tables flat across a row's crest
-     - mux2_2 A0 to X (A1=1 S=0): 69.57 ps written, 73.75 ps simulated
+     - fa_1 B to SUM (A=1 CIN=0): 82.91 ps written, 88.88 simulated
      - high
-     - skew midpoints beside row peaks judged, trained on; off-centre crests still miss
+     - crest nodes, midpoints and line judged and trained on past half the bound
      - review points; tests/test_crosstalk.py
-     - open (signoff/pending)
+     - fixed; two fa_1 tables listed
    * - D1
      - whole-path bound missed but listed only as not built
      - mapped adder timed by OpenSTA is pessimistic from a rising b[0] against transistor runs

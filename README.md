@@ -58,22 +58,22 @@ Timing comes from the clean-clone CI run of commit 05e9260 on two cores with an 
 
 Over the six cells the study took 0.17 of the sweep's runs and 0.26 of its CPU seconds. `signoff run signoff/sky130hd-sample.toml` in that CI run passed 173 of 173 arcs items and put the kit median at 12.78 % over 5353 entries (bound 25 %), fa_1 furthest at 17.9 %. Yosys mapped designs/adder4_mux.v onto 24 nand2_1, 16 clkinv_8 and 13 a21oi_1 with the written library alone, and OpenSTA timed it with no warning (Method, Mapping).
 
-Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Where an opposite aggressor's dip makes the delta delay fall from its peak to nearly nothing within a few picoseconds of skew, the study finds that cliff on every coupling row and writes the table as one grid per side of it (Method, The cliff). Every written table is judged at held-out points and at grid nodes of its own, a delta-delay table also at every row's largest delta delay, between its rows and at the skew midpoints beside each row's largest, and a table whose sampling ended at its limit with its stop rule beyond the bound is not written, because its model is not known to hold between its runs (Method, Node judge). Study figures come from `brisk-victim xtalk` of every victim from an empty build folder with the code of commit 23d7aed (scratch build c1), the four studies side by side on the machine's eight cores at 1, 2, 2 and 8 jobs and at the lowest priority beside another build, so their CPU seconds compare only roughly with other builds; the clkinv_8 sweep comes from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. The files of written and left-out tables were split again from c1's tables by the pending rows of commit b790146, as the writer's filter splits them, and playback figures come from `signoff run signoff/sky130hd.toml --only spec` on them with the committed points, which `brisk-victim playback-points` chose from the tables of scratch build r2 of commit c02c52f, and the review points (Method, section Crosstalk).
+Crosstalk covers the domain of the kit description: coupling from 0.1 fF to 1.5 times each net's ground capacitance (6 fF on the short net, 21 fF on the long one) and glitch aggressors from 0.01 to 0.2823 ns, with skew taken from the quiet victim's 50 % point at the measured node. Where an opposite aggressor's dip makes the delta delay fall from its peak to nearly nothing within a few picoseconds of skew, the study finds that cliff on every coupling row and writes the table as one grid per side of it (Method, The cliff). Every written table is judged at held-out points and at grid nodes of its own, a delta-delay table also at every row's largest delta delay, between its rows, at the skew midpoints and grid nodes beside each row's largest and along the line joining the largest of neighbouring rows, where a reading more than half its bound out trains the model, and a table whose sampling ended at its limit with its stop rule beyond the bound is not written, because its model is not known to hold between its runs (Method, Node judge). Study figures come from `brisk-victim xtalk` of every victim with the code of commit bea6631 (scratch build d4), built from the cache of a build of commit ed9a8c5 from an empty build folder (scratch build d0) and of the builds between them. Their sampling is d0's run for run, and the node judge's runs were taken from the cache where an earlier build had made them, so the run counts are d0's runs before the judge plus the runs that d4's judge judged or trained on, and the CPU seconds are those of the builds from an empty build folder: scratch build d1 of commit a095ccc for clkinv_8, a21oi_1 and mux2_2, whose judge took the same points as d4's to within 6 runs, and d0 for fa_1, whose judge took 5416 runs against d4's 10,259. The clkinv_8 sweep comes from `brisk-victim xtalk-sweep` on two jobs at commit 9b55a6e. The files of written and left-out tables were split again from d4's tables by the pending rows of commit e467091, as the writer's filter splits them, and playback figures come from `signoff run signoff/sky130hd.toml --only spec` on them with the committed points, which `brisk-victim playback-points` chose from the tables of scratch build r2 of commit c02c52f, and the review points (Method, section Crosstalk).
 
 | figure | sky130_fd_sc_hd__clkinv_8 | sky130_fd_sc_hd__a21oi_1 | sky130_fd_sc_hd__mux2_2 | sky130_fd_sc_hd__fa_1 |
 |---|---|---|---|---|
-| crosstalk runs of the study against its sweep, of them cliff search and scans, of them node runs | 1005 of 1985, 156, 274 | 7557, sweep not run, 2490, 1226 | 6477, sweep not run, 1268, 1526 | 23,730, sweep not run, 5475, 5416 |
-| CPU seconds of the study (the sweep's in another session) | 677 (sweep 2177) | 2997 | 4127 | 37,894 |
-| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 11 of 40, 16 of 16, 16 of 16 | 28 of 48, 16 of 16, 16 of 16 | 58 of 144, 32 of 32, 32 of 32 |
+| crosstalk runs of the study against its sweep, of them cliff search and scans, of them node runs | 1208 of 1985, 156, 477 | 8196, sweep not run, 2490, 1865 | 7382, sweep not run, 1268, 2431 | 28,573, sweep not run, 5475, 10,259 |
+| CPU seconds of a study from an empty build folder (the sweep's in another session) | 555 (sweep 2177) | 2478 | 3028 | 25,391 (d0) |
+| tables written of those built (delta delay, glitch peak, glitch width) | 8 of 8, 4 of 4, 4 of 4 | 12 of 40, 16 of 16, 16 of 16 | 29 of 48, 16 of 16, 16 of 16 | 64 of 144, 32 of 32, 32 of 32 |
 | delta-delay tracks with a cliff, of them written | 0 | 11, 0 | 6, 0 | 18, 0 |
 | tracks stopped by the stop rule (delta delay, glitch) | 8 of 8, 1 of 4 | 6 of 40, 16 of 16 | 26 of 48, 16 of 16 | 22 of 144, 32 of 32 |
 | delta-delay tracks that ended at their limit with the stop rule beyond the bound | 0 | 28 | 19 | 78 |
-| worst error of the written tables at held-out points and judged grid nodes, share of its bound (delta delay, glitch peak, glitch width) | 0.65, 0.34, 0.48 | 0.94, 0.57, 0.79 | 0.93, 0.41, 0.87 | 1.00, 0.23, 0.71 |
-| worst playback error at the committed points of the written tables (delta delay over max(5 %, 2 ps), glitch peak), side misses | 0.27, 10.1 mV, 0 (36 points) | 0.41, 10.7 mV, 0 (88 points) | 0.50, 12.1 mV, 0 (137 points) | 0.88, 8.0 mV, 0 (305 points) |
+| worst error of the written tables at held-out points and judged grid nodes, share of its bound (delta delay, glitch peak, glitch width) | 0.48, 0.34, 0.48 | 0.71, 0.57, 0.79 | 0.88, 0.41, 0.87 | 0.9996, 0.23, 0.71 |
+| worst playback error at the committed points of the written tables (delta delay over max(5 %, 2 ps), glitch peak), side misses | 0.38, 10.1 mV, 0 (36 points) | 0.56, 10.7 mV, 0 (89 points) | 0.89, 12.1 mV, 0 (143 points) | 0.88, 8.0 mV, 0 (330 points) |
 
-The delta-delay tables that are not written stand in signoff/pending by their keys, each with its own measured error. On a21oi_1 they are the 11 tables with a cliff, which miss by 1.06 to 94.21 times the bound, 17 tables whose stop rule ended 1.02 to 57.18 times the bound (two of them also miss at a judged node, 1.42 and 1.77 times, and seven at their committed points, 1.21 to 4.31 times), and A2 to Y (A1=1 B1=0, input rising, same, long net) at 1.09 times at a judged node. On mux2_2 they are its 6 tables with a cliff (5 miss by 1.29 to 32.58 times, the sixth at its committed points by 1.09 times) and 13 tables whose stop rule ended 1.07 to 2.30 times the bound (S to X, A0=1 A1=0, input rising, same, long net, also misses at a judged node by 1.19 times, and S to X, A0=0 A1=1, input rising, same, long net, at its committed points by 1.16 times), and A0 to X (A1=1 S=0, input falling, opposite, long net), whose gate passed at 0.98 of the bound at a crest point and which misses at two review points beside that crest point by 1.13 and 1.26 times. On fa_1 they are its 18 tables with a cliff (2.44 to 32.82 times), 60 tables whose stop rule ended 1.01 to 7.10 times the bound (10 of them also miss at a judged node, 1.27 to 3.07 times, and 8 at their committed points), 7 tables whose stop rule ended within the bound that miss at a judged node of their last round (1.01 to 1.55 times), and B to COUT (A=1 CIN=0, input rising, same, short net), which misses only at its committed points, at 1.33 times. Played back from the file of left-out tables, each of the 18 tables left out for a miss at playback still reads 1.01 to 4.31 times its bound.
+The delta-delay tables that are not written stand in signoff/pending by their keys, each with its own measured error. On a21oi_1 they are the 11 tables with a cliff, which miss by 1.06 to 94.21 times the bound, 17 tables whose stop rule ended 1.02 to 57.18 times the bound (two of them also miss at a judged node, 1.42 and 1.77 times, and seven at their committed points, 1.21 to 4.31 times). On mux2_2 they are its 6 tables with a cliff (5 miss by 1.29 to 32.58 times, the sixth at its committed points by 1.09 times) and 13 tables whose stop rule ended 1.07 to 2.30 times the bound (S to X, A0=1 A1=0, input rising, same, long net, also misses at a judged node by 1.19 times, and S to X, A0=0 A1=1, input rising, same, long net, at its committed points by 1.16 times). On fa_1 they are its 18 tables with a cliff (2.44 to 32.82 times), 60 tables whose stop rule ended 1.01 to 7.10 times the bound (10 of them also miss at a judged node, 1.27 to 3.07 times, and 8 at their committed points), and 2 tables whose stop rule ended within the bound that miss at a judged node of their last round, B to SUM (A=1 CIN=1, input rising, opposite, short net) at 1.09 times and CIN to SUM (A=0 B=1, input rising, same, long net) at 1.04 times. Both were written within their bound in d0, whose judge trained on misses alone. Played back from the file of left-out tables, each of the 16 tables left out for a miss at playback still reads 1.01 to 4.31 times its bound.
 
-The `signoff run signoff/sky130hd.toml` of build c1, with the six-cell library characterised beside it and its tables split by the pending rows of commit b790146, ended in SIGNOFF PASS with 173 of 173 arcs items, the kit median at 12.78 % (bound 25 %), 12 of 12 spec rows and 5 of 5 faults (design review, N1), the coupling scaled by 1000 caught by spec delta_delay_clkinv_8 at 3.31e9 times the bound and coupling_x2 at 5.20 times. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.20 times the delta-delay bound in the clean-clone CI run of commit e59e451, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, doc/budget.md).
+The `signoff run signoff/sky130hd.toml` of build d4, with the six-cell library characterised in the same folder from its cache and its tables split by the pending rows of commit e467091, ended in SIGNOFF PASS with 173 of 173 arcs items, the kit median at 12.78 % (bound 25 %), 12 of 12 spec rows and 5 of 5 faults (design review, N1), the coupling scaled by 1000 caught by spec delta_delay_clkinv_8 at 3.31e9 times the bound and coupling_x2 at 5.17 times. CI builds the crosstalk of clkinv_8 alone and signs it off under signoff/sky130hd-sample.toml with four faults, each caught by a value (glitch_polarity at 574.09 mV against 30 mV, coupling_x2 at 5.20 times the delta-delay bound in the clean-clone CI run of commit e59e451 and at 5.17 times in the sign-off of d4, the clkinv_8 pull-down length at cell_fall 238.1 ps against 193.3 ps and the mux2 edge swap at fall_transition 547.8 ps against 247 ps, doc/budget.md).
 
 ## Open items
 

@@ -244,7 +244,7 @@ Every track has four held-out points from a Sobol sequence of its own (seed 59).
 
 A written table's values are model readings, and predictive deviation alone does not point at what the model has not sampled, so after the last round every written table is also judged at grid nodes of its own, each simulated like a held-out point (`CrosstalkStudy.judge_nodes`). Per table and round the judge takes the 3 nodes of largest predictive deviation over the bound, the node of largest deviation on the largest-coupling row, on a glitch table also that on the fastest-aggressor column, 2 nodes drawn with a fixed seed (67, with the track and round as streams) among the rest, and on a delta-delay table whose grid converged and whose model is known (below) the node of largest delta delay in magnitude on every coupling row of each of its grids, on both sides of a cliff, and the points at the middle coupling of every two neighbouring rows at the skew of either row's largest, on that side's own skew axis. On such a table it also takes the crest points: the midpoints of the skew intervals on either side of each row's largest, on the row and at the middle coupling of the row and each neighbouring row, the grid nodes at the far end of those two intervals, and the points on the line that joins the largest of two neighbouring rows at a quarter, half and three quarters of their coupling interval. A table is read linearly between rows and between skews. Where delta delay peaks over skew, a model that is too flat across the crest between two of its runs agrees with transistor runs at the nodes beside the crest and misses between them, and where the crest moves in skew from row to row the reading between rows misses most along the line joining the crests. An interval of a cliff table that ends beyond the window keeps its midpoint where that lies inside. A node or point that a training, held-out, judged or committed playback run already holds is not taken, and on a table with a cliff the nodes of both sides' grids whose skew lies inside the window are the candidates. A glitch track's two tables share their runs, and every run of a track is judged against each of its tables.
 
-A table that misses at a node, by more than its bound as a held-out point would, trains on that run. A row's largest, a point between rows or a crest point at which the table is out by more than the writer's margin (half the bound) trains the model as well, because a model too flat across a crest agrees with a run there within the bound and still misses beside it, off the judged points, and the writer splits no interval until the model follows the run. The track's models are then fitted again and its tables written again, so the writer's rule splits an interval where its reading departs from the trained model, and it is judged at fresh nodes, up to 3 times. A miss in the last round stands, and a crest point past the margin there only passes. At the end every node run that the track does not train on is judged against the final tables, so a node that passed before a later fit is judged again, and the table's verdict is the worst over its held-out points and those nodes. A node run that failed fails the table, as a failed held-out run does. The glitch models are one per cell, so a glitch track's miss writes every glitch table of the cell again.
+A table that misses at a node, by more than its bound as a held-out point would, trains on that run. A row's largest, a point between rows or a crest point at which the table is out by more than the writer's margin (half the bound) trains the model as well, because a model too flat across a crest agrees with a run there within the bound and still misses beside it, off the judged points, and the writer splits no interval until the model follows the run. The track's models are then fitted again and its tables written again, so the writer's rule splits an interval where its reading departs from the trained model, and it is judged at fresh nodes and again at the nodes of the rounds before, up to 3 times, because training moves a model away from runs that it met before. A miss in the last round stands, and a crest point past the margin there only passes. Training on runs within the bound can still move a model off transistor runs elsewhere on its track, so the judge keeps a track's training as it stood when it last trained on crest points alone, with its tables then within the bound at every held-out and judged run. A track whose final tables miss is fitted again on that training, the runs trained on since go back to its judged runs, and it keeps those tables where they hold at every held-out and judged run, else its final ones. At the end every node run that the track does not train on is judged against the final tables, and the table's verdict is the worst over its held-out points and those nodes. A node run that failed fails the table, as a failed held-out run does. The glitch models are one per cell, so a glitch track's miss writes every glitch table of the cell again.
 
 A track whose sampling ended at a count limit (its run limit, its round limit or no candidate left) with its stop rule's worst error beyond the bound has a model that misses by more than the bound between its own runs, and a few judged nodes do not show where. Its model is not known to hold, its tables fail their gate whatever their held-out points and judged nodes show, and the judge takes no row's peak, no point between rows and no crest point on them. A track that met its stop rule, or ended at a limit with its stop rule within the bound, is known. Both the judge and the gate decide this by `crosstalk.known`. The study's own coupled deck was run at every grid node of 23 a21oi_1 delta-delay tables that passed their gate in a build of commit 46cf256 whose judge took every row's peak (scratch build m1 and its scratch runs). It put 6 of the 11 tables whose stop rule had ended beyond the bound over it (1.05 to 3.18 times, at 1 to 117 nodes each) and none of the 12 whose stop rule had ended within it. With the run and round limits doubled to 160 and 24 (scratch build m2), 17 of the 20 a21oi_1 tracks without a cliff still ended at their limit with their stop rule 1.02 to 8.41 times the bound, so more runs do not make these models known.
 
@@ -256,7 +256,7 @@ Each table starts from 4 couplings spaced evenly in logarithm over its net's ran
 
 ### Playback and faults
 
-`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a cliff, for each side on that side's own grid: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, beside the cliff on the largest coupling row and on the nose's row or the first row above it, half-way from the cliff to the next skew value of that side, and the held-out location of the table with the largest model error. A point of a side is written at its skew from the quiet victim, the skew on the side's own axis plus that side's end of the bracket read linearly between rows, and is kept only inside the window where `cliff.reading` reads it on that side, so no point lies inside a bracket and a held-out location counts for the side it reads. A point on a grid node or in a cell whose corners differ by no more than the bound checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. With `--cell CELL` it chooses the points of the named victims only and carries the committed points of the others over as they stand, and the list's first line names both. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. The rows placed "review point" are carried over the same way: they lie at the grid nodes and points of a build of commit 46cf256 where the playback bench found 20 written delta-delay tables of a21oi_1, mux2_2 and fa_1 beyond their bound (design review, W2), and between the skew nodes beside a row's crest of a build of commit 5bad60e where it found 10 more (W3). On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, sharing with the study only the readers' rule, src/brisk_victim/cliff.py, which it loads by its path) simulates each point with the netlist and models that signoff supplies, leaving every output of a victim copy or a receiver open on a node of its own but the measured one (the inputs of a cell are the pins that its table rows name, and a row that leaves one out is refused), reads the table by that rule, takes the side of the cliff that its own run shows from the run's last crossing against the aggressor's 50 % point, judges a point inside a bracket at the value of that side, counts a point whose run shows the other side than the table reads outside the bracket as a side miss, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps), the count of side misses and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
+`brisk-victim playback-points` chooses the committed points of benches/xtalk_points_KIT.csv from a build, for every delta-delay and glitch-peak table and, where a table has a cliff, for each side on that side's own grid: the middle of its steepest interval (off the grid in both axes), the middle of its last interval along each axis that changes by more than the bound, beside the cliff on the largest coupling row and on the nose's row or the first row above it, half-way from the cliff to the next skew value of that side, and the held-out location of the table with the largest model error. A point of a side is written at its skew from the quiet victim, the skew on the side's own axis plus that side's end of the bracket read linearly between rows, and is kept only inside the window where `cliff.reading` reads it on that side, so no point lies inside a bracket and a held-out location counts for the side it reads. A point on a grid node or in a cell whose corners differ by no more than the bound checks nothing and is dropped. A table left out for a miss at playback is chosen from the file of left-out tables, so that its row can be shown stale. With `--cell CELL` it chooses the points of the named victims only and carries the committed points of the others over as they stand, and the list's first line names both. The rows placed "review node" and "review midpoint" are carried over unchanged from the list before: they lie on the grid nodes of a build of commit ecabd90 where a deck sharing no code with the project found the a21oi_1 A2 to Y table (A1=1 B1=0, input falling, same direction, long net) and the clkinv_8 glitch-peak table (A=1, long net) beyond their bound (design review, N7 and N8), and at the interval midpoints beside those nodes. The rows placed "review point" are carried over the same way: they lie at the grid nodes and points of a build of commit 46cf256 where the playback bench found 20 written delta-delay tables of a21oi_1, mux2_2 and fa_1 beyond their bound (design review, W2), and between the skew nodes beside a row's crest of builds of commits 5bad60e and 5a330c6 where it found 10 and 6 more (W3). On that build the bench gave 2.19 times the bound on the first (table -76.47 ps against -85.85 ps at 2.798 fF and -191.47 ps of skew) and 38.84 mV on the second (scratch build w0). The playback bench (benches/xtalk_playback.py, its own decks, sharing with the study only the readers' rule, src/brisk_victim/cliff.py, which it loads by its path) simulates each point with the netlist and models that signoff supplies, leaving every output of a victim copy or a receiver open on a node of its own but the measured one (the inputs of a cell are the pins that its table rows name, and a row that leaves one out is refused), reads the table by that rule, takes the side of the cliff that its own run shows from the run's last crossing against the aggressor's 50 % point, judges a point inside a bracket at the value of that side, counts a point whose run shows the other side than the table reads outside the bracket as a side miss, skips the points of a table that signoff/pending leaves out for any reason but a miss at playback and says so, and prints the worst delta-delay error over max(5 % of the simulated delta, 2 ps), the count of side misses and the worst glitch-peak error in mV over the judged points. They are spec rows, at most 1 and 30 mV, those of clkinv_8 in signoff/sky130hd.limits.toml, which both sign-off configurations include, and those of a21oi_1 in signoff/sky130hd.toml.
 
 A table that signoff/pending leaves out is still written, to CELL.left-out.csv beside the victim's tables and in the same format, which only the playback bench reads. The bench plays back the committed points of a table whose row starts with "misses at playback" from that file and keeps them out of its spec figures. For each such table it prints a line of the form `left-out table KEY: worst R of its bound over N points`, with R the worst error over max(5 %, 2 ps) for delta delay or over 30 mV for glitch peak, and writes the same figures (key, kind, points, worst_ratio) to left-out.csv in its sign-off folder (build/signoff/NAME/spec/BENCH/CORNER/). `brisk-victim pending --signoff build/signoff/NAME` fails when such a table is at or below 1.0 of its bound, when a table left out for a held-out miss passed its gate in the victim's results (build/xtalk/KIT/CORNER/CELL.json), and when a figure or verdict that it must read is missing or garbled, so that no row stands on a table that has come within its bound. It checks the build that made those tables. `make test-whole` checks every row, and `make test`, whose build and sign-off take only the kit's sample of victims, prints the rows of the other victims as not checked by this sample.
 
@@ -289,7 +289,7 @@ With the coupled deck's stop taken from the anchors (section Crosstalk), the thr
 
 fa_1 is a victim with CIN as its receiver pin, as an adder's carry feeds the next stage's, so a deck of the long net holds eight copies of the cell. Its study ran in scratch build f1 of commit 3d5b652 on six jobs pinned to six cores, for 67 of its 211 minutes at the lowest priority beside the other victims' builds, and the row above gives its figures. Its 144 delta-delay tracks (18 arcs and side states, two input edges, two directions, two nets) and 32 glitch tracks (8 states, two outputs, two nets) made 20,286 runs, of them 5475 in the cliff search and scans and 1972 node runs, 2.08 CPU s a run over the 8664 runs whose batches were timed to their end. All 64 glitch tables and 116 of the 144 delta-delay tables passed their gate, at 1.00, 0.23 and 0.71 of the bound at worst over the written tables (delta delay, glitch peak, glitch width). The 28 tables that missed all lie on the long net: the 18 with a cliff, each of them with a nose, and 10 without, 9 of them with an opposite aggressor, at 1.27 to 32.82 times the bound. They stand in signoff/pending by their keys. Two tables whose gate passed miss at their committed points, A to SUM (B=1 CIN=1, input falling, opposite, long net) at 1.80 times the bound at its steepest interval and B to COUT (A=1 CIN=0, input rising, same, short net) at 1.33 times at its last coupling interval, and they are left out by rows that name the miss at playback, so 114 delta-delay tables are written. The playback points of fa_1 were chosen from these tables by `brisk-victim playback-points --cell sky130_fd_sc_hd__fa_1`, and the committed points of the other three victims stand as they were. Played back at those points by `signoff run signoff/sky130hd.toml --only spec` on that build, fa_1's written tables give 0.99 of the delta-delay bound and 8.0 mV of glitch peak with no side miss over 494 judged points, and the two tables left out for their miss at playback read 1.80 and 1.33 times over their 3 and 4 points.
 
-With the judge's row peaks, points between rows and crest points and the gate on models not known (Node judge), every victim was built again from an empty build folder with the code of commit 23d7aed (scratch build c1), the four studies side by side on eight cores at the lowest priority beside a build of commit 929995b (scratch build c0), whose judge takes no crest point. They made 1005, 7557, 6477 and 23,730 runs, of them 274, 1226, 1526 and 5416 node runs, against the 886, 7267, 5878 and 21,551 runs (155, 936, 927 and 3237 node runs) of c0. The tables written are 8 of clkinv_8's 8 delta-delay tables, 11 of a21oi_1's 40, 28 of mux2_2's 48 and 58 of fa_1's 144, and every glitch table. The delta-delay tracks whose sampling ended at their limit with the stop rule beyond the bound are 0, 28, 19 and 78, and no table with a cliff is written. Over the written tables the worst errors at held-out points and judged nodes are 0.65, 0.94, 0.93 and 1.00 of the delta-delay bound, 0.34, 0.57, 0.41 and 0.23 of the glitch-peak bound and 0.48, 0.79, 0.87 and 0.71 of the glitch-width bound. The playback bench gives 0.27, 0.41, 0.50 and 0.88 of the delta-delay bound and 10.1, 10.7, 12.1 and 8.0 mV of glitch peak, with no side miss, at 36, 88, 137 and 305 points, and each of the 18 tables left out for a miss at playback reads 1.01 to 4.31 times its bound from the file of left-out tables (`signoff run signoff/sky130hd.toml --only spec` on c1 with the pending rows of commit b790146). On c0 the same bench put each of the ten tables of the review points of W3 beyond its bound, at 1.03 to 1.57 times. On c1, with the crest points judged, three fa_1 tables of W3 and mux2_2 A0 to X (A1=0 S=0) play back within their bound, and so does fa_1 A to COUT (B=0 CIN=1, input falling, same, short net) of W2, while the other four fa_1 tables of W3 miss at a judged node of their last round (1.01 to 1.55 times) and are left out by their gate. mux2_2 A0 to X (A1=1 S=0, input falling, opposite, long net) passed its gate at 0.98 of the bound at the crest point at 21 fF and -32.6 ps, the midpoint of the interval from -47.8 to -17.4 ps, and still misses by 1.13 times at -30.01 ps inside the same interval, because the error of a reading across a crest peaks off the interval's midpoint. The a21oi_1 table of W3 is not known in either build: the committed points of its track changed its sampling, which does not train on them, and its stop rule ended at 1.02 of the bound. README, Results, names the tables left out.
+With the crest points beside each row's largest and on the line joining the largest of neighbouring rows, the training on crest points past the writer's margin, the judging of earlier node runs in every round and the return to the training before the crest training (Node judge), every victim was built with the code of commit bea6631 (scratch build d4) from the cache of scratch build d0, a build of commit ed9a8c5 from an empty build folder, and of the builds between them. Its sampling is d0's run for run, and its judges took 477, 1865, 2431 and 10,259 node runs against the 274, 1226, 1526 and 5416 of d0, so the studies come to 1208, 8196, 7382 and 28,573 runs against 1005, 7557, 6477 and 23,730. The tables written are 8 of clkinv_8's 8 delta-delay tables, 12 of a21oi_1's 40, 29 of mux2_2's 48 and 64 of fa_1's 144, and every glitch table. The delta-delay tracks whose sampling ended at their limit with the stop rule beyond the bound are 0, 28, 19 and 78, and no table with a cliff is written. Over the written tables the worst errors at held-out points and judged nodes are 0.48, 0.71, 0.88 and 0.9996 of the delta-delay bound, 0.34, 0.57, 0.41 and 0.23 of the glitch-peak bound and 0.48, 0.79, 0.87 and 0.71 of the glitch-width bound. The playback bench gives 0.38, 0.56, 0.89 and 0.88 of the delta-delay bound and 10.1, 10.7, 12.1 and 8.0 mV of glitch peak, with no side miss, at 36, 89, 143 and 330 points, and each of the 16 tables left out for a miss at playback reads 1.01 to 4.31 times its bound from the file of left-out tables (`signoff run signoff/sky130hd.toml --only spec` on d4 with the pending rows of commit e467091). On d0 the same bench put the six tables of the review points of a build of commit 5a330c6 (W3) beyond their bound, at 1.005 to 1.34 times. On d4 they play back at 0.21 to 0.89 of it, and so does mux2_2 A0 to X (A1=1 S=0, input falling, opposite, long net), which missed beside its crest at 1.26 times on the build of commit 23d7aed, at 0.53. Two fa_1 tables that d0 wrote within their bound miss at a judged node of d4's last round after training on crest points within the bound, B to SUM (A=1 CIN=1, input rising, opposite, short net) at 1.09 times and CIN to SUM (A=0 B=1, input rising, same, long net) at 1.04 times, and are left out by their gate. The second had its held-out point at 21 fF and -259.5 ps at 1.10 times its bound before the judge's first round, so it had no training to go back to (a run of the fa_1 study of commit 8b873f2 with the judge's rounds printed). README, Results, names the tables left out.
 
 ## Kit and tool hazards
 
