@@ -1335,12 +1335,12 @@ class CrosstalkStudy:
 
     def judge_nodes(self):
         """Judge every written table at its own grid nodes, each simulated like a held-out point. A track whose table
-        misses at a node, or at a fresh crest pick by more than the writer's margin, trains on that run, its tables are
-        written again and judged at fresh nodes and at the nodes judged before, up to node_rounds times; a miss in
-        the last round stands in the table's verdict. Runs that pass stay judged against the final tables. A track whose final tables miss, but
-        whose tables held at every run judged against them when it last trained on crest picks within the bound
-        alone, is fitted again on the runs it had trained on then, and keeps those tables where they hold at every
-        run judged since."""
+        misses at a node, or at a fresh crest pick by more than the writer's margin, trains on that run, its tables
+        are written again and judged at fresh nodes and at the nodes judged before, up to node_rounds times; a miss
+        in the last round stands in the table's verdict. Runs that pass stay judged against the final tables. A
+        track whose final tables miss, but whose tables held at every run judged against them when it last trained
+        on crest picks within the bound alone, is fitted again on the runs it had trained on then, and keeps those
+        tables where they hold at every run judged since."""
         tables = self.tables()
         active = [track for track in self.tracks]
         held = {}
