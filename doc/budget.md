@@ -75,7 +75,7 @@ The crest points (Method, Node judge) add, per coupling row of each grid of such
 
 The nodes beside each row's largest and the points on the line joining the largest of neighbouring rows (Method, Node judge) add, per coupling row of each grid of such a table and round, at most 2 nodes and, per pair of neighbouring rows, at most 3 points, less those already held. A crest pick past the writer's margin trains the model and sends its track to another round, up to the judge's 3, which takes the crest picks of its rewritten tables again where no run holds them, so each later round takes at most as many again on the tracks that trained. On the 8 written delta-delay tables of clkinv_8 in scratch build c0 of commit ed9a8c5 (32 rows, 24 pairs), counted by the study's own pick functions, the crest picks of the first round grow from at most 188 to at most 304, 116 more, and the three later rounds take at most 912 more. At the 0.62 s of wall time per run on two cores of the sample build at 56e7965 that is about 72 s more in the first round of each of the two builds of clkinv_8's study in CI, about 145 s in all, and at most about 565 s more for each build in the worst case of every track training in every round. c0's clkinv_8 study made 1005 runs, of them 274 node runs.
 
-Counted from an empty build folder in scratch build d1 of commit a095ccc, which trains on crest points past the margin, the studies of clkinv_8, a21oi_1 and mux2_2 made 1208, 8196 and 7376 runs with 477, 1865 and 2425 node runs, in 555, 2478 and 3028 CPU s, against 1005, 7557 and 6477 runs with 274, 1226 and 1526 node runs in 343, 2196 and 3240 CPU s in scratch build d0 of commit ed9a8c5 beside them, so clkinv_8's study grew by 203 runs, 4 of them trained on. The judge of commit bea6631, which also judges earlier node runs again and goes back to the training before the crest training, took the same 477 node runs on clkinv_8 in scratch build d4. At 0.62 s of wall time per run on two cores the two builds of clkinv_8's study in CI take about 250 s more. fa_1, built by command only, came to 28,573 runs with 10,259 node runs in d4, against 23,730 and 5416 in d0.
+Counted from an empty build folder in scratch build d1 of commit a095ccc, which trains on crest points past the margin, the studies of clkinv_8, a21oi_1 and mux2_2 made 1208, 8196 and 7376 runs with 477, 1865 and 2425 node runs, in 555, 2478 and 3028 CPU s, against 1005, 7557 and 6477 runs with 274, 1226 and 1526 node runs in 343, 2196 and 3240 CPU s in scratch build d0 of commit ed9a8c5 beside them, so clkinv_8's study grew by 203 runs, 4 of them trained on. The judge of commit bea6631, which also judges earlier node runs again and goes back to the training before the crest training, took the same 477 node runs on clkinv_8 in scratch build d4. At 0.62 s of wall time per run on two cores the two builds of clkinv_8's study in CI take about 250 s more. The clean-clone `.ci/run` of commit f024276 on the machine's eight cores, with an empty HOME and CI set and nothing else running, ended in SIGNOFF PASS in 701 s, its clkinv_8 study making 1208 runs with 477 node runs in 609 CPU s and its faults check taking 155 s; it was not timed on two cores. fa_1, built by command only, came to 28,573 runs with 10,259 node runs in d4, against 23,730 and 5416 in d0.
 
 ## The whole build by command
 
