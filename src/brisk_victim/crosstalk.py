@@ -1351,7 +1351,7 @@ class CrosstalkStudy:
             self.simulate(requests)
             missed = []
             for track in active:
-                fresh = track.nodes[judged[id(track)]:]
+                fresh = {(c, s) for c, s, _ in track.nodes[judged[id(track)]:]}
 
                 # a node that passed before the last fit is judged again, because training moves a model elsewhere
                 rows = self.node_rows(track, tables)
@@ -1359,9 +1359,9 @@ class CrosstalkStudy:
 
                 # a model too flat across a crest agrees with a run there within the bound and still misses beside it,
                 # and the writer splits no interval until the model follows the run
-                margin = {(row["coupling"], row["second"]) for row in self.node_rows(track, tables, fresh)
+                margin = {(row["coupling"], row["second"]) for row in rows
                           if row["table_ratio"] > liberty.REFINE_MARGIN
-                          and (row["coupling"], row["second"]) in track.crest}
+                          and (row["coupling"], row["second"]) in fresh & track.crest}
                 if margin and not misses and self.holds(track, tables):
                     held[id(track)] = list(track.training)
                 misses |= margin
